@@ -1,0 +1,46 @@
+# anvil-spread
+
+PYTHON ?= python3
+VENV := build/venv
+PY := $(VENV)/bin/python
+ANVIL := PYTHONPATH=$(CURDIR) $(PY) -m anvil_spread.cli
+JOBS ?= $(shell nproc)
+CELLS := sky130_fd_sc_hd__dfrtp_1
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+TIME := /usr/bin/time -f "%U %S" -o
+
+.PHONY: setup extract study characterise liberty checks report check tests signoff heldout
+
+# virtual environment with the packages the study imports
+setup: $(VENV)/installed
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet '.[test]'
+	touch $@
+
+# kit layouts extracted by the sign-off tool, parasitics C only
+extract: $(EXTRACTED)
+$(EXTRACTED): signoff/anvil_spread.toml
+	mkdir -p build/report
+	$(TIME) build/report/extract.time signoff extract signoff/anvil_spread.toml
+
+study: setup extract
+	$(ANVIL) study --profile ci --jobs $(JOBS)
+
+characterise liberty report: setup extract
+	$(ANVIL) $@ --profile ci --jobs $(JOBS)
+
+checks: setup extract
+	$(ANVIL) check --profile ci --jobs $(JOBS)
+
+heldout: setup
+	$(ANVIL) check --profile ci --only held_out_sigma
+
+tests: setup
+	$(TIME) build/report/tests.time $(PY) -m pytest -q tests
+
+signoff: study
+	$(TIME) build/report/signoff.time signoff run signoff/anvil_spread.toml
+
+check: study tests signoff

@@ -1,0 +1,3 @@
+"""anvil-spread"""
+
+__version__ = "0.1.0"

@@ -1,0 +1,84 @@
+"""Held-out sigma check"""
+
+import math
+
+from ..errors import StudyError
+from ..library import SIGMA_NAMES, direct_sigma
+from . import written
+
+SIGMA_TYPES = ("early", "late")
+
+
+def read_sigma(path, cell, pin, related_pin, timing_type):
+    """Every ocv_sigma table of one timing group as {name: {sigma_type: (index_1, index_2, rows)}}."""
+    library = written.read(path)
+    group = written.timing(library, path, cell, pin, related_pin, timing_type)
+    found = {}
+    for table in group.groups:
+        if not table.group_name.startswith("ocv_sigma_"):
+            continue
+        sigma_type = written.text(table["sigma_type"])
+        if sigma_type not in SIGMA_TYPES:
+            raise StudyError(f"{path}: {table.group_name} has sigma_type {sigma_type!r}")
+        entry = found.setdefault(table.group_name, {})
+        if sigma_type in entry:
+            raise StudyError(f"{path}: two {table.group_name} groups with sigma_type {sigma_type}")
+        entry[sigma_type] = written.table(table, f"{path}: {cell} {table.group_name} ({sigma_type})")
+    return found
+
+
+def _position(axis, value, name):
+    for index, entry in enumerate(axis):
+        if math.isclose(entry, value, rel_tol=1e-6, abs_tol=1e-12):
+            return index
+    raise StudyError(f"held-out point {value} is not on the {name} of the written table")
+
+
+def compare(written, direct, bound_ns, arc_key):
+    """One item per sigma name, sigma type and held-out point; the bound is inclusive."""
+    items = []
+    for table, points in direct.items():
+        name = SIGMA_NAMES[table]
+        if name not in written:
+            raise StudyError(f"{arc_key}: the library has no {name}")
+        for sigma_type in SIGMA_TYPES:
+            if sigma_type not in written[name]:
+                raise StudyError(f"{arc_key}: the library has no {name} with sigma_type {sigma_type}")
+            index_1, index_2, rows = written[name][sigma_type]
+            for point, values in points.items():
+                i = _position(index_1, values["x"], "index_1")
+                j = _position(index_2, values["y"], "index_2")
+                try:
+                    table_value = rows[i][j]
+                except IndexError:
+                    raise StudyError(f"{arc_key}: {name} ({sigma_type}) has no entry ({i}, {j})") from None
+                direct_value = values[sigma_type]
+                error = table_value - direct_value
+                items.append({
+                    "name": f"{arc_key}/{name}/{sigma_type}/{point}",
+                    "table_ps": table_value * 1000, "direct_ps": direct_value * 1000,
+                    "error_ps": error * 1000,
+                    "status": "pass" if abs(error) <= bound_ns else "fail"})
+    return items
+
+
+def check(study, results_list, library_path, method="kit_mc"):
+    bound_ns = float(study.gates["held_out_sigma_ps"]) / 1000.0
+    items = []
+    for results in results_list:
+        cell = results.plan.cell
+        for arc in cell.arcs:
+            if method not in results.samples or arc.key not in results.samples[method]:
+                continue
+            direct = {table: direct_sigma(results, method, arc.key, table)
+                      for table in results.samples[method][arc.key]}
+            written = read_sigma(library_path, cell.name, arc.pin, arc.related_pin, arc.timing_type)
+            items += compare(written, direct, bound_ns, arc.key)
+    if not items:
+        raise StudyError("held-out sigma: no arc carries sigma, so nothing was compared")
+    failed = [item for item in items if item["status"] == "fail"]
+    worst = max(items, key=lambda item: abs(item["error_ps"]))
+    return {"name": "held_out_sigma", "status": "fail" if failed else "pass",
+            "bound_ps": bound_ns * 1000, "items": items,
+            "summary": f"{len(items) - len(failed)} of {len(items)} entries within "
+                       f"{bound_ns * 1000:g} ps; worst {worst['name']} at {worst['error_ps']:+.3f} ps"}

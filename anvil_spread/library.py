@@ -1,0 +1,118 @@
+"""Library assembly from characterisation results"""
+
+import numpy as np
+
+from . import tables
+from .errors import StudyError
+from .model import Cell, Library, PgPin, Pin, Sequential, Table, Timing
+
+SIGMA_NAMES = {
+    "cell_rise": "ocv_sigma_cell_rise",
+    "cell_fall": "ocv_sigma_cell_fall",
+    "rise_transition": "ocv_sigma_rise_transition",
+    "fall_transition": "ocv_sigma_fall_transition",
+    "rise_constraint": "ocv_sigma_rise_constraint",
+    "fall_constraint": "ocv_sigma_fall_constraint",
+}
+
+PG_PINS = [
+    PgPin("VGND", "primary_ground", "VGND", related_bias_pin="VNB"),
+    PgPin("VNB", "pwell", "VNB", physical_connection="device_layer"),
+    PgPin("VPB", "nwell", "VPB", physical_connection="device_layer"),
+    PgPin("VPWR", "primary_power", "VPWR", related_bias_pin="VPB"),
+]
+
+
+def fit_split(results, key):
+    """Fit and held-out point positions within the sample decks' point list."""
+    fit_1, fit_2, held_out = results.plan.fit[key]
+    points = results.points[key]
+    fit = [position for position, point in enumerate(points)
+           if point.x in fit_1 and point.y in fit_2]
+    held = [position for position in range(len(points)) if position not in fit]
+    if len(fit) != len(fit_1) * len(fit_2) or len(held) != len(held_out):
+        raise StudyError(f"{key}: sample points do not split into the profile's fit and held-out sets")
+    tables.check_disjoint([(points[p].x, points[p].y) for p in fit], [(points[p].x, points[p].y) for p in held])
+    return fit, held
+
+
+def deviations(results, method, key, table):
+    """Each sample's deviation from sample 0 at the fit points, shaped (samples, fit_1, fit_2)."""
+    fit_1, fit_2, _ = results.plan.fit[key]
+    fit, _ = fit_split(results, key)
+    values = results.samples[method][key][table]
+    points = results.points[key]
+    order = sorted(fit, key=lambda position: (fit_1.index(points[position].x), fit_2.index(points[position].y)))
+    deviation = values[1:, order] - values[0, order]
+    return deviation.reshape(len(values) - 1, len(fit_1), len(fit_2))
+
+
+def sigma_pairs(results, method, key, grid):
+    """Early and late sigma tables on the shipped grid from the fit points only."""
+    fit_1, fit_2, _ = results.plan.fit[key]
+    pairs = {}
+    for table in results.samples[method][key]:
+        sigma = tables.sigma_tables(fit_1, fit_2, deviations(results, method, key, table),
+                                    grid.index_1, grid.index_2)
+        pairs[SIGMA_NAMES[table]] = {
+            sigma_type: Table(tuple(grid.index_1), tuple(grid.index_2),
+                              tuple(tuple(float(value) for value in row) for row in sigma[sigma_type]))
+            for sigma_type in ("early", "late")}
+    return pairs
+
+
+def build_cell(results, method, area):
+    plan = results.plan
+    config = plan.cell
+    pins = {}
+    delay_grids = [grid for key, grid in plan.grids.items() if grid.index_2 and grid.template.startswith("del")]
+    for name, record in config.pins.items():
+        pin = Pin(name=name, direction=record["direction"], clock=bool(record.get("clock", False)),
+                  function=record.get("function", ""))
+        if pin.direction == "input":
+            measured = results.capacitance[name]
+            pin.rise_capacitance = measured["rise_capacitance"]
+            pin.fall_capacitance = measured["fall_capacitance"]
+            pin.capacitance = max(pin.rise_capacitance, pin.fall_capacitance)
+            pin.max_transition = max(grid.index_1[-1] for grid in delay_grids)
+        else:
+            pin.max_capacitance = max(grid.index_2[-1] for grid in delay_grids)
+        pins[name] = pin
+
+    for arc in config.arcs:
+        timing = Timing(related_pin=arc.related_pin, timing_type=arc.timing_type,
+                        timing_sense=arc.timing_sense, tables=dict(results.nominal[arc.key]))
+        if method in results.samples and arc.key in results.samples[method]:
+            timing.sigma = sigma_pairs(results, method, arc.key, plan.grids[arc.key])
+        pins[arc.pin].timings.append(timing)
+
+    sequential = None
+    if config.sequential:
+        attributes = {name: value for name, value in config.sequential.items() if name not in ("kind", "names")}
+        sequential = Sequential(config.sequential["kind"], tuple(config.sequential["names"]), attributes)
+    return Cell(name=config.name, area=area, pg_pins=list(PG_PINS), pins=list(pins.values()),
+                sequential=sequential, footprint=config.footprint)
+
+
+def build_library(all_results, method, corner, kit, generator):
+    cells = []
+    for results in all_results:
+        width, height = kit.cell_size(results.plan.cell.name)
+        cells.append(build_cell(results, method, round(width * height, 6)))
+    return Library(name=corner.library_name(method), method=method, corner=corner, cells=cells,
+                   generator=generator)
+
+
+def direct_sigma(results, method, key, table):
+    """Early and late sigma straight from the samples at each held-out point."""
+    from . import stats
+
+    _, held = fit_split(results, key)
+    values = results.samples[method][key][table]
+    points = results.points[key]
+    found = {}
+    for position in held:
+        early, late = stats.early_late(values[1:, position])
+        found[points[position].name] = {"early": early, "late": late, "x": points[position].x,
+                                        "y": points[position].y, "values": np.array(values[1:, position])}
+    return found

@@ -1,0 +1,124 @@
+"""Study report"""
+
+import json
+import subprocess
+from datetime import datetime, timezone
+
+from . import stats
+from .library import fit_split
+
+FULL_ONLY = [
+    ("cells sdfxtp_2, edfxtp_1, dlxtn_1, dlclkp_4, sdlclkp_2", "not characterised yet"),
+    ("methods gauss_vt, corr_gauss, gld, sensitivity and their libraries", "not built yet"),
+    ("device study, Stolk's constant, model playback", "not built yet"),
+    ("LVF sigma on RESET_B to Q and on constraints", "not built yet"),
+    ("held-out points (1, 5), (3, 3), (5, 1), (1, 3), (3, 1)", "full study only"),
+    ("ss and ff corners", "next release"),
+]
+
+
+def _commit(root):
+    try:
+        return subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True,
+                              text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "no commit"
+
+
+def _table(headers, rows):
+    lines = ["| " + " | ".join(headers) + " |", "|" + "|".join("---" for _ in headers) + "|"]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return lines
+
+
+def skew_rows(results, method="kit_mc"):
+    """Early, late and plain sigma at every held-out point, with the bootstrap interval of late minus early."""
+    rows = []
+    for key, by_table in results.samples.get(method, {}).items():
+        _, held = fit_split(results, key)
+        points = results.points[key]
+        for table, values in by_table.items():
+            for position in held:
+                sample = values[1:, position]
+                early, late = stats.early_late(sample)
+                low, high = stats.late_minus_early_interval(sample)
+                summary = stats.summary(sample, float(values[0, position]))
+                rows.append({
+                    "arc": key, "table": table, "point": points[position].name,
+                    "slew_ns": points[position].x, "load_pf": points[position].y,
+                    "early_ps": early * 1000, "late_ps": late * 1000, "plain_ps": summary["plain"] * 1000,
+                    "mean_shift_ps": summary["mean_shift"] * 1000,
+                    "late_minus_early_ps": (late - early) * 1000,
+                    "interval_ps": (low * 1000, high * 1000), "contains_zero": low <= 0.0 <= high})
+    return rows
+
+
+def write(study, results_list):
+    folder = study.build / "report"
+    folder.mkdir(parents=True, exist_ok=True)
+    now = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    lines = [f"# anvil-spread report, profile {study.profile.name}", "",
+             f"Made by `anvil-spread report --profile {study.profile.name}` at commit {_commit(study.root)} "
+             f"on {now}, from the decks of `anvil-spread characterise` cached in build/cache.", ""]
+
+    # what this profile ran
+    lines += ["## What this run covers", ""]
+    ran = [(f"cells {', '.join(study.profile.cells)}", "characterised at " + ", ".join(study.profile.corners)),
+           (f"methods {', '.join(study.profile.methods)}", f"{study.profile.samples} samples"),
+           ("LVF sigma on " + ", ".join(study.profile.sigma_arcs), "fit at grid indices "
+            + ", ".join(str(index) for index in study.profile.fit) + " in both axes"),
+           ("held-out points " + ", ".join(str(tuple(point)) for point in study.profile.held_out), "checked")]
+    lines += _table(["Part", "Status"], ran + ([] if study.profile.name == "full" else FULL_ONLY)) + [""]
+
+    # checks
+    lines += ["## Checks", ""]
+    rows = []
+    for path in sorted((study.build / "checks").glob("*.json")):
+        verdict = json.loads(path.read_text())
+        rows.append((verdict["name"], path.stem.split(".")[-1], verdict["status"], verdict["summary"]))
+    lines += _table(["Check", "Corner", "Status", "Result"], rows) if rows else ["No check has run."]
+    lines.append("")
+
+    # nominal tables
+    lines += ["## Nominal tables", ""]
+    for results in results_list:
+        for key, by_table in results.nominal.items():
+            for table, values in by_table.items():
+                lines.append(f"- {key} {table}: {len(values.index_1)} by {len(values.index_2) or 1} points, "
+                             f"{min(min(row) for row in values.values) * 1000:.1f} to "
+                             f"{max(max(row) for row in values.values) * 1000:.1f} ps")
+        lines.append("")
+        capacitance = results.capacitance
+        lines += _table(["Pin", "rise_capacitance (fF)", "fall_capacitance (fF)"],
+                        [(pin, f"{values['rise_capacitance'] * 1000:.3f}",
+                          f"{values['fall_capacitance'] * 1000:.3f}") for pin, values in capacitance.items()])
+        lines.append("")
+
+    # sigma at held-out points
+    lines += ["## Sigma at the held-out points", "",
+              "Early and late sigma come straight from the samples at each held-out point. The interval is "
+              "the 95% bootstrap interval of late minus early (2000 resamples, fixed seed).", ""]
+    for results in results_list:
+        skew = skew_rows(results)
+        (folder / f"skew.{results.plan.cell.short}.{results.plan.corner.name}.json").write_text(
+            json.dumps(skew, indent=1) + "\n")
+        lines += _table(
+            ["Arc", "Table", "Point", "Slew (ns)", "Load (pF)", "Early (ps)", "Late (ps)", "Plain (ps)",
+             "Mean shift (ps)", "Late - early (ps)", "95% interval (ps)"],
+            [(row["arc"], row["table"], row["point"], f"{row['slew_ns']:.4g}", f"{row['load_pf']:.4g}",
+              f"{row['early_ps']:.2f}", f"{row['late_ps']:.2f}", f"{row['plain_ps']:.2f}",
+              f"{row['mean_shift_ps']:+.2f}", f"{row['late_minus_early_ps']:+.2f}",
+              f"{row['interval_ps'][0]:+.2f} to {row['interval_ps'][1]:+.2f}"
+              + (" (holds zero)" if row["contains_zero"] else "")) for row in skew])
+        lines.append("")
+
+    # core-seconds
+    account_path = folder / "core_seconds.json"
+    if account_path.is_file():
+        account = json.loads(account_path.read_text())
+        lines += ["## Core-seconds", ""]
+        lines += _table(["Part", "Core-s"], [(part, f"{seconds:.0f}") for part, seconds in sorted(account.items())])
+        lines.append("")
+    path = folder / "report.md"
+    path.write_text("\n".join(lines) + "\n")
+    return path

@@ -1,0 +1,214 @@
+"""Deck runs, cache and run folders"""
+
+import hashlib
+import json
+import math
+import os
+import queue
+import re
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .errors import RunError
+
+# ngspice start-up settings, the same as the sign-off decks use
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+_RESULT = re.compile(r"^(\S+) = (.*)$")
+
+
+@dataclass
+class Deck:
+    label: str
+    text: str
+    names: list
+
+    @property
+    def key(self):
+        return hashlib.sha256((SPICEINIT + self.text).encode()).hexdigest()
+
+
+@dataclass
+class Outcome:
+    measurements: dict
+    cpu_seconds: float
+    cached: bool
+
+
+@dataclass
+class Tally:
+    """Core-seconds of the runs made now, by part."""
+
+    parts: dict = field(default_factory=dict)
+
+    def add(self, part, seconds):
+        self.parts[part] = self.parts.get(part, 0.0) + seconds
+
+
+def parse(output, names, label):
+    """Pick every expected `name = value` line; each must appear once, as a finite number."""
+    found = {}
+    wanted = set(names)
+    for line in output.splitlines():
+        match = _RESULT.match(line.strip())
+        if not match or match.group(1) not in wanted:
+            continue
+        name, text = match.groups()
+        if name in found:
+            raise RunError(f"{label}: measurement {name} printed twice")
+        found[name] = text.strip()
+    missing = [name for name in names if name not in found]
+    if missing:
+        shown = ", ".join(missing[:5]) + (f" and {len(missing) - 5} more" if len(missing) > 5 else "")
+        raise RunError(f"{label}: measurement missing: {shown}")
+    values = {}
+    for name in names:
+        try:
+            value = float(found[name])
+        except ValueError:
+            raise RunError(f"{label}: measurement {name} is not a number: {found[name]!r}") from None
+        if not math.isfinite(value):
+            raise RunError(f"{label}: measurement {name} is not a number: {found[name]!r}")
+        values[name] = value
+    return values
+
+
+class Cache:
+    def __init__(self, folder):
+        self.folder = Path(folder)
+
+    def path(self, key):
+        return self.folder / key[:2] / f"{key}.json"
+
+    def get(self, deck):
+        path = self.path(deck.key)
+        if not path.is_file():
+            return None
+        entry = json.loads(path.read_text())
+        if set(entry["measurements"]) != set(deck.names):
+            return None
+        return entry
+
+    def put(self, deck, measurements, cpu_seconds):
+        path = self.path(deck.key)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        entry = {"label": deck.label, "measurements": measurements, "cpu_seconds": cpu_seconds}
+        temporary = path.with_suffix(".tmp")
+        temporary.write_text(json.dumps(entry, indent=0, sort_keys=True))
+        os.replace(temporary, path)
+
+
+def ngspice(folder, deck):
+    """Run one deck in a run folder; return its output and the CPU seconds it took."""
+    folder = Path(folder)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "deck.sp").write_text(deck.text)
+    executable = shutil.which("ngspice")
+    if executable is None:
+        raise RunError("ngspice not found on PATH")
+    with open(folder / "run.log", "w") as log:
+        process = subprocess.Popen([executable, "-b", "deck.sp"], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                   env={**os.environ, "OMP_NUM_THREADS": "1"})
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    output = (folder / "run.log").read_text(errors="replace")
+    if process.returncode != 0:
+        raise RunError(f"{deck.label}: ngspice exited with {process.returncode}")
+    return output, usage.ru_utime + usage.ru_stime
+
+
+def keep_failure(build, deck, folder, error):
+    """Copy a failed deck and its log where the user can rerun it."""
+    target = Path(build) / "failed" / deck.label.replace("/", "__")
+    target.mkdir(parents=True, exist_ok=True)
+    (target / "deck.sp").write_text(deck.text)
+    (target / ".spiceinit").write_text(SPICEINIT)
+    log = Path(folder) / "run.log"
+    if log.is_file():
+        shutil.copy(log, target / "run.log")
+    (target / "error.txt").write_text(str(error) + "\n")
+    return target
+
+
+def run(decks, build, jobs=None, tally=None, part="runs", stream=sys.stdout):
+    """Run every deck not in the cache; return measurements by label. Failures raise after all finish."""
+    build = Path(build)
+    cache = Cache(build / "cache")
+    labels = [deck.label for deck in decks]
+    if len(set(labels)) != len(labels):
+        raise RunError("two decks share a label")
+    results = {}
+    todo = []
+    for deck in decks:
+        entry = cache.get(deck)
+        if entry is None:
+            todo.append(deck)
+        else:
+            results[deck.label] = Outcome(entry["measurements"], entry["cpu_seconds"], True)
+    jobs = max(1, jobs or os.cpu_count() or 1)
+    print(f"{part}: {len(decks)} decks, {len(decks) - len(todo)} in the cache, {len(todo)} to run "
+          f"on {min(jobs, max(1, len(todo)))} workers", file=stream, flush=True)
+    if not todo:
+        if tally is not None:
+            tally.add(part, 0.0)
+        return {label: outcome.measurements for label, outcome in results.items()}
+
+    # one run folder a worker, named by process so that two runs in one build never share one
+    folders = queue.Queue()
+    workers = []
+    for index in range(min(jobs, len(todo))):
+        folder = build / "runs" / f"worker-{os.getpid()}-{index}"
+        folder.mkdir(parents=True, exist_ok=True)
+        folders.put(folder)
+        workers.append(folder)
+
+    def work(deck):
+        folder = folders.get()
+        try:
+            started = time.monotonic()
+            try:
+                output, seconds = ngspice(folder, deck)
+                measurements = parse(output, deck.names, deck.label)
+            except RunError as error:
+                return deck, None, error, keep_failure(build, deck, folder, error), 0.0
+            cache.put(deck, measurements, seconds)
+            return deck, measurements, None, None, time.monotonic() - started
+        finally:
+            folders.put(folder)
+
+    failures = []
+    done = 0
+    spent = 0.0
+    with ThreadPoolExecutor(max_workers=folders.qsize()) as pool:
+        futures = [pool.submit(work, deck) for deck in todo]
+        for future in as_completed(futures):
+            deck, measurements, error, kept, wall = future.result()
+            done += 1
+            if error is not None:
+                failures.append((deck, error, kept))
+                print(f"[{done}/{len(todo)}] FAILED {deck.label}: {error} (deck in {kept})",
+                      file=stream, flush=True)
+                continue
+            seconds = cache.get(deck)["cpu_seconds"]
+            spent += seconds
+            results[deck.label] = Outcome(measurements, seconds, False)
+            print(f"[{done}/{len(todo)}] {deck.label} {seconds:.1f} core-s", file=stream, flush=True)
+    for folder in workers:
+        shutil.rmtree(folder, ignore_errors=True)
+    if tally is not None:
+        tally.add(part, spent)
+    if failures:
+        lines = [f"{deck.label}: {error} (deck in {kept})" for deck, error, kept in failures]
+        raise RunError(f"{len(failures)} of {len(todo)} runs failed:\n  " + "\n  ".join(lines))
+    return {label: outcome.measurements for label, outcome in results.items()}

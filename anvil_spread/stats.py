@@ -1,0 +1,139 @@
+"""Sample statistics for sigma"""
+
+import math
+from functools import lru_cache
+from numbers import Integral, Real
+
+import numpy as np
+from scipy.special import betainc
+from scipy.stats import norm
+
+from .errors import StudyError
+
+MINIMUM_SAMPLES = 3
+BOOTSTRAP_SEED = 130
+PROBABILITY_MINUS_ONE = float(norm.cdf(-1.0))
+PROBABILITY_MINUS_THREE = float(norm.cdf(-3.0))
+PROBABILITY_PLUS_THREE = float(norm.cdf(3.0))
+
+
+def _sample(values, name="sample"):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise StudyError(f"{name} is not an array of numbers: {error}") from None
+    if array.ndim != 1:
+        raise StudyError(f"{name} must be 1-D, not of shape {array.shape}")
+    if array.size == 0:
+        raise StudyError(f"{name} is empty")
+    if array.size < MINIMUM_SAMPLES:
+        raise StudyError(f"{name} has {array.size} values, fewer than {MINIMUM_SAMPLES}")
+    if not np.all(np.isfinite(array)):
+        raise StudyError(f"{name} holds a NaN or infinite value")
+    return array
+
+
+def _probability(p, name="p"):
+    if isinstance(p, bool) or not isinstance(p, Real):
+        raise StudyError(f"{name} = {p!r} is not a number")
+    if not 0.0 < p < 1.0:
+        raise StudyError(f"{name} = {p!r} is outside (0, 1)")
+    return float(p)
+
+
+@lru_cache(maxsize=256)
+def _lower_weights(n, p):
+    a = (n + 1) * p
+    b = (n + 1) * (1.0 - p)
+    weights = np.diff(betainc(a, b, np.arange(n + 1) / n))
+    if p == 0.5:
+        weights = (weights + weights[::-1]) / 2.0
+    weights.flags.writeable = False
+    return weights
+
+
+def _weights(n, p):
+    # mirror the upper half so that Q(-x, p) is exactly -Q(x, 1 - p)
+    if p > 0.5:
+        return _lower_weights(n, 1.0 - p)[::-1]
+    return _lower_weights(n, p)
+
+
+def _weighted_sum(weights, ordered):
+    # fsum is exact before its one rounding, so the order of terms cannot matter
+    return math.fsum(weights * ordered)
+
+
+def harrell_davis(values, p):
+    """Harrell-Davis estimate of the quantile of values at probability p."""
+    sample = _sample(values)
+    p = _probability(p)
+    return _weighted_sum(_weights(sample.size, p), np.sort(sample))
+
+
+def early_late(values):
+    """Return (sigma_early, sigma_late) from Harrell-Davis quantiles at one sigma."""
+    sample = _sample(values)
+    ordered = np.sort(sample)
+    lower = _lower_weights(sample.size, PROBABILITY_MINUS_ONE)
+    low = _weighted_sum(lower, ordered)
+    median = _weighted_sum(_lower_weights(sample.size, 0.5), ordered)
+    high = _weighted_sum(lower[::-1], ordered)
+    return median - low, high - median
+
+
+def plain_sigma(values):
+    """Sample standard deviation with ddof=1."""
+    return float(np.std(_sample(values), ddof=1))
+
+
+def summary(values, nominal):
+    """Early, late and plain sigma, mean shift and the three-sigma quantiles."""
+    sample = _sample(values)
+    if isinstance(nominal, bool) or not isinstance(nominal, Real) or not math.isfinite(nominal):
+        raise StudyError(f"nominal = {nominal!r} is not a finite number")
+    early, late = early_late(sample)
+    return {
+        "early": early,
+        "late": late,
+        "plain": plain_sigma(sample),
+        "mean_shift": float(np.mean(sample)) - float(nominal),
+        "q_low": harrell_davis(sample, PROBABILITY_MINUS_THREE),
+        "q_high": harrell_davis(sample, PROBABILITY_PLUS_THREE),
+    }
+
+
+def bootstrap_interval(values, statistic, resamples=2000, seed=BOOTSTRAP_SEED, level=0.95):
+    """Percentile bootstrap interval (low, high) of statistic over values."""
+    sample = _sample(values)
+    if isinstance(resamples, bool) or not isinstance(resamples, Integral) or resamples < 2:
+        raise StudyError(f"resamples = {resamples!r} must be an integer of at least 2")
+    resamples = int(resamples)
+    level = _probability(level, "level")
+    generator = np.random.Generator(np.random.PCG64(seed))
+
+    # draw one resample at a time
+    estimates = np.empty(resamples)
+    for k in range(resamples):
+        indices = generator.integers(0, sample.size, size=sample.size)
+        try:
+            estimates[k] = statistic(sample[indices])
+        except (TypeError, ValueError) as error:
+            raise StudyError(f"bootstrap statistic is not one number: {error}") from None
+    if not np.all(np.isfinite(estimates)):
+        raise StudyError("bootstrap statistic gave a NaN or infinite value")
+
+    # cut the percentile interval
+    tail = (1.0 - level) / 2.0
+    low, high = np.quantile(estimates, [tail, 1.0 - tail])
+    return float(low), float(high)
+
+
+def late_minus_early_interval(values, resamples=2000, seed=BOOTSTRAP_SEED):
+    """Bootstrap interval (low, high) of sigma_late - sigma_early."""
+
+    def late_minus_early(sample):
+        early, late = early_late(sample)
+        return late - early
+
+    return bootstrap_interval(values, late_minus_early, resamples=resamples, seed=seed)

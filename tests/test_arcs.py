@@ -1,0 +1,186 @@
+"""Arc kind tests"""
+
+import dataclasses
+import math
+from pathlib import Path
+
+import pytest
+
+from anvil_spread import arcs, config, netlist
+from anvil_spread.arcs import NS, PF, Context, Point, clear, constraint
+from anvil_spread.conditions import Conditions, Thresholds
+from anvil_spread.errors import RunError, StudyError
+
+ROOT = Path(__file__).resolve().parent.parent
+FIXTURE = Path(__file__).parent / "fixtures" / "sky130_fd_sc_hd__dfrtp_1.spice"
+VDD = 1.8
+STATES = ("CLK0_D0", "CLK0_D1", "CLK1_D0", "CLK1_D1")
+
+# made-up points, unrelated to the kit's grids
+POINTS = [Point("r0c0", 0.04, 0.003), Point("r0c1", 0.04, 0.03)]
+
+
+@pytest.fixture(scope="module")
+def study():
+    return config.load(ROOT, "ci")
+
+
+@pytest.fixture(scope="module")
+def cell(study):
+    return study.cells["dfrtp_1"]
+
+
+@pytest.fixture(scope="module")
+def arc_of(cell):
+    return {arc.kind if arc.kind != "constraint" else arc.timing_type: arc for arc in cell.arcs}
+
+
+@pytest.fixture(scope="module")
+def context(study):
+    # thresholds at half the supply, slews between 20 and 80 percent
+    thresholds = Thresholds(0.9, 0.9, 0.9, 0.9, 0.36, 1.44, 0.36, 1.44)
+    conditions = Conditions(VDD, 25.0, thresholds, 1.0 / 0.6)
+    return Context(conditions=conditions, fast_slew=0.01, bisection=study.bisection, constraint_load=0.0005)
+
+
+@pytest.fixture(scope="module")
+def parsed():
+    return netlist.read(FIXTURE)
+
+
+# slowest side state
+
+def clear_values(arc, point, table, slow_state):
+    """Every side state at 100 ps except one at 130 ps and one at 115 ps."""
+    names = [clear.state_name(state) for state in arc.side_states]
+    second = names[(names.index(slow_state) + 1) % len(names)]
+    measurements = {f"{point.name}.{name}.{table}": 100e-12 for name in names}
+    measurements[f"{point.name}.{slow_state}.{table}"] = 130e-12
+    measurements[f"{point.name}.{second}.{table}"] = 115e-12
+    return measurements
+
+
+@pytest.mark.parametrize("slow_state", STATES)
+def test_slowest_picks_largest_value(arc_of, slow_state):
+    arc = arc_of["clear"]
+    point = POINTS[0]
+    state, value = clear.slowest(arc, point, "cell_fall", clear_values(arc, point, "cell_fall", slow_state))
+    assert state == slow_state
+    assert value == pytest.approx(0.130, rel=1e-12)
+    print(f"{slow_state} slowest at {value * 1000:.1f} ps")
+
+
+@pytest.mark.parametrize("order", ["first_slower", "second_slower"])
+def test_slowest_of_two_states_in_both_orders(arc_of, order):
+    arc = dataclasses.replace(arc_of["clear"], side_states=((("CLK", 0), ("D", 0)), (("CLK", 1), ("D", 1))))
+    point = POINTS[1]
+    early, late = (71e-12, 64e-12) if order == "first_slower" else (64e-12, 71e-12)
+    measurements = {f"{point.name}.CLK0_D0.fall_transition": early,
+                    f"{point.name}.CLK1_D1.fall_transition": late}
+    state, value = clear.slowest(arc, point, "fall_transition", measurements)
+    assert state == ("CLK0_D0" if order == "first_slower" else "CLK1_D1")
+    assert value == pytest.approx(0.071, rel=1e-12)
+    print(f"{order}: {state} at {value * 1000:.1f} ps")
+
+
+def test_clear_collect_takes_slowest_state_by_point(arc_of):
+    arc = arc_of["clear"]
+    measurements = {}
+    for point, slow_state in zip(POINTS, ("CLK1_D0", "CLK0_D1")):
+        for table in clear.TABLES:
+            measurements.update(clear_values(arc, point, table, slow_state))
+    collected = clear.collect(arc, POINTS, measurements)
+    for table in clear.TABLES:
+        assert collected[table] == {point.name: pytest.approx(0.130, rel=1e-12) for point in POINTS}
+    print("clear values come from the slowest state of each point")
+
+
+@pytest.mark.parametrize("state", [
+    (("CLK", 0),),
+    (("D", 1),),
+    (("CLK", 0), ("D", 1), ("RESET_B", 1)),
+    (("CLK", 0), ("RESET_B", 1)),
+], ids=["clock_only", "data_only", "extra_pin", "reset_for_data"])
+def test_side_state_must_set_clock_and_data(arc_of, context, state):
+    arc = dataclasses.replace(arc_of["clear"], side_states=((("CLK", 0), ("D", 0)), state))
+    with pytest.raises(StudyError, match="must set CLK and D"):
+        clear.block(arc, POINTS[:1], context)
+    print(f"side state {state} raises")
+
+
+# bisection
+
+def test_constraint_steps_from_study(study):
+    bisection = study.bisection
+    count = constraint.steps(bisection)
+    width = bisection["high"] - bisection["low"]
+    assert count == 13
+    assert width / 2 ** count <= bisection["resolution"] < width / 2 ** (count - 1)
+    print(f"{count} bisection steps reach {width / 2 ** count * 1000:.3f} ps")
+
+
+# measurement collection
+
+def blocks(arc_of, cell, context, parsed):
+    """(kind, block, collect) for every arc kind, with the block's measurement names."""
+    found = []
+    for key in ("edge", "clear", "setup_rising", "hold_rising"):
+        arc = arc_of[key]
+        module = arcs.kind(arc.kind)
+        block = module.block(arc, POINTS, context)
+        found.append((key, block, lambda values, module=module, arc=arc: module.collect(arc, POINTS, values)))
+    block = arcs.kind("capacitance").block(cell, context)
+    found.append(("capacitance", block, lambda values: arcs.kind("capacitance").collect(cell, values)))
+    block = arcs.kind("delvto").block(parsed)
+    found.append(("delvto", block, lambda values: arcs.kind("delvto").collect(parsed, values)))
+    return found
+
+
+def filled(names):
+    return {name: (index + 1) * 1e-12 for index, name in enumerate(names)}
+
+
+def test_collect_reads_every_kind(arc_of, cell, context, parsed):
+    for kind, block, collect in blocks(arc_of, cell, context, parsed):
+        assert block.names and len(set(block.names)) == len(block.names)
+        collected = collect(filled(block.names))
+        assert collected
+        print(f"{kind}: {len(block.names)} measurements read")
+
+    # delvto stays in volts, by instance name
+    _, block, collect = blocks(arc_of, cell, context, parsed)[-1]
+    assert collect(filled(block.names))["X0"] == 1e-12
+
+
+@pytest.mark.parametrize("kind", ["edge", "clear", "setup_rising", "hold_rising", "capacitance", "delvto"])
+@pytest.mark.parametrize("position", [0, -1])
+def test_collect_missing_measurement_raises(arc_of, cell, context, parsed, kind, position):
+    _, block, collect = next(entry for entry in blocks(arc_of, cell, context, parsed) if entry[0] == kind)
+    values = filled(block.names)
+    name = block.names[position]
+    del values[name]
+    with pytest.raises(RunError, match=f"measurement {name} missing"):
+        collect(values)
+    print(f"{kind}: missing {name} raises")
+
+
+@pytest.mark.parametrize("kind", ["edge", "clear", "setup_rising", "hold_rising", "capacitance", "delvto"])
+@pytest.mark.parametrize("bad", [math.nan, math.inf, "above-bracket"], ids=["nan", "inf", "text"])
+def test_collect_non_number_raises(arc_of, cell, context, parsed, kind, bad):
+    _, block, collect = next(entry for entry in blocks(arc_of, cell, context, parsed) if entry[0] == kind)
+    values = filled(block.names)
+    name = block.names[len(block.names) // 2]
+    values[name] = bad
+    with pytest.raises(RunError, match=f"measurement {name} is not a number"):
+        collect(values)
+    print(f"{kind}: {bad!r} in {name} raises")
+
+
+def test_collect_units(arc_of, cell, context):
+    arc = arc_of["edge"]
+    values = {f"{point.name}.{table}": 250e-12 for point in POINTS for table in arcs.edge.TABLES}
+    assert arcs.edge.collect(arc, POINTS, values)["cell_rise"]["r0c1"] == pytest.approx(0.25, rel=1e-12)
+    values = {f"{pin}.{table}": 1.7e-15 for pin in cell.inputs for table in arcs.capacitance.TABLES}
+    assert arcs.capacitance.collect(cell, values)["D"]["rise_capacitance"] == pytest.approx(0.0017, rel=1e-12)
+    assert NS == 1e-9 and PF == 1e-12
+    print("edge in ns and capacitance in pF")

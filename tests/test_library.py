@@ -1,0 +1,140 @@
+"""Sigma table assembly tests"""
+
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from anvil_spread import characterise, config, library
+from anvil_spread.arcs import Point
+from anvil_spread.errors import StudyError
+from anvil_spread.shipped import Grid
+
+ROOT = Path(__file__).resolve().parent.parent
+KEY = "dfrtp_1:Q:CLK:rising_edge"
+METHOD = "kit_mc"
+SAMPLES = 40
+
+# made-up grid, unrelated to the kit's tables
+GRID = Grid("del_1_7_7", (0.015, 0.04, 0.09, 0.2, 0.45, 0.9, 1.6), (0.001, 0.003, 0.008, 0.02, 0.05, 0.11, 0.25))
+
+
+@pytest.fixture(scope="module")
+def profile():
+    return config.load(ROOT, "ci").profile
+
+
+def make_results(profile, points=None):
+    """CellResults-like samples: a plane for nominal, spread growing with slew and load."""
+    study = SimpleNamespace(profile=profile)
+    points = points or characterise.sample_points(study, GRID)
+    fit_1, fit_2 = characterise.fit_axes(profile, GRID)
+    generator = np.random.default_rng(5)
+    x = np.array([point.x for point in points])
+    y = np.array([point.y for point in points])
+    nominal = 0.25 + 0.4 * x + 2.0 * y
+    spread = 0.004 + 0.01 * x + 0.05 * y
+    tables = {}
+    for table in ("cell_rise", "cell_fall"):
+        draws = generator.standard_normal((SAMPLES, len(points))) + 0.3 * generator.standard_exponential(
+            (SAMPLES, len(points)))
+        tables[table] = np.vstack([nominal, nominal + spread * draws])
+    return SimpleNamespace(plan=SimpleNamespace(fit={KEY: (fit_1, fit_2, tuple(profile.held_out))}),
+                           points={KEY: list(points)}, samples={METHOD: {KEY: tables}})
+
+
+def pairs(results):
+    return library.sigma_pairs(results, METHOD, KEY, GRID)
+
+
+def entries(found):
+    return {(name, sigma_type): np.array(table.values) for name, pair in found.items()
+            for sigma_type, table in pair.items()}
+
+
+# fit and held-out split
+
+def test_split_follows_profile(profile):
+    results = make_results(profile)
+    fit, held = library.fit_split(results, KEY)
+    fit_1, fit_2 = characterise.fit_axes(profile, GRID)
+    assert len(fit) == len(fit_1) * len(fit_2)
+    points = results.points[KEY]
+    assert [(points[p].x, points[p].y) for p in held] == \
+        [(GRID.index_1[i], GRID.index_2[j]) for i, j in profile.held_out]
+    print(f"{len(fit)} fit points, {len(held)} held-out points")
+
+
+def test_split_refuses_held_out_point_on_fit_point(profile):
+    points = characterise.sample_points(SimpleNamespace(profile=profile), GRID)
+    fit, held = library.fit_split(make_results(profile, points), KEY)
+
+    # move the first held-out point onto a fit point
+    moved = list(points)
+    target = points[fit[5]]
+    moved[held[0]] = Point(points[held[0]].name, target.x, target.y)
+    with pytest.raises(StudyError, match="held-out"):
+        library.fit_split(make_results(profile, moved), KEY)
+    print(f"held-out point moved onto fit point {target.name} is refused")
+
+
+def test_split_refuses_missing_held_out_point(profile):
+    points = characterise.sample_points(SimpleNamespace(profile=profile), GRID)
+    with pytest.raises(StudyError, match="held-out"):
+        library.fit_split(make_results(profile, points[:-1]), KEY)
+    print("point list short of one held-out point is refused")
+
+
+# sigma from the fit points alone
+
+def test_held_out_values_do_not_reach_sigma(profile):
+    results = make_results(profile)
+    before = entries(pairs(results))
+    direct_before = library.direct_sigma(results, METHOD, KEY, "cell_rise")
+    _, held = library.fit_split(results, KEY)
+
+    # scale every held-out sample, nominal row too, far from the fit surface
+    for table in results.samples[METHOD][KEY].values():
+        table[:, held] = table[:, held] * 7.0 + 3.0
+    after = entries(pairs(results))
+    assert after.keys() == before.keys()
+    for name in before:
+        assert np.array_equal(before[name], after[name]), name
+
+    # the direct sigma at the held-out points does see them
+    direct_after = library.direct_sigma(results, METHOD, KEY, "cell_rise")
+    assert all(direct_after[point]["late"] != direct_before[point]["late"] for point in direct_before)
+    print(f"{len(before)} sigma tables unchanged by the held-out samples")
+
+
+@pytest.mark.parametrize("sample, fit_index", [(1, 0), (17, 5), (SAMPLES, 15)])
+def test_fit_value_reaches_sigma(profile, sample, fit_index):
+    results = make_results(profile)
+    before = entries(pairs(results))
+    fit, _ = library.fit_split(results, KEY)
+    position = fit[fit_index]
+    point = results.points[KEY][position]
+    i, j = GRID.index_1.index(point.x), GRID.index_2.index(point.y)
+
+    # push one sample at one fit point out to the late tail
+    results.samples[METHOD][KEY]["cell_rise"][sample, position] += 0.5
+    after = entries(pairs(results))
+    late = ("ocv_sigma_cell_rise", "late")
+    assert after[late][i, j] != before[late][i, j]
+    assert all(np.array_equal(before[name], after[name]) for name in before if name[0] == "ocv_sigma_cell_fall")
+    print(f"sample {sample} at {point.name}: late sigma "
+          f"{before[late][i, j] * 1000:.3f} to {after[late][i, j] * 1000:.3f} ps")
+
+
+def test_nominal_fit_value_shifts_no_sigma(profile):
+    results = make_results(profile)
+    before = entries(pairs(results))
+    fit, _ = library.fit_split(results, KEY)
+
+    # a deviation from sample 0 moves every sample alike when the nominal moves
+    results.samples[METHOD][KEY]["cell_rise"][0, fit[3]] += 0.5
+    after = entries(pairs(results))
+    for name in before:
+        np.testing.assert_allclose(after[name], before[name], rtol=1e-9, atol=1e-12)
+    print("shifted nominal at a fit point leaves sigma in place")

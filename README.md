@@ -1,0 +1,43 @@
+# anvil-spread
+
+anvil-spread characterises sequential cells of sky130_fd_sc_hd with ngspice on the sky130A kit and writes Liberty files with LVF sigma tables, early and late. The reference is the kit's own mismatch Monte Carlo (`kit_mc`), and the study compares other statistical methods against it, so that a sign-off engineer can see which sigma to trust.
+
+This release characterises sky130_fd_sc_hd__dfrtp_1 at tt (25 C, 1.8 V): nominal tables of CLK to Q, RESET_B to Q (clear) and D setup and hold, and `kit_mc` LVF sigma on CLK to Q from 200 samples. What is not built yet is listed in `signoff/pending`.
+
+## Commands
+
+On a fresh machine, these two commands do all set-up themselves:
+
+| Command | What it does |
+|---|---|
+| `make study` | Builds the virtual environment, extracts the cells, and runs the CI profile end to end: characterisation, Liberty, the project's own checks and the report. |
+| `make check` | Runs `make study`, the tests (`pytest`) and `signoff run signoff/anvil_spread.toml`. |
+
+The library is written to `build/lib/tt/anvil_spread_kit_mc__tt_025C_1v80.lib` and the report to `build/report/report.md`. Each step can be rerun alone with `anvil-spread characterise`, `liberty`, `check` or `report` (`make characterise` and so on), because every step reads and writes files under `build/`. A deck whose text has not changed is taken from `build/cache/`.
+
+## Tools it needs
+
+| Tool | Use |
+|---|---|
+| ngspice 45 | every simulation, one thread a run |
+| Magic, through `signoff extract` | the C-only extraction of each cell |
+| OpenSTA (`sta`) | the timed-path check |
+| Yosys | the mapping check |
+| `signoff` | the project's sign-off command |
+| Python 3.11 or newer | the study; `make setup` installs numpy, scipy, jinja2 and liberty-parser in `build/venv` |
+
+`signoff` judges the nominal tables and the Liberty syntax against fresh ngspice runs and the kit's tables. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+
+## Checks of its own
+
+`anvil-spread check` runs the project's gates and fails when one misses:
+
+| Check | Compares | Bound |
+|---|---|---|
+| held_out_sigma | each LVF sigma entry at a held-out point with early and late sigma taken straight from the same samples | 1 ps |
+| constraint_values | setup and hold at the centre of the 3 by 3 grid with a bisection on the extraction pasted verbatim | 5% or 2 ps |
+| timed_path | OpenSTA's arrival from dfrtp_1 CLK through Q into the D pin of a second dfrtp_1 with an ngspice run of the same chain | 10% |
+| mapping | Yosys maps a 4-bit counter with asynchronous reset, and every flop becomes dfrtp_1 | all flops |
+| pending_gates | no accuracy gate stands in `signoff/pending` | none |
+
+The design and its review are in `doc/`.
