@@ -117,7 +117,7 @@ def step_check(study, arguments, tally):
             "constraint_values": lambda: constraints.check(study, chosen_plans, path, jobs=arguments.jobs),
             "timed_path": lambda: path_verdict(study, chosen_plans, path, corner),
             "mapping": lambda: mapping_verdict(study, path),
-            "pending_gates": lambda: pending.check(study.root / "signoff" / "pending"),
+            "pending_gates": lambda: pending.check(Path("signoff") / "pending"),
         }
         for name, action in runs.items():
             if only and name not in only:

@@ -66,7 +66,10 @@ def write(study, results_list):
     ran = [(f"cells {', '.join(study.profile.cells)}", "characterised at " + ", ".join(study.profile.corners)),
            (f"methods {', '.join(study.profile.methods)}", f"{study.profile.samples} samples"),
            ("LVF sigma on " + ", ".join(study.profile.sigma_arcs), "fit at grid indices "
-            + ", ".join(str(index) for index in study.profile.fit) + " in both axes"),
+            + ", ".join(str(index) for index in study.profile.fit) + " in both axes"
+            + "".join(f", with the midpoints of {axis} indices " + " and ".join(f"{low}-{high}" for low, high in pairs)
+                      for axis, pairs in (("slew", study.profile.fit_midpoints_1),
+                                          ("load", study.profile.fit_midpoints_2)) if pairs)),
            ("held-out points " + ", ".join(str(tuple(point)) for point in study.profile.held_out), "checked")]
     lines += _table(["Part", "Status"], ran + ([] if study.profile.name == "full" else FULL_ONLY)) + [""]
 

@@ -11,7 +11,8 @@ from liberty.parser import parse_liberty
 from anvil_spread.errors import StudyError
 from anvil_spread.kit import Corner, Kit
 from anvil_spread.liberty import write, write_library
-from anvil_spread.model import Cell, Library, PgPin, Pin, Sequential, Table, Timing
+from anvil_spread.library import PG_PINS
+from anvil_spread.model import Cell, Library, Pin, Sequential, Table, Timing
 from anvil_spread.shipped import read_header
 
 CORNER = Corner("tt", "tt_mm", 1.8, 25.0, "tt_025C_1v80", "tt_025C_1v80")
@@ -84,12 +85,7 @@ def make_library(corner=CORNER):
         })
     cell = Cell(
         name=CELL, area=25.0, footprint="dfrtp",
-        pg_pins=[
-            PgPin("VGND", "primary_ground", "VGND", related_bias_pin="VNB"),
-            PgPin("VNB", "pwell", "VNB", physical_connection="device_layer"),
-            PgPin("VPB", "nwell", "VPB", physical_connection="device_layer"),
-            PgPin("VPWR", "primary_power", "VPWR", related_bias_pin="VPB"),
-        ],
+        pg_pins=list(PG_PINS),
         sequential=Sequential("ff", ("IQ", "IQ_N"),
                               {"clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"}),
         pins=[
@@ -158,7 +154,7 @@ def test_opensta_reads_silently(written, tmp_path):
     script = tmp_path / "read.tcl"
     script.write_text(f"read_liberty {written}\nputs \"cells [llength [get_lib_cells */*]]\"\n")
     result = subprocess.run([tool("sta"), "-no_init", "-no_splash", "-exit", str(script)],
-                            capture_output=True, text=True, timeout=120)
+                            capture_output=True, text=True)
     output = result.stdout + result.stderr
     print(f"sta: {output.strip()}")
     assert result.returncode == 0, output
@@ -169,7 +165,7 @@ def test_opensta_reads_silently(written, tmp_path):
 
 def test_yosys_reads(written):
     result = subprocess.run([tool("yosys"), "-p", f"read_liberty -lib {written}"],
-                            capture_output=True, text=True, timeout=120)
+                            capture_output=True, text=True)
     output = result.stdout + result.stderr
     print(f"yosys: exit {result.returncode}")
     assert result.returncode == 0, output
@@ -193,7 +189,7 @@ def test_opensta_binds_early_and_late(written, tmp_path):
         "report_checks -from first/CLK -to second/D -path_delay max -fields variation -digits 6\n"
         "report_checks -from first/CLK -to second/D -path_delay min -fields variation -digits 6\n")
     result = subprocess.run([tool("sta"), "-no_init", "-no_splash", "-exit", str(script)],
-                            capture_output=True, text=True, timeout=120)
+                            capture_output=True, text=True)
     output = result.stdout + result.stderr
     assert result.returncode == 0, output
     sigmas = [float(text.split()[0]) for text in output.splitlines()

@@ -8,19 +8,13 @@ from anvil_spread.checks import mapping
 from anvil_spread.errors import RunError, StudyError
 from anvil_spread.kit import Corner, Kit
 from anvil_spread.liberty import write
-from anvil_spread.model import Cell, Library, PgPin, Pin, Sequential
+from anvil_spread.library import PG_PINS
+from anvil_spread.model import Cell, Library, Pin, Sequential
 from anvil_spread.shipped import read_header
 
 CORNER = Corner("tt", "tt_mm", 1.8, 25.0, "tt_025C_1v80", "tt_025C_1v80")
 DFRTP = "sky130_fd_sc_hd__dfrtp_1"
 DFXTP = "sky130_fd_sc_hd__dfxtp_1"
-
-PG_PINS = [
-    PgPin("VGND", "primary_ground", "VGND", related_bias_pin="VNB"),
-    PgPin("VNB", "pwell", "VNB", physical_connection="device_layer"),
-    PgPin("VPB", "nwell", "VPB", physical_connection="device_layer"),
-    PgPin("VPWR", "primary_power", "VPWR", related_bias_pin="VPB"),
-]
 
 
 def flop(name, clear):

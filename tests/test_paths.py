@@ -9,7 +9,8 @@ from anvil_spread.checks import paths
 from anvil_spread.errors import RunError, StudyError
 from anvil_spread.kit import Corner, Kit
 from anvil_spread.liberty import write
-from anvil_spread.model import Cell, Library, PgPin, Pin, Sequential, Table, Timing
+from anvil_spread.library import PG_PINS
+from anvil_spread.model import Cell, Library, Pin, Sequential, Table, Timing
 from anvil_spread.runner import Deck
 from anvil_spread.shipped import read_header
 
@@ -55,12 +56,7 @@ def make_library():
         })
     cell = Cell(
         name=CELL, area=25.0, footprint="dfrtp",
-        pg_pins=[
-            PgPin("VGND", "primary_ground", "VGND", related_bias_pin="VNB"),
-            PgPin("VNB", "pwell", "VNB", physical_connection="device_layer"),
-            PgPin("VPB", "nwell", "VPB", physical_connection="device_layer"),
-            PgPin("VPWR", "primary_power", "VPWR", related_bias_pin="VPB"),
-        ],
+        pg_pins=list(PG_PINS),
         sequential=Sequential("ff", ("IQ", "IQ_N"),
                               {"clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"}),
         pins=[

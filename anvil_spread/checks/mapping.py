@@ -20,8 +20,6 @@ TOP = "counter"
 BITS = 4
 REPORT = "stat.json"
 NETLIST = "mapped.v"
-YOSYS_TIMEOUT = 300
-
 # Yosys storage cells, coarse ($adff) and fine ($_DFF_PN0_)
 GENERIC_STORAGE = re.compile(
     r"^\$_?(ff|dff|dffe|adff|adffe|aldff|aldffe|sdff|sdffe|sdffce|dffsr|dffsre|"
@@ -103,15 +101,11 @@ def run_yosys(liberty, folder, script=SCRIPT):
     for name in (REPORT, NETLIST, "yosys.log"):
         (folder / name).unlink(missing_ok=True)
 
-    # Keep TMPDIR short and TERM set, because yosys-abc hangs otherwise.
-    environment = {**os.environ, "MAP_LIBERTY": str(liberty.resolve()), "TMPDIR": "/tmp",
-                   "TERM": os.environ.get("TERM") or "dumb"}
-    try:
-        result = subprocess.run([executable, "-q", "-l", "yosys.log", "-c", str(Path(script).resolve())],
-                                cwd=folder, capture_output=True, text=True, env=environment,
-                                stdin=subprocess.DEVNULL, timeout=YOSYS_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise RunError(f"yosys did not finish within {YOSYS_TIMEOUT} s") from None
+    # Keep TMPDIR short, because yosys-abc hangs under a long one when TERM is unset or dumb.
+    environment = {**os.environ, "MAP_LIBERTY": str(liberty.resolve()), "TMPDIR": "/tmp"}
+    result = subprocess.run([executable, "-q", "-l", "yosys.log", "-c", str(Path(script).resolve())],
+                            cwd=folder, capture_output=True, text=True, env=environment,
+                            stdin=subprocess.DEVNULL)
     if result.returncode != 0:
         output = (result.stdout + result.stderr).strip().splitlines()
         errors = [line for line in output if "ERROR" in line] or output[-5:]

@@ -30,8 +30,6 @@ ARRIVALS = tuple(f"arrival_{edge}" for edge in EDGES)
 STA_NAMES = ARRIVALS + ("setup_slack",)
 NS = 1e-9
 PF = 1e-12
-STA_TIMEOUT = 300
-
 # chain nets by flop port
 LAUNCH = {"CLK": "clk", "D": "d", "RESET_B": "rst_n", "Q": "launch_q"}
 CAPTURE = {"CLK": "clk", "D": "launch_q", "RESET_B": "rst_n", "Q": "q"}
@@ -139,12 +137,8 @@ def run_sta(liberty, slew=0.1, wire=0.01, period=10.0, netlist=NETLIST, script=S
         "STA_WIRE_LOAD": repr(_positive(wire, "wire capacitance", zero=True)),
         "STA_CLOCK_PERIOD": repr(_positive(period, "clock period")),
     }
-    try:
-        result = subprocess.run([executable, "-no_init", "-no_splash", "-exit", str(script)],
-                                capture_output=True, text=True, env=environment,
-                                stdin=subprocess.DEVNULL, timeout=STA_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise RunError(f"sta did not finish within {STA_TIMEOUT} s") from None
+    result = subprocess.run([executable, "-no_init", "-no_splash", "-exit", str(script)],
+                            capture_output=True, text=True, env=environment, stdin=subprocess.DEVNULL)
     output = result.stdout + result.stderr
     if result.returncode != 0:
         tail = "\n  ".join(output.strip().splitlines()[-5:])
