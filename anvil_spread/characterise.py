@@ -2,7 +2,6 @@
 
 import re
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import numpy as np
 
@@ -13,7 +12,7 @@ from .decks import render
 from .errors import StudyError
 from .kit import Kit
 from .model import Table
-from .runner import Cache, Deck
+from .runner import Cache, Deck, run
 
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 GRID_TABLE = {"edge": "cell_rise", "clear": "cell_fall", "constraint": "rise_constraint"}
@@ -40,10 +39,7 @@ def section_lines(kit, corner, mc):
 
 def frame(kit, corner, cell, netlist_text, label, seed, mc, blocks, title=None):
     """One whole deck around the cell: models, supplies, sources, loads and control blocks."""
-    ports = netlists.parse(netlist_text, label).ports if netlist_text.lstrip().startswith(("*", ".subckt")) \
-        and ".subckt" in netlist_text else None
-    if ports is None:
-        raise StudyError(f"{label}: netlist text has no .subckt")
+    ports = netlists.parse(netlist_text, label).ports
     for pin in list(cell.pins) + list(SUPPLIES):
         if pin not in ports:
             raise StudyError(f"{label}: extraction of {cell.name} lacks port {pin}")
@@ -81,11 +77,16 @@ class CellPlan:
     fit: dict = field(default_factory=dict)       # arc key -> (fit index_1, fit index_2, held-out points)
 
     @property
+    def nominal_decks(self):
+        return [deck for entries in self.nominal.values() for deck, _ in entries] + [self.capacitance]
+
+    @property
+    def sample_decks(self):
+        return [deck for entries in self.samples.values() for deck, _ in entries]
+
+    @property
     def decks(self):
-        found = [deck for entries in self.nominal.values() for deck, _ in entries]
-        found.append(self.capacitance)
-        found += [deck for entries in self.samples.values() for deck, _ in entries]
-        return found
+        return self.nominal_decks + self.sample_decks
 
 
 def context_for(study, kit, corner, grids):
@@ -248,12 +249,10 @@ def gather(cell_plan, measurements):
 
 
 def characterise(study, jobs=None, tally=None):
-    from .runner import run
-
     kit = Kit(study.kit)
     plans = plan(study, kit)
-    nominal = [deck for cell_plan in plans for deck in cell_plan.decks if "/kit_mc/" not in deck.label]
-    sampled = [deck for cell_plan in plans for deck in cell_plan.decks if "/kit_mc/" in deck.label]
-    run(nominal, study.build, jobs=jobs, tally=tally, part="nominal tables")
-    run(sampled, study.build, jobs=jobs, tally=tally, part="kit_mc samples")
+    run([deck for cell_plan in plans for deck in cell_plan.nominal_decks], study.build, jobs=jobs, tally=tally,
+        part="nominal tables")
+    run([deck for cell_plan in plans for deck in cell_plan.sample_decks], study.build, jobs=jobs, tally=tally,
+        part="kit_mc samples")
     return plans

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from . import tables
+from . import stats, tables
 from .errors import StudyError
 from .model import Cell, Library, PgPin, Pin, Sequential, Table, Timing
 
@@ -105,8 +105,6 @@ def build_library(all_results, method, corner, kit, generator):
 
 def direct_sigma(results, method, key, table):
     """Early and late sigma straight from the samples at each held-out point."""
-    from . import stats
-
     _, held = fit_split(results, key)
     values = results.samples[method][key][table]
     points = results.points[key]

@@ -2,7 +2,7 @@
 
 from ..decks import render
 from ..errors import StudyError
-from ..stimulus import Waveform, steady
+from ..stimulus import Waveform
 from . import NS, PF, Block, number, settle, transient
 
 TABLES = ("cell_fall", "fall_transition")
