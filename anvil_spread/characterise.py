@@ -37,7 +37,7 @@ def section_lines(kit, corner, mc):
     return lines
 
 
-def frame(kit, corner, cell, netlist_text, label, seed, mc, blocks, title=None):
+def frame(kit, corner, cell, netlist_text, label, seed, mc, blocks, title=None, options=""):
     """One whole deck around the cell: models, supplies, sources, loads and control blocks."""
     ports = netlists.parse(netlist_text, label).ports
     for pin in list(cell.pins) + list(SUPPLIES):
@@ -48,7 +48,7 @@ def frame(kit, corner, cell, netlist_text, label, seed, mc, blocks, title=None):
         corner=corner, model_hash=kit.model_hash(corner), section=section_lines(kit, corner, mc),
         seed=seed, netlist=netlist_text.rstrip("\n"), dut_nodes=" ".join(port.lower() for port in ports),
         inputs=[pin.lower() for pin in cell.inputs], outputs=[pin.lower() for pin in cell.outputs],
-        blocks=[block.text for block in blocks])
+        blocks=[block.text for block in blocks], options=options)
 
 
 def with_midpoints(axis):
@@ -73,12 +73,13 @@ class CellPlan:
     axes: dict                                    # arc key -> (index_1, index_2) of the nominal table
     nominal: dict = field(default_factory=dict)   # arc key -> [(deck, points)]
     capacitance: Deck = None
+    leakage: Deck = None
     samples: dict = field(default_factory=dict)   # method -> [(deck, {arc key: points})]
     fit: dict = field(default_factory=dict)       # arc key -> (fit index_1, fit index_2, held-out points)
 
     @property
     def nominal_decks(self):
-        return [deck for entries in self.nominal.values() for deck, _ in entries] + [self.capacitance]
+        return [deck for entries in self.nominal.values() for deck, _ in entries] + [self.capacitance, self.leakage]
 
     @property
     def sample_decks(self):
@@ -135,6 +136,12 @@ def plan_cell(study, kit, corner, cell):
     block = arcs.kind("capacitance").block(cell, context)
     label = f"{prefix}/nominal/capacitance"
     result.capacitance = Deck(label, frame(kit, corner, cell, netlist_text, label, 1, 0, [block]), block.names)
+
+    # Measure leakage with gmin at 1e-15 S, because the default gmin adds tens of pW through every node.
+    block = arcs.kind("leakage").block(cell, context)
+    label = f"{prefix}/nominal/leakage"
+    result.leakage = Deck(label, frame(kit, corner, cell, netlist_text, label, 1, 0, [block], options="gmin=1e-15"),
+                          block.names)
 
     # kit Monte Carlo, one deck a sample with fit and held-out points
     sigma_arcs = [arc for arc in cell.arcs if study.profile.carries_sigma(arc) and arc.kind == "edge"]
@@ -209,13 +216,14 @@ class CellResults:
     plan: CellPlan
     nominal: dict        # arc key -> {table: Table}
     capacitance: dict    # pin -> {rise_capacitance, fall_capacitance} in pF
+    leakage: dict        # when -> leakage power in nW
     samples: dict        # method -> arc key -> table -> array (samples + 1, points); row 0 is nominal
     points: dict         # arc key -> [Point] of the sample decks
     delvto: dict         # method -> array (samples, instances) in V
 
 
 def gather(cell_plan, measurements):
-    results = CellResults(cell_plan, {}, {}, {}, {}, {})
+    results = CellResults(cell_plan, {}, {}, {}, {}, {}, {})
     for arc in cell_plan.cell.arcs:
         module = arcs.kind(arc.kind)
         index_1, index_2 = cell_plan.axes[arc.key]
@@ -229,6 +237,7 @@ def gather(cell_plan, measurements):
             for table, by_point in values.items()}
     results.capacitance = arcs.kind("capacitance").collect(
         cell_plan.cell, measurements[cell_plan.capacitance.label])
+    results.leakage = arcs.kind("leakage").collect(cell_plan.cell, measurements[cell_plan.leakage.label])
     for method, entries in cell_plan.samples.items():
         by_arc = {}
         shifts = []

@@ -69,6 +69,8 @@ def from_header(header, corner):
     load_unit = header.attribute("capacitive_load_unit")
     if _number(load_unit[0]) != 1.0 or str(load_unit[1]).strip('"').lower() != "pf":
         raise KitError(f"{header.name}: capacitive_load_unit is not 1 pf")
+    if str(header.attribute("leakage_power_unit")).strip('"') != "1nW":
+        raise KitError(f"{header.name}: leakage_power_unit is not 1nW")
     voltage = _number(header.attribute("nom_voltage"))
     temperature = _number(header.attribute("nom_temperature"))
     if abs(voltage - corner.vdd) > 1e-9 or abs(temperature - corner.temp) > 1e-9:

@@ -38,6 +38,7 @@ class CellConfig:
     sequential: dict
     reset: dict
     capacitance_state: dict = field(default_factory=dict)
+    leakage_states: list = field(default_factory=list)
     arcs: list = field(default_factory=list)
 
     @property
@@ -104,7 +105,8 @@ def load_cell(root, short):
         cell = CellConfig(short=short, name=record["name"], footprint=record.get("footprint", ""),
                           pins=record["pins"], sequential=record.get("sequential", {}),
                           reset=record.get("reset", {}),
-                          capacitance_state=record.get("capacitance_state", {}))
+                          capacitance_state=record.get("capacitance_state", {}),
+                          leakage_states=list(record.get("leakage", {}).get("states", [])))
         for entry in record.get("arc", []):
             cell.arcs.append(Arc(
                 cell=short, kind=entry["kind"], pin=entry["pin"], related_pin=entry["related_pin"],

@@ -379,6 +379,15 @@ def _cell_lines(cell, templates, depth):
         lines.append(f"{inner}cell_footprint : {_quote(cell.footprint)};")
     lines += [_cell_attribute(name, value, depth + 1) for name, value in cell.attributes.items()]
 
+    # leakage by state and its mean
+    for when, value in cell.leakage_power:
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise StudyError(f"cell {cell.name}: leakage_power {value!r} when {when} is not a number of 0 or more")
+        lines += [f"{inner}leakage_power () {{", f"{inner}{INDENT}value : {_number(value)};",
+                  f"{inner}{INDENT}when : {_quote(when)};", f"{inner}}}"]
+    if cell.leakage_power:
+        lines.append(f"{inner}cell_leakage_power : {_number(cell.cell_leakage_power)};")
+
     # pg pins in full
     for pg_pin in cell.pg_pins:
         lines.append(f"{inner}pg_pin ({_quote(pg_pin.name)}) {{")

@@ -91,7 +91,8 @@ def build_cell(results, method, area):
         attributes = {name: value for name, value in config.sequential.items() if name not in ("kind", "names")}
         sequential = Sequential(config.sequential["kind"], tuple(config.sequential["names"]), attributes)
     return Cell(name=config.name, area=area, pg_pins=list(PG_PINS), pins=list(pins.values()),
-                sequential=sequential, footprint=config.footprint)
+                sequential=sequential, footprint=config.footprint,
+                leakage_power=list(results.leakage.items()))
 
 
 def build_library(all_results, method, corner, kit, generator):

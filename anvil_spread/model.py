@@ -82,6 +82,14 @@ class Cell:
     sequential: Sequential = None
     footprint: str = ""
     attributes: dict = field(default_factory=dict)  # extra cell attributes, written as given
+    leakage_power: list = field(default_factory=list)  # (when, value in the library's leakage unit)
+
+    @property
+    def cell_leakage_power(self):
+        """The mean over the leakage states, or None without any."""
+        if not self.leakage_power:
+            return None
+        return sum(value for _, value in self.leakage_power) / len(self.leakage_power)
 
 
 @dataclass

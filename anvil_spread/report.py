@@ -95,6 +95,9 @@ def write(study, results_list):
         lines += _table(["Pin", "rise_capacitance (fF)", "fall_capacitance (fF)"],
                         [(pin, f"{values['rise_capacitance'] * 1000:.3f}",
                           f"{values['fall_capacitance'] * 1000:.3f}") for pin, values in capacitance.items()])
+        lines += ["", "Leakage is the power of every source at the end of a 20 us hold, with gmin at 1e-15 S.", ""]
+        lines += _table(["when", "leakage_power (pW)"],
+                        [(when, f"{value * 1000:.2f}") for when, value in results.leakage.items()])
         lines.append("")
 
     # sigma at held-out points

@@ -66,7 +66,7 @@ def number(measurements, name):
     return value
 
 
-KINDS = ("edge", "clear", "constraint", "capacitance", "delvto")
+KINDS = ("edge", "clear", "constraint", "capacitance", "leakage", "delvto")
 
 
 def kind(name):

@@ -14,7 +14,8 @@ vvpwr vpwr 0 {{ corner.vdd }}
 {% for pin in inputs %}v{{ pin }} {{ pin }} 0 pwl(0 0 1 0)
 {% endfor %}{% for pin in outputs %}cload_{{ pin }} {{ pin }} 0 1f
 {% endfor %}.option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.8e-09
-.control
+{% if options %}.option {{ options }}
+{% endif %}.control
 {% for block in blocks %}{{ block }}
 {% endfor %}.endc
 .end

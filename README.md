@@ -2,7 +2,7 @@
 
 anvil-spread characterises sequential cells of sky130_fd_sc_hd with ngspice on the sky130A kit and writes Liberty files with LVF sigma tables, early and late. The reference is the kit's own mismatch Monte Carlo (`kit_mc`), and the study compares other statistical methods against it, so that a sign-off engineer can see which sigma to trust.
 
-This release characterises sky130_fd_sc_hd__dfrtp_1 at tt (25 C, 1.8 V): nominal tables of CLK to Q, RESET_B to Q (clear) and D setup and hold, and `kit_mc` LVF sigma on CLK to Q from 200 samples. What is not built yet is listed in `signoff/pending`.
+This release characterises sky130_fd_sc_hd__dfrtp_1 at tt (25 C, 1.8 V): nominal tables of CLK to Q, RESET_B to Q (clear) and D setup and hold, pin capacitance, leakage in 12 states, and `kit_mc` LVF sigma on CLK to Q from 200 samples. What is not built yet is listed in `signoff/pending`.
 
 ## Commands
 

@@ -34,6 +34,7 @@ Each arc kind has one deck template in `anvil_spread/decks/` and one module in `
 | clear | `clear.sp.j2` | asynchronous clear to output in every side state; the slowest state is written |
 | constraint | `constraint.sp.j2` | setup and hold by bisection inside the deck |
 | capacitance | `capacitance.sp.j2` | rise and fall pin capacitance as charge over swing |
+| leakage | `leakage.sp.j2` | the power of every source in each leakage state, at the end of a 20 us hold with gmin at 1e-15 S |
 | delvto | `delvto.sp.j2` | the threshold shift the kit drew for every nfet_01v8 and pfet_01v8_hvt |
 
 The input edge is the library's driver waveform, a straight ramp whose 20 to 80% time is the slew. Simulator options and the `.spiceinit` settings are those of the sign-off decks. A transient has a fixed count of 500 time steps, with the largest step ten of them. Every measurement is printed as `name = value`, and a run with any expected value missing or not a number fails and is kept under `build/failed/` with its log.
