@@ -31,7 +31,7 @@ The plan of the study was reviewed before it was built. Each finding below gives
      - The first CI budget counted about a third of the work and needed 100 to 130 minutes on 2 cores.
      - high
      - Budgets are counted in transients, CI signs off one library on the CI cells with LVF only where CI checks it, and each fault is planted once.
-     - ``.ci/run`` prints the core-seconds of each part of the CI profile and fails above 4,800. Its run in a clean clone took 3,462 core-seconds in all, of which the 201 ``kit_mc`` decks took 2,913 (0.52 core-seconds a transient, against the 0.15 to 0.2 the budget assumed). The table is in ``doc/ci_report.md``.
+     - ``.ci/run`` prints the core-seconds of each part of the CI profile and fails above 4,800. Its run in a clean clone at commit 58c4e7c took 3,460 core-seconds in all, of which the 201 ``kit_mc`` decks took 2,951 (0.52 core-seconds a transient, against the 0.15 to 0.2 the budget assumed). The table is in ``doc/ci_report.md``.
    * - 5
      - Constraint sigma fitted at one corner leaves 8 of 9 entries extrapolated, wrong by tens of ps.
      - high

@@ -1,0 +1,105 @@
+<!-- Generated: build/report/report.md of `.ci/run` in a clean clone at commit 58c4e7c, with the core-seconds table and the sign-off verdict that .ci/run printed in the same run. -->
+
+# anvil-spread report, profile ci
+
+Made by `anvil-spread report --profile ci` at commit 58c4e7c on 2026-12-19 22:20 UTC, from the decks of `anvil-spread characterise` cached in build/cache.
+
+## What this run covers
+
+| Part | Status |
+|---|---|
+| cells dfrtp_1 | characterised at tt |
+| methods kit_mc | 200 samples |
+| LVF sigma on dfrtp_1:Q:CLK:rising_edge | fit at grid indices 0, 2, 4, 6 in both axes, with the midpoints of slew indices 2-4 and 4-6 |
+| held-out points (1, 1), (3, 5), (5, 3), (5, 5) | checked |
+| cells sdfxtp_2, edfxtp_1, dlxtn_1, dlclkp_4, sdlclkp_2 | not characterised yet |
+| methods gauss_vt, corr_gauss, gld, sensitivity and their libraries | not built yet |
+| device study, Stolk's constant, model playback | not built yet |
+| LVF sigma on RESET_B to Q and on constraints | not built yet |
+| held-out points (1, 5), (3, 3), (5, 1), (1, 3), (3, 1) | full study only |
+| ss and ff corners | next release |
+
+## Checks
+
+| Check | Corner | Status | Result |
+|---|---|---|---|
+| constraint_values | tt | pass | 4 of 4 centre values within 5% or 2 ps of a direct bisection on the pasted extraction |
+| held_out_sigma | tt | pass | 32 of 32 entries within 1 ps; worst dfrtp_1:Q:CLK:rising_edge/ocv_sigma_cell_rise/early/g5_5 at -0.386 ps |
+| mapping | tt | pass | 4 sky130_fd_sc_hd__dfrtp_1 for 4 counter bits |
+| pending_gates | tt | pass | no accuracy gate stands on signoff/pending (28 rows read) |
+| timed_path | tt | pass | dfrtp_1 CLK to Q into a second dfrtp_1 D with 12 fF of wire, clock slew 0.08 ns: worst arrival_rise +0.42% against 10% |
+
+## Nominal tables
+
+- dfrtp_1:Q:CLK:rising_edge cell_rise: 13 by 13 points, 300.2 to 1825.7 ps
+- dfrtp_1:Q:CLK:rising_edge rise_transition: 13 by 13 points, 32.5 to 1858.3 ps
+- dfrtp_1:Q:CLK:rising_edge cell_fall: 13 by 13 points, 346.9 to 1166.1 ps
+- dfrtp_1:Q:CLK:rising_edge fall_transition: 13 by 13 points, 29.9 to 750.4 ps
+- dfrtp_1:Q:RESET_B:clear cell_fall: 13 by 13 points, 160.5 to 1350.1 ps
+- dfrtp_1:Q:RESET_B:clear fall_transition: 13 by 13 points, 31.9 to 750.3 ps
+- dfrtp_1:D:CLK:setup_rising rise_constraint: 3 by 3 points, -3.7 to 267.7 ps
+- dfrtp_1:D:CLK:setup_rising fall_constraint: 3 by 3 points, -57.1 to 667.6 ps
+- dfrtp_1:D:CLK:hold_rising rise_constraint: 3 by 3 points, -187.9 to 24.9 ps
+- dfrtp_1:D:CLK:hold_rising fall_constraint: 3 by 3 points, -463.3 to 138.4 ps
+
+| Pin | rise_capacitance (fF) | fall_capacitance (fF) |
+|---|---|---|
+| CLK | 2.070 | 2.069 |
+| D | 2.150 | 2.150 |
+| RESET_B | 3.787 | 3.742 |
+
+Leakage is the power of every source at the end of a 20 us hold, with gmin at 1e-15 S.
+
+| when | leakage_power (pW) |
+|---|---|
+| !RESET_B&!CLK&!D&!Q | 17.96 |
+| !RESET_B&!CLK&D&!Q | 19.56 |
+| !RESET_B&CLK&!D&!Q | 15.43 |
+| !RESET_B&CLK&D&!Q | 23.58 |
+| RESET_B&!CLK&!D&!Q | 16.75 |
+| RESET_B&!CLK&D&!Q | 20.00 |
+| RESET_B&CLK&!D&!Q | 13.24 |
+| RESET_B&CLK&D&!Q | 21.36 |
+| RESET_B&!CLK&!D&Q | 19.73 |
+| RESET_B&!CLK&D&Q | 19.34 |
+| RESET_B&CLK&!D&Q | 17.06 |
+| RESET_B&CLK&D&Q | 25.03 |
+
+## Sigma at the held-out points
+
+Early and late sigma come straight from the samples at each held-out point. The interval is the 95% bootstrap interval of late minus early (2000 resamples, fixed seed).
+
+| Arc | Table | Point | Slew (ns) | Load (pF) | Early (ps) | Late (ps) | Plain (ps) | Mean shift (ps) | Late - early (ps) | 95% interval (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| dfrtp_1:Q:CLK:rising_edge | cell_rise | g1_1 | 0.02305 | 0.001327 | 11.02 | 13.10 | 11.12 | +0.61 | +2.09 | -1.58 to +6.18 (holds zero) |
+| dfrtp_1:Q:CLK:rising_edge | cell_rise | g3_5 | 0.1225 | 0.06588 | 17.77 | 19.27 | 17.70 | +0.71 | +1.49 | -4.18 to +6.45 (holds zero) |
+| dfrtp_1:Q:CLK:rising_edge | cell_rise | g5_3 | 0.6507 | 0.009351 | 36.16 | 40.14 | 37.77 | -1.19 | +3.97 | -9.55 to +15.23 (holds zero) |
+| dfrtp_1:Q:CLK:rising_edge | cell_rise | g5_5 | 0.6507 | 0.06588 | 37.39 | 38.93 | 39.08 | -0.97 | +1.54 | -9.62 to +13.15 (holds zero) |
+| dfrtp_1:Q:CLK:rising_edge | rise_transition | g1_1 | 0.02305 | 0.001327 | 0.87 | 0.84 | 0.87 | +0.07 | -0.03 | -0.30 to +0.20 (holds zero) |
+| dfrtp_1:Q:CLK:rising_edge | rise_transition | g3_5 | 0.1225 | 0.06588 | 16.03 | 16.56 | 15.60 | +0.86 | +0.54 | -4.05 to +4.68 (holds zero) |
+| dfrtp_1:Q:CLK:rising_edge | rise_transition | g5_3 | 0.6507 | 0.009351 | 2.49 | 2.40 | 2.39 | +0.20 | -0.09 | -0.82 to +0.56 (holds zero) |
+| dfrtp_1:Q:CLK:rising_edge | rise_transition | g5_5 | 0.6507 | 0.06588 | 16.03 | 16.53 | 15.61 | +0.77 | +0.50 | -4.13 to +4.67 (holds zero) |
+| dfrtp_1:Q:CLK:rising_edge | cell_fall | g1_1 | 0.02305 | 0.001327 | 9.66 | 10.25 | 9.54 | +1.42 | +0.58 | -2.23 to +3.69 (holds zero) |
+| dfrtp_1:Q:CLK:rising_edge | cell_fall | g3_5 | 0.1225 | 0.06588 | 18.40 | 18.33 | 18.01 | +2.86 | -0.07 | -5.25 to +4.80 (holds zero) |
+| dfrtp_1:Q:CLK:rising_edge | cell_fall | g5_3 | 0.6507 | 0.009351 | 39.24 | 35.24 | 37.66 | -0.08 | -4.00 | -17.45 to +8.68 (holds zero) |
+| dfrtp_1:Q:CLK:rising_edge | cell_fall | g5_5 | 0.6507 | 0.06588 | 42.01 | 38.78 | 40.51 | +1.46 | -3.23 | -18.35 to +11.35 (holds zero) |
+| dfrtp_1:Q:CLK:rising_edge | fall_transition | g1_1 | 0.02305 | 0.001327 | 0.88 | 0.94 | 0.93 | +0.03 | +0.06 | -0.19 to +0.34 (holds zero) |
+| dfrtp_1:Q:CLK:rising_edge | fall_transition | g3_5 | 0.1225 | 0.06588 | 13.07 | 12.59 | 13.22 | +2.37 | -0.47 | -3.86 to +2.97 (holds zero) |
+| dfrtp_1:Q:CLK:rising_edge | fall_transition | g5_3 | 0.6507 | 0.009351 | 1.90 | 2.25 | 1.96 | +0.45 | +0.35 | -0.26 to +0.87 (holds zero) |
+| dfrtp_1:Q:CLK:rising_edge | fall_transition | g5_5 | 0.6507 | 0.06588 | 13.08 | 12.55 | 13.21 | +2.27 | -0.53 | -3.92 to +2.93 (holds zero) |
+
+## CI run
+
+The figures above come from one run of `.ci/run` in a clean clone at commit 58c4e7c, with an empty HOME, on this machine (8 cores, `--jobs 8`). `signoff run signoff/anvil_spread.toml` ended with `SIGNOFF OPEN anvil_spread (not signed off): 5 passed; open: liberty; not applicable: lock, spec, goals`: the reference median was 5.18% over 1014 entries (at most 10), 23 of 23 arcs items passed, and both faults were caught. Only the ss and ff corners stand open. The lock check was not applicable there, because the clone had no shared lock folder beside it; in the working copy it passes.
+
+| Part | Core-s |
+|---|---|
+| check | 19 |
+| kit_mc samples | 2951 |
+| liberty | 4 |
+| nominal tables | 389 |
+| report | 11 |
+| signoff extract | 3 |
+| pytest | 27 |
+| signoff run | 56 |
+| total | 3460 |
