@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from . import arcs, netlist as netlists, shipped
-from .arcs import Context, Point
+from .arcs import SUPPLIES, Context, Point
 from .conditions import from_header
 from .decks import render
 from .errors import StudyError
@@ -14,7 +14,6 @@ from .kit import Kit
 from .model import Table
 from .runner import Cache, Deck, run
 
-SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 GRID_TABLE = {"edge": "cell_rise", "clear": "cell_fall", "constraint": "rise_constraint"}
 
 

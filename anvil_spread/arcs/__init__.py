@@ -9,6 +9,7 @@ from ..errors import RunError, StudyError
 NS = 1e-9
 PF = 1e-12
 STEPS = 500  # time steps of a transient; the largest step is ten of them
+SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 
 
 @dataclass(frozen=True)

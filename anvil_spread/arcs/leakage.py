@@ -5,7 +5,7 @@ import re
 from ..decks import render
 from ..errors import StudyError
 from ..stimulus import Waveform
-from . import NS, Block, number
+from . import NS, SUPPLIES, Block, number
 
 SET = 0.6        # ns; the state's inputs are applied here
 HOLD = 20000.0   # ns; the subthreshold currents of a stored state settle within microseconds
@@ -59,7 +59,7 @@ def schedule(cell, when, context):
 
 def block(cell, context):
     states = [schedule(cell, when, context) for when in cell.leakage_states]
-    sources = [(f"v{supply.lower()}", supply.lower()) for supply in ("VGND", "VNB", "VPB", "VPWR")]
+    sources = [(f"v{supply.lower()}", supply.lower()) for supply in SUPPLIES]
     sources += [(f"v{pin.lower()}", pin.lower()) for pin in cell.inputs]
     text = render("leakage.sp.j2", states=states, sources=sources, step=f"{0.01 * NS:.6e}",
                   stop=f"{HOLD * NS:.6e}", max_step=f"{HOLD / 20 * NS:.6e}")

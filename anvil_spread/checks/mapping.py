@@ -20,6 +20,7 @@ TOP = "counter"
 BITS = 4
 REPORT = "stat.json"
 NETLIST = "mapped.v"
+
 # Yosys storage cells, coarse ($adff) and fine ($_DFF_PN0_)
 GENERIC_STORAGE = re.compile(
     r"^\$_?(ff|dff|dffe|adff|adffe|aldff|aldffe|sdff|sdffe|sdffce|dffsr|dffsre|"

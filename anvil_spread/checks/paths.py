@@ -30,6 +30,7 @@ ARRIVALS = tuple(f"arrival_{edge}" for edge in EDGES)
 STA_NAMES = ARRIVALS + ("setup_slack",)
 NS = 1e-9
 PF = 1e-12
+
 # chain nets by flop port
 LAUNCH = {"CLK": "clk", "D": "d", "RESET_B": "rst_n", "Q": "launch_q"}
 CAPTURE = {"CLK": "clk", "D": "launch_q", "RESET_B": "rst_n", "Q": "q"}
