@@ -7,6 +7,7 @@ import numpy as np
 
 from . import arcs, netlist as netlists, shipped
 from .arcs import SUPPLIES, Context, Point
+from .arcs.search import Start
 from .conditions import from_header
 from .decks import render
 from .errors import StudyError
@@ -14,7 +15,20 @@ from .kit import Kit
 from .model import Table
 from .runner import Cache, Deck, run
 
-GRID_TABLE = {"edge": "cell_rise", "clear": "cell_fall", "constraint": "rise_constraint"}
+GRID_TABLE = {"edge": "cell_rise", "clear": "cell_fall"}
+SEARCHES = ("constraint", "pulse")   # kinds searched inside the deck, one deck a point
+TRAN = re.compile(r"^([ \t]*)tran\s.*$", re.MULTILINE)
+
+
+def grid_table(arc):
+    """The shipped table whose index grid the arc takes."""
+    return arc.tables[0].name if arc.kind in SEARCHES else GRID_TABLE[arc.kind]
+
+
+def counted(text):
+    """Follow every tran line with a count, which the deck echoes as `transients` at its end."""
+    return TRAN.sub(lambda match: f'{match.group(0)}\n{match.group(1)}let transient_count = $transients + 1\n'
+                                  f'{match.group(1)}set transients = "$&transient_count"', text)
 
 
 def extraction_path(study, cell):
@@ -47,7 +61,13 @@ def frame(kit, corner, cell, netlist_text, label, seed, mc, blocks, title=None, 
         corner=corner, model_hash=kit.model_hash(corner), section=section_lines(kit, corner, mc),
         seed=seed, netlist=netlist_text.rstrip("\n"), dut_nodes=" ".join(port.lower() for port in ports),
         inputs=[pin.lower() for pin in cell.inputs], outputs=[pin.lower() for pin in cell.outputs],
-        blocks=[block.text for block in blocks], options=options)
+        blocks=[counted(block.text) for block in blocks], options=options)
+
+
+def make_deck(kit, corner, cell, netlist_text, label, seed, mc, blocks, options=""):
+    """A deck and the names it prints, its count of transients among them."""
+    text = frame(kit, corner, cell, netlist_text, label, seed, mc, blocks, options=options)
+    return Deck(label, text, [name for block in blocks for name in block.names] + ["transients"])
 
 
 def with_midpoints(axis):
@@ -75,6 +95,7 @@ class CellPlan:
     leakage: Deck = None
     samples: dict = field(default_factory=dict)   # method -> [(deck, {arc key: points})]
     fit: dict = field(default_factory=dict)       # arc key -> (fit index_1, fit index_2, held-out points)
+    sample_tables: dict = field(default_factory=dict)  # arc key -> constraint tables the samples search
 
     @property
     def nominal_decks(self):
@@ -88,6 +109,9 @@ class CellPlan:
     def decks(self):
         return self.nominal_decks + self.sample_decks
 
+    def arc(self, key):
+        return next(arc for arc in self.cell.arcs if arc.key == key)
+
 
 def context_for(study, kit, corner, grids):
     header = shipped.read_header(str(kit.shipped_liberty(corner)))
@@ -95,23 +119,24 @@ def context_for(study, kit, corner, grids):
     delay = [grid for grid in grids.values() if grid.index_2 and grid.template.startswith("del")]
     if not delay:
         raise StudyError("no delay grid to take the fast slew and constraint load from")
-    return Context(conditions=conditions, fast_slew=min(delay[0].index_1),
-                   bisection=study.bisection, constraint_load=min(delay[0].index_2))
+    return Context(conditions=conditions, fast_slew=min(delay[0].index_1), search=study.search,
+                   criteria=study.criteria, constraint_load=min(delay[0].index_2))
 
 
 def plan_cell(study, kit, corner, cell):
+    """The nominal decks of one cell; the sample decks follow from their results."""
     netlist = netlists.read(extraction_path(study, cell))
     if netlist.name != cell.name:
         raise StudyError(f"extraction names {netlist.name}, not {cell.name}")
     netlist_text = netlist.text()
     library = str(kit.shipped_liberty(corner))
-    grids = {arc.key: shipped.grid(library, cell.name, arc.pin, arc.related_pin, arc.timing_type,
-                                   GRID_TABLE[arc.kind]) for arc in cell.arcs}
+    grids = {arc.key: shipped.grid(library, cell.name, arc.pin, arc.related_pin, arc.timing_type, grid_table(arc))
+             for arc in cell.arcs}
     context = context_for(study, kit, corner, grids)
     result = CellPlan(cell, corner, netlist, context, grids, {})
     prefix = f"{cell.short}/{corner.name}"
 
-    # nominal tables, one deck a row of the grid
+    # nominal tables, one deck a row of the grid or, for a search, a point
     for arc in cell.arcs:
         grid = grids[arc.key]
         index_1, index_2 = grid.index_1, grid.index_2
@@ -121,49 +146,94 @@ def plan_cell(study, kit, corner, cell):
         module = arcs.kind(arc.kind)
         entries = []
         for i, x in enumerate(index_1):
-            points = [Point(f"r{i}c{j}", x, y) for j, y in enumerate(index_2)]
-            groups = [[point] for point in points] if arc.kind == "constraint" else [points]
+            points = [Point(f"r{i}c{j}", x, y) for j, y in enumerate(index_2 or (0.0,))]
+            groups = [[point] for point in points] if arc.kind in SEARCHES else [points]
             for group in groups:
                 block = module.block(arc, group, context)
-                suffix = group[0].name if arc.kind == "constraint" else f"r{i}"
+                suffix = group[0].name if arc.kind in SEARCHES else f"r{i}"
                 label = f"{prefix}/nominal/{arc_tag(arc)}/{suffix}"
-                text = frame(kit, corner, cell, netlist_text, label, 1, 0, [block])
-                entries.append((Deck(label, text, block.names), group))
+                entries.append((make_deck(kit, corner, cell, netlist_text, label, 1, 0, [block]), group))
         result.nominal[arc.key] = entries
 
     # pin capacitance
     block = arcs.kind("capacitance").block(cell, context)
-    label = f"{prefix}/nominal/capacitance"
-    result.capacitance = Deck(label, frame(kit, corner, cell, netlist_text, label, 1, 0, [block]), block.names)
+    result.capacitance = make_deck(kit, corner, cell, netlist_text, f"{prefix}/nominal/capacitance", 1, 0, [block])
 
     # Measure leakage with gmin at 1e-15 S, because the default gmin adds tens of pW through every node.
     block = arcs.kind("leakage").block(cell, context)
-    label = f"{prefix}/nominal/leakage"
-    result.leakage = Deck(label, frame(kit, corner, cell, netlist_text, label, 1, 0, [block], options="gmin=1e-15"),
-                          block.names)
-
-    # kit Monte Carlo, one deck a sample with fit and held-out points
-    sigma_arcs = [arc for arc in cell.arcs if study.profile.carries_sigma(arc) and arc.kind == "edge"]
-    if "kit_mc" in study.profile.methods and sigma_arcs:
-        entries = []
-        for sample in range(study.profile.samples + 1):
-            blocks = []
-            points_by_arc = {}
-            if sample:
-                blocks.append(arcs.kind("delvto").block(netlist))
-            for arc in sigma_arcs:
-                points = sample_points(study, grids[arc.key])
-                points_by_arc[arc.key] = points
-                blocks.append(arcs.kind(arc.kind).block(arc, points, context))
-            label = f"{prefix}/kit_mc/{sample:03d}"
-            text = frame(kit, corner, cell, netlist_text, label, max(sample, 1), 1 if sample else 0, blocks)
-            entries.append((Deck(label, text, [name for block in blocks for name in block.names]),
-                            points_by_arc))
-        result.samples["kit_mc"] = entries
-        for arc in sigma_arcs:
-            fit_1, fit_2 = fit_axes(study.profile, grids[arc.key])
-            result.fit[arc.key] = (fit_1, fit_2, tuple(study.profile.held_out))
+    result.leakage = make_deck(kit, corner, cell, netlist_text, f"{prefix}/nominal/leakage", 1, 0, [block],
+                               options="gmin=1e-15")
     return result
+
+
+def constraint_points(profile, grid):
+    """Corner fit points and held-out points of a constraint grid, named as for a delay grid."""
+    fit = [Point(f"f{a}_{b}", grid.index_1[i], grid.index_2[j])
+           for a, i in enumerate(profile.constraint_fit) for b, j in enumerate(profile.constraint_fit)]
+    held = [Point(f"g{i}_{j}", grid.index_1[i], grid.index_2[j]) for i, j in profile.constraint_held_out]
+    return fit + held
+
+
+def nominal_starts(cell_plan, arc, points, tables, nominal):
+    """Each sample search starts at the nominal table's value and slope at its grid point."""
+    grid = cell_plan.grids[arc.key]
+    by_position = {}
+    for deck, group in cell_plan.nominal[arc.key]:
+        if deck.label not in nominal:
+            raise StudyError(f"{deck.label} is not characterised yet; the sample searches start from it")
+        found = arcs.kind(arc.kind).details(arc, group, nominal[deck.label], tables)
+        for point in group:
+            by_position[(point.x, point.y)] = {table: found[f"{point.name}.{table}"] for table in tables}
+    starts = {}
+    for point in points:
+        entry = by_position.get((point.x, point.y))
+        if entry is None:
+            raise StudyError(f"{arc.key}: sample point {point} is not on the grid {grid.index_1} by {grid.index_2}")
+        for table in tables:
+            starts[f"{point.name}.{table}"] = Start(entry[table]["value"], entry[table]["slope"])
+    return starts
+
+
+def add_samples(study, kit, cell_plan, nominal):
+    """Kit Monte Carlo decks, one a sample with every fit and held-out point of every sigma arc."""
+    cell, corner, context = cell_plan.cell, cell_plan.corner, cell_plan.context
+    profile = study.profile
+    if "kit_mc" not in profile.methods:
+        return cell_plan
+    delay_arcs = [arc for arc in cell.arcs if arc.kind == "edge" and profile.carries_sigma(arc)]
+    constraint_arcs = [arc for arc in cell.arcs if arc.kind == "constraint" and profile.sigma_tables(arc)]
+    if not delay_arcs and not constraint_arcs:
+        return cell_plan
+    netlist_text = cell_plan.netlist.text()
+    points_by_arc = {arc.key: sample_points(study, cell_plan.grids[arc.key]) for arc in delay_arcs}
+    starts = {}
+    for arc in constraint_arcs:
+        grid = cell_plan.grids[arc.key]
+        tables = profile.sigma_tables(arc)
+        points_by_arc[arc.key] = constraint_points(profile, grid)
+        cell_plan.sample_tables[arc.key] = tables
+        starts[arc.key] = nominal_starts(cell_plan, arc, points_by_arc[arc.key], tables, nominal)
+        fit = tuple(grid.index_1[i] for i in profile.constraint_fit), \
+            tuple(grid.index_2[i] for i in profile.constraint_fit)
+        cell_plan.fit[arc.key] = (*fit, tuple(profile.constraint_held_out))
+    for arc in delay_arcs:
+        fit_1, fit_2 = fit_axes(profile, cell_plan.grids[arc.key])
+        cell_plan.fit[arc.key] = (fit_1, fit_2, tuple(profile.held_out))
+
+    entries = []
+    prefix = f"{cell.short}/{corner.name}"
+    for sample in range(profile.samples + 1):
+        blocks = [arcs.kind("delvto").block(cell_plan.netlist)] if sample else []
+        for arc in delay_arcs:
+            blocks.append(arcs.kind(arc.kind).block(arc, points_by_arc[arc.key], context))
+        for arc in constraint_arcs:
+            blocks.append(arcs.kind(arc.kind).block(arc, points_by_arc[arc.key], context, starts=starts[arc.key],
+                                                    tables=cell_plan.sample_tables[arc.key]))
+        label = f"{prefix}/kit_mc/{sample:03d}"
+        deck = make_deck(kit, corner, cell, netlist_text, label, max(sample, 1), 1 if sample else 0, blocks)
+        entries.append((deck, {arc.key: points_by_arc[arc.key] for arc in delay_arcs + constraint_arcs}))
+    cell_plan.samples["kit_mc"] = entries
+    return cell_plan
 
 
 def fit_axes(profile, grid):
@@ -184,6 +254,7 @@ def sample_points(study, grid):
 
 
 def plan(study, kit=None):
+    """Nominal decks of every cell and corner of the profile."""
     kit = kit or Kit(study.kit)
     plans = []
     for corner_name in study.profile.corners:
@@ -219,19 +290,28 @@ class CellResults:
     samples: dict        # method -> arc key -> table -> array (samples + 1, points); row 0 is nominal
     points: dict         # arc key -> [Point] of the sample decks
     delvto: dict         # method -> array (samples, instances) in V
+    trials: dict = field(default_factory=dict)   # method -> trials of every sample search
+
+
+def collect(arc, points, measurements, tables=None):
+    """An arc's values by table and point name, a search kind's restricted to the tables named."""
+    module = arcs.kind(arc.kind)
+    if arc.kind in SEARCHES:
+        return module.collect(arc, points, measurements, tables)
+    return module.collect(arc, points, measurements)
 
 
 def gather(cell_plan, measurements):
     results = CellResults(cell_plan, {}, {}, {}, {}, {}, {})
     for arc in cell_plan.cell.arcs:
-        module = arcs.kind(arc.kind)
         index_1, index_2 = cell_plan.axes[arc.key]
         values = {}
         for deck, points in cell_plan.nominal[arc.key]:
-            for table, by_point in module.collect(arc, points, measurements[deck.label]).items():
+            for table, by_point in collect(arc, points, measurements[deck.label]).items():
                 values.setdefault(table, {}).update(by_point)
+        columns = range(len(index_2) or 1)
         results.nominal[arc.key] = {
-            table: Table(index_1, index_2, tuple(tuple(by_point[f"r{i}c{j}"] for j in range(len(index_2)))
+            table: Table(index_1, index_2, tuple(tuple(by_point[f"r{i}c{j}"] for j in columns)
                                                  for i in range(len(index_1))))
             for table, by_point in values.items()}
     results.capacitance = arcs.kind("capacitance").collect(
@@ -240,27 +320,44 @@ def gather(cell_plan, measurements):
     for method, entries in cell_plan.samples.items():
         by_arc = {}
         shifts = []
+        trials = []
         for sample, (deck, points_by_arc) in enumerate(entries):
             for key, points in points_by_arc.items():
-                arc = next(arc for arc in cell_plan.cell.arcs if arc.key == key)
+                arc = cell_plan.arc(key)
+                tables = cell_plan.sample_tables.get(key)
                 results.points[key] = points
-                for table, by_point in arcs.kind(arc.kind).collect(arc, points, measurements[deck.label]).items():
+                for table, by_point in collect(arc, points, measurements[deck.label], tables).items():
                     by_arc.setdefault(key, {}).setdefault(table, []).append(
                         [by_point[point.name] for point in points])
+                if arc.kind in SEARCHES:
+                    trials += [entry["trials"] for entry in
+                               arcs.kind(arc.kind).details(arc, points, measurements[deck.label], tables).values()]
             if sample:
                 shifts.append(list(arcs.kind("delvto").collect(cell_plan.netlist,
                                                                measurements[deck.label]).values()))
         results.samples[method] = {key: {table: np.array(rows) for table, rows in tables.items()}
                                    for key, tables in by_arc.items()}
         results.delvto[method] = np.array(shifts)
+        results.trials[method] = trials
     return results
 
 
 def characterise(study, jobs=None, tally=None):
     kit = Kit(study.kit)
     plans = plan(study, kit)
-    run([deck for cell_plan in plans for deck in cell_plan.nominal_decks], study.build, jobs=jobs, tally=tally,
-        part="nominal tables")
+    nominal = run([deck for cell_plan in plans for deck in cell_plan.nominal_decks], study.build, jobs=jobs,
+                  tally=tally, part="nominal tables")
+    for cell_plan in plans:
+        add_samples(study, kit, cell_plan, nominal)
     run([deck for cell_plan in plans for deck in cell_plan.sample_decks], study.build, jobs=jobs, tally=tally,
         part="kit_mc samples")
+    return plans
+
+
+def planned(study, kit=None):
+    """Every deck of the profile, the sample searches started from the cached nominal results."""
+    kit = kit or Kit(study.kit)
+    plans = plan(study, kit)
+    for cell_plan in plans:
+        add_samples(study, kit, cell_plan, cached(study, cell_plan.nominal_decks))
     return plans

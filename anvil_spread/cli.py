@@ -22,13 +22,16 @@ def library_path(study, corner):
 
 
 def record_seconds(study, tally):
-    """Write the core-seconds this step spent on each part; a rerun replaces its parts."""
-    path = study.build / "report" / "core_seconds.json"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    account = json.loads(path.read_text()) if path.is_file() else {}
-    for part, seconds in tally.parts.items():
-        account[part] = seconds
-    path.write_text(json.dumps(account, indent=1, sort_keys=True) + "\n")
+    """Write the core-seconds this step spent and the transients of its decks, by part; a rerun replaces its parts."""
+    for name, counts in (("core_seconds.json", tally.parts), ("transients.json", tally.transients)):
+        # Steps that run no decks write no transients, so that CI never reads an empty count as a pass.
+        if not counts:
+            continue
+        path = study.build / "report" / name
+        path.parent.mkdir(parents=True, exist_ok=True)
+        account = json.loads(path.read_text()) if path.is_file() else {}
+        account.update(counts)
+        path.write_text(json.dumps(account, indent=1, sort_keys=True) + "\n")
 
 
 def own_seconds():
@@ -41,7 +44,7 @@ def own_seconds():
 
 
 def gathered(study):
-    plans = characterisation.plan(study)
+    plans = characterisation.planned(study)
     results = []
     for cell_plan in plans:
         measurements = characterisation.cached(study, cell_plan.decks)
@@ -68,7 +71,7 @@ def step_liberty(study, arguments, tally):
         print(f"liberty: wrote {path} ({len(built.cells)} cells)", flush=True)
 
 
-def path_verdict(study, plans, path, corner):
+def path_verdict(study, plans, path, corner, tally):
     from .checks import paths
 
     gate = study.gates
@@ -76,6 +79,7 @@ def path_verdict(study, plans, path, corner):
     result = paths.check(path, extraction, corner, float(gate["path_percent"]), slew=float(gate["path_slew"]),
                          wire=float(gate["path_wire"]), kit=Kit(study.kit),
                          folder=study.build / "checks" / "runs" / f"path-{corner.name}")
+    tally.count("timed path", result.transients)
     items = [{"name": f"arrival_{edge.edge}", "sta_ns": edge.sta, "ngspice_ns": edge.spice,
               "error_percent": edge.error_percent, "status": "pass" if edge.passed else "fail"}
              for edge in result.edges]
@@ -113,8 +117,9 @@ def step_check(study, arguments, tally):
         chosen = [entry for entry in results if entry.plan.corner.name == corner_name]
         runs = {
             "held_out_sigma": lambda: heldout.check(study, chosen, path),
-            "constraint_values": lambda: constraints.check(study, chosen_plans, path, jobs=arguments.jobs),
-            "timed_path": lambda: path_verdict(study, chosen_plans, path, corner),
+            "constraint_values": lambda: constraints.check(study, chosen_plans, path, jobs=arguments.jobs,
+                                                           tally=tally),
+            "timed_path": lambda: path_verdict(study, chosen_plans, path, corner, tally),
             "mapping": lambda: mapping_verdict(study, path),
             "pending_gates": lambda: pending.check(Path("signoff") / "pending"),
         }
@@ -177,9 +182,10 @@ def main(argv=None):
             try:
                 STEPS[name](study, arguments, tally)
             finally:
-                # Steps that count their runs by part keep those parts; the rest count as a whole.
-                if not tally.parts:
-                    tally.add(name, own_seconds() - started_step)
+                # Count what a step spent beyond its counted runs (STA, Yosys, Python) as the step itself.
+                rest = own_seconds() - started_step - sum(tally.parts.values())
+                if rest > 0.5 or not tally.parts:
+                    tally.add(name, max(rest, 0.0))
                 record_seconds(study, tally)
     except StudyError as error:
         print(f"anvil-spread {arguments.command}: error: {error}", file=sys.stderr, flush=True)

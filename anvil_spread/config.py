@@ -8,6 +8,26 @@ from .errors import StudyError
 from .kit import corner_from_record
 
 ROOT = Path.cwd()
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+CRITERIA = ("pushout", "still")
+TIMED_FROM = ("opening", "closing")
+# constraint arcs whose sigma the study computes: the data pins' setup and hold
+SIGMA_CHECKS = ("setup", "hold")
+
+
+@dataclass(frozen=True)
+class ArcTable:
+    """One constraint table of an arc: its pass criterion and the output level it ends at."""
+
+    name: str
+    criterion: str
+    q: int
+    timed_from: str = "opening"
+
+    @property
+    def q_start(self):
+        """The output level before the measured event: pushout moves it, still keeps it."""
+        return 1 - self.q if self.criterion == "pushout" else self.q
 
 
 @dataclass(frozen=True)
@@ -23,10 +43,22 @@ class Arc:
     output: str = ""
     side: tuple = ()          # ((pin, level), ...)
     side_states: tuple = ()   # (((pin, level), ...), ...)
+    tables: tuple = ()        # (ArcTable, ...) of a constraint or pulse arc
 
     @property
     def key(self):
         return f"{self.cell}:{self.pin}:{self.related_pin}:{self.timing_type}"
+
+    @property
+    def check(self):
+        """setup, hold, recovery or removal for a constraint arc."""
+        return self.timing_type.rsplit("_", 1)[0]
+
+    def table(self, name):
+        for table in self.tables:
+            if table.name == name:
+                return table
+        raise StudyError(f"{self.key} has no {name}")
 
 
 @dataclass
@@ -63,8 +95,21 @@ class Profile:
     held_out: tuple
     sigma_arcs: tuple
     midpoints: bool
+    constraint_fit: tuple = (0, 2)
+    constraint_held_out: tuple = ((1, 1),)
+
+    def sigma_tables(self, arc):
+        """The constraint tables of an arc that carry sigma in this profile."""
+        if arc.kind != "constraint" or arc.check not in SIGMA_CHECKS or arc.pin != arc.data:
+            return ()
+        names = [table.name for table in arc.tables]
+        if "*" in self.sigma_arcs or arc.key in self.sigma_arcs:
+            return tuple(names)
+        return tuple(name for name in names if f"{arc.key}/{name}" in self.sigma_arcs)
 
     def carries_sigma(self, arc):
+        if arc.kind == "constraint":
+            return bool(self.sigma_tables(arc))
         return "*" in self.sigma_arcs or arc.key in self.sigma_arcs
 
 
@@ -76,7 +121,8 @@ class Study:
     corners: dict
     profile: Profile
     cells: dict
-    bisection: dict
+    search: dict
+    criteria: dict
     gates: dict
 
     @property
@@ -98,6 +144,28 @@ def _pairs(mapping):
     return tuple(sorted((str(pin), int(level)) for pin, level in mapping.items()))
 
 
+def _arc_tables(entry, where):
+    """The constraint tables an arc entry names, each with its criterion and end level."""
+    tables = []
+    for name in CONSTRAINT_TABLES:
+        if name not in entry:
+            continue
+        record = entry[name]
+        criterion = record.get("criterion")
+        if criterion not in CRITERIA:
+            raise StudyError(f"{where}: {name} has criterion {criterion!r}, not one of {', '.join(CRITERIA)}")
+        q = record.get("q")
+        if q not in (0, 1):
+            raise StudyError(f"{where}: {name} needs q, the output level it ends at (0 or 1)")
+        timed_from = record.get("timed_from", "opening")
+        if timed_from not in TIMED_FROM:
+            raise StudyError(f"{where}: {name} has timed_from {timed_from!r}, not one of {', '.join(TIMED_FROM)}")
+        tables.append(ArcTable(name, criterion, int(q), timed_from))
+    if entry["kind"] in ("constraint", "pulse") and not tables:
+        raise StudyError(f"{where}: a {entry['kind']} arc names no rise_constraint or fall_constraint")
+    return tuple(tables)
+
+
 def load_cell(root, short):
     path = Path(root) / "cells" / f"{short}.toml"
     record = _table(path)
@@ -113,7 +181,9 @@ def load_cell(root, short):
                 timing_type=entry["timing_type"], timing_sense=entry.get("timing_sense", ""),
                 data=entry.get("data", ""), clock=entry.get("clock", ""),
                 output=entry.get("output", ""), side=_pairs(entry.get("side", {})),
-                side_states=tuple(_pairs(state) for state in entry.get("side_states", []))))
+                side_states=tuple(_pairs(state) for state in entry.get("side_states", [])),
+                tables=_arc_tables(entry, f"{path}: arc {entry['pin']} from {entry['related_pin']} "
+                                          f"({entry['timing_type']})")))
     except KeyError as missing:
         raise StudyError(f"{path}: missing {missing}") from None
     for pin in cell.inputs:
@@ -142,10 +212,13 @@ def load(root=None, profile="ci"):
             fit_midpoints_1=tuple(tuple(int(index) for index in pair) for pair in chosen["fit_midpoints_1"]),
             fit_midpoints_2=tuple(tuple(int(index) for index in pair) for pair in chosen["fit_midpoints_2"]),
             held_out=tuple(tuple(int(index) for index in point) for point in chosen["held_out"]),
-            sigma_arcs=tuple(chosen["sigma_arcs"]), midpoints=bool(chosen["midpoints"]))
+            sigma_arcs=tuple(chosen["sigma_arcs"]), midpoints=bool(chosen["midpoints"]),
+            constraint_fit=tuple(int(index) for index in chosen["constraint_fit"]),
+            constraint_held_out=tuple(tuple(int(index) for index in point)
+                                      for point in chosen["constraint_held_out"]))
         study = Study(root=root, kit=record["kit"], seed=int(record["seed"]), corners=corners,
-                      profile=profile_record, cells={}, bisection=record["bisection"],
-                      gates=record["gates"])
+                      profile=profile_record, cells={}, search=record["search"],
+                      criteria=record["criteria"], gates=record["gates"])
     except KeyError as missing:
         raise StudyError(f"study.toml: profile {profile} lacks {missing}") from None
     for corner in profile_record.corners:
@@ -154,9 +227,15 @@ def load(root=None, profile="ci"):
     for pair in profile_record.fit_midpoints_1 + profile_record.fit_midpoints_2:
         if len(pair) != 2 or pair[0] not in profile_record.fit or pair[1] not in profile_record.fit:
             raise StudyError(f"study.toml: profile {profile} has a fit midpoint {pair} not between two fit indices")
-    for point in profile_record.held_out:
-        if point[0] in profile_record.fit and point[1] in profile_record.fit:
-            raise StudyError(f"study.toml: profile {profile} has held-out point {point} on the fit grid")
+    for fit, held_out in ((profile_record.fit, profile_record.held_out),
+                          (profile_record.constraint_fit, profile_record.constraint_held_out)):
+        for point in held_out:
+            if point[0] in fit and point[1] in fit:
+                raise StudyError(f"study.toml: profile {profile} has held-out point {point} on the fit grid")
+    for name in ("pushout", "still"):
+        bound = study.criteria.get(name)
+        if not isinstance(bound, (int, float)) or not 0 < bound < 1:
+            raise StudyError(f"study.toml: criteria.{name} must be a share between 0 and 1, not {bound!r}")
     for short in profile_record.cells:
         study.cells[short] = load_cell(root, short)
     return study

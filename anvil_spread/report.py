@@ -5,13 +5,15 @@ import subprocess
 from datetime import datetime, timezone
 
 from . import stats
+from .errors import StudyError
 from .library import fit_split
 
 FULL_ONLY = [
     ("cells sdfxtp_2, edfxtp_1, dlxtn_1, dlclkp_4, sdlclkp_2", "not characterised yet"),
     ("methods gauss_vt, corr_gauss, gld, sensitivity and their libraries", "not built yet"),
     ("device study, Stolk's constant, model playback", "not built yet"),
-    ("LVF sigma on RESET_B to Q and on constraints", "not built yet"),
+    ("LVF sigma on RESET_B to Q", "not built yet"),
+    ("LVF sigma on dfrtp_1 D setup fall_constraint and D hold", "full study only"),
     ("held-out points (1, 5), (3, 3), (5, 1), (1, 3), (3, 1)", "full study only"),
     ("ss and ff corners", "next release"),
 ]
@@ -23,6 +25,16 @@ def _commit(root):
                               text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "no commit"
+
+
+def _read_json(path):
+    """A record of the run, or nothing when the step that writes it has not run."""
+    if not path.is_file():
+        return {}
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise StudyError(f"{path} is not readable JSON: {error}") from None
 
 
 def _table(headers, rows):
@@ -45,7 +57,7 @@ def skew_rows(results, method="kit_mc"):
                 summary = stats.summary(sample, float(values[0, position]))
                 rows.append({
                     "arc": key, "table": table, "point": points[position].name,
-                    "slew_ns": points[position].x, "load_pf": points[position].y,
+                    "index_1": points[position].x, "index_2": points[position].y,
                     "early_ps": early * 1000, "late_ps": late * 1000, "plain_ps": summary["plain"] * 1000,
                     "mean_shift_ps": summary["mean_shift"] * 1000,
                     "late_minus_early_ps": (late - early) * 1000,
@@ -63,14 +75,22 @@ def write(study, results_list):
 
     # what this profile ran
     lines += ["## What this run covers", ""]
-    ran = [(f"cells {', '.join(study.profile.cells)}", "characterised at " + ", ".join(study.profile.corners)),
-           (f"methods {', '.join(study.profile.methods)}", f"{study.profile.samples} samples"),
-           ("LVF sigma on " + ", ".join(study.profile.sigma_arcs), "fit at grid indices "
-            + ", ".join(str(index) for index in study.profile.fit) + " in both axes"
+    profile = study.profile
+    delay = [entry for entry in profile.sigma_arcs if "/" not in entry]
+    constraint = [entry for entry in profile.sigma_arcs if "/" in entry]
+    ran = [(f"cells {', '.join(profile.cells)}", "characterised at " + ", ".join(profile.corners)),
+           (f"methods {', '.join(profile.methods)}", f"{profile.samples} samples"),
+           ("LVF sigma on " + ", ".join(delay), "fit at grid indices "
+            + ", ".join(str(index) for index in profile.fit) + " in both axes"
             + "".join(f", with the midpoints of {axis} indices " + " and ".join(f"{low}-{high}" for low, high in pairs)
-                      for axis, pairs in (("slew", study.profile.fit_midpoints_1),
-                                          ("load", study.profile.fit_midpoints_2)) if pairs)),
-           ("held-out points " + ", ".join(str(tuple(point)) for point in study.profile.held_out), "checked")]
+                      for axis, pairs in (("slew", profile.fit_midpoints_1),
+                                          ("load", profile.fit_midpoints_2)) if pairs)),
+           ("held-out points " + ", ".join(str(tuple(point)) for point in profile.held_out), "checked")]
+    if constraint:
+        ran += [("constraint LVF sigma on " + ", ".join(constraint), "fit at grid indices "
+                 + ", ".join(str(index) for index in profile.constraint_fit) + " in both axes"),
+                ("constraint held-out points " + ", ".join(str(tuple(point)) for point in profile.constraint_held_out),
+                 "checked")]
     lines += _table(["Part", "Status"], ran + ([] if study.profile.name == "full" else FULL_ONLY)) + [""]
 
     # checks
@@ -103,27 +123,46 @@ def write(study, results_list):
     # sigma at held-out points
     lines += ["## Sigma at the held-out points", "",
               "Early and late sigma come straight from the samples at each held-out point. The interval is "
-              "the 95% bootstrap interval of late minus early (2000 resamples, fixed seed).", ""]
+              "the 95% bootstrap interval of late minus early (2000 resamples, fixed seed). index_1 and index_2 "
+              "are the table's own: input slew (ns) and load (pF) of a delay, related and constrained pin slew "
+              "(ns) of a constraint.", ""]
     for results in results_list:
         skew = skew_rows(results)
         (folder / f"skew.{results.plan.cell.short}.{results.plan.corner.name}.json").write_text(
             json.dumps(skew, indent=1) + "\n")
         lines += _table(
-            ["Arc", "Table", "Point", "Slew (ns)", "Load (pF)", "Early (ps)", "Late (ps)", "Plain (ps)",
+            ["Arc", "Table", "Point", "index_1", "index_2", "Early (ps)", "Late (ps)", "Plain (ps)",
              "Mean shift (ps)", "Late - early (ps)", "95% interval (ps)"],
-            [(row["arc"], row["table"], row["point"], f"{row['slew_ns']:.4g}", f"{row['load_pf']:.4g}",
+            [(row["arc"], row["table"], row["point"], f"{row['index_1']:.4g}", f"{row['index_2']:.4g}",
               f"{row['early_ps']:.2f}", f"{row['late_ps']:.2f}", f"{row['plain_ps']:.2f}",
               f"{row['mean_shift_ps']:+.2f}", f"{row['late_minus_early_ps']:+.2f}",
               f"{row['interval_ps'][0]:+.2f} to {row['interval_ps'][1]:+.2f}"
               + (" (holds zero)" if row["contains_zero"] else "")) for row in skew])
         lines.append("")
 
-    # core-seconds
-    account_path = folder / "core_seconds.json"
-    if account_path.is_file():
-        account = json.loads(account_path.read_text())
-        lines += ["## Core-seconds", ""]
-        lines += _table(["Part", "Core-s"], [(part, f"{seconds:.0f}") for part, seconds in sorted(account.items())])
+    # constraint searches of the samples
+    lines += ["## Constraint searches", "",
+              "Each sample's constraint search starts at the nominal value and steps on the nominal slope of its "
+              "merit. A point costs its reference run and its trials.", ""]
+    rows = []
+    for results in results_list:
+        for method, trials in results.trials.items():
+            if trials:
+                rows.append((results.plan.cell.short, method, len(trials),
+                             f"{1 + sum(trials) / len(trials):.2f}", f"{1 + max(trials):.0f}"))
+    lines += _table(["Cell", "Method", "Searches", "Transients a point", "Most"], rows) if rows else \
+        ["No sample search ran."]
+    lines.append("")
+
+    # transients and core-seconds
+    counts = _read_json(folder / "transients.json")
+    account = _read_json(folder / "core_seconds.json")
+    if counts or account:
+        lines += ["## Transients and core-seconds", ""]
+        lines += _table(["Part", "Transients", "Core-s"],
+                        [(part, f"{counts[part]:,}" if part in counts else "not counted",
+                          f"{account[part]:.0f}" if part in account else "not recorded")
+                         for part in sorted(set(counts) | set(account))])
         lines.append("")
     path = folder / "report.md"
     path.write_text("\n".join(lines) + "\n")

@@ -9,7 +9,6 @@ import re
 import shutil
 import subprocess
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -47,12 +46,16 @@ class Outcome:
 
 @dataclass
 class Tally:
-    """Core-seconds of the runs made now, by part."""
+    """Core-seconds of the runs made now, and transients of every deck cached or run, by part."""
 
     parts: dict = field(default_factory=dict)
+    transients: dict = field(default_factory=dict)
 
     def add(self, part, seconds):
         self.parts[part] = self.parts.get(part, 0.0) + seconds
+
+    def count(self, part, transients):
+        self.transients[part] = self.transients.get(part, 0) + transients
 
 
 def parse(output, names, label):
@@ -83,9 +86,37 @@ def parse(output, names, label):
     return values
 
 
+def transients(measurements, label):
+    """The deck's count of tran analyses, a whole number of 0 or more."""
+    value = measurements["transients"]
+    if not (float(value).is_integer() and value >= 0):
+        raise RunError(f"{label}: transients = {value!r} is not a whole number of 0 or more")
+    return int(value)
+
+
+def _number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def entry_problem(entry):
+    """Why a decoded cache entry can't be used, or None when it can."""
+    if not isinstance(entry, dict):
+        return f"a JSON {type(entry).__name__}, not an object"
+    measurements = entry.get("measurements")
+    if not isinstance(measurements, dict):
+        return "no measurements mapping"
+    for name, value in measurements.items():
+        if not _number(value):
+            return f"measurement {name} is not a number"
+    if not _number(entry.get("cpu_seconds")):
+        return "no cpu_seconds"
+    return None
+
+
 class Cache:
-    def __init__(self, folder):
+    def __init__(self, folder, stream=None):
         self.folder = Path(folder)
+        self.stream = stream
 
     def path(self, key):
         return self.folder / key[:2] / f"{key}.json"
@@ -94,7 +125,20 @@ class Cache:
         path = self.path(deck.key)
         if not path.is_file():
             return None
-        entry = json.loads(path.read_text())
+
+        # An entry cut short by a killed run, or edited by hand, is left in place and counts as
+        # absent: put() replaces it once the deck has run again.
+        try:
+            entry = json.loads(path.read_text())
+            problem = entry_problem(entry)
+        except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+            problem = str(error)
+        if problem is not None:
+            shown = path.relative_to(Path.cwd()) if path.is_relative_to(Path.cwd()) else path
+            print(f"cache: entry {shown} of {deck.label} is unreadable ({problem}); the deck runs again",
+                  file=self.stream or sys.stdout, flush=True)
+            return None
+
         if set(entry["measurements"]) != set(deck.names):
             return None
         return entry
@@ -141,13 +185,19 @@ def keep_failure(build, deck, folder, error):
     return target
 
 
-def run(decks, build, jobs=None, tally=None, part="runs", stream=sys.stdout):
+def run(decks, build, jobs=None, tally=None, part="runs", stream=None):
     """Run every deck not in the cache; return measurements by label. Failures raise after all finish."""
+    stream = stream or sys.stdout
     build = Path(build)
-    cache = Cache(build / "cache")
+    cache = Cache(build / "cache", stream)
     labels = [deck.label for deck in decks]
     if len(set(labels)) != len(labels):
         raise RunError("two decks share a label")
+    for deck in decks:
+        if "transients" not in deck.names:
+            raise RunError(f"{deck.label}: the deck does not count its transients (no transients in its names)")
+
+    # take what the cache holds
     results = {}
     todo = []
     for deck in decks:
@@ -155,6 +205,7 @@ def run(decks, build, jobs=None, tally=None, part="runs", stream=sys.stdout):
         if entry is None:
             todo.append(deck)
         else:
+            transients(entry["measurements"], deck.label)
             results[deck.label] = Outcome(entry["measurements"], entry["cpu_seconds"], True)
     jobs = max(1, jobs or os.cpu_count() or 1)
     print(f"{part}: {len(decks)} decks, {len(decks) - len(todo)} in the cache, {len(todo)} to run "
@@ -162,6 +213,7 @@ def run(decks, build, jobs=None, tally=None, part="runs", stream=sys.stdout):
     if not todo:
         if tally is not None:
             tally.add(part, 0.0)
+            tally.count(part, sum(transients(outcome.measurements, label) for label, outcome in results.items()))
         return {label: outcome.measurements for label, outcome in results.items()}
 
     # one run folder a worker, named by process so that two runs in one build never share one
@@ -176,14 +228,14 @@ def run(decks, build, jobs=None, tally=None, part="runs", stream=sys.stdout):
     def work(deck):
         folder = folders.get()
         try:
-            started = time.monotonic()
             try:
                 output, seconds = ngspice(folder, deck)
                 measurements = parse(output, deck.names, deck.label)
+                transients(measurements, deck.label)
             except RunError as error:
                 return deck, None, error, keep_failure(build, deck, folder, error), 0.0
             cache.put(deck, measurements, seconds)
-            return deck, measurements, None, None, time.monotonic() - started
+            return deck, measurements, None, None, seconds
         finally:
             folders.put(folder)
 
@@ -193,14 +245,13 @@ def run(decks, build, jobs=None, tally=None, part="runs", stream=sys.stdout):
     with ThreadPoolExecutor(max_workers=folders.qsize()) as pool:
         futures = [pool.submit(work, deck) for deck in todo]
         for future in as_completed(futures):
-            deck, measurements, error, kept, wall = future.result()
+            deck, measurements, error, kept, seconds = future.result()
             done += 1
             if error is not None:
                 failures.append((deck, error, kept))
                 print(f"[{done}/{len(todo)}] FAILED {deck.label}: {error} (deck in {kept})",
                       file=stream, flush=True)
                 continue
-            seconds = cache.get(deck)["cpu_seconds"]
             spent += seconds
             results[deck.label] = Outcome(measurements, seconds, False)
             print(f"[{done}/{len(todo)}] {deck.label} {seconds:.1f} core-s", file=stream, flush=True)
@@ -208,6 +259,7 @@ def run(decks, build, jobs=None, tally=None, part="runs", stream=sys.stdout):
         shutil.rmtree(folder, ignore_errors=True)
     if tally is not None:
         tally.add(part, spent)
+        tally.count(part, sum(transients(outcome.measurements, label) for label, outcome in results.items()))
     if failures:
         lines = [f"{deck.label}: {error} (deck in {kept})" for deck, error, kept in failures]
         raise RunError(f"{len(failures)} of {len(todo)} runs failed:\n  " + "\n  ".join(lines))

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from anvil_spread import arcs, config, netlist
-from anvil_spread.arcs import NS, PF, Context, Point, clear, constraint
+from anvil_spread.arcs import NS, PF, Context, Point, clear
 from anvil_spread.conditions import Conditions, Thresholds
 from anvil_spread.errors import RunError, StudyError
 
@@ -32,7 +32,12 @@ def cell(study):
 
 @pytest.fixture(scope="module")
 def arc_of(cell):
-    return {arc.kind if arc.kind != "constraint" else arc.timing_type: arc for arc in cell.arcs}
+    """Arcs by kind, constraint arcs by timing_type and pulse arcs by pulsed pin."""
+    found = {}
+    for arc in cell.arcs:
+        key = {"constraint": arc.timing_type, "pulse": f"pulse_{arc.pin}"}.get(arc.kind, arc.kind)
+        found[key] = arc
+    return found
 
 
 @pytest.fixture(scope="module")
@@ -40,7 +45,8 @@ def context(study):
     # thresholds at half the supply, slews between 20 and 80 percent
     thresholds = Thresholds(0.9, 0.9, 0.9, 0.9, 0.36, 1.44, 0.36, 1.44)
     conditions = Conditions(VDD, 25.0, thresholds, 1.0 / 0.6)
-    return Context(conditions=conditions, fast_slew=0.01, bisection=study.bisection, constraint_load=0.0005)
+    return Context(conditions=conditions, fast_slew=0.01, search=study.search, criteria=study.criteria,
+                   constraint_load=0.0005)
 
 
 @pytest.fixture(scope="module")
@@ -108,23 +114,13 @@ def test_side_state_must_set_clock_and_data(arc_of, context, state):
     print(f"side state {state} raises")
 
 
-# bisection
-
-def test_constraint_steps_from_study(study):
-    bisection = study.bisection
-    count = constraint.steps(bisection)
-    width = bisection["high"] - bisection["low"]
-    assert count == 13
-    assert width / 2 ** count <= bisection["resolution"] < width / 2 ** (count - 1)
-    print(f"{count} bisection steps reach {width / 2 ** count * 1000:.3f} ps")
-
-
 # measurement collection
 
 def blocks(arc_of, cell, context, parsed):
     """(kind, block, collect) for every arc kind, with the block's measurement names."""
     found = []
-    for key in ("edge", "clear", "setup_rising", "hold_rising"):
+    for key in ("edge", "clear", "setup_rising", "hold_rising", "recovery_rising", "removal_rising",
+                "pulse_CLK", "pulse_RESET_B"):
         arc = arc_of[key]
         module = arcs.kind(arc.kind)
         block = module.block(arc, POINTS, context)
@@ -152,7 +148,11 @@ def test_collect_reads_every_kind(arc_of, cell, context, parsed):
     assert collect(filled(block.names))["X0"] == 1e-12
 
 
-@pytest.mark.parametrize("kind", ["edge", "clear", "setup_rising", "hold_rising", "capacitance", "delvto"])
+KINDS = ["edge", "clear", "setup_rising", "hold_rising", "recovery_rising", "removal_rising", "pulse_CLK",
+         "pulse_RESET_B", "capacitance", "delvto"]
+
+
+@pytest.mark.parametrize("kind", KINDS)
 @pytest.mark.parametrize("position", [0, -1])
 def test_collect_missing_measurement_raises(arc_of, cell, context, parsed, kind, position):
     _, block, collect = next(entry for entry in blocks(arc_of, cell, context, parsed) if entry[0] == kind)
@@ -164,8 +164,8 @@ def test_collect_missing_measurement_raises(arc_of, cell, context, parsed, kind,
     print(f"{kind}: missing {name} raises")
 
 
-@pytest.mark.parametrize("kind", ["edge", "clear", "setup_rising", "hold_rising", "capacitance", "delvto"])
-@pytest.mark.parametrize("bad", [math.nan, math.inf, "above-bracket"], ids=["nan", "inf", "text"])
+@pytest.mark.parametrize("kind", KINDS)
+@pytest.mark.parametrize("bad", [math.nan, math.inf, "outside-bracket"], ids=["nan", "inf", "text"])
 def test_collect_non_number_raises(arc_of, cell, context, parsed, kind, bad):
     _, block, collect = next(entry for entry in blocks(arc_of, cell, context, parsed) if entry[0] == kind)
     values = filled(block.names)
@@ -184,3 +184,20 @@ def test_collect_units(arc_of, cell, context):
     assert arcs.capacitance.collect(cell, values)["D"]["rise_capacitance"] == pytest.approx(0.0017, rel=1e-12)
     assert NS == 1e-9 and PF == 1e-12
     print("edge in ns and capacitance in pF")
+
+
+# widest pulse over side states
+
+@pytest.mark.parametrize("order", ["first_wider", "second_wider"])
+def test_pulse_collect_takes_widest_state_in_both_orders(arc_of, order):
+    arc = dataclasses.replace(arc_of["pulse_RESET_B"], side_states=((("CLK", 0), ("D", 1)), (("CLK", 1), ("D", 1))))
+    point = Point("r0c0", 0.01)
+    narrow, wide = 181e-12, 301e-12
+    first, second = (wide, narrow) if order == "first_wider" else (narrow, wide)
+    measurements = {}
+    for state, value in (("CLK0_D1", first), ("CLK1_D1", second)):
+        name = f"r0c0.{state}.fall_constraint"
+        measurements.update({name: value, f"{name}.slope": -1e11, f"{name}.trials": 9.0, f"{name}.reference": 4e-10})
+    collected = arcs.kind("pulse").collect(arc, [point], measurements)
+    assert collected == {"fall_constraint": {"r0c0": pytest.approx(0.301, rel=1e-12)}}
+    print(f"{order}: the widest pulse, {collected['fall_constraint']['r0c0'] * 1000:.0f} ps, is written")

@@ -87,17 +87,21 @@ def test_heldout_bound(sigma_type, offset_ps, status):
     print(f"{sigma_type} {offset_ps:+.2f} ps: {status}")
 
 
-def test_heldout_missing_late_raises():
-    with pytest.raises(StudyError, match="ocv_sigma_cell_rise with sigma_type late"):
-        heldout.compare(written_sigma(drop="late"), direct_at(1, 1, EARLY[1][1], LATE[1][1]), BOUND_NS, KEY)
-    print("missing late table raises")
+def test_heldout_missing_late_fails():
+    items = heldout.compare(written_sigma(drop="late"), direct_at(1, 1, EARLY[1][1], LATE[1][1]), BOUND_NS, KEY)
+    by_type = {item["name"].split("/")[2]: item for item in items}
+    assert by_type["early"]["status"] == "pass"
+    assert by_type["late"]["status"] == "fail"
+    assert "ocv_sigma_cell_rise with sigma_type late" in by_type["late"]["reason"]
+    print("missing late table fails at its point, early is still compared")
 
 
-def test_heldout_missing_table_raises():
+def test_heldout_missing_table_fails():
     direct = {"cell_fall": direct_at(1, 1, 0.005, 0.006)["cell_rise"]}
-    with pytest.raises(StudyError, match="no ocv_sigma_cell_fall"):
-        heldout.compare(written_sigma(), direct, BOUND_NS, KEY)
-    print("missing ocv_sigma_cell_fall raises")
+    items = heldout.compare(written_sigma(), direct, BOUND_NS, KEY)
+    assert [item["status"] for item in items] == ["fail", "fail"]
+    assert all("no ocv_sigma_cell_fall" in item["reason"] for item in items)
+    print("missing ocv_sigma_cell_fall fails early and late")
 
 
 @pytest.mark.parametrize("x, y, axis", [(0.07, INDEX_2[1], "index_1"), (INDEX_1[1], 0.011, "index_2")])

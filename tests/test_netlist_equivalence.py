@@ -42,17 +42,16 @@ def measured(tmp_path_factory):
     block = arcs.kind("edge").block(edge_arc, [POINT], cell_plan.context)
     for name in ("written", "pasted"):
         label = f"equivalence/edge/{name}"
-        text = characterise.frame(kit, corner, cell, texts[name], label, 1, 0, [block])
-        decks[("edge", name)] = runner.Deck(label, text, block.names)
+        decks[("edge", name)] = characterise.make_deck(kit, corner, cell, texts[name], label, 1, 0, [block])
 
     # delvto of every varied transistor at one seed with mismatch on
     for name in ("written", "pasted", "swapped"):
         block = arcs.kind("delvto").block(netlist.parse(texts[name], name))
         label = f"equivalence/delvto/{name}"
-        text = characterise.frame(kit, corner, cell, texts[name], label, SEED, 1, [block])
-        assert f".option seed={SEED}" in text.splitlines()
-        assert ".param MC_MM_SWITCH=1" in text.splitlines()
-        decks[("delvto", name)] = runner.Deck(label, text, block.names)
+        deck = characterise.make_deck(kit, corner, cell, texts[name], label, SEED, 1, [block])
+        assert f".option seed={SEED}" in deck.text.splitlines()
+        assert ".param MC_MM_SWITCH=1" in deck.text.splitlines()
+        decks[("delvto", name)] = deck
 
     build = tmp_path_factory.mktemp("equivalence")
     results = runner.run(list(decks.values()), build, jobs=JOBS, part="equivalence")

@@ -6,7 +6,7 @@ import pytest
 
 from anvil_spread import runner
 from anvil_spread.errors import RunError
-from anvil_spread.runner import Cache, Deck
+from anvil_spread.runner import Cache, Deck, Tally
 
 JOBS = 2
 
@@ -21,10 +21,11 @@ c1 b 0 {capacitance}
 tran 1p 1n
 meas tran delay trig v(a) val=0.5 rise=1 targ v(b) val=0.5 rise=1
 echo "delay = $&delay"
+echo "transients = 1"
 .endc
 .end
 """
-    return Deck(label, text, ["delay"])
+    return Deck(label, text, ["delay", "transients"])
 
 
 # output parsing
@@ -143,3 +144,120 @@ def test_run_refuses_shared_labels(tmp_path):
     with pytest.raises(RunError, match="two decks share a label"):
         runner.run([rc_deck("tests/same"), rc_deck("tests/same", "10f")], tmp_path, jobs=1)
     print("shared label raises")
+
+
+def test_run_refuses_deck_without_transients(tmp_path):
+    deck = rc_deck("tests/uncounted")
+    deck = Deck(deck.label, deck.text, ["delay"])
+    with pytest.raises(RunError, match="tests/uncounted: .*transients"):
+        runner.run([rc_deck("tests/counted"), deck], tmp_path, jobs=1)
+    assert not (tmp_path / "cache").exists()
+    print("deck without transients refused before any run")
+
+
+def test_run_refuses_fractional_transients(tmp_path):
+    deck = rc_deck("tests/fraction")
+    deck = Deck(deck.label, deck.text.replace("transients = 1", "transients = 1.5"), deck.names)
+    with pytest.raises(RunError, match="tests/fraction: transients = 1.5 is not a whole number"):
+        runner.run([deck], tmp_path, jobs=1)
+    assert Cache(tmp_path / "cache").get(deck) is None
+    print("fractional transient count raises and is not cached")
+
+
+# cache repair
+
+def two_decks(tmp_path, capsys):
+    """Run two rc decks into a fresh build; return the build, the decks and their first results."""
+    build = tmp_path / "build"
+    decks = [rc_deck("tests/cut", "50f"), rc_deck("tests/whole", "150f")]
+    first = runner.run(decks, build, jobs=JOBS)
+    capsys.readouterr()
+    return build, decks, first
+
+
+def rerun_garbled(build, decks, first, text, capsys):
+    """Write text over the first deck's entry and run both decks again; return the run's output."""
+    cache = Cache(build / "cache")
+    garbled, whole = (cache.path(deck.key) for deck in decks)
+    whole_bytes = whole.read_bytes()
+    whole_mtime = whole.stat().st_mtime_ns
+    garbled.write_text(text)
+
+    again = runner.run(decks, build, jobs=JOBS)
+    output = capsys.readouterr().out
+
+    # the garbled deck ran again and its entry is whole
+    assert again == first
+    assert json.loads(garbled.read_text())["measurements"] == first["tests/cut"]
+    assert f"cache: entry {garbled} of tests/cut is unreadable" in output
+    assert "2 decks, 1 in the cache, 1 to run" in output
+
+    # the other deck came from the cache untouched
+    assert whole.read_bytes() == whole_bytes
+    assert whole.stat().st_mtime_ns == whole_mtime
+    assert len(list((build / "cache").rglob("*.json"))) == 2
+    assert not list((build / "cache").rglob("*.tmp"))
+    return output
+
+
+def test_run_repairs_entry_cut_short(tmp_path, capsys):
+    build, decks, first = two_decks(tmp_path, capsys)
+    text = Cache(build / "cache").path(decks[0].key).read_text()
+    output = rerun_garbled(build, decks, first, text[:len(text) // 2], capsys)
+    print(f"entry cut short runs again: {output.splitlines()[0]}")
+
+
+def test_run_repairs_entry_holding_list(tmp_path, capsys):
+    build, decks, first = two_decks(tmp_path, capsys)
+    output = rerun_garbled(build, decks, first, json.dumps([first["tests/cut"]]), capsys)
+    assert "not an object" in output
+    print("entry holding a list runs again")
+
+
+def test_run_repairs_entry_without_measurements(tmp_path, capsys):
+    build, decks, first = two_decks(tmp_path, capsys)
+    output = rerun_garbled(build, decks, first, json.dumps({"label": "tests/cut", "cpu_seconds": 0.1}), capsys)
+    assert "no measurements mapping" in output
+    print("entry without measurements runs again")
+
+
+def test_cache_get_reports_garbled_entry_as_absent(tmp_path, capsys):
+    deck = rc_deck("tests/garbled")
+    cache = Cache(tmp_path / "cache")
+    cache.put(deck, {"delay": 1e-10, "transients": 1.0}, 0.1)
+    assert cache.get(deck)["measurements"]["delay"] == 1e-10
+    for text in ['{"measurements": {"delay": 1e-10, "tran', "", "null", '{"measurements": [1, 2]}',
+                 '{"measurements": {"delay": "fast", "transients": 1}, "cpu_seconds": 0.1}']:
+        cache.path(deck.key).write_text(text)
+        assert cache.get(deck) is None
+        line = capsys.readouterr().out.strip()
+        assert line.startswith(f"cache: entry {cache.path(deck.key)} of tests/garbled is unreadable (")
+        assert line.endswith("; the deck runs again") and "\n" not in line
+    print("five garbled entries read as absent, each with one line")
+
+
+# transient counts
+
+def test_tally_sums_transients_per_part(tmp_path):
+    build = tmp_path / "build"
+    single = rc_deck("tests/single", "60f")
+    double = rc_deck("tests/double", "80f")
+    double = Deck(double.label, double.text.replace('echo "transients = 1"', 'tran 1p 0.5n\necho "transients = 2"'),
+                  double.names)
+    other = rc_deck("tests/other", "90f")
+
+    # run every deck once
+    tally = Tally()
+    runner.run([single, double], build, jobs=JOBS, tally=tally, part="first part")
+    runner.run([other], build, jobs=JOBS, tally=tally, part="second part")
+    assert tally.transients == {"first part": 3, "second part": 1}
+    assert set(tally.parts) == {"first part", "second part"}
+    print(f"first run: {tally.transients}")
+
+    # take them all from the cache, mixed with one new deck
+    again = Tally()
+    runner.run([single, double], build, jobs=JOBS, tally=again, part="first part")
+    runner.run([other, rc_deck("tests/new", "70f")], build, jobs=JOBS, tally=again, part="second part")
+    assert again.transients == {"first part": 3, "second part": 2}
+    assert again.parts["first part"] == 0.0
+    print(f"second run, cached decks counted: {again.transients}")

@@ -25,7 +25,8 @@ class Point:
 class Context:
     conditions: object
     fast_slew: float   # ns, the smallest slew of the grid, for set-up edges
-    bisection: dict
+    search: dict
+    criteria: dict
     constraint_load: float  # pF
 
     @property
@@ -67,7 +68,7 @@ def number(measurements, name):
     return value
 
 
-KINDS = ("edge", "clear", "constraint", "capacitance", "leakage", "delvto")
+KINDS = ("edge", "clear", "constraint", "pulse", "capacitance", "leakage", "delvto")
 
 
 def kind(name):

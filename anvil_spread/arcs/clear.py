@@ -4,12 +4,9 @@ from ..decks import render
 from ..errors import StudyError
 from ..stimulus import Waveform
 from . import NS, PF, Block, number, settle, transient
+from .search import state_name
 
 TABLES = ("cell_fall", "fall_transition")
-
-
-def state_name(state):
-    return "_".join(f"{pin}{level}" for pin, level in state)
 
 
 def schedule(arc, point, context):

@@ -1,69 +1,69 @@
-"""Setup and hold by bisection"""
+"""Setup, hold, recovery and removal"""
 
-import math
-
-from ..decks import render
 from ..errors import StudyError
 from ..stimulus import Waveform, steady
-from . import NS, PF, Block, number, settle, transient
+from . import NS, search, settle
 
-TABLES = ("rise_constraint", "fall_constraint")
-READY = 1.0  # ns; the set-up pulse and the data pre-edge are over by then
-
-
-def steps(bisection):
-    return math.ceil(math.log2((bisection["high"] - bisection["low"]) / bisection["resolution"]))
+READY = 1.0     # ns; the set-up pulse and the data pin's first move are over by then
+EARLY = ("setup", "recovery")   # checks whose constrained edge comes before the clock
+LATE = ("hold", "removal")
 
 
-def search(arc, point, table, context):
-    """One bisection: clock slew point.x, data slew point.y."""
+def schedule(arc, point, table, context, start=None, state=()):
+    """One search: clock slew point.x, constrained pin slew point.y."""
+    if state:
+        raise StudyError(f"{arc.key}: a constraint arc holds its side pins by `side`, not by side states")
     vdd = context.vdd
-    bisection = context.bisection
-    setup = arc.timing_type.startswith("setup")
-    if not (setup or arc.timing_type.startswith("hold")):
-        raise StudyError(f"{arc.key}: constraint kind serves setup and hold, not {arc.timing_type}")
+    if arc.check not in EARLY + LATE:
+        raise StudyError(f"{arc.key}: a constraint arc is setup, hold, recovery or removal, not {arc.timing_type}")
     if not arc.timing_type.endswith("_rising"):
         raise StudyError(f"{arc.key}: only rising clock edges are built")
-    old, new = (0, 1) if table == "rise_constraint" else (1, 0)
-    captured = new if setup else old
+    early = arc.check in EARLY
+    old, new = (0, 1) if table.name == "rise_constraint" else (1, 0)
     fast = context.ramp(context.fast_slew)
     clock_ramp = context.ramp(point.x)
     data_ramp = context.ramp(point.y)
-    offsets = (bisection["low"], bisection["high"], bisection["margin"])
+    fields, (lowest, highest) = search.bracket(context, pulse=False, start=start)
 
-    # place the clock so that the earliest data edge comes after the set-up pulse
-    lead = max(offsets) if setup else -min(offsets)
-    clock_mid = max(READY + data_ramp / 2 + lead, READY + clock_ramp / 2)
+    # Place the reference a margin of both full ramps plus a fixed time from the clock edge.
+    reference = clock_ramp + data_ramp + float(context.search["margin"])
+
+    # place the clock so that the earliest constrained edge comes after the set-up pulse
+    lead = max(reference, highest) if early else max(-lowest, 0.0)
+    clock_mid = READY + max(data_ramp / 2 + lead, clock_ramp / 2)
     clock_start = clock_mid - clock_ramp / 2
-    base = clock_mid - data_ramp / 2
 
-    # store the opposite of the captured value, then set the old data level
-    clock = Waveform(0, vdd).ramp(0.1 * NS, fast * NS, 1).ramp(0.4 * NS, fast * NS, 0)
+    # store the output's starting level with a set-up clock pulse, then set the data pin's old level
+    q_start = table.q_start
+    others = [(pin, steady(level, vdd)) for pin, level in arc.side]
+    clock = Waveform(0, vdd)
+    if arc.data == arc.pin:
+        clock.ramp(0.1 * NS, fast * NS, 1).ramp(0.4 * NS, fast * NS, 0)
+        constrained = Waveform(q_start, vdd).ramp(0.6 * NS, fast * NS, old)
+
+    # An asynchronous pin asserted from the start holds the output, so the cell starts from the DC
+    # steady state of its levels. A set-up pulse or a data move in the history leaves an internal
+    # node charged otherwise and moved dfrtp_1 removal from 421.6 to 353.3 ps.
+    else:
+        constrained = Waveform(old, vdd)
+        if arc.data:
+            others.append((arc.data, steady(1 - q_start, vdd)))
     clock.ramp(clock_start * NS, clock_ramp * NS, 1)
-    data = Waveform(1 - captured, vdd).ramp(0.6 * NS, fast * NS, old)
 
-    latest = base - min(offsets) if setup else base + max(offsets)
-    stop = max(clock_start + clock_ramp + settle(context.constraint_load), latest + data_ramp + 0.2)
-    return dict(
-        name=f"{point.name}.{table}", clock=clock.pwl(),
-        side=[(pin, steady(level, vdd)) for pin, level in arc.side],
-        base=f"{base * NS:.6e}", sign="-" if setup else "+", ramp=f"{data_ramp * NS:.6e}",
-        data_head=data.head(), old=f"{old * vdd:g}", new=f"{new * vdd:g}",
-        captured=">" if captured else "<", start=f"{(clock_start - 0.05) * NS:.6e}",
-        clock_edge="rise", output_edge="rise" if captured else "fall", **transient(stop))
-
-
-def block(arc, points, context):
-    bisection = context.bisection
-    searches = [search(arc, point, table, context) for point in points for table in TABLES]
-    text = render("constraint.sp.j2", arc=arc, th=context.th, searches=searches,
-                  steps=steps(bisection), load=f"{context.constraint_load * PF:.6e}",
-                  margin=f"{bisection['margin'] * NS:.6e}", low=f"{bisection['low'] * NS:.6e}",
-                  high=f"{bisection['high'] * NS:.6e}", pushout=bisection["pushout"])
-    return Block(text, [entry["name"] for entry in searches])
+    tail = settle(context.constraint_load)
+    fields.update(search.judge(table, context, arc.output, arc.related_pin, "rise", context.constraint_load))
+    fields.update(
+        clock=clock.pwl(), others=others,
+        base=search.seconds(clock_mid - data_ramp / 2), sign="-" if early else "+",
+        ramp=search.seconds(data_ramp), head=constrained.head(), old=f"{old * vdd:g}", new=f"{new * vdd:g}",
+        reference=search.seconds(reference), td=search.seconds(clock_start - 0.05),
+        stop=search.seconds(clock_start + clock_ramp + tail), tail=search.seconds(tail))
+    return fields
 
 
-def collect(arc, points, measurements):
-    """Constraint values in ns by table and point name."""
-    return {table: {point.name: number(measurements, f"{point.name}.{table}") / NS for point in points}
-            for table in TABLES}
+def block(arc, points, context, starts=None, tables=None):
+    return search.block("constraint.sp.j2", schedule, arc, points, context, starts, tables)
+
+
+collect = search.collect
+details = search.details

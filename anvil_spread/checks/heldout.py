@@ -35,15 +35,18 @@ def _position(axis, value, name):
 
 
 def compare(written, direct, bound_ns, arc_key):
-    """One item per sigma name, sigma type and held-out point; the bound is inclusive."""
+    """One item per sigma name, sigma type and held-out point; the bound is inclusive.
+
+    A group the library lacks fails at each of its points, so the other arcs are still compared."""
     items = []
     for table, points in direct.items():
         name = SIGMA_NAMES[table]
-        if name not in written:
-            raise StudyError(f"{arc_key}: the library has no {name}")
         for sigma_type in SIGMA_TYPES:
-            if sigma_type not in written[name]:
-                raise StudyError(f"{arc_key}: the library has no {name} with sigma_type {sigma_type}")
+            if sigma_type not in written.get(name, {}):
+                items += [{"name": f"{arc_key}/{name}/{sigma_type}/{point}", "status": "fail",
+                           "reason": f"the library has no {name} with sigma_type {sigma_type}"}
+                          for point in points]
+                continue
             index_1, index_2, rows = written[name][sigma_type]
             for point, values in points.items():
                 i = _position(index_1, values["x"], "index_1")
@@ -77,8 +80,13 @@ def check(study, results_list, library_path, method="kit_mc"):
     if not items:
         raise StudyError("held-out sigma: no arc carries sigma, so nothing was compared")
     failed = [item for item in items if item["status"] == "fail"]
-    worst = max(items, key=lambda item: abs(item["error_ps"]))
+    measured = [item for item in items if "error_ps" in item]
+    if not measured:
+        raise StudyError("held-out sigma: the library holds none of the sigma tables the samples give")
+    worst = max(measured, key=lambda item: abs(item["error_ps"]))
     return {"name": "held_out_sigma", "status": "fail" if failed else "pass",
             "bound_ps": bound_ns * 1000, "items": items,
             "summary": f"{len(items) - len(failed)} of {len(items)} entries within "
-                       f"{bound_ns * 1000:g} ps; worst {worst['name']} at {worst['error_ps']:+.3f} ps"}
+                       f"{bound_ns * 1000:g} ps; worst {worst['name']} at {worst['error_ps']:+.3f} ps"
+                       + (f"; {len(items) - len(measured)} entries missing from the library"
+                          if len(measured) < len(items) else "")}

@@ -1,5 +1,6 @@
 """Flop to flop path check"""
 
+import dataclasses
 import math
 import os
 import shutil
@@ -9,7 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..arcs import settle
-from ..characterise import section_lines
+from ..characterise import TRAN, section_lines
 from ..conditions import from_header
 from ..decks import render
 from ..errors import RunError, StudyError
@@ -62,6 +63,7 @@ class PathResult:
     edges: tuple
     limit_percent: float
     setup_slack: float = math.nan
+    transients: int = 0
 
     @property
     def worst(self):
@@ -236,9 +238,12 @@ def check(liberty, extraction, corner, limit_percent, slew=0.1, wire=0.01, perio
 
     # transistor level
     print(f"path: ngspice chain in {folder}", file=stream, flush=True)
-    simulated = run_chain(chain_deck(kit, corner, extraction, slew, wire), folder)
+    deck = chain_deck(kit, corner, extraction, slew, wire)
+    simulated = run_chain(deck, folder)
 
-    result = compare(timed, simulated, limit_percent, timed["setup_slack"])
+    # The chain's control section has no loop, so its tran lines are its transients.
+    result = dataclasses.replace(compare(timed, simulated, limit_percent, timed["setup_slack"]),
+                                 transients=len(TRAN.findall(deck.text)))
     for line in result.lines():
         print(line, file=stream, flush=True)
     return result

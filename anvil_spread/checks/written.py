@@ -59,6 +59,10 @@ def table(group, what):
     if values is None:
         raise StudyError(f"{what} has no values")
     rows = [floats(row, f"{what} values") for row in (values if isinstance(values, list) else [values])]
+
+    # A 1-D table holds its values in one row, one a point of index_1.
+    if not index_2 and len(rows) == 1 and len(rows[0]) == len(index_1):
+        rows = [[value] for value in rows[0]]
     if len(rows) != len(index_1) or any(len(row) != max(len(index_2), 1) for row in rows):
         raise StudyError(f"{what}: values are not {len(index_1)} by {max(len(index_2), 1)}")
     return index_1, index_2, rows

@@ -16,6 +16,8 @@ vvpwr vpwr 0 {{ corner.vdd }}
 {% endfor %}.option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.8e-09
 {% if options %}.option {{ options }}
 {% endif %}.control
+set transients = 0
 {% for block in blocks %}{{ block }}
-{% endfor %}.endc
+{% endfor %}echo "transients = $transients"
+.endc
 .end

@@ -1,0 +1,62 @@
+"""Minimum pulse width"""
+
+from ..errors import StudyError
+from ..stimulus import Waveform, steady
+from . import NS, search, settle
+
+OPEN = 2.0  # ns; the pulse opens once the set-up pulse and the data move have settled
+
+
+def schedule(arc, point, table, context, start=None, state=()):
+    """One search of the width of a high (rise_constraint) or low (fall_constraint) pulse of slew point.x.
+
+    A side state sets the clock and data levels once the set-up pulse has stored the output's level."""
+    vdd = context.vdd
+    if arc.timing_type != "min_pulse_width":
+        raise StudyError(f"{arc.key}: a pulse arc is min_pulse_width, not {arc.timing_type}")
+    if not arc.clock:
+        raise StudyError(f"{arc.key}: a pulse arc needs the clock that stores the output's starting level")
+    levels = dict(state)
+    if state and (arc.pin in levels or set(levels) - {arc.clock, arc.data}):
+        raise StudyError(f"{arc.key}: side state {state_text(state)} may set only {arc.clock} and {arc.data}")
+    rest, level = (0, 1) if table.name == "rise_constraint" else (1, 0)
+    fast = context.ramp(context.fast_slew)
+    ramp = context.ramp(point.x)
+    fields, _ = search.bracket(context, pulse=True, start=start)
+
+    # store the output's starting level, then bring the clock, the data and the pulsed pin to rest
+    q_start = table.q_start
+    clock = Waveform(0, vdd).ramp(0.1 * NS, fast * NS, 1)
+    others = [(pin, steady(value, vdd)) for pin, value in arc.side]
+    if arc.pin == arc.clock:
+        head = clock.ramp(0.4 * NS, fast * NS, rest).head()
+    else:
+        others.append((arc.clock, clock.ramp(0.4 * NS, fast * NS, levels.get(arc.clock, 0)).pwl()))
+        head = Waveform(rest, vdd).head()
+    if arc.data and arc.data != arc.pin:
+        data = Waveform(q_start, vdd).ramp(0.6 * NS, fast * NS, levels.get(arc.data, 1 - q_start))
+        others.append((arc.data, data.pwl()))
+
+    # time the output from the opening edge, or from the closing edge of the pulse
+    opening = "rise" if level else "fall"
+    closing = "fall" if level else "rise"
+    trig_edge = opening if table.timed_from == "opening" else closing
+    fields.update(search.judge(table, context, arc.output, arc.pin, trig_edge, context.constraint_load))
+    fields.update(
+        others=others, head=head, open=search.seconds(OPEN),
+        rest=f"{rest * vdd:g}", level=f"{level * vdd:g}", ramp=search.seconds(ramp),
+        reference=search.seconds(2 * ramp + float(context.search["margin"])),
+        td=search.seconds(OPEN - 0.05), tail=search.seconds(settle(context.constraint_load)))
+    return fields
+
+
+def state_text(state):
+    return " ".join(f"{pin}={level}" for pin, level in state)
+
+
+def block(arc, points, context, starts=None, tables=None):
+    return search.block("pulse.sp.j2", schedule, arc, points, context, starts, tables)
+
+
+collect = search.collect
+details = search.details

@@ -1,0 +1,250 @@
+{#- Constraint search in a deck -#}
+
+{#- The caller runs one trial at the const vector s_x (an offset or a width, in seconds; the pass
+side is the larger) and sets $passed, $has_merit and $merit. The merit ln(excess / bound) falls
+through 0 at the limit nearly linearly, so regula falsi with the Illinois halving closes in a few
+trials. -#}
+
+{% macro judge(s, reference) -%}
+let final = v({{ s.out }})[length(v({{ s.out }})) - 1]
+set passed = 0
+set has_merit = 0
+{% if s.criterion == "pushout" -%}
+* a delay left at 0 means the output never reached its new value
+let delay = 0
+if final {{ ">" if s.q else "<" }} {{ s.targ_val }}
+  meas tran delay trig v({{ s.trig }}) val={{ s.trig_val }} td=$&t_trig {{ s.trig_edge }}=1 targ v({{ s.out }}) val={{ s.targ_val }} td=$&t_trig {{ s.out_edge }}=LAST
+end
+{% if reference -%}
+if delay > 0
+  set reference_value = "$&delay"
+  set passed = 1
+end
+{%- else -%}
+if delay > 0
+  let excess = delay / $reference_value - 1
+  if excess <= {{ s.bound }}
+    set passed = 1
+  end
+  if excess > 0
+    let merit = ln(excess / {{ s.bound }})
+    set merit = "$&merit"
+    set has_merit = 1
+  end
+end
+{%- endif %}
+{%- else -%}
+* a peak left at the far rail fails, so a missing measurement is never a pass
+let peak = {{ s.far }}
+meas tran peak {{ "min" if s.q else "max" }} v({{ s.out }}) from=$&t_trig to=$&t_stop
+let excursion = abs(peak - {{ s.rail }}) / {{ s.vdd }}
+let drift = abs(final - {{ s.rail }}) / {{ s.vdd }}
+if (excursion <= {{ s.bound }}) & (drift <= {{ s.bound }})
+  set passed = 1
+end
+{% if reference -%}
+set reference_value = "$&excursion"
+{%- else -%}
+if excursion > 0
+  let merit = ln(excursion / {{ s.bound }})
+  set merit = "$&merit"
+  set has_merit = 1
+end
+{%- endif %}
+{%- endif %}
+destroy all
+{%- endmacro %}
+
+{% macro search(s) -%}
+* {{ s.name }}: {{ s.criterion }}, from {{ s.start }} s in [{{ s.low }}, {{ s.high }}] s
+let s_x = {{ s.reference }}
+{{ caller(True) }}
+if $passed = 1
+  let s_low = {{ s.low }}
+  let s_high = {{ s.high }}
+  let s_slope = {{ s.slope }}
+  let s_stride = 0
+  let s_newton = 0
+  let s_newton_inside = 0
+  let s_newton_blocked = 0
+  let s_lo = 0
+  let s_hi = 0
+  let s_lo_set = 0
+  let s_hi_set = 0
+  let s_mlo = 0
+  let s_mhi = 0
+  let s_rlo = 0
+  let s_rhi = 0
+  let s_mlo_set = 0
+  let s_mhi_set = 0
+  let s_kept = 0
+  let s_widened = 0
+  let s_count = 0
+  let s_state = 0
+  let s_x = {{ s.start }}
+  while s_state = 0
+{{ caller(False) | indent(4, True) }}
+    let s_count = s_count + 1
+    let s_merit = 0
+    if $has_merit = 1
+      let s_merit = $merit
+    end
+    if (s_newton_inside = 1) & ($has_merit = 0)
+      let s_newton_blocked = 1
+    end
+    let s_newton_inside = 0
+
+    * keep the trial as the pass or the fail end, halving the value of an end kept twice
+    if $passed = 1
+      let s_hi = s_x
+      let s_hi_set = 1
+      let s_mhi = s_merit
+      let s_rhi = s_merit
+      let s_mhi_set = $has_merit
+      if (s_kept = 1) & (s_mlo_set = 1)
+        let s_mlo = s_mlo / 2
+      end
+      let s_kept = 1
+    else
+      let s_lo = s_x
+      let s_lo_set = 1
+      let s_mlo = s_merit
+      let s_rlo = s_merit
+      let s_mlo_set = $has_merit
+      if (s_kept = 2) & (s_mhi_set = 1)
+        let s_mhi = s_mhi / 2
+      end
+      let s_kept = 2
+    end
+
+    if (s_lo_set = 1) & (s_hi_set = 1)
+      if s_hi - s_lo <= {{ s.tol }}
+        let s_state = 1
+      else
+        * step inside the bracket: regula falsi, else one Newton step on the nominal slope, else halve
+        let s_next = (s_lo + s_hi) / 2
+        if (s_mlo_set = 1) & (s_mhi_set = 1)
+          if s_mlo > s_mhi
+            let s_next = s_hi - s_mhi * (s_hi - s_lo) / (s_mhi - s_mlo)
+          end
+        else
+          * A Newton trial that found no merit leaves its end unchanged, and a second one would
+          * aim at the same point, so the search halves from then on.
+          if (s_slope < 0) & (s_newton_blocked = 0)
+            if s_mlo_set = 1
+              let s_next = s_lo - s_rlo / s_slope
+              let s_newton_inside = 1
+            end
+            if s_mhi_set = 1
+              let s_next = s_hi - s_rhi / s_slope
+              let s_newton_inside = 1
+            end
+          end
+        end
+
+        * Keep half the resolution from both ends, so that a good estimate closes the bracket.
+        let s_margin = {{ s.tol / 2 }}
+        if (s_hi - s_lo) / 2 < s_margin
+          let s_margin = (s_hi - s_lo) / 2
+        end
+        if s_next < s_lo + s_margin
+          let s_next = s_lo + s_margin
+        end
+        if s_next > s_hi - s_margin
+          let s_next = s_hi - s_margin
+        end
+        let s_x = s_next
+      end
+    else
+      * step from the one end known towards the other
+      if s_lo_set = 0
+        let s_dir = -1
+        let s_known = s_hi
+        let s_mk = s_rhi
+        let s_mk_set = s_mhi_set
+        let s_edge = s_low
+      else
+        let s_dir = 1
+        let s_known = s_lo
+        let s_mk = s_rlo
+        let s_mk_set = s_mlo_set
+        let s_edge = s_high
+      end
+      * Take one Newton step on the nominal slope, then strides that double, so that a flat or
+      * step-like pass curve cannot hold the search to steps of the resolution.
+      if (s_mk_set = 1) & (s_slope < 0) & (s_newton = 0)
+        let s_next = s_known - s_mk / s_slope + s_dir * {{ s.tol / 2 }}
+        let s_newton = 1
+      else
+        if s_stride = 0
+          let s_stride = {{ s.stride }}
+        else
+          let s_stride = s_stride * 2
+        end
+        let s_next = s_known + s_dir * s_stride
+      end
+      if (s_next - s_known) * s_dir < {{ s.tol }}
+        let s_next = s_known + s_dir * {{ s.tol }}
+      end
+
+      * A search that reaches an edge widens the bracket once by its own width.
+      if (s_next - s_edge) * s_dir >= 0
+        if s_known = s_edge
+          if s_widened = 1
+            let s_state = 2
+          else
+            let s_widened = 1
+            let s_width = s_high - s_low
+            if s_dir < 0
+              let s_low = s_low - s_width
+              if s_low < {{ s.floor }}
+                let s_low = {{ s.floor }}
+              end
+              if s_next < s_low
+                let s_next = s_low
+              end
+              if s_known = s_low
+                let s_state = 2
+              end
+            else
+              let s_high = s_high + s_width
+              if s_next > s_high
+                let s_next = s_high
+              end
+            end
+          end
+        else
+          let s_next = s_edge
+        end
+      end
+      let s_x = s_next
+    end
+    if (s_state = 0) & (s_count >= {{ s.limit }})
+      let s_state = 3
+    end
+  end
+
+  * report the pass end, the slope of the merit across the last bracket and the trials
+  let s_slope_out = 0
+  if (s_state = 1) & (s_mlo_set = 1) & (s_mhi_set = 1)
+    let s_slope_out = (s_rhi - s_rlo) / (s_hi - s_lo)
+  end
+  if s_state = 1
+    echo "{{ s.name }} = $&s_hi"
+  else
+    if s_state = 2
+      echo "{{ s.name }} = outside-bracket"
+    else
+      echo "{{ s.name }} = trial-limit"
+    end
+  end
+  echo "{{ s.name }}.slope = $&s_slope_out"
+  echo "{{ s.name }}.trials = $&s_count"
+  echo "{{ s.name }}.reference = $reference_value"
+else
+  echo "{{ s.name }} = reference-failed"
+  echo "{{ s.name }}.slope = reference-failed"
+  echo "{{ s.name }}.trials = 0"
+  echo "{{ s.name }}.reference = reference-failed"
+end
+{%- endmacro %}

@@ -1,0 +1,204 @@
+"""Constraint arcs in the cell and study configuration"""
+
+import dataclasses
+import shutil
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from anvil_spread import characterise, config
+from anvil_spread.arcs import Point
+from anvil_spread.arcs.search import Start
+from anvil_spread.config import ArcTable
+from anvil_spread.errors import StudyError
+from anvil_spread.shipped import Grid
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def project(tmp_path, cell_text=None, study_text=None):
+    shutil.copytree(ROOT / "cells", tmp_path / "cells")
+    (tmp_path / "study.toml").write_text(study_text or (ROOT / "study.toml").read_text())
+    if cell_text is not None:
+        (tmp_path / "cells" / "dfrtp_1.toml").write_text(cell_text)
+    return tmp_path
+
+
+def cell_arcs():
+    return {arc.key: arc for arc in config.load_cell(ROOT, "dfrtp_1").arcs}
+
+
+# criteria by data edge and check
+
+def test_hold_expects_opposite_output_of_setup():
+    found = cell_arcs()
+    setup, hold = found["dfrtp_1:D:CLK:setup_rising"], found["dfrtp_1:D:CLK:hold_rising"]
+    for name in ("rise_constraint", "fall_constraint"):
+        assert setup.table(name).criterion == hold.table(name).criterion == "pushout"
+        assert setup.table(name).q == 1 - hold.table(name).q
+        assert setup.table(name).q_start == hold.table(name).q
+    print("hold ends at the opposite output of setup for both data edges")
+
+
+def test_reset_arcs_and_pulses_name_their_criteria():
+    found = cell_arcs()
+    assert found["dfrtp_1:RESET_B:CLK:recovery_rising"].table("rise_constraint") == ArcTable(
+        "rise_constraint", "pushout", 1)
+    assert found["dfrtp_1:RESET_B:CLK:removal_rising"].table("rise_constraint") == ArcTable(
+        "rise_constraint", "still", 0)
+    clock_pulse = found["dfrtp_1:CLK:CLK:min_pulse_width"]
+    assert clock_pulse.table("rise_constraint").timed_from == "opening"
+    assert clock_pulse.table("fall_constraint").timed_from == "closing"
+    reset_pulse = found["dfrtp_1:RESET_B:RESET_B:min_pulse_width"]
+    assert [table.name for table in reset_pulse.tables] == ["fall_constraint"]
+    assert len(reset_pulse.side_states) == 4
+    print("recovery pushout, removal still, pulses timed from the edge that moves Q")
+
+
+@pytest.mark.parametrize("still_q, expected", [(0, 0), (1, 1)])
+def test_still_keeps_its_starting_level(still_q, expected):
+    assert ArcTable("rise_constraint", "still", still_q).q_start == expected
+    assert ArcTable("rise_constraint", "pushout", still_q).q_start == 1 - expected
+    print(f"still at {still_q} starts at {expected}, pushout to {still_q} starts at the other level")
+
+
+SETUP = 'rise_constraint = { criterion = "pushout", q = 1 }'
+
+
+@pytest.mark.parametrize("replacement, message", [
+    ('rise_constraint = { criterion = "pushed", q = 1 }', "criterion 'pushed'"),
+    ('rise_constraint = { criterion = "pushout" }', "needs q"),
+    ('rise_constraint = { criterion = "pushout", q = 2 }', "needs q"),
+    ('rise_constraint = { criterion = "pushout", q = 1, timed_from = "middle" }', "timed_from 'middle'"),
+], ids=["criterion", "no_q", "bad_q", "timed_from"])
+def test_garbled_criterion_is_refused(tmp_path, replacement, message):
+    text = (ROOT / "cells" / "dfrtp_1.toml").read_text()
+    assert SETUP in text
+    root = project(tmp_path, cell_text=text.replace(SETUP, replacement, 1))
+    with pytest.raises(StudyError, match=message):
+        config.load_cell(root, "dfrtp_1")
+    print(f"{replacement} refused")
+
+
+def test_constraint_arc_without_tables_is_refused(tmp_path):
+    text = (ROOT / "cells" / "dfrtp_1.toml").read_text()
+    removal = 'rise_constraint = { criterion = "still", q = 0 }'
+    assert removal in text
+    root = project(tmp_path, cell_text=text.replace(removal, ""))
+    with pytest.raises(StudyError, match="names no rise_constraint or fall_constraint"):
+        config.load_cell(root, "dfrtp_1")
+    print("a constraint arc with no table is refused")
+
+
+@pytest.mark.parametrize("name, value", [("pushout", 0.0), ("still", 1.0), ("still", "ten")])
+def test_criteria_bounds_outside_zero_to_one_are_refused(tmp_path, name, value):
+    text = (ROOT / "study.toml").read_text()
+    line = f"{name} = 0.10"
+    assert line in text
+    root = project(tmp_path, study_text=text.replace(line, f"{name} = {value!r}".replace("'", '"'), 1))
+    with pytest.raises(StudyError, match=f"criteria.{name}"):
+        config.load(root, "ci")
+    print(f"criteria.{name} = {value!r} refused")
+
+
+# sigma tables by profile
+
+def test_ci_profile_carries_setup_rise_sigma_only():
+    study = config.load(ROOT, "ci")
+    found = {arc.key: study.profile.sigma_tables(arc) for arc in study.cells["dfrtp_1"].arcs}
+    assert found["dfrtp_1:D:CLK:setup_rising"] == ("rise_constraint",)
+    assert all(not tables for key, tables in found.items() if key != "dfrtp_1:D:CLK:setup_rising")
+    print("CI: sigma on D setup rise_constraint only")
+
+
+def test_full_profile_carries_data_pin_constraints_only():
+    # The full profile's other cells are not configured yet, so its sigma_arcs go on the CI profile.
+    study = config.load(ROOT, "ci")
+    with open(ROOT / "study.toml", "rb") as handle:
+        full = tomllib.load(handle)["profile"]["full"]
+    profile = dataclasses.replace(study.profile, sigma_arcs=tuple(full["sigma_arcs"]))
+    found = {arc.key: profile.sigma_tables(arc) for arc in study.cells["dfrtp_1"].arcs}
+    assert found["dfrtp_1:D:CLK:setup_rising"] == ("rise_constraint", "fall_constraint")
+    assert found["dfrtp_1:D:CLK:hold_rising"] == ("rise_constraint", "fall_constraint")
+    for key in ("dfrtp_1:RESET_B:CLK:recovery_rising", "dfrtp_1:RESET_B:CLK:removal_rising",
+                "dfrtp_1:CLK:CLK:min_pulse_width", "dfrtp_1:RESET_B:RESET_B:min_pulse_width"):
+        assert found[key] == ()
+    print("full: setup and hold of D carry sigma, recovery, removal and pulse widths do not")
+
+
+# constraint fit and held-out points
+
+GRID = Grid("vio_3_3_1", (0.01, 0.5, 1.5), (0.02, 0.6, 1.4))
+
+
+def test_constraint_points_are_corners_and_centre():
+    study = config.load(ROOT, "ci")
+    points = characterise.constraint_points(study.profile, GRID)
+    assert [(point.name, point.x, point.y) for point in points] == [
+        ("f0_0", 0.01, 0.02), ("f0_1", 0.01, 1.4), ("f1_0", 1.5, 0.02), ("f1_1", 1.5, 1.4), ("g1_1", 0.5, 0.6)]
+    print("four corners fit, the centre held out")
+
+
+class FakeDeck:
+    def __init__(self, label):
+        self.label = label
+
+
+def nominal_plan(arc, values):
+    """A plan whose nominal decks hold one search at each grid point, valued by its indices."""
+    plan = characterise.CellPlan(None, None, None, None, {arc.key: GRID}, {})
+    plan.nominal[arc.key] = []
+    measurements = {}
+    for i, x in enumerate(GRID.index_1):
+        for j, y in enumerate(GRID.index_2):
+            label = f"nominal/r{i}c{j}"
+            plan.nominal[arc.key].append((FakeDeck(label), [Point(f"r{i}c{j}", x, y)]))
+            measurements[label] = {}
+            for table in arc.tables:
+                name = f"r{i}c{j}.{table.name}"
+                measurements[label].update({name: values(i, j) * 1e-9, f"{name}.slope": -8e10 - i,
+                                            f"{name}.trials": 9.0, f"{name}.reference": 4e-10})
+    return plan, measurements
+
+
+def test_sample_searches_start_at_nominal_of_their_grid_point():
+    arc = cell_arcs()["dfrtp_1:D:CLK:setup_rising"]
+    plan, measurements = nominal_plan(arc, lambda i, j: 0.1 * i + 0.01 * j)
+    points = characterise.constraint_points(config.load(ROOT, "ci").profile, GRID)
+    starts = characterise.nominal_starts(plan, arc, points, ("rise_constraint",), measurements)
+    assert starts["f1_0.rise_constraint"] == Start(pytest.approx(0.2), -8e10 - 2)
+    assert starts["f0_1.rise_constraint"] == Start(pytest.approx(0.02), -8e10)
+    assert starts["g1_1.rise_constraint"] == Start(pytest.approx(0.11), -8e10 - 1)
+    print("each sample search starts at its own grid point's nominal value and slope")
+
+
+def test_sample_searches_need_nominal_results():
+    arc = cell_arcs()["dfrtp_1:D:CLK:setup_rising"]
+    plan, measurements = nominal_plan(arc, lambda i, j: 0.1)
+    del measurements["nominal/r1c1"]
+    points = characterise.constraint_points(config.load(ROOT, "ci").profile, GRID)
+    with pytest.raises(StudyError, match="nominal/r1c1 is not characterised yet"):
+        characterise.nominal_starts(plan, arc, points, ("rise_constraint",), measurements)
+    print("a sample deck is not planned before its nominal search has run")
+
+
+def test_sample_search_off_the_grid_is_refused():
+    arc = cell_arcs()["dfrtp_1:D:CLK:setup_rising"]
+    plan, measurements = nominal_plan(arc, lambda i, j: 0.1)
+    with pytest.raises(StudyError, match="not on the grid"):
+        characterise.nominal_starts(plan, arc, [Point("g9_9", 0.7, 0.6)], ("rise_constraint",), measurements)
+    print("a sample point off the nominal grid is refused")
+
+
+# transient count
+
+def test_every_tran_is_counted():
+    text = "tran 1p 2n\n  tran $&t_step $&t_stop 0 $&t_max\n* tran in a comment\nlet transient = 1\n"
+    counted = characterise.counted(text)
+    lines = counted.splitlines()
+    assert lines[1] == "let transient_count = $transients + 1"
+    assert lines[2] == 'set transients = "$&transient_count"'
+    assert lines[4] == "  let transient_count = $transients + 1"
+    assert counted.count("transient_count = $transients + 1") == 2
+    print("two tran lines, two counts; a comment and a let are left alone")

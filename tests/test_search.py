@@ -1,0 +1,248 @@
+"""Constraint search and criteria, run in ngspice"""
+
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from anvil_spread import config
+from anvil_spread.arcs import search
+from anvil_spread.arcs.search import Start
+from anvil_spread.config import ArcTable
+from anvil_spread.decks import ENVIRONMENT
+from anvil_spread.runner import SPICEINIT
+
+ROOT = Path(__file__).resolve().parent.parent
+VDD = 1.8
+PS = 1e-12
+NS = 1e-9
+REFERENCE_PS = 400.0
+
+@pytest.fixture(scope="module")
+def study():
+    return config.load(ROOT, "ci")
+
+
+def ngspice(folder, text):
+    """Run a deck and return its `name = value` lines as text."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "deck.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, check=True)
+    return {match.group(1): match.group(2).strip() for match in
+            re.finditer(r"^(\S+) = (.*)$", done.stdout, re.MULTILINE)}
+
+
+# criteria on drawn waveforms
+
+JUDGE = """judge {{ label }}
+vclk clk 0 pwl({{ clock }})
+vq q 0 pwl({{ output }})
+.control
+set reference_value = {{ reference }}
+let t_trig = 0.9e-9
+let t_stop = 5e-9
+tran 1e-12 5e-9 0 10e-12
+{{ searching.judge(s, False) }}
+echo "passed = $passed"
+echo "has_merit = $has_merit"
+if $has_merit = 1
+  echo "merit = $merit"
+end
+.endc
+.end
+"""
+
+
+def waveform(points_ns):
+    return " ".join(f"{time * NS:.6e} {volts:g}" for time, volts in points_ns)
+
+
+def judge_fields(study, criterion, q):
+    thresholds = type("Thresholds", (), dict(input_rise=0.9, input_fall=0.9, output_rise=0.9, output_fall=0.9))
+    context = type("Context", (), dict(th=thresholds, vdd=VDD, criteria=study.criteria))
+    return search.judge(ArcTable("rise_constraint", criterion, q), context, "Q", "CLK", "rise", 0.0005)
+
+
+def judge(study, tmp_path, criterion, q, output, label):
+    """passed, and the merit where one is defined, of a drawn output after a clock edge at 1 ns."""
+    template = ENVIRONMENT.from_string('{% import "search.sp.j2" as searching %}' + JUDGE)
+    text = template.render(label=label, s=judge_fields(study, criterion, q), reference=REFERENCE_PS * PS,
+                           clock=waveform([(0, 0), (0.99, 0), (1.01, VDD), (10, VDD)]), output=waveform(output))
+    found = ngspice(tmp_path / label, text)
+    merit = float(found["merit"]) if found["has_merit"] == "1" else None
+    return found["passed"] == "1", merit
+
+
+def rising_output(delay_ps):
+    """Q rises through half the supply delay_ps after the clock's crossing at 1 ns."""
+    crossing = 1.0 + delay_ps / 1000
+    return [(0, 0), (crossing - 0.02, 0), (crossing + 0.02, VDD), (10, VDD)]
+
+
+@pytest.mark.parametrize("excess, passes", [(0.0975, True), (0.1025, False)], ids=["inside", "past"])
+def test_pushout_bound(study, tmp_path, excess, passes):
+    delay = REFERENCE_PS * (1 + excess)
+    passed, merit = judge(study, tmp_path, "pushout", 1, rising_output(delay), f"pushout_{passes}")
+    assert passed is passes
+    assert merit == pytest.approx(math.log(excess / 0.10), abs=0.01)
+    print(f"delay {delay:.1f} ps against a {REFERENCE_PS:.0f} ps reference: passed {passed}, merit {merit:+.3f}")
+
+
+@pytest.mark.parametrize("output", [
+    [(0, 0), (10, 0)],
+    [(0, 0), (1.3, 0), (1.4, 1.1), (1.5, 0), (10, 0)],
+], ids=["stays_low", "glitch_returns"])
+def test_pushout_output_that_never_reaches_new_value_fails(study, tmp_path, output):
+    passed, merit = judge(study, tmp_path, "pushout", 1, output, "never")
+    assert not passed and merit is None
+    print("no new value: fails with no merit")
+
+
+def test_pushout_falling_output(study, tmp_path):
+    passed, _ = judge(study, tmp_path, "pushout", 0, [(0, VDD), (1.41, VDD), (1.45, 0), (10, 0)], "falls_in_time")
+    assert passed
+    passed, _ = judge(study, tmp_path, "pushout", 0, [(0, VDD), (1.45, VDD), (1.49, 0), (10, 0)], "falls_late")
+    assert not passed
+    print("a falling output is timed to its fall")
+
+
+@pytest.mark.parametrize("q", [0, 1])
+@pytest.mark.parametrize("share, passes", [(0.0975, True), (0.1025, False)], ids=["inside", "past"])
+def test_still_bound(study, tmp_path, q, share, passes):
+    rail, peak = q * VDD, q * VDD + (-1 if q else 1) * share * VDD
+    output = [(0, rail), (1.3, rail), (1.4, peak), (1.5, rail), (10, rail)]
+    passed, merit = judge(study, tmp_path, "still", q, output, f"still_{q}_{passes}")
+    assert passed is passes
+    assert merit == pytest.approx(math.log(share / 0.10), abs=0.01)
+    print(f"rail {rail:g} V, glitch of {share:.2%} of the supply: passed {passed}")
+
+
+def test_still_glitch_past_bound_that_returns_fails(study, tmp_path):
+    output = [(0, 0), (1.3, 0), (1.35, 1.2), (1.4, 0), (10, 0)]
+    passed, merit = judge(study, tmp_path, "still", 0, output, "glitch")
+    assert not passed and merit > 0
+    print("a glitch to 1.2 V that returns to the rail fails")
+
+
+def test_still_output_that_ends_at_new_value_fails(study, tmp_path):
+    passed, merit = judge(study, tmp_path, "still", 0, rising_output(500.0), "moves")
+    assert not passed and merit > 0
+    print("an output that moves fails the still criterion")
+
+
+# the search on a drawn pass curve
+
+STUB = """stub search
+v1 a 0 0
+r1 a 0 1k
+.control
+* one analysis, so that ngspice in batch mode has run something
+op
+{% call(reference) searching.search(s) -%}
+{% if reference -%}
+set passed = 1
+set has_merit = 0
+set reference_value = 1
+{%- else -%}
+let stub_merit = ({{ root }} - s_x) / {{ tau }}
+set passed = 0
+set has_merit = 0
+if stub_merit <= 0
+  set passed = 1
+end
+if (s_x > {{ root - fail_window }}) & (s_x < {{ root + pass_window }})
+  set merit = "$&stub_merit"
+  set has_merit = 1
+end
+echo "trial = $&s_x"
+{%- endif %}
+{%- endcall %}
+.endc
+.end
+"""
+
+
+def run_search(study, tmp_path, root_ns, start=None, tau_ps=13.0, fail_window_ps=20.0, pass_window_ps=80.0,
+               pulse=False, label="search"):
+    """The search's printed value in ns, trials and state, on a merit linear in x near a known root."""
+    context = type("Context", (), dict(search=study.search))
+    fields, _ = search.bracket(context, pulse=pulse, start=start)
+    fields.update(name="stub", criterion="stub", reference="0")
+    template = ENVIRONMENT.from_string('{% import "search.sp.j2" as searching %}' + STUB)
+    text = template.render(s=fields, root=root_ns * NS, tau=tau_ps * PS, fail_window=fail_window_ps * PS,
+                           pass_window=pass_window_ps * PS)
+    found = ngspice(tmp_path / label, text)
+    value = found["stub"]
+    return (float(value) / NS if re.fullmatch(r"[-+0-9.eE]+", value) else value), int(found["stub.trials"])
+
+
+@pytest.mark.parametrize("root_ns", [-1.4996, -1.2, 0.0123, 1.2, 1.4996], ids=["near_low", "low", "middle", "high",
+                                                                                "near_high"])
+def test_nominal_search_finds_root_inside_bracket(study, tmp_path, root_ns):
+    value, trials = run_search(study, tmp_path, root_ns, label=f"nominal_{root_ns}")
+    assert root_ns - 1e-9 <= value <= root_ns + 0.0005
+    assert trials <= 20
+    print(f"root {root_ns} ns: {value:.5f} ns in {trials} trials")
+
+
+@pytest.mark.parametrize("root_ns", [-2.0, 2.5], ids=["below", "above"])
+def test_nominal_search_widens_once(study, tmp_path, root_ns):
+    value, trials = run_search(study, tmp_path, root_ns, label=f"widen_{root_ns}")
+    assert root_ns - 1e-9 <= value <= root_ns + 0.0005
+    print(f"root {root_ns} ns beyond the bracket: found at {value:.5f} ns in {trials} trials")
+
+
+@pytest.mark.parametrize("root_ns", [-4.6, 4.6], ids=["below", "above"])
+def test_search_beyond_widened_bracket_fails(study, tmp_path, root_ns):
+    value, _ = run_search(study, tmp_path, root_ns, label=f"outside_{root_ns}")
+    assert value == "outside-bracket"
+    print(f"root {root_ns} ns beyond the widened bracket: {value}")
+
+
+@pytest.mark.parametrize("shift_ps", [0.3, -4.0, 15.0, -60.0, 180.0, -495.0, 495.0, 900.0, -1400.0])
+def test_sample_search_from_nominal(study, tmp_path, shift_ps):
+    nominal = 0.1065
+    start = Start(nominal, -1 / 13.0 / PS)
+    root = nominal + shift_ps / 1000
+    value, trials = run_search(study, tmp_path, root, start=start, label=f"sample_{shift_ps}")
+    assert root - 1e-9 <= value <= root + 0.0005
+    print(f"sample shifted {shift_ps:+.1f} ps: {value * 1000:.2f} ps in {trials} trials")
+
+
+def test_sample_search_beyond_widened_bracket_fails(study, tmp_path):
+    value, _ = run_search(study, tmp_path, 0.1065 + 1.6, start=Start(0.1065, -1 / 13.0 / PS), label="sample_out")
+    assert value == "outside-bracket"
+    print("a sample 1.6 ns off its nominal fails")
+
+
+def test_sample_search_on_step_like_curve(study, tmp_path):
+    # The merit jumps within 0.1 ps, so the nominal slope is useless away from the step.
+    start = Start(0.4741, -1.5e13)
+    value, trials = run_search(study, tmp_path, 0.4741 + 0.06, start=start, tau_ps=0.05, fail_window_ps=5000,
+                               pass_window_ps=5000, label="step")
+    assert 0.5341 <= value <= 0.5341 + 0.0005
+    assert trials <= 20
+    print(f"a step 60 ps off the nominal: found in {trials} trials")
+
+
+def test_pulse_search_keeps_width_positive(study, tmp_path):
+    value, _ = run_search(study, tmp_path, -0.05, pulse=True, label="pulse_floor")
+    assert value == "outside-bracket"
+    value, trials = run_search(study, tmp_path, 0.0020, pulse=True, label="pulse_narrow")
+    assert 0.0020 <= value <= 0.0025
+    print(f"a width search never goes below its floor; a 2 ps root is found in {trials} trials")
+
+
+def test_sample_search_with_nominal_slope_half_too_shallow(study, tmp_path):
+    # A Newton step on half the true slope overshoots into the fail side where no merit is
+    # defined; the search must halve from there instead of creeping by the resolution.
+    root = 0.2
+    start = Start(root + 0.024, -1 / 27.4 / PS)
+    value, trials = run_search(study, tmp_path, root, start=start, tau_ps=13.7, fail_window_ps=21.0,
+                               label="half_slope")
+    assert root - 1e-9 <= value <= root + 0.0005
+    assert trials <= 12
+    print(f"half the slope: found in {trials} trials")
