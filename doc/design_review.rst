@@ -31,12 +31,12 @@ The plan of the study was reviewed before it was built. Each finding below gives
      - The first CI budget counted about a third of the work and needed 100 to 130 minutes on 2 cores.
      - high
      - Budgets are counted in transients, CI signs off one library on the CI cells with LVF only where CI checks it, and each fault is planted once.
-     - ``.ci/run`` prints the core-seconds of each part of the CI profile and fails above 4,800. Its run in a clean clone at commit 58c4e7c took 3,460 core-seconds in all, of which the 201 ``kit_mc`` decks took 2,951 (0.52 core-seconds a transient, against the 0.15 to 0.2 the budget assumed). The table is in ``doc/ci_report.md``.
+     - Every deck counts its ``tran`` analyses, and ``.ci/run`` prints the transients and core-seconds of each part and fails above 24,000 transients (``.ci/budget.py``, ``tests/test_budget.py``). The run that made ``doc/ci_report.md`` gives the figures of the current CI profile.
    * - 5
      - Constraint sigma fitted at one corner leaves 8 of 9 entries extrapolated, wrong by tens of ps.
      - high
      - Constraint sigma is fitted at the four corners of the 3 by 3 grid and checked at the centre.
-     - Not built yet. The constraint sigma part of the latch and clock gate release carries it with the ``held_out_sigma`` check on dfrtp_1 D setup (rise); it stands in ``signoff/pending`` as ``study:lvf:constraint_sigma``.
+     - The ``held_out_sigma`` check on dfrtp_1 D setup (rise_constraint) at the centre in CI, and ``tests/test_constraint_config.py`` (the sample points are the four corners and the centre, and each sample search starts at its own grid point's nominal value). The setup fall and hold tables come with the full study, under ``study:lvf:constraint_sigma``.
    * - 6
      - Libraries of the other methods built in CI from 50 samples shipped sigma that nothing checked.
      - high
@@ -67,3 +67,90 @@ The plan of the study was reviewed before it was built. Each finding below gives
      - medium
      - Constraint sigma on data pins only, generated methods on delay arcs only, and ``destroy all`` after every measurement. The full study is split by cell if a measured part runs over.
      - Not built yet. The full study run carries it, with its measured core-seconds in ``doc/study.md``; it stands in ``signoff/pending`` as ``study:full_run``. Every deck template already ends each measurement with ``destroy all``.
+
+The plan's second review and the review of the changed plan found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - One pushout criterion served every constraint arc. A latch setup, a clock gate's GATE fall, RESET_B removal and an enable flop's DE fall have no clock-to-output delay to push out, so the search agreed with wrong values.
+     - high
+     - Each constraint table in ``cells/*.toml`` names its criterion, pushout or still, and the level the output ends at.
+     - ``tests/test_search.py`` (each criterion just inside and just past its bound, a glitch past 10% that returns, an output that never reaches its new value), ``tests/test_constraint_config.py`` (hold ends opposite to setup, a garbled criterion is refused), and the ``constraint_values`` check in CI on every dfrtp_1 table, removal by the still criterion among them. The dlxtn_1 and dlclkp_4 cases wait for those cells, under ``study:cell:dlxtn_1`` and ``study:cell:dlclkp_4``.
+   * - 13
+     - Paired methods took a special_nfet_01v8 normal from its delvto shift, which is always 0, so the generated methods would leave these devices at nominal.
+     - high
+     - The kit deck prints the drawn vth0 of each special_nfet_01v8, and pairing fails on a device type whose normals have no spread.
+     - Not built yet. The methods part carries it, under ``study:method:gauss_vt``.
+   * - 14
+     - A method with a 30% sigma error was not listed as a miss, because an interval too wide to decide counted as met.
+     - high
+     - Three verdicts (met, missed, undecided), with missed and undecided points listed.
+     - Not built yet. The method accuracy part carries it, under ``study:method:sensitivity``.
+   * - 15
+     - Minimum pulse width set at the narrowest pulse that still toggles the output is legal in OpenSTA while Q comes much later.
+     - medium
+     - Pulse width uses the pushout criterion, and the constraint value check covers it.
+     - The ``constraint_values`` check in CI on the CLK high, CLK low and RESET_B low pulse widths, and signoff's arcs check, which finds the cell working 5% above each width.
+   * - 16
+     - The CI budget of 16,000 transients lay below the plan's own parts, so correct work would fail every landing.
+     - high
+     - Every part counted with its true deck count, a fixed constraint bracket, and a limit of 24,000 transients.
+     - ``.ci/budget.py`` and ``tests/test_budget.py`` (just under, at and just over 24,000, a missing or garbled count), and the CI run's table in ``doc/ci_report.md``.
+   * - 17
+     - Clock gate hold arcs had the criterion of their setup arc, so GATE low at the CLK rise had no edge to measure.
+     - high
+     - The criterion is named per data edge and check.
+     - ``tests/test_references.py`` runs every dfrtp_1 constraint and pulse table's long-margin reference through its own criterion at the slowest point, and the deck fails any search whose reference does not pass. The dlclkp_4 arcs wait for that cell, under ``study:cell:dlclkp_4``.
+   * - 18
+     - Minimum pulse width timed from the closing edge gave a negative reference delay for a CLK high pulse and a pulse near 1.8 ns.
+     - high
+     - The delay is timed from the edge that moves the output.
+     - ``tests/test_references.py`` (every pushout reference delay is positive at the slowest point of each table; the deck itself fails a reference that is not), ``tests/test_constraint_config.py`` (each table's timed edge), and the ``constraint_values`` check on each min_pulse_width table.
+   * - 19
+     - The sensitivity method, having no samples, could never be shown to meet a 10% bound, and per-point intervals over thousands of points list accurate methods by chance.
+     - high
+     - Sensitivity is paired through the kit's normals, and verdicts use a simultaneous bootstrap band.
+     - Not built yet. The method accuracy part carries it, under ``study:method:sensitivity``.
+   * - 20
+     - A fixed 2 ns reference margin lies inside the setup of slow edges.
+     - medium now, high at the next release
+     - The margin is both edges' full ramps plus 2 ns.
+     - ``tests/test_references.py``: doubling the margin moved the reference delay of every dfrtp_1 table at its slowest point by at most 0.011%.
+   * - 21
+     - In the changed plan, a Newton step taken with no nominal slope divides by zero, and the deck repeats the same trial until its limit.
+     - high
+     - Every Newton step needs a negative slope, and a nominal search has none, so it strides and halves.
+     - ``tests/test_search.py`` (the nominal searches near each end of the bracket, beyond it and beyond the widened bracket).
+   * - 22
+     - A Newton step from one end that lands on the fail side without a merit aims at the same point again, and the search creeps by the resolution until it fails.
+     - medium
+     - A Newton trial that finds no merit blocks further Newton steps, so the search halves, and Newton steps use the raw merits, not the Illinois-halved ones.
+     - ``tests/test_search.py::test_sample_search_with_nominal_slope_half_too_shallow`` (found in 6 trials).
+   * - 23
+     - The merit is undefined where the delay does not exceed its reference or the output never moves, and a coding of "pass when the merit is at most 0" would fail every reference.
+     - medium
+     - A trial passes by its criterion, and a merit is computed only where the excess or excursion is above 0.
+     - ``tests/test_search.py`` (an output that never reaches its new value fails with no merit; merits just inside and past each bound).
+   * - 24
+     - At 6.25 transients a point, setup sigma exceeds the 5-a-point budget of its part.
+     - medium
+     - The part's count is measured and printed, and the total stays under 24,000. Sharing one reference among the points of one clock slew would save about one transient a point, and is not built.
+     - The CI run in ``doc/ci_report.md``. In the run at the landing of the constraint search, the 1,000 sample searches took 6.14 transients a point (14 at most), and the CI profile stayed far under 24,000 transients.
+   * - 25
+     - A sample bracket of plus and minus 100 ps, widened once to 300 ps, fails a run at about 3 sigma, because the kit moves dfrtp_1 setup by 108 ps sigma at 1.5 ns slews (shifts of -297.8 to +291.9 ps in the 200 CI samples).
+     - high
+     - The sample bracket is plus and minus 0.5 ns. It costs nothing unless a search reaches it, and a search still at its widened edge fails the run.
+     - ``tests/test_search.py`` (sample searches shifted up to 1.4 ns from nominal, and one beyond the widened bracket), and the 200 CI samples, each of which found its value.
+   * - 26
+     - A still criterion whose merit jumps in a step gives a nominal slope so steep that the first stride is a fraction of a picosecond.
+     - medium
+     - The first stride of a sample search is at least a 64th of its bracket.
+     - ``tests/test_search.py::test_sample_search_on_step_like_curve`` (a step 60 ps from nominal, found in 4 trials).

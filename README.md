@@ -2,7 +2,7 @@
 
 anvil-spread characterises sequential cells of sky130_fd_sc_hd with ngspice on the sky130A kit and writes Liberty files with LVF sigma tables, early and late. The reference is the kit's own mismatch Monte Carlo (`kit_mc`), and the study compares other statistical methods against it, so that a sign-off engineer can see which sigma to trust.
 
-This release characterises sky130_fd_sc_hd__dfrtp_1 at tt (25 C, 1.8 V): nominal tables of CLK to Q, RESET_B to Q (clear) and D setup and hold, pin capacitance, leakage in 12 states, and `kit_mc` LVF sigma on CLK to Q from 200 samples. What is not built yet is listed in `signoff/pending`.
+This release characterises sky130_fd_sc_hd__dfrtp_1 at tt (25 C, 1.8 V): nominal tables of CLK to Q, RESET_B to Q (clear), D setup and hold, RESET_B recovery and removal, and min_pulse_width of CLK high, CLK low and RESET_B low, pin capacitance, leakage in 12 states, and `kit_mc` LVF sigma from 200 samples on CLK to Q and on D setup (rise_constraint). Each constraint is searched by its own criterion. What is not built yet is listed in `signoff/pending`.
 
 ## Commands
 
@@ -34,8 +34,8 @@ The library is written to `build/lib/tt/anvil_spread_kit_mc__tt_025C_1v80.lib` a
 
 | Check | Compares | Bound |
 |---|---|---|
-| held_out_sigma | each LVF sigma entry at a held-out point with early and late sigma taken straight from the same samples | 1 ps |
-| constraint_values | setup and hold at the centre of the 3 by 3 grid with a bisection on the extraction pasted verbatim | 5% or 2 ps |
+| held_out_sigma | each LVF sigma entry at a held-out point (the centre of a constraint table) with early and late sigma taken straight from the same samples | 1 ps |
+| constraint_values | setup, hold, recovery, removal and min_pulse_width at the centre of each table with a search on the extraction pasted verbatim, by the arc's own criterion | 5% or 2 ps |
 | timed_path | OpenSTA's arrival from dfrtp_1 CLK through Q into the D pin of a second dfrtp_1 with an ngspice run of the same chain | 10% |
 | mapping | Yosys maps a 4-bit counter with asynchronous reset, and every flop becomes dfrtp_1 | all flops |
 | pending_gates | no accuracy gate stands in `signoff/pending` | none |

@@ -32,18 +32,47 @@ Each arc kind has one deck template in `anvil_spread/decks/` and one module in `
 |---|---|---|
 | edge | `edge.sp.j2` | clock to output cell_rise, rise_transition, cell_fall, fall_transition in one transient (a 1 captured, then a 0) |
 | clear | `clear.sp.j2` | asynchronous clear to output in every side state; the slowest state is written |
-| constraint | `constraint.sp.j2` | setup and hold by bisection inside the deck |
+| constraint | `constraint.sp.j2` | setup, hold, recovery and removal, each by a search inside the deck |
+| pulse | `pulse.sp.j2` | min_pulse_width of a high or low pulse, by a search inside the deck |
 | capacitance | `capacitance.sp.j2` | rise and fall pin capacitance as charge over swing |
 | leakage | `leakage.sp.j2` | the power of every source in each leakage state, at the end of a 20 us hold with gmin at 1e-15 S |
 | delvto | `delvto.sp.j2` | the threshold shift the kit drew for every nfet_01v8 and pfet_01v8_hvt |
 
 The input edge is the library's driver waveform, a straight ramp whose 20 to 80% time is the slew. Simulator options and the `.spiceinit` settings are those of the sign-off decks. A transient has a fixed count of 500 time steps, with the largest step ten of them. Every measurement is printed as `name = value`, and a run with any expected value missing or not a number fails and is kept under `build/failed/` with its log.
 
-Setup and hold use a pushout criterion. The reference run places the data edge 2 ns from the clock edge. The constraint is the smallest offset at which the output still reaches the captured value with a clock-to-output delay at most 10% above the reference. The bisection runs from -1.5 to 1.5 ns for 13 steps, which resolves 0.37 ps, and a result at either end of the bracket fails the run.
+## Constraints
+
+Every constraint arc in `cells/*.toml` names, for each of its tables, the criterion a trial must meet and the level the output ends at:
+
+| Criterion | The trial passes when | dfrtp_1 tables |
+|---|---|---|
+| pushout | the output reaches its new value, and its delay from the edge that moves it is at most 10% above the reference | D setup and hold, RESET_B recovery, every min_pulse_width |
+| still | the output's peak excursion stays within 10% of the supply from its rail, and it ends there | RESET_B removal |
+
+A hold table ends at the opposite level of the setup table of the same data edge, because hold protects the value present at the clock edge. A min_pulse_width delay is timed from the edge that moves Q: the opening edge of a CLK high pulse and of a RESET_B low pulse, the closing edge of a CLK low pulse. A pulse narrower than its full ramp is drawn as a triangle whose two edges still cross half the supply the pulse width apart. Both bounds are set in `study.toml` under `[criteria]`.
+
+The reference run of each search places the constrained edge a margin from the clock edge (or draws a pulse that wide): the full ramps of both edges plus 2 ns. Doubling that margin moved every reference delay at the slowest point of each table by at most 0.011% (`tests/test_references.py`). A reference that fails its own criterion fails the run.
+
+For D, a set-up clock pulse first stores the level Q must leave. The RESET_B arcs hold RESET_B asserted from the start instead, so the cell begins in the DC steady state of its pins. A set-up pulse in the history changes the charge of an internal node. In a probe of the nominal removal search at 10 ps CLK slew and 500 ps RESET_B slew, restoring the set-up pulse and the data move moved removal from 421.6 ps down to 353.3 ps, and signoff's arcs check found the cell failing 5% above that lower value. The RESET_B min_pulse_width is searched with CLK and D at each level and the widest pulse is written, because with CLK high the master latch must be cleared too (300.9 ps against 181.0 ps with CLK low, at 10 ps slew, in the nominal table run of the CI profile).
+
+### Search
+
+The search runs in ngspice's control language inside the deck. Each trial is one transient and gives a merit, ln(e / 0.10), where e is the delay's excess over its reference (pushout) or the output's excursion as a share of the supply (still). The merit falls through zero at the constraint and is close to linear there, so regula falsi with the Illinois rule closes on it in a few trials. Where a trial has no merit (the output never moved, or its delay did not exceed the reference), the search takes one Newton step on the nominal slope or strides that double. The search stops when a failing and a passing trial lie within 0.5 ps and writes the passing one.
+
+| Search | Bracket | Start |
+|---|---|---|
+| nominal table and constraint check | -1.5 to 1.5 ns of offset, 0.5 ps to 1.5 ns of pulse width | the middle |
+| Monte Carlo sample | the nominal value plus and minus 0.5 ns | the nominal value, with the merit's slope that the nominal search measured |
+
+A search that reaches an edge of its bracket widens that side once by the bracket's width, and a result still at an edge fails the run, as does a search that takes more than 40 trials. The sample bracket is wider than the 100 ps first planned, because the kit's mismatch moves dfrtp_1 setup (rise_constraint) by up to 298 ps from sample 0 at 1.5 ns slews, with a sigma of 108 ps there, in the 200 samples of the CI run. The bracket costs nothing unless a search reaches it. In that run a sample search took 6.14 transients on average, its reference included, and 14 at most.
 
 ## Cache and run folders
 
-The cache key is the SHA-256 of the `.spiceinit` text and the deck text. The cache holds only the parsed measurements and the CPU time of the run. Each worker owns one run folder under `build/runs/`, runs one ngspice process with one thread, and the folder is removed when the step ends. The pool size is `--jobs` (default: the number of cores).
+The cache key is the SHA-256 of the `.spiceinit` text and the deck text. The cache holds only the parsed measurements and the CPU time of the run. An entry that cannot be read (a file cut short, for example) is reported by its path and the deck runs again, while every other entry is kept. Each worker owns one run folder under `build/runs/`, runs one ngspice process with one thread, and the folder is removed when the step ends. The pool size is `--jobs` (default: the number of cores).
+
+## Transients
+
+Every deck counts its `tran` analyses and prints the count as `transients`, which is cached with its measurements. `.ci/run` prints the transients and core-seconds of each part of the CI profile and fails when the transients exceed the budget in `study.toml` (24,000). The transient count is the budget, because the core-seconds of the same work differ by 1.75 times between runs.
 
 ## Monte Carlo and LVF sigma
 
@@ -56,7 +85,9 @@ For each sample, the deviation from sample 0 at the fit points is interpolated b
 | early | Q(0.5) - Q(0.1587) |
 | late | Q(0.8413) - Q(0.5) |
 
-The CI profile fits at grid indices 0, 2, 4 and 6 of both axes and adds two off-grid slews, the midpoints between indices 2 and 4 and between 4 and 6. A fit on the 16 grid points alone missed the held-out bound (about 1.04 ps at slew index 5, load index 3, from the first 80 samples), because sigma bends with slew in those wide intervals. The held-out points are (1, 1), (3, 5), (5, 3) and (5, 5), and they never coincide with a fit point.
+Constraint sigma is built the same way on the 3 by 3 grid: the samples search the four corners, and the centre is held out. The CI profile carries D setup (rise_constraint); the full profile adds D setup fall_constraint and both tables of D hold. Recovery, removal and pulse width carry nominal values only.
+
+The CI profile fits the delay tables at grid indices 0, 2, 4 and 6 of both axes and adds two off-grid slews, the midpoints between indices 2 and 4 and between 4 and 6. A fit on the 16 grid points alone missed the held-out bound (about 1.04 ps at slew index 5, load index 3, from the first 80 samples), because sigma bends with slew in those wide intervals. The held-out points are (1, 1), (3, 5), (5, 3) and (5, 5), and they never coincide with a fit point.
 
 ## Checks
 
