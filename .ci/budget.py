@@ -9,6 +9,8 @@ from pathlib import Path
 # commands the Makefile times, by time file
 TIMED = (("extract", "signoff extract"), ("tests", "pytest"), ("signoff", "signoff run"))
 NOT_COUNTED = "not counted"
+# a study part whose core-seconds fall in another part's, such as the timed path's in the check's
+NOT_RECORDED = "not recorded"
 
 
 class BudgetError(Exception):
@@ -81,7 +83,8 @@ def read_time(path):
 def rows(report, counts):
     """(part, transients or NOT_COUNTED, core-seconds or None) for the study's parts and the timed commands."""
     seconds = read_seconds(report)
-    table = [(part, counts.get(part, NOT_COUNTED), seconds.get(part)) for part in sorted(set(counts) | set(seconds))]
+    table = [(part, counts.get(part, NOT_COUNTED), seconds.get(part, NOT_RECORDED))
+             for part in sorted(set(counts) | set(seconds))]
     for name, label in TIMED:
         table.append((label, NOT_COUNTED, read_time(Path(report) / f"{name}.time")))
     return table
@@ -97,9 +100,9 @@ def render(table):
     lines = [f"{'part':<{width}}  {'transients':>11}  {'core-s':>8}"]
     for part, count, seconds in table:
         shown_count = f"{count:>11,}" if count != NOT_COUNTED else f"{NOT_COUNTED:>11}"
-        shown_seconds = f"{seconds:8.0f}" if seconds is not None else f"{'not run':>8}"
+        shown_seconds = f"{seconds:8.0f}" if isinstance(seconds, (int, float)) else f"{seconds or 'not run':>8}"
         lines.append(f"{part:<{width}}  {shown_count}  {shown_seconds}")
-    spent = sum(seconds for _, _, seconds in table if seconds is not None)
+    spent = sum(seconds for _, _, seconds in table if isinstance(seconds, (int, float)))
     lines.append(f"{'total':<{width}}  {total_transients(table):>11,}  {spent:8.0f}")
     return lines
 

@@ -126,7 +126,7 @@ class Cache:
         if not path.is_file():
             return None
 
-        # An entry cut short by a killed run, or edited by hand, is left in place and counts as
+        # An entry cut short by a killed run, or garbled otherwise, is left in place and counts as
         # absent: put() replaces it once the deck has run again.
         try:
             entry = json.loads(path.read_text())

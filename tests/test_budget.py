@@ -140,3 +140,14 @@ def test_order_of_parts_gives_same_total(tmp_path, capsys):
         assert run_budget(folder, capsys)[0] == 1
     assert totals == [24001, 24001]
     print(f"both orders total {totals[0]:,} and fail")
+
+
+def test_part_without_core_seconds_is_not_recorded(tmp_path):
+    report = tmp_path / "report"
+    report.mkdir()
+    (report / "transients.json").write_text(json.dumps({"timed path": 1, "nominal tables": 10}))
+    (report / "core_seconds.json").write_text(json.dumps({"nominal tables": 5.0}))
+    lines = budget.render(budget.rows(report, budget.read_transients(report)))
+    line = next(line for line in lines if line.startswith("timed path"))
+    assert line.rstrip().endswith("not recorded")
+    print(line)

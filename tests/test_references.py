@@ -95,3 +95,21 @@ def test_doubled_margin_moves_reference_delay_less_than_one_percent(references):
             print(f"{arc.key} {name}: {single * 1e12:.2f} ps, doubled margin {double * 1e12:.2f} ps, "
                   f"{moved:.3f}%")
             assert moved < MOVE_PERCENT
+
+
+def test_deck_counts_its_transients(tmp_path):
+    # The capacitance block runs one tran an input; a search runs its reference and its trials.
+    study = config.load(ROOT, "ci")
+    kit = Kit(study.kit)
+    cell_plan = characterise.plan(study, kit)[0]
+    cell, context = cell_plan.cell, cell_plan.context
+    arc = cell_plan.arc("dfrtp_1:D:CLK:setup_rising")
+    point = Point("fast", cell_plan.grids[arc.key].index_1[0], cell_plan.grids[arc.key].index_2[0])
+    blocks = [arcs.kind("capacitance").block(cell, context), arcs.kind("constraint").block(arc, [point], context)]
+    deck = characterise.make_deck(kit, cell_plan.corner, cell, cell_plan.netlist.text(), "count", 1, 0, blocks)
+    measured = runner.run([deck], tmp_path / "build", jobs=1, part="count")[deck.label]
+    searches = arcs.kind("constraint").details(arc, [point], measured)
+    expected = len(cell.inputs) + sum(1 + entry["trials"] for entry in searches.values())
+    print(f"{len(cell.inputs)} capacitance transients and {len(searches)} searches: "
+          f"{measured['transients']:.0f} counted, {expected:.0f} expected")
+    assert measured["transients"] == expected

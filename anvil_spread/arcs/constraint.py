@@ -33,18 +33,17 @@ def schedule(arc, point, table, context, start=None, state=()):
     clock_mid = READY + max(data_ramp / 2 + lead, clock_ramp / 2)
     clock_start = clock_mid - clock_ramp / 2
 
-    # store the output's starting level with a set-up clock pulse, then set the data pin's old level
+    # set the output's starting level and the pins' old levels
     q_start = table.q_start
     others = [(pin, steady(level, vdd)) for pin, level in arc.side]
     clock = Waveform(0, vdd)
     if arc.data == arc.pin:
         clock.ramp(0.1 * NS, fast * NS, 1).ramp(0.4 * NS, fast * NS, 0)
         constrained = Waveform(q_start, vdd).ramp(0.6 * NS, fast * NS, old)
-
-    # An asynchronous pin asserted from the start holds the output, so the cell starts from the DC
-    # steady state of its levels. A set-up pulse or a data move in the history leaves an internal
-    # node charged otherwise and moved dfrtp_1 removal from 421.6 to 353.3 ps.
     else:
+        # Start an asynchronous pin asserted, so that the cell begins in the DC steady state of its
+        # levels. A set-up pulse and a data move in the history leave an internal node charged
+        # otherwise: dfrtp_1 removal at 10 ps CLK and 500 ps RESET_B slew fell from 421.6 to 353.3 ps.
         constrained = Waveform(old, vdd)
         if arc.data:
             others.append((arc.data, steady(1 - q_start, vdd)))
