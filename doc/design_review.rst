@@ -143,9 +143,9 @@ The plan's second review and the review of the changed plan found the cases belo
      - At 6.25 transients a point, setup sigma exceeds the 5-a-point budget of its part.
      - medium
      - The part's count is measured and printed, and the total stays under 24,000. Sharing one reference among the points of one clock slew would save about one transient a point, and is not built.
-     - The CI run in ``doc/ci_report.md``. In the run at the landing of the constraint search, the 1,000 sample searches took 6.14 transients a point (14 at most), and the CI profile stayed far under 24,000 transients.
+     - The CI run at commit e830bc5 in ``doc/ci_report.md``: its 1,005 sample searches took 6.12 transients a point (14 at most), and the whole CI profile 13,625 transients against 24,000.
    * - 25
-     - A sample bracket of plus and minus 100 ps, widened once to 300 ps, fails a run at about 3 sigma, because the kit moves dfrtp_1 setup by 108 ps sigma at 1.5 ns slews (shifts of -297.8 to +291.9 ps in the 200 CI samples).
+     - A sample bracket of plus and minus 100 ps, widened once to 300 ps, fails a run at about 3 sigma, because the kit moves dfrtp_1 setup by 108 ps sigma at 1.5 ns slews (shifts of -297.8 to +291.9 ps from sample 0 in the 200 samples of the CI run at commit e830bc5).
      - high
      - The sample bracket is plus and minus 0.5 ns. It costs nothing unless a search reaches it, and a search still at its widened edge fails the run.
      - ``tests/test_search.py`` (sample searches shifted up to 1.4 ns from nominal, and one beyond the widened bracket), and the 200 CI samples, each of which found its value.

@@ -1,8 +1,8 @@
-<!-- Generated: build/report/report.md of `.ci/run` in a clean clone at commit 58c4e7c, with the core-seconds table and the sign-off verdict that .ci/run printed in the same run. -->
+<!-- Generated: build/report/report.md of `.ci/run` in a clean clone at commit e830bc5, with the transient and core-seconds table and the sign-off verdict that .ci/run printed in the same run. -->
 
 # anvil-spread report, profile ci
 
-Made by `anvil-spread report --profile ci` at commit 58c4e7c on 2026-12-19 22:20 UTC, from the decks of `anvil-spread characterise` cached in build/cache.
+Made by `anvil-spread report --profile ci` at commit e830bc5 on 2026-12-20 01:56 UTC, from the decks of `anvil-spread characterise` cached in build/cache.
 
 ## What this run covers
 
@@ -12,10 +12,13 @@ Made by `anvil-spread report --profile ci` at commit 58c4e7c on 2026-12-19 22:20
 | methods kit_mc | 200 samples |
 | LVF sigma on dfrtp_1:Q:CLK:rising_edge | fit at grid indices 0, 2, 4, 6 in both axes, with the midpoints of slew indices 2-4 and 4-6 |
 | held-out points (1, 1), (3, 5), (5, 3), (5, 5) | checked |
+| constraint LVF sigma on dfrtp_1:D:CLK:setup_rising/rise_constraint | fit at grid indices 0, 2 in both axes |
+| constraint held-out points (1, 1) | checked |
 | cells sdfxtp_2, edfxtp_1, dlxtn_1, dlclkp_4, sdlclkp_2 | not characterised yet |
 | methods gauss_vt, corr_gauss, gld, sensitivity and their libraries | not built yet |
 | device study, Stolk's constant, model playback | not built yet |
-| LVF sigma on RESET_B to Q and on constraints | not built yet |
+| LVF sigma on RESET_B to Q | not built yet |
+| LVF sigma on dfrtp_1 D setup fall_constraint and D hold | full study only |
 | held-out points (1, 5), (3, 3), (5, 1), (1, 3), (3, 1) | full study only |
 | ss and ff corners | next release |
 
@@ -23,10 +26,10 @@ Made by `anvil-spread report --profile ci` at commit 58c4e7c on 2026-12-19 22:20
 
 | Check | Corner | Status | Result |
 |---|---|---|---|
-| constraint_values | tt | pass | 4 of 4 centre values within 5% or 2 ps of a direct bisection on the pasted extraction |
-| held_out_sigma | tt | pass | 32 of 32 entries within 1 ps; worst dfrtp_1:Q:CLK:rising_edge/ocv_sigma_cell_rise/early/g5_5 at -0.386 ps |
+| constraint_values | tt | pass | 9 of 9 centre values within 5% or 2 ps of a direct search on the pasted extraction, each by its own criterion |
+| held_out_sigma | tt | pass | 34 of 34 entries within 1 ps; worst dfrtp_1:D:CLK:setup_rising/ocv_sigma_rise_constraint/late/g1_1 at +0.696 ps |
 | mapping | tt | pass | 4 sky130_fd_sc_hd__dfrtp_1 for 4 counter bits |
-| pending_gates | tt | pass | no accuracy gate stands on signoff/pending (28 rows read) |
+| pending_gates | tt | pass | no accuracy gate stands on signoff/pending (27 rows read) |
 | timed_path | tt | pass | dfrtp_1 CLK to Q into a second dfrtp_1 D with 12 fF of wire, clock slew 0.08 ns: worst arrival_rise +0.42% against 10% |
 
 ## Nominal tables
@@ -37,10 +40,15 @@ Made by `anvil-spread report --profile ci` at commit 58c4e7c on 2026-12-19 22:20
 - dfrtp_1:Q:CLK:rising_edge fall_transition: 13 by 13 points, 29.9 to 750.4 ps
 - dfrtp_1:Q:RESET_B:clear cell_fall: 13 by 13 points, 160.5 to 1350.1 ps
 - dfrtp_1:Q:RESET_B:clear fall_transition: 13 by 13 points, 31.9 to 750.3 ps
-- dfrtp_1:D:CLK:setup_rising rise_constraint: 3 by 3 points, -3.7 to 267.7 ps
+- dfrtp_1:D:CLK:setup_rising rise_constraint: 3 by 3 points, -3.6 to 267.7 ps
 - dfrtp_1:D:CLK:setup_rising fall_constraint: 3 by 3 points, -57.1 to 667.6 ps
-- dfrtp_1:D:CLK:hold_rising rise_constraint: 3 by 3 points, -187.9 to 24.9 ps
-- dfrtp_1:D:CLK:hold_rising fall_constraint: 3 by 3 points, -463.3 to 138.4 ps
+- dfrtp_1:D:CLK:hold_rising rise_constraint: 3 by 3 points, -187.7 to 24.6 ps
+- dfrtp_1:D:CLK:hold_rising fall_constraint: 3 by 3 points, -463.5 to 138.3 ps
+- dfrtp_1:RESET_B:CLK:recovery_rising rise_constraint: 3 by 3 points, -445.3 to 264.0 ps
+- dfrtp_1:RESET_B:CLK:removal_rising rise_constraint: 3 by 3 points, 276.8 to 899.1 ps
+- dfrtp_1:CLK:CLK:min_pulse_width rise_constraint: 3 by 1 points, 159.1 to 437.2 ps
+- dfrtp_1:CLK:CLK:min_pulse_width fall_constraint: 3 by 1 points, 196.8 to 900.3 ps
+- dfrtp_1:RESET_B:RESET_B:min_pulse_width fall_constraint: 3 by 1 points, 300.9 to 1100.6 ps
 
 | Pin | rise_capacitance (fF) | fall_capacitance (fF) |
 |---|---|---|
@@ -67,9 +75,9 @@ Leakage is the power of every source at the end of a 20 us hold, with gmin at 1e
 
 ## Sigma at the held-out points
 
-Early and late sigma come straight from the samples at each held-out point. The interval is the 95% bootstrap interval of late minus early (2000 resamples, fixed seed).
+Early and late sigma come straight from the samples at each held-out point. The interval is the 95% bootstrap interval of late minus early (2000 resamples, fixed seed). index_1 and index_2 are the table's own: input slew (ns) and load (pF) of a delay, related and constrained pin slew (ns) of a constraint.
 
-| Arc | Table | Point | Slew (ns) | Load (pF) | Early (ps) | Late (ps) | Plain (ps) | Mean shift (ps) | Late - early (ps) | 95% interval (ps) |
+| Arc | Table | Point | index_1 | index_2 | Early (ps) | Late (ps) | Plain (ps) | Mean shift (ps) | Late - early (ps) | 95% interval (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | dfrtp_1:Q:CLK:rising_edge | cell_rise | g1_1 | 0.02305 | 0.001327 | 11.02 | 13.10 | 11.12 | +0.61 | +2.09 | -1.58 to +6.18 (holds zero) |
 | dfrtp_1:Q:CLK:rising_edge | cell_rise | g3_5 | 0.1225 | 0.06588 | 17.77 | 19.27 | 17.70 | +0.71 | +1.49 | -4.18 to +6.45 (holds zero) |
@@ -87,19 +95,43 @@ Early and late sigma come straight from the samples at each held-out point. The 
 | dfrtp_1:Q:CLK:rising_edge | fall_transition | g3_5 | 0.1225 | 0.06588 | 13.07 | 12.59 | 13.22 | +2.37 | -0.47 | -3.86 to +2.97 (holds zero) |
 | dfrtp_1:Q:CLK:rising_edge | fall_transition | g5_3 | 0.6507 | 0.009351 | 1.90 | 2.25 | 1.96 | +0.45 | +0.35 | -0.26 to +0.87 (holds zero) |
 | dfrtp_1:Q:CLK:rising_edge | fall_transition | g5_5 | 0.6507 | 0.06588 | 13.08 | 12.55 | 13.21 | +2.27 | -0.53 | -3.92 to +2.93 (holds zero) |
+| dfrtp_1:D:CLK:setup_rising | rise_constraint | g1_1 | 0.5 | 0.5 | 41.72 | 33.46 | 38.70 | +0.71 | -8.26 | -20.01 to +2.16 (holds zero) |
+
+## Constraint searches
+
+Each sample's constraint search starts at the nominal value and steps on the nominal slope of its merit. A point costs its reference run and its trials.
+
+| Cell | Method | Searches | Transients a point | Most |
+|---|---|---|---|---|
+| dfrtp_1 | kit_mc | 1005 | 6.12 | 14 |
+
+## Transients and core-seconds
+
+| Part | Transients | Core-s |
+|---|---|---|
+| characterise | not counted | 5 |
+| check | not counted | 5 |
+| constraint checks | 146 | 32 |
+| kit_mc samples | 11,782 | 4687 |
+| liberty | not counted | 5 |
+| nominal tables | 1,696 | 452 |
+| timed path | 1 | not recorded |
 
 ## CI run
 
-The figures above come from one run of `.ci/run` in a clean clone at commit 58c4e7c, with an empty HOME, on this machine (8 cores, `--jobs 8`). `signoff run signoff/anvil_spread.toml` ended with `SIGNOFF OPEN anvil_spread (not signed off): 5 passed; open: liberty; not applicable: lock, spec, goals`: the reference median was 5.18% over 1014 entries (at most 10), 23 of 23 arcs items passed, and both faults were caught. Only the ss and ff corners stand open. The lock check was not applicable there, because the clone had no shared lock folder beside it; in the working copy it passes.
+The figures above come from one run of `.ci/run` in a clean clone at commit e830bc5, beside the shared lock folder, with an empty HOME, on this machine (8 cores, `--jobs 8`). It took 13.7 minutes from clone to verdict. `signoff run signoff/anvil_spread.toml` ended with `SIGNOFF OPEN anvil_spread (not signed off): 6 passed; open: liberty; not applicable: spec, goals`: 28 of 28 arcs items passed (setup, hold, recovery, removal and pulse width among them), the committed Liberty sample equalled the built one, the lock passed, and both faults were caught. Only the ss and ff corners stand open. The budget script printed the table below and `13,625 transients within the budget of 24,000`. The timed path's core-seconds fall in the check part; the script of that run showed them as not run, and it now shows them as not recorded.
 
-| Part | Core-s |
-|---|---|
-| check | 19 |
-| kit_mc samples | 2951 |
-| liberty | 4 |
-| nominal tables | 389 |
-| report | 11 |
-| signoff extract | 3 |
-| pytest | 27 |
-| signoff run | 56 |
-| total | 3460 |
+| Part | Transients | Core-s |
+|---|---|---|
+| characterise | not counted | 5 |
+| check | not counted | 5 |
+| constraint checks | 146 | 32 |
+| kit_mc samples | 11,782 | 4687 |
+| liberty | not counted | 5 |
+| nominal tables | 1,696 | 452 |
+| report | not counted | 11 |
+| timed path | 1 | not run |
+| signoff extract | not counted | 4 |
+| pytest | not counted | 34 |
+| signoff run | not counted | 69 |
+| total | 13,625 | 5304 |

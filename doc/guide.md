@@ -64,7 +64,7 @@ The search runs in ngspice's control language inside the deck. Each trial is one
 | nominal table and constraint check | -1.5 to 1.5 ns of offset, 0.5 ps to 1.5 ns of pulse width | the middle |
 | Monte Carlo sample | the nominal value plus and minus 0.5 ns | the nominal value, with the merit's slope that the nominal search measured |
 
-A search that reaches an edge of its bracket widens that side once by the bracket's width, and a result still at an edge fails the run, as does a search that takes more than 40 trials. The sample bracket is wider than the 100 ps first planned, because the kit's mismatch moves dfrtp_1 setup (rise_constraint) by up to 298 ps from sample 0 at 1.5 ns slews, with a sigma of 108 ps there, in the 200 samples of the CI run. The bracket costs nothing unless a search reaches it. In that run a sample search took 6.14 transients on average, its reference included, and 14 at most.
+A search that reaches an edge of its bracket widens that side once by the bracket's width, and a result still at an edge fails the run, as does a search that takes more than 40 trials. The sample bracket is wider than the 100 ps first planned, because the kit's mismatch moves dfrtp_1 setup (rise_constraint) by up to 298 ps from sample 0 at 1.5 ns slews, with a sigma of 108 ps there, in the 200 samples of the CI run at commit e830bc5. The bracket costs nothing unless a search reaches it. In that run the 1,005 sample searches (sample 0 included) took 6.12 transients a point on average, the reference included, and 14 at most.
 
 ## Cache and run folders
 
