@@ -238,4 +238,16 @@ def load(root=None, profile="ci"):
             raise StudyError(f"study.toml: criteria.{name} must be a share between 0 and 1, not {bound!r}")
     for short in profile_record.cells:
         study.cells[short] = load_cell(root, short)
+
+    # refuse a sigma arc that names nothing, so that a misspelt entry is never a silent skip
+    named = set()
+    for cell in study.cells.values():
+        for arc in cell.arcs:
+            if arc.kind != "constraint":
+                named.add(arc.key)
+            elif arc.check in SIGMA_CHECKS and arc.pin == arc.data:
+                named |= {arc.key} | {f"{arc.key}/{table.name}" for table in arc.tables}
+    for entry in profile_record.sigma_arcs:
+        if entry != "*" and entry not in named:
+            raise StudyError(f"study.toml: profile {profile} names sigma arc {entry!r}, which no cell of it has")
     return study

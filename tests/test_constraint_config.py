@@ -202,3 +202,15 @@ def test_every_tran_is_counted():
     assert lines[4] == "  let transient_count = $transients + 1"
     assert counted.count("transient_count = $transients + 1") == 2
     print("two tran lines, two counts; a comment and a let are left alone")
+
+
+@pytest.mark.parametrize("entry", ["dfrtp_1:D:CLK:setup_rising/rise_constrain", "dfrtp_1:RESET_B:CLK:removal_rising",
+                                   "dfrtp_1:Q:CLK:falling_edge"], ids=["misspelt_table", "no_sigma_arc", "no_arc"])
+def test_sigma_arc_naming_nothing_is_refused(tmp_path, entry):
+    text = (ROOT / "study.toml").read_text()
+    line = 'sigma_arcs = ["dfrtp_1:Q:CLK:rising_edge", "dfrtp_1:D:CLK:setup_rising/rise_constraint"]'
+    assert line in text
+    root = project(tmp_path, study_text=text.replace(line, f'sigma_arcs = ["{entry}"]'))
+    with pytest.raises(StudyError, match="which no cell of it has"):
+        config.load(root, "ci")
+    print(f"{entry} refused")
