@@ -54,6 +54,11 @@ class Arc:
         """setup, hold, recovery or removal for a constraint arc."""
         return self.timing_type.rsplit("_", 1)[0]
 
+    @property
+    def data_constraint(self):
+        """A setup or hold arc of a data pin, the constraint arcs whose sigma the study computes."""
+        return self.kind == "constraint" and self.check in SIGMA_CHECKS and self.pin == self.data
+
     def table(self, name):
         for table in self.tables:
             if table.name == name:
@@ -100,7 +105,7 @@ class Profile:
 
     def sigma_tables(self, arc):
         """The constraint tables of an arc that carry sigma in this profile."""
-        if arc.kind != "constraint" or arc.check not in SIGMA_CHECKS or arc.pin != arc.data:
+        if not arc.data_constraint:
             return ()
         names = [table.name for table in arc.tables]
         if "*" in self.sigma_arcs or arc.key in self.sigma_arcs:
@@ -245,7 +250,7 @@ def load(root=None, profile="ci"):
         for arc in cell.arcs:
             if arc.kind != "constraint":
                 named.add(arc.key)
-            elif arc.check in SIGMA_CHECKS and arc.pin == arc.data:
+            elif arc.data_constraint:
                 named |= {arc.key} | {f"{arc.key}/{table.name}" for table in arc.tables}
     for entry in profile_record.sigma_arcs:
         if entry != "*" and entry not in named:
