@@ -5,11 +5,11 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 ANVIL := PYTHONPATH=$(CURDIR) $(PY) -m anvil_spread.cli
 JOBS ?= $(shell nproc)
-CELLS := sky130_fd_sc_hd__dfrtp_1
+CELLS := sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dlxtn_1 sky130_fd_sc_hd__dlclkp_4
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 TIME := /usr/bin/time -f "%U %S" -o
 
-.PHONY: setup extract study characterise liberty checks report check tests signoff heldout
+.PHONY: setup extract study characterise liberty checks report check tests signoff heldout constraints
 
 # virtual environment with the packages the study imports
 setup: $(VENV)/installed
@@ -36,6 +36,9 @@ checks: setup extract
 
 heldout: setup
 	$(ANVIL) check --profile ci --only held_out_sigma
+
+constraints: setup extract
+	$(ANVIL) check --profile ci --only constraint_values --jobs $(JOBS)
 
 tests: setup
 	$(TIME) build/report/tests.time $(PY) -m pytest -q tests

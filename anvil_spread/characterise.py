@@ -15,7 +15,8 @@ from .kit import Kit
 from .model import Table
 from .runner import Cache, Deck, run
 
-GRID_TABLE = {"edge": "cell_rise", "clear": "cell_fall"}
+GRID_TABLE = {"edge": "cell_rise", "combinational": "cell_rise", "clear": "cell_fall"}
+DELAYS = ("edge", "combinational")   # delay arcs that carry sigma
 SEARCHES = ("constraint", "pulse")   # kinds searched inside the deck, one deck a point
 TRAN = re.compile(r"^([ \t]*)tran\s.*$", re.MULTILINE)
 
@@ -53,7 +54,7 @@ def section_lines(kit, corner, mc):
 def frame(kit, corner, cell, netlist_text, label, seed, mc, blocks, title=None, options=""):
     """One whole deck around the cell: models, supplies, sources, loads and control blocks."""
     ports = netlists.parse(netlist_text, label).ports
-    for pin in list(cell.pins) + list(SUPPLIES):
+    for pin in cell.inputs + cell.outputs + list(SUPPLIES):
         if pin not in ports:
             raise StudyError(f"{label}: extraction of {cell.name} lacks port {pin}")
     return render(
@@ -96,6 +97,7 @@ class CellPlan:
     samples: dict = field(default_factory=dict)   # method -> [(deck, {arc key: points})]
     fit: dict = field(default_factory=dict)       # arc key -> (fit index_1, fit index_2, held-out points)
     sample_tables: dict = field(default_factory=dict)  # arc key -> constraint tables the samples search
+    sample_prefix: dict = field(default_factory=dict)  # arc key -> prefix of its point names in a sample deck
 
     @property
     def nominal_decks(self):
@@ -140,7 +142,7 @@ def plan_cell(study, kit, corner, cell):
     for arc in cell.arcs:
         grid = grids[arc.key]
         index_1, index_2 = grid.index_1, grid.index_2
-        if arc.kind in ("edge", "clear") and study.profile.midpoints:
+        if arc.kind in GRID_TABLE and study.profile.midpoints:
             index_1, index_2 = with_midpoints(index_1), with_midpoints(index_2)
         result.axes[arc.key] = (index_1, index_2)
         module = arcs.kind(arc.kind)
@@ -200,7 +202,7 @@ def add_samples(study, kit, cell_plan, nominal):
     profile = study.profile
     if "kit_mc" not in profile.methods:
         return cell_plan
-    delay_arcs = [arc for arc in cell.arcs if arc.kind == "edge" and profile.carries_sigma(arc)]
+    delay_arcs = [arc for arc in cell.arcs if arc.kind in DELAYS and profile.carries_sigma(arc)]
     constraint_arcs = [arc for arc in cell.arcs if arc.kind == "constraint" and profile.sigma_tables(arc)]
     if not delay_arcs and not constraint_arcs:
         return cell_plan
@@ -219,6 +221,13 @@ def add_samples(study, kit, cell_plan, nominal):
     for arc in delay_arcs:
         fit_1, fit_2 = fit_axes(profile, cell_plan.grids[arc.key])
         cell_plan.fit[arc.key] = (fit_1, fit_2, tuple(profile.held_out))
+
+    # Prefix the point names of a deck with two delay arcs, whose tables share their names.
+    if len(delay_arcs) > 1:
+        for arc in delay_arcs:
+            prefix = f"{arc.pin}_{arc.related_pin}_"
+            cell_plan.sample_prefix[arc.key] = prefix
+            points_by_arc[arc.key] = [Point(prefix + point.name, point.x, point.y) for point in points_by_arc[arc.key]]
 
     entries = []
     prefix = f"{cell.short}/{corner.name}"
@@ -325,7 +334,8 @@ def gather(cell_plan, measurements):
             for key, points in points_by_arc.items():
                 arc = cell_plan.arc(key)
                 tables = cell_plan.sample_tables.get(key)
-                results.points[key] = points
+                prefix = cell_plan.sample_prefix.get(key, "")
+                results.points[key] = [Point(point.name[len(prefix):], point.x, point.y) for point in points]
                 for table, by_point in collect(arc, points, measurements[deck.label], tables).items():
                     by_arc.setdefault(key, {}).setdefault(table, []).append(
                         [by_point[point.name] for point in points])

@@ -18,7 +18,7 @@ METHOD = "kit_mc"
 
 
 def library_path(study, corner):
-    return study.build / "lib" / corner.name / corner.library_file(METHOD)
+    return study.area("lib") / corner.name / corner.library_file(METHOD)
 
 
 def record_seconds(study, tally):
@@ -27,7 +27,7 @@ def record_seconds(study, tally):
         # Steps that run no decks write no transients, so that CI never reads an empty count as a pass.
         if not counts:
             continue
-        path = study.build / "report" / name
+        path = study.area("report") / name
         path.parent.mkdir(parents=True, exist_ok=True)
         account = json.loads(path.read_text()) if path.is_file() else {}
         account.update(counts)
@@ -61,7 +61,7 @@ def step_liberty(study, arguments, tally):
 
     kit = Kit(study.kit)
     _, results = gathered(study)
-    generator = "anvil-spread liberty --profile " + shlex.quote(study.profile.name)
+    generator = "anvil-spread liberty " + arguments.narrowing
     for corner_name in study.profile.corners:
         corner = study.corners[corner_name]
         header = shipped.read_header(str(kit.shipped_liberty(corner)))
@@ -75,36 +75,95 @@ def path_verdict(study, plans, path, corner, tally):
     from .checks import paths
 
     gate = study.gates
-    extraction = characterisation.extraction_path(study, plans[0].cell)
-    result = paths.check(path, extraction, corner, float(gate["path_percent"]), slew=float(gate["path_slew"]),
-                         wire=float(gate["path_wire"]), kit=Kit(study.kit),
-                         folder=study.build / "checks" / "runs" / f"path-{corner.name}")
-    tally.count("timed path", result.transients)
-    items = [{"name": f"arrival_{edge.edge}", "sta_ns": edge.sta, "ngspice_ns": edge.spice,
-              "error_percent": edge.error_percent, "status": "pass" if edge.passed else "fail"}
-             for edge in result.edges]
-    return {"name": "timed_path", "status": "pass" if result.passed else "fail", "items": items,
-            "summary": f"dfrtp_1 CLK to Q into a second dfrtp_1 D with {float(gate['path_wire']) * 1000:g} fF of wire, "
-                       f"clock slew {float(gate['path_slew']):g} ns: worst arrival_{result.worst.edge} "
-                       f"{result.worst.error_percent:+.2f}% against {result.limit_percent:g}%"}
+    keys = ("path_percent", "path_slew", "path_wire")
+    missing = [key for key in keys if key not in gate]
+    if missing:
+        raise StudyError(f"study.toml [gates] lacks {', '.join(missing)}")
+    garbled = [key for key in keys if isinstance(gate[key], bool) or not isinstance(gate[key], (int, float))]
+    if garbled:
+        raise StudyError(f"study.toml [gates] {', '.join(garbled)} is not a number")
+    limit, slew, wire = (float(gate[key]) for key in keys)
+    results = paths.check(path, study.build / "extracted", corner, limit, slew=slew, wire=wire, kit=Kit(study.kit),
+                          folder=study.area("checks") / "runs")
+    items = []
+    summaries = []
+    for result in results:
+        tally.count("timed path", result.transients)
+        if result.error:
+            items.append({"name": result.name, "status": "fail", "error": result.error})
+            summaries.append(f"{result.name} could not run")
+            continue
+        items += [{"name": f"{result.name}/arrival_{edge.edge}", "sta_ns": edge.sta, "ngspice_ns": edge.spice,
+                   "error_percent": edge.error_percent, "status": "pass" if edge.passed else "fail"}
+                  for edge in result.edges]
+        summaries.append(f"{result.name} worst arrival_{result.worst.edge} {result.worst.error_percent:+.2f}%")
+    passed = bool(results) and all(result.passed for result in results)
+    return {"name": "timed_path", "status": "pass" if passed else "fail", "items": items,
+            "summary": f"{'; '.join(paths.CHAINS[result.name].summary for result in results)}; "
+                       f"{wire * 1000:g} fF of wire on every net, clock slew {slew:g} ns: "
+                       f"{', '.join(summaries)} against {limit:g}%"}
 
 
 def mapping_verdict(study, path):
     from .checks import mapping
 
     result = mapping.check(path, folder=study.build / "checks" / "runs" / "mapping")
-    items = [{"name": name, "status": "fail", "count": count}
-             for name, count in {**result.generic, **result.other}.items()]
+    items = [{"name": cell, "status": "pass" if result.count(cell) == wanted else "fail",
+              "count": result.count(cell), "expected": wanted}
+             for cell, wanted in result.expected.items()]
+    items += [{"name": name, "status": "fail", "count": count}
+              for name, count in {**result.generic, **result.other, **result.miswired, **result.unboxed}.items()]
     return {"name": "mapping", "status": "pass" if result.passed else "fail", "items": items,
-            "summary": f"{result.flops} sky130_fd_sc_hd__dfrtp_1 for {result.bits} counter bits"
-                       + ("" if result.passed else "; " + "; ".join(result.lines()[1:]))}
+            "summary": result.summary() + "".join(f"; {fault}" for fault in result.faults())}
+
+
+def statistical_path_verdict(study, results, corner, arguments, tally):
+    """OpenSTA's POCV sigma of path A against a kit Monte Carlo of its chain, a reported figure.
+
+    The library holds dfrtp_1 from the CI profile's samples and dlxtn_1 from this run, written as
+    one file, because OpenSTA takes a cell's tables from the last library that holds it."""
+    from . import library, liberty, shipped
+    from .checks import paths
+
+    latch = [entry for entry in results if entry.plan.cell.short == "dlxtn_1"]
+    arc = "dlxtn_1:Q:D:combinational"
+    if not latch or arc not in latch[0].samples.get(METHOD, {}):
+        raise StudyError(f"the statistical path needs {arc} with {METHOD} sigma in this run")
+    ci = config.load(study.root, "ci", cells=["dfrtp_1"])
+    _, flops = gathered(ci)
+    flops = [entry for entry in flops if entry.plan.corner.name == corner.name]
+    if "dfrtp_1:Q:CLK:rising_edge" not in flops[0].samples.get(METHOD, {}):
+        raise StudyError(f"the CI profile carries no {METHOD} sigma on dfrtp_1 CLK to Q")
+
+    # one library with sigma on every stage of the path
+    kit = Kit(study.kit)
+    header = shipped.read_header(str(kit.shipped_liberty(corner)))
+    generator = (f"anvil-spread check {arguments.narrowing} --only statistical_path "
+                 f"(dfrtp_1 from the ci profile, dlxtn_1 from this run)")
+    built = library.build_library(flops + latch, METHOD, corner, kit, generator)
+    path = liberty.write(study.area("lib") / corner.name / "path_latch" / corner.library_file(METHOD), built, header)
+    gate = study.gates
+    result = paths.statistical_latch_path(path, study.build / "extracted", corner, float(gate["path_slew"]),
+                                          float(gate["path_wire"]), build=study.build,
+                                          samples=study.profile.samples, jobs=arguments.jobs, tally=tally)
+    items = [{"name": f"latch/arrival_{edge.edge}", "status": "pass", "sta_mean_ns": edge.sta_mean,
+              "sta_sigma_ps": edge.sta_sigma * 1000, "mc_mean_ns": edge.mc_mean, "mc_std_ps": edge.mc_std * 1000,
+              "mc_early_ps": edge.mc_early * 1000, "mc_late_ps": edge.mc_late * 1000,
+              "sigma_error_percent": (edge.sta_sigma / edge.mc_late - 1) * 100}
+             for edge in result.edges]
+    return {"name": "statistical_path", "status": "pass", "items": items,
+            "summary": "reported, not gated: OpenSTA POCV (normal) late sigma of path A at capture/D against "
+                       f"{result.samples} kit Monte Carlo samples of the chain: " + "; ".join(
+                           f"{item['name']} STA {item['sta_sigma_ps']:.2f} ps, Monte Carlo late "
+                           f"{item['mc_late_ps']:.2f} ps (std {item['mc_std_ps']:.2f} ps), "
+                           f"{item['sigma_error_percent']:+.1f}%" for item in items)}
 
 
 def step_check(study, arguments, tally):
     from .checks import constraints, heldout, pending
 
     plans, results = gathered(study)
-    folder = study.build / "checks"
+    folder = study.area("checks")
     folder.mkdir(parents=True, exist_ok=True)
     only = set(arguments.only.split(",")) if arguments.only else None
     verdicts = []
@@ -123,6 +182,9 @@ def step_check(study, arguments, tally):
             "mapping": lambda: mapping_verdict(study, path),
             "pending_gates": lambda: pending.check(Path("signoff") / "pending"),
         }
+        # The statistical path needs the latch's sigma, which only the full profile writes.
+        if study.profile.name != "ci":
+            runs["statistical_path"] = lambda: statistical_path_verdict(study, chosen, corner, arguments, tally)
         for name, action in runs.items():
             if only and name not in only:
                 continue
@@ -166,14 +228,21 @@ def main(argv=None):
         command = commands.add_parser(name)
         command.add_argument("--profile", default="ci")
         command.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: cores)")
+        command.add_argument("--cells", default="", help="comma-separated cells of the profile, for a run split by cell")
+        command.add_argument("--sigma-arcs", default="", help="comma-separated sigma arcs of the profile to keep")
         if name == "check":
             command.add_argument("--only", default="", help="comma-separated check names")
     arguments = parser.parse_args(argv)
     if not hasattr(arguments, "only"):
         arguments.only = ""
+    arguments.narrowing = " ".join(shlex.quote(word) for word in ["--profile", arguments.profile] + (
+        ["--cells", arguments.cells] if arguments.cells else []) + (
+        ["--sigma-arcs", arguments.sigma_arcs] if arguments.sigma_arcs else []))
     started = time.monotonic()
     try:
-        study = config.load(Path.cwd(), arguments.profile)
+        study = config.load(Path.cwd(), arguments.profile,
+                            cells=[word for word in arguments.cells.split(",") if word],
+                            sigma_arcs=[word for word in arguments.sigma_arcs.split(",") if word])
         steps = list(STEPS) if arguments.command == "study" else [arguments.command]
         for name in steps:
             tally = Tally()

@@ -10,7 +10,9 @@ from .kit import corner_from_record
 ROOT = Path.cwd()
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 CRITERIA = ("pushout", "still")
-TIMED_FROM = ("opening", "closing")
+# the edge a pushout delay is timed from: a pulse's opening or closing edge, or a constraint arc's
+# clock or its constrained data edge (a latch whose data arrives while it is transparent)
+TIMED_FROM = {"pulse": ("opening", "closing"), "constraint": ("clock", "data")}
 # constraint arcs whose sigma the study computes: the data pins' setup and hold
 SIGMA_CHECKS = ("setup", "hold")
 
@@ -44,6 +46,7 @@ class Arc:
     side: tuple = ()          # ((pin, level), ...)
     side_states: tuple = ()   # (((pin, level), ...), ...)
     tables: tuple = ()        # (ArcTable, ...) of a constraint or pulse arc
+    gated: bool = False       # the output is a gated clock, which falls again with the clock
 
     @property
     def key(self):
@@ -77,6 +80,23 @@ class CellConfig:
     capacitance_state: dict = field(default_factory=dict)
     leakage_states: list = field(default_factory=list)
     arcs: list = field(default_factory=list)
+    attributes: dict = field(default_factory=dict)   # cell attributes written as given
+    statetable: dict = field(default_factory=dict)   # inputs, internal, table
+
+    @property
+    def storage(self):
+        """The pin that stores a level and the pin whose level it stores: clock and data of a flop,
+        enable and data of a latch, clock and enable of a clock gate."""
+        kind = self.sequential.get("kind")
+        if kind == "ff":
+            return self.sequential["clocked_on"], self.sequential["next_state"]
+        if kind == "latch":
+            return self.sequential["enable"].lstrip("!"), self.sequential["data_in"]
+        gate = [pin for role in ("clock_gate_clock_pin", "clock_gate_enable_pin")
+                for pin, record in self.pins.items() if record.get(role)]
+        if len(gate) == 2:
+            return tuple(gate)
+        raise StudyError(f"{self.name} has no ff, latch or clock gate pins to store a level with")
 
     @property
     def inputs(self):
@@ -134,6 +154,26 @@ class Study:
     def build(self):
         return self.root / "build"
 
+    def area(self, name):
+        """The folder of one step's results: build/NAME for the CI profile, build/NAME/PROFILE otherwise,
+        so that another profile's run never mixes with what CI signs off and counts."""
+        folder = self.build / name
+        return folder if self.profile.name == "ci" else folder / self.profile.name
+
+    def narrow(self, sigma_arcs):
+        """Keep only some of the profile's sigma arcs, for a run split by arc."""
+        named = sigma_names(self.cells.values())
+        unknown = [entry for entry in sigma_arcs if entry not in named]
+        if unknown:
+            raise StudyError(f"no cell of the run has sigma arc {', '.join(unknown)}")
+        if "*" not in self.profile.sigma_arcs:
+            outside = [entry for entry in sigma_arcs if entry not in self.profile.sigma_arcs
+                       and entry.split("/")[0] not in self.profile.sigma_arcs]
+            if outside:
+                raise StudyError(f"profile {self.profile.name} carries no sigma on {', '.join(outside)}")
+        self.profile.sigma_arcs = tuple(sigma_arcs)
+        return self
+
 
 def _table(path):
     try:
@@ -162,9 +202,10 @@ def _arc_tables(entry, where):
         q = record.get("q")
         if q not in (0, 1):
             raise StudyError(f"{where}: {name} needs q, the output level it ends at (0 or 1)")
-        timed_from = record.get("timed_from", "opening")
-        if timed_from not in TIMED_FROM:
-            raise StudyError(f"{where}: {name} has timed_from {timed_from!r}, not one of {', '.join(TIMED_FROM)}")
+        allowed = TIMED_FROM.get(entry["kind"], ("opening",))
+        timed_from = record.get("timed_from", allowed[0])
+        if timed_from not in allowed:
+            raise StudyError(f"{where}: {name} has timed_from {timed_from!r}, not one of {', '.join(allowed)}")
         tables.append(ArcTable(name, criterion, int(q), timed_from))
     if entry["kind"] in ("constraint", "pulse") and not tables:
         raise StudyError(f"{where}: a {entry['kind']} arc names no rise_constraint or fall_constraint")
@@ -179,7 +220,9 @@ def load_cell(root, short):
                           pins=record["pins"], sequential=record.get("sequential", {}),
                           reset=record.get("reset", {}),
                           capacitance_state=record.get("capacitance_state", {}),
-                          leakage_states=list(record.get("leakage", {}).get("states", [])))
+                          leakage_states=list(record.get("leakage", {}).get("states", [])),
+                          attributes=dict(record.get("attributes", {})),
+                          statetable=dict(record.get("statetable", {})))
         for entry in record.get("arc", []):
             cell.arcs.append(Arc(
                 cell=short, kind=entry["kind"], pin=entry["pin"], related_pin=entry["related_pin"],
@@ -188,9 +231,13 @@ def load_cell(root, short):
                 output=entry.get("output", ""), side=_pairs(entry.get("side", {})),
                 side_states=tuple(_pairs(state) for state in entry.get("side_states", [])),
                 tables=_arc_tables(entry, f"{path}: arc {entry['pin']} from {entry['related_pin']} "
-                                          f"({entry['timing_type']})")))
+                                          f"({entry['timing_type']})"),
+                gated=bool(record["pins"].get(entry.get("output", ""), {}).get("clock_gate_out_pin", False))))
     except KeyError as missing:
         raise StudyError(f"{path}: missing {missing}") from None
+    for pin, entry in cell.pins.items():
+        if entry.get("direction") not in ("input", "output", "internal"):
+            raise StudyError(f"{path}: pin {pin} has direction {entry.get('direction')!r}")
     for pin in cell.inputs:
         if pin not in cell.capacitance_state:
             raise StudyError(f"{path}: capacitance_state lacks input {pin}")
@@ -201,7 +248,20 @@ def load_cell(root, short):
     return cell
 
 
-def load(root=None, profile="ci"):
+def sigma_names(cells):
+    """Every entry a sigma_arcs list may hold for these cells."""
+    named = set()
+    for cell in cells:
+        for arc in cell.arcs:
+            if arc.kind != "constraint":
+                named.add(arc.key)
+            elif arc.data_constraint:
+                named |= {arc.key} | {f"{arc.key}/{table.name}" for table in arc.tables}
+    return named
+
+
+def load(root=None, profile="ci", cells=None, sigma_arcs=None):
+    """The study with one profile; cells and sigma_arcs narrow it for a run split by cell or arc."""
     root = Path(root or ROOT)
     record = _table(root / "study.toml")
     try:
@@ -241,18 +301,19 @@ def load(root=None, profile="ci"):
         bound = study.criteria.get(name)
         if not isinstance(bound, (int, float)) or not 0 < bound < 1:
             raise StudyError(f"study.toml: criteria.{name} must be a share between 0 and 1, not {bound!r}")
+    if cells:
+        unknown = [short for short in cells if short not in profile_record.cells]
+        if unknown:
+            raise StudyError(f"profile {profile} has no cell {', '.join(unknown)}")
+        profile_record.cells = [short for short in profile_record.cells if short in cells]
     for short in profile_record.cells:
         study.cells[short] = load_cell(root, short)
 
     # refuse a sigma arc that names nothing, so that a misspelt entry is never a silent skip
-    named = set()
-    for cell in study.cells.values():
-        for arc in cell.arcs:
-            if arc.kind != "constraint":
-                named.add(arc.key)
-            elif arc.data_constraint:
-                named |= {arc.key} | {f"{arc.key}/{table.name}" for table in arc.tables}
+    named = sigma_names(study.cells.values())
     for entry in profile_record.sigma_arcs:
         if entry != "*" and entry not in named:
             raise StudyError(f"study.toml: profile {profile} names sigma arc {entry!r}, which no cell of it has")
+    if sigma_arcs:
+        study.narrow(sigma_arcs)
     return study

@@ -56,7 +56,10 @@ CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
 SIGMA_TYPES = ("early", "late")
 SEQUENTIAL_KINDS = ("ff", "latch")
-PIN_DIRECTIONS = ("input", "output")
+PIN_DIRECTIONS = ("input", "output", "internal")
+# pin attributes written as given, in this order
+PIN_ATTRIBUTES = ("clock_gate_clock_pin", "clock_gate_enable_pin", "clock_gate_out_pin", "state_function",
+                  "internal_node")
 
 
 # number formats
@@ -315,7 +318,10 @@ def _pg_pin_name(cell, pg_type):
 
 def _pin_lines(cell, pin, templates, depth):
     if pin.direction not in PIN_DIRECTIONS:
-        raise StudyError(f"cell {cell.name} pin {pin.name}: direction {pin.direction!r} is not input or output")
+        raise StudyError(f"cell {cell.name} pin {pin.name}: direction {pin.direction!r} is not input, output or internal")
+    unknown = sorted(set(pin.attributes) - set(PIN_ATTRIBUTES))
+    if unknown:
+        raise StudyError(f"cell {cell.name} pin {pin.name}: unknown attribute {', '.join(unknown)}")
     power = _pg_pin_name(cell, "primary_power")
     ground = _pg_pin_name(cell, "primary_ground")
     pad = INDENT * depth
@@ -328,9 +334,13 @@ def _pin_lines(cell, pin, templates, depth):
     if pin.clock:
         lines.append(f"{inner}clock : true;")
     if pin.direction == "output":
-        if not pin.function:
-            raise StudyError(f"cell {cell.name} output {pin.name} has no function")
-        lines.append(f"{inner}function : {_quote(pin.function)};")
+        if bool(pin.function) == bool(pin.attributes.get("state_function")):
+            raise StudyError(f"cell {cell.name} output {pin.name} needs a function or a state_function")
+        if pin.function:
+            lines.append(f"{inner}function : {_quote(pin.function)};")
+    for name in PIN_ATTRIBUTES:
+        if name in pin.attributes:
+            lines.append(_cell_attribute(name, pin.attributes[name], depth + 1))
     if pin.max_transition:
         lines.append(f"{inner}max_transition : {_number(pin.max_transition)};")
     if pin.max_capacitance:
@@ -371,6 +381,17 @@ def _sequential_lines(cell, depth):
     return lines
 
 
+def _statetable_lines(cell, depth):
+    statetable = cell.statetable
+    internal = {pin.name for pin in cell.pins if pin.direction == "internal"}
+    missing = [name for name in statetable.internal if name not in internal]
+    if missing:
+        raise StudyError(f"cell {cell.name}: statetable node {', '.join(missing)} is no internal pin")
+    pad = INDENT * depth
+    return [f"{pad}statetable ({_quote(' '.join(statetable.inputs))}, {_quote(' '.join(statetable.internal))}) {{",
+            f"{pad}{INDENT}table : {_quote(statetable.table)};", f"{pad}}}"]
+
+
 def _cell_lines(cell, templates, depth):
     pad = INDENT * depth
     inner = pad + INDENT
@@ -401,6 +422,8 @@ def _cell_lines(cell, templates, depth):
 
     if cell.sequential is not None:
         lines += _sequential_lines(cell, depth + 1)
+    if cell.statetable is not None:
+        lines += _statetable_lines(cell, depth + 1)
     for pin in cell.pins:
         lines += _pin_lines(cell, pin, templates, depth + 1)
     lines.append(f"{pad}}}")

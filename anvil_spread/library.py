@@ -4,7 +4,8 @@ import numpy as np
 
 from . import stats, tables
 from .errors import StudyError
-from .model import Cell, Library, PgPin, Pin, Sequential, Table, Timing
+from .liberty import PIN_ATTRIBUTES
+from .model import Cell, Library, PgPin, Pin, Sequential, Statetable, Table, Timing
 
 SIGMA_NAMES = {
     "cell_rise": "ocv_sigma_cell_rise",
@@ -68,14 +69,15 @@ def build_cell(results, method, area):
     delay_grids = [grid for key, grid in plan.grids.items() if grid.index_2 and grid.template.startswith("del")]
     for name, record in config.pins.items():
         pin = Pin(name=name, direction=record["direction"], clock=bool(record.get("clock", False)),
-                  function=record.get("function", ""))
+                  function=record.get("function", ""),
+                  attributes={key: value for key, value in record.items() if key in PIN_ATTRIBUTES})
         if pin.direction == "input":
             measured = results.capacitance[name]
             pin.rise_capacitance = measured["rise_capacitance"]
             pin.fall_capacitance = measured["fall_capacitance"]
             pin.capacitance = max(pin.rise_capacitance, pin.fall_capacitance)
             pin.max_transition = max(grid.index_1[-1] for grid in delay_grids)
-        else:
+        elif pin.direction == "output":
             pin.max_capacitance = max(grid.index_2[-1] for grid in delay_grids)
         pins[name] = pin
 
@@ -90,9 +92,13 @@ def build_cell(results, method, area):
     if config.sequential:
         attributes = {name: value for name, value in config.sequential.items() if name not in ("kind", "names")}
         sequential = Sequential(config.sequential["kind"], tuple(config.sequential["names"]), attributes)
+    statetable = None
+    if config.statetable:
+        statetable = Statetable(tuple(config.statetable["inputs"]), tuple(config.statetable["internal"]),
+                                config.statetable["table"])
     return Cell(name=config.name, area=area, pg_pins=list(PG_PINS), pins=list(pins.values()),
-                sequential=sequential, footprint=config.footprint,
-                leakage_power=list(results.leakage.items()))
+                sequential=sequential, footprint=config.footprint, attributes=dict(config.attributes),
+                leakage_power=list(results.leakage.items()), statetable=statetable)
 
 
 def build_library(all_results, method, corner, kit, generator):

@@ -53,6 +53,7 @@ class Pin:
     max_transition: float = 0.0
     max_capacitance: float = 0.0
     timings: list = field(default_factory=list)
+    attributes: dict = field(default_factory=dict)  # clock_gate_enable_pin, state_function, internal_node ...
 
 
 @dataclass
@@ -74,6 +75,15 @@ class Sequential:
 
 
 @dataclass
+class Statetable:
+    """A statetable group: input and internal pin names and the table rows."""
+
+    inputs: tuple           # ("CLK", "GATE")
+    internal: tuple         # ("M0",)
+    table: str              # "L L : - : L, L H : - : H, H - : - : N"
+
+
+@dataclass
 class Cell:
     name: str
     area: float
@@ -83,6 +93,7 @@ class Cell:
     footprint: str = ""
     attributes: dict = field(default_factory=dict)  # extra cell attributes, written as given
     leakage_power: list = field(default_factory=list)  # (when, value in the library's leakage unit)
+    statetable: Statetable = None
 
     @property
     def cell_leakage_power(self):

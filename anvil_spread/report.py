@@ -9,11 +9,14 @@ from .errors import StudyError
 from .library import fit_split
 
 FULL_ONLY = [
-    ("cells sdfxtp_2, edfxtp_1, dlxtn_1, dlclkp_4, sdlclkp_2", "not characterised yet"),
+    ("cells sdfxtp_2, edfxtp_1, sdlclkp_2", "not characterised yet"),
     ("methods gauss_vt, corr_gauss, gld, sensitivity and their libraries", "not built yet"),
     ("device study, Stolk's constant, model playback", "not built yet"),
     ("LVF sigma on RESET_B to Q", "not built yet"),
-    ("LVF sigma on dfrtp_1 D setup fall_constraint and D hold", "full study only"),
+    ("LVF sigma on dlxtn_1 GATE_N to Q and D to Q, dlclkp_4 CLK to GCLK", "full study only"),
+    ("statistical path A (OpenSTA POCV against a Monte Carlo of the chain)", "full study only"),
+    ("LVF sigma on dfrtp_1 D setup fall_constraint and D hold, dlxtn_1 D and dlclkp_4 GATE setup and hold",
+     "full study only"),
     ("held-out points (1, 5), (3, 3), (5, 1), (1, 3), (3, 1)", "full study only"),
     ("ss and ff corners", "next release"),
 ]
@@ -66,7 +69,7 @@ def skew_rows(results, method="kit_mc"):
 
 
 def write(study, results_list):
-    folder = study.build / "report"
+    folder = study.area("report")
     folder.mkdir(parents=True, exist_ok=True)
     now = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     lines = [f"# anvil-spread report, profile {study.profile.name}", "",
@@ -96,7 +99,7 @@ def write(study, results_list):
     # checks
     lines += ["## Checks", ""]
     rows = []
-    for path in sorted((study.build / "checks").glob("*.json")):
+    for path in sorted(study.area("checks").glob("*.json")):
         verdict = json.loads(path.read_text())
         rows.append((verdict["name"], path.stem.split(".")[-1], verdict["status"], verdict["summary"]))
     lines += _table(["Check", "Corner", "Status", "Result"], rows) if rows else ["No check has run."]

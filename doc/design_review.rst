@@ -56,7 +56,7 @@ The plan of the study was reviewed before it was built. Each finding below gives
      - Doubling the length of a special_nfet_01v8 in the dlclkp_4 latch stops ngspice (no model bin at L = 0.3 um), and CLK to GCLK does not pass through the latch.
      - medium
      - The fault doubles an nfet_01v8 or pfet_01v8_hvt of the latch and is caught by the constraint value check on GATE setup or hold.
-     - Not built yet. The dlclkp_4 part carries it as a fault entry; it stands in ``signoff/pending`` as ``study:fault:dlclkp_4_latch_length``.
+     - The fault ``dlclkp_4_latch_length`` (``tests/faults/dlclkp_4_latch_length.patch``) doubles the length of X14, a pfet_01v8_hvt of the latch whose drain is M0, in the netlist step. ``signoff run`` plants it in a copy, rebuilds the tables and runs ``make constraints``, which must fail on GATE setup_rising rise_constraint at the centre. A probe run of that centre moved setup from 181.6 to 261.5 ps.
    * - 10
      - The corner was only a model section. A deck without ``.temp`` runs at 27 C, and an ss run would have used the tt supply, header and file name.
      - low now, high at the next release
@@ -83,7 +83,7 @@ The plan's second review and the review of the changed plan found the cases belo
      - One pushout criterion served every constraint arc. A latch setup, a clock gate's GATE fall, RESET_B removal and an enable flop's DE fall have no clock-to-output delay to push out, so the search agreed with wrong values.
      - high
      - Each constraint table in ``cells/*.toml`` names its criterion, pushout or still, and the level the output ends at.
-     - ``tests/test_search.py`` (each criterion just inside and just past its bound, a glitch past 10% that returns, an output that never reaches its new value), ``tests/test_constraint_config.py`` (hold ends opposite to setup, a garbled criterion is refused), and the ``constraint_values`` check in CI on every dfrtp_1 table, removal by the still criterion among them. The dlxtn_1 and dlclkp_4 cases wait for those cells, under ``study:cell:dlxtn_1`` and ``study:cell:dlclkp_4``.
+     - ``tests/test_search.py`` (each criterion just inside and just past its bound, a glitch past 10% that returns, an output that never reaches its new value), ``tests/test_constraint_config.py`` (hold ends opposite to setup, a garbled criterion is refused), ``tests/test_search.py::test_false_gated_pulse_ending_low_fails_still`` and ``test_gated_pulse_cut_short_fails`` (a GCLK pulse that ends low fails the still criterion, one that falls before CLK fails the pulse criterion), ``tests/test_arcs.py`` (latch setup is timed from D), and the ``constraint_values`` check in CI on every table of dfrtp_1, dlxtn_1 and dlclkp_4, each by its own criterion (latch hold and the clock gate's GATE fall setup and GATE rise hold by the still criterion).
    * - 13
      - Paired methods took a special_nfet_01v8 normal from its delvto shift, which is always 0, so the generated methods would leave these devices at nominal.
      - high
@@ -108,7 +108,7 @@ The plan's second review and the review of the changed plan found the cases belo
      - Clock gate hold arcs had the criterion of their setup arc, so GATE low at the CLK rise had no edge to measure.
      - high
      - The criterion is named per data edge and check.
-     - ``tests/test_references.py`` runs every dfrtp_1 constraint and pulse table's long-margin reference through its own criterion at the slowest point, and the deck fails any search whose reference does not pass. The dlclkp_4 arcs wait for that cell, under ``study:cell:dlclkp_4``.
+     - ``tests/test_references.py`` runs the long-margin reference of every constraint and pulse table of dfrtp_1, dlxtn_1 and dlclkp_4 through its own criterion at the slowest point (the dlclkp_4 GATE rise hold reference leaves GCLK within 0.02% of the supply, the GATE fall hold reference gives a full pulse 310.4 ps after CLK), and the deck fails any search whose reference does not pass. The ``constraint_values`` check in CI covers all four dlclkp_4 tables.
    * - 18
      - Minimum pulse width timed from the closing edge gave a negative reference delay for a CLK high pulse and a pulse near 1.8 ns.
      - high
@@ -123,7 +123,7 @@ The plan's second review and the review of the changed plan found the cases belo
      - A fixed 2 ns reference margin lies inside the setup of slow edges.
      - medium now, high at the next release
      - The margin is both edges' full ramps plus 2 ns.
-     - ``tests/test_references.py``: doubling the margin moved the reference delay of every dfrtp_1 table at its slowest point by at most 0.011%.
+     - ``tests/test_references.py``: doubling the margin moved the reference delay of every table of the three CI cells at its slowest point by at most 0.047% (dlclkp_4 GATE setup rise_constraint).
    * - 21
      - In the changed plan, a Newton step taken with no nominal slope divides by zero, and the deck repeats the same trial until its limit.
      - high
@@ -154,3 +154,53 @@ The plan's second review and the review of the changed plan found the cases belo
      - medium
      - The first stride of a sample search is at least a 64th of its bracket.
      - ``tests/test_search.py::test_sample_search_on_step_like_curve`` (a step 60 ps from nominal, found in 4 trials).
+
+Review of the latch and clock gate plan
+---------------------------------------
+
+The plan for dlxtn_1, dlclkp_4, the two timed paths, the mapping design, runs split by cell and the latch-length fault was read against its requirements by one reviewer. Two findings were shown by runs and the rest argued, and each was checked against the plan as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - OpenSTA links an instance to the first library that holds its cell but takes the cell's delays, slews and sigma from the last library read. With the split full-profile library read before the CI library, the latch's D to Q sigma on path A read 0 instead of 30 ps in a probe.
+     - high
+     - The statistical path A reads the CI library first and the split library (dlxtn_1 with LVF) last, and the nominal 10% gate runs with POCV off.
+     - The statistical path A run named in ``doc/study.md``, whose report gives the latch stage's sigma from the split library.
+   * - 28
+     - With an ideal clock OpenSTA leaves the clock gate out of path B, 29% short of a simulation that includes it, and with no input transition the ports switch in zero time.
+     - medium
+     - Path B propagates the clock through the clock gate, and both paths set the input transition of their ports to the chain's source slew.
+     - The ``timed_path`` check in CI on both edges of paths A and B, and ``tests/test_paths.py`` (STA reads the planes written for each path at one point).
+   * - 29
+     - The plan named no arc kind for the GATE_N min_pulse_width of dlxtn_1.
+     - medium
+     - The pulse kind serves it: a GATE_N low pulse timed from its falling (opening) edge, by the pushout criterion, written as fall_constraint of min_pulse_width.
+     - The ``constraint_values`` check in CI on dlxtn_1 GATE_N min_pulse_width, ``tests/test_references.py`` (its reference passes at the slowest point), and signoff's arcs check, which tries the cell at the written width and 30% short of it.
+   * - 30
+     - Constraint sigma on all eight data-pin tables of the latch and the clock gate would cost about 100,000 transients, five times the delay LVF that was asked for.
+     - medium
+     - The split full run carries sigma on GATE_N to Q, D to Q and CLK to GCLK only. Constraint sigma of these cells stays under ``study:lvf:constraint_sigma``.
+     - The split run's command in ``doc/study.md``.
+   * - 31
+     - A sample judged against the nominal pushout reference moves setup by about 8 ps for a gate 3 ps slower, against 0.8 ps against its own reference, so sigma would be inflated while the held-out gate still passed.
+     - medium
+     - None needed: every search, in a sample deck too, runs its own reference trial first with the sample's devices.
+     - ``tests/test_references.py::test_deck_counts_its_transients`` (each search counts its reference transient), and the sample decks of the CI run, whose searches print their own reference.
+   * - 32
+     - A fault planted in the netlist step could leak into a clean run through a shared cache, or miss its effect if the cache ignored it.
+     - low
+     - None needed: the cache key is the SHA-256 of the whole deck text, which holds the written netlist, and signoff plants the fault in a copy of the project.
+     - The ``dlclkp_4_latch_length`` fault run of ``signoff run`` in CI, and the clean ``constraint_values`` check of the same run.
+   * - 33
+     - A combinational arc that ramps down straight after ramping up measures cell_fall from a partial swing at heavy loads.
+     - low
+     - None needed: the combinational kind waits 0.6 ns plus 30 ns/pF of load after each ramp.
+     - signoff's arcs check on dlxtn_1 D to Q and dlclkp_4 CLK to GCLK at the heaviest loads (dlclkp_4 CLK to GCLK rise at 508.1 fF within 0.2 ps of ngspice).

@@ -1,8 +1,4 @@
-# Counter flop mapping
-#
-# Run with `yosys -c synth/map.tcl` in the folder that is to receive the results.
-# MAP_LIBERTY names the Liberty file whose flip-flops are used (required).
-# The mapped netlist is written to mapped.v and the cell count to stat.json.
+# Sequential cell mapping
 
 if {![info exists ::env(MAP_LIBERTY)] || $::env(MAP_LIBERTY) eq ""} {
     error "MAP_LIBERTY is not set"
@@ -13,11 +9,15 @@ if {![file readable $liberty]} {
 }
 set here [file dirname [file normalize [info script]]]
 
+# Read the library cells as blackboxes, so that the instantiated clock gate stays one cell.
+# A full read_liberty stops at the clock gate, whose GCLK has a state_function and no function.
+yosys read_liberty -lib $liberty
+
 # read and synthesise
-yosys read_verilog [file join $here counter.v]
+yosys read_verilog -sv [file join $here counter.v]
 yosys synth -top counter
 
-# flops to library cells
+# flops and latches to library cells
 yosys dfflibmap -liberty $liberty
 
 # Map the logic to generic gates, because the library holds only sequential cells.
@@ -26,4 +26,5 @@ yosys opt_clean
 
 # results
 yosys write_verilog -noattr mapped.v
+yosys write_json netlist.json
 yosys tee -q -o stat.json stat -json

@@ -41,6 +41,17 @@ def arc_of(cell):
 
 
 @pytest.fixture(scope="module")
+def other_arcs(study):
+    """The latch's and the clock gate's arcs, by cell and kind, constraint arcs by timing_type."""
+    found = {}
+    for short in ("dlxtn_1", "dlclkp_4"):
+        for arc in study.cells[short].arcs:
+            key = {"constraint": arc.timing_type, "pulse": "pulse"}.get(arc.kind, arc.kind)
+            found[f"{short}:{key}"] = arc
+    return found
+
+
+@pytest.fixture(scope="module")
 def context(study):
     # thresholds at half the supply, slews between 20 and 80 percent
     thresholds = Thresholds(0.9, 0.9, 0.9, 0.9, 0.36, 1.44, 0.36, 1.44)
@@ -116,12 +127,17 @@ def test_side_state_must_set_clock_and_data(arc_of, context, state):
 
 # measurement collection
 
-def blocks(arc_of, cell, context, parsed):
+OTHER_ARCS = ("dlxtn_1:edge", "dlxtn_1:combinational", "dlxtn_1:setup_rising", "dlxtn_1:hold_rising",
+              "dlxtn_1:pulse", "dlclkp_4:combinational", "dlclkp_4:setup_rising", "dlclkp_4:hold_rising")
+
+
+def blocks(arc_of, cell, context, parsed, other_arcs=None):
     """(kind, block, collect) for every arc kind, with the block's measurement names."""
     found = []
-    for key in ("edge", "clear", "setup_rising", "hold_rising", "recovery_rising", "removal_rising",
-                "pulse_CLK", "pulse_RESET_B"):
-        arc = arc_of[key]
+    chosen = {key: arc_of[key] for key in ("edge", "clear", "setup_rising", "hold_rising", "recovery_rising",
+                                           "removal_rising", "pulse_CLK", "pulse_RESET_B")}
+    chosen.update({key: other_arcs[key] for key in OTHER_ARCS} if other_arcs else {})
+    for key, arc in chosen.items():
         module = arcs.kind(arc.kind)
         block = module.block(arc, POINTS, context)
         found.append((key, block, lambda values, module=module, arc=arc: module.collect(arc, POINTS, values)))
@@ -136,8 +152,8 @@ def filled(names):
     return {name: (index + 1) * 1e-12 for index, name in enumerate(names)}
 
 
-def test_collect_reads_every_kind(arc_of, cell, context, parsed):
-    for kind, block, collect in blocks(arc_of, cell, context, parsed):
+def test_collect_reads_every_kind(arc_of, cell, context, parsed, other_arcs):
+    for kind, block, collect in blocks(arc_of, cell, context, parsed, other_arcs):
         assert block.names and len(set(block.names)) == len(block.names)
         collected = collect(filled(block.names))
         assert collected
@@ -149,13 +165,14 @@ def test_collect_reads_every_kind(arc_of, cell, context, parsed):
 
 
 KINDS = ["edge", "clear", "setup_rising", "hold_rising", "recovery_rising", "removal_rising", "pulse_CLK",
-         "pulse_RESET_B", "capacitance", "delvto"]
+         "pulse_RESET_B", "capacitance", "delvto"] + list(OTHER_ARCS)
 
 
 @pytest.mark.parametrize("kind", KINDS)
 @pytest.mark.parametrize("position", [0, -1])
-def test_collect_missing_measurement_raises(arc_of, cell, context, parsed, kind, position):
-    _, block, collect = next(entry for entry in blocks(arc_of, cell, context, parsed) if entry[0] == kind)
+def test_collect_missing_measurement_raises(arc_of, cell, context, parsed, other_arcs, kind, position):
+    _, block, collect = next(entry for entry in blocks(arc_of, cell, context, parsed, other_arcs)
+                             if entry[0] == kind)
     values = filled(block.names)
     name = block.names[position]
     del values[name]
@@ -166,8 +183,9 @@ def test_collect_missing_measurement_raises(arc_of, cell, context, parsed, kind,
 
 @pytest.mark.parametrize("kind", KINDS)
 @pytest.mark.parametrize("bad", [math.nan, math.inf, "outside-bracket"], ids=["nan", "inf", "text"])
-def test_collect_non_number_raises(arc_of, cell, context, parsed, kind, bad):
-    _, block, collect = next(entry for entry in blocks(arc_of, cell, context, parsed) if entry[0] == kind)
+def test_collect_non_number_raises(arc_of, cell, context, parsed, other_arcs, kind, bad):
+    _, block, collect = next(entry for entry in blocks(arc_of, cell, context, parsed, other_arcs)
+                             if entry[0] == kind)
     values = filled(block.names)
     name = block.names[len(block.names) // 2]
     values[name] = bad
@@ -201,3 +219,96 @@ def test_pulse_collect_takes_widest_state_in_both_orders(arc_of, order):
     collected = arcs.kind("pulse").collect(arc, [point], measurements)
     assert collected == {"fall_constraint": {"r0c0": pytest.approx(0.301, rel=1e-12)}}
     print(f"{order}: the widest pulse, {collected['fall_constraint']['r0c0'] * 1000:.0f} ps, is written")
+
+
+# latch and clock gate stimulus
+
+def pwl_points(text):
+    values = [float(item) for item in text.split()]
+    return list(zip(values[0::2], values[1::2]))
+
+
+def crossing_times(text, level):
+    """Times at which a PWL source passes a level, in ns."""
+    points = pwl_points(text)
+    found = []
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if (v0 - level) * (v1 - level) < 0:
+            found.append((t0 + (level - v0) / (v1 - v0) * (t1 - t0)) / NS)
+    return found
+
+
+def test_latch_data_moves_only_once_enable_has_closed(other_arcs, context):
+    arc = other_arcs["dlxtn_1:edge"]
+    fields = arcs.edge.schedule(arc, Point("slow", 1.5, 0.003), context)
+    assert fields["clock_edge"] == "fall"
+
+    # GATE_N opens, closes, opens for the rise, closes, and opens for the fall
+    enable = crossing_times(fields["clock"], VDD / 2)
+    assert len(enable) == 5
+    enable_points = pwl_points(fields["clock"])
+    closed = [time / NS for (time, volts), (_, before) in zip(enable_points[1:], enable_points)
+              if volts == VDD and before == 0]
+    data = crossing_times(fields["data"], VDD / 2)
+    assert len(data) == 2
+    assert data[1] > closed[-1], "D falls while GATE_N is still closing"
+    assert enable[2] < data[1] < enable[4]
+    print(f"D falls at {data[1]:.3f} ns, after GATE_N has closed at {closed[-1]:.3f} ns")
+
+
+def test_flop_edge_keeps_rising_clock(arc_of, context):
+    fields = arcs.edge.schedule(arc_of["edge"], POINTS[0], context)
+    assert fields["clock_edge"] == "rise" and fields["clock_threshold"] == context.th.input_rise
+    print("a rising_edge arc triggers on the clock's rise")
+
+
+def test_combinational_holds_side_pins(other_arcs, context):
+    arc = other_arcs["dlxtn_1:combinational"]
+    fields = arcs.combinational.schedule(arc, POINTS[0], context)
+    assert fields["side"] == [("GATE_N", "0.000000e+00 0 1.000000e+00 0")]
+    assert len(crossing_times(fields["related"], VDD / 2)) == 2
+    print("D rises and falls with GATE_N held low")
+
+
+def test_combinational_refuses_negative_unate(other_arcs, context):
+    arc = dataclasses.replace(other_arcs["dlxtn_1:combinational"], timing_sense="negative_unate")
+    with pytest.raises(StudyError, match="positive_unate"):
+        arcs.combinational.schedule(arc, POINTS[0], context)
+    print("a negative_unate arc is refused")
+
+
+def test_latch_setup_is_timed_from_data(other_arcs, context):
+    arc = other_arcs["dlxtn_1:setup_rising"]
+    for table in arc.tables:
+        fields = arcs.constraint.schedule(arc, Point("p", 0.1, 0.1), table, context)
+        assert fields["trig"] == "d" and fields["td"].startswith("edge - ")
+        assert fields["trig_edge"] == ("rise" if table.name == "rise_constraint" else "fall")
+        assert fields["until"] is None
+    print("latch setup is timed from D, to its own edge")
+
+
+def test_gated_clock_falls_and_pulse_is_judged_until_then(other_arcs, context):
+    for key in ("dlclkp_4:setup_rising", "dlclkp_4:hold_rising"):
+        arc = other_arcs[key]
+        assert arc.gated
+        for table in arc.tables:
+            fields = arcs.constraint.schedule(arc, Point("p", 0.1, 0.1), table, context)
+            falls = crossing_times(fields["clock"], VDD / 2)
+            assert len(falls) == 4, "set-up pulse, then the measured rise and the fall"
+            if table.criterion == "pushout":
+                assert fields["trig"] == "clk"
+                assert float(fields["until"]) == pytest.approx(
+                    min(time for time, volts in pwl_points(fields["clock"])[-3:] if volts == VDD), rel=1e-9)
+                assert float(fields["full"]) == pytest.approx(VDD * 0.9)
+            else:
+                assert fields["until"] is None
+            assert float(fields["stop"]) > falls[-1] * NS
+    print("the clock gate's clock falls, and its pushout pulse is judged until the fall")
+
+
+def test_flop_constraint_has_no_until(arc_of, context):
+    arc = arc_of["setup_rising"]
+    assert not arc.gated
+    fields = arcs.constraint.schedule(arc, POINTS[0], arc.tables[0], context)
+    assert fields["until"] is None and fields["trig"] == "clk"
+    print("a flop's setup is timed from CLK and judged at the end")

@@ -3,10 +3,14 @@
 import shutil
 from pathlib import Path
 
-from anvil_spread import cli
+import pytest
+
+from anvil_spread import cli, config
+from anvil_spread.errors import StudyError
 
 ROOT = Path(__file__).resolve().parents[1]
 FIXTURE = ROOT / "tests" / "fixtures" / "sky130_fd_sc_hd__dfrtp_1.spice"
+OTHER_FIXTURES = [ROOT / "tests" / "fixtures" / f"sky130_fd_sc_hd__{short}.spice" for short in ("dlxtn_1", "dlclkp_4")]
 
 
 def project(tmp_path, kit="sky130A"):
@@ -14,7 +18,8 @@ def project(tmp_path, kit="sky130A"):
     text = (ROOT / "study.toml").read_text().replace('kit = "sky130A"', f'kit = "{kit}"')
     (tmp_path / "study.toml").write_text(text)
     (tmp_path / "build" / "extracted").mkdir(parents=True)
-    shutil.copy(FIXTURE, tmp_path / "build" / "extracted")
+    for fixture in [FIXTURE] + OTHER_FIXTURES:
+        shutil.copy(fixture, tmp_path / "build" / "extracted")
     return tmp_path
 
 
@@ -59,3 +64,40 @@ def test_unknown_profile_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(root)
     assert cli.main(["report", "--profile", "nightly"]) == 1
     assert "no profile 'nightly'" in capsys.readouterr().err
+
+
+# a run split by cell
+
+def test_ci_results_stay_in_build_and_other_profiles_apart():
+    ci = config.load(ROOT, "ci")
+    full = config.load(ROOT, "full", cells=["dlxtn_1"])
+    assert ci.area("lib") == ROOT / "build" / "lib"
+    assert full.area("lib") == ROOT / "build" / "lib" / "full"
+    assert full.area("report") != ci.area("report")
+    print("a full run writes its libraries, checks and counts apart from CI's")
+
+
+def test_narrow_keeps_named_cells_and_sigma_arcs():
+    study = config.load(ROOT, "full", cells=["dlclkp_4", "dlxtn_1"], sigma_arcs=["dlxtn_1:Q:D:combinational"])
+    assert list(study.cells) == ["dlxtn_1", "dlclkp_4"] == study.profile.cells
+    assert study.profile.sigma_arcs == ("dlxtn_1:Q:D:combinational",)
+    arcs = {arc.key: arc for arc in study.cells["dlxtn_1"].arcs}
+    assert study.profile.carries_sigma(arcs["dlxtn_1:Q:D:combinational"])
+    assert not study.profile.carries_sigma(arcs["dlxtn_1:Q:GATE_N:falling_edge"])
+    print("narrowed to two cells and one sigma arc")
+
+
+@pytest.mark.parametrize("cells, sigma_arcs, message", [
+    (["nocell"], [], "has no cell nocell"),
+    (["dlxtn_1"], ["dfrtp_1:Q:CLK:rising_edge"], "no cell of the run has sigma arc"),
+], ids=["unknown_cell", "arc_of_a_cell_left_out"])
+def test_narrow_refuses_what_the_run_lacks(cells, sigma_arcs, message):
+    with pytest.raises(StudyError, match=message):
+        config.load(ROOT, "full", cells=cells, sigma_arcs=sigma_arcs)
+    print(f"{cells} {sigma_arcs}: refused")
+
+
+def test_narrow_refuses_sigma_the_profile_does_not_carry():
+    with pytest.raises(StudyError, match="carries no sigma on dfrtp_1:Q:RESET_B:clear"):
+        config.load(ROOT, "ci", sigma_arcs=["dfrtp_1:Q:RESET_B:clear"])
+    print("CI carries no sigma on the clear arc, so it cannot be kept")

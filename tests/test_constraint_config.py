@@ -44,9 +44,9 @@ def test_hold_expects_opposite_output_of_setup():
 def test_reset_arcs_and_pulses_name_their_criteria():
     found = cell_arcs()
     assert found["dfrtp_1:RESET_B:CLK:recovery_rising"].table("rise_constraint") == ArcTable(
-        "rise_constraint", "pushout", 1)
+        "rise_constraint", "pushout", 1, "clock")
     assert found["dfrtp_1:RESET_B:CLK:removal_rising"].table("rise_constraint") == ArcTable(
-        "rise_constraint", "still", 0)
+        "rise_constraint", "still", 0, "clock")
     clock_pulse = found["dfrtp_1:CLK:CLK:min_pulse_width"]
     assert clock_pulse.table("rise_constraint").timed_from == "opening"
     assert clock_pulse.table("fall_constraint").timed_from == "closing"

@@ -1,7 +1,9 @@
 """Constraint references at the slowest points, in ngspice"""
 
 import dataclasses
+import os
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -29,39 +31,48 @@ def ramps(arc, context, point):
 
 @pytest.fixture(scope="module")
 def references(tmp_path_factory):
-    """Each search's reference at the plan's margin and at twice it, by arc key and search name."""
+    """Each search's reference at the plan's margin and at twice it, by arc and search name."""
     study = config.load(ROOT, "ci")
     kit = Kit(study.kit)
-    cell_plan = characterise.plan(study, kit)[0]
-    context = cell_plan.context
     margin = float(study.search["margin"])
-    found = {}
     folder = tmp_path_factory.mktemp("references")
-    for arc in cell_plan.cell.arcs:
-        if arc.kind not in SEARCHES:
-            continue
-        point = slowest_point(cell_plan.grids[arc.key])
-        for scale in (1, 2):
-            # Stop each search after its first trial: only the reference is wanted.
-            fixed = scale * (ramps(arc, context, point) + margin) - ramps(arc, context, point)
-            search = {**study.search, "margin": fixed, "trial_limit": 1}
-            block = arcs.kind(arc.kind).block(arc, [point], dataclasses.replace(context, search=search))
-            label = f"references/{characterise.arc_tag(arc)}/x{scale}"
-            deck = characterise.make_deck(kit, cell_plan.corner, cell_plan.cell, cell_plan.netlist.text(), label,
-                                          1, 0, [block])
-            run_folder = folder / f"{characterise.arc_tag(arc)}-x{scale}"
-            run_folder.mkdir()
-            output, _ = runner.ngspice(run_folder, deck)
-            for name, value in re.findall(r"^(\S+)\.reference = (\S+)$", output, re.MULTILINE):
+    jobs = []
+    for cell_plan in characterise.plan(study, kit):
+        context = cell_plan.context
+        for arc in cell_plan.cell.arcs:
+            if arc.kind not in SEARCHES:
+                continue
+            point = slowest_point(cell_plan.grids[arc.key])
+            for scale in (1, 2):
+                # Stop each search after its first trial: only the reference is wanted.
+                fixed = scale * (ramps(arc, context, point) + margin) - ramps(arc, context, point)
+                search = {**study.search, "margin": fixed, "trial_limit": 1}
+                block = arcs.kind(arc.kind).block(arc, [point], dataclasses.replace(context, search=search))
+                tag = f"{arc.cell}-{characterise.arc_tag(arc)}-x{scale}"
+                deck = characterise.make_deck(kit, cell_plan.corner, cell_plan.cell, cell_plan.netlist.text(),
+                                              f"references/{tag}", 1, 0, [block])
+                jobs.append((arc, point, scale, folder / tag, deck))
+
+    def reference(job):
+        arc, point, scale, run_folder, deck = job
+        run_folder.mkdir()
+        output, _ = runner.ngspice(run_folder, deck)
+        return job, re.findall(r"^(\S+)\.reference = (\S+)$", output, re.MULTILINE)
+
+    # one ngspice thread a deck, the decks side by side
+    found = {}
+    with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+        for (arc, point, scale, _, _), values in pool.map(reference, jobs):
+            for name, value in values:
                 found.setdefault(arc, {}).setdefault(name, {})[scale] = value
             print(f"{arc.key} at slews {point.x:g}/{point.y:g} ns, margin x{scale}: "
-                  f"{len(found[arc])} references", flush=True)
+                  f"{len(values)} references", flush=True)
     return study, found
 
 
 def test_every_search_has_both_references(references):
-    _, found = references
-    assert len(found) == 6
+    study, found = references
+    assert len(found) == sum(arc.kind in SEARCHES for cell in study.cells.values() for arc in cell.arcs) == 11
     for arc, by_name in found.items():
         expected = len(arc.tables) * len(arc.side_states or ((),))
         assert len(by_name) == expected

@@ -60,17 +60,23 @@ def waveform(points_ns):
     return " ".join(f"{time * NS:.6e} {volts:g}" for time, volts in points_ns)
 
 
-def judge_fields(study, criterion, q):
+def judge_fields(study, criterion, q, until=None):
     thresholds = type("Thresholds", (), dict(input_rise=0.9, input_fall=0.9, output_rise=0.9, output_fall=0.9))
     context = type("Context", (), dict(th=thresholds, vdd=VDD, criteria=study.criteria))
-    return search.judge(ArcTable("rise_constraint", criterion, q), context, "Q", "CLK", "rise", 0.0005)
+    return search.judge(ArcTable("rise_constraint", criterion, q), context, "Q", "CLK", "rise", 0.0005,
+                        until=until)
 
 
-def judge(study, tmp_path, criterion, q, output, label):
-    """passed, and the merit where one is defined, of a drawn output after a clock edge at 1 ns."""
+def judge(study, tmp_path, criterion, q, output, label, until=None):
+    """passed, and the merit where one is defined, of a drawn output after a clock edge at 1 ns.
+
+    With until, the clock falls from that time, as a clock gate's clock does."""
     template = ENVIRONMENT.from_string('{% import "search.sp.j2" as searching %}' + JUDGE)
-    text = template.render(label=label, s=judge_fields(study, criterion, q), reference=REFERENCE_PS * PS,
-                           clock=waveform([(0, 0), (0.99, 0), (1.01, VDD), (10, VDD)]), output=waveform(output))
+    clock = [(0, 0), (0.99, 0), (1.01, VDD), (10, VDD)]
+    if until is not None:
+        clock = [(0, 0), (0.99, 0), (1.01, VDD), (until, VDD), (until + 0.02, 0), (10, 0)]
+    text = template.render(label=label, s=judge_fields(study, criterion, q, until), reference=REFERENCE_PS * PS,
+                           clock=waveform(clock), output=waveform(output))
     found = ngspice(tmp_path / label, text)
     merit = float(found["merit"]) if found["has_merit"] == "1" else None
     return found["passed"] == "1", merit
@@ -131,6 +137,56 @@ def test_still_output_that_ends_at_new_value_fails(study, tmp_path):
     passed, merit = judge(study, tmp_path, "still", 0, rising_output(500.0), "moves")
     assert not passed and merit > 0
     print("an output that moves fails the still criterion")
+
+
+# a clock gate's pulse, judged until its clock falls at 3 ns
+
+UNTIL = 3.0
+
+
+def gated_pulse(delay_ps, low=VDD, low_from=None, ends=3.1):
+    """GCLK rises delay_ps after the clock, may sag to `low` from `low_from` for 0.2 ns, and falls at `ends`."""
+    crossing = 1.0 + delay_ps / 1000
+    points = [(0, 0), (crossing - 0.02, 0), (crossing + 0.02, VDD)]
+    if low_from is not None:
+        points += [(low_from, VDD), (low_from + 0.05, low), (low_from + 0.15, low), (low_from + 0.2, VDD)]
+    return points + [(ends, VDD), (ends + 0.04, 0), (10, 0)]
+
+
+def test_full_gated_pulse_passes(study, tmp_path):
+    passed, merit = judge(study, tmp_path, "pushout", 1, gated_pulse(410.0), "gated_full", until=UNTIL)
+    assert passed and merit == pytest.approx(math.log(0.025 / 0.10), abs=0.01)
+    print("a full GCLK pulse that falls after the clock passes")
+
+
+@pytest.mark.parametrize("ends", [2.0, 2.95], ids=["half", "just_before_clock_falls"])
+def test_gated_pulse_cut_short_fails(study, tmp_path, ends):
+    passed, merit = judge(study, tmp_path, "pushout", 1, gated_pulse(410.0, ends=ends), f"gated_cut_{ends}",
+                          until=UNTIL)
+    assert not passed and merit is None
+    print(f"a GCLK pulse that falls at {ends} ns, before the clock at {UNTIL} ns, fails")
+
+
+@pytest.mark.parametrize("low, passes", [(VDD * 0.9025, True), (VDD * 0.8975, False)], ids=["inside", "past"])
+def test_gated_pulse_sag_bound(study, tmp_path, low, passes):
+    passed, _ = judge(study, tmp_path, "pushout", 1, gated_pulse(410.0, low=low, low_from=2.0),
+                      f"gated_sag_{passes}", until=UNTIL)
+    assert passed is passes
+    print(f"a GCLK pulse that sags to {low:.3f} V: passed {passed}")
+
+
+def test_gated_pulse_that_never_reaches_full_level_fails(study, tmp_path):
+    output = [(0, 0), (1.39, 0), (1.43, 1.5), (3.1, 1.5), (3.14, 0), (10, 0)]
+    passed, _ = judge(study, tmp_path, "pushout", 1, output, "gated_partial", until=UNTIL)
+    assert not passed
+    print("a GCLK pulse that stops at 1.5 V fails")
+
+
+def test_false_gated_pulse_ending_low_fails_still(study, tmp_path):
+    output = [(0, 0), (1.39, 0), (1.43, VDD), (2.0, VDD), (2.04, 0), (10, 0)]
+    passed, merit = judge(study, tmp_path, "still", 0, output, "gated_false_pulse", until=None)
+    assert not passed and merit > 0
+    print("a false GCLK pulse that ends low fails the still criterion")
 
 
 # the search on a drawn pass curve

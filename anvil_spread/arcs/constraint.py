@@ -50,13 +50,30 @@ def schedule(arc, point, table, context, start=None, state=()):
     clock.ramp(clock_start * NS, clock_ramp * NS, 1)
 
     tail = settle(context.constraint_load)
-    fields.update(search.judge(table, context, arc.output, arc.related_pin, "rise", context.constraint_load))
+    stop = clock_start + clock_ramp + tail
+
+    # A gated clock must hold its pulse until the clock falls, so the clock falls once it has settled.
+    until = None
+    if arc.gated:
+        if table.criterion == "pushout" and not table.q:
+            raise StudyError(f"{arc.key}: a gated clock's pushout table ends high, with a full pulse")
+        fall = stop
+        clock.ramp(fall * NS, clock_ramp * NS, 0)
+        until = fall
+        stop = fall + clock_ramp + tail
+
+    # time the pushout from the clock, or from the data edge that a transparent latch passes
+    if table.timed_from == "data":
+        trigger, trigger_edge, td = arc.pin, "rise" if new else "fall", f"edge - {search.seconds(0.05)}"
+    else:
+        trigger, trigger_edge, td = arc.related_pin, "rise", search.seconds(clock_start - 0.05)
+    fields.update(search.judge(table, context, arc.output, trigger, trigger_edge, context.constraint_load,
+                               until=until))
     fields.update(
         clock=clock.pwl(), others=others,
         base=search.seconds(clock_mid - data_ramp / 2), sign="-" if early else "+",
         ramp=search.seconds(data_ramp), head=constrained.head(), old=f"{old * vdd:g}", new=f"{new * vdd:g}",
-        reference=search.seconds(reference), td=search.seconds(clock_start - 0.05),
-        stop=search.seconds(clock_start + clock_ramp + tail), tail=search.seconds(tail))
+        reference=search.seconds(reference), td=td, stop=search.seconds(stop), tail=search.seconds(tail))
     return fields
 
 

@@ -28,13 +28,16 @@ def state_name(when):
 
 
 def schedule(cell, when, context):
-    """Store the output level with a clock pulse, then apply the state's input levels."""
+    """Store the output level with a pulse of the storing pin, then apply the state's input levels.
+
+    The pulse rises and falls, so it stores the data level on a flop's rising clock, in a latch
+    transparent while its enable pin is low, and in a clock gate's latch open while its clock is low."""
     vdd = context.vdd
     fast = context.ramp(context.fast_slew)
-    sequential = cell.sequential
-    clock, data = sequential["clocked_on"], sequential["next_state"]
-    wanted = levels(when, set(cell.pins))
-    missing = [pin for pin in cell.pins if pin not in wanted]
+    clock, data = cell.storage
+    signals = cell.inputs + cell.outputs
+    wanted = levels(when, set(signals))
+    missing = [pin for pin in signals if pin not in wanted]
     if missing:
         raise StudyError(f"leakage state {when!r} leaves {', '.join(missing)} open")
     stored = wanted[cell.outputs[0]]

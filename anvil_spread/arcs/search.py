@@ -60,18 +60,25 @@ def bracket(context, pulse, start=None):
     return fields, reach
 
 
-def judge(table, context, out, trig, trig_edge, load_pf):
-    """The fields of the pass criterion of one table: pushout of a delay or a still output."""
+def judge(table, context, out, trig, trig_edge, load_pf, until=None):
+    """The fields of the pass criterion of one table: pushout of a delay or a still output.
+
+    With until (ns), a pushout output is a pulse that must reach its new level and stay within the
+    still share of the supply from it up to that time, as a gated clock's pulse must until the clock falls."""
     th = context.th
     vdd = context.vdd
     criteria = context.criteria
     fields = dict(criterion=table.criterion, q=table.q, out=out.lower(), vdd=f"{vdd:g}",
-                  load=f"{load_pf * 1e-12:.6e}")
+                  load=f"{load_pf * 1e-12:.6e}", until=None)
     if table.criterion == "pushout":
         fields.update(bound=float(criteria["pushout"]), trig=trig.lower(), trig_edge=trig_edge,
                       trig_val=th.input_rise if trig_edge == "rise" else th.input_fall,
                       targ_val=th.output_rise if table.q else th.output_fall,
                       out_edge="rise" if table.q else "fall")
+        if until is not None:
+            if not table.q:
+                raise StudyError("a pulse that must hold until a time is built for a high pulse only")
+            fields.update(until=seconds(until), full=f"{(1 - float(criteria['still'])) * vdd:g}")
     else:
         fields.update(bound=float(criteria["still"]), rail=f"{table.q * vdd:g}", far=f"{(1 - table.q) * vdd:g}")
     return fields

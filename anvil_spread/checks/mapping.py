@@ -1,4 +1,4 @@
-"""Flop mapping check"""
+"""Sequential mapping check"""
 
 import json
 import os
@@ -6,7 +6,7 @@ import re
 import shutil
 import subprocess
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..errors import RunError, StudyError
@@ -15,48 +15,82 @@ ROOT = Path(__file__).resolve().parents[2]
 SCRIPT = ROOT / "synth" / "map.tcl"
 RUNS = ROOT / "build" / "checks" / "runs"
 
-CELL = "sky130_fd_sc_hd__dfrtp_1"
+DFRTP = "sky130_fd_sc_hd__dfrtp_1"
+DLXTN = "sky130_fd_sc_hd__dlxtn_1"
+DLCLKP = "sky130_fd_sc_hd__dlclkp_4"
 TOP = "counter"
-BITS = 4
+
+# cells of the design
+COUNTER_BITS = 4
+SAMPLE_BITS = 4
+CLOCK_GATES = 1
+EXPECTED = {DFRTP: COUNTER_BITS, DLXTN: SAMPLE_BITS, DLCLKP: CLOCK_GATES}
+
+# Each pin must sit on its net with no inverter between. Yosys maps onto a cell whose Liberty
+# enable or clear has the wrong polarity by adding an inverter, and the counts alone miss that.
+WIRING = {
+    DFRTP: {"CLK": "gated_clk", "RESET_B": "rst_n"},
+    DLXTN: {"GATE_N": "sample_n"},
+    DLCLKP: {"CLK": "clk", "GATE": "enable", "GCLK": "gated_clk"},
+}
+
 REPORT = "stat.json"
 NETLIST = "mapped.v"
+NETLIST_JSON = "netlist.json"
 
-# Yosys storage cells, coarse ($adff) and fine ($_DFF_PN0_)
+# Yosys storage cells, coarse ($adff, $dlatch, $mem_v2) and fine ($_DFF_PN0_, $_DLATCH_N_)
 GENERIC_STORAGE = re.compile(
     r"^\$_?(ff|dff|dffe|adff|adffe|aldff|aldffe|sdff|sdffe|sdffce|dffsr|dffsre|"
-    r"dlatch|adlatch|dlatchsr|sr)(_|$)", re.IGNORECASE)
+    r"dlatch|adlatch|dlatchsr|sr|mem|mem_v2|anyinit)(_|$)", re.IGNORECASE)
 
 
 @dataclass(frozen=True)
 class MappingResult:
-    cells: dict        # cell type -> count in the mapped counter
-    flops: int         # instances of CELL
-    bits: int
+    cells: dict        # cell type -> count in the mapped top
+    expected: dict     # library cell -> count the design needs
     generic: dict      # Yosys storage cells left unmapped
-    other: dict        # library cells other than CELL
+    other: dict        # library cells outside EXPECTED
+    miswired: dict = field(default_factory=dict)  # "cell pin not on net" -> instances
+    unboxed: dict = field(default_factory=dict)   # instantiated modules that hold logic -> instances
+
+    def count(self, cell):
+        return self.cells.get(cell, 0)
 
     @property
     def passed(self):
-        return self.flops == self.bits and not self.generic and not self.other
+        counts_match = all(self.count(cell) == wanted for cell, wanted in self.expected.items())
+        return counts_match and not (self.generic or self.other or self.miswired or self.unboxed)
+
+    def summary(self):
+        return ", ".join(f"{self.count(cell)} of {wanted} {cell}" for cell, wanted in self.expected.items())
+
+    def faults(self):
+        found = []
+        for name, cells in (("generic storage left", self.generic), ("other library cells", self.other),
+                            ("pins off their net", self.miswired), ("modules with logic", self.unboxed)):
+            if cells:
+                found.append(f"{name}: " + ", ".join(f"{kind} x{count}" for kind, count in sorted(cells.items())))
+        return found
 
     def lines(self):
-        found = [f"mapping: {self.flops} {CELL} for {self.bits} counter bits"]
-        for name, cells in (("generic storage", self.generic), ("other library cells", self.other)):
-            if cells:
-                found.append(f"mapping: {name} left: " +
-                             ", ".join(f"{kind} x{count}" for kind, count in sorted(cells.items())))
+        found = [f"mapping: {self.summary()}"]
+        found += [f"mapping: {fault}" for fault in self.faults()]
         found.append(f"mapping: {'pass' if self.passed else 'FAIL'}")
         return found
 
 
-# report
+# reports
+
+def _json(text, what):
+    try:
+        return json.loads(text)
+    except ValueError as error:
+        raise RunError(f"yosys {what} is not JSON ({error})") from None
+
 
 def parse_stat(text, top=TOP):
     """Cell counts by type of the top module from `stat -json`."""
-    try:
-        report = json.loads(text)
-    except ValueError as error:
-        raise RunError(f"yosys stat report is not JSON ({error})") from None
+    report = _json(text, "stat report")
     try:
         cells = report["modules"][f"\\{top}"]["num_cells_by_type"]
     except (KeyError, TypeError):
@@ -71,22 +105,70 @@ def parse_stat(text, top=TOP):
     return counts
 
 
-def tally(cells, bits=BITS, cell=CELL):
-    """Judge the cell counts: every flop must be `cell`, one a counter bit."""
-    if isinstance(bits, bool) or not isinstance(bits, int) or bits < 1:
-        raise StudyError(f"counter bits must be a positive integer: {bits!r}")
+def _blackbox(module):
+    value = module.get("attributes", {}).get("blackbox", 0) if isinstance(module, dict) else 0
+    try:
+        return int(str(value), 2) == 1
+    except ValueError:
+        return False
 
-    # Every non-Yosys type is a library cell, and the library holds only sequential cells.
+
+def parse_netlist(text, top=TOP, wiring=WIRING):
+    """Faults of the top in the JSON netlist: pins in `wiring` off their net, by "cell pin not on net",
+    and instances of modules that hold logic instead of a library blackbox, by module."""
+    netlist = _json(text, "netlist")
+    try:
+        modules = netlist["modules"]
+        module = modules[top]
+        nets = {name: net["bits"] for name, net in module["netnames"].items()}
+        cells = list(module["cells"].items())
+    except (KeyError, TypeError, AttributeError):
+        raise RunError(f"yosys netlist has no nets and cells for module {top}") from None
+
+    # nets the pins must sit on
+    for pins in wiring.values():
+        for net in pins.values():
+            if net not in nets:
+                raise RunError(f"yosys netlist has no net {net} in module {top}")
+
+    miswired, unboxed = {}, {}
+    for name, cell in cells:
+        try:
+            kind, connections = cell["type"], cell["connections"]
+        except (KeyError, TypeError):
+            raise RunError(f"yosys netlist has an unreadable cell {name}") from None
+
+        # A library cell must stay the blackbox read from the Liberty, never a module with logic.
+        if not kind.startswith("$") and not _blackbox(modules.get(kind)):
+            unboxed[kind] = unboxed.get(kind, 0) + 1
+
+        # compare every pin named in wiring
+        for pin, net in wiring.get(kind, {}).items():
+            if not isinstance(connections, dict) or connections.get(pin) != nets[net]:
+                key = f"{kind} {pin} not on {net}"
+                miswired[key] = miswired.get(key, 0) + 1
+    return miswired, unboxed
+
+
+def tally(cells, expected=EXPECTED, miswired=None, unboxed=None):
+    """Judge the cell counts: exactly the expected library cells, and no generic storage."""
+    if not isinstance(expected, dict) or not expected:
+        raise StudyError(f"expected cell counts must be a table of cells: {expected!r}")
+    for cell, wanted in expected.items():
+        if isinstance(wanted, bool) or not isinstance(wanted, int) or wanted < 1:
+            raise StudyError(f"expected count of {cell} must be a positive integer: {wanted!r}")
+
+    # Every non-Yosys type is a library cell or an unflattened module, and neither may stay.
     generic = {kind: count for kind, count in cells.items() if GENERIC_STORAGE.match(kind) and count}
     other = {kind: count for kind, count in cells.items()
-             if not kind.startswith("$") and kind != cell and count}
-    return MappingResult(dict(cells), cells.get(cell, 0), bits, generic, other)
+             if not kind.startswith("$") and kind not in expected and count}
+    return MappingResult(dict(cells), dict(expected), generic, other, dict(miswired or {}), dict(unboxed or {}))
 
 
 # Yosys run
 
 def run_yosys(liberty, folder, script=SCRIPT):
-    """Map the counter with the library's flops; return the text of the stat report."""
+    """Map the design onto the library; return the texts of the stat report and the JSON netlist."""
     liberty = Path(liberty)
     if not liberty.is_file():
         raise StudyError(f"Liberty file missing: {liberty}")
@@ -99,29 +181,36 @@ def run_yosys(liberty, folder, script=SCRIPT):
     # Clear earlier results, so that a failed run never leaves a report behind.
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for name in (REPORT, NETLIST, "yosys.log"):
+    for name in (REPORT, NETLIST, NETLIST_JSON, "yosys.log"):
         (folder / name).unlink(missing_ok=True)
 
     # Keep TMPDIR short, because yosys-abc hangs under a long one when TERM is unset or dumb.
     environment = {**os.environ, "MAP_LIBERTY": str(liberty.resolve()), "TMPDIR": "/tmp"}
-    result = subprocess.run([executable, "-q", "-l", "yosys.log", "-c", str(Path(script).resolve())],
-                            cwd=folder, capture_output=True, text=True, env=environment,
-                            stdin=subprocess.DEVNULL)
+    try:
+        result = subprocess.run([executable, "-q", "-l", "yosys.log", "-c", str(Path(script).resolve())],
+                                cwd=folder, capture_output=True, text=True, env=environment,
+                                stdin=subprocess.DEVNULL)
+    except OSError as error:
+        raise RunError(f"yosys could not start: {error}") from None
     if result.returncode != 0:
         output = (result.stdout + result.stderr).strip().splitlines()
         errors = [line for line in output if "ERROR" in line] or output[-5:]
         raise RunError(f"yosys exited with {result.returncode}:\n  " + "\n  ".join(errors))
-    report = folder / REPORT
-    if not report.is_file():
-        raise RunError(f"yosys wrote no {REPORT} in {folder}")
-    return report.read_text()
+    texts = []
+    for name in (REPORT, NETLIST_JSON):
+        path = folder / name
+        if not path.is_file():
+            raise RunError(f"yosys wrote no {name} in {folder}")
+        texts.append(path.read_text())
+    return tuple(texts)
 
 
-def check(liberty, bits=BITS, folder=None, stream=sys.stdout):
-    """Map the counter onto the library and judge its flops."""
+def check(liberty, expected=EXPECTED, folder=None, stream=sys.stdout, script=SCRIPT):
+    """Map the design onto the library and judge its flops, latches and clock gate."""
     folder = Path(folder) if folder else RUNS / "mapping"
     print(f"mapping: yosys on {liberty} in {folder}", file=stream, flush=True)
-    result = tally(parse_stat(run_yosys(liberty, folder)), bits)
+    report, netlist = run_yosys(liberty, folder, script)
+    result = tally(parse_stat(report), expected, *parse_netlist(netlist))
     for line in result.lines():
         print(line, file=stream, flush=True)
     return result

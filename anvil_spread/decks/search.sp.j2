@@ -6,7 +6,13 @@ through 0 at the limit nearly linearly, so regula falsi with the Illinois halvin
 trials. -#}
 
 {% macro judge(s, reference) -%}
+{% if s.until -%}
+* a pulse is judged when the clock falls, and a level left at 0 fails
+let final = 0
+meas tran final find v({{ s.out }}) at={{ s.until }}
+{% else -%}
 let final = v({{ s.out }})[length(v({{ s.out }})) - 1]
+{% endif -%}
 set passed = 0
 set has_merit = 0
 {% if s.criterion == "pushout" -%}
@@ -15,6 +21,21 @@ let delay = 0
 if final {{ ">" if s.q else "<" }} {{ s.targ_val }}
   meas tran delay trig v({{ s.trig }}) val={{ s.trig_val }} td=$&t_trig {{ s.trig_edge }}=1 targ v({{ s.out }}) val={{ s.targ_val }} td=$&t_trig {{ s.out_edge }}=LAST
 end
+{% if s.until -%}
+* The pulse must reach the full level and not fall below it before the clock falls, so a pulse
+* cut short never passes; a drop left beyond that time means none was found.
+if delay > 0
+  let t_full = 0
+  meas tran t_full when v({{ s.out }})={{ s.full }} rise=1 td=$&t_trig
+  let t_drop = 2 * {{ s.until }}
+  if t_full > 0
+    meas tran t_drop when v({{ s.out }})={{ s.full }} fall=1 td=$&t_full
+  end
+  if (t_full <= 0) | (t_drop < {{ s.until }})
+    let delay = 0
+  end
+end
+{% endif -%}
 {% if reference -%}
 if delay > 0
   set reference_value = "$&delay"

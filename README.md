@@ -2,7 +2,15 @@
 
 anvil-spread characterises sequential cells of sky130_fd_sc_hd with ngspice on the sky130A kit and writes Liberty files with LVF sigma tables, early and late. The reference is the kit's own mismatch Monte Carlo (`kit_mc`), and the study compares other statistical methods against it, so that a sign-off engineer can see which sigma to trust.
 
-This release characterises sky130_fd_sc_hd__dfrtp_1 at tt (25 C, 1.8 V): nominal tables of CLK to Q, RESET_B to Q (clear), D setup and hold, RESET_B recovery and removal, and min_pulse_width of CLK high, CLK low and RESET_B low, pin capacitance, leakage in 12 states, and `kit_mc` LVF sigma from 200 samples on CLK to Q and on D setup (rise_constraint). Each constraint is searched by its own criterion. What is not built yet is listed in `signoff/pending`.
+This release characterises three cells at tt (25 C, 1.8 V):
+
+| Cell | Kind | Nominal tables | `kit_mc` LVF sigma in CI |
+|---|---|---|---|
+| sky130_fd_sc_hd__dfrtp_1 | flop with asynchronous reset | CLK to Q, RESET_B to Q (clear), D setup and hold, RESET_B recovery and removal, min_pulse_width of CLK high, CLK low and RESET_B low | CLK to Q, D setup (rise_constraint) |
+| sky130_fd_sc_hd__dlxtn_1 | latch, transparent while GATE_N is low | GATE_N to Q (falling_edge), D to Q (combinational), D setup and hold against GATE_N rise, GATE_N min_pulse_width | none (the full profile writes GATE_N to Q and D to Q) |
+| sky130_fd_sc_hd__dlclkp_4 | integrated clock gate (latch_posedge) | CLK to GCLK (combinational), GATE setup and hold against CLK rise | none (the full profile writes CLK to GCLK) |
+
+Every cell also has pin capacitance and leakage by state, and every constraint is searched by its own criterion. What is not built yet is listed in `signoff/pending`.
 
 ## Commands
 
@@ -36,8 +44,8 @@ The library is written to `build/lib/tt/anvil_spread_kit_mc__tt_025C_1v80.lib` a
 |---|---|---|
 | held_out_sigma | each LVF sigma entry at a held-out point (the centre of a constraint table) with early and late sigma taken straight from the same samples | 1 ps |
 | constraint_values | setup, hold, recovery, removal and min_pulse_width at the centre of each table with a search on the extraction pasted verbatim, by the arc's own criterion | 5% or 2 ps |
-| timed_path | OpenSTA's arrival from dfrtp_1 CLK through Q into the D pin of a second dfrtp_1 with an ngspice run of the same chain | 10% |
-| mapping | Yosys maps a 4-bit counter with asynchronous reset, and every flop becomes dfrtp_1 | all flops |
+| timed_path | OpenSTA's arrivals on two chains with ngspice runs of the same chains: path A (dfrtp_1 CLK to Q, dlxtn_1 D to Q while transparent, into a second dfrtp_1 D) and path B (clock port through dlclkp_4 CLK to GCLK into dfrtp_1 CLK, to its Q) | 10% |
+| mapping | Yosys maps a 4-bit counter with asynchronous reset whose clock an instantiated dlclkp_4 gates, and a 4-bit latch bank; every flop becomes dfrtp_1, every latch dlxtn_1, and the clock gate stays dlclkp_4 | every storage cell |
 | pending_gates | no accuracy gate stands in `signoff/pending` | none |
 
 The design and its review are in `doc/`.

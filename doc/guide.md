@@ -16,6 +16,15 @@ Each step reads files under `build/` and writes its own, so you can rerun any st
 
 `anvil-spread study --profile ci` runs the last four steps in order. The profiles in `study.toml` name the cells, methods, sample count, fit points and held-out points.
 
+The full profile is run in parts. `--cells` keeps some of the profile's cells and `--sigma-arcs` some of its sigma arcs, for example:
+
+```
+anvil-spread characterise --profile full --cells dlxtn_1,dlclkp_4 \
+    --sigma-arcs dlxtn_1:Q:GATE_N:falling_edge,dlxtn_1:Q:D:combinational,dlclkp_4:GCLK:CLK:combinational
+```
+
+Every step of such a run takes the same options. A profile other than `ci` shares the deck cache but writes its library, checks and counts under `build/lib/PROFILE/`, `build/checks/PROFILE/` and `build/report/PROFILE/`, so CI's library, its sign-off and its transient count never include them.
+
 ## Corner record
 
 A corner is one record in `study.toml`. The tt record names the model section `tt_mm` of `libs.tech/combined/sky130.lib.spice`, 1.8 V, 25 C and the shipped `tt_025C_1v80` Liberty, whose header and index grids the study reads. Every deck carries the section's `.param` and `.include` lines, `.temp`, the supplies and a comment with the SHA-256 of every model file the section includes, so a change to any of them gives every deck a new cache key. Before any deck is written, the shipped header's nominal voltage and temperature are compared with the record.
@@ -30,7 +39,8 @@ Each arc kind has one deck template in `anvil_spread/decks/` and one module in `
 
 | Kind | Template | Measures |
 |---|---|---|
-| edge | `edge.sp.j2` | clock to output cell_rise, rise_transition, cell_fall, fall_transition in one transient (a 1 captured, then a 0) |
+| edge | `edge.sp.j2` | clock to output cell_rise, rise_transition, cell_fall, fall_transition in one transient (a 1 captured, then a 0); a falling_edge arc of a latch is timed from the enable's fall that opens it |
+| combinational | `combinational.sp.j2` | input to output cell_rise, rise_transition, cell_fall, fall_transition with the side pins held (dlxtn_1 D to Q with GATE_N low, dlclkp_4 CLK to GCLK with GATE high) |
 | clear | `clear.sp.j2` | asynchronous clear to output in every side state; the slowest state is written |
 | constraint | `constraint.sp.j2` | setup, hold, recovery and removal, each by a search inside the deck |
 | pulse | `pulse.sp.j2` | min_pulse_width of a high or low pulse, by a search inside the deck |
@@ -44,12 +54,14 @@ The input edge is the library's driver waveform, a straight ramp whose 20 to 80%
 
 Every constraint arc in `cells/*.toml` names, for each of its tables, the criterion a trial must meet and the level the output ends at:
 
-| Criterion | The trial passes when | dfrtp_1 tables |
+| Criterion | The trial passes when | Tables |
 |---|---|---|
-| pushout | the output reaches its new value, and its delay from the edge that moves it is at most 10% above the reference | D setup and hold, RESET_B recovery, every min_pulse_width |
-| still | the output's peak excursion stays within 10% of the supply from its rail, and it ends there | RESET_B removal |
+| pushout | the output reaches its new value, and its delay from the edge that moves it is at most 10% above the reference | dfrtp_1 D setup and hold, RESET_B recovery and every min_pulse_width; dlxtn_1 D setup and GATE_N min_pulse_width; dlclkp_4 GATE setup rise_constraint and hold fall_constraint |
+| still | the output's peak excursion stays within 10% of the supply from its rail, and it ends there | dfrtp_1 RESET_B removal; dlxtn_1 D hold; dlclkp_4 GATE setup fall_constraint and hold rise_constraint |
 
-A hold table ends at the opposite level of the setup table of the same data edge, because hold protects the value present at the clock edge. A min_pulse_width delay is timed from the edge that moves Q: the opening edge of a CLK high pulse and of a RESET_B low pulse, the closing edge of a CLK low pulse. A pulse narrower than its full ramp is drawn as a triangle whose two edges still cross half the supply the pulse width apart. Both bounds are set in `study.toml` under `[criteria]`.
+A hold table of a flop ends at the opposite level of the setup table of the same data edge, because hold protects the value present at the clock edge. A latch's setup is timed from D, not from GATE_N: while the latch is transparent Q follows D, so its delay from the closing edge would be negative. The D to Q delay must stay within 10% of its reference when GATE_N closes, and Q must keep the new level afterwards. The latch's hold moves D after GATE_N has closed, and Q must not move.
+
+A clock gate's output is a pulse. In its constraint decks CLK stays high for a settle time (0.6 ns plus 30 ns/pF of load) and then falls. GATE rising before CLK (setup rise_constraint) and GATE falling after CLK (hold fall_constraint) must give a full GCLK pulse: its delay from CLK passes the pushout bound, and GCLK reaches 90% of the supply and stays above it until CLK starts to fall, so a pulse cut short fails. GATE falling before CLK and rising after it must give no pulse at all, by the still criterion over the whole transient, so a false pulse that ends low fails as well. A min_pulse_width delay is timed from the edge that moves Q: the opening edge of a CLK high pulse and of a RESET_B low pulse, the closing edge of a CLK low pulse. A pulse narrower than its full ramp is drawn as a triangle whose two edges still cross half the supply the pulse width apart. Both bounds are set in `study.toml` under `[criteria]`.
 
 The reference run of each search places the constrained edge a margin from the clock edge (or draws a pulse that wide): the full ramps of both edges plus 2 ns. Doubling that margin moved every reference delay at the slowest point of each table by at most 0.011% (`tests/test_references.py`). A reference that fails its own criterion fails the run.
 
