@@ -128,7 +128,8 @@ def test_side_state_must_set_clock_and_data(arc_of, context, state):
 # measurement collection
 
 OTHER_ARCS = ("dlxtn_1:edge", "dlxtn_1:combinational", "dlxtn_1:setup_rising", "dlxtn_1:hold_rising",
-              "dlxtn_1:pulse", "dlclkp_4:combinational", "dlclkp_4:setup_rising", "dlclkp_4:hold_rising")
+              "dlxtn_1:pulse", "dlclkp_4:combinational", "dlclkp_4:setup_rising", "dlclkp_4:hold_rising",
+              "dlclkp_4:pulse")
 
 
 def blocks(arc_of, cell, context, parsed, other_arcs=None):

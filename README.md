@@ -8,7 +8,7 @@ This release characterises three cells at tt (25 C, 1.8 V):
 |---|---|---|---|
 | sky130_fd_sc_hd__dfrtp_1 | flop with asynchronous reset | CLK to Q, RESET_B to Q (clear), D setup and hold, RESET_B recovery and removal, min_pulse_width of CLK high, CLK low and RESET_B low | CLK to Q, D setup (rise_constraint) |
 | sky130_fd_sc_hd__dlxtn_1 | latch, transparent while GATE_N is low | GATE_N to Q (falling_edge), D to Q (combinational), D setup and hold against GATE_N rise, GATE_N min_pulse_width | none (the full profile writes GATE_N to Q and D to Q) |
-| sky130_fd_sc_hd__dlclkp_4 | integrated clock gate (latch_posedge) | CLK to GCLK (combinational), GATE setup and hold against CLK rise | none (the full profile writes CLK to GCLK) |
+| sky130_fd_sc_hd__dlclkp_4 | integrated clock gate (latch_posedge) | CLK to GCLK (combinational), GATE setup and hold against CLK rise, CLK min_pulse_width (low pulse) | none (the full profile writes CLK to GCLK) |
 
 Every cell also has pin capacitance and leakage by state, and every constraint is searched by its own criterion. What is not built yet is listed in `signoff/pending`.
 

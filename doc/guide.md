@@ -56,12 +56,12 @@ Every constraint arc in `cells/*.toml` names, for each of its tables, the criter
 
 | Criterion | The trial passes when | Tables |
 |---|---|---|
-| pushout | the output reaches its new value, and its delay from the edge that moves it is at most 10% above the reference | dfrtp_1 D setup and hold, RESET_B recovery and every min_pulse_width; dlxtn_1 D setup and GATE_N min_pulse_width; dlclkp_4 GATE setup rise_constraint and hold fall_constraint |
+| pushout | the output reaches its new value, and its delay from the edge that moves it is at most 10% above the reference | dfrtp_1 D setup and hold, RESET_B recovery and every min_pulse_width; dlxtn_1 D setup and GATE_N min_pulse_width; dlclkp_4 GATE setup rise_constraint, hold fall_constraint and CLK min_pulse_width |
 | still | the output's peak excursion stays within 10% of the supply from its rail, and it ends there | dfrtp_1 RESET_B removal; dlxtn_1 D hold; dlclkp_4 GATE setup fall_constraint and hold rise_constraint |
 
 A hold table of a flop ends at the opposite level of the setup table of the same data edge, because hold protects the value present at the clock edge. A latch's setup is timed from D, not from GATE_N: while the latch is transparent Q follows D, so its delay from the closing edge would be negative. The D to Q delay must stay within 10% of its reference when GATE_N closes, and Q must keep the new level afterwards. The latch's hold moves D after GATE_N has closed, and Q must not move.
 
-A clock gate's output is a pulse. In its constraint decks CLK stays high for a settle time (0.6 ns plus 30 ns/pF of load) and then falls. GATE rising before CLK (setup rise_constraint) and GATE falling after CLK (hold fall_constraint) must give a full GCLK pulse: its delay from CLK passes the pushout bound, and GCLK reaches 90% of the supply and stays above it until CLK starts to fall, so a pulse cut short fails. GATE falling before CLK and rising after it must give no pulse at all, by the still criterion over the whole transient, so a false pulse that ends low fails as well. A min_pulse_width delay is timed from the edge that moves Q: the opening edge of a CLK high pulse and of a RESET_B low pulse, the closing edge of a CLK low pulse. A pulse narrower than its full ramp is drawn as a triangle whose two edges still cross half the supply the pulse width apart. Both bounds are set in `study.toml` under `[criteria]`.
+A clock gate's output is a pulse. In its constraint decks CLK stays high for a settle time (0.6 ns plus 30 ns/pF of load) and then falls. GATE rising before CLK (setup rise_constraint) and GATE falling after CLK (hold fall_constraint) must give a full GCLK pulse: its delay from CLK passes the pushout bound, and GCLK reaches 90% of the supply and stays above it until CLK starts to fall, so a pulse cut short fails. GATE falling before CLK and rising after it must give no pulse at all, by the still criterion over the whole transient, so a false pulse that ends low fails as well. A min_pulse_width delay is timed from the edge that moves the output: the opening edge of a CLK high pulse, a RESET_B low pulse and a GATE_N low pulse of the latch, the closing edge of a CLK low pulse. The clock gate's CLK low pulse must be wide enough for its latch to take a GATE level that rose while CLK was high, so GCLK rises from the closing edge. A pulse narrower than its full ramp is drawn as a triangle whose two edges still cross half the supply the pulse width apart. Both bounds are set in `study.toml` under `[criteria]`.
 
 The reference run of each search places the constrained edge a margin from the clock edge (or draws a pulse that wide): the full ramps of both edges plus 2 ns. Doubling that margin moved every reference delay at the slowest point of each table by at most 0.011% (`tests/test_references.py`). A reference that fails its own criterion fails the run.
 
