@@ -435,30 +435,17 @@ def fake_yosys(folder, body):
     return folder
 
 
-def test_yosys_writing_no_report_fails(header, tmp_path, monkeypatch):
+@pytest.mark.parametrize("body, message", [
+    (":", "wrote no stat.json"),
+    (f"echo '{stat(MAPPED)}' > stat.json", "wrote no netlist.json"),
+    (f"echo 'Number of cells: 15' > stat.json\necho '{netlist()}' > netlist.json", "not JSON"),
+], ids=["no_report", "no_netlist", "garbled_report"])
+def test_yosys_output_missing_or_garbled_fails(header, tmp_path, monkeypatch, body, message):
     liberty = written(header, tmp_path, full_set())
-    monkeypatch.setenv("PATH", str(fake_yosys(tmp_path / "bin", ":")) + os.pathsep + os.environ["PATH"])
-    with pytest.raises(RunError, match="wrote no stat.json"):
-        mapping.check(liberty, folder=tmp_path / "run")
-    print("a yosys run without a stat report fails")
-
-
-def test_yosys_writing_no_netlist_fails(header, tmp_path, monkeypatch):
-    liberty = written(header, tmp_path, full_set())
-    body = f"echo '{stat(MAPPED)}' > stat.json"
     monkeypatch.setenv("PATH", str(fake_yosys(tmp_path / "bin", body)) + os.pathsep + os.environ["PATH"])
-    with pytest.raises(RunError, match="wrote no netlist.json"):
+    with pytest.raises(RunError, match=message):
         mapping.check(liberty, folder=tmp_path / "run")
-    print("a yosys run without a JSON netlist fails")
-
-
-def test_yosys_writing_garbled_report_fails(header, tmp_path, monkeypatch):
-    liberty = written(header, tmp_path, full_set())
-    body = f"echo 'Number of cells: 15' > stat.json\necho '{netlist()}' > netlist.json"
-    monkeypatch.setenv("PATH", str(fake_yosys(tmp_path / "bin", body)) + os.pathsep + os.environ["PATH"])
-    with pytest.raises(RunError, match="not JSON"):
-        mapping.check(liberty, folder=tmp_path / "run")
-    print("a garbled stat report fails")
+    print(f"a yosys run whose output is {message!r}: fails")
 
 
 # verdict

@@ -3,8 +3,8 @@
 from ..decks import render
 from ..errors import StudyError
 from ..stimulus import Waveform, steady
-from . import NS, PF, Block, number, settle, transient
-from .edge import TABLES
+from . import NS, PF, Block, settle, transient
+from .edge import TABLES, collect  # noqa: F401, the tables and their reading are the edge kind's
 
 FIRST = 0.5  # ns; the side pins' levels have settled by then
 
@@ -33,8 +33,3 @@ def block(arc, points, context):
                   points=[schedule(arc, point, context) for point in points])
     return Block(text, [f"{point.name}.{table}" for point in points for table in TABLES])
 
-
-def collect(arc, points, measurements):
-    """Values in ns by table and point name."""
-    return {table: {point.name: number(measurements, f"{point.name}.{table}") / NS for point in points}
-            for table in TABLES}
