@@ -172,8 +172,8 @@ The plan for dlxtn_1, dlclkp_4, the two timed paths, the mapping design, runs sp
    * - 27
      - OpenSTA links an instance to the first library that holds its cell but takes the cell's delays, slews and sigma from the last library read. With the split full-profile library read before the CI library, the latch's D to Q sigma on path A read 0 instead of 30 ps in a probe.
      - high
-     - The statistical path A reads the CI library first and the split library (dlxtn_1 with LVF) last, and the nominal 10% gate runs with POCV off.
-     - The statistical path A run named in ``doc/study.md``, whose report gives the latch stage's sigma from the split library.
+     - The statistical path A writes one library, dfrtp_1 from the CI samples and dlxtn_1 from the split run, and refuses to run when either stage lacks its sigma. The nominal 10% gate runs with POCV off.
+     - The statistical path A run in ``doc/study.md``: the rise sigma at capture/D is 18.50 ps with the latch's sigma against 14.79 ps on the CI library, whose latch has none.
    * - 28
      - With an ideal clock OpenSTA leaves the clock gate out of path B, 29% short of a simulation that includes it, and with no input transition the ports switch in zero time.
      - medium
