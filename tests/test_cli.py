@@ -1,6 +1,7 @@
 """Command line errors"""
 
 import shutil
+from types import SimpleNamespace
 from pathlib import Path
 
 import pytest
@@ -101,3 +102,23 @@ def test_narrow_refuses_sigma_the_profile_does_not_carry():
     with pytest.raises(StudyError, match="carries no sigma on dfrtp_1:Q:RESET_B:clear"):
         config.load(ROOT, "ci", sigma_arcs=["dfrtp_1:Q:RESET_B:clear"])
     print("CI carries no sigma on the clear arc, so it cannot be kept")
+
+
+# the statistical path's library
+
+def fake_results(short, arcs):
+    plan = SimpleNamespace(cell=SimpleNamespace(short=short), corner=SimpleNamespace(name="tt"))
+    return SimpleNamespace(plan=plan, samples={"kit_mc": {arc: {} for arc in arcs}})
+
+
+@pytest.mark.parametrize("results", [
+    [],
+    [fake_results("dlclkp_4", ["dlclkp_4:GCLK:CLK:combinational"])],
+    [fake_results("dlxtn_1", ["dlxtn_1:Q:GATE_N:falling_edge"])],
+], ids=["no_cell", "no_latch", "latch_without_d_to_q_sigma"])
+def test_statistical_path_needs_latch_sigma(results):
+    study = config.load(ROOT, "full", cells=["dlxtn_1", "dlclkp_4"])
+    arguments = SimpleNamespace(narrowing="--profile full", jobs=1)
+    with pytest.raises(StudyError, match="needs dlxtn_1:Q:D:combinational with kit_mc sigma"):
+        cli.statistical_path_verdict(study, results, study.corners["tt"], arguments, None)
+    print("the statistical path refuses a run without the latch's D to Q sigma")
