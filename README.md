@@ -47,5 +47,6 @@ The library is written to `build/lib/tt/anvil_spread_kit_mc__tt_025C_1v80.lib` a
 | timed_path | OpenSTA's arrivals on two chains with ngspice runs of the same chains: path A (dfrtp_1 CLK to Q, dlxtn_1 D to Q while transparent, into a second dfrtp_1 D) and path B (clock port through dlclkp_4 CLK to GCLK into dfrtp_1 CLK, to its Q) | 10% |
 | mapping | Yosys maps a 4-bit counter with asynchronous reset whose clock an instantiated dlclkp_4 gates, and a 4-bit latch bank; every flop becomes dfrtp_1, every latch dlxtn_1, and the clock gate stays dlclkp_4 | every storage cell |
 | pending_gates | no accuracy gate stands in `signoff/pending` | none |
+| statistical_path (full profile only) | OpenSTA's POCV sigma of path A at capture/D with a kit Monte Carlo of the chain, 200 samples | reported, not a gate |
 
-The design and its review are in `doc/`.
+The design and its review are in `doc/`, and the results of the full-profile runs in `doc/study.md`.

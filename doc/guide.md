@@ -105,12 +105,24 @@ The CI profile fits the delay tables at grid indices 0, 2, 4 and 6 of both axes 
 
 `anvil-spread check` runs the project's own gates, and `make check` adds the tests and `signoff run`. The gates and their bounds are listed in the README, and every bound is set once, in `study.toml`. Any gate that misses, or cannot run, fails the step.
 
-Two deliberate faults are planted by `signoff run` in a copy of the project. Each is a patch under `tests/faults/` to the Liberty writer, and each must make the held-out sigma check fail:
+Three deliberate faults are planted by `signoff run` in a copy of the project, each a patch under `tests/faults/`:
 
 | Fault | Patch | Caught |
 |---|---|---|
-| dfrtp_1_sigma_swap | rise and fall swapped in every sigma group name | on dfrtp_1 CLK to Q |
-| early_as_late | the early table written as the late one | where late and early differ by more than 1 ps (named in `signoff/anvil_spread.toml`) |
+| dfrtp_1_sigma_swap | the Liberty writer swaps rise and fall in every sigma group name | by the held-out sigma check on dfrtp_1 CLK to Q |
+| early_as_late | the Liberty writer writes the early table as the late one | by the held-out sigma check where late and early differ by more than 1 ps (named in `signoff/anvil_spread.toml`) |
+| dlclkp_4_latch_length | the netlist step doubles the length of X14, a pfet_01v8_hvt of the dlclkp_4 latch | by the constraint value check on GATE setup_rising rise_constraint at the centre, which the pasted extraction keeps at its true value |
+
+The latch-length fault rebuilds the nominal tables of dlclkp_4 in the copy. Its transients are not part of CI's count, which reads the project's own build folder.
+
+The timed-path check builds two chains of the CI cells, each in OpenSTA and in ngspice with the extractions pasted verbatim:
+
+| Path | Chain | Compared |
+|---|---|---|
+| A | dfrtp_1 CLK to Q, dlxtn_1 D to Q with GATE_N held low, into a second dfrtp_1 D | arrival at capture/D, rise and fall |
+| B | clock port, dlclkp_4 CLK to GCLK with GATE held high, into dfrtp_1 CLK, to its Q | arrival at the flop's Q, rise and fall |
+
+OpenSTA propagates the clock, so path B includes the clock gate, and the ports switch with the chain's clock slew. The full profile adds the statistical path A, a reported figure: OpenSTA's POCV sigma at capture/D against a kit Monte Carlo of the chain, 200 samples. Its results are in `doc/study.md`.
 
 ## Open items
 
