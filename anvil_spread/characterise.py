@@ -7,6 +7,7 @@ import numpy as np
 
 from . import arcs, netlist as netlists, shipped
 from .arcs import SUPPLIES, Context, Point
+from .arcs.edge import TABLES as DELAY_TABLES
 from .arcs.search import Start
 from .conditions import from_header
 from .decks import render
@@ -196,6 +197,18 @@ def nominal_starts(cell_plan, arc, points, tables, nominal):
     return starts
 
 
+def sample_prefixes(delay_arcs, constraint_arcs, sample_tables):
+    """Point name prefixes for the arcs of one sample deck whose tables share their names with
+    another arc's (two delay arcs, or setup and hold), so that every measurement name is unique."""
+    table_names = {arc.key: set(DELAY_TABLES) for arc in delay_arcs}
+    table_names.update({arc.key: set(sample_tables[arc.key]) for arc in constraint_arcs})
+    prefixes = {}
+    for arc in delay_arcs + constraint_arcs:
+        if any(table_names[arc.key] & names for key, names in table_names.items() if key != arc.key):
+            prefixes[arc.key] = f"{arc.pin}_{arc.related_pin}_" + (f"{arc.check}_" if arc.kind == "constraint" else "")
+    return prefixes
+
+
 def add_samples(study, kit, cell_plan, nominal):
     """Kit Monte Carlo decks, one a sample with every fit and held-out point of every sigma arc."""
     cell, corner, context = cell_plan.cell, cell_plan.corner, cell_plan.context
@@ -208,26 +221,26 @@ def add_samples(study, kit, cell_plan, nominal):
         return cell_plan
     netlist_text = cell_plan.netlist.text()
     points_by_arc = {arc.key: sample_points(study, cell_plan.grids[arc.key]) for arc in delay_arcs}
-    starts = {}
-    for arc in constraint_arcs:
-        grid = cell_plan.grids[arc.key]
-        tables = profile.sigma_tables(arc)
-        points_by_arc[arc.key] = constraint_points(profile, grid)
-        cell_plan.sample_tables[arc.key] = tables
-        starts[arc.key] = nominal_starts(cell_plan, arc, points_by_arc[arc.key], tables, nominal)
-        fit = tuple(grid.index_1[i] for i in profile.constraint_fit), \
-            tuple(grid.index_2[i] for i in profile.constraint_fit)
-        cell_plan.fit[arc.key] = (*fit, tuple(profile.constraint_held_out))
     for arc in delay_arcs:
         fit_1, fit_2 = fit_axes(profile, cell_plan.grids[arc.key])
         cell_plan.fit[arc.key] = (fit_1, fit_2, tuple(profile.held_out))
+    for arc in constraint_arcs:
+        grid = cell_plan.grids[arc.key]
+        points_by_arc[arc.key] = constraint_points(profile, grid)
+        cell_plan.sample_tables[arc.key] = profile.sigma_tables(arc)
+        fit = tuple(grid.index_1[i] for i in profile.constraint_fit), \
+            tuple(grid.index_2[i] for i in profile.constraint_fit)
+        cell_plan.fit[arc.key] = (*fit, tuple(profile.constraint_held_out))
 
-    # Prefix the point names of a deck with two delay arcs, whose tables share their names.
-    if len(delay_arcs) > 1:
-        for arc in delay_arcs:
-            prefix = f"{arc.pin}_{arc.related_pin}_"
-            cell_plan.sample_prefix[arc.key] = prefix
-            points_by_arc[arc.key] = [Point(prefix + point.name, point.x, point.y) for point in points_by_arc[arc.key]]
+    # name every measurement of the deck once
+    cell_plan.sample_prefix = sample_prefixes(delay_arcs, constraint_arcs, cell_plan.sample_tables)
+    for key, prefix in cell_plan.sample_prefix.items():
+        points_by_arc[key] = [Point(prefix + point.name, point.x, point.y) for point in points_by_arc[key]]
+
+    # Start each sample search from the nominal value and slope at its grid point.
+    starts = {arc.key: nominal_starts(cell_plan, arc, points_by_arc[arc.key], cell_plan.sample_tables[arc.key],
+                                      nominal)
+              for arc in constraint_arcs}
 
     entries = []
     prefix = f"{cell.short}/{corner.name}"

@@ -214,3 +214,25 @@ def test_sigma_arc_naming_nothing_is_refused(tmp_path, entry):
     with pytest.raises(StudyError, match="which no cell of it has"):
         config.load(root, "ci")
     print(f"{entry} refused")
+
+
+# measurement names of a sample deck
+
+def test_sample_prefixes_only_where_names_would_clash():
+    study = config.load(ROOT, "ci")
+    arcs = {arc.key: arc for cell in study.cells.values() for arc in cell.arcs}
+    flop_edge = arcs["dfrtp_1:Q:CLK:rising_edge"]
+    setup, hold = arcs["dfrtp_1:D:CLK:setup_rising"], arcs["dfrtp_1:D:CLK:hold_rising"]
+    both = ("rise_constraint", "fall_constraint")
+
+    # the CI deck: one delay arc and setup rise, whose names differ
+    assert characterise.sample_prefixes([flop_edge], [setup], {setup.key: ("rise_constraint",)}) == {}
+
+    # setup and hold share their table names, and each gets its own prefix
+    found = characterise.sample_prefixes([flop_edge], [setup, hold], {setup.key: both, hold.key: both})
+    assert found == {setup.key: "D_CLK_setup_", hold.key: "D_CLK_hold_"}
+
+    # two delay arcs of the latch
+    latch = [arcs["dlxtn_1:Q:GATE_N:falling_edge"], arcs["dlxtn_1:Q:D:combinational"]]
+    assert characterise.sample_prefixes(latch, [], {}) == {latch[0].key: "Q_GATE_N_", latch[1].key: "Q_D_"}
+    print("prefixes only where two arcs of a deck share table names")
