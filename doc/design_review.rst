@@ -187,8 +187,8 @@ The plan for dlxtn_1, dlclkp_4, the two timed paths, the mapping design, runs sp
    * - 30
      - Constraint sigma on all eight data-pin tables of the latch and the clock gate would cost about 100,000 transients, five times the delay LVF that was asked for.
      - medium
-     - The split full run carries sigma on GATE_N to Q, D to Q and CLK to GCLK only. Constraint sigma of these cells stays under ``study:lvf:constraint_sigma``.
-     - The split run's command in ``doc/study.md``.
+     - The LVF run for the latch and the clock gate carries sigma on GATE_N to Q, D to Q and CLK to GCLK. Their data-pin constraint sigma is a second split run of its own.
+     - The two split runs in ``doc/study.md``: 19,899 transients for the delay arcs and 68,346 for the constraint tables, whose searches took 8.5 transients a point. Ten of the 16 constraint entries miss at the held-out centre and stand in ``signoff/pending`` as misses.
    * - 31
      - A sample judged against the nominal pushout reference moves setup by about 8 ps for a gate 3 ps slower, against 0.8 ps against its own reference, so sigma would be inflated while the held-out gate still passed.
      - medium

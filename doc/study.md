@@ -37,7 +37,7 @@ Every sigma table is fitted at slew and load indices 0, 2, 4 and 6 with the two 
 | dlclkp_4 CLK to GCLK | ocv_sigma_cell_fall | 2.81 to 10.79 | +0.304 (late, (5, 5)) |
 | dlclkp_4 CLK to GCLK | ocv_sigma_fall_transition | 0.28 to 4.05 | +0.147 (early, (5, 3)) |
 
-The constraint value check of the same run passed on all 10 constraint and pulse tables of the two cells, as it does in CI. The data-pin constraint sigma of these cells was not run, because it would cost about five times the delay arcs, and it stays under `study:lvf:constraint_sigma`.
+The constraint value check of the same run passed on all 10 constraint and pulse tables of the two cells, as it does in CI.
 
 ### Statistical path A
 
@@ -49,3 +49,34 @@ Path A runs from dfrtp_1 CLK through Q and dlxtn_1 D to Q (GATE_N low) into a se
 | fall | 0.7503 | 14.48 | 0.7531 | 13.27 | 14.06 | 13.23 | +9.5% |
 
 OpenSTA reports only the late sigma at capture/D, adds the stage sigmas as independent, and does not use the transition sigma tables. Timed by the same script on the CI library alone, whose dlxtn_1 carries no sigma, the rise sigma was 14.79 ps, so the latch stage adds about 11.1 ps in quadrature. This figure is reported and is not a gate.
+
+## Latch and clock gate constraint sigma
+
+This part writes `kit_mc` sigma on the data-pin constraint tables of the same two cells (dlxtn_1 D setup and hold against GATE_N, dlclkp_4 GATE setup and hold against CLK, rise and fall), fitted at the four corners of each 3 by 3 table and checked at the centre. It was run at commit 3c7c2ef on 2026-12-20 with these commands:
+
+```
+B="--profile full --cells dlxtn_1,dlclkp_4 --sigma-arcs dlxtn_1:D:GATE_N:setup_rising,dlxtn_1:D:GATE_N:hold_rising,\
+dlclkp_4:GATE:CLK:setup_rising,dlclkp_4:GATE:CLK:hold_rising"
+anvil-spread characterise $B --jobs 6
+anvil-spread liberty $B
+anvil-spread check $B --only held_out_sigma,constraint_values --jobs 8
+anvil-spread report $B
+```
+
+The 402 sample decks ran 68,346 transients in 18,632 core-seconds, 3.4 times the delay arcs of the same cells. Every one of the 8,040 sample searches found its value, at 8.46 transients a point for dlxtn_1 (19 at most) and 8.55 for dlclkp_4 (21 at most), the reference included.
+
+Ten of the 16 held-out entries miss the 1 ps bound. Sigma at the centre bends away from the bilinear surface through the four corners by 1 to 3 ps, about 10% of its value, so these tables stand in `signoff/pending` as misses with their errors. The library of the delay run was written again afterwards, so the library kept in `build/lib/full/` carries none of these tables.
+
+| Arc | Table | Early: table, direct, error (ps) | Late: table, direct, error (ps) |
+|---|---|---|---|
+| dlxtn_1 D setup_rising | rise_constraint | 37.15, 37.94, -0.79 | 33.33, 33.86, -0.53 |
+| dlxtn_1 D setup_rising | fall_constraint | 26.73, 26.85, -0.12 | 22.69, 25.11, **-2.41** |
+| dlxtn_1 D hold_rising | rise_constraint | 32.87, 33.67, -0.80 | 38.13, 38.82, -0.69 |
+| dlxtn_1 D hold_rising | fall_constraint | 23.05, 25.47, **-2.42** | 27.43, 27.17, +0.26 |
+| dlclkp_4 GATE setup_rising | rise_constraint | 41.27, 43.22, **-1.95** | 31.07, 32.84, **-1.76** |
+| dlclkp_4 GATE setup_rising | fall_constraint | 19.44, 17.53, **+1.91** | 17.84, 20.02, **-2.18** |
+| dlclkp_4 GATE hold_rising | rise_constraint | 36.87, 38.39, **-1.52** | 35.29, 36.36, **-1.07** |
+| dlclkp_4 GATE hold_rising | fall_constraint | 23.39, 20.30, **+3.09** | 25.42, 22.38, **+3.04** |
+
+A fit that also holds the linear midpoints of both slew axes (nine fit points around the held-out centre) would follow the bend, at about twice the searches a table. It changes the plan and is not built.
+
