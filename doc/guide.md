@@ -97,7 +97,9 @@ For each sample, the deviation from sample 0 at the fit points is interpolated b
 | early | Q(0.5) - Q(0.1587) |
 | late | Q(0.8413) - Q(0.5) |
 
-Constraint sigma is built the same way on the 3 by 3 grid: the samples search the four corners, and the centre is held out. The CI profile carries D setup (rise_constraint); the full profile adds D setup fall_constraint and both tables of D hold. Recovery, removal and pulse width carry nominal values only.
+Constraint sigma is built the same way on the 3 by 3 grid: the samples search the four corners, and the centre is held out. The CI profile carries dfrtp_1 D setup (rise_constraint); the full profile adds the other data-pin tables of every cell. Recovery, removal and pulse width carry nominal values only. The four corners are not always enough: in the full profile's run on dlxtn_1 and dlclkp_4, 10 of the 16 centre entries missed the 1 ps bound by 1 to 3 ps, and those tables stand in `signoff/pending` (`doc/study.md`).
+
+With two delay arcs in one sample deck (the latch's GATE_N to Q and D to Q) or setup and hold of the same pin, the point names of each such arc carry a prefix of its pins (and check), so that every measurement of the deck has its own name.
 
 The CI profile fits the delay tables at grid indices 0, 2, 4 and 6 of both axes and adds two off-grid slews, the midpoints between indices 2 and 4 and between 4 and 6. A fit on the 16 grid points alone missed the held-out bound (about 1.04 ps at slew index 5, load index 3, from the first 80 samples), because sigma bends with slew in those wide intervals. The held-out points are (1, 1), (3, 5), (5, 3) and (5, 5), and they never coincide with a fit point.
 
