@@ -96,7 +96,7 @@ proc report_arrivals {option pin pins} {
 
     # In normal mode, report the mean and sigma of both edges as well.
     if {$::sta_pocv_mode eq "normal"} {
-        # Capture the report by hand, because with_output_to_variable runs its body in
+        # Capture the report with redirect_string, because with_output_to_variable runs its body in
         # its own scope and swallows any error.
         sta::redirect_string_begin
         set failed [catch {report_arrival -report_variance -digits 6 [get_pins $pin]} message]
