@@ -56,7 +56,7 @@ The plan of the study was reviewed before it was built. Each finding below gives
      - Doubling the length of a special_nfet_01v8 in the dlclkp_4 latch stops ngspice (no model bin at L = 0.3 um), and CLK to GCLK does not pass through the latch.
      - medium
      - The fault doubles an nfet_01v8 or pfet_01v8_hvt of the latch and is caught by the constraint value check on GATE setup or hold.
-     - The fault ``dlclkp_4_latch_length`` (``tests/faults/dlclkp_4_latch_length.patch``) doubles the length of X14, a pfet_01v8_hvt of the latch whose drain is M0, in the netlist step. ``signoff run`` plants it in a copy, rebuilds the tables and runs ``make constraints``, which must fail on GATE setup_rising rise_constraint at the centre. A probe run of that centre moved setup from 181.6 to 261.5 ps.
+     - The fault ``dlclkp_4_latch_length`` (``tests/faults/dlclkp_4_latch_length.patch``) doubles the length of X14, a pfet_01v8_hvt of the latch whose drain is M0, in the netlist step. ``signoff run`` plants it in a copy, rebuilds the tables and runs ``make constraints``, which must fail on GATE setup_rising rise_constraint at the centre. In the CI run at commit aa402a3 it was caught there, the faulty table giving 261.5 ps against 181.6 ps from the pasted extraction.
    * - 10
      - The corner was only a model section. A deck without ``.temp`` runs at 27 C, and an ss run would have used the tt supply, header and file name.
      - low now, high at the next release
@@ -143,7 +143,7 @@ The plan's second review and the review of the changed plan found the cases belo
      - At 6.25 transients a point, setup sigma exceeds the 5-a-point budget of its part.
      - medium
      - The part's count is measured and printed, and the total stays under 24,000. Sharing one reference among the points of one clock slew would save about one transient a point, and is not built.
-     - The CI run at commit e830bc5 in ``doc/ci_report.md``: its 1,005 sample searches took 6.12 transients a point (14 at most), and the whole CI profile 13,625 transients against 24,000.
+     - The CI run at commit aa402a3 in ``doc/ci_report.md``: its 1,005 sample searches took 6.12 transients a point (14 at most), and the whole CI profile, now with dlxtn_1 and dlclkp_4, 15,226 transients against 24,000.
    * - 25
      - A sample bracket of plus and minus 100 ps, widened once to 300 ps, fails a run at about 3 sigma, because the kit moves dfrtp_1 setup by 108 ps sigma at 1.5 ns slews (shifts of -297.8 to +291.9 ps from sample 0 in the 200 samples of the CI run at commit e830bc5).
      - high

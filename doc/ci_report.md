@@ -1,24 +1,26 @@
-<!-- Generated: build/report/report.md of `.ci/run` in a clean clone at commit e830bc5, with the transient and core-seconds table and the sign-off verdict that .ci/run printed in the same run. -->
+<!-- Generated: build/report/report.md of `.ci/run` in a clean clone at commit aa402a3, with the transient and core-seconds table and the sign-off verdict that .ci/run printed in the same run. -->
 
 # anvil-spread report, profile ci
 
-Made by `anvil-spread report --profile ci` at commit e830bc5 on 2026-12-20 01:56 UTC, from the decks of `anvil-spread characterise` cached in build/cache.
+Made by `anvil-spread report --profile ci` at commit aa402a3 on 2026-12-20 09:55 UTC, from the decks of `anvil-spread characterise` cached in build/cache.
 
 ## What this run covers
 
 | Part | Status |
 |---|---|
-| cells dfrtp_1 | characterised at tt |
+| cells dfrtp_1, dlxtn_1, dlclkp_4 | characterised at tt |
 | methods kit_mc | 200 samples |
 | LVF sigma on dfrtp_1:Q:CLK:rising_edge | fit at grid indices 0, 2, 4, 6 in both axes, with the midpoints of slew indices 2-4 and 4-6 |
 | held-out points (1, 1), (3, 5), (5, 3), (5, 5) | checked |
 | constraint LVF sigma on dfrtp_1:D:CLK:setup_rising/rise_constraint | fit at grid indices 0, 2 in both axes |
 | constraint held-out points (1, 1) | checked |
-| cells sdfxtp_2, edfxtp_1, dlxtn_1, dlclkp_4, sdlclkp_2 | not characterised yet |
+| cells sdfxtp_2, edfxtp_1, sdlclkp_2 | not characterised yet |
 | methods gauss_vt, corr_gauss, gld, sensitivity and their libraries | not built yet |
 | device study, Stolk's constant, model playback | not built yet |
 | LVF sigma on RESET_B to Q | not built yet |
-| LVF sigma on dfrtp_1 D setup fall_constraint and D hold | full study only |
+| LVF sigma on dlxtn_1 GATE_N to Q and D to Q, dlclkp_4 CLK to GCLK | full study only |
+| statistical path A (OpenSTA POCV against a Monte Carlo of the chain) | full study only |
+| LVF sigma on dfrtp_1 D setup fall_constraint and D hold, dlxtn_1 D and dlclkp_4 GATE setup and hold | full study only |
 | held-out points (1, 5), (3, 3), (5, 1), (1, 3), (3, 1) | full study only |
 | ss and ff corners | next release |
 
@@ -26,11 +28,11 @@ Made by `anvil-spread report --profile ci` at commit e830bc5 on 2026-12-20 01:56
 
 | Check | Corner | Status | Result |
 |---|---|---|---|
-| constraint_values | tt | pass | 9 of 9 centre values within 5% or 2 ps of a direct search on the pasted extraction, each by its own criterion |
+| constraint_values | tt | pass | 19 of 19 centre values within 5% or 2 ps of a direct search on the pasted extraction, each by its own criterion |
 | held_out_sigma | tt | pass | 34 of 34 entries within 1 ps; worst dfrtp_1:D:CLK:setup_rising/ocv_sigma_rise_constraint/late/g1_1 at +0.696 ps |
-| mapping | tt | pass | 4 sky130_fd_sc_hd__dfrtp_1 for 4 counter bits |
-| pending_gates | tt | pass | no accuracy gate stands on signoff/pending (27 rows read) |
-| timed_path | tt | pass | dfrtp_1 CLK to Q into a second dfrtp_1 D with 12 fF of wire, clock slew 0.08 ns: worst arrival_rise +0.42% against 10% |
+| mapping | tt | pass | 4 of 4 sky130_fd_sc_hd__dfrtp_1, 4 of 4 sky130_fd_sc_hd__dlxtn_1, 1 of 1 sky130_fd_sc_hd__dlclkp_4 |
+| pending_gates | tt | pass | no accuracy gate stands on signoff/pending (30 rows read) |
+| timed_path | tt | pass | dfrtp_1 CLK to Q, dlxtn_1 D to Q with GATE_N low, into dfrtp_1 D; dlclkp_4 CLK to GCLK with GATE high, into dfrtp_1 CLK to Q; 12 fF of wire on every net, clock slew 0.08 ns: latch worst arrival_rise +0.19%, clock_gate worst arrival_rise -0.80% against 10% |
 
 ## Nominal tables
 
@@ -73,6 +75,62 @@ Leakage is the power of every source at the end of a 20 us hold, with gmin at 1e
 | RESET_B&CLK&!D&Q | 17.06 |
 | RESET_B&CLK&D&Q | 25.03 |
 
+- dlxtn_1:Q:GATE_N:falling_edge cell_rise: 13 by 13 points, 384.5 to 2020.8 ps
+- dlxtn_1:Q:GATE_N:falling_edge rise_transition: 13 by 13 points, 25.7 to 1722.3 ps
+- dlxtn_1:Q:GATE_N:falling_edge cell_fall: 13 by 13 points, 249.1 to 1252.5 ps
+- dlxtn_1:Q:GATE_N:falling_edge fall_transition: 13 by 13 points, 18.2 to 693.9 ps
+- dlxtn_1:Q:D:combinational cell_rise: 13 by 13 points, 311.8 to 1599.5 ps
+- dlxtn_1:Q:D:combinational rise_transition: 13 by 13 points, 25.7 to 1721.4 ps
+- dlxtn_1:Q:D:combinational cell_fall: 13 by 13 points, 211.6 to 1127.8 ps
+- dlxtn_1:Q:D:combinational fall_transition: 13 by 13 points, 17.6 to 693.8 ps
+- dlxtn_1:D:GATE_N:setup_rising rise_constraint: 3 by 3 points, 15.2 to 270.3 ps
+- dlxtn_1:D:GATE_N:setup_rising fall_constraint: 3 by 3 points, 97.4 to 497.3 ps
+- dlxtn_1:D:GATE_N:hold_rising rise_constraint: 3 by 3 points, -259.5 to -4.8 ps
+- dlxtn_1:D:GATE_N:hold_rising fall_constraint: 3 by 3 points, -492.3 to -75.3 ps
+- dlxtn_1:GATE_N:GATE_N:min_pulse_width fall_constraint: 3 by 1 points, 254.2 to 810.0 ps
+
+| Pin | rise_capacitance (fF) | fall_capacitance (fF) |
+|---|---|---|
+| D | 2.023 | 2.020 |
+| GATE_N | 1.983 | 1.981 |
+
+Leakage is the power of every source at the end of a 20 us hold, with gmin at 1e-15 S.
+
+| when | leakage_power (pW) |
+|---|---|
+| !D&!GATE_N&!Q | 9.79 |
+| D&!GATE_N&Q | 8.20 |
+| !D&GATE_N&!Q | 10.25 |
+| !D&GATE_N&Q | 6.40 |
+| D&GATE_N&!Q | 12.78 |
+| D&GATE_N&Q | 8.87 |
+
+- dlclkp_4:GCLK:CLK:combinational cell_rise: 13 by 13 points, 117.6 to 1295.4 ps
+- dlclkp_4:GCLK:CLK:combinational rise_transition: 13 by 13 points, 27.3 to 1352.8 ps
+- dlclkp_4:GCLK:CLK:combinational cell_fall: 13 by 13 points, 130.6 to 1127.6 ps
+- dlclkp_4:GCLK:CLK:combinational fall_transition: 13 by 13 points, 25.6 to 553.3 ps
+- dlclkp_4:GATE:CLK:setup_rising rise_constraint: 3 by 3 points, 81.2 to 327.8 ps
+- dlclkp_4:GATE:CLK:setup_rising fall_constraint: 3 by 3 points, -22.8 to 535.4 ps
+- dlclkp_4:GATE:CLK:hold_rising rise_constraint: 3 by 3 points, -211.6 to -13.6 ps
+- dlclkp_4:GATE:CLK:hold_rising fall_constraint: 3 by 3 points, -498.1 to 35.5 ps
+- dlclkp_4:CLK:CLK:min_pulse_width fall_constraint: 3 by 1 points, 239.6 to 856.2 ps
+
+| Pin | rise_capacitance (fF) | fall_capacitance (fF) |
+|---|---|---|
+| CLK | 5.087 | 5.049 |
+| GATE | 1.713 | 1.700 |
+
+Leakage is the power of every source at the end of a 20 us hold, with gmin at 1e-15 S.
+
+| when | leakage_power (pW) |
+|---|---|
+| !CLK&!GATE&!GCLK | 18.12 |
+| !CLK&GATE&!GCLK | 20.28 |
+| CLK&!GATE&!GCLK | 17.13 |
+| CLK&GATE&!GCLK | 17.20 |
+| CLK&!GATE&GCLK | 13.64 |
+| CLK&GATE&GCLK | 13.64 |
+
 ## Sigma at the held-out points
 
 Early and late sigma come straight from the samples at each held-out point. The interval is the 95% bootstrap interval of late minus early (2000 resamples, fixed seed). index_1 and index_2 are the table's own: input slew (ns) and load (pF) of a delay, related and constrained pin slew (ns) of a constraint.
@@ -97,6 +155,12 @@ Early and late sigma come straight from the samples at each held-out point. The 
 | dfrtp_1:Q:CLK:rising_edge | fall_transition | g5_5 | 0.6507 | 0.06588 | 13.08 | 12.55 | 13.21 | +2.27 | -0.53 | -3.92 to +2.93 (holds zero) |
 | dfrtp_1:D:CLK:setup_rising | rise_constraint | g1_1 | 0.5 | 0.5 | 41.72 | 33.46 | 38.70 | +0.71 | -8.26 | -20.01 to +2.16 (holds zero) |
 
+| Arc | Table | Point | index_1 | index_2 | Early (ps) | Late (ps) | Plain (ps) | Mean shift (ps) | Late - early (ps) | 95% interval (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|
+
+| Arc | Table | Point | index_1 | index_2 | Early (ps) | Late (ps) | Plain (ps) | Mean shift (ps) | Late - early (ps) | 95% interval (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|
+
 ## Constraint searches
 
 Each sample's constraint search starts at the nominal value and steps on the nominal slope of its merit. A point costs its reference run and its trials.
@@ -109,29 +173,29 @@ Each sample's constraint search starts at the nominal value and steps on the nom
 
 | Part | Transients | Core-s |
 |---|---|---|
-| characterise | not counted | 5 |
-| check | not counted | 5 |
-| constraint checks | 146 | 32 |
-| kit_mc samples | 11,782 | 4687 |
-| liberty | not counted | 5 |
-| nominal tables | 1,696 | 452 |
-| timed path | 1 | not recorded |
+| characterise | not counted | 8 |
+| check | not counted | 11 |
+| constraint checks | 269 | 63 |
+| kit_mc samples | 11,782 | 5187 |
+| liberty | not counted | 6 |
+| nominal tables | 3,173 | 977 |
+| timed path | 2 | not recorded |
 
 ## CI run
 
-The figures above come from one run of `.ci/run` in a clean clone at commit e830bc5, beside the shared lock folder, with an empty HOME, on this machine (8 cores, `--jobs 8`). It took 13.7 minutes from clone to verdict. `signoff run signoff/anvil_spread.toml` ended with `SIGNOFF OPEN anvil_spread (not signed off): 6 passed; open: liberty; not applicable: spec, goals`: 28 of 28 arcs items passed (setup, hold, recovery, removal and pulse width among them), the committed Liberty sample equalled the built one, the lock passed, and both faults were caught. Only the ss and ff corners stand open. The budget script printed the table below and `13,625 transients within the budget of 24,000`. The timed path's core-seconds fall in the check part; the script of that run showed them as not run, and it now shows them as not recorded.
+The figures above come from one run of `.ci/run` in a clean clone at commit aa402a3, beside the shared lock folder, with an empty HOME, on this machine (8 cores, `--jobs 8`). It took 21.4 minutes from clone to verdict. `signoff run signoff/anvil_spread.toml` ended with `SIGNOFF OPEN anvil_spread (not signed off): 6 passed; open: liberty; not applicable: spec, goals`: logic passed on all three cells, 73 of 73 arcs items passed (setup, hold and pulse width of dlxtn_1 and dlclkp_4 among them), the reference median was within its bound, the committed Liberty sample equalled the built one, the lock passed, and all three faults were caught, the latch-length fault on dlclkp_4 GATE setup_rising rise_constraint at the centre. Only the ss and ff corners stand open. The budget script printed the table below and `15,226 transients within the budget of 24,000`. The latch-length fault rebuilds the 36 nominal decks of dlclkp_4 (641 transients) in signoff's copy of the project, which this count does not include.
 
 | Part | Transients | Core-s |
 |---|---|---|
-| characterise | not counted | 5 |
-| check | not counted | 5 |
-| constraint checks | 146 | 32 |
-| kit_mc samples | 11,782 | 4687 |
-| liberty | not counted | 5 |
-| nominal tables | 1,696 | 452 |
-| report | not counted | 11 |
-| timed path | 1 | not run |
-| signoff extract | not counted | 4 |
-| pytest | not counted | 34 |
-| signoff run | not counted | 69 |
-| total | 13,625 | 5304 |
+| characterise | not counted | 8 |
+| check | not counted | 11 |
+| constraint checks | 269 | 63 |
+| kit_mc samples | 11,782 | 5187 |
+| liberty | not counted | 6 |
+| nominal tables | 3,173 | 977 |
+| report | not counted | 13 |
+| timed path | 2 | not recorded |
+| signoff extract | not counted | 6 |
+| pytest | not counted | 95 |
+| signoff run | not counted | 368 |
+| total | 15,226 | 6734 |
