@@ -12,6 +12,7 @@ from anvil_spread.arcs import search
 from anvil_spread.arcs.search import Start
 from anvil_spread.config import ArcTable
 from anvil_spread.decks import ENVIRONMENT
+from anvil_spread.errors import StudyError
 from anvil_spread.runner import SPICEINIT
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -180,6 +181,12 @@ def test_gated_pulse_that_never_reaches_full_level_fails(study, tmp_path):
     passed, _ = judge(study, tmp_path, "pushout", 1, output, "gated_partial", until=UNTIL)
     assert not passed
     print("a GCLK pulse that stops at 1.5 V fails")
+
+
+def test_gated_pushout_ending_low_is_refused(study):
+    with pytest.raises(StudyError, match="high pulse only"):
+        judge_fields(study, "pushout", 0, until=UNTIL)
+    print("a pulse held until the clock falls must end high")
 
 
 def test_false_gated_pulse_ending_low_fails_still(study, tmp_path):

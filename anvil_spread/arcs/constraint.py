@@ -55,8 +55,6 @@ def schedule(arc, point, table, context, start=None, state=()):
     # A gated clock must hold its pulse until the clock falls, so the clock falls once it has settled.
     until = None
     if arc.gated:
-        if table.criterion == "pushout" and not table.q:
-            raise StudyError(f"{arc.key}: a gated clock's pushout table ends high, with a full pulse")
         fall = stop
         clock.ramp(fall * NS, clock_ramp * NS, 0)
         until = fall
