@@ -1,5 +1,6 @@
 """Characterisation decks and their results"""
 
+import math
 import re
 from dataclasses import dataclass, field
 
@@ -12,7 +13,7 @@ from .arcs.search import Start
 from .conditions import from_header
 from .decks import render
 from .errors import StudyError
-from .kit import Kit
+from .kit import MISMATCH_PARAMETER, Kit, mismatch
 from .model import Table
 from .runner import Cache, Deck, run
 
@@ -99,6 +100,8 @@ class CellPlan:
     fit: dict = field(default_factory=dict)       # arc key -> (fit index_1, fit index_2, held-out points)
     sample_tables: dict = field(default_factory=dict)  # arc key -> constraint tables the samples search
     sample_prefix: dict = field(default_factory=dict)  # arc key -> prefix of its point names in a sample deck
+    shifts: dict = field(default_factory=dict)    # generated method -> array (samples, transistors, 2)
+    kit_sigma: Deck = None                        # the kit's threshold sigma at the cell's geometries
 
     @property
     def nominal_decks(self):
@@ -106,7 +109,16 @@ class CellPlan:
 
     @property
     def sample_decks(self):
-        return [deck for entries in self.samples.values() for deck, _ in entries]
+        return [deck for entries in self.samples.values() for deck, _ in entries] + \
+            ([self.kit_sigma] if self.kit_sigma else [])
+
+    @property
+    def kit_decks(self):
+        return [deck for deck, _ in self.samples.get("kit_mc", [])]
+
+    @property
+    def method_decks(self):
+        return [deck for method, entries in self.samples.items() if method != "kit_mc" for deck, _ in entries]
 
     @property
     def decks(self):
@@ -242,10 +254,15 @@ def add_samples(study, kit, cell_plan, nominal):
                                       nominal)
               for arc in constraint_arcs}
 
+    # Print every transistor's threshold draw, sample 0 (mismatch off) giving the nominal values.
+    mismatches = {device: mismatch(kit, corner, device) for device in MISMATCH_PARAMETER}
+    threshold = arcs.kind("threshold")
+    draws = threshold.block(cell_plan.netlist, threshold.cards(cell_plan.netlist, mismatches))
+
     entries = []
     prefix = f"{cell.short}/{corner.name}"
     for sample in range(profile.samples + 1):
-        blocks = [arcs.kind("delvto").block(cell_plan.netlist)] if sample else []
+        blocks = [draws]
         for arc in delay_arcs:
             blocks.append(arcs.kind(arc.kind).block(arc, points_by_arc[arc.key], context))
         for arc in constraint_arcs:
@@ -255,6 +272,105 @@ def add_samples(study, kit, cell_plan, nominal):
         deck = make_deck(kit, corner, cell, netlist_text, label, max(sample, 1), 1 if sample else 0, blocks)
         entries.append((deck, {arc.key: points_by_arc[arc.key] for arc in delay_arcs + constraint_arcs}))
     cell_plan.samples["kit_mc"] = entries
+    return cell_plan
+
+
+def method_arcs(study, cell):
+    """The delay arcs of a cell that the generated methods run on."""
+    wanted = study.profile.method_arcs
+    chosen = [arc for arc in cell.arcs if arc.kind in DELAYS and ("*" in wanted or arc.key in wanted)]
+    return [arc for arc in chosen if study.profile.carries_sigma(arc)]
+
+
+def method_points(study, grid, points):
+    """The kit sample points the generated methods share, by the profile's grid indices (all when none)."""
+    if not study.profile.method_points:
+        return list(points)
+    chosen = []
+    for i, j in study.profile.method_points:
+        x, y = grid.index_1[i], grid.index_2[j]
+        found = [point for point in points if math.isclose(point.x, x) and math.isclose(point.y, y)]
+        if len(found) != 1:
+            raise StudyError(f"method point ({i}, {j}) is not one of the kit's sample points")
+        chosen.append(found[0])
+    return chosen
+
+
+def kit_normals(cell_plan, thresholds, sigma_measurements, count):
+    """Each transistor's standard normal in kit samples 1 to count: its threshold draw less the nominal
+    (sample 0), over the kit's own sigma at its geometry."""
+    from . import devices, methods
+
+    chosen = arcs.kind("threshold").instances(cell_plan.netlist)
+    geometries = sorted({(instance.device, instance.parameter("w"), instance.parameter("l")) for instance in chosen})
+    sigmas = devices.kit_sigmas(geometries, sigma_measurements)
+    for instance, value in zip(chosen, thresholds[0]):
+        expected = sigmas[(instance.device, instance.parameter("w"), instance.parameter("l"))][0]
+        if abs(expected - value) > devices.NOMINAL_TOLERANCE:
+            raise StudyError(f"{cell_plan.cell.name} {instance.name}: the kit's expression gives {expected:.6g} V "
+                             f"with no draw, sample 0 printed {value:.6g} V")
+    sigma = [sigmas[(instance.device, instance.parameter("w"), instance.parameter("l"))][1] for instance in chosen]
+    if thresholds.shape[0] <= count:
+        raise StudyError(f"{cell_plan.cell.name}: {thresholds.shape[0] - 1} kit samples, the methods need {count}")
+    return methods.normals(thresholds[1:count + 1], thresholds[0], np.array(sigma),
+                           [instance.device for instance in chosen])
+
+
+def add_kit_sigma(kit, cell_plan):
+    """The deck that evaluates the kit's threshold sigma at every geometry of the cell."""
+    from . import devices
+
+    chosen = arcs.kind("threshold").instances(cell_plan.netlist)
+    geometries = sorted({(instance.device, instance.parameter("w"), instance.parameter("l")) for instance in chosen})
+    mismatches = {device: mismatch(kit, cell_plan.corner, device) for device in MISMATCH_PARAMETER}
+    cell_plan.kit_sigma = devices.kit_sigma_deck(kit, cell_plan.corner, mismatches, geometries,
+                                                 f"{cell_plan.cell.short}/{cell_plan.corner.name}/kit_sigma")
+    return cell_plan
+
+
+def add_method_samples(study, kit, cell_plan, measurements):
+    """Decks of each generated method, sample k paired with kit sample k through its threshold normals."""
+    from . import methods
+
+    cell, corner, context = cell_plan.cell, cell_plan.corner, cell_plan.context
+    chosen_arcs = method_arcs(study, cell)
+    if not study.generated or not chosen_arcs:
+        return cell_plan
+    kit_entries = cell_plan.samples.get("kit_mc")
+    if not kit_entries:
+        raise StudyError(f"{cell.name}: the generated methods pair with kit_mc samples, which this run has none of")
+    thresholds = np.array([list(arcs.kind("threshold").collect(cell_plan.netlist, measurements[deck.label]).values())
+                           for deck, _ in kit_entries])
+    count = study.profile.method_samples
+    normals = kit_normals(cell_plan, thresholds, measurements[cell_plan.kit_sigma.label], count)
+    chosen = arcs.kind("threshold").instances(cell_plan.netlist)
+    transistors = [(instance.device, instance.parameter("w"), instance.parameter("l")) for instance in chosen]
+
+    # the kit sample points each method shares, under the names of the kit's deck
+    points_by_arc = {}
+    for arc in chosen_arcs:
+        prefix = cell_plan.sample_prefix.get(arc.key, "")
+        kit_points = [point for point in kit_entries[0][1][arc.key]]
+        plain = [Point(point.name[len(prefix):], point.x, point.y) for point in kit_points]
+        picked = {point.name for point in method_points(study, cell_plan.grids[arc.key], plain)}
+        points_by_arc[arc.key] = [point for point, bare in zip(kit_points, plain) if bare.name in picked]
+
+    netlist_text = cell_plan.netlist.text()
+    prefix = f"{cell.short}/{corner.name}"
+    for method in study.generated:
+        model = methods.read_model(study.area("models") / corner.name / f"{method}.json", method)
+        entries = []
+        drawn = []
+        for sample in range(1, count + 1):
+            mobility = methods.mobility_normals(study.seed, method, cell.short, sample, len(chosen))
+            shifts = methods.shifts(method, model, transistors, normals[sample - 1], mobility)
+            drawn.append(shifts)
+            blocks = [arcs.kind("shift").block(cell_plan.netlist, method, shifts)]
+            blocks += [arcs.kind(arc.kind).block(arc, points_by_arc[arc.key], context) for arc in chosen_arcs]
+            deck = make_deck(kit, corner, cell, netlist_text, f"{prefix}/{method}/{sample:03d}", 1, 0, blocks)
+            entries.append((deck, {arc.key: points_by_arc[arc.key] for arc in chosen_arcs}))
+        cell_plan.samples[method] = entries
+        cell_plan.shifts[method] = np.array(drawn)
     return cell_plan
 
 
@@ -286,7 +402,7 @@ def plan(study, kit=None):
     return plans
 
 
-def cached(study, decks):
+def cached(study, decks, step="characterise"):
     """Measurements of every deck from the cache; a deck not yet run is an error."""
     cache = Cache(study.build / "cache")
     found = {}
@@ -299,7 +415,7 @@ def cached(study, decks):
             found[deck.label] = entry["measurements"]
     if missing:
         raise StudyError(f"{len(missing)} decks are not characterised yet (first: {missing[0]}); "
-                         f"run `anvil-spread characterise`")
+                         f"run `anvil-spread {step}`")
     return found
 
 
@@ -311,8 +427,9 @@ class CellResults:
     leakage: dict        # when -> leakage power in nW
     samples: dict        # method -> arc key -> table -> array (samples + 1, points); row 0 is nominal
     points: dict         # arc key -> [Point] of the sample decks
-    delvto: dict         # method -> array (samples, instances) in V
+    thresholds: dict     # method -> array (samples + 1, instances) of printed delvto or vth0 in V; row 0 is nominal
     trials: dict = field(default_factory=dict)   # method -> trials of every sample search
+    method_points: dict = field(default_factory=dict)  # generated method -> arc key -> [Point]
 
 
 def collect(arc, points, measurements, tables=None):
@@ -341,8 +458,10 @@ def gather(cell_plan, measurements):
     results.leakage = arcs.kind("leakage").collect(cell_plan.cell, measurements[cell_plan.leakage.label])
     for method, entries in cell_plan.samples.items():
         by_arc = {}
-        shifts = []
+        draws = []
         trials = []
+        if method != "kit_mc":
+            continue
         for sample, (deck, points_by_arc) in enumerate(entries):
             for key, points in points_by_arc.items():
                 arc = cell_plan.arc(key)
@@ -355,14 +474,40 @@ def gather(cell_plan, measurements):
                 if arc.kind in SEARCHES:
                     trials += [entry["trials"] for entry in
                                arcs.kind(arc.kind).details(arc, points, measurements[deck.label], tables).values()]
-            if sample:
-                shifts.append(list(arcs.kind("delvto").collect(cell_plan.netlist,
-                                                               measurements[deck.label]).values()))
+            draws.append(list(arcs.kind("threshold").collect(cell_plan.netlist, measurements[deck.label]).values()))
         results.samples[method] = {key: {table: np.array(rows) for table, rows in tables.items()}
                                    for key, tables in by_arc.items()}
-        results.delvto[method] = np.array(shifts)
+        results.thresholds[method] = np.array(draws)
         results.trials[method] = trials
+    for method in cell_plan.samples:
+        if method != "kit_mc":
+            gather_method(cell_plan, method, measurements, results)
     return results
+
+
+def gather_method(cell_plan, method, measurements, results):
+    """A generated method's delays, row 0 taken from the kit's nominal sample at the same points, after a
+    check that every transistor held the shift the method drew."""
+    shift = arcs.kind("shift")
+    by_arc = {}
+    for sample, (deck, points_by_arc) in enumerate(cell_plan.samples[method]):
+        held = shift.collect(cell_plan.netlist, measurements[deck.label])
+        shift.check(cell_plan.netlist, held, cell_plan.shifts[method][sample], deck.label)
+        for key, points in points_by_arc.items():
+            arc = cell_plan.arc(key)
+            for table, by_point in collect(arc, points, measurements[deck.label]).items():
+                by_arc.setdefault(key, {}).setdefault(table, []).append([by_point[point.name] for point in points])
+    results.samples[method] = {}
+    results.method_points[method] = {}
+    for key, tables in by_arc.items():
+        prefix = cell_plan.sample_prefix.get(key, "")
+        points = [Point(point.name[len(prefix):], point.x, point.y) for point in cell_plan.samples[method][0][1][key]]
+        names = [point.name for point in results.points[key]]
+        positions = [names.index(point.name) for point in points]
+        results.samples[method][key] = {
+            table: np.vstack([results.samples["kit_mc"][key][table][0, positions], np.array(rows)])
+            for table, rows in tables.items()}
+        results.method_points[method][key] = list(points)
 
 
 def characterise(study, jobs=None, tally=None):
@@ -372,8 +517,16 @@ def characterise(study, jobs=None, tally=None):
                   tally=tally, part="nominal tables")
     for cell_plan in plans:
         add_samples(study, kit, cell_plan, nominal)
-    run([deck for cell_plan in plans for deck in cell_plan.sample_decks], study.build, jobs=jobs, tally=tally,
-        part="kit_mc samples")
+        add_kit_sigma(kit, cell_plan)
+    kit_runs = run([deck for cell_plan in plans for deck in cell_plan.kit_decks + [cell_plan.kit_sigma]],
+                   study.build, jobs=jobs, tally=tally, part="kit_mc samples")
+    method_decks = {}
+    for cell_plan in plans:
+        add_method_samples(study, kit, cell_plan, kit_runs)
+        for method in study.generated:
+            method_decks.setdefault(method, []).extend(deck for deck, _ in cell_plan.samples.get(method, []))
+    for method, decks in method_decks.items():
+        run(decks, study.build, jobs=jobs, tally=tally, part=f"{method} samples")
     return plans
 
 
@@ -383,4 +536,8 @@ def planned(study, kit=None):
     plans = plan(study, kit)
     for cell_plan in plans:
         add_samples(study, kit, cell_plan, cached(study, cell_plan.nominal_decks))
+        add_kit_sigma(kit, cell_plan)
+        if study.generated and method_arcs(study, cell_plan.cell):
+            add_method_samples(study, kit, cell_plan,
+                               cached(study, cell_plan.kit_decks + [cell_plan.kit_sigma]))
     return plans

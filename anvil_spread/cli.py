@@ -17,8 +17,14 @@ from .runner import Tally
 METHOD = "kit_mc"
 
 
-def library_path(study, corner):
-    return study.area("lib") / corner.name / corner.library_file(METHOD)
+def library_path(study, corner, method=METHOD):
+    return study.area("lib") / corner.name / corner.library_file(method)
+
+
+def library_methods(study):
+    """The methods whose library this profile writes: kit_mc, and each generated method that runs at every
+    sample point (a profile that names method_points runs them for the report only)."""
+    return [METHOD] + ([] if study.profile.method_points else study.generated)
 
 
 def record_seconds(study, tally):
@@ -52,6 +58,52 @@ def gathered(study):
     return plans, results
 
 
+def step_devices(study, arguments, tally):
+    from . import devices
+
+    for results in devices.run_study(study, jobs=arguments.jobs, tally=tally):
+        corner = results.plan.corner
+        print(f"devices: {len(results.plan.devices)} devices, {results.kit.shape[0]} kit samples at {corner.name}; "
+              f"wrote {study.area('devices') / corner.name}", flush=True)
+        for device, entry in results.stolk.items():
+            low, high = entry["interval_mV_um"]
+            print(f"    Stolk c2 of {device}: {entry['c2_mV_um']:.2f} mV um ({low:.2f} to {high:.2f})", flush=True)
+
+
+def step_models(study, arguments, tally):
+    from . import devices, methods, models
+
+    for results in devices.cached_study(study):
+        corner = results.plan.corner
+        for method in study.generated:
+            path = study.area("models") / corner.name / f"{method}.json"
+            methods.write_model(path, method, corner.name, models.fit(method, results))
+            print(f"models: wrote {path}", flush=True)
+
+
+def playback_verdict(study, corner, arguments, tally):
+    from . import devices, methods, models
+    from .checks import playback
+    from .runner import run
+
+    limits = playback.bounds(study.playback)
+    results = next(entry for entry in devices.cached_study(study) if entry.plan.corner.name == corner.name)
+    found = []
+    kit = Kit(study.kit)
+    if not study.generated:
+        raise StudyError(f"profile {study.profile.name} names no generated method to play back")
+    for method in study.generated:
+        model = methods.read_model(study.area("models") / corner.name / f"{method}.json", method)
+        chosen = models.playback_plan(study, kit, method, model, results)
+        measurements = run(chosen.decks, study.build, jobs=arguments.jobs, tally=tally, part=f"{method} playback")
+        figures, applied = models.played_back(chosen, results, measurements)
+        found += models.items(chosen, results, figures, applied, limits)
+    verdict = playback.verdict(found)
+    verdict["summary"] = (f"{', '.join(study.generated)} on {len(results.jacobians)} cell geometries, "
+                          f"{results.kit.shape[0]} samples each: " + verdict["summary"])
+    return verdict
+
+
 def step_characterise(study, arguments, tally):
     characterisation.characterise(study, jobs=arguments.jobs, tally=tally)
 
@@ -66,9 +118,14 @@ def step_liberty(study, arguments, tally):
         corner = study.corners[corner_name]
         header = shipped.read_header(str(kit.shipped_liberty(corner)))
         chosen = [entry for entry in results if entry.plan.corner.name == corner_name]
-        built = library.build_library(chosen, METHOD, corner, kit, generator)
-        path = liberty.write(library_path(study, corner), built, header)
-        print(f"liberty: wrote {path} ({len(built.cells)} cells)", flush=True)
+        for method in library_methods(study):
+            built = library.build_library(chosen, method, corner, kit, generator)
+            path = liberty.write(library_path(study, corner, method), built, header)
+            print(f"liberty: wrote {path} ({len(built.cells)} cells)", flush=True)
+        left = [method for method in study.generated if method not in library_methods(study)]
+        if left:
+            print(f"liberty: {', '.join(left)} run at {len(study.profile.method_points)} points for the report; "
+                  f"this profile writes no library of them", flush=True)
 
 
 def path_verdict(study, plans, path, corner, tally):
@@ -181,7 +238,13 @@ def step_check(study, arguments, tally):
             "timed_path": lambda: path_verdict(study, chosen_plans, path, corner, tally),
             "mapping": lambda: mapping_verdict(study, path),
             "pending_gates": lambda: pending.check(Path("signoff") / "pending"),
+            "model_playback": lambda: playback_verdict(study, corner, arguments, tally),
         }
+        # every generated method's own library has its own held-out check
+        for method in library_methods(study)[1:]:
+            runs[f"held_out_sigma_{method}"] = (
+                lambda method=method: dict(heldout.check(study, chosen, library_path(study, corner, method), method),
+                                           name=f"held_out_sigma_{method}"))
         # The statistical path needs the latch's sigma, which only the full profile writes.
         if study.profile.name != "ci":
             runs["statistical_path"] = lambda: statistical_path_verdict(study, chosen, corner, arguments, tally)
@@ -214,6 +277,8 @@ def step_report(study, arguments, tally):
 
 
 STEPS = {
+    "devices": step_devices,
+    "models": step_models,
     "characterise": step_characterise,
     "liberty": step_liberty,
     "check": step_check,

@@ -15,6 +15,9 @@ CRITERIA = ("pushout", "still")
 TIMED_FROM = {"pulse": ("opening", "closing"), "constraint": ("clock", "data")}
 # constraint arcs whose sigma the study computes: the data pins' setup and hold
 SIGMA_CHECKS = ("setup", "hold")
+METHOD_NAMES = ("kit_mc", "gauss_vt", "corr_gauss", "gld", "sensitivity")
+# methods built so far that draw devices from the device study's fits
+GENERATED = ("gauss_vt", "corr_gauss")
 
 
 @dataclass(frozen=True)
@@ -122,6 +125,10 @@ class Profile:
     midpoints: bool
     constraint_fit: tuple = (0, 2)
     constraint_held_out: tuple = ((1, 1),)
+    device_samples: int = 0       # kit samples of the device study
+    method_samples: int = 0       # samples of each generated method's cell decks
+    method_arcs: tuple = ()       # delay arcs the generated methods run on
+    method_points: tuple = ()     # grid indices of the points they run at
 
     def sigma_tables(self, arc):
         """The constraint tables of an arc that carry sigma in this profile."""
@@ -149,6 +156,17 @@ class Study:
     search: dict
     criteria: dict
     gates: dict
+    devices: dict = field(default_factory=dict)
+    playback: dict = field(default_factory=dict)
+
+    @property
+    def devices_named(self):
+        return [name for name, entry in self.devices.items() if isinstance(entry, dict)]
+
+    @property
+    def generated(self):
+        """The profile's methods that generate devices from the device study."""
+        return [method for method in self.profile.methods if method in GENERATED]
 
     @property
     def build(self):
@@ -280,12 +298,22 @@ def load(root=None, profile="ci", cells=None, sigma_arcs=None):
             sigma_arcs=tuple(chosen["sigma_arcs"]), midpoints=bool(chosen["midpoints"]),
             constraint_fit=tuple(int(index) for index in chosen["constraint_fit"]),
             constraint_held_out=tuple(tuple(int(index) for index in point)
-                                      for point in chosen["constraint_held_out"]))
+                                      for point in chosen["constraint_held_out"]),
+            device_samples=int(chosen["device_samples"]), method_samples=int(chosen["method_samples"]),
+            method_arcs=tuple(chosen["method_arcs"]),
+            method_points=tuple(tuple(int(index) for index in point) for point in chosen["method_points"]))
         study = Study(root=root, kit=record["kit"], seed=int(record["seed"]), corners=corners,
                       profile=profile_record, cells={}, search=record["search"],
-                      criteria=record["criteria"], gates=record["gates"])
+                      criteria=record["criteria"], gates=record["gates"], devices=record["devices"],
+                      playback=record["playback"])
     except KeyError as missing:
         raise StudyError(f"study.toml: profile {profile} lacks {missing}") from None
+    unknown = [method for method in profile_record.methods if method not in METHOD_NAMES]
+    if unknown:
+        raise StudyError(f"study.toml: profile {profile} names unknown methods {', '.join(unknown)}")
+    if profile_record.device_samples < 3 or profile_record.method_samples > profile_record.samples:
+        raise StudyError(f"study.toml: profile {profile} needs at least 3 device samples and no more method "
+                         f"samples than kit samples")
     for corner in profile_record.corners:
         if corner not in corners:
             raise StudyError(f"study.toml: profile {profile} names unknown corner {corner}")

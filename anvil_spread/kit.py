@@ -159,3 +159,138 @@ def _hash_files(paths):
         digest.update(path.encode())
         digest.update(Path(path).read_bytes())
     return digest.hexdigest()
+
+
+# the parameter through which the kit draws each device type's threshold mismatch
+MISMATCH_PARAMETER = {"nfet_01v8": "delvto", "pfet_01v8_hvt": "delvto", "special_nfet_01v8": "vth0"}
+_AGAUSS = re.compile(r"\bAGAUSS\s*\([^()]*\)", re.IGNORECASE)
+_ASSIGNMENT = re.compile(r"(\w+)\s*=\s*(\{[^{}]*\}|[^\s{}]+)")
+
+
+@dataclass(frozen=True)
+class Bin:
+    """One model card of a binned device, with its length and width range in m."""
+
+    name: str
+    lmin: float
+    lmax: float
+    wmin: float
+    wmax: float
+    expression: str   # the mismatch parameter's expression on this card
+
+    def holds(self, w, l):
+        """Whether a device of w by l um falls in this bin, as ngspice picks it."""
+        return self.lmin <= l * 1e-6 < self.lmax + 1e-15 and self.wmin <= w * 1e-6 < self.wmax + 1e-15
+
+
+@dataclass(frozen=True)
+class Mismatch:
+    """How the kit draws one device type's threshold mismatch: the parameter, its expression in the
+    subcircuit's own parameters (l, w, mult, nf) and AGAUSS, and the model bins for a card parameter."""
+
+    device: str
+    parameter: str
+    expression: str = ""
+    bins: tuple = ()
+
+    def card(self, w, l):
+        chosen = [entry for entry in self.bins if entry.holds(w, l)]
+        if len(chosen) != 1:
+            raise KitError(f"{self.device}: {len(chosen)} model bins hold W {w:g} by L {l:g} um, not one")
+        return chosen[0]
+
+    def text(self, w, l, draw):
+        """The parameter's value at w by l um with the kit's normal draw set to draw, as a SPICE expression."""
+        expression = self.card(w, l).expression if self.bins else self.expression
+        expression = _AGAUSS.sub(f"({draw:g})", expression)
+        for name, value in (("l", l), ("w", w), ("mult", 1), ("nf", 1)):
+            expression = re.sub(rf"\b{name}\b", f"({value:g})", expression)
+        return expression
+
+
+def _logical(lines):
+    current = None
+    for raw in lines:
+        line = raw.strip()
+        if line.startswith("+"):
+            if current is not None:
+                current += " " + line[1:].strip()
+            continue
+        if not line or line.startswith("*"):
+            continue
+        if current is not None:
+            yield current
+        current = line
+    if current is not None:
+        yield current
+
+
+@lru_cache(maxsize=None)
+def _subcircuit(paths, device):
+    """Logical lines of the kit's subcircuit sky130_fd_pr__DEVICE from the first file that defines it."""
+    name = f"sky130_fd_pr__{device}"
+    opening = re.compile(rf"^\s*\.subckt\s+{re.escape(name)}\s", re.IGNORECASE)
+    for path in paths:
+        lines = Path(path).read_text(errors="replace").splitlines()
+        for index, line in enumerate(lines):
+            if opening.match(line):
+                body = []
+                for rest in lines[index:]:
+                    if re.match(r"^\s*\.ends\b", rest, re.IGNORECASE):
+                        return tuple(_logical(body))
+                    body.append(rest)
+                raise KitError(f"{path}: subcircuit {name} has no .ends")
+    raise KitError(f"no model file of the section defines subcircuit {name}")
+
+
+def _braced(value):
+    return value[1:-1] if value.startswith("{") else value
+
+
+def mismatch(kit, corner, device):
+    """The kit's threshold mismatch of one device type, read from its model files."""
+    if device not in MISMATCH_PARAMETER:
+        raise KitError(f"the study varies no device type {device}")
+    parameter = MISMATCH_PARAMETER[device]
+    lines = _subcircuit(tuple(str(path) for path in kit.model_files(corner)), device)
+
+    # A card parameter (vth0) sits on every model bin.
+    if parameter != "delvto":
+        bins = []
+        for line in lines:
+            words = line.split()
+            if words[0].lower() != ".model":
+                continue
+            values = {key.lower(): value for key, value in _ASSIGNMENT.findall(line)}
+            try:
+                limits = [float(values[key]) for key in ("lmin", "lmax", "wmin", "wmax")]
+                expression = _braced(values[parameter])
+            except (KeyError, ValueError):
+                raise KitError(f"{device}: model {words[1]} lacks a readable range or {parameter}") from None
+            bins.append(Bin(words[1], *limits, expression))
+        if not bins:
+            raise KitError(f"{device}: no model bin carries {parameter}")
+        return Mismatch(device, parameter, bins=tuple(bins))
+
+    # An instance parameter (delvto) may use the subcircuit's own .param values.
+    local = {}
+    found = None
+    for line in lines:
+        words = line.split()
+        if words[0].lower() in (".param", ".subckt"):
+            local.update({key.lower(): _braced(value) for key, value in _ASSIGNMENT.findall(line)})
+        elif words[0].lower().startswith("m"):
+            values = {key.lower(): value for key, value in _ASSIGNMENT.findall(line)}
+            if parameter in values:
+                found = _braced(values[parameter])
+    if found is None:
+        raise KitError(f"{device}: no transistor line of its subcircuit sets {parameter}")
+    for _ in range(10):
+        names = [name for name in local if name not in ("l", "w", "mult", "nf") and re.search(rf"\b{name}\b", found)]
+        if not names:
+            break
+        for name in names:
+            found = re.sub(rf"\b{name}\b", f"({local[name]})", found)
+    if not _AGAUSS.search(found):
+        raise KitError(f"{device}: the kit's {parameter} holds no AGAUSS draw")
+    return Mismatch(device, parameter, expression=found)

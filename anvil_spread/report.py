@@ -10,8 +10,9 @@ from .library import fit_split
 
 FULL_ONLY = [
     ("cells sdfxtp_2, edfxtp_1, sdlclkp_2", "not characterised yet"),
-    ("methods gauss_vt, corr_gauss, gld, sensitivity and their libraries", "not built yet"),
-    ("device study, Stolk's constant, model playback", "not built yet"),
+    ("methods gld and sensitivity", "not built yet"),
+    ("libraries of gauss_vt and corr_gauss, and the methods on every delay arc and point", "full study only"),
+    ("device study at 1,000 samples", "full study only"),
     ("LVF sigma on RESET_B to Q", "not built yet"),
     ("LVF sigma on dlxtn_1 GATE_N to Q and D to Q, dlclkp_4 CLK to GCLK", "full study only"),
     ("statistical path A (OpenSTA POCV against a Monte Carlo of the chain)", "full study only"),
@@ -83,6 +84,12 @@ def write(study, results_list):
     constraint = [entry for entry in profile.sigma_arcs if "/" in entry]
     ran = [(f"cells {', '.join(profile.cells)}", "characterised at " + ", ".join(profile.corners)),
            (f"methods {', '.join(profile.methods)}", f"{profile.samples} samples"),
+           (f"device study of {', '.join(study.devices_named)}", f"{profile.device_samples} kit samples, "
+            f"model playback of {', '.join(study.generated) or 'no method'}"),
+           (f"{', '.join(study.generated)} on {', '.join(profile.method_arcs)}",
+            f"{profile.method_samples} samples at grid points "
+            + (", ".join(str(tuple(point)) for point in profile.method_points) or "every sample point")
+            + ", paired with kit_mc, no library"),
            ("LVF sigma on " + ", ".join(delay), "fit at grid indices "
             + ", ".join(str(index) for index in profile.fit) + " in both axes"
             + "".join(f", with the midpoints of {axis} indices " + " and ".join(f"{low}-{high}" for low, high in pairs)
@@ -142,6 +149,13 @@ def write(study, results_list):
               f"{row['interval_ps'][0]:+.2f} to {row['interval_ps'][1]:+.2f}"
               + (" (holds zero)" if row["contains_zero"] else "")) for row in skew])
         lines.append("")
+
+    # device study and the generated methods
+    if study.generated:
+        from . import device_report
+
+        lines += device_report.device_lines(study, folder)
+        lines += device_report.method_lines(study, results_list)
 
     # constraint searches of the samples
     lines += ["## Constraint searches", "",

@@ -6,7 +6,7 @@ from numbers import Integral, Real
 
 import numpy as np
 from scipy.special import betainc
-from scipy.stats import norm
+from scipy.stats import norm, rankdata
 
 from .errors import StudyError
 
@@ -137,3 +137,63 @@ def late_minus_early_interval(values, resamples=2000, seed=BOOTSTRAP_SEED):
         return late - early
 
     return bootstrap_interval(values, late_minus_early, resamples=resamples, seed=seed)
+
+
+def _pair(x, y, name="pair"):
+    first = _sample(x, f"{name} x")
+    second = _sample(y, f"{name} y")
+    if first.shape != second.shape:
+        raise StudyError(f"{name} x and y differ in length: {first.size} and {second.size}")
+    return first, second
+
+
+def _spearman(x, y, name):
+    # refuse a constant input because its ranks carry no order
+    for axis, values in (("x", x), ("y", y)):
+        if np.ptp(values) == 0.0:
+            raise StudyError(f"{name} {axis} is constant, so its Spearman correlation is undefined")
+
+    # correlate the centred average ranks
+    x_ranks = rankdata(x)
+    y_ranks = rankdata(y)
+    x_ranks -= x_ranks.mean()
+    y_ranks -= y_ranks.mean()
+    return float(np.dot(x_ranks, y_ranks) / math.sqrt(np.dot(x_ranks, x_ranks) * np.dot(y_ranks, y_ranks)))
+
+
+def spearman(x, y):
+    """Spearman rank correlation of the paired samples x and y."""
+    x, y = _pair(x, y)
+    return _spearman(x, y, "pair")
+
+
+def spearman_difference_interval(reference, method, resamples=2000, seed=BOOTSTRAP_SEED, level=0.95):
+    """Return (difference, low, high) of rho_s(method) - rho_s(reference), resampling rows jointly."""
+    try:
+        x_reference, y_reference = reference
+        x_method, y_method = method
+    except (TypeError, ValueError):
+        raise StudyError("reference and method must each be a pair (x, y)") from None
+    x_reference, y_reference = _pair(x_reference, y_reference, "reference")
+    x_method, y_method = _pair(x_method, y_method, "method")
+    if x_reference.size != x_method.size:
+        raise StudyError(f"reference and method differ in length: {x_reference.size} and {x_method.size}")
+    if isinstance(resamples, bool) or not isinstance(resamples, Integral) or resamples < 2:
+        raise StudyError(f"resamples = {resamples!r} must be an integer of at least 2")
+    resamples = int(resamples)
+    level = _probability(level, "level")
+    difference = _spearman(x_method, y_method, "method") - _spearman(x_reference, y_reference, "reference")
+    generator = np.random.Generator(np.random.PCG64(seed))
+
+    # draw the same rows for all four arrays
+    size = x_reference.size
+    estimates = np.empty(resamples)
+    for k in range(resamples):
+        rows = generator.integers(0, size, size=size)
+        estimates[k] = (_spearman(x_method[rows], y_method[rows], f"method resample {k}")
+                        - _spearman(x_reference[rows], y_reference[rows], f"reference resample {k}"))
+
+    # cut the percentile interval
+    tail = (1.0 - level) / 2.0
+    low, high = np.quantile(estimates, [tail, 1.0 - tail])
+    return difference, float(low), float(high)

@@ -46,7 +46,7 @@ The plan of the study was reviewed before it was built. Each finding below gives
      - With independent draws, the method comparison is decided by sampling noise (a standard error of 0.225 sigma between 50 and 200 samples).
      - medium
      - Methods reuse the kit sample's threshold normal for each transistor, and a method misses only when the bootstrap interval of the paired difference lies wholly outside the bound.
-     - Not built yet. The methods part carries it with a pairing test (a method given the kit's own sigma reproduces ``kit_mc`` on nfet_01v8 devices). The kit decks already print every instance's delvto, which the pairing reads.
+     - ``tests/test_devices.py::test_method_with_the_kit_sigma_reproduces_kit_devices`` (Gaussian VT given the kit's own sigma of each geometry, paired through the printed draws of kit samples 1 to 3, gives nfet_01v8 devices at 0.42 and 0.64 um whose VT_lin and VT_sat match the kit's to 1 uV and whose Ion matches to 1e-6), ``tests/test_methods.py`` (the same in pure form, every delvto shift equal to the kit's), and the generated-methods table of the CI report, where both methods are paired with ``kit_mc`` sample by sample on dfrtp_1 CLK to Q. The verdicts of the method comparison come with the method accuracy part, under ``study:method:sensitivity``.
    * - 8
      - The early-as-late fault is caught only where late and early differ by more than 1 ps, and at 200 samples that difference can rest on noise.
      - medium
@@ -88,7 +88,7 @@ The plan's second review and the review of the changed plan found the cases belo
      - Paired methods took a special_nfet_01v8 normal from its delvto shift, which is always 0, so the generated methods would leave these devices at nominal.
      - high
      - The kit deck prints the drawn vth0 of each special_nfet_01v8, and pairing fails on a device type whose normals have no spread.
-     - Not built yet. The methods part carries it, under ``study:method:gauss_vt``.
+     - ``tests/test_methods.py`` (pairing refuses a device type whose normals are all equal or missing, naming it, and refuses special_nfet_01v8 normals that are all 0), ``tests/test_devices.py::test_normals_have_mean_zero_and_spread_one`` (200 special_nfet_01v8 draws of vth0 at one seed give normals of mean +0.025 and spread 1.033 over the kit's sigma, which ngspice evaluates from the kit's own expression, and 200 nfet_01v8 delvto draws +0.116 and 1.074), ``tests/test_devices.py::test_kit_sigma_of_nfet_matches_hand_calculation``, and the pairing-normals table of the CI report. Every kit cell deck prints the vth0 of each special_nfet_01v8's model card.
    * - 14
      - A method with a 30% sigma error was not listed as a miss, because an interval too wide to decide counted as met.
      - high

@@ -144,8 +144,15 @@ def blocks(arc_of, cell, context, parsed, other_arcs=None):
         found.append((key, block, lambda values, module=module, arc=arc: module.collect(arc, POINTS, values)))
     block = arcs.kind("capacitance").block(cell, context)
     found.append(("capacitance", block, lambda values: arcs.kind("capacitance").collect(cell, values)))
-    block = arcs.kind("delvto").block(parsed)
-    found.append(("delvto", block, lambda values: arcs.kind("delvto").collect(parsed, values)))
+    threshold = arcs.kind("threshold")
+    cards = {instance.name: f"xdut.{instance.name.lower()}:card" for instance in threshold.instances(parsed)
+             if instance.device == "special_nfet_01v8"}
+    block = threshold.block(parsed, cards)
+    found.append(("threshold", block, lambda values: threshold.collect(parsed, values)))
+    shift = arcs.kind("shift")
+    shifts = [(0.001 * index, 0.0) for index in range(len(shift.instances(parsed)))]
+    block = shift.block(parsed, "gauss_vt", shifts)
+    found.append(("shift", block, lambda values: shift.collect(parsed, values)))
     return found
 
 
@@ -157,16 +164,16 @@ def test_collect_reads_every_kind(arc_of, cell, context, parsed, other_arcs):
     for kind, block, collect in blocks(arc_of, cell, context, parsed, other_arcs):
         assert block.names and len(set(block.names)) == len(block.names)
         collected = collect(filled(block.names))
-        assert collected
+        assert len(collected)
         print(f"{kind}: {len(block.names)} measurements read")
 
-    # delvto stays in volts, by instance name
-    _, block, collect = blocks(arc_of, cell, context, parsed)[-1]
+    # a threshold draw stays in volts, by instance name
+    _, block, collect = blocks(arc_of, cell, context, parsed)[-2]
     assert collect(filled(block.names))["X0"] == 1e-12
 
 
 KINDS = ["edge", "clear", "setup_rising", "hold_rising", "recovery_rising", "removal_rising", "pulse_CLK",
-         "pulse_RESET_B", "capacitance", "delvto"] + list(OTHER_ARCS)
+         "pulse_RESET_B", "capacitance", "threshold", "shift"] + list(OTHER_ARCS)
 
 
 @pytest.mark.parametrize("kind", KINDS)

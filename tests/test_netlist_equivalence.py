@@ -5,8 +5,8 @@ from pathlib import Path
 import pytest
 
 from anvil_spread import arcs, characterise, config, netlist, runner
-from anvil_spread.arcs import Point
-from anvil_spread.kit import Kit
+from anvil_spread.arcs import Point, threshold
+from anvil_spread.kit import MISMATCH_PARAMETER, Kit, mismatch
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = Path(__file__).parent / "fixtures" / "sky130_fd_sc_hd__dfrtp_1.spice"
@@ -44,10 +44,12 @@ def measured(tmp_path_factory):
         label = f"equivalence/edge/{name}"
         decks[("edge", name)] = characterise.make_deck(kit, corner, cell, texts[name], label, 1, 0, [block])
 
-    # delvto of every varied transistor at one seed with mismatch on
+    # threshold draw of every varied transistor at one seed with mismatch on
+    mismatches = {device: mismatch(kit, corner, device) for device in MISMATCH_PARAMETER}
     for name in ("written", "pasted", "swapped"):
-        block = arcs.kind("delvto").block(netlist.parse(texts[name], name))
-        label = f"equivalence/delvto/{name}"
+        chosen = netlist.parse(texts[name], name)
+        block = threshold.block(chosen, threshold.cards(chosen, mismatches))
+        label = f"equivalence/threshold/{name}"
         deck = characterise.make_deck(kit, corner, cell, texts[name], label, SEED, 1, [block])
         assert f".option seed={SEED}" in deck.text.splitlines()
         assert ".param MC_MM_SWITCH=1" in deck.text.splitlines()
@@ -70,25 +72,25 @@ def test_written_netlist_has_same_clock_to_q(measured):
     assert written["cell_rise"][POINT.name] > 0.0
 
 
-def test_written_netlist_has_same_delvto(measured):
+def test_written_netlist_has_same_threshold_draws(measured):
     results, parsed = measured
-    written = arcs.delvto.collect(parsed, results[("delvto", "written")])
-    pasted = arcs.delvto.collect(parsed, results[("delvto", "pasted")])
-    devices = {instance.device for instance in arcs.delvto.instances(parsed)}
-    assert devices == {"nfet_01v8", "pfet_01v8_hvt"}
-    assert len(written) == 24
+    written = threshold.collect(parsed, results[("delvto", "written")])
+    pasted = threshold.collect(parsed, results[("delvto", "pasted")])
+    devices = {instance.device for instance in threshold.instances(parsed)}
+    assert devices == {"nfet_01v8", "pfet_01v8_hvt", "special_nfet_01v8"}
+    assert len(written) == 28
     assert written == pasted
 
     # the draw must vary, or the equality says nothing
     assert len(set(written.values())) == len(written)
-    print(f"delvto equal on all {len(written)} instances, "
+    print(f"delvto and vth0 equal on all {len(written)} instances, "
           f"{min(written.values()) * 1000:+.2f} to {max(written.values()) * 1000:+.2f} mV")
 
 
 def test_swapped_lines_change_delvto(measured):
     results, parsed = measured
-    pasted = arcs.delvto.collect(parsed, results[("delvto", "pasted")])
-    swapped = arcs.delvto.collect(parsed, results[("delvto", "swapped")])
+    pasted = threshold.collect(parsed, results[("delvto", "pasted")])
+    swapped = threshold.collect(parsed, results[("delvto", "swapped")])
     changed = [name for name in pasted if pasted[name] != swapped[name]]
     assert changed
-    print(f"first two lines swapped: delvto differs on {len(changed)} of {len(pasted)} instances")
+    print(f"first two lines swapped: the threshold draw differs on {len(changed)} of {len(pasted)} instances")

@@ -68,7 +68,7 @@ def number(measurements, name):
     return value
 
 
-KINDS = ("edge", "combinational", "clear", "constraint", "pulse", "capacitance", "leakage", "delvto")
+KINDS = ("edge", "combinational", "clear", "constraint", "pulse", "capacitance", "leakage", "threshold", "shift")
 
 
 def kind(name):

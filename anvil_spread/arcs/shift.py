@@ -1,0 +1,47 @@
+"""Generated threshold and mobility shifts of one sample"""
+
+import numpy as np
+
+from ..decks import render
+from ..errors import RunError, StudyError
+from . import Block, number
+from .threshold import instances
+
+PARAMETERS = ("delvto", "mulu0")
+# a read-back shift must equal the drawn one to this, in V or as a share of mulu0
+TOLERANCE = 1e-9
+
+
+def block(netlist, method, shifts):
+    """Alter every varied transistor by its (delvto, mulu0) shift and print what it now holds."""
+    chosen = instances(netlist)
+    if len(shifts) != len(chosen):
+        raise StudyError(f"{method}: {len(shifts)} shifts for {len(chosen)} transistors")
+    entries = [{"name": instance.name, "inner": instance.inner, "delvto": f"{delvto:.9e}", "mulu0": f"{mulu0:.9e}"}
+               for instance, (delvto, mulu0) in zip(chosen, shifts)]
+    text = render("shift.sp.j2", method=method, entries=entries)
+    return Block(text, [name(entry["name"], parameter) for entry in entries for parameter in PARAMETERS])
+
+
+def name(instance, parameter):
+    """ngspice prints a vector's name in lower case."""
+    return f"shift_{instance.lower()}_{parameter}"
+
+
+def collect(netlist, measurements):
+    """(delvto, mulu0) shift each transistor holds from its own nominal, an array (transistors, 2)."""
+    return np.array([[number(measurements, name(instance.name, parameter)) for parameter in PARAMETERS]
+                     for instance in instances(netlist)])
+
+
+def check(netlist, held, shifts, label):
+    """Refuse a deck whose transistors do not hold the shifts the method drew."""
+    expected = np.asarray(shifts, dtype=float)
+    if held.shape != expected.shape:
+        raise RunError(f"{label}: {held.shape[0]} read-back shifts for {expected.shape[0]} transistors")
+    wrong = np.argwhere(np.abs(held - expected) > TOLERANCE)
+    if wrong.size:
+        row, column = wrong[0]
+        instance = instances(netlist)[row].name
+        raise RunError(f"{label}: {instance} holds a {PARAMETERS[column]} shift of {held[row, column]:.9g}, "
+                       f"not {expected[row, column]:.9g}")

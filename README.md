@@ -10,7 +10,9 @@ This release characterises three cells at tt (25 C, 1.8 V):
 | sky130_fd_sc_hd__dlxtn_1 | latch, transparent while GATE_N is low | GATE_N to Q (falling_edge), D to Q (combinational), D setup and hold against GATE_N rise, GATE_N min_pulse_width | none (the full profile writes GATE_N to Q and D to Q) |
 | sky130_fd_sc_hd__dlclkp_4 | integrated clock gate (latch_posedge) | CLK to GCLK (combinational), GATE setup and hold against CLK rise, CLK min_pulse_width (low pulse) | none (the full profile writes CLK to GCLK) |
 
-Every cell also has pin capacitance and leakage by state, and every constraint is searched by its own criterion. What is not built yet is listed in `signoff/pending`.
+Every cell also has pin capacitance and leakage by state, and every constraint is searched by its own criterion.
+
+A device study simulates nfet_01v8, pfet_01v8_hvt and special_nfet_01v8 alone at every geometry the cells use and at a Stolk sweep, in 200 kit samples, and fits Stolk's constant for each type. Two generated methods are fitted from it, Gaussian VT (`gauss_vt`) and the correlated Gaussian on delvto and mulu0 (`corr_gauss`). Both are paired with the kit sample by sample, played back in ngspice, and run on dfrtp_1 CLK to Q at 8 points for the report. What is not built yet is listed in `signoff/pending`.
 
 ## Commands
 
@@ -18,10 +20,10 @@ On a fresh machine, these two commands do all set-up themselves:
 
 | Command | What it does |
 |---|---|
-| `make study` | Builds the virtual environment, extracts the cells, and runs the CI profile end to end: characterisation, Liberty, the project's own checks and the report. |
+| `make study` | Builds the virtual environment, extracts the cells, and runs the CI profile end to end: the device study, the method models, characterisation, Liberty, the project's own checks and the report. |
 | `make check` | Runs `make study`, the tests (`pytest`) and `signoff run signoff/anvil_spread.toml`. |
 
-The library is written to `build/lib/tt/anvil_spread_kit_mc__tt_025C_1v80.lib` and the report to `build/report/report.md`. Each step can be rerun alone with `anvil-spread characterise`, `liberty`, `check` or `report` (`make characterise` and so on), because every step reads and writes files under `build/`. A deck whose text has not changed is taken from `build/cache/`.
+The library is written to `build/lib/tt/anvil_spread_kit_mc__tt_025C_1v80.lib` and the report, with its PNG figures, to `build/report/report.md`. Each step can be rerun alone with `anvil-spread devices`, `models`, `characterise`, `liberty`, `check` or `report` (`make characterise` and so on), because every step reads and writes files under `build/`. A deck whose text has not changed is taken from `build/cache/`.
 
 ## Tools it needs
 
@@ -32,7 +34,7 @@ The library is written to `build/lib/tt/anvil_spread_kit_mc__tt_025C_1v80.lib` a
 | OpenSTA (`sta`) | the timed-path check |
 | Yosys | the mapping check |
 | `signoff` | the project's sign-off command |
-| Python 3.11 or newer | the study; `make setup` installs numpy, scipy, jinja2 and liberty-parser in `build/venv` |
+| Python 3.11 or newer | the study; `make setup` installs numpy, scipy, jinja2, liberty-parser and matplotlib in `build/venv` |
 
 `signoff` judges the nominal tables and the Liberty syntax against fresh ngspice runs and the kit's tables. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
@@ -47,6 +49,7 @@ The library is written to `build/lib/tt/anvil_spread_kit_mc__tt_025C_1v80.lib` a
 | timed_path | OpenSTA's arrivals on two chains with ngspice runs of the same chains: path A (dfrtp_1 CLK to Q, dlxtn_1 D to Q while transparent, into a second dfrtp_1 D) and path B (clock port through dlclkp_4 CLK to GCLK into dfrtp_1 CLK, to its Q) | 10% |
 | mapping | Yosys maps a 4-bit counter with asynchronous reset whose clock an instantiated dlclkp_4 gates, and a 4-bit latch bank; every flop becomes dfrtp_1, every latch dlxtn_1, and the clock gate stays dlclkp_4 | every storage cell |
 | pending_gates | no accuracy gate stands in `signoff/pending` | none |
+| model_playback | each generated method's devices played back in ngspice against the method's own fitted target: the delvto and mulu0 they hold and their simulated VT_lin (mean, standard deviation, 2.5% and 97.5% quantiles, Spearman correlation of delvto and mulu0) | `[playback]` in `study.toml` |
 | statistical_path (full profile only) | OpenSTA's POCV sigma of path A at capture/D with a kit Monte Carlo of the chain, 200 samples | reported, not a gate |
 
 The design and its review are in `doc/`, and the results of the full-profile runs in `doc/study.md`.

@@ -9,12 +9,14 @@ Each step reads files under `build/` and writes its own, so you can rerun any st
 | Step | Command | Reads | Writes |
 |---|---|---|---|
 | Extract | `signoff extract signoff/anvil_spread.toml` | kit layout | `build/extracted/CELL.spice` |
-| Characterise | `anvil-spread characterise` | extraction, corner record, shipped header and grids | `build/cache/` |
+| Devices | `anvil-spread devices` | corner record, kit models | `build/devices/tt/fom.csv`, `draws.csv`, `reextracted.csv`, `jacobian.json`, `stolk.json` |
+| Models | `anvil-spread models` | device study | `build/models/tt/METHOD.json` |
+| Characterise | `anvil-spread characterise` | extraction, corner record, shipped header and grids, models | `build/cache/` |
 | Liberty | `anvil-spread liberty` | cache, shipped header | `build/lib/tt/anvil_spread_kit_mc__tt_025C_1v80.lib` |
 | Check | `anvil-spread check` | library, cache, extraction | `build/checks/*.json` |
 | Report | `anvil-spread report` | all of the above | `build/report/report.md` |
 
-`anvil-spread study --profile ci` runs the last four steps in order. The profiles in `study.toml` name the cells, methods, sample count, fit points and held-out points.
+`anvil-spread study --profile ci` runs every step after the extraction, in order. The profiles in `study.toml` name the cells, methods, sample count, fit points and held-out points.
 
 The full profile is run in parts. `--cells` keeps some of the profile's cells and `--sigma-arcs` some of its sigma arcs, for example:
 
@@ -46,7 +48,10 @@ Each arc kind has one deck template in `anvil_spread/decks/` and one module in `
 | pulse | `pulse.sp.j2` | min_pulse_width of a high or low pulse, by a search inside the deck |
 | capacitance | `capacitance.sp.j2` | rise and fall pin capacitance as charge over swing |
 | leakage | `leakage.sp.j2` | the power of every source in each leakage state, at the end of a 20 us hold with gmin at 1e-15 S |
-| delvto | `delvto.sp.j2` | the threshold shift the kit drew for every nfet_01v8 and pfet_01v8_hvt |
+| threshold | `threshold.sp.j2` | the threshold draw of every transistor in a kit sample: delvto of nfet_01v8 and pfet_01v8_hvt, vth0 of the model card of special_nfet_01v8 |
+| shift | `shift.sp.j2` | a generated method's delvto and mulu0 shift of every transistor, applied with `alter` over the transistor's own nominal and read back |
+
+The device study has two templates of its own. `devices.sp.j2` holds every device of one sample at its own drain source and measures the figures of merit, and `kit_sigma.sp.j2` evaluates the kit's mismatch expressions.
 
 The input edge is the library's driver waveform, a straight ramp whose 20 to 80% time is the slew. Simulator options and the `.spiceinit` settings are those of the sign-off decks. A transient has a fixed count of 500 time steps, with the largest step ten of them. Every measurement is printed as `name = value`, and a run with any expected value missing or not a number fails and is kept under `build/failed/` with its log.
 
@@ -102,6 +107,58 @@ Constraint sigma is built the same way on the 3 by 3 grid: the samples search th
 With two delay arcs in one sample deck (the latch's GATE_N to Q and D to Q) or setup and hold of the same pin, the point names of each such arc carry a prefix of its pins (and check), so that every measurement of the deck has its own name.
 
 The CI profile fits the delay tables at grid indices 0, 2, 4 and 6 of both axes and adds two off-grid slews, the midpoints between indices 2 and 4 and between 4 and 6. A fit on the 16 grid points alone missed the held-out bound (about 1.04 ps at slew index 5, load index 3, from the first 80 samples), because sigma bends with slew in those wide intervals. The held-out points are (1, 1), (3, 5), (5, 3) and (5, 5), and they never coincide with a fit point.
+
+## Device study
+
+Each device type of the cells is simulated alone, at every geometry the cells use and at the Stolk sweep, in one deck a sample. The geometries, the biases and the steps are in the `[devices]` table of `study.toml`, and the study refuses a cell whose transistor has a geometry outside it. The CI profile runs 200 kit samples, and the full profile 1,000.
+
+| Figure | Definition |
+|---|---|
+| VT_lin | gate voltage at which the drain current reaches 100 nA times W/L, at VDS = 0.05 V |
+| VT_sat | the same at VDS = 1.8 V |
+| Ion | drain current at VGS = VDS = 1.8 V |
+| Ioff | drain current at VGS = 0, VDS = 1.8 V, reported as log10 |
+| DIBL | (VT_lin - VT_sat) / 1.75 V, in mV/V |
+
+A PMOS sees the gate and drain biases mirrored from the supply, and its magnitudes are reported. The gate is swept in 2 mV steps, and each threshold is found on log10 of the drain current, which is close to linear in the gate voltage near the criterion. On the current itself the linear interpolation of a 5 mV sweep erred by up to 70 uV, which is larger than the whole DIBL spread of a pfet_01v8_hvt. Every figure is printed with 10 digits.
+
+### The kit's sigma and the pairing normals
+
+The kit draws nfet_01v8 and pfet_01v8_hvt mismatch in delvto, and special_nfet_01v8 mismatch in vth0, toxe and voff. A kit deck prints each transistor's delvto, or the vth0 of the model card that holds a special_nfet_01v8. A generated method is paired with the kit through each transistor's standard normal, its printed draw less the nominal over the kit's sigma for its geometry. The kit's sigma is not read from a table. The study takes the expression of the parameter from the kit's model files, sets the draw to 0 and to 1, and has ngspice evaluate both in `kit_sigma.sp.j2`. The value with no draw must equal the nominal that a deck prints with the mismatch switch off, to 1 uV, or the step fails. Pairing fails, naming the device type, when the normals of a varied type are all equal or missing.
+
+### Stolk's relation
+
+sigma(VT_lin) = c2 / (sqrt(2) sqrt(W L)) is fitted for each device type by least squares through the origin, each geometry weighted by the inverse variance of its sigma, and c2 is given with a 95% bootstrap interval (2000 resamples of the samples). The report gives the residual of every geometry. The kit scales nfet_01v8 mismatch by extra 1/L, 1/W and 1/(WL) factors, so its small devices lie far above the line, and the report states that departure instead of forcing the fit.
+
+### Re-extraction
+
+The Jacobian of the five figures against delvto and mulu0 is simulated at nominal by central differences (10 mV of delvto, 5% of mulu0), one deck a perturbation holding every device. Each kit sample's (delvto, mulu0) pair is the weighted least-squares solution for its five figures, each figure weighted by its own spread over the samples.
+
+Note that the re-extraction is linear. A device that the kit varies by delvto alone still re-extracts to a small mulu0 spread, because the figures bend over the drawn range. Gaussian VT devices, which carry no mulu0 shift at all, show the same spread when they are re-extracted (the report's round-trip table). That spread enters `corr_gauss`, which therefore draws a mulu0 spread on nfet_01v8 and pfet_01v8_hvt that the kit does not draw.
+
+## Generated methods
+
+| Method | Draws | Fitted from |
+|---|---|---|
+| `gauss_vt` | delvto | sigma(VT_lin) of each geometry, divided by the magnitude of dVT_lin/d(delvto) from the Jacobian, so that VT_lin itself gets the kit's spread (a pfet_01v8_hvt moves VT_lin by about 0.9 V a volt of delvto) |
+| `corr_gauss` | delvto, mulu0 | the mean and covariance of the re-extracted pairs of each geometry |
+
+Sample k of a method takes each transistor's threshold normal from kit sample k, and its mobility normal from NumPy's PCG64 seeded by the study seed, the method, the cell and the sample. A Gaussian VT delvto is sigma times the normal. A correlated Gaussian pair is the mean plus the Cholesky factor of the covariance times the two normals, the threshold normal first. The models are written to `build/models/tt/METHOD.json` for every device type and cell geometry.
+
+A method's cell deck has the mismatch switch off. After an operating point it reads each transistor's nominal delvto and mulu0 with `let`, because the kit sets a geometry-dependent delvto and instance parameters read as 0 before the circuit is set up, and then alters both by the drawn shift. It prints the shift that each transistor then holds, and the step fails when one differs from the draw by more than 1e-9.
+
+The CI profile runs both methods on dfrtp_1 CLK to Q at the four held-out points and the four corners of the fit grid, 100 samples each, for the report. It writes no library of them. A profile that names no `method_points` runs the methods at every sample point and writes a library of each, with its own held-out check.
+
+### Model playback
+
+Model playback plays each method's devices back in ngspice, sample k paired with the device study's kit sample k, and compares them with the method's own fitted target:
+
+| Method | Compared | Target |
+|---|---|---|
+| `gauss_vt` | the delvto each device holds, and its simulated VT_lin less the nominal | N(0, sigma of delvto), and N(0, the kit's sigma(VT_lin)) |
+| `corr_gauss` | the delvto and mulu0 each device holds, their Spearman correlation, and the simulated VT_lin | the fitted Gaussian, its Spearman correlation (6/pi) asin(rho/2), and the Gaussian that the Jacobian's VT_lin row gives |
+
+The statistics are the mean, the standard deviation and the 2.5% and 97.5% quantiles (Harrell-Davis), and the bounds are in the `[playback]` table of `study.toml`. VT_lin is the one figure compared, because it is linear in delvto. The other figures bend over the drawn range, so a Gaussian carried through the nominal Jacobian is no target for them, and the round trip through the re-extraction adds the re-extraction's own error (see above).
 
 ## Checks
 
