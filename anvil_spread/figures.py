@@ -13,6 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from .errors import StudyError  # noqa: E402
+from .stats import finite_array  # noqa: E402
 
 PAIRS = (("vt_lin", "ion"), ("vt_sat", "log_ioff"), ("vt_lin", "dibl"))
 LABELS = {
@@ -59,17 +60,7 @@ def _mapping(value, what):
 
 
 def _array(values, what):
-    try:
-        array = np.asarray(values, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise StudyError(f"{what} is not an array of numbers: {error}") from None
-    if array.ndim != 1:
-        raise StudyError(f"{what} must be 1-D, not of shape {array.shape}")
-    if array.size == 0:
-        raise StudyError(f"{what} is empty")
-    if not np.all(np.isfinite(array)):
-        raise StudyError(f"{what} holds a NaN or infinite value")
-    return array
+    return finite_array(values, what)
 
 
 def _number(value, what):

@@ -3,7 +3,7 @@
 import numpy as np
 
 from .errors import StudyError
-from .stats import MINIMUM_SAMPLES
+from .stats import MINIMUM_SAMPLES, finite_array
 
 PARAMETERS = ("delvto", "mulu0")
 FIGURES = ("vt_lin", "vt_sat", "ion", "log_ioff", "dibl")
@@ -11,18 +11,7 @@ CONDITION_LIMIT = 1e8
 
 
 def _array(values, name, shape):
-    try:
-        array = np.asarray(values, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise StudyError(f"{name} is not an array of numbers: {error}") from None
-    wanted = "(" + ", ".join("N" if size is None else str(size) for size in shape) + ")"
-    if array.ndim != len(shape) or any(size is not None and size != actual for size, actual in zip(shape, array.shape)):
-        raise StudyError(f"{name} has shape {array.shape}, not {wanted}")
-    if array.size == 0:
-        raise StudyError(f"{name} is empty")
-    if not np.all(np.isfinite(array)):
-        raise StudyError(f"{name} holds a NaN or infinite value")
-    return array
+    return finite_array(values, name, shape)
 
 
 def jacobian(plus, minus, steps):

@@ -17,19 +17,28 @@ PROBABILITY_MINUS_THREE = float(norm.cdf(-3.0))
 PROBABILITY_PLUS_THREE = float(norm.cdf(3.0))
 
 
-def _sample(values, name="sample"):
+def finite_array(values, name, shape=(None,)):
+    """values as a float array of the given shape (None for any length), not empty, every value finite."""
     try:
         array = np.asarray(values, dtype=float)
     except (TypeError, ValueError) as error:
         raise StudyError(f"{name} is not an array of numbers: {error}") from None
-    if array.ndim != 1:
-        raise StudyError(f"{name} must be 1-D, not of shape {array.shape}")
+    if array.ndim != len(shape) or any(size is not None and size != actual for size, actual in zip(shape, array.shape)):
+        if shape == (None,):
+            raise StudyError(f"{name} must be 1-D, not of shape {array.shape}")
+        wanted = "(" + ", ".join("N" if size is None else str(size) for size in shape) + ")"
+        raise StudyError(f"{name} has shape {array.shape}, not {wanted}")
     if array.size == 0:
         raise StudyError(f"{name} is empty")
-    if array.size < MINIMUM_SAMPLES:
-        raise StudyError(f"{name} has {array.size} values, fewer than {MINIMUM_SAMPLES}")
     if not np.all(np.isfinite(array)):
         raise StudyError(f"{name} holds a NaN or infinite value")
+    return array
+
+
+def _sample(values, name="sample"):
+    array = finite_array(values, name)
+    if array.size < MINIMUM_SAMPLES:
+        raise StudyError(f"{name} has {array.size} values, fewer than {MINIMUM_SAMPLES}")
     return array
 
 

@@ -6,7 +6,7 @@ from numbers import Integral, Real
 import numpy as np
 
 from .errors import StudyError
-from .stats import MINIMUM_SAMPLES
+from .stats import MINIMUM_SAMPLES, finite_array
 
 STOLK_SEED = 4242
 LEVEL = 0.95
@@ -36,16 +36,9 @@ def _geometries(geometries):
 
 
 def _vt_lin(vt_lin, count):
-    try:
-        array = np.asarray(vt_lin, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise StudyError(f"vt_lin is not an array of numbers: {error}") from None
-    if array.ndim != 2 or array.shape[1] != count:
-        raise StudyError(f"vt_lin has shape {array.shape}, not (N, {count}) for {count} geometries")
+    array = finite_array(vt_lin, "vt_lin", (None, count))
     if array.shape[0] < MINIMUM_SAMPLES:
         raise StudyError(f"vt_lin has {array.shape[0]} samples, fewer than {MINIMUM_SAMPLES}")
-    if not np.all(np.isfinite(array)):
-        raise StudyError("vt_lin holds a NaN or infinite value")
     return array
 
 

@@ -11,16 +11,7 @@ MATCH_TOLERANCE = 1e-9
 
 
 def _axis(index, name):
-    try:
-        axis = np.asarray(index, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise StudyError(f"{name} is not an array of numbers: {error}") from None
-    if axis.ndim != 1:
-        raise StudyError(f"{name} must be 1-D, not of shape {axis.shape}")
-    if axis.size == 0:
-        raise StudyError(f"{name} is empty")
-    if not np.all(np.isfinite(axis)):
-        raise StudyError(f"{name} holds a NaN or infinite value")
+    axis = stats.finite_array(index, name)
     if np.any(np.diff(axis) <= 0.0):
         raise StudyError(f"{name} is not increasing: {axis.tolist()}")
     return axis

@@ -301,3 +301,38 @@ def test_missing_threshold_draw_raises():
         with pytest.raises(RunError, match="nfet_01v8 0.42x0.15 threshold draw missing"):
             devices.printed([entry], values)
     print("a missing or infinite threshold draw raises")
+
+
+# re-extraction against known shifts
+
+def test_reextraction_recovers_known_shifts(kit, corner, chosen, mismatches, tmp_path):
+    from anvil_spread import reextract
+
+    chosen_devices = [device("d1", "nfet_01v8", 0.42, 0.15, chosen, mismatches),
+                      device("d2", "pfet_01v8_hvt", 0.84, 0.15, chosen, mismatches)]
+    nominal = devices.make_deck(kit, corner, chosen, "test/reextract/nominal", 1, 0, chosen_devices)
+    decks = {}
+    for parameter, step in (("delvto", chosen.delvto_step), ("mulu0", chosen.mulu0_step)):
+        for sign, name in ((1, "plus"), (-1, "minus")):
+            shift = (sign * step, 0.0) if parameter == "delvto" else (0.0, sign * step)
+            decks[(parameter, name)] = devices.make_deck(
+                kit, corner, chosen, f"test/reextract/{parameter}_{name}", 1, 0, chosen_devices,
+                alters=[(entry, *shift) for entry in chosen_devices])
+
+    # a device at a known shift of each parameter, threshold up and mobility down
+    known = np.array([0.02, -0.04])
+    shifted = devices.make_deck(kit, corner, chosen, "test/reextract/known", 1, 0, chosen_devices,
+                                alters=[(entry, *known) for entry in chosen_devices])
+    results = runner.run([nominal, shifted, *decks.values()], tmp_path, jobs=JOBS)
+    found = {label: devices.figures(chosen_devices, values, corner, chosen) for label, values in results.items()}
+    # weight each figure by a spread of the size the kit gives it
+    spread = np.array([0.02, 0.02, 5e-6, 0.02, 0.5])
+    for index, entry in enumerate(chosen_devices):
+        plus = np.array([found[decks[(parameter, "plus")].label][index] for parameter in reextract.PARAMETERS])
+        minus = np.array([found[decks[(parameter, "minus")].label][index] for parameter in reextract.PARAMETERS])
+        jacobian = reextract.jacobian(plus, minus, (chosen.delvto_step, chosen.mulu0_step))
+        pair = reextract.solve(found[shifted.label][index][None, :], found[nominal.label][index], jacobian, spread)[0]
+        print(f"{entry.label}: dVT_lin/d(delvto) {jacobian[0, 0]:+.3f}, re-extracted delvto "
+              f"{pair[0] * 1000:+.2f} mV and mulu0 {pair[1]:+.4f} against {known[0] * 1000:+.0f} mV and {known[1]:+.2f}")
+        assert pair[0] == pytest.approx(known[0], rel=0.1)
+        assert pair[1] == pytest.approx(known[1], rel=0.1)

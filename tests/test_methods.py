@@ -482,7 +482,7 @@ GOOD = {"method": "gauss_vt", "corner": "tt_025C_1v80", "devices": {"nfet_01v8":
         ({**GOOD, "method": "corr_gauss"}, "is of method 'corr_gauss', not gauss_vt"),
         ({key: GOOD[key] for key in ("method", "corner")}, "lacks devices"),
         ({**GOOD, "corner": 25}, "names corner 25, not a corner name"),
-        ({**GOOD, "devices": {}}, "devices is not a non-empty mapping"),
+        ({**GOOD, "devices": {}}, "devices has no device types"),
         ({**GOOD, "devices": {"nfet_01v8": {}}}, "device nfet_01v8 has no geometries"),
         ({**GOOD, "devices": {"nfet_01v8": {"0.42x0.15": {"sigma": 0.01}}}}, "nfet_01v8 0.42x0.15 lacks sigma_delvto"),
         ({**GOOD, "devices": {"nfet_01v8": {"0.42x0.15": {"sigma_delvto": "0.01"}}}}, "'0.01' is not a number"),

@@ -186,30 +186,37 @@ def _plain(value, name):
     return _number(value, name)
 
 
+def per_geometry(mapping, what, function):
+    """function(values, label) of every entry of a {device: {geometry key: values}} mapping, in its shape."""
+    if not isinstance(mapping, dict) or not mapping:
+        raise StudyError(f"{what} has no device types")
+    found = {}
+    for device, geometries in mapping.items():
+        if not isinstance(geometries, dict) or not geometries:
+            raise StudyError(f"{what}: device {device} has no geometries")
+        found[device] = {key: function(values, f"{what}: {device} {key}") for key, values in geometries.items()}
+    return found
+
+
 def _devices(method, devices, where):
     module = _module(method)
-    if not isinstance(devices, dict) or not devices:
-        raise StudyError(f"{where}: devices is not a non-empty mapping")
-    plain = {}
-    for device, geometries in devices.items():
-        if not isinstance(geometries, dict) or not geometries:
-            raise StudyError(f"{where}: device {device} has no geometries")
-        plain[device] = {}
-        for key, entry in geometries.items():
-            label = f"{where}: {device} {key}"
-            if not isinstance(entry, dict):
-                raise StudyError(f"{label} is not a mapping")
-            lacking = [name for name in module.KEYS if name not in entry]
-            if lacking:
-                raise StudyError(f"{label} lacks {', '.join(lacking)}")
-            plain[device][key] = _plain(entry, label)
 
-            # try one draw so that a malformed entry fails here, not in the middle of a run
-            try:
-                module.draw(plain[device][key], 0.0, 0.0)
-            except StudyError as error:
-                raise StudyError(f"{label}: {error}") from None
-    return plain
+    def checked(entry, label):
+        if not isinstance(entry, dict):
+            raise StudyError(f"{label} is not a mapping")
+        lacking = [name for name in module.KEYS if name not in entry]
+        if lacking:
+            raise StudyError(f"{label} lacks {', '.join(lacking)}")
+        plain = _plain(entry, label)
+
+        # try one draw so that a malformed entry fails here, not in the middle of a run
+        try:
+            module.draw(plain, 0.0, 0.0)
+        except StudyError as error:
+            raise StudyError(f"{label}: {error}") from None
+        return plain
+
+    return per_geometry(devices, f"{where}: devices", checked)
 
 
 def write_model(path, method, corner, devices):

@@ -6,7 +6,7 @@ import numpy as np
 
 from ..errors import StudyError
 from ..stats import MINIMUM_SAMPLES
-from . import _array, _keys, _number
+from . import _array, _keys, _number, per_geometry
 
 KEYS = ("mean", "covariance")
 
@@ -39,14 +39,7 @@ def _fit_one(pairs, label):
 
 def fit(pairs):
     """Mean and covariance of the re-extracted (delvto, mulu0) shifts of each device and geometry."""
-    if not isinstance(pairs, dict) or not pairs:
-        raise StudyError("shift pairs have no device types")
-    model = {}
-    for device, geometries in pairs.items():
-        if not isinstance(geometries, dict) or not geometries:
-            raise StudyError(f"shift pairs of {device} have no geometries")
-        model[device] = {key: _fit_one(values, f"shift pairs of {device} {key}") for key, values in geometries.items()}
-    return model
+    return per_geometry(pairs, "shift pairs", _fit_one)
 
 
 def _entry(entry):

@@ -4,31 +4,26 @@ import numpy as np
 
 from ..errors import StudyError
 from ..stats import plain_sigma
-from . import _keys, _number
+from . import _keys, _number, per_geometry
 
 KEYS = ("sigma_delvto",)
 
 
 def fit(vt_lin):
     """sigma_delvto of each device and geometry: the spread of VT_lin over the kit samples."""
-    if not isinstance(vt_lin, dict) or not vt_lin:
-        raise StudyError("VT_lin has no device types")
-    model = {}
-    for device, geometries in vt_lin.items():
-        if not isinstance(geometries, dict) or not geometries:
-            raise StudyError(f"VT_lin of {device} has no geometries")
-        model[device] = {}
-        for key, values in geometries.items():
-            try:
-                sigma = plain_sigma(values)
-            except StudyError as error:
-                raise StudyError(f"VT_lin of {device} {key}: {error}") from None
 
-            # refuse a flat VT_lin by its range, because the mean of equal values may round
-            if np.ptp(np.asarray(values, dtype=float)) == 0.0:
-                raise StudyError(f"VT_lin of {device} {key} has no spread over the kit samples")
-            model[device][key] = {"sigma_delvto": sigma}
-    return model
+    def sigma(values, label):
+        try:
+            found = plain_sigma(values)
+        except StudyError as error:
+            raise StudyError(f"{label}: {error}") from None
+
+        # refuse a flat VT_lin by its range, because the mean of equal values may round
+        if np.ptp(np.asarray(values, dtype=float)) == 0.0:
+            raise StudyError(f"{label} has no spread over the kit samples")
+        return {"sigma_delvto": found}
+
+    return per_geometry(vt_lin, "VT_lin", sigma)
 
 
 def draw(entry, z_vt, z_mu):
