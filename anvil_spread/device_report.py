@@ -64,7 +64,8 @@ def _device_lines(study, folder, results):
              f"reaches {plan.setup.current:g} A times W/L at VDS {plan.setup.vds_lin:g} V and {corner.vdd:g} V. "
              f"Ion is taken at VGS = VDS = {corner.vdd:g} V, Ioff at VGS = 0, and DIBL is "
              f"(VT_lin - VT_sat) / {corner.vdd - plan.setup.vds_lin:g} V. PMOS voltages are mirrored and "
-             f"magnitudes reported. The figures of every sample are in build/devices/{corner.name}/fom.csv.", ""]
+             f"magnitudes reported. The figures of every sample are in "
+             f"{study.area('devices').relative_to(study.root)}/{corner.name}/fom.csv.", ""]
     rows = []
     for index in cell_indices:
         device = devices[index]

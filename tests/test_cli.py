@@ -122,3 +122,24 @@ def test_statistical_path_needs_latch_sigma(results):
     with pytest.raises(StudyError, match="needs dlxtn_1:Q:D:combinational with kit_mc sigma"):
         cli.statistical_path_verdict(study, results, study.corners["tt"], arguments, None)
     print("the statistical path refuses a run without the latch's D to Q sigma")
+
+
+def test_libraries_of_generated_methods_only_at_every_point():
+    ci = config.load(ROOT, "ci")
+    assert cli.library_methods(ci) == ["kit_mc"]
+    full = config.load(ROOT, "full", cells=["dfrtp_1"])
+    assert cli.library_methods(full) == ["kit_mc", "gauss_vt", "corr_gauss"]
+    print("the CI profile writes kit_mc alone; the full profile adds each generated method")
+
+
+def test_unknown_method_and_short_device_study_refused(tmp_path):
+    root = project(tmp_path)
+    text = (root / "study.toml").read_text()
+    (root / "study.toml").write_text(text.replace('methods = ["kit_mc", "gauss_vt", "corr_gauss"]',
+                                                  'methods = ["kit_mc", "nokit_method"]', 1))
+    with pytest.raises(StudyError, match="unknown methods nokit_method"):
+        config.load(root, "ci")
+    (root / "study.toml").write_text(text.replace("device_samples = 200", "device_samples = 2", 1))
+    with pytest.raises(StudyError, match="at least 3 device samples"):
+        config.load(root, "ci")
+    print("an unknown method and a device study of 2 samples are refused")

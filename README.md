@@ -50,6 +50,7 @@ The library is written to `build/lib/tt/anvil_spread_kit_mc__tt_025C_1v80.lib` a
 | mapping | Yosys maps a 4-bit counter with asynchronous reset whose clock an instantiated dlclkp_4 gates, and a 4-bit latch bank; every flop becomes dfrtp_1, every latch dlxtn_1, and the clock gate stays dlclkp_4 | every storage cell |
 | pending_gates | no accuracy gate stands in `signoff/pending` | none |
 | model_playback | each generated method's devices played back in ngspice against the method's own fitted target: the delvto and mulu0 they hold and their simulated VT_lin (mean, standard deviation, 2.5% and 97.5% quantiles, Spearman correlation of delvto and mulu0) | `[playback]` in `study.toml` |
+| held_out_sigma_METHOD (full profile only) | the same held-out check on the library of each generated method, against that method's own samples | 1 ps |
 | statistical_path (full profile only) | OpenSTA's POCV sigma of path A at capture/D with a kit Monte Carlo of the chain, 200 samples | reported, not a gate |
 
 The design and its review are in `doc/`, and the results of the full-profile runs in `doc/study.md`.

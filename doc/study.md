@@ -80,3 +80,57 @@ Ten of the 16 held-out entries miss the 1 ps bound. Sigma at the centre bends aw
 
 A fit that also holds the linear midpoints of both slew axes (nine fit points around the held-out centre) would follow the bend, at about twice the searches a table. It changes the plan and is not built.
 
+
+## dfrtp_1 CLK to Q by the generated methods, and the device study at 1,000 samples
+
+This part runs the device study with 1,000 kit samples, fits `gauss_vt` and `corr_gauss` from it, plays both back, and writes the `kit_mc`, `gauss_vt` and `corr_gauss` libraries of dfrtp_1 CLK to Q with the fit and held-out points of the full profile and 200 samples each, paired with `kit_mc` sample by sample. It was run at commit ad23d6f on 2026-12-20 with these commands:
+
+```
+C="--profile full --cells dfrtp_1 --sigma-arcs dfrtp_1:Q:CLK:rising_edge"
+anvil-spread devices $C --jobs 8
+anvil-spread models $C
+anvil-spread characterise $C --jobs 8
+anvil-spread liberty $C
+anvil-spread check $C --jobs 8 --only held_out_sigma,held_out_sigma_gauss_vt,held_out_sigma_corr_gauss,model_playback
+anvil-spread report $C
+```
+
+The libraries are written to `build/lib/full/tt/` and are not committed. OpenSTA 3.1.0 and Yosys read both method libraries without a warning. The 1,006 device decks took 1,441 core-seconds and the 2,000 playback decks 1,379, with no transient. The sample decks of the three methods ran 6,633, 6,600 and 6,600 transients in 2,785, 2,924 and 3,282 core-seconds.
+
+### Checks
+
+| Check | Result |
+|---|---|
+| held_out_sigma (`kit_mc`) | 72 of 72 entries within 1 ps, worst -0.386 ps (cell_rise early at (5, 5)) |
+| held_out_sigma_gauss_vt | 72 of 72 entries within 1 ps, worst +0.425 ps (cell_fall late at (3, 5)) |
+| held_out_sigma_corr_gauss | 72 of 72 entries within 1 ps, worst -0.457 ps (cell_rise early at (5, 5)) |
+| model_playback | 189 of 189 statistics within their bounds over 1,000 samples a method, worst at 0.35 of its bound (Gaussian VT, nfet_01v8 0.42x0.15, VT_lin at 97.5%) |
+
+### The methods against the kit
+
+At each of the 33 sample points (24 fit, 9 held out) the early and late sigma of each method were set against those of the same 200 kit samples, to which the method is paired. The table gives the point differences. They are not verdicts, because the bootstrap bands of the method comparison are not built yet (`study:method:sensitivity`).
+
+| Method | Table | Median difference, early and late (ps) | Largest difference (ps) | Median relative difference |
+|---|---|---|---|---|
+| gauss_vt | cell_rise | +0.42, +0.45 | +2.68 | +2.7% |
+| gauss_vt | rise_transition | -0.07, -0.08 | -1.80 | -2.9% |
+| gauss_vt | cell_fall | +0.27, +0.53 | +3.72 | +2.2% |
+| gauss_vt | fall_transition | +0.05, +0.02 | +1.33 | +2.0% |
+| corr_gauss | cell_rise | +0.87, +0.93 | +5.25 | +5.1% |
+| corr_gauss | rise_transition | -0.07, -0.05 | -1.30 | -1.8% |
+| corr_gauss | cell_fall | +1.39, +1.48 | +6.86 | +6.7% |
+| corr_gauss | fall_transition | +0.13, +0.11 | +2.94 | +6.2% |
+
+Every Gaussian VT difference lies within 8.0% of the kit's sigma, and all but one correlated Gaussian difference within 10% (the largest is 10.3%). Gaussian VT and the kit differ only through special_nfet_01v8, where the kit also varies toxe and voff. The correlated Gaussian lies higher because it adds a mobility spread, which on nfet_01v8 and pfet_01v8_hvt comes from the re-extraction and not from the kit (`study:miss:reextraction:mulu0`).
+
+### Device study
+
+| Device | c2 (mV um) | 95% interval | Largest departure from the line |
+|---|---|---|---|
+| nfet_01v8 | 7.06 | 6.95 to 7.14 | W 0.42 by L 0.15 um, 2.93 times (58.3 mV against 19.9 mV) |
+| pfet_01v8_hvt | 7.46 | 7.37 to 7.53 | W 1 by L 0.15 um, 0.92 times (12.5 mV against 13.6 mV) |
+| special_nfet_01v8 | 8.83 | 8.42 to 9.23 | one geometry only, so the relation is not tested |
+
+pfet_01v8_hvt follows Stolk's relation at all 19 geometries, their sigma between 0.92 and 1.07 times the line. nfet_01v8 departs at short and narrow devices, up to 2.9 times at the cells' 0.42 by 0.15 um, because the kit scales its draw by extra 1/L, 1/W and 1/(WL) factors. The pairing normals over the 1,000 samples had means of +0.003, -0.006 and -0.037 and standard deviations of 1.005, 1.001 and 0.981 for nfet_01v8, pfet_01v8_hvt and special_nfet_01v8.
+
+Gaussian VT loses correlation on special_nfet_01v8 alone. There the Spearman correlation of VT_lin and DIBL goes from -0.53 in the kit to +1.00 (a change of +1.53, interval +1.48 to +1.57), and that of VT_lin and Ion changes by -0.24 (-0.27 to -0.21). On nfet_01v8 and pfet_01v8_hvt the kit varies delvto alone, and Gaussian VT keeps every rank correlation.
