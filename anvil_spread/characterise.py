@@ -116,9 +116,8 @@ class CellPlan:
     def kit_decks(self):
         return [deck for deck, _ in self.samples.get("kit_mc", [])]
 
-    @property
-    def method_decks(self):
-        return [deck for method, entries in self.samples.items() if method != "kit_mc" for deck, _ in entries]
+    def method_decks(self, method):
+        return [deck for deck, _ in self.samples.get(method, [])]
 
     @property
     def decks(self):
@@ -296,14 +295,19 @@ def method_points(study, grid, points):
     return chosen
 
 
+def geometries(netlist):
+    """Every (device, W, L) of the transistors whose threshold the kit varies, once each."""
+    return sorted({(instance.device, instance.parameter("w"), instance.parameter("l"))
+                   for instance in arcs.kind("threshold").instances(netlist)})
+
+
 def kit_normals(cell_plan, thresholds, sigma_measurements, count):
     """Each transistor's standard normal in kit samples 1 to count: its threshold draw less the nominal
     (sample 0), over the kit's own sigma at its geometry."""
     from . import devices, methods
 
     chosen = arcs.kind("threshold").instances(cell_plan.netlist)
-    geometries = sorted({(instance.device, instance.parameter("w"), instance.parameter("l")) for instance in chosen})
-    sigmas = devices.kit_sigmas(geometries, sigma_measurements)
+    sigmas = devices.kit_sigmas(geometries(cell_plan.netlist), sigma_measurements)
     for instance, value in zip(chosen, thresholds[0]):
         expected = sigmas[(instance.device, instance.parameter("w"), instance.parameter("l"))][0]
         if abs(expected - value) > devices.NOMINAL_TOLERANCE:
@@ -320,10 +324,8 @@ def add_kit_sigma(kit, cell_plan):
     """The deck that evaluates the kit's threshold sigma at every geometry of the cell."""
     from . import devices
 
-    chosen = arcs.kind("threshold").instances(cell_plan.netlist)
-    geometries = sorted({(instance.device, instance.parameter("w"), instance.parameter("l")) for instance in chosen})
     mismatches = {device: mismatch(kit, cell_plan.corner, device) for device in MISMATCH_PARAMETER}
-    cell_plan.kit_sigma = devices.kit_sigma_deck(kit, cell_plan.corner, mismatches, geometries,
+    cell_plan.kit_sigma = devices.kit_sigma_deck(kit, cell_plan.corner, mismatches, geometries(cell_plan.netlist),
                                                  f"{cell_plan.cell.short}/{cell_plan.corner.name}/kit_sigma")
     return cell_plan
 
@@ -350,7 +352,7 @@ def add_method_samples(study, kit, cell_plan, measurements):
     points_by_arc = {}
     for arc in chosen_arcs:
         prefix = cell_plan.sample_prefix.get(arc.key, "")
-        kit_points = [point for point in kit_entries[0][1][arc.key]]
+        kit_points = list(kit_entries[0][1][arc.key])
         plain = [Point(point.name[len(prefix):], point.x, point.y) for point in kit_points]
         picked = {point.name for point in method_points(study, cell_plan.grids[arc.key], plain)}
         points_by_arc[arc.key] = [point for point, bare in zip(kit_points, plain) if bare.name in picked]
@@ -457,11 +459,11 @@ def gather(cell_plan, measurements):
         cell_plan.cell, measurements[cell_plan.capacitance.label])
     results.leakage = arcs.kind("leakage").collect(cell_plan.cell, measurements[cell_plan.leakage.label])
     for method, entries in cell_plan.samples.items():
+        if method != "kit_mc":
+            continue
         by_arc = {}
         draws = []
         trials = []
-        if method != "kit_mc":
-            continue
         for sample, (deck, points_by_arc) in enumerate(entries):
             for key, points in points_by_arc.items():
                 arc = cell_plan.arc(key)
@@ -520,13 +522,11 @@ def characterise(study, jobs=None, tally=None):
         add_kit_sigma(kit, cell_plan)
     kit_runs = run([deck for cell_plan in plans for deck in cell_plan.kit_decks + [cell_plan.kit_sigma]],
                    study.build, jobs=jobs, tally=tally, part="kit_mc samples")
-    method_decks = {}
     for cell_plan in plans:
         add_method_samples(study, kit, cell_plan, kit_runs)
-        for method in study.generated:
-            method_decks.setdefault(method, []).extend(deck for deck, _ in cell_plan.samples.get(method, []))
-    for method, decks in method_decks.items():
-        run(decks, study.build, jobs=jobs, tally=tally, part=f"{method} samples")
+    for method in study.generated:
+        run([deck for cell_plan in plans for deck in cell_plan.method_decks(method)], study.build, jobs=jobs,
+            tally=tally, part=f"{method} samples")
     return plans
 
 

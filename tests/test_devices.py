@@ -63,7 +63,7 @@ def test_kit_sigma_of_nfet_matches_hand_calculation(kit, corner, mismatches, tmp
     factors = (0.008 * 8 / l + 0.992) * (0.035 * 7 / w + 0.965) * (0.001 * 56 / (w * l) + 0.999)
     expected = NFET_MM_VTH0 / math.sqrt(w * l) * factors
     sigma = found[geometries[0]][1]
-    print(f"nfet_01v8 0.42x0.15 delvto sigma {sigma * 1000:.3f} mV, by hand {expected * 1000:.3f} mV")
+    print(f"nfet_01v8 0.42x0.15 delvto sigma {sigma * 1000:.3f} mV, from the kit's formula {expected * 1000:.3f} mV")
     assert sigma == pytest.approx(expected, rel=1e-6)
 
     # special_nfet_01v8 draws vth0 with sigma vth0_slope / sqrt(WL), and its nominal is the bin's vth0
@@ -199,7 +199,7 @@ def test_figures_by_hand(corner, chosen):
     found = devices.figures([entry], values, corner, chosen)[0]
     assert found[3] == pytest.approx(math.log10(2.0e-12))
     assert found[4] == pytest.approx((0.70 - 0.6125) / 1.75 * 1000)
-    print(f"DIBL {found[4]:.3f} mV/V and log10 Ioff {found[3]:.4f} by hand")
+    print(f"DIBL {found[4]:.3f} mV/V and log10 Ioff {found[3]:.4f} from their definitions")
 
 
 @pytest.mark.parametrize("broken", [

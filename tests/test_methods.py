@@ -451,7 +451,7 @@ def test_model_round_trip(tmp_path):
                                                 "covariance": [[1.44e-4, 2e-5], [2e-5, 9e-4]]}}}
     assert type(read["nfet_01v8"]["0.42x0.15"]["mean"][0]) is float
 
-    # take an integer written by hand as a float
+    # take an integer in the file as a float
     path.write_text(text.replace("0.02\n", "0\n"))
     assert type(methods.read_model(path, "corr_gauss")["nfet_01v8"]["0.42x0.15"]["mean"][1]) is float
     print("corr_gauss model survives writing and reading")

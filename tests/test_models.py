@@ -200,4 +200,4 @@ def test_kit_normals_refuse_a_nominal_off_the_kit_expression():
     assert characterise.kit_normals(plan, thresholds, sigmas, 4).shape == (4, len(chosen))
     with pytest.raises(StudyError, match="4 kit samples, the methods need 5"):
         characterise.kit_normals(plan, thresholds, sigmas, 5)
-    print("normals of the cell's transistors by hand; a nominal 2 uV off, or too few samples, raises")
+    print("normals of the cell's transistors from their definition; a nominal 2 uV off, or too few samples, raises")

@@ -41,7 +41,7 @@ def test_two_geometries_match_hand_calculation():
     expected = (w1 * x1 * 12.0 + w2 * x2 * 1.5) / (w1 * x1**2 + w2 * x2**2)
     assert result["c2_mV_um"] == pytest.approx(expected, rel=1e-9)
     assert result["c2_mV_um"] == pytest.approx(4.0190955, rel=1e-7)
-    print(f"c2 = {result['c2_mV_um']:.7f} mV um by hand and by fit")
+    print(f"c2 = {result['c2_mV_um']:.7f} mV um from the closed form and by fit")
 
     # each wrong variant moves c2 by far more than the tolerance
     wrong = {
