@@ -308,12 +308,10 @@ def kit_normals(cell_plan, thresholds, sigma_measurements, count):
 
     chosen = arcs.kind("threshold").instances(cell_plan.netlist)
     sigmas = devices.kit_sigmas(geometries(cell_plan.netlist), sigma_measurements)
-    for instance, value in zip(chosen, thresholds[0]):
-        expected = sigmas[(instance.device, instance.parameter("w"), instance.parameter("l"))][0]
-        if abs(expected - value) > devices.NOMINAL_TOLERANCE:
-            raise StudyError(f"{cell_plan.cell.name} {instance.name}: the kit's expression gives {expected:.6g} V "
-                             f"with no draw, sample 0 printed {value:.6g} V")
-    sigma = [sigmas[(instance.device, instance.parameter("w"), instance.parameter("l"))][1] for instance in chosen]
+    keys = [(instance.device, instance.parameter("w"), instance.parameter("l")) for instance in chosen]
+    devices.check_nominal([f"{cell_plan.cell.name} {instance.name}" for instance in chosen],
+                          [sigmas[key][0] for key in keys], thresholds[0], "sample 0")
+    sigma = [sigmas[key][1] for key in keys]
     if thresholds.shape[0] <= count:
         raise StudyError(f"{cell_plan.cell.name}: {thresholds.shape[0] - 1} kit samples, the methods need {count}")
     return methods.normals(thresholds[1:count + 1], thresholds[0], np.array(sigma),
@@ -332,12 +330,13 @@ def add_kit_sigma(kit, cell_plan):
 
 def add_method_samples(study, kit, cell_plan, measurements):
     """Decks of each generated method, sample k paired with kit sample k through its threshold normals."""
-    from . import methods
+    from . import devices, methods
 
     cell, corner, context = cell_plan.cell, cell_plan.corner, cell_plan.context
     chosen_arcs = method_arcs(study, cell)
     if not study.generated or not chosen_arcs:
         return cell_plan
+    devices.check_geometries(devices.setup(study.devices), [cell_plan.netlist])
     kit_entries = cell_plan.samples.get("kit_mc")
     if not kit_entries:
         raise StudyError(f"{cell.name}: the generated methods pair with kit_mc samples, which this run has none of")
@@ -494,7 +493,8 @@ def gather_method(cell_plan, method, measurements, results):
     by_arc = {}
     for sample, (deck, points_by_arc) in enumerate(cell_plan.samples[method]):
         held = shift.collect(cell_plan.netlist, measurements[deck.label])
-        shift.check(cell_plan.netlist, held, cell_plan.shifts[method][sample], deck.label)
+        shift.check([instance.name for instance in shift.instances(cell_plan.netlist)], held,
+                    cell_plan.shifts[method][sample], deck.label)
         for key, points in points_by_arc.items():
             arc = cell_plan.arc(key)
             for table, by_point in collect(arc, points, measurements[deck.label]).items():

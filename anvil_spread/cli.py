@@ -86,12 +86,12 @@ def playback_verdict(study, corner, arguments, tally):
     from .checks import playback
     from .runner import run
 
+    if not study.generated:
+        raise StudyError(f"profile {study.profile.name} names no generated method to play back")
     limits = playback.bounds(study.playback)
     results = next(entry for entry in devices.cached_study(study) if entry.plan.corner.name == corner.name)
     found = []
     kit = Kit(study.kit)
-    if not study.generated:
-        raise StudyError(f"profile {study.profile.name} names no generated method to play back")
     for method in study.generated:
         model = methods.read_model(study.area("models") / corner.name / f"{method}.json", method)
         chosen = models.playback_plan(study, kit, method, model, results)

@@ -195,6 +195,15 @@ def kit_sigma_deck(kit, corner, mismatches, geometries, label):
     return Deck(label, text, names + ["transients"])
 
 
+def check_nominal(names, expected, printed_values, what):
+    """Refuse a printed nominal threshold that the kit's expression at no draw does not give, so that the
+    sigma read from the same expression belongs to it."""
+    for name, value, draw in zip(names, expected, printed_values):
+        if abs(value - draw) > NOMINAL_TOLERANCE:
+            raise StudyError(f"{name}: the kit's expression gives {value:.6g} V with no draw, {what} printed "
+                             f"{draw:.6g} V")
+
+
 def kit_sigmas(geometries, measurements):
     """(nominal, sigma) of each geometry's threshold parameter, in V."""
     found = {}
@@ -222,10 +231,6 @@ class DevicePlan:
     @property
     def decks(self):
         return [self.sigma_deck, self.nominal, *self.jacobian.values(), *self.kit]
-
-    @property
-    def cell_devices(self):
-        return [device for device in self.devices if device.cell]
 
 
 def plan(study, kit, corner):
@@ -273,12 +278,8 @@ def gather(device_plan, measurements):
     sigmas = kit_sigmas([(d.device, d.w, d.l) for d in devices], measurements[device_plan.sigma_deck.label])
     nominal_draw = printed(devices, measurements[device_plan.nominal.label], device_plan.nominal.label)
 
-    # The kit's expression at no draw must give the nominal the deck printed, so the sigma is read right.
-    for index, device in enumerate(devices):
-        expected = sigmas[(device.device, device.w, device.l)][0]
-        if abs(expected - nominal_draw[index]) > NOMINAL_TOLERANCE:
-            raise StudyError(f"{device.label}: the kit's {MISMATCH_PARAMETER[device.device]} expression gives "
-                             f"{expected:.6g} V with no draw, the deck printed {nominal_draw[index]:.6g} V")
+    check_nominal([device.label for device in devices], [sigmas[(d.device, d.w, d.l)][0] for d in devices],
+                  nominal_draw, "the nominal deck")
     sigma = np.array([sigmas[(d.device, d.w, d.l)][1] for d in devices])
 
     nominal = figures(devices, measurements[device_plan.nominal.label], corner, chosen, device_plan.nominal.label)

@@ -7,6 +7,7 @@ import numpy as np
 
 from . import devices as device_study
 from . import methods
+from .arcs import shift
 from .checks import playback
 from .errors import RunError, StudyError
 from .methods import corr_gauss, gauss_vt
@@ -14,8 +15,6 @@ from .methods import corr_gauss, gauss_vt
 FIT = {"gauss_vt": gauss_vt, "corr_gauss": corr_gauss}
 # the cell name that seeds the mobility normals of the played-back devices
 PLAYBACK_CELL = "devices"
-# an applied shift read back from ngspice must equal the drawn one to this
-READBACK_TOLERANCE = 1e-9
 
 
 def threshold_slope(results, index):
@@ -79,14 +78,12 @@ def played_back(playback_plan, results, measurements):
         values = measurements[deck.label]
         figures.append(device_study.figures(chosen, values, plan.corner, plan.setup, deck.label))
         held = []
-        for position, device in enumerate(chosen):
-            pair = [values.get(f"applied_{device.name}_{parameter}") for parameter in ("delvto", "mulu0")]
+        for device in chosen:
+            pair = [values.get(f"applied_{device.name}_{parameter}") for parameter in shift.PARAMETERS]
             if not all(isinstance(value, float) and math.isfinite(value) for value in pair):
                 raise RunError(f"{deck.label}: {device.label} shift not read back ({pair!r})")
-            if np.max(np.abs(np.array(pair) - playback_plan.shifts[sample, position])) > READBACK_TOLERANCE:
-                raise RunError(f"{deck.label}: {device.label} holds shifts {pair}, not the drawn "
-                               f"{playback_plan.shifts[sample, position].tolist()}")
             held.append(pair)
+        shift.check([device.label for device in chosen], np.array(held), playback_plan.shifts[sample], deck.label)
         applied.append(held)
     return np.array(figures), np.array(applied)
 

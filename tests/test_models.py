@@ -130,14 +130,15 @@ def test_shift_check_refuses_a_transistor_off_its_draw():
     parsed = netlist.read(FIXTURE)
     count = len(threshold.instances(parsed))
     drawn = np.column_stack([np.linspace(-0.05, 0.05, count), np.zeros(count)])
-    shift.check(parsed, drawn.copy(), drawn, "dfrtp_1/tt/gauss_vt/001")
+    names = [instance.name for instance in threshold.instances(parsed)]
+    shift.check(names, drawn.copy(), drawn, "dfrtp_1/tt/gauss_vt/001")
     for row, column in ((0, 0), (count - 1, 1)):
         held = drawn.copy()
         held[row, column] += 2e-9
         with pytest.raises(RunError, match="holds a (delvto|mulu0) shift"):
-            shift.check(parsed, held, drawn, "dfrtp_1/tt/gauss_vt/001")
+            shift.check(names, held, drawn, "dfrtp_1/tt/gauss_vt/001")
     with pytest.raises(RunError, match="read-back shifts for"):
-        shift.check(parsed, drawn[:-1], drawn, "dfrtp_1/tt/gauss_vt/001")
+        shift.check(names, drawn[:-1], drawn, "dfrtp_1/tt/gauss_vt/001")
     print(f"{count} transistors: a shift 2e-9 off at the first or last, or one missing, raises")
 
 

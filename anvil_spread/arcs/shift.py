@@ -34,14 +34,13 @@ def collect(netlist, measurements):
                      for instance in instances(netlist)])
 
 
-def check(netlist, held, shifts, label):
-    """Refuse a deck whose transistors do not hold the shifts the method drew."""
+def check(names, held, shifts, label):
+    """Refuse a deck whose transistors (or devices), named in order, do not hold the shifts the method drew."""
     expected = np.asarray(shifts, dtype=float)
     if held.shape != expected.shape:
         raise RunError(f"{label}: {held.shape[0]} read-back shifts for {expected.shape[0]} transistors")
     wrong = np.argwhere(np.abs(held - expected) > TOLERANCE)
     if wrong.size:
         row, column = wrong[0]
-        instance = instances(netlist)[row].name
-        raise RunError(f"{label}: {instance} holds a {PARAMETERS[column]} shift of {held[row, column]:.9g}, "
+        raise RunError(f"{label}: {names[row]} holds a {PARAMETERS[column]} shift of {held[row, column]:.9g}, "
                        f"not {expected[row, column]:.9g}")
