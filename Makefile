@@ -9,7 +9,7 @@ CELLS := sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dlxtn_1 sky130_fd_sc_hd__dlcl
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 TIME := /usr/bin/time -f "%U %S" -o
 
-.PHONY: setup extract study characterise liberty checks report check tests signoff heldout constraints
+.PHONY: setup extract study devices models characterise liberty checks report check tests signoff heldout constraints playback
 
 # virtual environment with the packages the study imports
 setup: $(VENV)/installed
@@ -28,7 +28,7 @@ $(EXTRACTED): signoff/anvil_spread.toml
 study: setup extract
 	$(ANVIL) study --profile ci --jobs $(JOBS)
 
-characterise liberty report: setup extract
+devices models characterise liberty report: setup extract
 	$(ANVIL) $@ --profile ci --jobs $(JOBS)
 
 checks: setup extract
@@ -39,6 +39,9 @@ heldout: setup
 
 constraints: setup extract
 	$(ANVIL) check --profile ci --only constraint_values --jobs $(JOBS)
+
+playback: setup extract
+	$(ANVIL) check --profile ci --only model_playback --jobs $(JOBS)
 
 tests: setup
 	$(TIME) build/report/tests.time $(PY) -m pytest -q tests

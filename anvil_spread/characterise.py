@@ -102,6 +102,7 @@ class CellPlan:
     sample_prefix: dict = field(default_factory=dict)  # arc key -> prefix of its point names in a sample deck
     shifts: dict = field(default_factory=dict)    # generated method -> array (samples, transistors, 2)
     kit_sigma: Deck = None                        # the kit's threshold sigma at the cell's geometries
+    pairing: dict = field(default_factory=dict)   # sensitivity -> (z_vt, z_mu (samples, transistors), correlations)
 
     @property
     def nominal_decks(self):
@@ -360,6 +361,9 @@ def add_method_samples(study, kit, cell_plan, measurements):
     prefix = f"{cell.short}/{corner.name}"
     for method in study.generated:
         model = methods.read_model(study.area("models") / corner.name / f"{method}.json", method)
+        if method == "sensitivity":
+            add_perturbations(study, kit, cell_plan, model, transistors, normals[:count], chosen_arcs, points_by_arc)
+            continue
         entries = []
         drawn = []
         for sample in range(1, count + 1):
@@ -373,6 +377,33 @@ def add_method_samples(study, kit, cell_plan, measurements):
         cell_plan.samples[method] = entries
         cell_plan.shifts[method] = np.array(drawn)
     return cell_plan
+
+
+def add_perturbations(study, kit, cell_plan, model, transistors, normals, chosen_arcs, points_by_arc):
+    """Sensitivity decks: the nominal, then each transistor's delvto and mulu0 moved by plus and minus one sigma,
+    every deck at all the method's points; and the normals that pair its linear model with the kit samples."""
+    from . import methods
+    from .methods import sensitivity
+
+    cell, corner, context = cell_plan.cell, cell_plan.corner, cell_plan.context
+    entries = [model[device][methods.geometry_key(w, l)] for device, w, l in transistors]
+    count = len(transistors)
+    moves = [("nominal", np.zeros((count, 2)))] + sensitivity.perturbations(entries)
+    decks = []
+    for label, shifts in moves:
+        blocks = [arcs.kind("shift").block(cell_plan.netlist, "sensitivity", shifts)]
+        blocks += [arcs.kind(arc.kind).block(arc, points_by_arc[arc.key], context) for arc in chosen_arcs]
+        deck = make_deck(kit, corner, cell, cell_plan.netlist.text(), f"{cell.short}/{corner.name}/sensitivity/{label}",
+                         1, 0, blocks)
+        decks.append((deck, {arc.key: points_by_arc[arc.key] for arc in chosen_arcs}))
+    cell_plan.samples["sensitivity"] = decks
+    cell_plan.shifts["sensitivity"] = np.array([shifts for _, shifts in moves])
+
+    # pair sample k with kit sample k, the mobility normal from the method's own seed
+    mobility = np.array([methods.mobility_normals(study.seed, "sensitivity", cell.short, sample, count)
+                         for sample in range(1, normals.shape[0] + 1)])
+    cell_plan.pairing["sensitivity"] = (np.asarray(normals), mobility,
+                                        np.array([entry["correlation"] for entry in entries]))
 
 
 def fit_axes(profile, grid):
@@ -431,6 +462,8 @@ class CellResults:
     thresholds: dict     # method -> array (samples + 1, instances) of printed delvto or vth0 in V; row 0 is nominal
     trials: dict = field(default_factory=dict)   # method -> trials of every sample search
     method_points: dict = field(default_factory=dict)  # generated method -> arc key -> [Point]
+    # arc key -> table -> half differences (transistors, 2, points), correlations and nominal of the sensitivity decks
+    sensitivity: dict = field(default_factory=dict)
 
 
 def collect(arc, points, measurements, tables=None):
@@ -506,10 +539,24 @@ def gather_method(cell_plan, method, measurements, results):
         points = [Point(point.name[len(prefix):], point.x, point.y) for point in cell_plan.samples[method][0][1][key]]
         names = [point.name for point in results.points[key]]
         positions = [names.index(point.name) for point in points]
+        if method == "sensitivity":
+            tables = {table: linearise(cell_plan, key, table, np.array(rows), results) for table, rows in tables.items()}
         results.samples[method][key] = {
             table: np.vstack([results.samples["kit_mc"][key][table][0, positions], np.array(rows)])
             for table, rows in tables.items()}
         results.method_points[method][key] = list(points)
+
+
+def linearise(cell_plan, key, table, rows, results):
+    """The sensitivity model of one table from its nominal and perturbation decks, and the linearised delay it gives
+    each kit sample through that sample's threshold normals."""
+    from .methods import sensitivity
+
+    z_vt, z_mu, correlations = cell_plan.pairing["sensitivity"]
+    nominal = rows[0]
+    half = sensitivity.half_differences(nominal, rows[1:], len(correlations))
+    results.sensitivity.setdefault(key, {})[table] = {"half": half, "correlations": correlations, "nominal": nominal}
+    return sensitivity.linearised(nominal, half, correlations, z_vt, z_mu)
 
 
 def characterise(study, jobs=None, tally=None):

@@ -86,20 +86,20 @@ def playback_verdict(study, corner, arguments, tally):
     from .checks import playback
     from .runner import run
 
-    if not study.generated:
-        raise StudyError(f"profile {study.profile.name} names no generated method to play back")
+    if not study.drawn:
+        raise StudyError(f"profile {study.profile.name} names no method that draws devices to play back")
     limits = playback.bounds(study.playback)
     results = next(entry for entry in devices.cached_study(study) if entry.plan.corner.name == corner.name)
     found = []
     kit = Kit(study.kit)
-    for method in study.generated:
+    for method in study.drawn:
         model = methods.read_model(study.area("models") / corner.name / f"{method}.json", method)
         chosen = models.playback_plan(study, kit, method, model, results)
         measurements = run(chosen.decks, study.build, jobs=arguments.jobs, tally=tally, part=f"{method} playback")
         figures, applied = models.played_back(chosen, results, measurements)
         found += models.items(chosen, results, figures, applied, limits)
     verdict = playback.verdict(found)
-    verdict["summary"] = (f"{', '.join(study.generated)} on {len(results.jacobians)} cell geometries, "
+    verdict["summary"] = (f"{', '.join(study.drawn)} on {len(results.jacobians)} cell geometries, "
                           f"{results.kit.shape[0]} samples each: " + verdict["summary"])
     return verdict
 
@@ -217,9 +217,17 @@ def statistical_path_verdict(study, results, corner, arguments, tally):
 
 
 def step_check(study, arguments, tally):
-    from .checks import constraints, heldout, pending
+    from .checks import constraints, heldout, method_accuracy, pending
 
-    plans, results = gathered(study)
+    # Gather the cell results once, and only for a check that reads them, so that model playback runs alone.
+    found = {}
+
+    def cells(corner_name):
+        if not found:
+            found["plans"], found["results"] = gathered(study)
+        return ([entry for entry in found["plans"] if entry.corner.name == corner_name],
+                [entry for entry in found["results"] if entry.plan.corner.name == corner_name])
+
     folder = study.area("checks")
     folder.mkdir(parents=True, exist_ok=True)
     only = set(arguments.only.split(",")) if arguments.only else None
@@ -229,13 +237,17 @@ def step_check(study, arguments, tally):
         path = library_path(study, corner)
         if not path.is_file():
             raise StudyError(f"library missing: {path}; run `anvil-spread liberty`")
-        chosen_plans = [entry for entry in plans if entry.corner.name == corner_name]
-        chosen = [entry for entry in results if entry.plan.corner.name == corner_name]
+
+        def plans(corner_name=corner_name):
+            return cells(corner_name)[0]
+
+        def chosen(corner_name=corner_name):
+            return cells(corner_name)[1]
+
         runs = {
-            "held_out_sigma": lambda: heldout.check(study, chosen, path),
-            "constraint_values": lambda: constraints.check(study, chosen_plans, path, jobs=arguments.jobs,
-                                                           tally=tally),
-            "timed_path": lambda: path_verdict(study, chosen_plans, path, corner, tally),
+            "held_out_sigma": lambda: heldout.check(study, chosen(), path),
+            "constraint_values": lambda: constraints.check(study, plans(), path, jobs=arguments.jobs, tally=tally),
+            "timed_path": lambda: path_verdict(study, plans(), path, corner, tally),
             "mapping": lambda: mapping_verdict(study, path),
             "pending_gates": lambda: pending.check(Path("signoff") / "pending"),
             "model_playback": lambda: playback_verdict(study, corner, arguments, tally),
@@ -243,11 +255,13 @@ def step_check(study, arguments, tally):
         # every generated method's own library has its own held-out check
         for method in library_methods(study)[1:]:
             runs[f"held_out_sigma_{method}"] = (
-                lambda method=method: dict(heldout.check(study, chosen, library_path(study, corner, method), method),
+                lambda method=method: dict(heldout.check(study, chosen(), library_path(study, corner, method), method),
                                            name=f"held_out_sigma_{method}"))
+        if study.generated:
+            runs["method_accuracy"] = lambda: method_accuracy.check(study, chosen())
         # The statistical path needs the latch's sigma, which only the full profile writes.
         if study.profile.name != "ci":
-            runs["statistical_path"] = lambda: statistical_path_verdict(study, chosen, corner, arguments, tally)
+            runs["statistical_path"] = lambda: statistical_path_verdict(study, chosen(), corner, arguments, tally)
         for name, action in runs.items():
             if only and name not in only:
                 continue
@@ -258,12 +272,14 @@ def step_check(study, arguments, tally):
             verdicts.append(verdict)
             (folder / f"{name}.{corner_name}.json").write_text(json.dumps(verdict, indent=1) + "\n")
             print(f"check {verdict['status'].upper():4} {name}: {verdict['summary']}", flush=True)
+            for line in verdict.get("lines", []):
+                print(line, flush=True)
             for item in verdict["items"]:
                 if item["status"] != "pass":
                     print(f"    fail {item['name']}: " + ", ".join(
                         f"{key} {value:.3f}" if isinstance(value, float) else f"{key} {value}"
                         for key, value in item.items() if key not in ("name", "status")), flush=True)
-    failed = [verdict["name"] for verdict in verdicts if verdict["status"] != "pass"]
+    failed = [verdict["name"] for verdict in verdicts if verdict["status"] not in ("pass", "reported")]
     if failed:
         raise StudyError("checks failed: " + ", ".join(failed))
 
@@ -295,6 +311,7 @@ def main(argv=None):
         command.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: cores)")
         command.add_argument("--cells", default="", help="comma-separated cells of the profile, for a run split by cell")
         command.add_argument("--sigma-arcs", default="", help="comma-separated sigma arcs of the profile to keep")
+        command.add_argument("--methods", default="", help="comma-separated methods of the profile to keep beside kit_mc")
         if name == "check":
             command.add_argument("--only", default="", help="comma-separated check names")
     arguments = parser.parse_args(argv)
@@ -302,12 +319,14 @@ def main(argv=None):
         arguments.only = ""
     arguments.narrowing = " ".join(shlex.quote(word) for word in ["--profile", arguments.profile] + (
         ["--cells", arguments.cells] if arguments.cells else []) + (
-        ["--sigma-arcs", arguments.sigma_arcs] if arguments.sigma_arcs else []))
+        ["--sigma-arcs", arguments.sigma_arcs] if arguments.sigma_arcs else []) + (
+        ["--methods", arguments.methods] if arguments.methods else []))
     started = time.monotonic()
     try:
         study = config.load(Path.cwd(), arguments.profile,
                             cells=[word for word in arguments.cells.split(",") if word],
-                            sigma_arcs=[word for word in arguments.sigma_arcs.split(",") if word])
+                            sigma_arcs=[word for word in arguments.sigma_arcs.split(",") if word],
+                            methods=[word for word in arguments.methods.split(",") if word])
         steps = list(STEPS) if arguments.command == "study" else [arguments.command]
         for name in steps:
             tally = Tally()

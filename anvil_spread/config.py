@@ -16,8 +16,9 @@ TIMED_FROM = {"pulse": ("opening", "closing"), "constraint": ("clock", "data")}
 # constraint arcs whose sigma the study computes: the data pins' setup and hold
 SIGMA_CHECKS = ("setup", "hold")
 METHOD_NAMES = ("kit_mc", "gauss_vt", "corr_gauss", "gld", "sensitivity")
-# methods built so far that draw devices from the device study's fits
-GENERATED = ("gauss_vt", "corr_gauss")
+# methods that draw devices from the device study's fits, and every method fitted from that study
+DRAWN = ("gauss_vt", "corr_gauss", "gld")
+GENERATED = DRAWN + ("sensitivity",)
 
 
 @dataclass(frozen=True)
@@ -165,8 +166,13 @@ class Study:
 
     @property
     def generated(self):
-        """The profile's methods that generate devices from the device study."""
+        """The profile's methods fitted from the device study, each run on the cells beside kit_mc."""
         return [method for method in self.profile.methods if method in GENERATED]
+
+    @property
+    def drawn(self):
+        """The profile's methods that draw devices, each played back in ngspice."""
+        return [method for method in self.profile.methods if method in DRAWN]
 
     @property
     def build(self):
@@ -278,8 +284,9 @@ def sigma_names(cells):
     return named
 
 
-def load(root=None, profile="ci", cells=None, sigma_arcs=None):
-    """The study with one profile; cells and sigma_arcs narrow it for a run split by cell or arc."""
+def load(root=None, profile="ci", cells=None, sigma_arcs=None, methods=None):
+    """The study with one profile; cells, sigma_arcs and methods narrow it for a run split by cell, arc or
+    method (kit_mc stays, because every other method pairs with it)."""
     root = Path(root or ROOT)
     record = _table(root / "study.toml")
     try:
@@ -329,6 +336,12 @@ def load(root=None, profile="ci", cells=None, sigma_arcs=None):
         bound = study.criteria.get(name)
         if not isinstance(bound, (int, float)) or not 0 < bound < 1:
             raise StudyError(f"study.toml: criteria.{name} must be a share between 0 and 1, not {bound!r}")
+    if methods:
+        unknown = [method for method in methods if method not in profile_record.methods]
+        if unknown:
+            raise StudyError(f"profile {profile} has no method {', '.join(unknown)}")
+        profile_record.methods = [method for method in profile_record.methods
+                                  if method == "kit_mc" or method in methods]
     if cells:
         unknown = [short for short in cells if short not in profile_record.cells]
         if unknown:

@@ -5,7 +5,6 @@ import numpy as np
 from . import devices as device_study
 from . import figures, methods, models, stats, stolk
 from .characterise import cached
-from .errors import StudyError
 from .kit import Kit, MISMATCH_PARAMETER
 
 # Spearman differences smaller than this are not called a loss, even when their interval excludes zero
@@ -35,7 +34,7 @@ def played_back(study, results):
     kit = Kit(study.kit)
     found = {}
     plans = {}
-    for method in study.generated:
+    for method in study.drawn:
         model = methods.read_model(study.area("models") / results.plan.corner.name / f"{method}.json", method)
         chosen = models.playback_plan(study, kit, method, model, results)
         figures_of, applied = models.played_back(chosen, results, cached(study, chosen.decks, step="check"))
@@ -214,42 +213,4 @@ def loss_lines(results, played, cell_indices, positions):
     lines.append("")
     lines += figures.markdown_table(["Device", "W x L (um)", "Pair", "Method", "kit_mc rho_s", "Change",
                                      "95% interval"], rows) + [""]
-    return lines
-
-
-def method_lines(study, results_list):
-    """Generated methods against kit_mc at the points they share, paired sample by sample."""
-    lines = []
-    for results in results_list:
-        for method, by_arc in results.samples.items():
-            if method == "kit_mc":
-                continue
-            for key, by_table in by_arc.items():
-                points = results.method_points[method][key]
-                names = [point.name for point in results.points[key]]
-                count = by_table[next(iter(by_table))].shape[0] - 1
-                if not lines:
-                    lines += ["## Generated methods", "",
-                              f"Each generated method runs {count} samples at the points below, sample k paired "
-                              f"with kit sample k through each transistor's threshold normal, and is set against "
-                              f"the same {count} kit samples. CI writes no library from them.", ""]
-                rows = []
-                for table, values in by_table.items():
-                    reference = results.samples["kit_mc"][key][table]
-                    for position, point in enumerate(points):
-                        kit_sample = reference[1:count + 1, names.index(point.name)]
-                        sample = values[1:, position]
-                        if not np.isclose(values[0, position], reference[0, names.index(point.name)]):
-                            raise StudyError(f"{method} {key} {table} {point.name}: row 0 is not the kit's nominal")
-                        kit_early, kit_late = stats.early_late(kit_sample)
-                        early, late = stats.early_late(sample)
-                        rows.append((table, point.name, f"{point.x:.4g}", f"{point.y:.4g}",
-                                     f"{kit_early * 1000:.2f}", f"{early * 1000:.2f}",
-                                     f"{kit_late * 1000:.2f}", f"{late * 1000:.2f}",
-                                     f"{stats.plain_sigma(kit_sample) * 1000:.2f}",
-                                     f"{stats.plain_sigma(sample) * 1000:.2f}"))
-                lines += [f"### {method}, {key}", ""]
-                lines += figures.markdown_table(
-                    ["Table", "Point", "index_1", "index_2", "kit early (ps)", "early (ps)", "kit late (ps)",
-                     "late (ps)", "kit plain (ps)", "plain (ps)"], rows) + [""]
     return lines

@@ -304,7 +304,8 @@ def gather(device_plan, measurements):
         try:
             jacobians[index] = reextract.jacobian(plus, minus, steps)
             spreads[index] = reextract.spreads(kit_rows[:, index, :])
-            pairs[index] = reextract.solve(kit_rows[:, index, :], nominal[index], jacobians[index], spreads[index])
+            pairs[index] = reextract.solve(kit_rows[:, index, :], nominal[index], jacobians[index], spreads[index],
+                                           reextract.varied(device.device))
         except StudyError as error:
             raise StudyError(f"{device.label}: {error}") from None
 

@@ -5,6 +5,7 @@ import numpy as np
 from . import stats, tables
 from .errors import StudyError
 from .liberty import PIN_ATTRIBUTES
+from .methods import sensitivity
 from .model import Cell, Library, PgPin, Pin, Sequential, Statetable, Table, Timing
 
 SIGMA_NAMES = {
@@ -37,15 +38,32 @@ def fit_split(results, key):
     return fit, held
 
 
+def fit_order(results, key):
+    """Fit point positions in table order, index_1 first."""
+    fit_1, fit_2, _ = results.plan.fit[key]
+    fit, _ = fit_split(results, key)
+    points = results.points[key]
+    return sorted(fit, key=lambda position: (fit_1.index(points[position].x), fit_2.index(points[position].y)))
+
+
 def deviations(results, method, key, table):
     """Each sample's deviation from sample 0 at the fit points, shaped (samples, fit_1, fit_2)."""
     fit_1, fit_2, _ = results.plan.fit[key]
-    fit, _ = fit_split(results, key)
+    order = fit_order(results, key)
     values = results.samples[method][key][table]
-    points = results.points[key]
-    order = sorted(fit, key=lambda position: (fit_1.index(points[position].x), fit_2.index(points[position].y)))
     deviation = values[1:, order] - values[0, order]
     return deviation.reshape(len(values) - 1, len(fit_1), len(fit_2))
+
+
+def sensitivity_tables(results, key, table, grid_1, grid_2):
+    """Sensitivity sigma on a grid: each half difference interpolated from the fit points, then summed."""
+    fit_1, fit_2, _ = results.plan.fit[key]
+    model = results.sensitivity[key][table]
+    half = model["half"][:, :, fit_order(results, key)]
+    half = half.reshape(*half.shape[:2], len(fit_1), len(fit_2))
+    on_grid = tables.resample(fit_1, fit_2, half, grid_1, grid_2)
+    sigma = sensitivity.sigma(on_grid.reshape(*on_grid.shape[:2], -1), model["correlations"])
+    return sigma.reshape(len(grid_1), len(grid_2))
 
 
 def sigma_pairs(results, method, key, grid):
@@ -53,8 +71,12 @@ def sigma_pairs(results, method, key, grid):
     fit_1, fit_2, _ = results.plan.fit[key]
     pairs = {}
     for table in results.samples[method][key]:
-        sigma = tables.sigma_tables(fit_1, fit_2, deviations(results, method, key, table),
-                                    grid.index_1, grid.index_2)
+        if method == "sensitivity":
+            sigma = sensitivity_tables(results, key, table, grid.index_1, grid.index_2)
+            sigma = {"early": sigma, "late": sigma}
+        else:
+            sigma = tables.sigma_tables(fit_1, fit_2, deviations(results, method, key, table),
+                                        grid.index_1, grid.index_2)
         pairs[SIGMA_NAMES[table]] = {
             sigma_type: Table(tuple(grid.index_1), tuple(grid.index_2),
                               tuple(tuple(float(value) for value in row) for row in sigma[sigma_type]))
@@ -111,13 +133,17 @@ def build_library(all_results, method, corner, kit, generator):
 
 
 def direct_sigma(results, method, key, table):
-    """Early and late sigma straight from the samples at each held-out point."""
+    """Early and late sigma straight from the samples at each held-out point, or for the sensitivity method
+    from its own sum over the half differences measured there."""
     _, held = fit_split(results, key)
     values = results.samples[method][key][table]
     points = results.points[key]
     found = {}
     for position in held:
         early, late = stats.early_late(values[1:, position])
+        if method == "sensitivity":
+            model = results.sensitivity[key][table]
+            early = late = float(sensitivity.sigma(model["half"][:, :, [position]], model["correlations"])[0])
         found[points[position].name] = {"early": early, "late": late, "x": points[position].x,
                                         "y": points[position].y, "values": np.array(values[1:, position])}
     return found

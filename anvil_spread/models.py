@@ -4,15 +4,19 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.stats import norm
 
 from . import devices as device_study
-from . import methods
+from . import methods, stats
 from .arcs import shift
 from .checks import playback
 from .errors import RunError, StudyError
-from .methods import corr_gauss, gauss_vt
+from .methods import corr_gauss, gauss_vt, gld, sensitivity
 
-FIT = {"gauss_vt": gauss_vt, "corr_gauss": corr_gauss}
+FIT = {"gauss_vt": gauss_vt, "corr_gauss": corr_gauss, "gld": gld, "sensitivity": sensitivity}
+# draws of the generalized lambda model through the Jacobian that give its VT_lin target
+VT_LIN_DRAWS = 200_000
+VT_LIN_SEED = 5302
 # the cell name that seeds the mobility normals of the played-back devices
 PLAYBACK_CELL = "devices"
 
@@ -92,6 +96,11 @@ def _gaussian(mean, covariance):
     return [playback.GaussianTarget(float(mean[i]), math.sqrt(covariance[i, i])) for i in range(len(mean))]
 
 
+def shift_tolerance():
+    """A held parameter must read back within the tolerance of every drawn shift."""
+    return shift.TOLERANCE
+
+
 def _rank_target(covariance, first, second):
     rho = covariance[first, second] / math.sqrt(covariance[first, first] * covariance[second, second])
     return playback.gaussian_spearman(float(np.clip(rho, -1.0, 1.0)))
@@ -112,6 +121,11 @@ def items(playback_plan, results, figures, applied, limits):
         entry = model[device.device][device.key]
         name = f"{method}/{device.device}/{device.key}"
         shift = figures[:, position, vt_lin] - results.nominal[index, vt_lin]
+
+        # Rank each device's delvto against its kit sample's threshold normal, because every drawing method
+        # makes delvto rise with that normal alone; a draw off its pairing falls far below a rank correlation of 1.
+        found.append(playback.compare_spearman(applied[:, position, 0], results.normals[:, index], 1.0, limits,
+                                               f"{name}/pairing"))
         if method == "gauss_vt":
             # delvto, and VT_lin with the kit's own spread
             found += playback.compare(applied[:, position, 0], playback.GaussianTarget(0.0, entry["sigma_delvto"]),
@@ -120,19 +134,87 @@ def items(playback_plan, results, figures, applied, limits):
             found += playback.compare(shift, playback.GaussianTarget(0.0, spread), limits, f"{name}/vt_lin")
             continue
 
-        # both parameters and their rank correlation
+        if method == "gld":
+            found += _lambda_items(entry, applied[:, position, :], results.reextracted[index], shift,
+                                   results.jacobians[index][vt_lin], limits, name)
+            continue
+
+        # both parameters and their rank correlation, or delvto and the mulu0 the model holds
         mean = np.array(entry["mean"])
         covariance = np.array(entry["covariance"])
-        for column, target in enumerate(_gaussian(mean, covariance)):
-            parameter = ("delvto", "mulu0")[column]
-            found += playback.compare(applied[:, position, column], target, limits, f"{name}/{parameter}")
-        found.append(playback.compare_spearman(applied[:, position, 0], applied[:, position, 1],
-                                               _rank_target(covariance, 0, 1), limits, f"{name}/delvto-mulu0"))
+        if covariance[1, 1] == 0.0:
+            found += playback.compare(applied[:, position, 0],
+                                      playback.GaussianTarget(float(mean[0]), math.sqrt(covariance[0, 0])), limits,
+                                      f"{name}/delvto")
+            found.append(playback.compare_held(applied[:, position, 1], float(mean[1]), shift_tolerance(),
+                                               f"{name}/mulu0"))
+        else:
+            for column, target in enumerate(_gaussian(mean, covariance)):
+                parameter = ("delvto", "mulu0")[column]
+                found += playback.compare(applied[:, position, column], target, limits, f"{name}/{parameter}")
+            found.append(playback.compare_spearman(applied[:, position, 0], applied[:, position, 1],
+                                                   _rank_target(covariance, 0, 1), limits, f"{name}/delvto-mulu0"))
 
         # VT_lin against the Gaussian the model gives it through the Jacobian
         gradient = results.jacobians[index][vt_lin]
         target = playback.GaussianTarget(float(gradient @ mean), math.sqrt(float(gradient @ covariance @ gradient)))
         found += playback.compare(shift, target, limits, f"{name}/vt_lin")
+    return found
+
+
+@dataclass(frozen=True)
+class LambdaTarget:
+    """One parameter's generalized lambda fit: the mean and sigma of its moments in beta functions, and the
+    quantiles of the re-extracted kit samples it was fitted to.
+
+    The fit's own quantile function draws the devices, so it cannot also be their target: a fault in it would
+    move both alike. The kit samples are paired with the played-back devices through the threshold normals."""
+
+    lambdas: tuple
+    fitted: np.ndarray
+
+    @property
+    def mean(self):
+        return gld.mean_sigma(self.lambdas)[0]
+
+    @property
+    def sigma(self):
+        return gld.mean_sigma(self.lambdas)[1]
+
+    def quantile(self, p):
+        return stats.harrell_davis(self.fitted, p)
+
+
+def lambda_vt_lin(entry, gradient, draws=VT_LIN_DRAWS, seed=VT_LIN_SEED):
+    """VT_lin shifts that the model gives through the Jacobian row, from a large draw of its copula."""
+    generator = np.random.Generator(np.random.PCG64(seed))
+    z_vt, z_mu = generator.standard_normal((2, draws))
+    copula = float(entry["copula"])
+    delvto = gld.quantile(norm.cdf(z_vt), entry["delvto"])
+    mulu0 = gld.held(entry)
+    if mulu0 is None:
+        mulu0 = gld.quantile(norm.cdf(copula * z_vt + math.sqrt(1.0 - copula**2) * z_mu), entry["mulu0"])
+    return gradient[0] * delvto + gradient[1] * mulu0
+
+
+def _lambda_items(entry, applied, fitted, vt_lin_shift, gradient, limits, name):
+    found = playback.compare(applied[:, 0], LambdaTarget(tuple(entry["delvto"]), fitted[:, 0]), limits,
+                             f"{name}/delvto")
+
+    # mulu0 held, or against its fit with the rank correlation of the Gaussian copula
+    held = gld.held(entry)
+    if held is not None:
+        found.append(playback.compare_held(applied[:, 1], held, shift_tolerance(), f"{name}/mulu0"))
+    else:
+        found += playback.compare(applied[:, 1], LambdaTarget(tuple(entry["mulu0"]), fitted[:, 1]), limits,
+                                  f"{name}/mulu0")
+        found.append(playback.compare_spearman(applied[:, 0], applied[:, 1],
+                                               playback.gaussian_spearman(float(entry["copula"])), limits,
+                                               f"{name}/delvto-mulu0"))
+
+    # VT_lin against the model's own draw through the Jacobian
+    found += playback.compare(vt_lin_shift, playback.SampleTarget(lambda_vt_lin(entry, gradient)), limits,
+                              f"{name}/vt_lin")
     return found
 
 
@@ -145,7 +227,7 @@ def round_trip(playback_plan, results, figures):
     for position, index in enumerate(playback_plan.indices):
         device = results.plan.devices[index]
         pairs = reextract.solve(figures[:, position, :], results.nominal[index], results.jacobians[index],
-                                results.spreads[index])
+                                results.spreads[index], reextract.varied(device.device))
         rows.append({"device": device.device, "geometry": device.key,
                      "kit_std": np.std(results.reextracted[index], axis=0, ddof=1).tolist(),
                      "played_std": np.std(pairs, axis=0, ddof=1).tolist()})

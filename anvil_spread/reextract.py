@@ -3,6 +3,7 @@
 import numpy as np
 
 from .errors import StudyError
+from .kit import MISMATCH_PARAMETER
 from .stats import MINIMUM_SAMPLES, finite_array
 
 PARAMETERS = ("delvto", "mulu0")
@@ -37,8 +38,20 @@ def spreads(figures):
     return np.std(figures, axis=0, ddof=1)
 
 
-def solve(figures, nominal, jac, spread):
-    """Weighted least-squares (delvto, mulu0) of every sample, one row each."""
+def varied(device):
+    """The parameters re-extracted on a device type: those its kit mismatch moves.
+
+    The kit varies nfet_01v8 and pfet_01v8_hvt in delvto alone, so a mulu0 solved there would hold only the bend
+    of the figures over the drawn range; it is held at 0. special_nfet_01v8 moves in vth0, toxe and voff, which
+    the pair (delvto, mulu0) stands for."""
+    if device not in MISMATCH_PARAMETER:
+        raise StudyError(f"device type {device!r} is not one the kit varies ({', '.join(MISMATCH_PARAMETER)})")
+    return ("delvto",) if MISMATCH_PARAMETER[device] == "delvto" else PARAMETERS
+
+
+def solve(figures, nominal, jac, spread, parameters=PARAMETERS):
+    """Weighted least-squares shifts of every sample, one row of (delvto, mulu0) each; a parameter not named
+    is held at 0."""
     figures = _array(figures, "figures", (None, len(FIGURES)))
     nominal = _array(nominal, "nominal", (len(FIGURES),))
     jac = _array(jac, "jac", (len(FIGURES), len(PARAMETERS)))
@@ -46,17 +59,23 @@ def solve(figures, nominal, jac, spread):
     for name, value in zip(FIGURES, spread):
         if value <= 0.0:
             raise StudyError(f"spread of {name} = {float(value)!r}, not above 0")
+    unknown = [name for name in parameters if name not in PARAMETERS]
+    if unknown or not parameters or len(set(parameters)) != len(parameters):
+        raise StudyError(f"parameters {tuple(parameters)!r} are not distinct names of {', '.join(PARAMETERS)}")
+    columns = [PARAMETERS.index(name) for name in parameters]
 
     # weight each figure by its own spread
-    weighted = jac / spread[:, None]
+    weighted = jac[:, columns] / spread[:, None]
     condition = np.linalg.cond(weighted)
     if not condition <= CONDITION_LIMIT:
         raise StudyError(
             f"weighted Jacobian has condition number {condition:.3g}, above {CONDITION_LIMIT:.0e}, "
-            f"so {PARAMETERS[0]} and {PARAMETERS[1]} cannot be told apart"
+            f"so {' and '.join(parameters)} cannot be told apart"
         )
 
     # solve every sample at once
     shifts = (figures - nominal) / spread
     solution, _, _, _ = np.linalg.lstsq(weighted, shifts.T, rcond=None)
-    return solution.T
+    found = np.zeros((figures.shape[0], len(PARAMETERS)))
+    found[:, columns] = solution.T
+    return found

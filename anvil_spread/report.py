@@ -10,8 +10,8 @@ from .library import fit_split
 
 FULL_ONLY = [
     ("cells sdfxtp_2, edfxtp_1, sdlclkp_2", "not characterised yet"),
-    ("methods gld and sensitivity", "not built yet"),
-    ("libraries of gauss_vt and corr_gauss, and the methods on every delay arc and point", "full study only"),
+    ("libraries of gauss_vt, corr_gauss, gld and sensitivity, and the methods on every delay arc and point",
+     "full study only"),
     ("device study at 1,000 samples", "full study only"),
     ("LVF sigma on RESET_B to Q", "not built yet"),
     ("LVF sigma on dlxtn_1 GATE_N to Q and D to Q, dlclkp_4 CLK to GCLK", "full study only"),
@@ -152,10 +152,10 @@ def write(study, results_list):
 
     # device study and the generated methods
     if study.generated:
-        from . import device_report
+        from . import accuracy_report, device_report
 
         lines += device_report.device_lines(study, folder)
-        lines += device_report.method_lines(study, results_list)
+        lines += accuracy_report.lines(study, results_list, folder)
 
     # constraint searches of the samples
     lines += ["## Constraint searches", "",

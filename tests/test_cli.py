@@ -128,14 +128,25 @@ def test_libraries_of_generated_methods_only_at_every_point():
     ci = config.load(ROOT, "ci")
     assert cli.library_methods(ci) == ["kit_mc"]
     full = config.load(ROOT, "full", cells=["dfrtp_1"])
-    assert cli.library_methods(full) == ["kit_mc", "gauss_vt", "corr_gauss"]
+    assert cli.library_methods(full) == ["kit_mc", "gauss_vt", "corr_gauss", "gld", "sensitivity"]
     print("the CI profile writes kit_mc alone; the full profile adds each generated method")
+
+
+def test_methods_narrow_a_split_run_and_keep_kit_mc():
+    full = config.load(ROOT, "full", cells=["dfrtp_1"], methods=["sensitivity", "gld"])
+    assert full.profile.methods == ["kit_mc", "gld", "sensitivity"]
+    assert full.generated == ["gld", "sensitivity"]
+    assert full.drawn == ["gld"]
+    assert cli.library_methods(full) == ["kit_mc", "gld", "sensitivity"]
+    with pytest.raises(StudyError, match="has no method nokit_method"):
+        config.load(ROOT, "full", methods=["nokit_method"])
+    print("--methods keeps kit_mc and the named methods in profile order, and refuses an unknown one")
 
 
 def test_unknown_method_and_short_device_study_refused(tmp_path):
     root = project(tmp_path)
     text = (root / "study.toml").read_text()
-    (root / "study.toml").write_text(text.replace('methods = ["kit_mc", "gauss_vt", "corr_gauss"]',
+    (root / "study.toml").write_text(text.replace('methods = ["kit_mc", "gauss_vt", "corr_gauss", "gld", "sensitivity"]',
                                                   'methods = ["kit_mc", "nokit_method"]', 1))
     with pytest.raises(StudyError, match="unknown methods nokit_method"):
         config.load(root, "ci")

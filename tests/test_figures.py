@@ -381,3 +381,383 @@ def test_markdown_table_refusals(headers, rows, message):
     with pytest.raises(StudyError, match=message):
         figures.markdown_table(headers, rows)
     print(f"refused: {message}")
+
+
+# sigma error histograms
+
+def sigma_errors(seed, size=40):
+    generator = np.random.Generator(np.random.PCG64(seed))
+    return {"early": generator.normal(-0.4, 0.8, size), "late": generator.normal(0.6, 1.1, size)}
+
+
+def method_errors():
+    return {"gauss_vt": sigma_errors(11), "corr_gauss": sigma_errors(12), "gld": sigma_errors(13)}
+
+
+def step_outline(patch):
+    """Bin edges and counts of one step histogram, read from its outline."""
+    vertices = patch.get_xy()
+    return vertices[0::2, 0], vertices[1:-1:2, 1]
+
+
+def zero_lines(panel):
+    return [line for line in panel.get_lines()
+            if list(line.get_xdata()) == [0.0, 0.0] and list(line.get_ydata()) == [0.0, 1.0]]
+
+
+def test_error_histograms_write_png_of_fixed_size(tmp_path):
+    target = tmp_path / "report" / "sigma_error.png"
+    written = figures.error_histograms(str(target), "dfrtp_1 CLK to Q, tt", method_errors())
+    assert written == target
+    image = assert_png(target, figures.HISTOGRAM_SIZE_IN)
+    assert plt.get_fignums() == []
+    print(f"sigma error histograms written, {image.shape[1]} x {image.shape[0]} pixels, figure closed")
+
+
+def test_error_histograms_panels_labels_and_legend():
+    figure = figures._histogram_figure("title", method_errors())
+    try:
+        panels = figure.axes
+        assert [panel.get_title() for panel in panels] == ["early", "late"]
+        assert [panel.get_xlabel() for panel in panels] == ["sigma error against kit_mc (ps)"] * 2
+        assert [panel.get_ylabel() for panel in panels] == ["points"] * 2
+        for panel in panels:
+            assert legend_texts(panel) == ["gauss_vt", "corr_gauss", "gld"]
+            assert len(zero_lines(panel)) == 1
+            colours = [patch.get_edgecolor()[:3] for patch in panel.patches]
+            assert colours == [matplotlib.colors.to_rgb(colour) for colour in figures.COLOURS[:3]]
+    finally:
+        plt.close(figure)
+    print("early and late panels, methods listed in the order given, one line at zero each")
+
+
+def test_error_histograms_keep_method_order_both_ways():
+    errors = method_errors()
+    for order in (["gauss_vt", "gld"], ["gld", "gauss_vt"]):
+        figure = figures._histogram_figure("title", {method: errors[method] for method in order})
+        try:
+            for panel, sigma_type in zip(figure.axes, figures.SIGMA_TYPES):
+                assert legend_texts(panel) == order
+                edges, counts = step_outline(panel.patches[0])
+                assert list(counts) == list(np.histogram(errors[order[0]][sigma_type], bins=edges)[0])
+        finally:
+            plt.close(figure)
+        print(f"{' then '.join(order)}: drawn and listed in that order")
+
+
+def test_error_histograms_draw_the_given_errors():
+    errors = {
+        "gauss_vt": {"early": [-3.0, -1.0, -1.0, 0.5], "late": [2.0, 2.0, 2.5]},
+        "gld": {"early": [-2.0, 0.25, 4.0], "late": [1.0, 1.5, 2.0, 9.0]},
+    }
+    figure = figures._histogram_figure("title", errors)
+    try:
+        for panel, sigma_type in zip(figure.axes, figures.SIGMA_TYPES):
+            outlines = [step_outline(patch) for patch in panel.patches]
+
+            # both methods share the bin edges, which cover the pooled errors
+            pooled = errors["gauss_vt"][sigma_type] + errors["gld"][sigma_type]
+            assert np.array_equal(outlines[0][0], outlines[1][0])
+            assert outlines[0][0][0] == min(pooled) and outlines[0][0][-1] == max(pooled)
+
+            # every error is counted once, in its own bin
+            for (edges, counts), method in zip(outlines, errors):
+                assert counts.sum() == len(errors[method][sigma_type])
+                assert list(counts) == list(np.histogram(errors[method][sigma_type], bins=edges)[0])
+            print(f"{sigma_type}: counts {[list(counts) for _, counts in outlines]} on shared edges")
+    finally:
+        plt.close(figure)
+
+
+def test_error_histograms_accept_ten_methods_and_refuse_eleven(tmp_path):
+    for count, passes in ((10, True), (11, False)):
+        errors = {f"method_{k}": sigma_errors(k, size=5) for k in range(count)}
+        if passes:
+            plt.close(figures._histogram_figure("title", errors))
+        else:
+            with pytest.raises(StudyError, match="11 sources"):
+                figures.error_histograms(tmp_path / "sigma_error.png", "title", errors)
+        print(f"{count} methods: {'drawn' if passes else 'refused'}")
+
+
+def refused_errors():
+    errors = method_errors()
+    gld = errors["gld"]
+    return [
+        ("empty", {}, "sigma errors is empty"),
+        ("not a mapping", [gld], "sigma errors is not a mapping"),
+        ("lacks early", dict(errors, gld=without(gld, "early")), "method gld lacks early errors"),
+        ("lacks late", dict(errors, gld=without(gld, "late")), "method gld lacks late errors"),
+        ("unknown side", dict(errors, gld=dict(gld, typical=gld["late"])), "gld has unknown sigma_type typical"),
+        ("empty array", dict(errors, gld=dict(gld, late=[])), "gld late errors is empty"),
+        ("NaN", dict(errors, gld=dict(gld, early=[0.1, math.nan])), "gld early errors holds a NaN"),
+        ("infinite", dict(errors, gld=dict(gld, late=[math.inf, 0.2])), "gld late errors holds a NaN or infinite"),
+        ("text", dict(errors, gld=dict(gld, late=["a", "b"])), "gld late errors is not an array of numbers"),
+        ("side not a mapping", dict(errors, gld=[1.0, 2.0]), "sigma errors of gld is not a mapping"),
+        ("blank method", {" ": gld}, "method ' ' is not a non-empty string"),
+    ]
+
+
+@pytest.mark.parametrize("case, errors, message", refused_errors(), ids=[case[0] for case in refused_errors()])
+def test_error_histograms_refuse_bad_errors(tmp_path, case, errors, message):
+    target = tmp_path / "sigma_error.png"
+    with pytest.raises(StudyError, match=message):
+        figures.error_histograms(target, "title", errors)
+    assert not target.exists()
+    assert plt.get_fignums() == []
+    print(f"{case}: refused")
+
+
+def test_error_histograms_refuse_bad_title_and_path(tmp_path):
+    with pytest.raises(StudyError, match="title '' is not"):
+        figures.error_histograms(tmp_path / "sigma_error.png", "", method_errors())
+    with pytest.raises(StudyError, match="does not end in .png"):
+        figures.error_histograms(tmp_path / "sigma_error.pdf", "title", method_errors())
+    assert plt.get_fignums() == []
+    print("blank title and .pdf path refused, no figure left open")
+
+
+# Q-Q plots
+
+def delays(seed, size, median=0.32, sigma=0.012):
+    generator = np.random.Generator(np.random.PCG64(seed))
+    return median + generator.normal(0.0, sigma, size)
+
+
+def qq_panels():
+    return [
+        (f"{arc} {corner} point", delays(20 + k, 60), {"gauss_vt": delays(30 + k, 50), "gld": delays(40 + k, 80)})
+        for k, (arc, corner) in enumerate(
+            [("cell_rise", "fastest"), ("cell_rise", "slowest"), ("cell_fall", "fastest"), ("cell_fall", "slowest")])
+    ]
+
+
+def method_lines(panel):
+    return [line for line in panel.get_lines() if not line.get_label().startswith("_")]
+
+
+def identity_line(panel):
+    (line,) = [line for line in panel.get_lines() if line.get_label() == "_identity"]
+    return line
+
+
+def test_qq_plots_write_png_of_fixed_size(tmp_path):
+    target = tmp_path / "report" / "qq.png"
+    assert figures.qq_plots(target, "dfrtp_1 CLK to Q, tt", qq_panels()) == target
+    image = assert_png(target, figures.QQ_SIZE_IN)
+    assert plt.get_fignums() == []
+    print(f"four Q-Q panels written, {image.shape[1]} x {image.shape[0]} pixels, figure closed")
+
+
+def test_qq_plots_panels_labels_and_legend():
+    for count in (1, 2, 3, 4):
+        panels = qq_panels()[:count]
+        figure = figures._qq_figure("title", panels)
+        try:
+            assert [panel.get_title() for panel in figure.axes] == [subtitle for subtitle, _, _ in panels]
+            for panel in figure.axes:
+                assert panel.get_xlabel() == "kit_mc delay (ps)"
+                assert panel.get_ylabel() == "method delay (ps)"
+                assert legend_texts(panel) == ["gauss_vt", "gld"]
+                lines = method_lines(panel)
+                assert [line.get_marker() for line in lines] == list(figures.MARKERS[:2])
+                assert [line.get_linestyle() for line in lines] == ["None", "None"]
+        finally:
+            plt.close(figure)
+        print(f"{count} panels: titled in the order given, methods listed in the order given")
+
+
+def test_qq_plots_keep_method_order_both_ways():
+    reference = delays(1, 40)
+    samples = {"gauss_vt": delays(2, 40), "gld": 2.0 * reference}
+    for order in (["gauss_vt", "gld"], ["gld", "gauss_vt"]):
+        figure = figures._qq_figure("title", [("point", reference, {method: samples[method] for method in order})])
+        try:
+            panel = figure.axes[0]
+            assert legend_texts(panel) == order
+            first = method_lines(panel)[0]
+            assert np.allclose(first.get_ydata(), np.sort(samples[order[0]]) * 1e3, rtol=1e-12)
+        finally:
+            plt.close(figure)
+        print(f"{' then '.join(order)}: drawn and listed in that order")
+
+
+def test_qq_plots_identity_and_slope_two():
+    reference = delays(3, 25)
+    figure = figures._qq_figure("title", [("point", reference, {"same": reference.copy(), "doubled": 2.0 * reference})])
+    try:
+        panel = figure.axes[0]
+        same, doubled = method_lines(panel)
+
+        # quantiles are drawn in ps, one per sample
+        assert np.allclose(same.get_xdata(), np.sort(reference) * 1e3, rtol=1e-12)
+        assert np.array_equal(same.get_ydata(), same.get_xdata())
+        assert np.allclose(doubled.get_ydata(), 2.0 * np.asarray(doubled.get_xdata()), rtol=1e-12)
+        slope = np.polyfit(doubled.get_xdata(), doubled.get_ydata(), 1)[0]
+
+        # the identity line spans both axes' data
+        line = identity_line(panel)
+        assert list(line.get_xdata()) == list(line.get_ydata())
+        assert line.get_xdata()[0] == pytest.approx(reference.min() * 1e3, rel=1e-12)
+        assert line.get_xdata()[-1] == pytest.approx(2.0 * reference.max() * 1e3, rel=1e-12)
+    finally:
+        plt.close(figure)
+    print(f"equal sample on the identity line, doubled sample on slope {slope:.6f}")
+
+
+def test_qq_plots_compare_unequal_lengths_at_common_positions():
+    short = np.array([0.003, 0.001, 0.002])
+    long = np.array([0.050, 0.0, 0.010, 0.040, 0.020, 0.030])
+    for reference, method, x, y in (
+        (short, long, [1.0, 2.0, 3.0], [5.0, 25.0, 45.0]),
+        (long, short, [5.0, 25.0, 45.0], [1.0, 2.0, 3.0]),
+    ):
+        figure = figures._qq_figure("title", [("point", reference, {"method": method})])
+        try:
+            (line,) = method_lines(figure.axes[0])
+            assert np.allclose(line.get_xdata(), x, rtol=1e-12)
+            assert np.allclose(line.get_ydata(), y, rtol=1e-12)
+        finally:
+            plt.close(figure)
+        print(f"{reference.size} kit_mc against {method.size} method samples: x {x}, y {y} ps")
+
+
+def refused_qq_panels():
+    panels = qq_panels()
+    subtitle, reference, samples = panels[0]
+    return [
+        ("empty", [], "Q-Q panels is empty"),
+        ("not a list", "cell_rise", "Q-Q panels is not a list"),
+        ("five panels", panels + panels[:1], "5 Q-Q panels, more than the 4"),
+        ("not a triple", [(subtitle, reference)], "Q-Q panel 0 is not a .subtitle, reference, samples. triple"),
+        ("blank subtitle", [("", reference, samples)], "Q-Q panel 0 subtitle '' is not"),
+        ("duplicate subtitle", [panels[0], (subtitle, *panels[1][1:])],
+         f"Q-Q panel subtitle {subtitle} is given twice"),
+        ("NaN reference", [(subtitle, np.append(reference, math.nan), samples)],
+         "kit_mc delays holds a NaN"),
+        ("infinite method", [(subtitle, reference, dict(samples, gld=np.append(samples["gld"], math.inf)))],
+         "gld delays holds a NaN or infinite"),
+        ("two reference samples", [(subtitle, reference[:2], samples)], "kit_mc delays has 2 values, fewer than 3"),
+        ("two method samples", [(subtitle, reference, dict(samples, gld=samples["gld"][:2]))],
+         "gld delays has 2 values, fewer than 3"),
+        ("empty reference", [(subtitle, [], samples)], "kit_mc delays is empty"),
+        ("empty samples", [(subtitle, reference, {})], "samples is empty"),
+        ("samples not a mapping", [(subtitle, reference, [reference])], "samples is not a mapping"),
+        ("eleven methods", [(subtitle, reference, {f"method_{k}": reference for k in range(11)})], "11 sources"),
+        ("blank method", [(subtitle, reference, {"": reference})], "method '' is not"),
+    ]
+
+
+@pytest.mark.parametrize("case, panels, message", refused_qq_panels(), ids=[case[0] for case in refused_qq_panels()])
+def test_qq_plots_refuse_bad_panels(tmp_path, case, panels, message):
+    target = tmp_path / "qq.png"
+    with pytest.raises(StudyError, match=message):
+        figures.qq_plots(target, "title", panels)
+    assert not target.exists()
+    assert plt.get_fignums() == []
+    print(f"{case}: refused")
+
+
+# bootstrap intervals
+
+def interval_rows():
+    return [("gauss_vt", 1.25, 0.5, 2.0), ("corr_gauss", -0.75, -1.5, 0.25), ("gld", 0.0, 0.0, 0.0)]
+
+
+def bars(panel):
+    """Values, lows and highs of the one error bar series, top row first."""
+    data_line, _, (bar_lines,) = panel.containers[0].lines
+    order = np.argsort(-np.asarray(data_line.get_ydata()))
+    segments = np.array(bar_lines.get_segments())
+    return (np.asarray(data_line.get_xdata())[order], segments[order, 0, 0], segments[order, 1, 0],
+            np.asarray(data_line.get_ydata())[order])
+
+
+def top_to_bottom(panel):
+    ticks = sorted(zip(panel.get_yticks(), panel.get_yticklabels()), key=lambda tick: -tick[0])
+    return [label.get_text() for _, label in ticks]
+
+
+def test_interval_plot_writes_png_of_fixed_size(tmp_path):
+    target = tmp_path / "report" / "intervals.png"
+    assert figures.interval_plot(str(target), "median sigma error, tt", interval_rows(), zero_line=True) == target
+    image = assert_png(target, figures.INTERVAL_SIZE_IN)
+    assert plt.get_fignums() == []
+    print(f"interval plot written, {image.shape[1]} x {image.shape[0]} pixels, figure closed")
+
+
+def test_interval_plot_rows_labels_and_zero_line():
+    figure = figures._interval_figure("title", interval_rows(), figures.INTERVAL_X_LABEL, False)
+    try:
+        panel = figure.axes[0]
+        assert top_to_bottom(panel) == ["gauss_vt", "corr_gauss", "gld"]
+        assert panel.get_xlabel() == "value and 95% interval (ps)"
+        assert zero_lines(panel) == []
+        values, lows, highs, positions = bars(panel)
+        assert list(values) == [1.25, -0.75, 0.0]
+        assert list(lows) == [0.5, -1.5, 0.0]
+        assert list(highs) == [2.0, 0.25, 0.0]
+        assert list(positions) == sorted(panel.get_yticks(), reverse=True)
+    finally:
+        plt.close(figure)
+    print("three rows top to bottom as given, bars from low to high, no zero line by default")
+
+    figure = figures._interval_figure("title", interval_rows(), "sigma (ps)", True)
+    try:
+        assert figure.axes[0].get_xlabel() == "sigma (ps)"
+        assert len(zero_lines(figure.axes[0])) == 1
+    finally:
+        plt.close(figure)
+    print("zero_line=True draws one line at 0, x label as given")
+
+
+def test_interval_plot_keeps_row_order_both_ways():
+    rows = {label: row for label, *row in interval_rows()[:2]}
+    for order in (["gauss_vt", "corr_gauss"], ["corr_gauss", "gauss_vt"]):
+        figure = figures._interval_figure("title", [(label, *rows[label]) for label in order],
+                                          figures.INTERVAL_X_LABEL, False)
+        try:
+            panel = figure.axes[0]
+            assert top_to_bottom(panel) == order
+            values, lows, highs, _ = bars(panel)
+            assert [list(row) for row in zip(values, lows, highs)] == [rows[label] for label in order]
+        finally:
+            plt.close(figure)
+        print(f"{' then '.join(order)}: drawn top to bottom in that order")
+
+
+def refused_interval_rows():
+    rows = interval_rows()
+    return [
+        ("low above value", [("gld", 1.0, 1.5, 2.0)], r"gld value 1.0 is outside its interval \[1.5, 2.0\]"),
+        ("value above high", [("gld", 2.5, 1.5, 2.0)], r"gld value 2.5 is outside its interval \[1.5, 2.0\]"),
+        ("NaN value", [("gld", math.nan, 1.5, 2.0)], "gld value = nan is not a finite number"),
+        ("infinite high", [("gld", 1.0, 0.5, math.inf)], "gld high = inf is not a finite number"),
+        ("text low", [("gld", 1.0, "0.5", 2.0)], "gld low = '0.5' is not a finite number"),
+        ("bool value", [("gld", True, 0.5, 2.0)], "gld value = True is not a finite number"),
+        ("empty", [], "interval rows is empty"),
+        ("not a list", {"gld": (1.0, 0.5, 2.0)}, "interval rows is not a list"),
+        ("duplicate label", rows + [rows[0]], "interval label gauss_vt is given twice"),
+        ("three fields", [("gld", 1.0, 2.0)], "interval row 0 is not a .label, value, low, high. quadruple"),
+        ("blank label", [("", 1.0, 0.5, 2.0)], "interval row 0 label '' is not"),
+    ]
+
+
+@pytest.mark.parametrize("case, rows, message", refused_interval_rows(),
+                         ids=[case[0] for case in refused_interval_rows()])
+def test_interval_plot_refuses_bad_rows(tmp_path, case, rows, message):
+    target = tmp_path / "intervals.png"
+    with pytest.raises(StudyError, match=message):
+        figures.interval_plot(target, "title", rows)
+    assert not target.exists()
+    assert plt.get_fignums() == []
+    print(f"{case}: refused")
+
+
+def test_interval_plot_refuses_bad_keywords(tmp_path):
+    with pytest.raises(StudyError, match="zero_line = 1 is not True or False"):
+        figures.interval_plot(tmp_path / "intervals.png", "title", interval_rows(), zero_line=1)
+    with pytest.raises(StudyError, match="x label '' is not"):
+        figures.interval_plot(tmp_path / "intervals.png", "title", interval_rows(), x_label="")
+    assert plt.get_fignums() == []
+    print("zero_line of 1 and blank x label refused")

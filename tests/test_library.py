@@ -138,3 +138,78 @@ def test_nominal_fit_value_shifts_no_sigma(profile):
     for name in before:
         np.testing.assert_allclose(after[name], before[name], rtol=1e-9, atol=1e-12)
     print("shifted nominal at a fit point leaves sigma in place")
+
+
+# sensitivity tables from half differences
+
+TRANSISTORS = 3
+
+
+def sensitivity_results(profile):
+    """Half differences bilinear in slew and load, unequal for every transistor, parameter and corner."""
+    results = make_results(profile)
+    points = results.points[KEY]
+    x = np.array([point.x for point in points])
+    y = np.array([point.y for point in points])
+    half = np.empty((TRANSISTORS, 2, len(points)))
+    for t in range(TRANSISTORS):
+        for p in range(2):
+            a, b, c, d = 0.001 * (1 + t + 2 * p), 0.004 * (t + 1), 0.03 * (2 - p), 0.05 * (t - p)
+            half[t, p] = a + b * x + c * y + d * x * y
+    correlations = np.array([0.3, -0.6, 0.0])
+    results.sensitivity = {KEY: {"cell_rise": {"half": half, "correlations": correlations,
+                                               "nominal": results.samples[METHOD][KEY]["cell_rise"][0]}}}
+    results.samples["sensitivity"] = {KEY: {"cell_rise": results.samples[METHOD][KEY]["cell_rise"]}}
+    return results, correlations
+
+
+def exact_sigma(correlations, t_terms):
+    return np.sqrt(sum(h_d**2 + h_u**2 + 2 * rho * h_d * h_u for (h_d, h_u), rho in zip(t_terms, correlations)))
+
+
+def exact_half(t, p, x, y):
+    a, b, c, d = 0.001 * (1 + t + 2 * p), 0.004 * (t + 1), 0.03 * (2 - p), 0.05 * (t - p)
+    return a + b * x + c * y + d * x * y
+
+
+def test_sensitivity_table_is_exact_off_the_grid_and_in_the_last_interval(profile):
+    results, correlations = sensitivity_results(profile)
+
+    # a grid off the fit points in both axes, its last points in the last fit interval
+    fit_1, fit_2, _ = results.plan.fit[KEY]
+    grid_1 = (fit_1[0], (fit_1[0] + fit_1[1]) / 3, (fit_1[-2] + 2 * fit_1[-1]) / 3, fit_1[-1])
+    grid_2 = (fit_2[0], (2 * fit_2[0] + fit_2[1]) / 3, (fit_2[-2] + fit_2[-1]) / 2, fit_2[-1])
+    table = library.sensitivity_tables(results, KEY, "cell_rise", grid_1, grid_2)
+    for i, x in enumerate(grid_1):
+        for j, y in enumerate(grid_2):
+            terms = [(exact_half(t, 0, x, y), exact_half(t, 1, x, y)) for t in range(TRANSISTORS)]
+            assert table[i, j] == pytest.approx(exact_sigma(correlations, terms), rel=1e-12)
+    corners = [table[0, 0], table[0, -1], table[-1, 0], table[-1, -1]]
+    assert len({round(value, 12) for value in corners}) == 4
+    print(f"sensitivity sigma exact at {table.size} points, corners "
+          + ", ".join(f"{value * 1000:.2f}" for value in corners) + " ps")
+
+
+def test_sensitivity_pairs_are_equal_early_and_late_and_held_out_is_direct(profile):
+    results, correlations = sensitivity_results(profile)
+    found = library.sigma_pairs(results, "sensitivity", KEY, GRID)
+    pair = found["ocv_sigma_cell_rise"]
+    assert pair["early"].values == pair["late"].values
+    direct = library.direct_sigma(results, "sensitivity", KEY, "cell_rise")
+    for name, entry in direct.items():
+        terms = [(exact_half(t, 0, entry["x"], entry["y"]), exact_half(t, 1, entry["x"], entry["y"]))
+                 for t in range(TRANSISTORS)]
+        assert entry["early"] == entry["late"] == pytest.approx(exact_sigma(correlations, terms), rel=1e-12)
+        i, j = GRID.index_1.index(entry["x"]), GRID.index_2.index(entry["y"])
+        assert pair["late"].values[i][j] == pytest.approx(entry["late"], rel=1e-9)
+    print(f"sensitivity early equals late; {len(direct)} held-out points match the direct sum")
+
+
+def test_sensitivity_held_out_half_differences_do_not_reach_the_table(profile):
+    results, _ = sensitivity_results(profile)
+    before = library.sigma_pairs(results, "sensitivity", KEY, GRID)["ocv_sigma_cell_rise"]["late"].values
+    _, held = library.fit_split(results, KEY)
+    results.sensitivity[KEY]["cell_rise"]["half"][:, :, held] *= 3.0
+    after = library.sigma_pairs(results, "sensitivity", KEY, GRID)["ocv_sigma_cell_rise"]["late"].values
+    assert after == before
+    print("tripled half differences at the held-out points leave the sensitivity table unchanged")

@@ -4,11 +4,13 @@ from dataclasses import dataclass
 
 import numpy as np
 import pytest
+from scipy.stats import norm
 
-from anvil_spread import characterise, devices, models, netlist
+from anvil_spread import characterise, devices, methods, models, netlist
 from anvil_spread.arcs import Point, shift, threshold
 from anvil_spread.checks import playback
 from anvil_spread.errors import RunError, StudyError
+from anvil_spread.methods import gld
 from pathlib import Path
 
 FIXTURE = Path(__file__).parent / "fixtures" / "sky130_fd_sc_hd__dfrtp_1.spice"
@@ -30,21 +32,23 @@ class Results:
     kit: np.ndarray
     jacobians: dict
     reextracted: dict
+    normals: np.ndarray = None
 
 
-def synthetic(slope=-0.9, seed=11):
+def synthetic(slope=-0.9, seed=11, samples=SAMPLES):
     """One pfet_01v8_hvt whose VT_lin moves by slope volts a volt of delvto, sampled by the kit."""
     entry = devices.Device("d1", "pfet_01v8_hvt", 0.42, 0.15, True, 2.8e-7)
     generator = np.random.Generator(np.random.PCG64(seed))
-    delvto = generator.normal(0.0, 0.02, SAMPLES)
-    mulu0 = 0.3 * delvto + generator.normal(0.0, 0.002, SAMPLES)
+    normals = generator.standard_normal(samples)
+    delvto = 0.02 * normals
+    mulu0 = 0.3 * delvto + generator.normal(0.0, 0.002, samples)
     jacobian = np.zeros((5, 2))
     jacobian[0] = (slope, -0.05)
     jacobian[2] = (-2e-4, 1.5e-4)
     nominal = np.array([0.87, 0.78, 1.3e-4, -11.4, 50.0])
     kit = nominal + np.column_stack([delvto, mulu0]) @ jacobian.T
     return Results(Plan([entry]), nominal[None, :], kit[:, None, :], {0: jacobian},
-                   {0: np.column_stack([delvto, mulu0])})
+                   {0: np.column_stack([delvto, mulu0])}, normals[:, None])
 
 
 def test_gauss_vt_gives_vt_lin_the_kit_spread():
@@ -65,16 +69,85 @@ def test_corr_gauss_takes_the_reextracted_pairs():
     print("corr_gauss mean and covariance are those of the re-extracted pairs")
 
 
-def test_unbuilt_method_has_no_fit():
-    with pytest.raises(StudyError, match="gld has no model fit"):
-        models.fit("gld", synthetic())
-    print("gld has no fit yet")
+def test_kit_mc_has_no_fit():
+    with pytest.raises(StudyError, match="kit_mc has no model fit"):
+        models.fit("kit_mc", synthetic())
+    print("kit_mc is the reference and has no fit")
+
+
+def test_gld_and_sensitivity_take_the_reextracted_pairs():
+    results = synthetic()
+    pairs = results.reextracted[0]
+    entry = models.fit("gld", results)["pfet_01v8_hvt"]["0.42x0.15"]
+    for column, parameter in enumerate(("delvto", "mulu0")):
+        mean, sigma = gld.mean_sigma(entry[parameter])
+        assert mean == pytest.approx(pairs[:, column].mean(), abs=1e-9 * sigma + 1e-15)
+        assert sigma == pytest.approx(np.std(pairs[:, column], ddof=1), rel=1e-3)
+    entry = models.fit("sensitivity", results)["pfet_01v8_hvt"]["0.42x0.15"]
+    covariance = np.cov(pairs.T, ddof=1)
+    assert entry["sigma_delvto"] == pytest.approx(np.sqrt(covariance[0, 0]), rel=1e-12)
+    assert entry["sigma_mulu0"] == pytest.approx(np.sqrt(covariance[1, 1]), rel=1e-12)
+    assert entry["correlation"] == pytest.approx(covariance[0, 1] / np.sqrt(covariance[0, 0] * covariance[1, 1]))
+    print("gld moments and sensitivity sigmas are those of the re-extracted pairs")
+
+
+def lambda_played(results, entry, flip=False):
+    """Applied shifts and VT_lin of devices drawn by the generalized lambda model, lambda3 flipped if asked, each
+    sample paired with the kit sample through its delvto normal as the playback decks are."""
+    z_vt = results.normals[:, 0]
+    z_mu = np.random.Generator(np.random.PCG64(5)).standard_normal(z_vt.size)
+
+    def quantile(u, lambdas):
+        lambda1, lambda2, lambda3, lambda4 = lambdas
+        return gld.quantile(u, [lambda1, lambda2, -lambda3 if flip else lambda3, lambda4])
+
+    copula = entry["copula"]
+    delvto = quantile(norm.cdf(z_vt), entry["delvto"])
+    mulu0 = quantile(norm.cdf(copula * z_vt + np.sqrt(1 - copula**2) * z_mu), entry["mulu0"])
+    pairs = np.column_stack([delvto, mulu0])
+    figures_of = results.nominal[0] + pairs @ results.jacobians[0].T
+    return figures_of[:, None, :], pairs[:, None, :]
+
+
+def test_gld_playback_passes_its_own_draw_and_catches_a_flipped_lambda3():
+    # Fit 4,000 kit samples, because at 400 the fitted lambda3 of a normal sample spreads from 0.07 to 0.22
+    # and a flip of the smaller ones moves the spread by less than the bound.
+    results = synthetic(samples=4000)
+    model = models.fit("gld", results)
+    entry = model["pfet_01v8_hvt"]["0.42x0.15"]
+    chosen = models.PlaybackPlan("gld", model, [0], None, [])
+    figures_of, applied = lambda_played(results, entry)
+    verdict = playback.verdict(models.items(chosen, results, figures_of, applied, LIMITS))
+    print(f"gld faithful: {verdict['summary']}")
+    assert verdict["status"] == "pass"
+    assert {item["name"].split("/", 3)[-1] for item in verdict["items"]} == {
+        f"{parameter}/{statistic}" for parameter in ("delvto", "mulu0", "vt_lin")
+        for statistic in playback.STATISTICS} | {"delvto-mulu0/spearman", "pairing/spearman"}
+
+    figures_of, applied = lambda_played(results, entry, flip=True)
+    items = models.items(chosen, results, figures_of, applied, LIMITS)
+    failed = {item["name"].split("/", 3)[-1] for item in items if item["status"] == "fail"}
+    print(f"gld with lambda3 flipped fails {sorted(failed)}")
+    assert {"delvto/q025", "mulu0/q025"} <= failed
+
+
+def test_gld_vt_lin_target_follows_the_jacobian():
+    results = synthetic()
+    entry = models.fit("gld", results)["pfet_01v8_hvt"]["0.42x0.15"]
+    gradient = results.jacobians[0][0]
+    target = playback.SampleTarget(models.lambda_vt_lin(entry, gradient))
+    delvto_mean, delvto_sigma = gld.mean_sigma(entry["delvto"])
+    mulu0_mean, _ = gld.mean_sigma(entry["mulu0"])
+    assert target.mean == pytest.approx(gradient @ [delvto_mean, mulu0_mean], abs=0.01 * abs(gradient[0]) * delvto_sigma)
+    spread = np.std(results.reextracted[0] @ gradient, ddof=1)
+    assert target.sigma == pytest.approx(spread, rel=0.05)
+    print(f"VT_lin target sigma {target.sigma * 1000:.3f} mV against {spread * 1000:.3f} mV of the pairs")
 
 
 def played(results, model_entry, method, scale=1.0):
     """Applied shifts and VT_lin of devices drawn exactly as the model says, the delvto spread scaled."""
-    generator = np.random.Generator(np.random.PCG64(5))
-    z_vt, z_mu = generator.standard_normal(SAMPLES), generator.standard_normal(SAMPLES)
+    z_vt = results.normals[:, 0]
+    z_mu = np.random.Generator(np.random.PCG64(5)).standard_normal(z_vt.size)
     if method == "gauss_vt":
         pairs = np.column_stack([scale * model_entry["sigma_delvto"] * z_vt, np.zeros(SAMPLES)])
     else:
@@ -202,3 +275,44 @@ def test_kit_normals_refuse_a_nominal_off_the_kit_expression():
     with pytest.raises(StudyError, match="4 kit samples, the methods need 5"):
         characterise.kit_normals(plan, thresholds, sigmas, 5)
     print("normals of the cell's transistors from their definition; a nominal 2 uV off, or too few samples, raises")
+
+
+@pytest.mark.parametrize("method", ["corr_gauss", "gld"])
+def test_playback_of_a_held_mulu0_checks_the_held_value(method):
+    # the kit varies this pfet_01v8_hvt in delvto alone, so its re-extracted mulu0 is 0 in every sample
+    results = synthetic(samples=2000)
+    results.reextracted[0][:, 1] = 0.0
+    model = models.fit(method, results)
+    chosen = models.PlaybackPlan(method, model, [0], None, [])
+    entry = model["pfet_01v8_hvt"]["0.42x0.15"]
+    z_vt = results.normals[:, 0]
+    pairs = np.array([methods.shifts(method, model, [("pfet_01v8_hvt", 0.42, 0.15)], [z], [0.3])[0] for z in z_vt])
+    figures_of = (results.nominal[0] + pairs @ results.jacobians[0].T)[:, None, :]
+    items = models.items(chosen, results, figures_of, pairs[:, None, :], LIMITS)
+    names = {item["name"].split("/", 3)[-1] for item in items}
+    assert {"mulu0/held", "delvto/std", "delvto/q025", "pairing/spearman"} <= names
+    assert not any(name.startswith("delvto-mulu0") or name.startswith("mulu0/q") for name in names)
+    assert all(item["status"] == "pass" for item in items), [item for item in items if item["status"] != "pass"]
+
+    # one device holding a mobility shift fails the held item
+    pairs[5, 1] = 2e-9
+    items = models.items(chosen, results, figures_of, pairs[:, None, :], LIMITS)
+    failed = [item["name"] for item in items if item["status"] == "fail"]
+    assert failed == [f"{method}/pfet_01v8_hvt/0.42x0.15/mulu0/held"]
+    print(f"{method}: a held mulu0 is checked by its value; 2e-9 on one device fails {failed[0]}")
+
+
+@pytest.mark.parametrize("method", ["gauss_vt", "corr_gauss", "gld"])
+def test_playback_refuses_a_draw_off_its_kit_pairing(method):
+    results = synthetic()
+    model = models.fit(method, results)
+    chosen = models.PlaybackPlan(method, model, [0], None, [])
+    entry = model["pfet_01v8_hvt"]["0.42x0.15"]
+    figures_of, applied = played(results, entry, method) if method != "gld" else lambda_played(results, entry)
+
+    # draw every device from the negated threshold normal, which keeps every distribution statistic
+    results.normals = -results.normals
+    items = models.items(chosen, results, figures_of, applied, LIMITS)
+    failed = [item["name"].split("/", 3)[-1] for item in items if item["status"] == "fail"]
+    print(f"{method} off its pairing fails {failed}")
+    assert failed == ["pairing/spearman"]

@@ -310,3 +310,26 @@ def test_played_back_gaussian_passes_end_to_end():
     print(found["summary"])
     assert found["status"] == "pass"
     assert found["summary"].startswith("9 of 9 statistics within bounds")
+
+
+# a parameter the model holds
+
+@pytest.mark.parametrize("offset, status", [(0.0, "pass"), (1e-9, "pass"), (1.01e-9, "fail"), (-1.01e-9, "fail")])
+def test_held_parameter_just_inside_and_past_the_tolerance(offset, status):
+    sample = np.zeros(200)
+    sample[17] = offset
+    item = playback.compare_held(sample, 0.0, 1e-9, "corr_gauss/nfet_01v8/0.42x0.15/mulu0")
+    assert item["status"] == status and item["name"].endswith("mulu0/held")
+    assert item["value"] == offset and item["error"] == abs(offset)
+    print(f"held mulu0 off by {offset:g}: {status}")
+
+
+@pytest.mark.parametrize("sample, value, message", [
+    ([0.0, float("nan"), 0.0], 0.0, "NaN or infinite"),
+    ([0.0, 0.0], 0.0, "fewer than 3"),
+    ([0.0, 0.0, 0.0], float("inf"), "held value is not finite"),
+])
+def test_held_parameter_refuses_garbled_input(sample, value, message):
+    with pytest.raises(StudyError, match=message):
+        playback.compare_held(sample, value, 1e-9, "gld/pfet_01v8_hvt/1x0.15/mulu0")
+    print(f"refused: {message}")

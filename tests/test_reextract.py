@@ -253,3 +253,43 @@ def test_solve_refuses_bad_input(change, message):
     with pytest.raises(StudyError, match=message):
         reextract.solve(**arguments)
     print("refused:", message.replace("\\", ""))
+
+
+# parameters the kit varies
+
+def test_varied_parameters_follow_the_kit_mismatch():
+    assert reextract.varied("nfet_01v8") == ("delvto",)
+    assert reextract.varied("pfet_01v8_hvt") == ("delvto",)
+    assert reextract.varied("special_nfet_01v8") == ("delvto", "mulu0")
+    with pytest.raises(StudyError, match="'nokit_fet' is not one the kit varies"):
+        reextract.varied("nokit_fet")
+    print("nfet_01v8 and pfet_01v8_hvt re-extract delvto alone, special_nfet_01v8 both")
+
+
+def test_delvto_alone_holds_mulu0_at_zero_where_the_figures_bend():
+    # the kit moves delvto alone, and the figures bend over the drawn range
+    generator = np.random.Generator(np.random.PCG64(31))
+    delvto = generator.standard_normal(400) * 0.05
+    figures = np.array([quadratic(np.array([shift, 0.0])) for shift in delvto])
+    spread = reextract.spreads(figures)
+    both = reextract.solve(figures, NOMINAL, JACOBIAN, spread)
+    alone = reextract.solve(figures, NOMINAL, JACOBIAN, spread, ("delvto",))
+    assert np.all(alone[:, 1] == 0.0)
+    assert np.std(both[:, 1]) > 1e-3
+    print(f"mulu0 spread {np.std(both[:, 1]):.4f} from both parameters, 0 from delvto alone; delvto error "
+          f"{np.std(both[:, 0] - delvto) * 1000:.2f} against {np.std(alone[:, 0] - delvto) * 1000:.2f} mV")
+
+
+def test_delvto_alone_recovers_linear_shifts_exactly():
+    delvto = np.linspace(-0.04, 0.05, 7)
+    figures = NOMINAL + np.outer(delvto, JACOBIAN[:, 0])
+    found = reextract.solve(figures, NOMINAL, JACOBIAN, SPREAD, ("delvto",))
+    assert np.allclose(found[:, 0], delvto, atol=1e-12) and np.all(found[:, 1] == 0.0)
+    print("delvto alone recovers linear shifts to 1e-12")
+
+
+@pytest.mark.parametrize("parameters", [(), ("vth0",), ("delvto", "delvto"), ("mulu0", "nokit")])
+def test_solve_refuses_garbled_parameters(parameters):
+    with pytest.raises(StudyError, match="are not distinct names of delvto, mulu0"):
+        reextract.solve(NOMINAL[None, :], NOMINAL, JACOBIAN, SPREAD, parameters)
+    print(f"parameters {parameters} refused")

@@ -72,6 +72,23 @@ class GaussianTarget:
         return float(self.mean + self.sigma * norm.ppf(p))
 
 
+class SampleTarget:
+    """A target given by a large sample of the model: its mean, plain sigma and quantiles."""
+
+    def __init__(self, values):
+        self.values = stats.finite_array(values, "target sample")
+        if self.values.size < 1000:
+            raise StudyError(f"a sampled target needs at least 1000 values, not {self.values.size}")
+        self.mean = float(np.mean(self.values))
+        self.sigma = float(np.std(self.values, ddof=1))
+        if not self.sigma > 0.0:
+            raise StudyError("a sampled target has no spread")
+
+    def quantile(self, p):
+        """Quantile of the target sample at probability p."""
+        return float(np.quantile(self.values, stats._probability(p)))
+
+
 def gaussian_spearman(rho):
     """Spearman's rho of a bivariate normal whose Pearson correlation is rho."""
     rho = _correlation(rho, "Pearson rho")
@@ -123,6 +140,15 @@ def compare(sample, target, limits, name):
         items.append(_item(f"{name}/{statistic}", value, expected, (value - expected) / sigma,
                            limits.quantile_sigma))
     return items
+
+
+def compare_held(sample, value, tolerance, name):
+    """One item: every played-back value of a parameter the model holds equals the held value within tolerance."""
+    sample = stats._sample(sample, name)
+    value = _finite(value, f"{name}: held value")
+    tolerance = _finite(tolerance, f"{name}: tolerance")
+    error = float(np.max(np.abs(sample - value)))
+    return _item(f"{name}/held", float(sample[np.argmax(np.abs(sample - value))]), value, error, tolerance)
 
 
 def compare_spearman(x, y, target_rho_s, limits, name):
