@@ -362,7 +362,8 @@ def add_method_samples(study, kit, cell_plan, measurements):
     for method in study.generated:
         model = methods.read_model(study.area("models") / corner.name / f"{method}.json", method)
         if method == "sensitivity":
-            add_perturbations(study, kit, cell_plan, model, transistors, normals[:count], chosen_arcs, points_by_arc)
+            add_perturbations(study, kit, cell_plan, model, transistors, normals, chosen_arcs, points_by_arc,
+                              netlist_text)
             continue
         entries = []
         drawn = []
@@ -379,7 +380,7 @@ def add_method_samples(study, kit, cell_plan, measurements):
     return cell_plan
 
 
-def add_perturbations(study, kit, cell_plan, model, transistors, normals, chosen_arcs, points_by_arc):
+def add_perturbations(study, kit, cell_plan, model, transistors, normals, chosen_arcs, points_by_arc, netlist_text):
     """Sensitivity decks: the nominal, then each transistor's delvto and mulu0 moved by plus and minus one sigma,
     every deck at all the method's points; and the normals that pair its linear model with the kit samples."""
     from . import methods
@@ -393,8 +394,8 @@ def add_perturbations(study, kit, cell_plan, model, transistors, normals, chosen
     for label, shifts in moves:
         blocks = [arcs.kind("shift").block(cell_plan.netlist, "sensitivity", shifts)]
         blocks += [arcs.kind(arc.kind).block(arc, points_by_arc[arc.key], context) for arc in chosen_arcs]
-        deck = make_deck(kit, corner, cell, cell_plan.netlist.text(), f"{cell.short}/{corner.name}/sensitivity/{label}",
-                         1, 0, blocks)
+        deck = make_deck(kit, corner, cell, netlist_text, f"{cell.short}/{corner.name}/sensitivity/{label}", 1, 0,
+                         blocks)
         decks.append((deck, {arc.key: points_by_arc[arc.key] for arc in chosen_arcs}))
     cell_plan.samples["sensitivity"] = decks
     cell_plan.shifts["sensitivity"] = np.array([shifts for _, shifts in moves])

@@ -149,9 +149,9 @@ def _device_lines(study, folder, results):
 def round_trip_lines(results, played, plans):
     """Spreads of the kit's re-extracted pairs beside those of each method's applied and re-extracted shifts."""
     lines = ["## Re-extraction round trip", "",
-             "Each method's played-back devices are re-extracted through the same Jacobian as the kit's samples. "
-             "A method that draws no mulu0 (Gaussian VT) shows the spread the linear re-extraction gives a "
-             "parameter that was never varied. Standard deviations, delvto in mV and mulu0 in percent.", ""]
+             "Each method's played-back devices are re-extracted through the same Jacobian as the kit's samples, "
+             "in the parameters the kit varies on each device type (delvto alone on nfet_01v8 and pfet_01v8_hvt, "
+             "both on special_nfet_01v8). Standard deviations, delvto in mV and mulu0 in percent.", ""]
     rows = []
     for method, (chosen, applied) in plans.items():
         for position, entry in enumerate(models.round_trip(chosen, results, played[method])):

@@ -219,8 +219,8 @@ def _lambda_items(entry, applied, fitted, vt_lin_shift, gradient, limits, name):
 
 
 def round_trip(playback_plan, results, figures):
-    """Re-extracted (delvto, mulu0) spreads of the played-back devices beside the model's own, a reported
-    figure: the re-extraction's own error shows as the spread it gives a parameter the method left alone."""
+    """Re-extracted (delvto, mulu0) spreads of the played-back devices beside the kit's own, a reported figure of
+    the re-extraction's error on devices whose shifts are known."""
     from . import reextract
 
     rows = []

@@ -93,7 +93,7 @@ The plan's second review and the review of the changed plan found the cases belo
      - A method with a 30% sigma error was not listed as a miss, because an interval too wide to decide counted as met.
      - high
      - Three verdicts (met, missed, undecided), with missed and undecided points listed.
-     - Not built yet. The method accuracy part carries it, under ``study:method:sensitivity``.
+     - ``tests/test_accuracy.py`` (an interval just inside, just outside and straddling the bound, with the method above and below the kit, and an interval that touches the bound exactly), ``tests/test_method_accuracy.py`` (a method with twice the kit's spread is missed, one at 1.1 times is undecided and listed with the kit samples that would decide it), and the ``method_accuracy`` check of the CI run, which prints every missed and undecided point.
    * - 15
      - Minimum pulse width set at the narrowest pulse that still toggles the output is legal in OpenSTA while Q comes much later.
      - medium
@@ -118,7 +118,7 @@ The plan's second review and the review of the changed plan found the cases belo
      - The sensitivity method, having no samples, could never be shown to meet a 10% bound, and per-point intervals over thousands of points list accurate methods by chance.
      - high
      - Sensitivity is paired through the kit's normals, and verdicts use a simultaneous bootstrap band.
-     - Not built yet. The method accuracy part carries it, under ``study:method:sensitivity``.
+     - ``tests/test_accuracy.py`` (a method scaled by exactly 1.1 about the kit's median is undecided at every point, never met or missed; an exact linear model on linear data has zero-width intervals and is met everywhere; the band's multiplier exceeds the pointwise one and grows with the number of points), ``tests/test_sensitivity.py::test_linear_model_recovered`` (the linearised delays equal the linear model at the drawn shifts to 1e-12), and the CI run, where the sensitivity method is paired with the same 100 kit samples as the others.
    * - 20
      - A fixed 2 ns reference margin lies inside the setup of slow edges.
      - medium now, high at the next release
@@ -204,3 +204,69 @@ The plan for dlxtn_1, dlclkp_4, the two timed paths, the mapping design, runs sp
      - low
      - None needed: the combinational kind waits 0.6 ns plus 30 ns/pF of load after each ramp.
      - signoff's arcs check on dlxtn_1 D to Q and dlclkp_4 CLK to GCLK at the heaviest loads (dlclkp_4 CLK to GCLK rise at 508.1 fF within 0.2 ps of ngspice).
+
+Review of the generalized lambda, sensitivity and re-extraction change
+----------------------------------------------------------------------
+
+The first CI run of the generalized lambda method failed model playback. The linear re-extraction gives nfet_01v8 and pfet_01v8_hvt, which the kit varies in delvto alone, a mulu0 that holds only the bend of the figures (skewness near -2.9 and kurtosis near 11.7 on nfet_01v8 0.42x0.15). Its moment-fitted FMKL is a spike with lambda3 of 17 to 94, and 200 draws of it miss the playback bounds by sampling alone. The plan was changed so that each device type re-extracts only the parameters the kit varies, a parameter with no spread is held, and playback checks a held parameter by its value. One reviewer read the changed plan against its requirements. Each finding was checked against the code and, where it could be, against the CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 34
+     - With sigma_mulu0 = 0 the sensitivity derivative is 0/0, and a NaN would reach every sigma of the cell.
+     - high
+     - None needed: the sigma is summed over half differences (D+ - D-)/2, which are 0 for a parameter that does not move, and no derivative is divided out.
+     - ``tests/test_sensitivity.py::test_held_mulu0_gives_a_finite_sigma_from_delvto_alone`` and the sensitivity decks of the CI run.
+   * - 35
+     - Comparing the statistics only where both parameters vary would drop the delvto checks of nfet_01v8 and pfet_01v8_hvt.
+     - high
+     - The statistics are compared for every parameter that varies, and the Spearman correlation of the pair only where both vary.
+     - ``tests/test_models.py::test_playback_of_a_held_mulu0_checks_the_held_value`` (the delvto items stand beside the held mulu0 item).
+   * - 36
+     - Quantile targets taken from the FMKL quantile function move with any fault in it. Swapping lambda3 and lambda4 there changes neither the spread nor the target quantiles.
+     - medium
+     - The gld quantile targets are the Harrell-Davis quantiles of the re-extracted kit samples the fit was made from, and the played-back devices are paired with them. The mean and sigma targets come from the moments in beta functions.
+     - ``tests/test_models.py::test_gld_playback_passes_its_own_draw_and_catches_a_flipped_lambda3`` and the ``gld_lambda3_sign`` fault in CI.
+   * - 37
+     - A catch by the spread alone rests on the fitted lambda3 of one seed: at lambda3 of 0.08 a flip moves sigma by less than the 20% bound in most seeds.
+     - medium
+     - The fault is caught by the 2.5% quantile against the kit samples as well, and its entry names the device with the largest effect.
+     - The ``gld_lambda3_sign`` fault in CI, caught on 19 playback items, worst on pfet_01v8_hvt 0.84x0.15 delvto at 5.1 target sigmas. ``tests/test_gld.py::test_flipped_lambda3_on_400_values_changes_spread`` stays as a strict expected failure for the weak spread catch at 400 values.
+   * - 38
+     - A flipped lambda3 could draw a mobility multiplier at or below 0 and stop ngspice, which is no catch.
+     - medium
+     - None needed now: the fitted lambda3 of every varied parameter lies between 0.01 and 0.25, and the fault run finishes.
+     - The ``gld_lambda3_sign`` fault run in CI, which reports its failing items.
+   * - 39
+     - The root search was not specified at its edges, and a root between 17 and 50 would bring back a spike fit.
+     - medium
+     - A sample with no root inside the search fails, naming the parameter and the geometry. A spike fit that remains is left for playback to judge.
+     - ``tests/test_gld.py::test_heavy_tailed_sample_fails``, ``test_sample_of_symmetric_heavy_tails_fails`` and ``test_kurtosis_no_fmkl_reaches_fails``, and the ``model_playback`` check.
+   * - 40
+     - A mulu0 written as 0 instead of as a shift would give devices no mobility while the read-back passed.
+     - medium
+     - None needed: every method alters mulu0 to the instance's own nominal plus the shift and reads back the shift.
+     - ``tests/test_models.py::test_shift_check_refuses_a_transistor_off_its_draw`` and the read-back check of every method deck.
+   * - 41
+     - Nothing checked that method sample k is paired with kit sample k. A draw from the negated normal would keep every distribution statistic.
+     - medium
+     - Playback ranks each device's delvto against its kit sample's threshold normal, with a target Spearman correlation of 1.
+     - ``tests/test_models.py::test_playback_refuses_a_draw_off_its_kit_pairing`` for all three drawing methods, and the ``pairing`` items of the CI run.
+   * - 42
+     - A device type with no varied parameter, or one the kit does not vary, would pass every check silently.
+     - low
+     - The re-extracted parameters are mapped from the kit's own mismatch parameter, and an unknown device type is refused.
+     - ``tests/test_reextract.py::test_varied_parameters_follow_the_kit_mismatch`` and ``test_solve_refuses_garbled_parameters``.
+   * - 43
+     - lambda = 0 lies inside the search, where the quantile function and the beta sums divide by lambda.
+     - low
+     - None needed: the quantile function takes the log limit through expm1, and the moments switch to a Taylor series below 0.1.
+     - ``tests/test_gld.py`` (moments at and near 0 against numerical quadrature).
+

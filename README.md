@@ -12,7 +12,7 @@ This release characterises three cells at tt (25 C, 1.8 V):
 
 Every cell also has pin capacitance and leakage by state, and every constraint is searched by its own criterion.
 
-A device study simulates nfet_01v8, pfet_01v8_hvt and special_nfet_01v8 alone at every geometry the cells use and at a Stolk sweep, in 200 kit samples, and fits Stolk's constant for each type. Two generated methods are fitted from it, Gaussian VT (`gauss_vt`) and the correlated Gaussian on delvto and mulu0 (`corr_gauss`). Both are paired with the kit sample by sample, played back in ngspice, and run on dfrtp_1 CLK to Q at 8 points for the report. What is not built yet is listed in `signoff/pending`.
+A device study simulates nfet_01v8, pfet_01v8_hvt and special_nfet_01v8 alone at every geometry the cells use and at a Stolk sweep, in 200 kit samples, and fits Stolk's constant for each type. Four generated methods are fitted from it: Gaussian VT (`gauss_vt`), the correlated Gaussian on delvto and mulu0 (`corr_gauss`), FMKL generalized lambda distributions (`gld`) and first-order sensitivity (`sensitivity`). Each is paired with the kit sample by sample and run on dfrtp_1 CLK to Q at 8 points, and the three that draw devices are played back in ngspice. The report sets every method's early, late and plain sigma against the kit's with a simultaneous bootstrap band and gives each point a verdict. What is not built yet is listed in `signoff/pending`.
 
 ## Commands
 
@@ -49,8 +49,9 @@ The library is written to `build/lib/tt/anvil_spread_kit_mc__tt_025C_1v80.lib` a
 | timed_path | OpenSTA's arrivals on two chains with ngspice runs of the same chains: path A (dfrtp_1 CLK to Q, dlxtn_1 D to Q while transparent, into a second dfrtp_1 D) and path B (clock port through dlclkp_4 CLK to GCLK into dfrtp_1 CLK, to its Q) | 10% |
 | mapping | Yosys maps a 4-bit counter with asynchronous reset whose clock an instantiated dlclkp_4 gates, and a 4-bit latch bank; every flop becomes dfrtp_1, every latch dlxtn_1, and the clock gate stays dlclkp_4 | every storage cell |
 | pending_gates | no accuracy gate stands in `signoff/pending` | none |
-| model_playback | each generated method's devices played back in ngspice against the method's own fitted target: the delvto and mulu0 they hold and their simulated VT_lin (mean, standard deviation, 2.5% and 97.5% quantiles, Spearman correlation of delvto and mulu0) | `[playback]` in `study.toml` |
-| held_out_sigma_METHOD (full profile only) | the same held-out check on the library of each generated method, against that method's own samples | 1 ps |
+| model_playback | the devices of each method that draws them (`gauss_vt`, `corr_gauss`, `gld`) played back in ngspice against the method's own fitted target: the delvto and mulu0 they hold and their simulated VT_lin (mean, standard deviation, 2.5% and 97.5% quantiles, Spearman correlation of delvto and mulu0), delvto ranked against the kit's threshold normal, and a held mulu0 by its value | `[playback]` in `study.toml`, 1e-9 for a held value |
+| method_accuracy | each generated method's early, late and plain sigma against `kit_mc` at every point both have, paired sample by sample, in a simultaneous 95% bootstrap band (met, missed or undecided) | reported, not a gate: 10% of the kit's sigma or 1 ps |
+| held_out_sigma_METHOD (full profile only) | the same held-out check on the library of each generated method, against that method's own samples (for `sensitivity`, its sum of half differences measured at the held-out point) | 1 ps |
 | statistical_path (full profile only) | OpenSTA's POCV sigma of path A at capture/D with a kit Monte Carlo of the chain, 200 samples | reported, not a gate |
 
 The design and its review are in `doc/`, and the results of the full-profile runs in `doc/study.md`.

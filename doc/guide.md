@@ -134,7 +134,7 @@ sigma(VT_lin) = c2 / (sqrt(2) sqrt(W L)) is fitted for each device type by least
 
 The Jacobian of the five figures against delvto and mulu0 is simulated at nominal by central differences (10 mV of delvto, 5% of mulu0), one deck a perturbation holding every device. Each kit sample's (delvto, mulu0) pair is the weighted least-squares solution for its five figures, each figure weighted by its own spread over the samples.
 
-Note that the re-extraction is linear. A device that the kit varies by delvto alone still re-extracts to a small mulu0 spread, because the figures bend over the drawn range. Gaussian VT devices, which carry no mulu0 shift at all, show the same spread when they are re-extracted (the report's round-trip table). That spread enters `corr_gauss`, which therefore draws a mulu0 spread on nfet_01v8 and pfet_01v8_hvt that the kit does not draw.
+Each device type is re-extracted in the parameters its kit mismatch moves. The kit varies nfet_01v8 and pfet_01v8_hvt in delvto alone, so their samples are solved for delvto through the Jacobian's delvto column, and their mulu0 is 0 in every sample. special_nfet_01v8, which the kit varies in vth0, toxe and voff, is solved for both delvto and mulu0. Note that the re-extraction is linear. A two-parameter solve on nfet_01v8 puts the bend of the figures over the drawn range into mulu0, a bounded and strongly skewed spread (skewness near -2.9 on the 0.42 by 0.15 um device) that the kit never draws.
 
 ## Generated methods
 
@@ -142,35 +142,67 @@ Note that the re-extraction is linear. A device that the kit varies by delvto al
 |---|---|---|
 | `gauss_vt` | delvto | sigma(VT_lin) of each geometry, divided by the magnitude of dVT_lin/d(delvto) from the Jacobian, so that VT_lin itself gets the kit's spread (a pfet_01v8_hvt moves VT_lin by about 0.9 V a volt of delvto) |
 | `corr_gauss` | delvto, mulu0 | the mean and covariance of the re-extracted pairs of each geometry |
+| `gld` | delvto, mulu0 | an FMKL generalized lambda distribution of each re-extracted parameter, fitted by its first four moments, and the Spearman correlation of the pair |
+| `sensitivity` | nothing (deterministic) | the sigma of delvto and mulu0 and their correlation from the re-extracted pairs, as for `corr_gauss` |
 
-Sample k of a method takes each transistor's threshold normal from kit sample k, and its mobility normal from NumPy's PCG64 seeded by the study seed, the method, the cell and the sample. A Gaussian VT delvto is sigma times the normal. A correlated Gaussian pair is the mean plus the Cholesky factor of the covariance times the two normals, the threshold normal first. The models are written to `build/models/tt/METHOD.json` for every device type and cell geometry.
+Sample k of a method takes each transistor's threshold normal from kit sample k, and its mobility normal from NumPy's PCG64 seeded by the study seed, the method, the cell and the sample. A Gaussian VT delvto is sigma times the normal. A correlated Gaussian pair is the mean plus the Cholesky factor of the covariance times the two normals, the threshold normal first. A mulu0 with no variance (nfet_01v8 and pfet_01v8_hvt) is held at its mean. The models are written to `build/models/tt/METHOD.json` for every device type and cell geometry.
+
+### Generalized lambda
+
+The FMKL quantile function is Q(u) = lambda1 + ((u^lambda3 - 1)/lambda3 - ((1 - u)^lambda4 - 1)/lambda4) / lambda2, with the log limit where lambda3 or lambda4 is 0. lambda3 and lambda4 are solved from the sample's skewness and kurtosis, lambda2 from its variance and lambda1 from its mean, with the moments written as sums of beta functions (a Taylor series of the same functions takes over below 0.1, where the sums lose their digits). The search spans -1/4 to 50 in both. Where several pairs meet the moments, the one nearest the normal's shape (0.1349, 0.1349) is taken, because a near-normal sample also has a root near 5 with bounded tails and a sharp peak. A sample whose moments no FMKL of the region reaches fails, naming the parameter and the geometry. A parameter with no spread (mulu0 of nfet_01v8 and pfet_01v8_hvt) is held at its value.
+
+The rank correlation rho_s of the pair is kept by a Gaussian copula of correlation r = 2 sin(pi rho_s / 6). delvto is Q(Phi(z)) of the kit's threshold normal z, and mulu0 is the mulu0 quantile function of Phi(r z + sqrt(1 - r^2) w), with w the method's own mobility normal.
+
+### Sensitivity
+
+The sensitivity method runs one deck at nominal and one for each transistor, parameter and sign, with that parameter moved by one sigma (4T + 1 decks for T transistors, every deck at all the method's points). A mulu0 of no spread moves nothing, and its decks still run. With the half difference h = (D+ - D-)/2 of each transistor and parameter, and rho the transistor's correlation of delvto and mulu0:
+
+sigma^2 = sum over transistors of (h_delvto^2 + h_mulu0^2 + 2 rho h_delvto h_mulu0)
+
+Early and late sigma are equal. A sensitivity library interpolates every half difference bilinearly from the fit points to the grid and sums there, and its held-out check sets that against the sum of the half differences measured at each held-out point. For the method accuracy, the linear model is applied to kit sample k's threshold normals (the mobility normal from the method's own seed), which gives one linearised delay a sample.
+
+### Method decks and profiles
 
 A method's cell deck has the mismatch switch off. After an operating point it reads each transistor's nominal delvto and mulu0 with `let`, because the kit sets a geometry-dependent delvto and instance parameters read as 0 before the circuit is set up, and then alters both by the drawn shift. It prints the shift that each transistor then holds, and the step fails when one differs from the draw by more than 1e-9.
 
-The CI profile runs both methods on dfrtp_1 CLK to Q at the four held-out points and the four corners of the fit grid, 100 samples each, for the report. It writes no library of them. A profile that names no `method_points` runs the methods at every sample point and writes a library of each, with its own held-out check.
+The CI profile runs all four methods on dfrtp_1 CLK to Q at the four held-out points and the four corners of the fit grid, 100 samples each (`sensitivity` with its 113 decks), for the report. It writes no library of them. A profile that names no `method_points` runs the methods at every sample point and writes a library of each, with its own held-out check. `--methods` keeps some of a profile's methods in a split run, with `kit_mc` always kept because the others pair with it.
 
 ### Model playback
 
-Model playback plays each method's devices back in ngspice, sample k paired with the device study's kit sample k, and compares them with the method's own fitted target:
+Model playback plays each drawing method's devices back in ngspice, sample k paired with the device study's kit sample k, and compares them with the method's own fitted target:
 
 | Method | Compared | Target |
 |---|---|---|
 | `gauss_vt` | the delvto each device holds, and its simulated VT_lin less the nominal | N(0, sigma of delvto), and N(0, the kit's sigma(VT_lin)) |
 | `corr_gauss` | the delvto and mulu0 each device holds, their Spearman correlation, and the simulated VT_lin | the fitted Gaussian, its Spearman correlation (6/pi) asin(rho/2), and the Gaussian that the Jacobian's VT_lin row gives |
+| `gld` | the delvto and mulu0 each device holds, their Spearman correlation, and the simulated VT_lin | the mean and sigma of each FMKL from its moments, the 2.5% and 97.5% quantiles of the re-extracted kit samples it was fitted to, the copula's Spearman correlation, and a draw of 200,000 through the Jacobian's VT_lin row |
 
-The statistics are the mean, the standard deviation and the 2.5% and 97.5% quantiles (Harrell-Davis), and the bounds are in the `[playback]` table of `study.toml`. VT_lin is the one figure compared, because it is linear in delvto. The other figures bend over the drawn range, so a Gaussian carried through the nominal Jacobian is no target for them, and the round trip through the re-extraction adds the re-extraction's own error (see above).
+The statistics are the mean, the standard deviation and the 2.5% and 97.5% quantiles (Harrell-Davis), and the bounds are in the `[playback]` table of `study.toml`. The gld quantile targets are the kit samples and not the FMKL's own quantile function, because that function draws the devices and a fault in it would move its target with it. A parameter that a model holds (mulu0 of nfet_01v8 and pfet_01v8_hvt) is checked by its value instead: every device must hold it within the read-back tolerance of 1e-9, and no rank correlation is taken. Every method's delvto is also ranked against the kit sample's threshold normal (the `pairing` item, target 1), so that a draw that has lost its pairing fails even where its distribution is right. VT_lin is the one figure compared, because it is linear in delvto. The other figures bend over the drawn range, so a target carried through the nominal Jacobian does not hold for them.
+
+## Method accuracy
+
+Each generated method's early, late and plain sigma is set against `kit_mc` at every point both have, sample k against kit sample k. The bound is 10% of the kit's sigma or 1 ps, whichever is larger. A simultaneous 95% bootstrap band covers every point, table and kind of one method and arc: 2000 paired resamples with a fixed seed give each error its standard error, and the band's multiplier is the 95% quantile of the largest standardised deviation over the points in each resample. That keeps a few hundred points from giving chance misses.
+
+| Verdict | The error's interval |
+|---|---|
+| met | lies wholly inside the bound |
+| missed | lies wholly outside the bound |
+| undecided | straddles it |
+
+`anvil-spread check` prints every missed and undecided point with its error and interval, and for an undecided point the kit sample count that would decide it (the interval narrows as one over the square root of the count). A method with a missed point stands in `signoff/pending` as `study:miss:METHOD`, and one with an undecided point as `study:undecided:METHOD`. Method accuracy gates nothing, and no method is required to win. The report draws histograms of the errors, Q-Q plots of the delay samples at the fastest and slowest shared point of cell_rise and cell_fall, and the bootstrap intervals of every sigma and of each method's median error.
 
 ## Checks
 
 `anvil-spread check` runs the project's own gates, and `make check` adds the tests and `signoff run`. The gates and their bounds are listed in the README, and every bound is set once, in `study.toml`. Any gate that misses, or cannot run, fails the step.
 
-Three deliberate faults are planted by `signoff run` in a copy of the project, each a patch under `tests/faults/`:
+Four deliberate faults are planted by `signoff run` in a copy of the project, each a patch under `tests/faults/`:
 
 | Fault | Patch | Caught |
 |---|---|---|
 | dfrtp_1_sigma_swap | the Liberty writer swaps rise and fall in every sigma group name | by the held-out sigma check on dfrtp_1 CLK to Q |
 | early_as_late | the Liberty writer writes the early table as the late one | by the held-out sigma check where late and early differ by more than 1 ps (named in `signoff/anvil_spread.toml`) |
 | dlclkp_4_latch_length | the netlist step doubles the length of X14, a pfet_01v8_hvt of the dlclkp_4 latch | by the constraint value check on GATE setup_rising rise_constraint at the centre, which the pasted extraction keeps at its true value |
+| gld_lambda3_sign | the FMKL quantile function takes lambda3 with its sign flipped | by model playback (`make playback`) on the delvto the gld devices hold, against the kit samples (named in `signoff/anvil_spread.toml`) |
 
 The latch-length fault rebuilds the nominal tables of dlclkp_4 in the copy. Its transients are not part of CI's count, which reads the project's own build folder.
 
