@@ -169,11 +169,7 @@ def _stolk_devices(devices):
         c2 = _positive(entry["c2_mV_um"], f"{device} c2_mV_um")
 
         # read each geometry's point
-        geometries = entry["geometries"]
-        if isinstance(geometries, (str, bytes)) or not isinstance(geometries, Sequence):
-            raise StudyError(f"geometries of {device} is not a list")
-        if not geometries:
-            raise StudyError(f"geometries of {device} is empty")
+        geometries = _sequence(entry["geometries"], f"geometries of {device}")
         x = []
         sigma = []
         for index, geometry in enumerate(geometries):
