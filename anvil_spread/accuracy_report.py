@@ -71,7 +71,7 @@ def _corner_lines(study, results_list, verdict, folder, corner):
         worst = max(missed, key=lambda item: abs(item["error"])) if missed else None
         rows.append((method, key, str(family["samples"]), f"{family['multiplier']:.2f}", str(summary["met"]),
                      str(summary["missed"]), str(summary["undecided"]),
-                     f"{worst['error'] * 1000:+.2f} ps ({worst['name']} {worst['kind']})" if worst else "none"))
+                     f"{worst['error'] * 1000:+.2f} ps ({worst['point']} {worst['kind']})" if worst else "none"))
     found += figures.markdown_table(["Method", "Arc", "Samples", "Band multiplier", "Met", "Missed", "Undecided",
                                      "Worst missed error"], rows) + [""]
 
@@ -88,7 +88,7 @@ def _corner_lines(study, results_list, verdict, folder, corner):
             headers.append("Kit samples to decide")
         table_rows = []
         for item in chosen:
-            row = [item["method_name"], item["arc"], item["name"], item["kind"], _ps(item["kit"]),
+            row = [item["method_name"], item["arc"], item["point"], item["kind"], _ps(item["kit"]),
                    _ps(item["method"]), f"{item['error'] * 1000:+.2f}",
                    f"{item['low'] * 1000:+.2f} to {item['high'] * 1000:+.2f}", _ps(item["bound"])]
             if outcome == "undecided":

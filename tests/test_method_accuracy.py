@@ -104,4 +104,5 @@ def test_report_draws_every_figure(study, tmp_path):
         assert (tmp_path / name).is_file(), name
         assert any(name in line for line in lines), name
     assert "### Missed points" in lines and "### Undecided points" in lines
+    assert any(line.startswith("| gld | dfrtp_1:Q:CLK:rising_edge | cell_rise/g0_0 | early |") for line in lines)
     print(f"report section of {len(lines)} lines with its three figures")

@@ -69,7 +69,8 @@ def check(study, results_list):
             if point["verdict"] == "undecided":
                 decide = "no sample count" if point["decide"] is None else f"{point['decide']:,} kit samples"
                 lines.append(_line("undecided", point) + f", decided by {decide}")
-    items = [dict(point, status="pass", name=f"{point['method_name']}/{point['arc']}/{point['name']}/{point['kind']}")
+    items = [dict(point, status="pass", point=point["name"],
+                  name=f"{point['method_name']}/{point['arc']}/{point['name']}/{point['kind']}")
              for family in families for point in family["points"]]
     return {"name": "method_accuracy", "status": "reported", "items": items, "families": [
                 {key: family[key] for key in ("method", "arc", "multiplier", "samples")} for family in families],
