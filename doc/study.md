@@ -81,9 +81,9 @@ Ten of the 16 held-out entries miss the 1 ps bound. Sigma at the centre bends aw
 A fit that also holds the linear midpoints of both slew axes (nine fit points around the held-out centre) would follow the bend, at about twice the searches a table. It changes the plan and is not built.
 
 
-## dfrtp_1 CLK to Q by the generated methods, and the device study at 1,000 samples
+## dfrtp_1 CLK to Q by the four generated methods, and the device study at 1,000 samples
 
-This part runs the device study with 1,000 kit samples, fits `gauss_vt` and `corr_gauss` from it, plays both back, and writes the `kit_mc`, `gauss_vt` and `corr_gauss` libraries of dfrtp_1 CLK to Q with the fit and held-out points of the full profile and 200 samples each, paired with `kit_mc` sample by sample. It was run at commit ad23d6f on 2026-12-20 with these commands:
+This part runs the device study with 1,000 kit samples, fits `gauss_vt`, `corr_gauss`, `gld` and `sensitivity` from it, plays the three drawing methods back, and writes the library of each method and of `kit_mc` for dfrtp_1 CLK to Q with the fit and held-out points of the full profile, 200 samples each (the 113 decks of `sensitivity`), paired with `kit_mc` sample by sample. It was run at commit cfb1250 on 2026-12-20 with these commands. The later commits change no deck text, so at HEAD every deck comes from the cache.
 
 ```
 C="--profile full --cells dfrtp_1 --sigma-arcs dfrtp_1:Q:CLK:rising_edge"
@@ -91,11 +91,14 @@ anvil-spread devices $C --jobs 8
 anvil-spread models $C
 anvil-spread characterise $C --jobs 8
 anvil-spread liberty $C
-anvil-spread check $C --jobs 8 --only held_out_sigma,held_out_sigma_gauss_vt,held_out_sigma_corr_gauss,model_playback
+anvil-spread check $C --jobs 8 --only held_out_sigma,held_out_sigma_gauss_vt,held_out_sigma_corr_gauss,\
+held_out_sigma_gld,held_out_sigma_sensitivity,model_playback,method_accuracy
 anvil-spread report $C
 ```
 
-The libraries are written to `build/lib/full/tt/` and are not committed. OpenSTA 3.1.0 and Yosys read both method libraries without a warning. The 1,006 device decks took 1,441 core-seconds and the 2,000 playback decks 1,379, with no transient. The sample decks of the three methods ran 6,633, 6,600 and 6,600 transients in 2,785, 2,924 and 3,282 core-seconds.
+Add `--methods gld,sensitivity` to every command to run some of the methods alone, with `kit_mc`. The libraries are written to `build/lib/full/tt/` and are not committed. OpenSTA 3.1.0 and Yosys read the `gld` and `sensitivity` libraries without a warning. The sample decks ran 6,633 transients for `kit_mc`, 6,600 for each drawing method and 3,729 for `sensitivity`, in 3,231, 3,311, 3,541, 3,257 and 1,868 core-seconds. The 800 device decks not already cached took 1,686 core-seconds and the 3,000 playback decks 2,391, with no transient. A CI run shared the 8 cores for most of this run, so the core-seconds are high.
+
+Each device type is re-extracted in the parameters its kit mismatch moves: delvto alone on nfet_01v8 and pfet_01v8_hvt, delvto and mulu0 on special_nfet_01v8. The `corr_gauss` results of the earlier run at ad23d6f, whose re-extraction also solved mulu0 on nfet_01v8 and pfet_01v8_hvt, are replaced by this run's.
 
 ### Checks
 
@@ -103,27 +106,27 @@ The libraries are written to `build/lib/full/tt/` and are not committed. OpenSTA
 |---|---|
 | held_out_sigma (`kit_mc`) | 72 of 72 entries within 1 ps, worst -0.386 ps (cell_rise early at (5, 5)) |
 | held_out_sigma_gauss_vt | 72 of 72 entries within 1 ps, worst +0.425 ps (cell_fall late at (3, 5)) |
-| held_out_sigma_corr_gauss | 72 of 72 entries within 1 ps, worst -0.457 ps (cell_rise early at (5, 5)) |
-| model_playback | 189 of 189 statistics within their bounds over 1,000 samples a method, worst at 0.35 of its bound (Gaussian VT, nfet_01v8 0.42x0.15, VT_lin at 97.5%) |
+| held_out_sigma_corr_gauss | 72 of 72 entries within 1 ps, worst -0.434 ps (cell_rise early at (5, 5)) |
+| held_out_sigma_gld | 72 of 72 entries within 1 ps, worst +0.422 ps (cell_rise early at (3, 1)) |
+| held_out_sigma_sensitivity | 72 of 72 entries within 1 ps, worst -0.422 ps (cell_rise early at (5, 5)), the interpolated table against the sum of the half differences measured at each held-out point |
+| model_playback | 269 of 269 statistics within their bounds over 1,000 samples a method, worst at 0.46 of its bound (`gld`, nfet_01v8 0.42x0.15, VT_lin at 97.5%) |
 
 ### The methods against the kit
 
-At each of the 33 sample points (24 fit, 9 held out) the early and late sigma of each method were set against those of the same 200 kit samples, to which the method is paired. The table gives the point differences. They are not verdicts, because the bootstrap bands of the method comparison are not built yet (`study:method:sensitivity`).
+At each of the 33 sample points (24 fit, 9 held out) and in each of the four tables, the early, late and plain sigma of each method were set against those of the same 200 kit samples, in one simultaneous 95% bootstrap band a method (396 statistics, 2000 paired resamples). The bound is 10% of the kit's sigma or 1 ps.
 
-| Method | Table | Median difference, early and late (ps) | Largest difference (ps) | Median relative difference |
-|---|---|---|---|---|
-| gauss_vt | cell_rise | +0.42, +0.45 | +2.68 | +2.7% |
-| gauss_vt | rise_transition | -0.07, -0.08 | -1.80 | -2.9% |
-| gauss_vt | cell_fall | +0.27, +0.53 | +3.72 | +2.2% |
-| gauss_vt | fall_transition | +0.05, +0.02 | +1.33 | +2.0% |
-| corr_gauss | cell_rise | +0.87, +0.93 | +5.25 | +5.1% |
-| corr_gauss | rise_transition | -0.07, -0.05 | -1.30 | -1.8% |
-| corr_gauss | cell_fall | +1.39, +1.48 | +6.86 | +6.7% |
-| corr_gauss | fall_transition | +0.13, +0.11 | +2.94 | +6.2% |
+| Method | Band multiplier | Met | Missed | Undecided | Median error: early, late, plain (95% interval) |
+|---|---|---|---|---|---|
+| gauss_vt | 3.84 | 354 | 0 | 42 | +1.0% (-0.1 to +2.2), +1.8% (+0.7 to +2.6), +1.7% (+1.0 to +2.3) |
+| corr_gauss | 3.90 | 330 | 0 | 66 | +3.6% (+2.6 to +5.1), +4.7% (+3.2 to +5.4), +3.8% (+3.3 to +4.8) |
+| gld | 4.16 | 286 | 0 | 110 | +0.8% (-0.3 to +2.4), +2.1% (+1.3 to +2.8), +4.0% (+2.6 to +5.1) |
+| sensitivity | 4.03 | 257 | 0 | 139 | +6.9% (+4.9 to +8.2), +0.8% (-1.5 to +2.1), +4.6% (+3.3 to +5.4) |
 
-Every Gaussian VT difference lies within 8.0% of the kit's sigma, and all but one correlated Gaussian difference within 10% (the largest is 10.3%). Gaussian VT and the kit differ only through special_nfet_01v8, where the kit also varies toxe and voff. The correlated Gaussian lies higher because it adds a mobility spread, which on nfet_01v8 and pfet_01v8_hvt comes from the re-extraction and not from the kit (`study:miss:reextraction:mulu0`).
+No method misses a point, and every method has undecided points, so each stands in `signoff/pending` as `study:undecided:METHOD`. Gaussian VT lies closest to the kit, because the two differ only through special_nfet_01v8, where the kit also varies toxe and voff. The correlated Gaussian lies 4 to 5% high, the mobility spread it draws on special_nfet_01v8 added to the threshold spread. The generalized lambda method follows the kit's early and late sigma about as closely as Gaussian VT, but its plain sigma is 4% high. The sensitivity method is symmetric by construction, so it matches the kit's late sigma and overstates its early sigma by about 7%, where the kit's delay distribution is skewed to the late side. Its largest error, +4.09 ps (+11.6%) on fall_transition early at fit point f5_3, is undecided (band +2.15 to +6.03 ps against 3.51 ps).
 
 ### Device study
+
+This run repeated the device study of the run at ad23d6f deck for deck, and gave the same Stolk constants, pairing normals and losses of correlation.
 
 | Device | c2 (mV um) | 95% interval | Largest departure from the line |
 |---|---|---|---|
