@@ -254,36 +254,43 @@ def sigma_intervals(samples, names, resamples=RESAMPLES, seed=BOOTSTRAP_SEED, le
             for k, kind in enumerate(KINDS) for p, name in enumerate(names)]
 
 
-def median_error(kit, method, kind, resamples=RESAMPLES, seed=BOOTSTRAP_SEED, level=LEVEL):
-    """Median over points of the method's sigma error in percent of the kit's, with its percentile interval."""
+def median_errors(kit, method, resamples=RESAMPLES, seed=BOOTSTRAP_SEED, level=LEVEL):
+    """Median over points of the method's sigma error in percent of the kit's, with its percentile interval, of
+    every kind, {kind: (median, low, high)}, from one set of paired resamples."""
     kit, method = _paired(kit, method)
-    k = _kind(kind)
     level = _probability(level, "level")
     count = kit.shape[0]
     rows = draw_rows(count, resamples, seed)
-    kit_full = _full(kit)[k]
-    method_full = _full(method)[k]
-    kit_resampled = resampled_sigmas(kit, rows)[:, k]
-    method_resampled = resampled_sigmas(method, rows)[:, k]
-
-    # Refuse a kit sigma within rounding of the delays, because it leaves the relative error undefined.
+    kit_full, method_full = _full(kit), _full(method)
+    kit_resampled, method_resampled = resampled_sigmas(kit, rows), resampled_sigmas(method, rows)
     flat = ROUNDING * _magnitude(kit)
-    zero = np.argwhere(kit_full <= flat)
-    if zero.size:
-        raise StudyError(f"kit {kind} sigma is 0 at point {zero[0][0]} of the full sample, to within rounding, "
-                         "so the relative error is undefined")
-    zero = np.argwhere(kit_resampled <= flat)
-    if zero.size:
-        b, p = zero[0]
-        raise StudyError(f"kit {kind} sigma is 0 at point {p} in resample {b}, to within rounding, "
-                         "so the relative error is undefined")
-
-    # median over points, then its percentile interval
-    median = float(np.median((method_full - kit_full) / kit_full) * 100.0)
-    estimates = np.median((method_resampled - kit_resampled) / kit_resampled, axis=1) * 100.0
     tail = (1.0 - level) / 2.0
-    low, high = np.quantile(estimates, [tail, 1.0 - tail])
-    return median, float(low), float(high)
+    found = {}
+    for k, kind in enumerate(KINDS):
+
+        # Refuse a kit sigma within rounding of the delays, because it leaves the relative error undefined.
+        zero = np.argwhere(kit_full[k] <= flat)
+        if zero.size:
+            raise StudyError(f"kit {kind} sigma is 0 at point {zero[0][0]} of the full sample, to within rounding, "
+                             "so the relative error is undefined")
+        zero = np.argwhere(kit_resampled[:, k] <= flat)
+        if zero.size:
+            b, p = zero[0]
+            raise StudyError(f"kit {kind} sigma is 0 at point {p} in resample {b}, to within rounding, "
+                             "so the relative error is undefined")
+
+        # median over points, then its percentile interval
+        median = float(np.median((method_full[k] - kit_full[k]) / kit_full[k]) * 100.0)
+        estimates = np.median((method_resampled[:, k] - kit_resampled[:, k]) / kit_resampled[:, k], axis=1) * 100.0
+        low, high = np.quantile(estimates, [tail, 1.0 - tail])
+        found[kind] = (median, float(low), float(high))
+    return found
+
+
+def median_error(kit, method, kind, resamples=RESAMPLES, seed=BOOTSTRAP_SEED, level=LEVEL):
+    """Median over points of the method's sigma error in percent of the kit's, with its percentile interval."""
+    _kind(kind)
+    return median_errors(kit, method, resamples, seed, level)[kind]
 
 
 # list row

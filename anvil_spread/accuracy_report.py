@@ -156,9 +156,10 @@ def _interval_lines(study, results, key, folder, corner):
     and each method's median error with its interval."""
     methods = [method for method in study.generated if key in results.samples.get(method, {})]
     by_source = {}
-    for method in methods:
-        kit, samples, labels = paired(results, method, key)
-        by_source.setdefault(REFERENCE, accuracy.sigma_intervals(kit, labels))
+    pairs = {method: paired(results, method, key) for method in methods}
+    for method, (kit, samples, labels) in pairs.items():
+        if REFERENCE not in by_source:
+            by_source[REFERENCE] = accuracy.sigma_intervals(kit, labels)
         by_source[method] = accuracy.sigma_intervals(samples, labels)
     reference = by_source[REFERENCE]
     rows = []
@@ -174,11 +175,11 @@ def _interval_lines(study, results, key, folder, corner):
     # median error of each method
     median_rows = []
     interval_rows = []
-    for method in methods:
-        kit, samples, _ = paired(results, method, key)
+    for method, (kit, samples, _) in pairs.items():
         cells = []
+        errors = accuracy.median_errors(kit, samples)
         for kind in accuracy.KINDS:
-            median, low, high = accuracy.median_error(kit, samples, kind)
+            median, low, high = errors[kind]
             cells.append(f"{median:+.1f}% ({low:+.1f} to {high:+.1f})")
             interval_rows.append((f"{method} {kind}", median, low, high))
         median_rows.append([method] + cells)

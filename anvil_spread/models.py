@@ -96,11 +96,6 @@ def _gaussian(mean, covariance):
     return [playback.GaussianTarget(float(mean[i]), math.sqrt(covariance[i, i])) for i in range(len(mean))]
 
 
-def shift_tolerance():
-    """A held parameter must read back within the tolerance of every drawn shift."""
-    return shift.TOLERANCE
-
-
 def _rank_target(covariance, first, second):
     rho = covariance[first, second] / math.sqrt(covariance[first, first] * covariance[second, second])
     return playback.gaussian_spearman(float(np.clip(rho, -1.0, 1.0)))
@@ -120,7 +115,7 @@ def items(playback_plan, results, figures, applied, limits):
         device = results.plan.devices[index]
         entry = model[device.device][device.key]
         name = f"{method}/{device.device}/{device.key}"
-        shift = figures[:, position, vt_lin] - results.nominal[index, vt_lin]
+        vt_lin_shift = figures[:, position, vt_lin] - results.nominal[index, vt_lin]
 
         # Rank each device's delvto against its kit sample's threshold normal, because every drawing method
         # makes delvto rise with that normal alone; a draw off its pairing falls far below a rank correlation of 1.
@@ -131,11 +126,11 @@ def items(playback_plan, results, figures, applied, limits):
             found += playback.compare(applied[:, position, 0], playback.GaussianTarget(0.0, entry["sigma_delvto"]),
                                       limits, f"{name}/delvto")
             spread = float(np.std(results.kit[:, index, vt_lin], ddof=1))
-            found += playback.compare(shift, playback.GaussianTarget(0.0, spread), limits, f"{name}/vt_lin")
+            found += playback.compare(vt_lin_shift, playback.GaussianTarget(0.0, spread), limits, f"{name}/vt_lin")
             continue
 
         if method == "gld":
-            found += _lambda_items(entry, applied[:, position, :], results.reextracted[index], shift,
+            found += _lambda_items(entry, applied[:, position, :], results.reextracted[index], vt_lin_shift,
                                    results.jacobians[index][vt_lin], limits, name)
             continue
 
@@ -146,7 +141,7 @@ def items(playback_plan, results, figures, applied, limits):
             found += playback.compare(applied[:, position, 0],
                                       playback.GaussianTarget(float(mean[0]), math.sqrt(covariance[0, 0])), limits,
                                       f"{name}/delvto")
-            found.append(playback.compare_held(applied[:, position, 1], float(mean[1]), shift_tolerance(),
+            found.append(playback.compare_held(applied[:, position, 1], float(mean[1]), shift.TOLERANCE,
                                                f"{name}/mulu0"))
         else:
             for column, target in enumerate(_gaussian(mean, covariance)):
@@ -158,7 +153,7 @@ def items(playback_plan, results, figures, applied, limits):
         # VT_lin against the Gaussian the model gives it through the Jacobian
         gradient = results.jacobians[index][vt_lin]
         target = playback.GaussianTarget(float(gradient @ mean), math.sqrt(float(gradient @ covariance @ gradient)))
-        found += playback.compare(shift, target, limits, f"{name}/vt_lin")
+        found += playback.compare(vt_lin_shift, target, limits, f"{name}/vt_lin")
     return found
 
 
@@ -204,7 +199,7 @@ def _lambda_items(entry, applied, fitted, vt_lin_shift, gradient, limits, name):
     # mulu0 held, or against its fit with the rank correlation of the Gaussian copula
     held = gld.held(entry)
     if held is not None:
-        found.append(playback.compare_held(applied[:, 1], held, shift_tolerance(), f"{name}/mulu0"))
+        found.append(playback.compare_held(applied[:, 1], held, shift.TOLERANCE, f"{name}/mulu0"))
     else:
         found += playback.compare(applied[:, 1], LambdaTarget(tuple(entry["mulu0"]), fitted[:, 1]), limits,
                                   f"{name}/mulu0")
