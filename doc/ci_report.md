@@ -1,8 +1,8 @@
-<!-- Generated: build/report/report.md of `.ci/run` in a clean clone at commit 3f91576, its figures copied to doc/ci_figures/; its own table of transients and core-seconds is replaced by the one that .ci/run printed in the same run, which adds the timed commands, and the sign-off verdict of that run follows. -->
+<!-- Generated: build/report/report.md of `.ci/run` in a clean clone at commit 35ede29, its figures copied to doc/ci_figures/; its own table of transients and core-seconds is replaced by the one that .ci/run printed in the same run, which adds the timed commands, and the sign-off verdict of that run follows. -->
 
 # anvil-spread report, profile ci
 
-Made by `anvil-spread report --profile ci` at commit 3f91576 on 2026-12-20 19:16 UTC, from the decks of `anvil-spread characterise` cached in build/cache.
+Made by `anvil-spread report --profile ci` at commit 35ede29 on 2026-12-20 19:56 UTC, from the decks of `anvil-spread characterise` cached in build/cache.
 
 ## What this run covers
 
@@ -683,29 +683,29 @@ Each sample's constraint search starts at the nominal value and steps on the nom
 
 ## CI run
 
-The figures above come from one run of `.ci/run` in a clean clone at commit 3f91576, beside the shared lock folder, with an empty HOME, on this machine (8 cores, `--jobs 8`). It took 50.7 minutes from clone to verdict, because a full-profile run of the four generated methods on dfrtp_1 CLK to Q used the same 8 cores for most of that time. `signoff run signoff/anvil_spread.toml` ended with `SIGNOFF OPEN anvil_spread (not signed off): 6 passed; open: liberty; not applicable: spec, goals`: logic passed on all three cells, 73 of 73 arcs items passed, the reference median was within its bound, the committed Liberty sample equalled the built one, the lock passed, and all four faults were caught. Only the ss and ff corners stand open. The budget script printed the table below and `18,530 transients within the budget of 24,000`. The device study and the playback run DC sweeps and operating points only, so they count no transients. The latch-length fault rebuilds the nominal decks of dlclkp_4 and the lambda3 fault plays back 200 gld device decks in signoff's copy of the project, which this count does not include.
+The figures above come from one run of `.ci/run` in a clean clone at commit 35ede29, beside the shared lock folder, with an empty HOME, on this machine (8 cores, `--jobs 8`) with nothing else running. It took 25.9 minutes from clone to verdict. `signoff run signoff/anvil_spread.toml` ended with `SIGNOFF OPEN anvil_spread (not signed off): 6 passed; open: liberty; not applicable: spec, goals`: logic passed on all three cells, 73 of 73 arcs items passed, the reference median was within its bound, the committed Liberty sample equalled the built one, the lock passed, and all four faults were caught. Only the ss and ff corners stand open. The budget script printed the table below and `18,530 transients within the budget of 24,000`. The device study and the playback run DC sweeps and operating points only, so they count no transients. The latch-length fault rebuilds the nominal decks of dlclkp_4 and the lambda3 fault plays back 200 gld device decks in signoff's copy of the project, which this count does not include.
 
 | Part | Transients | Core-s |
 |---|---|---|
-| characterise | not counted | 14 |
-| check | not counted | 32 |
-| constraint checks | 269 | 70 |
-| corr_gauss playback | 0 | 143 |
-| corr_gauss samples | 800 | 462 |
-| device study | 0 | 460 |
-| devices | not counted | 7 |
-| gauss_vt playback | 0 | 159 |
-| gauss_vt samples | 800 | 419 |
-| gld playback | 0 | 151 |
-| gld samples | 800 | 462 |
-| kit_mc samples | 11,782 | 4792 |
-| liberty | not counted | 10 |
-| models | not counted | 5 |
-| nominal tables | 3,173 | 775 |
-| report | not counted | 269 |
-| sensitivity samples | 904 | 522 |
+| characterise | not counted | 10 |
+| check | not counted | 22 |
+| constraint checks | 269 | 48 |
+| corr_gauss playback | 0 | 125 |
+| corr_gauss samples | 800 | 309 |
+| device study | 0 | 375 |
+| devices | not counted | 6 |
+| gauss_vt playback | 0 | 119 |
+| gauss_vt samples | 800 | 336 |
+| gld playback | 0 | 125 |
+| gld samples | 800 | 296 |
+| kit_mc samples | 11,782 | 3600 |
+| liberty | not counted | 7 |
+| models | not counted | 3 |
+| nominal tables | 3,173 | 655 |
+| report | not counted | 244 |
+| sensitivity samples | 904 | 366 |
 | timed path | 2 | not recorded |
 | signoff extract | not counted | 5 |
-| pytest | not counted | 151 |
-| signoff run | not counted | 623 |
-| total | 18,530 | 9533 |
+| pytest | not counted | 131 |
+| signoff run | not counted | 608 |
+| total | 18,530 | 7390 |
