@@ -2,13 +2,13 @@
 
 import math
 from collections.abc import Mapping
-from numbers import Integral, Real
+from numbers import Real
 
 import numpy as np
 
 from .errors import StudyError
-from .stats import (BOOTSTRAP_SEED, MINIMUM_SAMPLES, PROBABILITY_MINUS_ONE, _lower_weights, _probability,
-                    finite_array)
+from .stats import (BOOTSTRAP_SEED, MINIMUM_SAMPLES, PROBABILITY_MINUS_ONE, _count, _lower_weights,
+                    _probability, finite_array)
 
 KINDS = ("early", "late", "plain")
 VERDICTS = ("met", "missed", "undecided")
@@ -55,12 +55,6 @@ def _names(names, count):
     if repeated:
         raise StudyError("names repeat: " + ", ".join(repeated))
     return names
-
-
-def _count(value, name, least):
-    if isinstance(value, bool) or not isinstance(value, Integral) or value < least:
-        raise StudyError(f"{name} = {value!r} must be an integer of at least {least}")
-    return int(value)
 
 
 def _amount(value, name):

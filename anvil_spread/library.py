@@ -140,10 +140,11 @@ def direct_sigma(results, method, key, table):
     points = results.points[key]
     found = {}
     for position in held:
-        early, late = stats.early_late(values[1:, position])
         if method == "sensitivity":
             model = results.sensitivity[key][table]
             early = late = float(sensitivity.sigma(model["half"][:, :, [position]], model["correlations"])[0])
+        else:
+            early, late = stats.early_late(values[1:, position])
         found[points[position].name] = {"early": early, "late": late, "x": points[position].x,
                                         "y": points[position].y, "values": np.array(values[1:, position])}
     return found

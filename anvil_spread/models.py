@@ -4,7 +4,6 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.stats import norm
 
 from . import devices as device_study
 from . import methods, stats
@@ -184,11 +183,7 @@ def lambda_vt_lin(entry, gradient, draws=VT_LIN_DRAWS, seed=VT_LIN_SEED):
     """VT_lin shifts that the model gives through the Jacobian row, from a large draw of its copula."""
     generator = np.random.Generator(np.random.PCG64(seed))
     z_vt, z_mu = generator.standard_normal((2, draws))
-    copula = float(entry["copula"])
-    delvto = gld.quantile(norm.cdf(z_vt), entry["delvto"])
-    mulu0 = gld.held(entry)
-    if mulu0 is None:
-        mulu0 = gld.quantile(norm.cdf(copula * z_vt + math.sqrt(1.0 - copula**2) * z_mu), entry["mulu0"])
+    delvto, mulu0 = gld.draws(entry, z_vt, z_mu)
     return gradient[0] * delvto + gradient[1] * mulu0
 
 

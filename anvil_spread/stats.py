@@ -42,6 +42,12 @@ def _sample(values, name="sample"):
     return array
 
 
+def _count(value, name, least):
+    if isinstance(value, bool) or not isinstance(value, Integral) or value < least:
+        raise StudyError(f"{name} = {value!r} must be an integer of at least {least}")
+    return int(value)
+
+
 def _probability(p, name="p"):
     if isinstance(p, bool) or not isinstance(p, Real):
         raise StudyError(f"{name} = {p!r} is not a number")

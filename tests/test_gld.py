@@ -442,3 +442,19 @@ def test_held_mulu0_refuses_a_rank_correlation():
     with pytest.raises(StudyError, match="held mulu0 = 'x' is not a number"):
         gld.draw({**entry, "mulu0": ["x"]}, 0.0, 0.0)
     print("a held mulu0 with a rank correlation, or garbled, is refused")
+
+
+def test_draws_over_arrays_equal_each_draw():
+    entry = gld.fit({"special_nfet_01v8": {"0.36x0.15": 0.01 * normals((2000, 2), 27) @ [[1.0, 0.4], [0.0, 1.0]]}})[
+        "special_nfet_01v8"]["0.36x0.15"]
+    held_entry = gld.fit({"pfet_01v8_hvt": {"0.42x0.15": held_pairs(0.0)}})["pfet_01v8_hvt"]["0.42x0.15"]
+    z_vt, z_mu = normals(7, 28), normals(7, 29)
+    for chosen in (entry, held_entry):
+        delvto, mulu0 = gld.draws(chosen, z_vt, z_mu)
+        one_by_one = np.array([gld.draw(chosen, a, b) for a, b in zip(z_vt, z_mu)])
+        assert np.array_equal(delvto, one_by_one[:, 0]) and np.array_equal(mulu0, one_by_one[:, 1])
+    with pytest.raises(StudyError, match="z_vt = 40.0 is too far out"):
+        gld.draws(entry, [0.0, 40.0], [0.0, 0.0])
+    with pytest.raises(StudyError, match=r"z_mu has shape \(1,\)"):
+        gld.draws(entry, [0.0, 1.0], [0.0])
+    print("array draws equal the draws one by one, held mulu0 included")

@@ -147,8 +147,8 @@ def compare_held(sample, value, tolerance, name):
     sample = stats._sample(sample, name)
     value = _finite(value, f"{name}: held value")
     tolerance = _finite(tolerance, f"{name}: tolerance")
-    error = float(np.max(np.abs(sample - value)))
-    return _item(f"{name}/held", float(sample[np.argmax(np.abs(sample - value))]), value, error, tolerance)
+    worst = int(np.argmax(np.abs(sample - value)))
+    return _item(f"{name}/held", float(sample[worst]), value, abs(float(sample[worst]) - value), tolerance)
 
 
 def compare_spearman(x, y, target_rho_s, limits, name):

@@ -4,12 +4,13 @@ import json
 import math
 import zlib
 from importlib import import_module
-from numbers import Integral, Real
+from numbers import Real
 from pathlib import Path
 
 import numpy as np
 
 from ..errors import StudyError
+from ..stats import _count
 
 METHODS = ("kit_mc", "gauss_vt", "corr_gauss", "gld", "sensitivity")  # fixed order, the index enters the seed
 VARIED = {"nfet_01v8": "delvto", "pfet_01v8_hvt": "delvto", "special_nfet_01v8": "vth0"}
@@ -25,12 +26,6 @@ def _number(value, name):
     if not math.isfinite(value):
         raise StudyError(f"{name} = {value!r} is not finite")
     return float(value)
-
-
-def _count(value, name, least):
-    if isinstance(value, bool) or not isinstance(value, Integral) or value < least:
-        raise StudyError(f"{name} = {value!r} must be an integer of at least {least}")
-    return int(value)
 
 
 def _array(values, name):

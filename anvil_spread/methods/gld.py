@@ -352,23 +352,36 @@ def _entry(entry):
 
 
 def _probability(z, name):
-    u = float(ndtr(z))
-    if not 0.0 < u < 1.0:
-        raise StudyError(f"{name} = {z!r} is too far out, its normal probability rounds to {u!r}")
-    return u
+    u = ndtr(z)
+    outside = ~((u > 0.0) & (u < 1.0))
+    if np.any(outside):
+        first = np.flatnonzero(np.ravel(outside))[0]
+        raise StudyError(f"{name} = {float(np.ravel(z)[first])!r} is too far out, its normal probability rounds to "
+                         f"{float(np.ravel(u)[first])!r}")
+    return float(u) if np.ndim(u) == 0 else u
 
 
-def draw(entry, z_vt, z_mu):
-    """(delvto shift, mulu0 shift) through each parameter's FMKL, delvto set by the threshold normal alone."""
+def _paired(entry, z_vt, z_mu):
     delvto, mulu0, r = _entry(entry)
-    z_vt = _number(z_vt, "z_vt")
-    z_mu = _number(z_mu, "z_mu")
 
     # draw delvto from the kit's threshold normal
     delvto_shift = quantile(_probability(z_vt, "z_vt"), delvto)
     if mulu0 is None:
-        return delvto_shift, held(entry)
+        value = held(entry)
+        return delvto_shift, value if np.ndim(delvto_shift) == 0 else np.full(np.shape(delvto_shift), value)
 
     # tie the mobility normal to the threshold normal
     z_copula = r * z_vt + math.sqrt(1.0 - r**2) * z_mu
     return delvto_shift, quantile(_probability(z_copula, "copula normal"), mulu0)
+
+
+def draw(entry, z_vt, z_mu):
+    """(delvto shift, mulu0 shift) through each parameter's FMKL, delvto set by the threshold normal alone."""
+    return _paired(entry, _number(z_vt, "z_vt"), _number(z_mu, "z_mu"))
+
+
+def draws(entry, z_vt, z_mu):
+    """draw over arrays of normals of one shape, giving arrays of delvto and mulu0 shifts."""
+    z_vt = finite_array(z_vt, "z_vt")
+    z_mu = finite_array(z_mu, "z_mu", z_vt.shape)
+    return _paired(entry, z_vt, z_mu)

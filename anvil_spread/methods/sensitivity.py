@@ -6,8 +6,8 @@ from typing import NamedTuple
 import numpy as np
 
 from ..errors import StudyError
-from ..stats import finite_array
-from . import _array, _count, _keys, _number, corr_gauss, per_geometry
+from ..stats import _count, finite_array
+from . import _array, _keys, _number, corr_gauss, per_geometry
 
 KEYS = ("sigma_delvto", "sigma_mulu0", "correlation")
 PARAMETERS = ("delvto", "mulu0")
