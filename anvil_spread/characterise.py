@@ -1,26 +1,27 @@
 """Characterisation decks and their results"""
 
 import math
-import re
 from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import arcs, netlist as netlists, shipped
-from .arcs import SUPPLIES, Context, Point
+from . import arcs, devices, methods, netlist as netlists, shipped
+from .arcs import Context, Point
 from .arcs.edge import TABLES as DELAY_TABLES
+from .arcs import search
 from .arcs.search import Start
 from .conditions import from_header
-from .decks import render
 from .errors import StudyError
+from .frame import make_deck
 from .kit import MISMATCH_PARAMETER, Kit, mismatch
+from .methods import sensitivity
 from .model import Table
-from .runner import Cache, Deck, run
+from .runner import Deck, cached, run
 
 GRID_TABLE = {"edge": "cell_rise", "combinational": "cell_rise", "clear": "cell_fall"}
-DELAYS = ("edge", "combinational")   # delay arcs that carry sigma
-SEARCHES = ("constraint", "pulse")   # kinds searched inside the deck, one deck a point
-TRAN = re.compile(r"^([ \t]*)tran\s.*$", re.MULTILINE)
+DELAYS = ("edge", "combinational")   # delay arcs that carry sigma of every method
+KIT_DELAYS = DELAYS + ("clear",)     # delay arcs that carry kit_mc sigma
+SEARCHES = ("constraint", "pulse")   # kinds searched inside the deck, one deck a table
 
 
 def grid_table(arc):
@@ -28,49 +29,8 @@ def grid_table(arc):
     return arc.tables[0].name if arc.kind in SEARCHES else GRID_TABLE[arc.kind]
 
 
-def counted(text):
-    """Follow every tran line with a count, which the deck echoes as `transients` at its end."""
-    return TRAN.sub(lambda match: f'{match.group(0)}\n{match.group(1)}let transient_count = $transients + 1\n'
-                                  f'{match.group(1)}set transients = "$&transient_count"', text)
-
-
 def extraction_path(study, cell):
     return study.build / "extracted" / f"{cell.name}.spice"
-
-
-def section_lines(kit, corner, mc):
-    """The corner's model section with the kit's mismatch switch set."""
-    lines = []
-    found = 0
-    for line in kit.section(corner):
-        if line.lower().startswith(".param"):
-            line, count = re.subn(r"\bMC_MM_SWITCH\s*=\s*[^\s]+", f"MC_MM_SWITCH={mc}", line,
-                                  flags=re.IGNORECASE)
-            found += count
-        lines.append(line)
-    if found != 1:
-        raise StudyError(f"section {corner.section} sets MC_MM_SWITCH {found} times, not once")
-    return lines
-
-
-def frame(kit, corner, cell, netlist_text, label, seed, mc, blocks, title=None, options=""):
-    """One whole deck around the cell: models, supplies, sources, loads and control blocks."""
-    ports = netlists.parse(netlist_text, label).ports
-    for pin in cell.inputs + cell.outputs + list(SUPPLIES):
-        if pin not in ports:
-            raise StudyError(f"{label}: extraction of {cell.name} lacks port {pin}")
-    return render(
-        "deck.sp.j2", title=title or f"{cell.name} {label}", cell=cell.name, label=label,
-        corner=corner, model_hash=kit.model_hash(corner), section=section_lines(kit, corner, mc),
-        seed=seed, netlist=netlist_text.rstrip("\n"), dut_nodes=" ".join(port.lower() for port in ports),
-        inputs=[pin.lower() for pin in cell.inputs], outputs=[pin.lower() for pin in cell.outputs],
-        blocks=[counted(block.text) for block in blocks], options=options)
-
-
-def make_deck(kit, corner, cell, netlist_text, label, seed, mc, blocks, options=""):
-    """A deck and the names it prints, its count of transients among them."""
-    text = frame(kit, corner, cell, netlist_text, label, seed, mc, blocks, options=options)
-    return Deck(label, text, [name for block in blocks for name in block.names] + ["transients"])
 
 
 def with_midpoints(axis):
@@ -98,6 +58,7 @@ class CellPlan:
     leakage: Deck = None
     samples: dict = field(default_factory=dict)   # method -> [(deck, {arc key: points})]
     fit: dict = field(default_factory=dict)       # arc key -> (fit index_1, fit index_2, held-out points)
+    surface: dict = field(default_factory=dict)   # constraint arc key -> grid indices of its eight edge fit points
     sample_tables: dict = field(default_factory=dict)  # arc key -> constraint tables the samples search
     sample_prefix: dict = field(default_factory=dict)  # arc key -> prefix of its point names in a sample deck
     shifts: dict = field(default_factory=dict)    # generated method -> array (samples, transistors, 2)
@@ -106,7 +67,7 @@ class CellPlan:
 
     @property
     def nominal_decks(self):
-        return [deck for entries in self.nominal.values() for deck, _ in entries] + [self.capacitance, self.leakage]
+        return [deck for entries in self.nominal.values() for deck, *_ in entries] + [self.capacitance, self.leakage]
 
     @property
     def sample_decks(self):
@@ -151,7 +112,7 @@ def plan_cell(study, kit, corner, cell):
     result = CellPlan(cell, corner, netlist, context, grids, {})
     prefix = f"{cell.short}/{corner.name}"
 
-    # nominal tables, one deck a row of the grid or, for a search, a point
+    # nominal tables, one deck a row of the grid or, for a search, a table in the profile's search order
     for arc in cell.arcs:
         grid = grids[arc.key]
         index_1, index_2 = grid.index_1, grid.index_2
@@ -160,14 +121,20 @@ def plan_cell(study, kit, corner, cell):
         result.axes[arc.key] = (index_1, index_2)
         module = arcs.kind(arc.kind)
         entries = []
-        for i, x in enumerate(index_1):
-            points = [Point(f"r{i}c{j}", x, y) for j, y in enumerate(index_2 or (0.0,))]
-            groups = [[point] for point in points] if arc.kind in SEARCHES else [points]
-            for group in groups:
-                block = module.block(arc, group, context)
-                suffix = group[0].name if arc.kind in SEARCHES else f"r{i}"
-                label = f"{prefix}/nominal/{arc_tag(arc)}/{suffix}"
-                entries.append((make_deck(kit, corner, cell, netlist_text, label, 1, 0, [block]), group))
+        if arc.kind in SEARCHES:
+            points = [Point(f"r{i}c{j}", index_1[i], index_2[j] if index_2 else 0.0)
+                      for i, j in search_order(study.profile, len(index_1), len(index_2))]
+            for table in arc.tables:
+                block = module.block(arc, points, context, tables=(table.name,))
+                label = f"{prefix}/nominal/{arc_tag(arc)}/{table.name}"
+                entries.append((make_deck(kit, corner, cell, netlist_text, label, 1, 0, [block]), points,
+                                (table.name,)))
+        else:
+            for i, x in enumerate(index_1):
+                points = [Point(f"r{i}c{j}", x, y) for j, y in enumerate(index_2 or (0.0,))]
+                block = module.block(arc, points, context)
+                label = f"{prefix}/nominal/{arc_tag(arc)}/r{i}"
+                entries.append((make_deck(kit, corner, cell, netlist_text, label, 1, 0, [block]), points, None))
         result.nominal[arc.key] = entries
 
     # pin capacitance
@@ -181,30 +148,45 @@ def plan_cell(study, kit, corner, cell):
     return result
 
 
+def search_order(profile, count_1, count_2):
+    """Grid indices of a search table in the order its searches run, each a grid neighbour of the one before:
+    a 1-D table along its axis, a 3 by 3 table the profile's fit points around the edge and then the centre,
+    any other grid row by row, turning at each end."""
+    if not count_2:
+        return [(i, 0) for i in range(count_1)]
+    order = list(profile.constraint_fit) + list(profile.constraint_held_out)
+    if sorted(order) == [(i, j) for i in range(count_1) for j in range(count_2)]:
+        return order
+    return [(i, j if i % 2 == 0 else count_2 - 1 - j) for i in range(count_1) for j in range(count_2)]
+
+
 def constraint_points(profile, grid):
-    """Corner fit points and held-out points of a constraint grid, named as for a delay grid."""
-    fit = [Point(f"f{a}_{b}", grid.index_1[i], grid.index_2[j])
-           for a, i in enumerate(profile.constraint_fit) for b, j in enumerate(profile.constraint_fit)]
+    """Fit points in the profile's search order, then the held-out points, named by their grid indices."""
+    fit = [Point(f"f{i}_{j}", grid.index_1[i], grid.index_2[j]) for i, j in profile.constraint_fit]
     held = [Point(f"g{i}_{j}", grid.index_1[i], grid.index_2[j]) for i, j in profile.constraint_held_out]
     return fit + held
 
 
 def nominal_starts(cell_plan, arc, points, tables, nominal):
-    """Each sample search starts at the nominal table's value and slope at its grid point."""
+    """Each sample search starts from the nominal table's value and slope at its grid point."""
     grid = cell_plan.grids[arc.key]
     by_position = {}
-    for deck, group in cell_plan.nominal[arc.key]:
+    for deck, group, deck_tables in cell_plan.nominal[arc.key]:
         if deck.label not in nominal:
             raise StudyError(f"{deck.label} is not characterised yet; the sample searches start from it")
-        found = arcs.kind(arc.kind).details(arc, group, nominal[deck.label], tables)
+        chosen = [table for table in tables if table in deck_tables]
+        found = arcs.kind(arc.kind).details(arc, group, nominal[deck.label], chosen)
         for point in group:
-            by_position[(point.x, point.y)] = {table: found[f"{point.name}.{table}"] for table in tables}
+            by_position.setdefault((point.x, point.y), {}).update(
+                {table: found[f"{point.name}.{table}"] for table in chosen})
     starts = {}
     for point in points:
         entry = by_position.get((point.x, point.y))
         if entry is None:
             raise StudyError(f"{arc.key}: sample point {point} is not on the grid {grid.index_1} by {grid.index_2}")
         for table in tables:
+            if table not in entry:
+                raise StudyError(f"{arc.key}: no nominal {table} at {point}")
             starts[f"{point.name}.{table}"] = Start(entry[table]["value"], entry[table]["slope"])
     return starts
 
@@ -227,10 +209,11 @@ def add_samples(study, kit, cell_plan, nominal):
     profile = study.profile
     if "kit_mc" not in profile.methods:
         return cell_plan
-    delay_arcs = [arc for arc in cell.arcs if arc.kind in DELAYS and profile.carries_sigma(arc)]
+    delay_arcs = [arc for arc in cell.arcs if arc.kind in KIT_DELAYS and profile.carries_sigma(arc)]
     constraint_arcs = [arc for arc in cell.arcs if arc.kind == "constraint" and profile.sigma_tables(arc)]
     if not delay_arcs and not constraint_arcs:
         return cell_plan
+
     netlist_text = cell_plan.netlist.text()
     points_by_arc = {arc.key: sample_points(study, cell_plan.grids[arc.key]) for arc in delay_arcs}
     for arc in delay_arcs:
@@ -240,9 +223,8 @@ def add_samples(study, kit, cell_plan, nominal):
         grid = cell_plan.grids[arc.key]
         points_by_arc[arc.key] = constraint_points(profile, grid)
         cell_plan.sample_tables[arc.key] = profile.sigma_tables(arc)
-        fit = tuple(grid.index_1[i] for i in profile.constraint_fit), \
-            tuple(grid.index_2[i] for i in profile.constraint_fit)
-        cell_plan.fit[arc.key] = (*fit, tuple(profile.constraint_held_out))
+        cell_plan.fit[arc.key] = (tuple(grid.index_1), tuple(grid.index_2), tuple(profile.constraint_held_out))
+        cell_plan.surface[arc.key] = tuple(profile.constraint_fit)
 
     # name every measurement of the deck once
     cell_plan.sample_prefix = sample_prefixes(delay_arcs, constraint_arcs, cell_plan.sample_tables)
@@ -305,7 +287,6 @@ def geometries(netlist):
 def kit_normals(cell_plan, thresholds, sigma_measurements, count):
     """Each transistor's standard normal in kit samples 1 to count: its threshold draw less the nominal
     (sample 0), over the kit's own sigma at its geometry."""
-    from . import devices, methods
 
     chosen = arcs.kind("threshold").instances(cell_plan.netlist)
     sigmas = devices.kit_sigmas(geometries(cell_plan.netlist), sigma_measurements)
@@ -321,7 +302,6 @@ def kit_normals(cell_plan, thresholds, sigma_measurements, count):
 
 def add_kit_sigma(kit, cell_plan):
     """The deck that evaluates the kit's threshold sigma at every geometry of the cell."""
-    from . import devices
 
     mismatches = {device: mismatch(kit, cell_plan.corner, device) for device in MISMATCH_PARAMETER}
     cell_plan.kit_sigma = devices.kit_sigma_deck(kit, cell_plan.corner, mismatches, geometries(cell_plan.netlist),
@@ -331,7 +311,6 @@ def add_kit_sigma(kit, cell_plan):
 
 def add_method_samples(study, kit, cell_plan, measurements):
     """Decks of each generated method, sample k paired with kit sample k through its threshold normals."""
-    from . import devices, methods
 
     cell, corner, context = cell_plan.cell, cell_plan.corner, cell_plan.context
     chosen_arcs = method_arcs(study, cell)
@@ -383,8 +362,6 @@ def add_method_samples(study, kit, cell_plan, measurements):
 def add_perturbations(study, kit, cell_plan, model, transistors, normals, chosen_arcs, points_by_arc, netlist_text):
     """Sensitivity decks: the nominal, then each transistor's delvto and mulu0 moved by plus and minus one sigma,
     every deck at all the method's points; and the normals that pair its linear model with the kit samples."""
-    from . import methods
-    from .methods import sensitivity
 
     cell, corner, context = cell_plan.cell, cell_plan.corner, cell_plan.context
     entries = [model[device][methods.geometry_key(w, l)] for device, w, l in transistors]
@@ -435,23 +412,6 @@ def plan(study, kit=None):
     return plans
 
 
-def cached(study, decks, step="characterise"):
-    """Measurements of every deck from the cache; a deck not yet run is an error."""
-    cache = Cache(study.build / "cache")
-    found = {}
-    missing = []
-    for deck in decks:
-        entry = cache.get(deck)
-        if entry is None:
-            missing.append(deck.label)
-        else:
-            found[deck.label] = entry["measurements"]
-    if missing:
-        raise StudyError(f"{len(missing)} decks are not characterised yet (first: {missing[0]}); "
-                         f"run `anvil-spread {step}`")
-    return found
-
-
 @dataclass
 class CellResults:
     plan: CellPlan
@@ -461,7 +421,8 @@ class CellResults:
     samples: dict        # method -> arc key -> table -> array (samples + 1, points); row 0 is nominal
     points: dict         # arc key -> [Point] of the sample decks
     thresholds: dict     # method -> array (samples + 1, instances) of printed delvto or vth0 in V; row 0 is nominal
-    trials: dict = field(default_factory=dict)   # method -> trials of every sample search
+    # (arc key, table, run) -> searches, transients with the reference runs, and most trials of one search
+    searches: dict = field(default_factory=dict)
     method_points: dict = field(default_factory=dict)  # generated method -> arc key -> [Point]
     # arc key -> table -> half differences (transistors, 2, points), correlations and nominal of the sensitivity decks
     sensitivity: dict = field(default_factory=dict)
@@ -475,14 +436,28 @@ def collect(arc, points, measurements, tables=None):
     return module.collect(arc, points, measurements)
 
 
+def count_searches(results, arc, points, measurements, tables, run):
+    """Add one deck's searches of each table to the counts: trials as ngspice printed them, and the reference
+    runs the deck's chains share."""
+    module = arcs.kind(arc.kind)
+    for table in tables:
+        trials = [entry["trials"] for entry in module.details(arc, points, measurements, (table,)).values()]
+        entry = results.searches.setdefault((arc.key, table, run), {"searches": 0, "transients": 0, "most": 0})
+        entry["searches"] += len(trials)
+        entry["transients"] += sum(trials) + search.reference_count(module, arc, points, (table,))
+        entry["most"] = max(entry["most"], max(trials))
+
+
 def gather(cell_plan, measurements):
     results = CellResults(cell_plan, {}, {}, {}, {}, {}, {})
     for arc in cell_plan.cell.arcs:
         index_1, index_2 = cell_plan.axes[arc.key]
         values = {}
-        for deck, points in cell_plan.nominal[arc.key]:
-            for table, by_point in collect(arc, points, measurements[deck.label]).items():
+        for deck, points, tables in cell_plan.nominal[arc.key]:
+            for table, by_point in collect(arc, points, measurements[deck.label], tables).items():
                 values.setdefault(table, {}).update(by_point)
+            if arc.kind in SEARCHES:
+                count_searches(results, arc, points, measurements[deck.label], tables, "nominal")
         columns = range(len(index_2) or 1)
         results.nominal[arc.key] = {
             table: Table(index_1, index_2, tuple(tuple(by_point[f"r{i}c{j}"] for j in columns)
@@ -496,7 +471,6 @@ def gather(cell_plan, measurements):
             continue
         by_arc = {}
         draws = []
-        trials = []
         for sample, (deck, points_by_arc) in enumerate(entries):
             for key, points in points_by_arc.items():
                 arc = cell_plan.arc(key)
@@ -506,14 +480,12 @@ def gather(cell_plan, measurements):
                 for table, by_point in collect(arc, points, measurements[deck.label], tables).items():
                     by_arc.setdefault(key, {}).setdefault(table, []).append(
                         [by_point[point.name] for point in points])
-                if arc.kind in SEARCHES:
-                    trials += [entry["trials"] for entry in
-                               arcs.kind(arc.kind).details(arc, points, measurements[deck.label], tables).values()]
+                if arc.kind in SEARCHES and sample:
+                    count_searches(results, arc, points, measurements[deck.label], tables, method)
             draws.append(list(arcs.kind("threshold").collect(cell_plan.netlist, measurements[deck.label]).values()))
         results.samples[method] = {key: {table: np.array(rows) for table, rows in tables.items()}
                                    for key, tables in by_arc.items()}
         results.thresholds[method] = np.array(draws)
-        results.trials[method] = trials
     for method in cell_plan.samples:
         if method != "kit_mc":
             gather_method(cell_plan, method, measurements, results)
@@ -551,7 +523,6 @@ def gather_method(cell_plan, method, measurements, results):
 def linearise(cell_plan, key, table, rows, results):
     """The sensitivity model of one table from its nominal and perturbation decks, and the linearised delay it gives
     each kit sample through that sample's threshold normals."""
-    from .methods import sensitivity
 
     z_vt, z_mu, correlations = cell_plan.pairing["sensitivity"]
     nominal = rows[0]

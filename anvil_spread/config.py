@@ -124,7 +124,8 @@ class Profile:
     held_out: tuple
     sigma_arcs: tuple
     midpoints: bool
-    constraint_fit: tuple = (0, 2)
+    # constraint grid indices of the fit points in search order, and of the held-out points
+    constraint_fit: tuple = ((0, 0), (1, 0), (2, 0), (2, 1), (2, 2), (1, 2), (0, 2), (0, 1))
     constraint_held_out: tuple = ((1, 1),)
     device_samples: int = 0       # kit samples of the device study
     method_samples: int = 0       # samples of each generated method's cell decks
@@ -144,6 +145,23 @@ class Profile:
         if arc.kind == "constraint":
             return bool(self.sigma_tables(arc))
         return "*" in self.sigma_arcs or arc.key in self.sigma_arcs
+
+
+def check_search_order(profile, fit, held_out):
+    """Constraint fit points: pairs of grid indices, each a grid neighbour of the one before, none repeated and
+    none held out."""
+    if any(len(point) != 2 for point in fit + held_out):
+        raise StudyError(f"study.toml: profile {profile} constraint points must be pairs of grid indices")
+    if len(set(fit)) != len(fit):
+        raise StudyError(f"study.toml: profile {profile} repeats a constraint fit point")
+    for before, point in zip(fit, fit[1:]):
+        if abs(point[0] - before[0]) + abs(point[1] - before[1]) != 1:
+            raise StudyError(f"study.toml: profile {profile} constraint fit point {point} is not a grid neighbour "
+                             f"of {before}, the one searched before it")
+    for point in held_out:
+        if point in fit:
+            raise StudyError(f"study.toml: profile {profile} has held-out point {point} among the constraint fit "
+                             f"points")
 
 
 @dataclass
@@ -303,7 +321,7 @@ def load(root=None, profile="ci", cells=None, sigma_arcs=None, methods=None):
             fit_midpoints_2=tuple(tuple(int(index) for index in pair) for pair in chosen["fit_midpoints_2"]),
             held_out=tuple(tuple(int(index) for index in point) for point in chosen["held_out"]),
             sigma_arcs=tuple(chosen["sigma_arcs"]), midpoints=bool(chosen["midpoints"]),
-            constraint_fit=tuple(int(index) for index in chosen["constraint_fit"]),
+            constraint_fit=tuple(tuple(int(index) for index in point) for point in chosen["constraint_fit"]),
             constraint_held_out=tuple(tuple(int(index) for index in point)
                                       for point in chosen["constraint_held_out"]),
             device_samples=int(chosen["device_samples"]), method_samples=int(chosen["method_samples"]),
@@ -327,11 +345,10 @@ def load(root=None, profile="ci", cells=None, sigma_arcs=None, methods=None):
     for pair in profile_record.fit_midpoints_1 + profile_record.fit_midpoints_2:
         if len(pair) != 2 or pair[0] not in profile_record.fit or pair[1] not in profile_record.fit:
             raise StudyError(f"study.toml: profile {profile} has a fit midpoint {pair} not between two fit indices")
-    for fit, held_out in ((profile_record.fit, profile_record.held_out),
-                          (profile_record.constraint_fit, profile_record.constraint_held_out)):
-        for point in held_out:
-            if point[0] in fit and point[1] in fit:
-                raise StudyError(f"study.toml: profile {profile} has held-out point {point} on the fit grid")
+    for point in profile_record.held_out:
+        if point[0] in profile_record.fit and point[1] in profile_record.fit:
+            raise StudyError(f"study.toml: profile {profile} has held-out point {point} on the fit grid")
+    check_search_order(profile, profile_record.constraint_fit, profile_record.constraint_held_out)
     for name in ("pushout", "still"):
         bound = study.criteria.get(name)
         if not isinstance(bound, (int, float)) or not 0 < bound < 1:

@@ -4,7 +4,7 @@ import numpy as np
 
 from . import devices as device_study
 from . import figures, methods, models, stats, stolk
-from .characterise import cached
+from .runner import cached
 from .kit import Kit, MISMATCH_PARAMETER
 
 # Spearman differences smaller than this are not called a loss, even when their interval excludes zero

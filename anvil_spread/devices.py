@@ -8,11 +8,11 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from . import methods, reextract, stolk
-from .characterise import section_lines
 from .decks import render
 from .errors import RunError, StudyError
+from .frame import section_lines
 from .kit import MISMATCH_PARAMETER, Kit, mismatch
-from .runner import Deck, run
+from .runner import Deck, cached, run
 
 FIGURES = ("vt_lin", "vt_sat", "ion", "log_ioff", "dibl")
 MEASURED = ("vt_lin", "vt_sat", "ion", "ioff")
@@ -374,7 +374,6 @@ def run_study(study, jobs=None, tally=None, kit=None):
 
 def cached_study(study, kit=None):
     """The device study's results from the cache; a deck not yet run is an error."""
-    from .characterise import cached
 
     kit = kit or Kit(study.kit)
     found = []

@@ -25,14 +25,33 @@ PG_PINS = [
 ]
 
 
+def grid_indices(axis_1, axis_2, point, key):
+    """A sample point's indices on a table's axes."""
+    found = []
+    for axis, value in ((axis_1, point.x), (axis_2, point.y)):
+        matches = [index for index, entry in enumerate(axis) if np.isclose(entry, value, rtol=1e-9, atol=0.0)]
+        if len(matches) != 1:
+            raise StudyError(f"{key}: sample point {point.name} at {value} is not on the axis {tuple(axis)}")
+        found.append(matches[0])
+    return tuple(found)
+
+
 def fit_split(results, key):
-    """Fit and held-out point positions within the sample decks' point list."""
+    """Fit and held-out point positions within the sample decks' point list; the fit positions of a surface
+    fit in the order of its fit points."""
     fit_1, fit_2, held_out = results.plan.fit[key]
     points = results.points[key]
-    fit = [position for position, point in enumerate(points)
-           if point.x in fit_1 and point.y in fit_2]
+    if key in results.plan.surface:
+        order = list(results.plan.surface[key])
+        indices = [grid_indices(fit_1, fit_2, point, key) for point in points]
+        fit = [indices.index(point) for point in order if point in indices]
+        expected = len(order)
+    else:
+        fit = [position for position, point in enumerate(points)
+               if point.x in fit_1 and point.y in fit_2]
+        expected = len(fit_1) * len(fit_2)
     held = [position for position in range(len(points)) if position not in fit]
-    if len(fit) != len(fit_1) * len(fit_2) or len(held) != len(held_out):
+    if len(fit) != expected or len(held) != len(held_out):
         raise StudyError(f"{key}: sample points do not split into the profile's fit and held-out sets")
     tables.check_disjoint([(points[p].x, points[p].y) for p in fit], [(points[p].x, points[p].y) for p in held])
     return fit, held
@@ -44,6 +63,13 @@ def fit_order(results, key):
     fit, _ = fit_split(results, key)
     points = results.points[key]
     return sorted(fit, key=lambda position: (fit_1.index(points[position].x), fit_2.index(points[position].y)))
+
+
+def surface_deviations(results, method, key, table):
+    """Each sample's deviation from sample 0 at the eight edge points, shaped (samples, 8) in fit point order."""
+    fit, _ = fit_split(results, key)
+    values = results.samples[method][key][table]
+    return values[1:, fit] - values[0, fit]
 
 
 def deviations(results, method, key, table):
@@ -74,6 +100,11 @@ def sigma_pairs(results, method, key, grid):
         if method == "sensitivity":
             sigma = sensitivity_tables(results, key, table, grid.index_1, grid.index_2)
             sigma = {"early": sigma, "late": sigma}
+        elif key in results.plan.surface:
+            if tuple(grid.index_1) != tuple(fit_1) or tuple(grid.index_2) != tuple(fit_2):
+                raise StudyError(f"{key}: a surface fit is written on its own 3 by 3 grid only")
+            sigma = tables.surface_sigma_tables(fit_1, fit_2, results.plan.surface[key],
+                                                surface_deviations(results, method, key, table))
         else:
             sigma = tables.sigma_tables(fit_1, fit_2, deviations(results, method, key, table),
                                         grid.index_1, grid.index_2)

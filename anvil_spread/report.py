@@ -97,8 +97,9 @@ def write(study, results_list):
                                           ("load", profile.fit_midpoints_2)) if pairs)),
            ("held-out points " + ", ".join(str(tuple(point)) for point in profile.held_out), "checked")]
     if constraint:
-        ran += [("constraint LVF sigma on " + ", ".join(constraint), "fit at grid indices "
-                 + ", ".join(str(index) for index in profile.constraint_fit) + " in both axes"),
+        ran += [("constraint LVF sigma on " + ", ".join(constraint), "fit at the edge points "
+                 + ", ".join(str(tuple(point)) for point in profile.constraint_fit)
+                 + " by the eight-term quadratic surface in linear slews, searched in that order"),
                 ("constraint held-out points " + ", ".join(str(tuple(point)) for point in profile.constraint_held_out),
                  "checked")]
     lines += _table(["Part", "Status"], ran + ([] if study.profile.name == "full" else FULL_ONLY)) + [""]
@@ -157,18 +158,27 @@ def write(study, results_list):
         lines += device_report.device_lines(study, folder)
         lines += accuracy_report.lines(study, results_list, folder)
 
-    # constraint searches of the samples
+    # constraint searches
     lines += ["## Constraint searches", "",
-              "Each sample's constraint search starts at the nominal value and steps on the nominal slope of its "
-              "merit. A point costs its reference run and its trials.", ""]
+              "The searches of a table run once around its edge and then at the centre, each point a grid "
+              "neighbour of the one before. A sample search starts from the deviation that its own points "
+              "searched before predict, a nominal search from the value found at the point before. One "
+              "reference run serves the points at the same slew of the timing edge, and a point's transients "
+              "include its share of them. Sample counts leave out sample 0, which runs without mismatch.", ""]
     rows = []
     for results in results_list:
-        for method, trials in results.trials.items():
-            if trials:
-                rows.append((results.plan.cell.short, method, len(trials),
-                             f"{1 + sum(trials) / len(trials):.2f}", f"{1 + max(trials):.0f}"))
-    lines += _table(["Cell", "Method", "Searches", "Transients a point", "Most"], rows) if rows else \
-        ["No sample search ran."]
+        for (key, table, run), entry in sorted(results.searches.items()):
+            rows.append((key, table, run, entry["searches"], f"{entry['transients'] / entry['searches']:.2f}",
+                         f"{entry['most']:.0f}"))
+    lines += _table(["Arc", "Table", "Run", "Searches", "Transients a point", "Most trials"], rows) if rows else \
+        ["No search ran."]
+    for run in sorted({run for results in results_list for (_, _, run) in results.searches}):
+        entries = [entry for results in results_list for (_, _, each), entry in results.searches.items()
+                   if each == run]
+        searches = sum(entry["searches"] for entry in entries)
+        transients = sum(entry["transients"] for entry in entries)
+        lines.append(f"- {run}: {transients:,} transients over {searches:,} searches, "
+                     f"{transients / searches:.2f} a point")
     lines.append("")
 
     # transients and core-seconds

@@ -13,7 +13,7 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .errors import RunError
+from .errors import RunError, StudyError
 
 # ngspice start-up settings, the same as the sign-off decks use
 SPICEINIT = """set num_threads=1
@@ -264,3 +264,20 @@ def run(decks, build, jobs=None, tally=None, part="runs", stream=None):
         lines = [f"{deck.label}: {error} (deck in {kept})" for deck, error, kept in failures]
         raise RunError(f"{len(failures)} of {len(todo)} runs failed:\n  " + "\n  ".join(lines))
     return {label: outcome.measurements for label, outcome in results.items()}
+
+
+def cached(study, decks, step="characterise"):
+    """Measurements of every deck from the cache; a deck not yet run is an error."""
+    cache = Cache(study.build / "cache")
+    found = {}
+    missing = []
+    for deck in decks:
+        entry = cache.get(deck)
+        if entry is None:
+            missing.append(deck.label)
+        else:
+            found[deck.label] = entry["measurements"]
+    if missing:
+        raise StudyError(f"{len(missing)} decks are not characterised yet (first: {missing[0]}); "
+                         f"run `anvil-spread {step}`")
+    return found

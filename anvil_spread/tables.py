@@ -121,3 +121,84 @@ def check_disjoint(fit_points, held_out_points):
                 for a, b in zip(point, fit_point)
             ):
                 raise StudyError(f"held-out point {point} is also a fit point {fit_point}")
+
+
+# eight-point quadratic surface of a 3 by 3 table
+
+SURFACE_SIZE = 3
+
+
+def _surface_terms(u, v):
+    """1, x, y, x², xy, y², x²y and xy² of points in axes scaled to 0 and 1 at the table's ends."""
+    u = np.asarray(u, dtype=float)
+    v = np.asarray(v, dtype=float)
+    return np.stack([np.ones_like(u), u, v, u * u, u * v, v * v, u * u * v, u * v * v], axis=-1)
+
+
+def _edge_points(fit_indices):
+    try:
+        points = [(int(i), int(j)) for i, j in fit_indices]
+    except (TypeError, ValueError) as error:
+        raise StudyError(f"surface fit points are not pairs of grid indices: {error}") from None
+    edge = [(i, j) for i in range(SURFACE_SIZE) for j in range(SURFACE_SIZE) if (i, j) != (1, 1)]
+    if sorted(points) != edge:
+        raise StudyError(f"surface fit points {points} are not the eight edge points of a 3 by 3 table")
+    return points
+
+
+def surface_weights(index_1, index_2, fit_indices, x, y):
+    """Weights of the values at the eight edge points, in the order given, that give the quadratic surface
+    through them at (x, y), in linear axes and without extrapolation."""
+    axis_1 = _axis(index_1, "index_1")
+    axis_2 = _axis(index_2, "index_2")
+    if axis_1.size != SURFACE_SIZE or axis_2.size != SURFACE_SIZE:
+        raise StudyError(f"a surface fit needs a 3 by 3 table, not {axis_1.size} by {axis_2.size}")
+    points = _edge_points(fit_indices)
+    x, y = float(x), float(y)
+    if not (math.isfinite(x) and math.isfinite(y)):
+        raise StudyError(f"surface point ({x}, {y}) is not finite")
+    if not (axis_1[0] <= x <= axis_1[-1] and axis_2[0] <= y <= axis_2[-1]):
+        raise StudyError(f"surface point ({x}, {y}) is outside the table "
+                         f"[{axis_1[0]}, {axis_1[-1]}] by [{axis_2[0]}, {axis_2[-1]}]")
+
+    # Scale both axes to 0 and 1, which leaves the span of the eight terms unchanged.
+    scale_1 = (axis_1 - axis_1[0]) / (axis_1[-1] - axis_1[0])
+    scale_2 = (axis_2 - axis_2[0]) / (axis_2[-1] - axis_2[0])
+    system = _surface_terms([scale_1[i] for i, _ in points], [scale_2[j] for _, j in points])
+    at = _surface_terms((x - axis_1[0]) / (axis_1[-1] - axis_1[0]), (y - axis_2[0]) / (axis_2[-1] - axis_2[0]))
+    return np.linalg.solve(system.T, at)
+
+
+def surface(index_1, index_2, fit_indices, values, x, y):
+    """The quadratic surface through the values at the eight edge points, evaluated at (x, y)."""
+    values = stats.finite_array(values, "surface values")
+    if values.shape != (len(fit_indices),):
+        raise StudyError(f"surface values of shape {values.shape} do not match {len(fit_indices)} fit points")
+    return float(surface_weights(index_1, index_2, fit_indices, x, y) @ values)
+
+
+def surface_samples(index_1, index_2, fit_indices, deviations):
+    """Each sample's 3 by 3 table: its values at the eight edge points as measured, the centre from the
+    surface through them. deviations has shape (samples, 8), in the order of fit_indices."""
+    points = _edge_points(fit_indices)
+    deviations = np.asarray(deviations, dtype=float)
+    if deviations.ndim != 2 or deviations.shape[1] != len(points) or not np.all(np.isfinite(deviations)):
+        raise StudyError(f"surface deviations of shape {deviations.shape} are not finite (samples, 8)")
+    weights = surface_weights(index_1, index_2, points, index_1[1], index_2[1])
+    tables = np.empty((deviations.shape[0], SURFACE_SIZE, SURFACE_SIZE))
+    for position, (i, j) in enumerate(points):
+        tables[:, i, j] = deviations[:, position]
+    tables[:, 1, 1] = deviations @ weights
+    return tables
+
+
+def surface_sigma_tables(index_1, index_2, fit_indices, deviations):
+    """Early, late and plain sigma of a 3 by 3 table across the samples, fitted by the surface."""
+    on_grid = surface_samples(index_1, index_2, fit_indices, deviations)
+    tables = {kind: np.empty((SURFACE_SIZE, SURFACE_SIZE)) for kind in ("early", "late", "plain")}
+    for i in range(SURFACE_SIZE):
+        for j in range(SURFACE_SIZE):
+            column = on_grid[:, i, j]
+            tables["early"][i, j], tables["late"][i, j] = stats.early_late(column)
+            tables["plain"][i, j] = stats.plain_sigma(column)
+    return tables

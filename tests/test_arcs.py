@@ -223,7 +223,8 @@ def test_pulse_collect_takes_widest_state_in_both_orders(arc_of, order):
     measurements = {}
     for state, value in (("CLK0_D1", first), ("CLK1_D1", second)):
         name = f"r0c0.{state}.fall_constraint"
-        measurements.update({name: value, f"{name}.slope": -1e11, f"{name}.trials": 9.0, f"{name}.reference": 4e-10})
+        measurements.update({name: value, f"{name}.slope": -1e11, f"{name}.trials": 9.0, f"{name}.reference": 4e-10,
+                             f"{name}.start": value})
     collected = arcs.kind("pulse").collect(arc, [point], measurements)
     assert collected == {"fall_constraint": {"r0c0": pytest.approx(0.301, rel=1e-12)}}
     print(f"{order}: the widest pulse, {collected['fall_constraint']['r0c0'] * 1000:.0f} ps, is written")

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from anvil_spread import characterise, config
+from anvil_spread import characterise, config, frame, tables
 from anvil_spread.arcs import Point
 from anvil_spread.arcs.search import Start
 from anvil_spread.config import ArcTable
@@ -132,12 +132,45 @@ def test_full_profile_carries_data_pin_constraints_only():
 GRID = Grid("vio_3_3_1", (0.01, 0.5, 1.5), (0.02, 0.6, 1.4))
 
 
-def test_constraint_points_are_corners_and_centre():
+def test_constraint_points_are_the_edge_in_search_order_and_centre():
     study = config.load(ROOT, "ci")
     points = characterise.constraint_points(study.profile, GRID)
     assert [(point.name, point.x, point.y) for point in points] == [
-        ("f0_0", 0.01, 0.02), ("f0_1", 0.01, 1.4), ("f1_0", 1.5, 0.02), ("f1_1", 1.5, 1.4), ("g1_1", 0.5, 0.6)]
-    print("four corners fit, the centre held out")
+        ("f0_0", 0.01, 0.02), ("f1_0", 0.5, 0.02), ("f2_0", 1.5, 0.02), ("f2_1", 1.5, 0.6), ("f2_2", 1.5, 1.4),
+        ("f1_2", 0.5, 1.4), ("f0_2", 0.01, 1.4), ("f0_1", 0.01, 0.6), ("g1_1", 0.5, 0.6)]
+    for before, point in zip(points, points[1:8]):
+        assert sum(abs(int(a) - int(b)) for a, b in zip(before.name[1:].split("_"), point.name[1:].split("_"))) == 1
+    fit = [(point.x, point.y) for point in points if point.name.startswith("f")]
+    held = [(point.x, point.y) for point in points if point.name.startswith("g")]
+    tables.check_disjoint(fit, held)
+    print("eight edge points fit, each a grid neighbour of the one before, the centre held out")
+
+
+def test_nominal_search_order_covers_the_grid():
+    profile = config.load(ROOT, "ci").profile
+    order = characterise.search_order(profile, 3, 3)
+    assert order == list(profile.constraint_fit) + [(1, 1)]
+    assert characterise.search_order(profile, 3, 0) == [(0, 0), (1, 0), (2, 0)]
+    snake = characterise.search_order(profile, 2, 4)
+    assert snake == [(0, 0), (0, 1), (0, 2), (0, 3), (1, 3), (1, 2), (1, 1), (1, 0)]
+    print(f"3 by 3 in the profile's order, 1-D along its axis, another grid row by row turning at each end")
+
+
+@pytest.mark.parametrize("fit, message", [
+    ("[[0, 0], [1, 0], [1, 1], [2, 1], [2, 2], [1, 2], [0, 2], [0, 1]]", "held-out point"),
+    ("[[0, 0], [1, 0], [2, 0], [2, 1], [2, 2], [1, 2], [0, 2], [0, 0]]", "repeats"),
+    ("[[0, 0], [2, 0], [1, 0], [2, 1], [2, 2], [1, 2], [0, 2], [0, 1]]", "not a grid neighbour"),
+    ("[[0, 0], [1, 1], [2, 0], [2, 1], [2, 2], [1, 2], [0, 2], [0, 1]]", "not a grid neighbour"),
+    ("[[0, 0, 1], [1, 0], [2, 0], [2, 1], [2, 2], [1, 2], [0, 2], [0, 1]]", "pairs of grid indices"),
+], ids=["held_out", "repeated", "jump", "diagonal", "triple"])
+def test_constraint_search_order_is_checked(tmp_path, fit, message):
+    text = (ROOT / "study.toml").read_text()
+    line = "constraint_fit = [[0, 0], [1, 0], [2, 0], [2, 1], [2, 2], [1, 2], [0, 2], [0, 1]]"
+    assert line in text
+    root = project(tmp_path, study_text=text.replace(line, f"constraint_fit = {fit}"))
+    with pytest.raises(StudyError, match=message):
+        config.load(root, "ci")
+    print(f"{fit}: refused ({message})")
 
 
 class FakeDeck:
@@ -153,12 +186,14 @@ def nominal_plan(arc, values):
     for i, x in enumerate(GRID.index_1):
         for j, y in enumerate(GRID.index_2):
             label = f"nominal/r{i}c{j}"
-            plan.nominal[arc.key].append((FakeDeck(label), [Point(f"r{i}c{j}", x, y)]))
+            plan.nominal[arc.key].append((FakeDeck(label), [Point(f"r{i}c{j}", x, y)],
+                                          tuple(table.name for table in arc.tables)))
             measurements[label] = {}
             for table in arc.tables:
                 name = f"r{i}c{j}.{table.name}"
                 measurements[label].update({name: values(i, j) * 1e-9, f"{name}.slope": -8e10 - i,
-                                            f"{name}.trials": 9.0, f"{name}.reference": 4e-10})
+                                            f"{name}.trials": 9.0, f"{name}.reference": 4e-10,
+                                            f"{name}.start": values(i, j) * 1e-9})
     return plan, measurements
 
 
@@ -167,8 +202,8 @@ def test_sample_searches_start_at_nominal_of_their_grid_point():
     plan, measurements = nominal_plan(arc, lambda i, j: 0.1 * i + 0.01 * j)
     points = characterise.constraint_points(config.load(ROOT, "ci").profile, GRID)
     starts = characterise.nominal_starts(plan, arc, points, ("rise_constraint",), measurements)
-    assert starts["f1_0.rise_constraint"] == Start(pytest.approx(0.2), -8e10 - 2)
-    assert starts["f0_1.rise_constraint"] == Start(pytest.approx(0.02), -8e10)
+    assert starts["f2_0.rise_constraint"] == Start(pytest.approx(0.2), -8e10 - 2)
+    assert starts["f0_2.rise_constraint"] == Start(pytest.approx(0.02), -8e10)
     assert starts["g1_1.rise_constraint"] == Start(pytest.approx(0.11), -8e10 - 1)
     print("each sample search starts at its own grid point's nominal value and slope")
 
@@ -195,7 +230,7 @@ def test_sample_search_off_the_grid_is_refused():
 
 def test_every_tran_is_counted():
     text = "tran 1p 2n\n  tran $&t_step $&t_stop 0 $&t_max\n* tran in a comment\nlet transient = 1\n"
-    counted = characterise.counted(text)
+    counted = frame.counted(text)
     lines = counted.splitlines()
     assert lines[1] == "let transient_count = $transients + 1"
     assert lines[2] == 'set transients = "$&transient_count"'

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from anvil_spread import config, devices, methods, netlist, runner
-from anvil_spread.characterise import section_lines
+from anvil_spread.frame import section_lines
 from anvil_spread.errors import KitError, RunError, StudyError
 from anvil_spread.kit import MISMATCH_PARAMETER, Kit, mismatch
 from anvil_spread.runner import Deck

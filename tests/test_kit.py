@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from anvil_spread import config
-from anvil_spread.characterise import frame, section_lines
+from anvil_spread.frame import frame, section_lines
 from anvil_spread.errors import KitError
 from anvil_spread.kit import Corner, Kit, corner_from_record
 

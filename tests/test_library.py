@@ -40,7 +40,7 @@ def make_results(profile, points=None):
         draws = generator.standard_normal((SAMPLES, len(points))) + 0.3 * generator.standard_exponential(
             (SAMPLES, len(points)))
         tables[table] = np.vstack([nominal, nominal + spread * draws])
-    return SimpleNamespace(plan=SimpleNamespace(fit={KEY: (fit_1, fit_2, tuple(profile.held_out))}),
+    return SimpleNamespace(plan=SimpleNamespace(fit={KEY: (fit_1, fit_2, tuple(profile.held_out))}, surface={}),
                            points={KEY: list(points)}, samples={METHOD: {KEY: tables}})
 
 
@@ -213,3 +213,94 @@ def test_sensitivity_held_out_half_differences_do_not_reach_the_table(profile):
     after = library.sigma_pairs(results, "sensitivity", KEY, GRID)["ocv_sigma_cell_rise"]["late"].values
     assert after == before
     print("tripled half differences at the held-out points leave the sensitivity table unchanged")
+
+
+# constraint tables fitted by the eight-point surface
+
+CONSTRAINT_KEY = "dfrtp_1:D:CLK:setup_rising"
+CONSTRAINT_GRID = Grid("vio_3_3_1", (0.01, 0.5, 1.5), (0.02, 0.6, 1.4))
+
+
+def surface_results(profile, points=None):
+    """Constraint samples in search order: nominal bent in both slews, spread growing with them."""
+    points = points or characterise.constraint_points(profile, CONSTRAINT_GRID)
+    generator = np.random.default_rng(11)
+    x = np.array([point.x for point in points])
+    y = np.array([point.y for point in points])
+    nominal = 0.1 + 0.2 * x - 0.1 * y + 0.05 * x * y
+    spread = 0.003 + 0.02 * x + 0.01 * y + 0.004 * x * x * y
+    draws = generator.standard_normal((SAMPLES, len(points))) + 0.2 * generator.standard_exponential(
+        (SAMPLES, len(points)))
+    plan = SimpleNamespace(fit={CONSTRAINT_KEY: (CONSTRAINT_GRID.index_1, CONSTRAINT_GRID.index_2,
+                                                 tuple(profile.constraint_held_out))},
+                           surface={CONSTRAINT_KEY: tuple(profile.constraint_fit)})
+    return SimpleNamespace(plan=plan, points={CONSTRAINT_KEY: list(points)},
+                           samples={METHOD: {CONSTRAINT_KEY: {"rise_constraint": np.vstack([nominal,
+                                                                                            nominal + spread * draws])}}})
+
+
+def surface_pairs(results):
+    return library.sigma_pairs(results, METHOD, CONSTRAINT_KEY, CONSTRAINT_GRID)
+
+
+def test_surface_split_takes_fit_points_in_search_order(profile):
+    results = surface_results(profile)
+    fit, held = library.fit_split(results, CONSTRAINT_KEY)
+    points = results.points[CONSTRAINT_KEY]
+    assert [points[p].name for p in fit] == [f"f{i}_{j}" for i, j in profile.constraint_fit]
+    assert [points[p].name for p in held] == ["g1_1"]
+
+    # the split follows the indices, not the place in the deck
+    shuffled = list(reversed(points))
+    fit, held = library.fit_split(surface_results(profile, shuffled), CONSTRAINT_KEY)
+    assert [shuffled[p].name for p in fit] == [f"f{i}_{j}" for i, j in profile.constraint_fit]
+    print("eight fit points in search order and the centre, in either deck order")
+
+
+def test_surface_edge_entries_are_measured_and_centre_held_out(profile):
+    results = surface_results(profile)
+    found = surface_pairs(results)
+    values = results.samples[METHOD][CONSTRAINT_KEY]["rise_constraint"]
+    points = results.points[CONSTRAINT_KEY]
+    for position, point in enumerate(points[:8]):
+        i, j = CONSTRAINT_GRID.index_1.index(point.x), CONSTRAINT_GRID.index_2.index(point.y)
+        early, late = library.stats.early_late(values[1:, position] - values[0, position])
+        assert found["ocv_sigma_rise_constraint"]["early"].values[i][j] == pytest.approx(early, rel=1e-12)
+        assert found["ocv_sigma_rise_constraint"]["late"].values[i][j] == pytest.approx(late, rel=1e-12)
+    before = entries(found)
+
+    # scale the held-out centre far from the surface: no entry moves
+    values[:, 8] = values[:, 8] * 5.0 + 1.0
+    after = entries(surface_pairs(results))
+    for name in before:
+        assert np.array_equal(before[name], after[name]), name
+    print("edge entries are the measured sigma; the centre sample values reach no entry")
+
+
+def test_surface_centre_follows_a_sample_in_its_span(profile):
+    results = surface_results(profile)
+    values = results.samples[METHOD][CONSTRAINT_KEY]["rise_constraint"]
+    points = results.points[CONSTRAINT_KEY]
+    x = np.array([point.x for point in points])
+    y = np.array([point.y for point in points])
+
+    # give every sample a deviation in the surface's span, so the centre is exact
+    scale = np.linspace(-1.0, 1.0, SAMPLES)[:, None]
+    values[1:] = values[0] + scale * (0.01 * x * x * y - 0.02 * x * y * y + 0.005)
+    found = surface_pairs(results)
+    direct = library.direct_sigma(results, METHOD, CONSTRAINT_KEY, "rise_constraint")["g1_1"]
+    for sigma_type in ("early", "late"):
+        assert found["ocv_sigma_rise_constraint"][sigma_type].values[1][1] == pytest.approx(direct[sigma_type],
+                                                                                            rel=1e-9)
+    print(f"deviations in the span: the centre equals the direct sigma, {direct['late'] * 1000:.3f} ps")
+
+
+def test_surface_refuses_missing_edge_point(profile):
+    points = characterise.constraint_points(profile, CONSTRAINT_GRID)
+    with pytest.raises(StudyError, match="fit and held-out"):
+        library.fit_split(surface_results(profile, points[1:]), CONSTRAINT_KEY)
+    moved = list(points)
+    moved[8] = Point("g1_1", points[3].x, points[3].y)
+    with pytest.raises(StudyError):
+        library.fit_split(surface_results(profile, moved), CONSTRAINT_KEY)
+    print("an edge point missing or the centre moved onto the edge: refused")

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from anvil_spread import arcs, characterise, config, netlist, runner
+from anvil_spread import arcs, characterise, config, frame, netlist, runner
 from anvil_spread.arcs import Point, threshold
 from anvil_spread.kit import MISMATCH_PARAMETER, Kit, mismatch
 
@@ -42,7 +42,7 @@ def measured(tmp_path_factory):
     block = arcs.kind("edge").block(edge_arc, [POINT], cell_plan.context)
     for name in ("written", "pasted"):
         label = f"equivalence/edge/{name}"
-        decks[("edge", name)] = characterise.make_deck(kit, corner, cell, texts[name], label, 1, 0, [block])
+        decks[("edge", name)] = frame.make_deck(kit, corner, cell, texts[name], label, 1, 0, [block])
 
     # threshold draw of every varied transistor at one seed with mismatch on
     mismatches = {device: mismatch(kit, corner, device) for device in MISMATCH_PARAMETER}
@@ -50,7 +50,7 @@ def measured(tmp_path_factory):
         chosen = netlist.parse(texts[name], name)
         block = threshold.block(chosen, threshold.cards(chosen, mismatches))
         label = f"equivalence/threshold/{name}"
-        deck = characterise.make_deck(kit, corner, cell, texts[name], label, SEED, 1, [block])
+        deck = frame.make_deck(kit, corner, cell, texts[name], label, SEED, 1, [block])
         assert f".option seed={SEED}" in deck.text.splitlines()
         assert ".param MC_MM_SWITCH=1" in deck.text.splitlines()
         decks[("delvto", name)] = deck

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from anvil_spread import arcs, characterise, config, runner
+from anvil_spread import arcs, characterise, config, frame, runner
 from anvil_spread.arcs import Point
 from anvil_spread.characterise import SEARCHES
 from anvil_spread.kit import Kit
@@ -49,7 +49,7 @@ def references(tmp_path_factory):
                 search = {**study.search, "margin": fixed, "trial_limit": 1}
                 block = arcs.kind(arc.kind).block(arc, [point], dataclasses.replace(context, search=search))
                 tag = f"{arc.cell}-{characterise.arc_tag(arc)}-x{scale}"
-                deck = characterise.make_deck(kit, cell_plan.corner, cell_plan.cell, cell_plan.netlist.text(),
+                deck = frame.make_deck(kit, cell_plan.corner, cell_plan.cell, cell_plan.netlist.text(),
                                               f"references/{tag}", 1, 0, [block])
                 jobs.append((arc, point, scale, folder / tag, deck))
 
@@ -117,7 +117,7 @@ def test_deck_counts_its_transients(tmp_path):
     arc = cell_plan.arc("dfrtp_1:D:CLK:setup_rising")
     point = Point("fast", cell_plan.grids[arc.key].index_1[0], cell_plan.grids[arc.key].index_2[0])
     blocks = [arcs.kind("capacitance").block(cell, context), arcs.kind("constraint").block(arc, [point], context)]
-    deck = characterise.make_deck(kit, cell_plan.corner, cell, cell_plan.netlist.text(), "count", 1, 0, blocks)
+    deck = frame.make_deck(kit, cell_plan.corner, cell, cell_plan.netlist.text(), "count", 1, 0, blocks)
     measured = runner.run([deck], tmp_path / "build", jobs=1, part="count")[deck.label]
     searches = arcs.kind("constraint").details(arc, [point], measured)
     expected = len(cell.inputs) + sum(1 + entry["trials"] for entry in searches.values())

@@ -233,7 +233,8 @@ def run_search(study, tmp_path, root_ns, start=None, tau_ps=13.0, fail_window_ps
     """The search's printed value in ns, trials and state, on a merit linear in x near a known root."""
     context = type("Context", (), dict(search=study.search))
     fields, _ = search.bracket(context, pulse=pulse, start=start)
-    fields.update(name="stub", criterion="stub", reference="0")
+    fields.update(name="stub", criterion="stub", reference="0", chain="c0", index=0, run_reference=True,
+                  reference_var="c0_r0", prediction=fields["middle"] if start is None else "0")
     template = ENVIRONMENT.from_string('{% import "search.sp.j2" as searching %}' + STUB)
     text = template.render(s=fields, root=root_ns * NS, tau=tau_ps * PS, fail_window=fail_window_ps * PS,
                            pass_window=pass_window_ps * PS)
@@ -309,3 +310,168 @@ def test_sample_search_with_nominal_slope_half_too_shallow(study, tmp_path):
     assert root - 1e-9 <= value <= root + 0.0005
     assert trials <= 12
     print(f"half the slope: found in {trials} trials")
+
+
+# warm-started chains of searches
+
+CHAIN = """stub chain
+v1 a 0 0
+r1 a 0 1k
+.control
+set transients = 0
+{% for s in searches -%}
+{% call(reference) searching.search(s) -%}
+tran 1e-9 1e-8
+{% if reference -%}
+set passed = 1
+set has_merit = 0
+set reference_value = 1
+{%- else -%}
+let stub_merit = ({{ s.root }} - s_x) / {{ tau }}
+set passed = 0
+set has_merit = 1
+if stub_merit <= 0
+  set passed = 1
+end
+set merit = "$&stub_merit"
+{%- endif %}
+destroy all
+{%- endcall %}
+{% endfor -%}
+echo "transients = $transients"
+.endc
+.end
+"""
+
+Table = type("Table", (), {"name": "rise_constraint"})
+Arc = type("Arc", (), {"key": "stub", "side_states": ()})
+
+
+def run_chain(study, tmp_path, positions, roots_ns, nominal_ns=None, slope=-1 / 13.0 / PS, tau_ps=13.0,
+              label="chain"):
+    """Search a chain of points (x, y) in ns whose roots are known; a sample chain when nominal values are
+    given. Returns each search's value and start in ns, its trials, and the transients ngspice counted."""
+    from anvil_spread import frame
+    from anvil_spread.arcs import Point
+
+    context = type("Context", (), dict(search=study.search))
+    points = [Point(f"p{index}", x, y) for index, (x, y) in enumerate(positions)]
+    starts = None if nominal_ns is None else {f"{point.name}.rise_constraint": Start(value, slope)
+                                              for point, value in zip(points, nominal_ns)}
+
+    def schedule(arc, point, table, context, start, state, reference=None):
+        fields, _ = search.bracket(context, pulse=False, start=start)
+        fields.update(criterion="stub", reference="0", root=f"{roots_ns[points.index(point)] * NS:.9e}")
+        return fields
+
+    searches = search.chain(Arc, points, Table, (), context, schedule, lambda *_: 0.0,
+                            lambda arc, point, table: point.x, starts, 0)
+    template = ENVIRONMENT.from_string('{% import "search.sp.j2" as searching %}' + CHAIN)
+    text = frame.counted(template.render(searches=searches, tau=tau_ps * PS))
+    found = ngspice(tmp_path / label, text)
+    results = [(float(found[f"p{index}.rise_constraint"]) / NS, float(found[f"p{index}.rise_constraint.start"]) / NS,
+                int(found[f"p{index}.rise_constraint.trials"])) for index in range(len(points))]
+    return results, int(found["transients"]), search.reference_runs(searches)
+
+
+RING = [(0.01, 0.01), (0.5, 0.01), (1.5, 0.01), (1.5, 0.5), (1.5, 1.5), (0.5, 1.5), (0.01, 1.5), (0.01, 0.5),
+        (0.5, 0.5)]
+
+
+def test_sample_chain_starts_from_plane_of_linear_deviations(study, tmp_path):
+    nominal = [0.1 + 0.2 * x + 0.1 * y for x, y in RING]
+    roots = [value + 0.004 + 0.030 * x - 0.012 * y for value, (x, y) in zip(nominal, RING)]
+    results, transients, references = run_chain(study, tmp_path, RING, roots, nominal)
+    for index, ((value, start, trials), root) in enumerate(zip(results, roots)):
+        assert root - 1e-9 <= value <= root + 0.0005
+        if index >= 4:
+            # Once the known points span both slews, the plane is exact on a linear deviation.
+            assert start == pytest.approx(root, abs=0.0006)
+    assert transients == sum(trials for *_, trials in results) + references
+    assert references == 3
+    print(f"deviations linear in both slews: starts within 0.6 ps from the fifth point on; "
+          f"{transients} transients counted, {references} references")
+
+
+@pytest.mark.parametrize("roots", [(0.0, 0.011, 0.02), (0.0, -0.011, -0.02)], ids=["rising", "falling"])
+def test_nominal_chain_starts_from_the_point_before(study, tmp_path, roots):
+    results, transients, references = run_chain(study, tmp_path, [(0.01, 0.0), (0.5, 0.0), (1.5, 0.0)], roots,
+                                                label=f"nominal_{roots[1]}")
+    for index, ((value, start, _), root) in enumerate(zip(results, roots)):
+        assert root - 1e-9 <= value <= root + 0.0005
+        if index:
+            assert start == pytest.approx(results[index - 1][0], abs=1e-9)
+    assert transients == sum(trials for *_, trials in results) + references
+    print(f"nominal chain: each start the value before; {transients} transients")
+
+
+@pytest.mark.parametrize("shift_ps", [-80.0, 80.0, 700.0, -700.0], ids=["far_side_below", "far_side_above",
+                                                                    "widened_above", "widened_below"])
+def test_warm_start_matches_cold_search(study, tmp_path, shift_ps):
+    nominal = 0.1065
+    root = nominal + shift_ps / 1000
+    cold, _ = run_search(study, tmp_path, root, label=f"cold_{shift_ps}")
+    warm, trials = run_search(study, tmp_path, root, start=Start(nominal, -1 / 13.0 / PS), label=f"warm_{shift_ps}")
+    assert root - 1e-9 <= warm <= root + 0.0005
+    assert abs(warm - cold) <= 0.0005
+    print(f"root {shift_ps:+.0f} ps from the start: warm {warm * 1000:.2f} ps in {trials} trials, "
+          f"cold {cold * 1000:.2f} ps")
+
+
+def test_prediction_outside_bracket_is_held_near_nominal(study, tmp_path):
+    # The first point's deviation of 1.2 ns predicts a start beyond the sample bracket of the second.
+    nominal = [0.1, 0.1]
+    roots = [1.3, 0.15]
+    results, _, _ = run_chain(study, tmp_path, [(0.01, 0.0), (0.5, 0.0)], roots, nominal, label="held")
+    value, start, _ = results[1]
+    assert start == pytest.approx(0.1 + float(study.search["sample_bracket"]), abs=1e-9)
+    assert 0.15 - 1e-9 <= value <= 0.15 + 0.0005
+    print(f"a start predicted 1.2 ns off is held at {start:.3f} ns and the search still finds 0.15 ns")
+
+
+def test_sample_chain_beyond_widened_edge_fails(study, tmp_path):
+    with pytest.raises(ValueError, match="outside-bracket"):
+        run_chain(study, tmp_path, [(0.01, 0.0)], [0.1 + 1.6], [0.1], label="chain_out")
+    print("a chain search still at the widened edge prints outside-bracket, not a value")
+
+
+# the start prediction
+
+def test_prediction_of_one_point_is_its_deviation():
+    assert search.prediction_weights([(0.5, 0.2)], (1.5, 1.5)) == pytest.approx((1.0,))
+    print("one known point: its deviation")
+
+
+def test_prediction_of_two_points_is_their_line():
+    weights = search.prediction_weights([(0.01, 0.3), (0.5, 0.3)], (1.5, 0.3))
+    deviation = [2.0 + 4.0 * 0.01, 2.0 + 4.0 * 0.5]
+    assert sum(w * d for w, d in zip(weights, deviation)) == pytest.approx(2.0 + 4.0 * 1.5)
+    print("two known points: the line through them")
+
+
+@pytest.mark.parametrize("slopes", [(30.0, -12.0), (-12.0, 30.0)], ids=["x_steeper", "y_steeper"])
+def test_prediction_plane_is_exact_on_linear_deviations(slopes):
+    a, b = slopes
+    known = RING[:5]
+    deviation = [1.0 + a * x + b * y for x, y in known]
+    for target in [(0.5, 0.5), (1.5, 1.5), (0.01, 1.5)]:
+        weights = search.prediction_weights(known, target)
+        predicted = sum(w * d for w, d in zip(weights, deviation))
+        assert predicted == pytest.approx(1.0 + a * target[0] + b * target[1], abs=1e-9)
+    print(f"slopes {slopes}: the least-squares plane is exact")
+
+
+def test_prediction_on_collinear_points_is_a_line_in_their_slew():
+    known = [(0.01, 0.01), (0.01, 0.5), (0.01, 1.5)]
+    deviation = [3.0 - 2.0 * y for _, y in known]
+    weights = search.prediction_weights(known, (0.5, 1.0))
+    assert sum(w * d for w, d in zip(weights, deviation)) == pytest.approx(3.0 - 2.0 * 1.0)
+    print("three points at one clock slew: a line in the data slew")
+
+
+@pytest.mark.parametrize("known, target", [([(0.1, float("nan"))], (0.5, 0.5)), ([(0.1,)], (0.5, 0.5)),
+                                           ([(0.1, 0.2)], (0.5,))], ids=["nan", "short_point", "short_target"])
+def test_prediction_refuses_garbled_points(known, target):
+    with pytest.raises(StudyError):
+        search.prediction_weights(known, target)
+    print(f"{known} to {target}: refused")

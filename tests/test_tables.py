@@ -173,3 +173,93 @@ def test_check_disjoint():
         tables.check_disjoint(fit, [])
     with pytest.raises(StudyError, match="not a list"):
         tables.check_disjoint(fit, [(0.05,)])
+
+
+# eight-point quadratic surface of a constraint table
+
+SLEWS_1 = (0.01, 0.5, 1.5)
+SLEWS_2 = (0.02, 0.3, 1.1)
+EDGE = ((0, 0), (1, 0), (2, 0), (2, 1), (2, 2), (1, 2), (0, 2), (0, 1))
+
+
+def edge_values(function):
+    return [function(SLEWS_1[i], SLEWS_2[j]) for i, j in EDGE]
+
+
+@pytest.mark.parametrize("name, function", [
+    ("x2y", lambda x, y: x * x * y), ("xy2", lambda x, y: x * y * y), ("xy", lambda x, y: x * y),
+    ("quadratic", lambda x, y: 4.0 - 3.0 * x + 2.0 * y + x * x - 5.0 * y * y),
+])
+def test_surface_reproduces_its_span_at_the_centre(name, function):
+    value = tables.surface(SLEWS_1, SLEWS_2, EDGE, edge_values(function), SLEWS_1[1], SLEWS_2[1])
+    assert value == pytest.approx(function(SLEWS_1[1], SLEWS_2[1]), abs=1e-12)
+    print(f"{name}: exact at the centre on unequal slews")
+
+
+def test_surface_misses_x2y2_by_its_known_amount():
+    function = lambda x, y: x * x * y * y
+    x, y = SLEWS_1[1], SLEWS_2[1]
+    value = tables.surface(SLEWS_1, SLEWS_2, EDGE, edge_values(function), x, y)
+
+    # The miss lies in the span with x²y² and vanishes on the edge: the product of the edge distances.
+    miss = (x - SLEWS_1[0]) * (x - SLEWS_1[2]) * (y - SLEWS_2[0]) * (y - SLEWS_2[2])
+    assert function(x, y) - value == pytest.approx(miss, rel=1e-9)
+    print(f"x²y² at the centre: missed by {miss:.6f}, as the edge product says")
+
+
+def test_surface_off_grid_and_in_last_interval_on_table_whose_corners_differ():
+    function = lambda x, y: 1.0 + 0.3 * x - 0.7 * y + 0.2 * x * x + 0.9 * x * y - 0.4 * y * y + 0.5 * x * x * y
+    values = edge_values(function)
+    corners = [values[EDGE.index(corner)] for corner in ((0, 0), (0, 2), (2, 0), (2, 2))]
+    assert len(set(corners)) == 4
+    for x, y in [(0.2, 0.15), (1.2, 0.9), (1.49, 1.09), (0.3, 0.8), (1.0, 0.05)]:
+        value = tables.surface(SLEWS_1, SLEWS_2, EDGE, values, x, y)
+        assert value == pytest.approx(function(x, y), abs=1e-12)
+    print("off the grid in both axes and in the last interval: exact for a function in the span")
+
+
+def test_surface_weights_sum_to_one_and_pass_through_the_edge():
+    for position, (i, j) in enumerate(EDGE):
+        weights = tables.surface_weights(SLEWS_1, SLEWS_2, EDGE, SLEWS_1[i], SLEWS_2[j])
+        assert weights == pytest.approx(np.eye(8)[position], abs=1e-12)
+    weights = tables.surface_weights(SLEWS_1, SLEWS_2, EDGE, SLEWS_1[1], SLEWS_2[1])
+    assert weights.sum() == pytest.approx(1.0)
+    print(f"centre weights {np.round(weights, 4).tolist()}")
+
+
+def test_surface_samples_keep_measured_edge_and_model_centre():
+    rng = np.random.default_rng(7)
+    deviations = rng.normal(size=(50, 8))
+    on_grid = tables.surface_samples(SLEWS_1, SLEWS_2, EDGE, deviations)
+    for position, (i, j) in enumerate(EDGE):
+        assert np.array_equal(on_grid[:, i, j], deviations[:, position])
+    weights = tables.surface_weights(SLEWS_1, SLEWS_2, EDGE, SLEWS_1[1], SLEWS_2[1])
+    assert np.allclose(on_grid[:, 1, 1], deviations @ weights)
+    sigma = tables.surface_sigma_tables(SLEWS_1, SLEWS_2, EDGE, deviations)
+    assert sigma["plain"][0, 0] == pytest.approx(stats.plain_sigma(deviations[:, 0]))
+    print("edge entries are the measured samples, the centre the surface through them")
+
+
+@pytest.mark.parametrize("fit, x, y, message", [
+    (EDGE[:-1], 0.5, 0.3, "eight edge points"),
+    (EDGE[:-1] + ((1, 1),), 0.5, 0.3, "eight edge points"),
+    (EDGE, 1.5001, 0.3, "outside"),
+    (EDGE, 0.5, 0.0199, "outside"),
+    (EDGE, float("nan"), 0.3, "not finite"),
+])
+def test_surface_refuses_wrong_points(fit, x, y, message):
+    with pytest.raises(StudyError, match=message):
+        tables.surface_weights(SLEWS_1, SLEWS_2, fit, x, y)
+    print(f"{message}: refused")
+
+
+def test_surface_refuses_garbled_values():
+    with pytest.raises(StudyError):
+        tables.surface(SLEWS_1, SLEWS_2, EDGE, [1.0] * 7, 0.5, 0.3)
+    with pytest.raises(StudyError):
+        tables.surface(SLEWS_1, SLEWS_2, EDGE, [1.0] * 7 + [float("inf")], 0.5, 0.3)
+    with pytest.raises(StudyError):
+        tables.surface_samples(SLEWS_1, SLEWS_2, EDGE, np.ones((10, 7)))
+    with pytest.raises(StudyError, match="3 by 3"):
+        tables.surface_weights((0.01, 0.5, 1.0, 1.5), SLEWS_2, EDGE, 0.5, 0.3)
+    print("wrong count, an infinite value and a 4 by 3 table: refused")

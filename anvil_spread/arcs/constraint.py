@@ -9,8 +9,20 @@ EARLY = ("setup", "recovery")   # checks whose constrained edge comes before the
 LATE = ("hold", "removal")
 
 
-def schedule(arc, point, table, context, start=None, state=()):
-    """One search: clock slew point.x, constrained pin slew point.y."""
+def reference_offset(arc, point, table, context):
+    """The offset of a point's reference run: both full ramps and the margin."""
+    return context.ramp(point.x) + context.ramp(point.y) + float(context.search["margin"])
+
+
+def reference_key(arc, point, table):
+    """The slew that a reference run depends on: the data pin's where the pushout is timed from the data edge
+    of a transparent latch, else the clock's, because the other edge has settled long before."""
+    return point.y if table.criterion == "pushout" and table.timed_from == "data" else point.x
+
+
+def schedule(arc, point, table, context, start=None, state=(), reference=None):
+    """One search: clock slew point.x, constrained pin slew point.y; reference overrides the point's own
+    reference offset with that of the group it shares its reference run with."""
     if state:
         raise StudyError(f"{arc.key}: a constraint arc holds its side pins by `side`, not by side states")
     vdd = context.vdd
@@ -26,7 +38,8 @@ def schedule(arc, point, table, context, start=None, state=()):
     fields, (lowest, highest) = search.bracket(context, pulse=False, start=start)
 
     # Place the reference a margin of both full ramps plus a fixed time from the clock edge.
-    reference = clock_ramp + data_ramp + float(context.search["margin"])
+    own = reference_offset(arc, point, table, context)
+    reference = own if reference is None else max(reference, own)
 
     # place the clock so that the earliest constrained edge comes after the set-up pulse
     lead = max(reference, highest) if early else max(-lowest, 0.0)
@@ -76,7 +89,8 @@ def schedule(arc, point, table, context, start=None, state=()):
 
 
 def block(arc, points, context, starts=None, tables=None):
-    return search.block("constraint.sp.j2", schedule, arc, points, context, starts, tables)
+    return search.block("constraint.sp.j2", schedule, reference_offset, reference_key, arc, points, context, starts,
+                        tables)
 
 
 collect = search.collect

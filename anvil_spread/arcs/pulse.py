@@ -7,7 +7,16 @@ from . import NS, search, settle
 OPEN = 2.0  # ns; the pulse opens once the set-up pulse and the data move have settled
 
 
-def schedule(arc, point, table, context, start=None, state=()):
+def reference_offset(arc, point, table, context):
+    """The width of a point's reference pulse: two full ramps and the margin."""
+    return 2 * context.ramp(point.x) + float(context.search["margin"])
+
+
+def reference_key(arc, point, table):
+    return point.x
+
+
+def schedule(arc, point, table, context, start=None, state=(), reference=None):
     """One search of the width of a high (rise_constraint) or low (fall_constraint) pulse of slew point.x.
 
     A side state sets the clock and data levels once the set-up pulse has stored the output's level."""
@@ -45,7 +54,7 @@ def schedule(arc, point, table, context, start=None, state=()):
     fields.update(
         others=others, head=head, open=search.seconds(OPEN),
         rest=f"{rest * vdd:g}", level=f"{level * vdd:g}", ramp=search.seconds(ramp),
-        reference=search.seconds(2 * ramp + float(context.search["margin"])),
+        reference=search.seconds(max(reference or 0.0, reference_offset(arc, point, table, context))),
         td=search.seconds(OPEN - 0.05), tail=search.seconds(settle(context.constraint_load)))
     return fields
 
@@ -55,7 +64,8 @@ def state_text(state):
 
 
 def block(arc, points, context, starts=None, tables=None):
-    return search.block("pulse.sp.j2", schedule, arc, points, context, starts, tables)
+    return search.block("pulse.sp.j2", schedule, reference_offset, reference_key, arc, points, context, starts,
+                        tables)
 
 
 collect = search.collect

@@ -3,11 +3,13 @@
 import math
 from dataclasses import dataclass
 
+import numpy as np
+
 from ..decks import render
 from ..errors import StudyError
 from . import NS, STEPS, Block, number
 
-SUFFIXES = ("", ".slope", ".trials", ".reference")
+SUFFIXES = ("", ".slope", ".trials", ".reference", ".start")
 FAR_BELOW = -1.0  # s; no floor for an offset search
 
 
@@ -30,34 +32,59 @@ def seconds(value_ns):
 def bracket(context, pulse, start=None):
     """The bracket, start, slope and first stride of a search, in seconds, and its widest reach in ns.
 
-    A nominal search spans the study's whole range from its middle. A sample's search starts at the
-    nominal value within the sample bracket and steps on the nominal slope of the merit."""
+    A nominal search spans the study's whole range and starts at its middle, or where the deck predicts. A
+    sample's search starts where the deck predicts, held within the sample bracket of the nominal value, in a
+    bracket of that start plus and minus the sample bracket, and steps on the nominal slope of the merit."""
     search = context.search
     resolution = float(search["resolution"])
     floor = float(search["pulse_low"]) if pulse else None
     if start is None:
         low, high = (float(search["pulse_low"]), float(search["pulse_high"])) if pulse else \
             (float(search["low"]), float(search["high"]))
-        first, slope, stride = (low + high) / 2, 0.0, (high - low) / 4
+        fields = dict(nominal="0", clamp_low=seconds(low), clamp_high=seconds(high), width="0",
+                      low=seconds(low), high=seconds(high), middle=seconds((low + high) / 2), slope=None,
+                      stride=seconds((high - low) / 4), least_stride=seconds((high - low) / 64))
+        reach = (max(low - (high - low), floor) if floor is not None else low - (high - low),
+                 high + (high - low))
     else:
         if not math.isfinite(start.value) or not math.isfinite(start.slope):
             raise StudyError(f"search start {start} is not a number")
         width = float(search["sample_bracket"])
-        low, high = start.value - width, start.value + width
-        if floor is not None:
-            low = max(low, floor)
-        first, slope = start.value, start.slope
 
-        # Stride from two merit lengths, but no shorter than a 64th of the bracket, so that a
-        # step-like pass curve is still crossed in a few trials.
-        stride = max(2.0 / abs(slope) / NS, width / 64) if slope < 0 else width / 4
-    width = high - low
-    reach = (max(low - width, floor) if floor is not None else low - width, high + width)
-    fields = dict(low=seconds(low), high=seconds(high), start=seconds(first), slope=f"{slope:.9e}",
-                  stride=seconds(stride), tol=resolution * NS,
-                  floor=seconds(floor) if floor is not None else f"{FAR_BELOW:g}",
+        # The start is held within one sample bracket of the nominal value, so the widened bracket
+        # reaches four sample brackets from it at most.
+        fields = dict(nominal=seconds(start.value), clamp_low=seconds(start.value - width),
+                      clamp_high=seconds(start.value + width), width=seconds(width), low=None, high=None,
+                      middle=None, slope=f"{start.slope:.9e}", stride=None,
+                      least_stride=seconds(float(search["sample_stride"])))
+        reach = (start.value - 4 * width, start.value + 4 * width)
+        if floor is not None:
+            reach = (max(reach[0], floor), reach[1])
+    fields.update(tol=resolution * NS, floor=seconds(floor) if floor is not None else f"{FAR_BELOW:g}",
                   limit=int(search["trial_limit"]))
     return fields, reach
+
+
+def prediction_weights(known, target):
+    """Weights of the deviations at the known points (x, y) that predict the deviation at the target: the one
+    deviation, the line through two, then the least-squares plane in linear slews, a line where the known
+    points share a slew."""
+    if not known:
+        return ()
+    points = np.array(known, dtype=float)
+    if points.ndim != 2 or points.shape[1] != 2 or not np.all(np.isfinite(points)):
+        raise StudyError(f"known points {known} are not finite (x, y) pairs")
+    target = np.array(target, dtype=float)
+    if target.shape != (2,) or not np.all(np.isfinite(target)):
+        raise StudyError(f"target {target} is not a finite (x, y) pair")
+    centre = points.mean(axis=0)
+
+    # Solve the slopes on the centred points; the pseudo-inverse drops an axis the points do not span.
+    spread = points - centre
+    scale = max(float(np.abs(spread).max()), 1e-30)
+    slopes = np.linalg.pinv(spread / scale, rcond=1e-9) / scale
+    weights = 1.0 / len(points) + (target - centre) @ slopes
+    return tuple(float(weight) for weight in weights)
 
 
 def judge(table, context, out, trig, trig_edge, load_pf, until=None):
@@ -103,7 +130,7 @@ def search_name(point, table, state=()):
 
 
 def details(arc, points, measurements, tables=None):
-    """Each search's value in ns, and its slope, trials and reference, by search name."""
+    """Each search's value and start in ns, and its slope, trials and reference, by search name."""
     found = {}
     for point in points:
         for table in chosen(arc, tables):
@@ -112,7 +139,8 @@ def details(arc, points, measurements, tables=None):
                 found[name] = {"value": number(measurements, name) / NS,
                                "slope": number(measurements, f"{name}.slope"),
                                "trials": number(measurements, f"{name}.trials"),
-                               "reference": number(measurements, f"{name}.reference")}
+                               "reference": number(measurements, f"{name}.reference"),
+                               "start": number(measurements, f"{name}.start") / NS}
     return found
 
 
@@ -124,15 +152,66 @@ def collect(arc, points, measurements, tables=None):
             for table in chosen(arc, tables)}
 
 
-def block(template, schedule, arc, points, context, starts=None, tables=None):
-    """Searches of the arc's tables at each point and side state; starts maps a search name to its Start."""
-    searches = []
+def references(schedule_reference, keyed, arc, points, table, context):
+    """The reference offset of each group of points that share one reference run: the largest of its points'
+    own offsets, so that the margin covers the slowest edges of every point it serves."""
+    offsets = {}
     for point in points:
-        for table in chosen(arc, tables):
-            for state in states(arc):
-                name = search_name(point, table, state)
-                entry = schedule(arc, point, table, context, (starts or {}).get(name), state)
-                entry["name"] = name
-                searches.append(entry)
+        key = keyed(arc, point, table)
+        offsets[key] = max(offsets.get(key, -math.inf), schedule_reference(arc, point, table, context))
+    return offsets
+
+
+def chain(arc, points, table, state, context, schedule, reference_of, reference_key, starts, number):
+    """The searches of one table in the order given, each a grid neighbour of the one before.
+
+    A sample search starts from its deviation from the nominal value predicted by the sample's points searched
+    before; a nominal search, which has no start, from the value found at the point before."""
+    offsets = references(reference_of, reference_key, arc, points, table, context)
+    label = f"c{number}"
+    groups = {}
+    known = []
+    searches = []
+    for index, point in enumerate(points):
+        name = search_name(point, table, state)
+        start = (starts or {}).get(name)
+        if starts is not None and start is None:
+            raise StudyError(f"{arc.key}: sample search {name} has no nominal start")
+        key = reference_key(arc, point, table)
+        entry = schedule(arc, point, table, context, start, state, reference=offsets[key])
+        if start is None:
+            terms = [known[-1][2]] if known else [entry["middle"]]
+        else:
+            weights = prediction_weights([(x, y) for x, y, _ in known], (point.x, point.y))
+            terms = [f"{weight:.9e} * {variable}" for weight, (_, _, variable) in zip(weights, known)
+                     if weight != 0.0]
+        entry.update(name=name, chain=label, index=index, prediction=" + ".join(terms) or "0",
+                     run_reference=key not in groups,
+                     reference_var=groups.setdefault(key, f"{label}_r{len(groups)}"))
+        searches.append(entry)
+        known.append((point.x, point.y, f"{label}_d{index}"))
+    return searches
+
+
+def block(template, schedule, reference_of, reference_key, arc, points, context, starts=None, tables=None):
+    """Searches of the arc's tables, each table and side state a chain over the points in the order given;
+    starts maps a search name to its Start for a sample deck, and is None for a nominal deck."""
+    searches = []
+    number = 0
+    for table in chosen(arc, tables):
+        for state in states(arc):
+            searches += chain(arc, points, table, state, context, schedule, reference_of, reference_key, starts,
+                              number)
+            number += 1
     text = render(template, arc=arc, searches=searches, steps=STEPS)
     return Block(text, [name for entry in searches for name in names(entry["name"])])
+
+
+def reference_runs(searches):
+    return sum(1 for entry in searches if entry["run_reference"])
+
+
+def reference_count(module, arc, points, tables=None):
+    """Reference runs of the chains of a block: one for each slew its points share a reference at."""
+    return sum(len({module.reference_key(arc, point, table) for point in points})
+               for table in chosen(arc, tables) for _ in states(arc))

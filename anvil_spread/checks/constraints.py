@@ -2,7 +2,8 @@
 
 from .. import arcs
 from ..arcs import Point
-from ..characterise import SEARCHES, arc_tag, extraction_path, make_deck
+from ..characterise import SEARCHES, arc_tag, extraction_path
+from ..frame import make_deck
 from ..errors import StudyError
 from ..kit import Kit
 from ..runner import run

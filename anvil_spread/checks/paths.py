@@ -13,7 +13,7 @@ import numpy as np
 
 from .. import runner, stats
 from ..arcs import settle
-from ..characterise import counted, section_lines
+from ..frame import counted, section_lines
 from ..conditions import from_header
 from ..decks import render
 from ..errors import RunError, StudyError

@@ -3,7 +3,12 @@
 {#- The caller runs one trial at the const vector s_x (an offset or a width, in seconds; the pass
 side is the larger) and sets $passed, $has_merit and $merit. The merit ln(excess / bound) falls
 through 0 at the limit nearly linearly, so regula falsi with the Illinois halving closes in a few
-trials. -#}
+trials; where it steps instead, the search halves.
+
+The searches of one table run as a chain, each at a grid neighbour of the one before. A chain's
+vectors are named after it: CHAIN_dK holds the deviation found at its K-th point, CHAIN_slope the
+last merit slope of a nominal chain, and the variables CHAIN_rG the reference shared by the points
+of group G. -#}
 
 {% macro judge(s, reference) -%}
 {% if s.until -%}
@@ -76,14 +81,65 @@ end
 destroy all
 {%- endmacro %}
 
+{% set flat = 0.02 %}
+{% set smooth = 4 %}
 {% macro search(s) -%}
-* {{ s.name }}: {{ s.criterion }}, from {{ s.start }} s in [{{ s.low }}, {{ s.high }}] s
+* {{ s.name }}: {{ s.criterion }}
+{% if s.index == 0 and s.slope is none -%}
+let {{ s.chain }}_slope = 0
+{% endif -%}
+{% if s.run_reference -%}
+* The reference serves every later search of the chain at the same slew of the timing edge.
+set reference_value = "none"
 let s_x = {{ s.reference }}
 {{ caller(True) }}
+set {{ s.reference_var }}_passed = $passed
+set {{ s.reference_var }} = "$reference_value"
+{% endif -%}
+set passed = ${{ s.reference_var }}_passed
+set reference_value = "${{ s.reference_var }}"
+let {{ s.chain }}_d{{ s.index }} = 0
 if $passed = 1
+  * start from the prediction of the points searched before, held within its bounds
+  let s_start = {{ s.nominal }} + {{ s.prediction }}
+  if s_start < {{ s.clamp_low }}
+    let s_start = {{ s.clamp_low }}
+  end
+  if s_start > {{ s.clamp_high }}
+    let s_start = {{ s.clamp_high }}
+  end
+{% if s.slope is none %}
   let s_low = {{ s.low }}
   let s_high = {{ s.high }}
+  let s_slope = {{ s.chain }}_slope
+{% else %}
+  let s_low = s_start - {{ s.width }}
+  let s_high = s_start + {{ s.width }}
+  if s_low < {{ s.floor }}
+    let s_low = {{ s.floor }}
+  end
   let s_slope = {{ s.slope }}
+{% endif %}
+{% if s.slope is none %}
+  * Stride from two merit lengths, but no shorter than a 64th of the bracket, so that a step-like
+  * pass curve is still crossed in a few trials.
+  let s_stride_first = {{ s.stride }}
+  if s_slope < 0
+    let s_stride_first = 2 / abs(s_slope)
+    if s_stride_first < {{ s.least_stride }}
+      let s_stride_first = {{ s.least_stride }}
+    end
+  end
+{% else %}
+  * A predicted start lies within a few picoseconds of the crossing, so strides start short.
+  let s_stride_first = {{ s.least_stride }}
+{% endif %}
+  let s_smooth = 0
+  if s_slope < 0
+    if 2 / abs(s_slope) >= {{ smooth * s.tol }}
+      let s_smooth = 1
+    end
+  end
   let s_stride = 0
   let s_newton = 0
   let s_newton_inside = 0
@@ -99,10 +155,11 @@ if $passed = 1
   let s_mlo_set = 0
   let s_mhi_set = 0
   let s_kept = 0
+  let s_flat = 0
   let s_widened = 0
   let s_count = 0
   let s_state = 0
-  let s_x = {{ s.start }}
+  let s_x = s_start
   while s_state = 0
 {{ caller(False) | indent(4, True) }}
     let s_count = s_count + 1
@@ -114,6 +171,21 @@ if $passed = 1
       let s_newton_blocked = 1
     end
     let s_newton_inside = 0
+
+    * A merit that barely moves between two trials on one side marks a step-like pass curve, on
+    * which regula falsi creeps, so the search halves from then on.
+    if $has_merit = 1
+      if ($passed = 1) & (s_hi_set = 1) & (s_mhi_set = 1)
+        if abs(s_merit - s_rhi) <= {{ flat }} * abs(s_rhi)
+          let s_flat = 1
+        end
+      end
+      if ($passed = 0) & (s_lo_set = 1) & (s_mlo_set = 1)
+        if abs(s_merit - s_rlo) <= {{ flat }} * abs(s_rlo)
+          let s_flat = 1
+        end
+      end
+    end
 
     * keep the trial as the pass or the fail end, halving the value of an end kept twice
     if $passed = 1
@@ -139,26 +211,29 @@ if $passed = 1
     end
 
     if (s_lo_set = 1) & (s_hi_set = 1)
-      if s_hi - s_lo <= {{ s.tol }}
+      * The bracket is closed at the resolution, allowing for the rounding of its ends.
+      if s_hi - s_lo <= {{ s.tol * (1 + 1e-6) }}
         let s_state = 1
       else
         * step inside the bracket: regula falsi, else one Newton step on the nominal slope, else halve
         let s_next = (s_lo + s_hi) / 2
-        if (s_mlo_set = 1) & (s_mhi_set = 1)
-          if s_mlo > s_mhi
-            let s_next = s_hi - s_mhi * (s_hi - s_lo) / (s_mhi - s_mlo)
-          end
-        else
-          * A Newton trial that found no merit leaves its end unchanged, and a second one would
-          * aim at the same point, so the search halves from then on.
-          if (s_slope < 0) & (s_newton_blocked = 0)
-            if s_mlo_set = 1
-              let s_next = s_lo - s_rlo / s_slope
-              let s_newton_inside = 1
+        if s_flat = 0
+          if (s_mlo_set = 1) & (s_mhi_set = 1)
+            if s_mlo > s_mhi
+              let s_next = s_hi - s_mhi * (s_hi - s_lo) / (s_mhi - s_mlo)
             end
-            if s_mhi_set = 1
-              let s_next = s_hi - s_rhi / s_slope
-              let s_newton_inside = 1
+          else
+            * A Newton trial that found no merit leaves its end unchanged, and a second one would
+            * aim at the same point, so the search halves from then on.
+            if (s_smooth = 1) & (s_newton_blocked = 0)
+              if s_mlo_set = 1
+                let s_next = s_lo - s_rlo / s_slope
+                let s_newton_inside = 1
+              end
+              if s_mhi_set = 1
+                let s_next = s_hi - s_rhi / s_slope
+                let s_newton_inside = 1
+              end
             end
           end
         end
@@ -192,13 +267,15 @@ if $passed = 1
         let s_edge = s_high
       end
       * Take one Newton step on the nominal slope, then strides that double, so that a flat or
-      * step-like pass curve cannot hold the search to steps of the resolution.
-      if (s_mk_set = 1) & (s_slope < 0) & (s_newton = 0)
+      * step-like pass curve cannot hold the search to steps of the resolution. A slope whose two
+      * merit lengths are within a few resolutions marks a step, where Newton steps lead nowhere.
+      if (s_mk_set = 1) & (s_smooth = 1) & (s_newton = 0)
         let s_next = s_known - s_mk / s_slope + s_dir * {{ s.tol / 2 }}
         let s_newton = 1
+        let s_newton_inside = 1
       else
         if s_stride = 0
-          let s_stride = {{ s.stride }}
+          let s_stride = s_stride_first
         else
           let s_stride = s_stride * 2
         end
@@ -252,6 +329,12 @@ if $passed = 1
   end
   if s_state = 1
     echo "{{ s.name }} = $&s_hi"
+    let {{ s.chain }}_d{{ s.index }} = s_hi - {{ s.nominal }}
+{% if s.slope is none %}
+    if s_slope_out < 0
+      let {{ s.chain }}_slope = s_slope_out
+    end
+{% endif %}
   else
     if s_state = 2
       echo "{{ s.name }} = outside-bracket"
@@ -262,10 +345,12 @@ if $passed = 1
   echo "{{ s.name }}.slope = $&s_slope_out"
   echo "{{ s.name }}.trials = $&s_count"
   echo "{{ s.name }}.reference = $reference_value"
+  echo "{{ s.name }}.start = $&s_start"
 else
   echo "{{ s.name }} = reference-failed"
   echo "{{ s.name }}.slope = reference-failed"
   echo "{{ s.name }}.trials = 0"
   echo "{{ s.name }}.reference = reference-failed"
+  echo "{{ s.name }}.start = reference-failed"
 end
 {%- endmacro %}

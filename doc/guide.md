@@ -102,7 +102,13 @@ For each sample, the deviation from sample 0 at the fit points is interpolated b
 | early | Q(0.5) - Q(0.1587) |
 | late | Q(0.8413) - Q(0.5) |
 
-Constraint sigma is built the same way on the 3 by 3 grid: the samples search the four corners, and the centre is held out. The CI profile carries dfrtp_1 D setup (rise_constraint); the full profile adds the other data-pin tables of every cell. Recovery, removal and pulse width carry nominal values only. The four corners are not always enough: in the full profile's run on dlxtn_1 and dlclkp_4, 10 of the 16 centre entries missed the 1 ps bound by 1 to 3 ps, and those tables stand in `signoff/pending` (`doc/study.md`).
+Constraint sigma is built on the 3 by 3 grid from the eight edge points (the four corners and the four edge midpoints). Each sample's deviations there are carried to the centre by the quadratic surface through all eight (the terms 1, x, y, x², xy, y², x²y and xy² in linear slews), so the table holds the measured sigma at the edge and a modelled one at the centre, which is held out. The CI profile carries dfrtp_1 D setup (rise_constraint), and the full profile adds the other data-pin tables of every cell. Recovery, removal and pulse width carry nominal values only. The surface replaced a bilinear fit through the four corners, which missed 10 of 16 centre entries of dlxtn_1 and dlclkp_4 by 1 to 3 ps, because sigma bends by about 10% between the corners.
+
+The searches of a constraint table run in one deck, once around the edge in the order of `constraint_fit` in `study.toml` (each point a grid neighbour of the one before) and then at the centre. A sample search starts from the deviation its own points already searched predict: the deviation itself after one point, the line through two, and the least-squares plane in linear slews once the points span both slews. The start is held within the sample bracket (0.5 ns) of the nominal value, and the search brackets that start by the sample bracket, widened once at an edge. A prediction is needed because mismatch scales with slew, so a copied deviation can be tens of picoseconds off. A nominal search starts from the value found at the point before, inside the whole offset range.
+
+One reference run serves every point of a chain at the same slew of the edge the pushout is timed from: the clock slew for a flop, a clock gate and every still criterion, and the data slew for dlxtn_1 D setup, whose delay runs from D. Its margin covers the slowest edges of the points it serves. Where the merit moves in a step rather than smoothly (the still criterion, and the gated clock pulse that is cut short), Newton steps on the merit are skipped and the search halves its bracket instead, after strides of 2 ps that double (`sample_stride`). The report gives the transients a point for each table, sample and nominal searches apart.
+
+dfrtp_1 RESET_B to Q carries `kit_mc` sigma of cell_fall and fall_transition in the full profile, with the fit and held-out points of the other delay arcs. Its sample decks run every side state at every point, and each sample takes the slowest, as the nominal table does. The states lie within a picosecond of each other at nominal but swap order from sample to sample by up to 3.5 ps, so a state fixed by sample 0 would understate the spread of the slowest one.
 
 With two delay arcs in one sample deck (the latch's GATE_N to Q and D to Q) or setup and hold of the same pin, the point names of each such arc carry a prefix of its pins (and check), so that every measurement of the deck has its own name.
 
