@@ -6,9 +6,8 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from . import arcs, devices, methods, netlist as netlists, shipped
-from .arcs import Context, Point
+from .arcs import Context, Point, search
 from .arcs.edge import TABLES as DELAY_TABLES
-from .arcs import search
 from .arcs.search import Start
 from .conditions import from_header
 from .errors import StudyError

@@ -111,15 +111,27 @@ def step_characterise(study, arguments, tally):
 def step_liberty(study, arguments, tally):
     from . import library, liberty, shipped
 
+    from .checks import pending
+
     kit = Kit(study.kit)
     _, results = gathered(study)
+
+    # Leave out every sigma table that stands on the list of misses.
+    left_out = pending.left_out(pending.read(Path("signoff") / "pending"),
+                                {cell.short for cell in study.cells.values()})
+    left_out = {(key, table) for key, table in left_out
+                if any(key in entry.samples.get(METHOD, {}) for entry in results)}
     generator = "anvil-spread liberty " + arguments.narrowing
+    if left_out:
+        named = ", ".join(f"{key}/{table}" for key, table in sorted(left_out))
+        generator += f" (sigma left out, missed: {named})"
+        print(f"liberty: sigma left out of every library, on the list of misses: {named}", flush=True)
     for corner_name in study.profile.corners:
         corner = study.corners[corner_name]
         header = shipped.read_header(str(kit.shipped_liberty(corner)))
         chosen = [entry for entry in results if entry.plan.corner.name == corner_name]
         for method in library_methods(study):
-            built = library.build_library(chosen, method, corner, kit, generator)
+            built = library.build_library(chosen, method, corner, kit, generator, left_out)
             path = liberty.write(library_path(study, corner, method), built, header)
             print(f"liberty: wrote {path} ({len(built.cells)} cells)", flush=True)
         left = [method for method in study.generated if method not in library_methods(study)]

@@ -17,6 +17,8 @@ SIGMA_NAMES = {
     "fall_constraint": "ocv_sigma_fall_constraint",
 }
 
+TABLE_OF = {sigma: table for table, sigma in SIGMA_NAMES.items()}
+
 PG_PINS = [
     PgPin("VGND", "primary_ground", "VGND", related_bias_pin="VNB"),
     PgPin("VNB", "pwell", "VNB", physical_connection="device_layer"),
@@ -115,7 +117,12 @@ def sigma_pairs(results, method, key, grid):
     return pairs
 
 
-def build_cell(results, method, area):
+def kept(pairs, key, left_out):
+    """The sigma pairs of an arc without those of the tables left out, named as (arc key, table)."""
+    return {name: pair for name, pair in pairs.items() if (key, TABLE_OF[name]) not in left_out}
+
+
+def build_cell(results, method, area, left_out=frozenset()):
     plan = results.plan
     config = plan.cell
     pins = {}
@@ -138,7 +145,7 @@ def build_cell(results, method, area):
         timing = Timing(related_pin=arc.related_pin, timing_type=arc.timing_type,
                         timing_sense=arc.timing_sense, tables=dict(results.nominal[arc.key]))
         if method in results.samples and arc.key in results.samples[method]:
-            timing.sigma = sigma_pairs(results, method, arc.key, plan.grids[arc.key])
+            timing.sigma = kept(sigma_pairs(results, method, arc.key, plan.grids[arc.key]), arc.key, left_out)
         pins[arc.pin].timings.append(timing)
 
     sequential = None
@@ -154,11 +161,12 @@ def build_cell(results, method, area):
                 leakage_power=list(results.leakage.items()), statetable=statetable)
 
 
-def build_library(all_results, method, corner, kit, generator):
+def build_library(all_results, method, corner, kit, generator, left_out=frozenset()):
+    """One method's library; the sigma tables named in left_out, as (arc key, table), are not written."""
     cells = []
     for results in all_results:
         width, height = kit.cell_size(results.plan.cell.name)
-        cells.append(build_cell(results, method, round(width * height, 6)))
+        cells.append(build_cell(results, method, round(width * height, 6), left_out))
     return Library(name=corner.library_name(method), method=method, corner=corner, cells=cells,
                    generator=generator)
 

@@ -13,8 +13,8 @@ FULL_ONLY = [
     ("libraries of gauss_vt, corr_gauss, gld and sensitivity, and the methods on every delay arc and point",
      "full study only"),
     ("device study at 1,000 samples", "full study only"),
-    ("LVF sigma on RESET_B to Q", "not built yet"),
-    ("LVF sigma on dlxtn_1 GATE_N to Q and D to Q, dlclkp_4 CLK to GCLK", "full study only"),
+    ("LVF sigma on dfrtp_1 RESET_B to Q, dlxtn_1 GATE_N to Q and D to Q, dlclkp_4 CLK to GCLK",
+     "full study only"),
     ("statistical path A (OpenSTA POCV against a Monte Carlo of the chain)", "full study only"),
     ("LVF sigma on dfrtp_1 D setup fall_constraint and D hold, dlxtn_1 D and dlclkp_4 GATE setup and hold",
      "full study only"),
@@ -177,7 +177,7 @@ def write(study, results_list):
                    if each == run]
         searches = sum(entry["searches"] for entry in entries)
         transients = sum(entry["transients"] for entry in entries)
-        lines.append(f"- {run}: {transients:,} transients over {searches:,} searches, "
+        lines.append(f"- {run}: {transients:,.0f} transients over {searches:,} searches, "
                      f"{transients / searches:.2f} a point")
     lines.append("")
 

@@ -35,8 +35,8 @@ The plan of the study was reviewed before it was built. Each finding below gives
    * - 5
      - Constraint sigma fitted at one corner leaves 8 of 9 entries extrapolated, wrong by tens of ps.
      - high
-     - Constraint sigma is fitted at the four corners of the 3 by 3 grid and checked at the centre.
-     - The ``held_out_sigma`` check on dfrtp_1 D setup (rise_constraint) at the centre in CI, and ``tests/test_constraint_config.py`` (the sample points are the four corners and the centre, and each sample search starts at its own grid point's nominal value). The setup fall and hold tables come with the full study, under ``study:lvf:constraint_sigma``.
+     - Constraint sigma was fitted at the four corners of the 3 by 3 grid and checked at the centre. That fit missed 10 of 16 latch and clock gate centres, and the eight edge points with the quadratic surface replaced it (row 44).
+     - The ``held_out_sigma`` check on dfrtp_1 D setup (rise_constraint) at the centre in CI, and ``tests/test_constraint_config.py`` (the sample points are the eight edge points in search order and the centre, and each sample search starts from its own grid point's nominal value). The other data-pin tables are checked in the full-profile run of doc/study.md.
    * - 6
      - Libraries of the other methods built in CI from 50 samples shipped sigma that nothing checked.
      - high
@@ -270,3 +270,43 @@ The first CI run of the generalized lambda method failed model playback. The lin
      - None needed: the quantile function takes the log limit through expm1, and the moments switch to a Taylor series below 0.1.
      - ``tests/test_gld.py`` (moments at and near 0 against numerical quadrature).
 
+
+Review of the constraint fit, the warm-started search and the six-cell budget
+-----------------------------------------------------------------------------
+
+After the latch and clock gate landing, the constraint sigma fit, the search start, timed path C and the CI budget for six cells were changed in the plan, and one reviewer read the changed plan. Rows 44 to 46 are that review's findings. Building the search then changed the plan again in four places: one reference a slew of the edge the pushout is timed from (the data slew for a latch setup timed from D), a sample start held within the sample bracket of its nominal value, halving where the merit moves in a step, and the clear arc's sample decks. A fresh reviewer read those changes with the requirements, ran the search macro on analytic pass curves in ngspice and read the cached decks of the full run. Rows 47 and 48 are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 44
+     - A sample search that starts from the deviation copied from its nearest searched point. Mismatch scales with slew, so on dfrtp_1 D setup (rise_constraint) a copy erred by 33 to 75 ps rms, as far off as a cold start, and CI would pass 24,000 transients.
+     - high
+     - The searches of a table step once around the edge, each point a grid neighbour of the one before, then the centre. A sample starts from the line or least-squares plane in linear slews through its own searched deviations, in a bracket of that start plus and minus the sample bracket. One reference run serves every point at the same slew of the timing edge. Constraint sigma is fitted at the eight edge points by the eight-term quadratic surface and held out at the centre.
+     - ``tests/test_search.py`` (chains in ngspice: starts exact from the fifth point on linear deviations, nominal starts from the value before, warm starts on the far side, beyond the bracket and needing the widened bracket each within 0.5 ps of a cold search, a search still at the widened edge prints outside-bracket, transients counted equal trials plus references; prediction weights of one, two and collinear points and of planes with unequal slopes in both orders), ``tests/test_tables.py`` (the surface exact for x²y, xy², xy and quadratics at the centre, off the grid and in the last interval, and missing x²y² by the product of the edge distances), ``tests/test_library.py`` (edge entries measured, the centre's samples reaching no entry), ``tests/test_constraint_config.py`` (search order checked), the CI report's transients a point by table, and the ``held_out_sigma`` check on dfrtp_1 D setup (rise_constraint) at the centre in CI.
+   * - 45
+     - The statistical version of path A charges the latch's whole spread to OpenSTA where the library's dlxtn_1 carries no sigma.
+     - medium
+     - The statistical path is a figure of the full study only, and the CI report says so.
+     - Already built that way: the full-profile statistical path run in doc/study.md (Latch and clock gate LVF), and the CI report's first table, which lists the statistical path as full study only.
+   * - 46
+     - The timed-path gate named two paths, so sdlclkp_2, sdfxtp_2 and edfxtp_1 would stay out of every timed path.
+     - medium
+     - The gate names paths A, B and C.
+     - Path C comes with sdfxtp_2, edfxtp_1 and sdlclkp_2, which are not characterised yet (``study:cell`` rows of ``signoff/pending``). Its timed path check in CI is built with them.
+   * - 47
+     - The clear arc's samples took each point's side state from sample 0. At dfrtp_1 RESET_B to Q cell_fall (slew index 5, load index 0) the four states lie within 0.37 ps in sample 0, while in one sample another state was 3.5 ps slower, so the table held a value below that sample's slowest state. Over 33 points of 8 samples the state fixed by sample 0 was not the slowest in 126 of 264 cases.
+     - medium
+     - The sample decks run every side state and each sample takes the slowest, the rule of the nominal table.
+     - ``tests/test_arcs.py`` (the slowest state is taken whichever comes first) and the ``held_out_sigma`` check on dfrtp_1 RESET_B to Q in the full-profile run of doc/study.md.
+   * - 48
+     - The first points of a table have no prediction, and the second and fourth only a weak one, so a sample point costs more than 4 transients on some tables. In the first decks of the full run, dfrtp_1 D hold (rise_constraint) took 4.65 a point with the references, and the prediction missed by about 24 ps rms at the second and fourth points against 3.6 ps or less from the fifth on.
+     - low
+     - None in the plan: any walk around the edge starts with three collinear points. The searches of a table whose merit moves in a step halve after short strides instead of taking Newton steps.
+     - The CI report and doc/study.md give the measured transients a point for each table.

@@ -205,3 +205,30 @@ def test_pending_missing_file_raises(tmp_path):
     with pytest.raises(StudyError, match="open items list missing"):
         pending.check(tmp_path / "pending")
     print("missing open items list raises")
+
+
+# sigma tables left out of the library by the list of misses
+
+def test_left_out_reads_sigma_table_misses():
+    from anvil_spread.checks import pending
+
+    rows = [("study:miss:dlclkp_4:GATE:CLK:hold_rising:fall_constraint", "misses by 1.2 ps"),
+            ("study:miss:dfrtp_1:Q:RESET_B:clear:cell_fall", "misses"),
+            ("study:miss:*", "a method, arc, cell or test case that misses"),
+            ("study:miss:sdfxtp_2:Q:CLK:rising_edge:cell_rise", "a cell not in this run"),
+            ("study:undecided:gld", "undecided")]
+    assert pending.left_out(rows, {"dfrtp_1", "dlclkp_4"}) == {
+        ("dlclkp_4:GATE:CLK:hold_rising", "fall_constraint"), ("dfrtp_1:Q:RESET_B:clear", "cell_fall")}
+    print("two sigma tables left out; wildcard, other cells and other rows ignored")
+
+
+@pytest.mark.parametrize("key", ["study:miss:dlclkp_4:GATE:CLK:hold_rising:fall_constrain",
+                                 "study:miss:dlclkp_4:GATE:CLK:hold_rising",
+                                 "study:miss:dlclkp_4:GATE:CLK:hold_rising:fall_constraint:late"],
+                         ids=["misspelt_table", "no_table", "extra_field"])
+def test_left_out_refuses_garbled_miss_rows(key):
+    from anvil_spread.checks import pending
+
+    with pytest.raises(StudyError, match="study:miss:CELL"):
+        pending.left_out([(key, "misses")], {"dlclkp_4"})
+    print(f"{key}: refused")

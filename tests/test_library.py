@@ -304,3 +304,13 @@ def test_surface_refuses_missing_edge_point(profile):
     with pytest.raises(StudyError):
         library.fit_split(surface_results(profile, moved), CONSTRAINT_KEY)
     print("an edge point missing or the centre moved onto the edge: refused")
+
+
+def test_left_out_sigma_table_is_not_written(profile):
+    results = make_results(profile)
+    found = pairs(results)
+    assert set(found) == {"ocv_sigma_cell_rise", "ocv_sigma_cell_fall"}
+    kept = library.kept(found, KEY, {(KEY, "cell_fall"), ("dfrtp_1:Q:RESET_B:clear", "cell_rise")})
+    assert set(kept) == {"ocv_sigma_cell_rise"}
+    assert library.kept(found, KEY, set()) == found
+    print("a table on the list of misses leaves its ocv_sigma group out; another arc's row leaves none")

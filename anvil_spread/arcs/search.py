@@ -162,13 +162,13 @@ def references(schedule_reference, keyed, arc, points, table, context):
     return offsets
 
 
-def chain(arc, points, table, state, context, schedule, reference_of, reference_key, starts, number):
+def chain(arc, points, table, state, context, schedule, reference_of, reference_key, starts, position):
     """The searches of one table in the order given, each a grid neighbour of the one before.
 
     A sample search starts from its deviation from the nominal value predicted by the sample's points searched
     before; a nominal search, which has no start, from the value found at the point before."""
     offsets = references(reference_of, reference_key, arc, points, table, context)
-    label = f"c{number}"
+    label = f"c{position}"
     groups = {}
     known = []
     searches = []
@@ -197,12 +197,10 @@ def block(template, schedule, reference_of, reference_key, arc, points, context,
     """Searches of the arc's tables, each table and side state a chain over the points in the order given;
     starts maps a search name to its Start for a sample deck, and is None for a nominal deck."""
     searches = []
-    number = 0
     for table in chosen(arc, tables):
         for state in states(arc):
             searches += chain(arc, points, table, state, context, schedule, reference_of, reference_key, starts,
-                              number)
-            number += 1
+                              len({entry["chain"] for entry in searches}))
     text = render(template, arc=arc, searches=searches, steps=STEPS)
     return Block(text, [name for entry in searches for name in names(entry["name"])])
 

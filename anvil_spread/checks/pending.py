@@ -54,3 +54,22 @@ def check(path):
     return {"name": "pending_gates", "status": "fail" if held else "pass", "items": items,
             "summary": (f"{len(held)} accuracy gates stand on {path}: " + ", ".join(key for key, _ in held))
             if held else f"no accuracy gate stands on {path} ({len(rows)} rows read)"}
+
+
+SIGMA_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_constraint", "fall_constraint")
+
+
+def left_out(rows, cells):
+    """The (arc key, table) pairs whose sigma stays out of the written library: every row
+    study:miss:CELL:PIN:RELATED_PIN:TIMING_TYPE:TABLE of a cell of the study. A row of that form with an
+    unknown table or too few fields is refused."""
+    found = set()
+    for key, _ in rows:
+        fields = key.split(":")
+        if fields[:2] != ["study", "miss"] or len(fields) < 3 or fields[2] not in cells:
+            continue
+        if len(fields) != 7 or fields[6] not in SIGMA_TABLES:
+            raise StudyError(f"pending row {key}: a miss of a sigma table is "
+                             f"study:miss:CELL:PIN:RELATED_PIN:TIMING_TYPE:TABLE")
+        found.add((":".join(fields[2:6]), fields[6]))
+    return found

@@ -6,9 +6,9 @@ This release characterises three cells at tt (25 C, 1.8 V):
 
 | Cell | Kind | Nominal tables | `kit_mc` LVF sigma in CI |
 |---|---|---|---|
-| sky130_fd_sc_hd__dfrtp_1 | flop with asynchronous reset | CLK to Q, RESET_B to Q (clear), D setup and hold, RESET_B recovery and removal, min_pulse_width of CLK high, CLK low and RESET_B low | CLK to Q, D setup (rise_constraint) |
-| sky130_fd_sc_hd__dlxtn_1 | latch, transparent while GATE_N is low | GATE_N to Q (falling_edge), D to Q (combinational), D setup and hold against GATE_N rise, GATE_N min_pulse_width | none (the full profile writes GATE_N to Q and D to Q) |
-| sky130_fd_sc_hd__dlclkp_4 | integrated clock gate (latch_posedge) | CLK to GCLK (combinational), GATE setup and hold against CLK rise, CLK min_pulse_width (low pulse) | none (the full profile writes CLK to GCLK) |
+| sky130_fd_sc_hd__dfrtp_1 | flop with asynchronous reset | CLK to Q, RESET_B to Q (clear), D setup and hold, RESET_B recovery and removal, min_pulse_width of CLK high, CLK low and RESET_B low | CLK to Q, D setup (rise_constraint); the full profile writes RESET_B to Q and D setup (fall_constraint) and hold |
+| sky130_fd_sc_hd__dlxtn_1 | latch, transparent while GATE_N is low | GATE_N to Q (falling_edge), D to Q (combinational), D setup and hold against GATE_N rise, GATE_N min_pulse_width | none (the full profile writes GATE_N to Q, D to Q, and D setup and hold) |
+| sky130_fd_sc_hd__dlclkp_4 | integrated clock gate (latch_posedge) | CLK to GCLK (combinational), GATE setup and hold against CLK rise, CLK min_pulse_width (low pulse) | none (the full profile writes CLK to GCLK, and GATE setup and hold) |
 
 Every cell also has pin capacitance and leakage by state, and every constraint is searched by its own criterion.
 
@@ -23,7 +23,7 @@ On a fresh machine, these two commands do all set-up themselves:
 | `make study` | Builds the virtual environment, extracts the cells, and runs the CI profile end to end: the device study, the method models, characterisation, Liberty, the project's own checks and the report. |
 | `make check` | Runs `make study`, the tests (`pytest`) and `signoff run signoff/anvil_spread.toml`. |
 
-The library is written to `build/lib/tt/anvil_spread_kit_mc__tt_025C_1v80.lib` and the report, with its PNG figures, to `build/report/report.md`. Each step can be rerun alone with `anvil-spread devices`, `models`, `characterise`, `liberty`, `check` or `report` (`make characterise` and so on), because every step reads and writes files under `build/`. A deck whose text has not changed is taken from `build/cache/`.
+The library is written to `build/lib/tt/anvil_spread_kit_mc__tt_025C_1v80.lib` and the report, with its PNG figures, to `build/report/report.md`. Each step can be rerun alone with `anvil-spread devices`, `models`, `characterise`, `liberty`, `check` or `report` (`make characterise` and so on), because every step reads and writes files under `build/`. A deck whose text has not changed is taken from `build/cache/`. `anvil-spread liberty` leaves out the sigma of every table that stands in `signoff/pending` as a miss (`study:miss:CELL:PIN:RELATED_PIN:TIMING_TYPE:TABLE`), and names it in the library's header.
 
 ## Tools it needs
 

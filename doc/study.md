@@ -4,10 +4,10 @@ The full study is run in parts, split by cell, and each part's results are given
 
 ## Latch and clock gate LVF
 
-This part writes `kit_mc` LVF sigma on the delay arcs of dlxtn_1 and dlclkp_4 with the fit and held-out points of the full profile and 200 samples. It was run at commit 02df5bd on 2026-12-20 with these commands (the sample decks ran from a working tree just before that commit whose decks have the same text, so at 02df5bd every deck comes from the cache):
+This part writes `kit_mc` LVF sigma on the delay arcs of dlxtn_1 and dlclkp_4 with the fit and held-out points of the full profile and 200 samples. It was run at commit 02df5bd on 2026-12-20 with these commands (the sample decks ran from a working tree just before that commit whose decks have the same text, so at 02df5bd every deck comes from the cache). The full profile now runs the generated methods too, so `--methods kit_mc` keeps this part to the kit's samples. The sample decks print more since (each transistor's threshold draw), so at later commits they run again, about 3,800 core-seconds, and the results below have not been repeated with them:
 
 ```
-A="--profile full --cells dlxtn_1,dlclkp_4 \
+A="--profile full --cells dlxtn_1,dlclkp_4 --methods kit_mc \
    --sigma-arcs dlxtn_1:Q:GATE_N:falling_edge,dlxtn_1:Q:D:combinational,dlclkp_4:GCLK:CLK:combinational"
 anvil-spread characterise $A --jobs 5
 anvil-spread liberty $A
@@ -50,40 +50,77 @@ Path A runs from dfrtp_1 CLK through Q and dlxtn_1 D to Q (GATE_N low) into a se
 
 OpenSTA reports only the late sigma at capture/D, adds the stage sigmas as independent, and does not use the transition sigma tables. Timed by the same script on the CI library alone, whose dlxtn_1 carries no sigma, the rise sigma was 14.79 ps, so the latch stage adds about 11.1 ps in quadrature. This figure is reported and is not a gate.
 
-## Latch and clock gate constraint sigma
+## Constraint sigma of dfrtp_1, dlxtn_1 and dlclkp_4, and dfrtp_1 RESET_B to Q
 
-This part writes `kit_mc` sigma on the data-pin constraint tables of the same two cells (dlxtn_1 D setup and hold against GATE_N, dlclkp_4 GATE setup and hold against CLK, rise and fall), fitted at the four corners of each 3 by 3 table and checked at the centre. It was run at commit 3c7c2ef on 2026-12-20 with these commands:
+This part writes `kit_mc` sigma on the data-pin constraint tables of the three cells that the CI profile does not carry (dfrtp_1 D setup fall_constraint and D hold, dlxtn_1 D setup and hold against GATE_N, dlclkp_4 GATE setup and hold against CLK, rise and fall) and on dfrtp_1 RESET_B to Q (cell_fall and fall_transition), with 200 samples. Each constraint table is fitted at its eight edge points by the quadratic surface and checked at the centre. RESET_B to Q takes the fit and held-out points of the full profile's delay arcs. The sample decks ran from a working tree just before commit 3327fad whose decks have the same text, in two processes split by cell (`--cells dfrtp_1` and `--cells dlxtn_1,dlclkp_4` with the arcs of each cell), on 2026-12-20. The library, the checks and the report were then made at the commit that adds this section, from the cache, with these commands:
 
 ```
-B="--profile full --cells dlxtn_1,dlclkp_4 --sigma-arcs dlxtn_1:D:GATE_N:setup_rising,dlxtn_1:D:GATE_N:hold_rising,\
-dlclkp_4:GATE:CLK:setup_rising,dlclkp_4:GATE:CLK:hold_rising"
-anvil-spread characterise $B --jobs 6
-anvil-spread liberty $B
-anvil-spread check $B --only held_out_sigma,constraint_values --jobs 8
-anvil-spread report $B
+U="--profile full --cells dfrtp_1,dlxtn_1,dlclkp_4 --methods kit_mc --sigma-arcs \
+dfrtp_1:D:CLK:setup_rising/fall_constraint,dfrtp_1:D:CLK:hold_rising,dfrtp_1:Q:RESET_B:clear,\
+dlxtn_1:D:GATE_N:setup_rising,dlxtn_1:D:GATE_N:hold_rising,dlclkp_4:GATE:CLK:setup_rising,dlclkp_4:GATE:CLK:hold_rising"
+anvil-spread characterise $U --jobs 8
+anvil-spread liberty $U
+anvil-spread check $U --only held_out_sigma,constraint_values --jobs 8
+anvil-spread report $U
 ```
 
-The 402 sample decks ran 68,346 transients in 18,632 core-seconds, 3.4 times the delay arcs of the same cells. Every one of the 8,040 sample searches found its value, at 8.46 transients a point for dlxtn_1 (19 at most) and 8.55 for dlclkp_4 (21 at most), the reference included.
+A sample deck carries every sigma arc of its cell, so the union of the arcs gives the same decks as the runs split by cell. The library is written to `build/lib/full/tt/` and is not committed. It replaces the libraries of the earlier parts, because each part writes the same file.
 
-Ten of the 16 held-out entries miss the 1 ps bound. Sigma at the centre bends away from the bilinear surface through the four corners by 1 to 3 ps, about 10% of its value, so these tables stand in `signoff/pending` as misses with their errors. The library of the delay run was written again afterwards, so the library kept in `build/lib/full/` carries none of these tables.
+| Cell | Sample decks | Transients | Core-seconds |
+|---|---|---|---|
+| dfrtp_1 | 201 | 48,819 (26,532 of them RESET_B to Q, 33 points in four side states) | 13,811 |
+| dlxtn_1 | 201 | 36,927 | 6,295 |
+| dlclkp_4 | 201 | 39,418 | 14,567 |
+
+A CI run and the other cell's process shared the 8 cores for most of the run, so the core-seconds are high.
+
+### Held-out sigma
+
+All 58 entries lie within 1 ps of the early and late sigma taken straight from the same 200 samples, so every table is written and none is left out. The constraint entries are the centres:
 
 | Arc | Table | Early: table, direct, error (ps) | Late: table, direct, error (ps) |
 |---|---|---|---|
-| dlxtn_1 D setup_rising | rise_constraint | 37.15, 37.94, -0.79 | 33.33, 33.86, -0.53 |
-| dlxtn_1 D setup_rising | fall_constraint | 26.73, 26.85, -0.12 | 22.69, 25.11, **-2.41** |
-| dlxtn_1 D hold_rising | rise_constraint | 32.87, 33.67, -0.80 | 38.13, 38.82, -0.69 |
-| dlxtn_1 D hold_rising | fall_constraint | 23.05, 25.47, **-2.42** | 27.43, 27.17, +0.26 |
-| dlclkp_4 GATE setup_rising | rise_constraint | 41.27, 43.22, **-1.95** | 31.07, 32.84, **-1.76** |
-| dlclkp_4 GATE setup_rising | fall_constraint | 19.44, 17.53, **+1.91** | 17.84, 20.02, **-2.18** |
-| dlclkp_4 GATE hold_rising | rise_constraint | 36.87, 38.39, **-1.52** | 35.29, 36.36, **-1.07** |
-| dlclkp_4 GATE hold_rising | fall_constraint | 23.39, 20.30, **+3.09** | 25.42, 22.38, **+3.04** |
+| dfrtp_1 D setup_rising | fall_constraint | 30.43, 30.61, -0.18 | 31.16, 31.33, -0.16 |
+| dfrtp_1 D hold_rising | rise_constraint | 32.74, 32.78, -0.04 | 40.84, 40.78, +0.05 |
+| dfrtp_1 D hold_rising | fall_constraint | 27.29, 27.01, +0.28 | 27.44, 26.61, +0.83 |
+| dlxtn_1 D setup_rising | rise_constraint | 38.01, 37.94, +0.07 | 33.84, 33.86, -0.03 |
+| dlxtn_1 D setup_rising | fall_constraint | 26.96, 26.82, +0.13 | 25.10, 25.11, -0.01 |
+| dlxtn_1 D hold_rising | rise_constraint | 33.85, 33.69, +0.16 | 38.90, 38.78, +0.11 |
+| dlxtn_1 D hold_rising | fall_constraint | 25.40, 25.43, -0.04 | 27.17, 27.21, -0.04 |
+| dlclkp_4 GATE setup_rising | rise_constraint | 43.08, 43.24, -0.16 | 32.49, 32.84, -0.35 |
+| dlclkp_4 GATE setup_rising | fall_constraint | 17.82, 17.64, +0.18 | 20.23, 20.02, +0.21 |
+| dlclkp_4 GATE hold_rising | rise_constraint | 38.43, 38.38, +0.04 | 36.47, 36.44, +0.03 |
+| dlclkp_4 GATE hold_rising | fall_constraint | 20.12, 20.34, -0.22 | 21.44, 22.39, -0.95 |
 
-A fit that also holds the linear midpoints of both slew axes (nine fit points around the held-out centre) would follow the bend, at about twice the searches a table. It changes the plan and is not built.
+The same samples fitted through the four corners alone, in the run at 3c7c2ef, missed 10 of the 16 latch and clock gate entries by 1 to 3 ps (dlclkp_4 GATE hold fall_constraint early by +3.09 ps). dlclkp_4 GATE hold (fall_constraint) late stays close to the bound at -0.95 ps, as the trial of the plan found (-0.98 ps).
 
+dfrtp_1 RESET_B to Q is fitted and checked like the other delay arcs, and each sample takes the slowest of its four side states. Its 36 entries lie within 1 ps:
+
+| Table | Direct sigma at the held-out points (ps) | Worst error (ps) |
+|---|---|---|
+| ocv_sigma_cell_fall | 6.33 to 18.38 | -0.79 (late, (1, 5)) |
+| ocv_sigma_fall_transition | 0.64 to 13.19 | -0.82 (early, (1, 5)) |
+
+The constraint value check of the same run passed on all 19 constraint and pulse tables of the three cells.
+
+### Searches
+
+Each sample point's transients include its share of the reference runs, one a slew of the timing edge. The searches of the 200 samples (sample 0 left out) took:
+
+| Arc | rise_constraint | fall_constraint |
+|---|---|---|
+| dfrtp_1 D setup_rising | (CI profile: 4.03) | 4.03 |
+| dfrtp_1 D hold_rising | 4.39 | 3.93 |
+| dlxtn_1 D setup_rising | 4.34 | 4.16 |
+| dlxtn_1 D hold_rising | 5.94 | 6.01 |
+| dlclkp_4 GATE setup_rising | 4.02 | 5.94 |
+| dlclkp_4 GATE hold_rising | 6.47 | 5.40 |
+
+That is 98,333 transients over 19,800 sample searches, 4.97 a point, against 8.5 in the four-corner run. Tables whose merit moves smoothly (a pushout delay) take 3.9 to 4.4. The still criterion and the clock gate's pulse that is cut short move in a step, so their searches halve a bracket instead. The costly points are the second and fourth of each table, where the prediction is only the first point's deviation or a line along the clock slew: there the step-like tables take 7 to 9.5 trials a point, against 3 to 5 from the fifth point on, where the plane applies. The nominal searches took 9.83 transients a point (1,474 over 150 searches), because the nominal values of neighbouring points differ by 50 to 300 ps and the first search of each table starts cold.
 
 ## dfrtp_1 CLK to Q by the four generated methods, and the device study at 1,000 samples
 
-This part runs the device study with 1,000 kit samples, fits `gauss_vt`, `corr_gauss`, `gld` and `sensitivity` from it, plays the three drawing methods back, and writes the library of each method and of `kit_mc` for dfrtp_1 CLK to Q with the fit and held-out points of the full profile, 200 samples each (the 113 decks of `sensitivity`), paired with `kit_mc` sample by sample. It was run at commit cfb1250 on 2026-12-20 with these commands. The later commits change no deck text, so at HEAD every deck comes from the cache.
+This part runs the device study with 1,000 kit samples, fits `gauss_vt`, `corr_gauss`, `gld` and `sensitivity` from it, plays the three drawing methods back, and writes the library of each method and of `kit_mc` for dfrtp_1 CLK to Q with the fit and held-out points of the full profile, 200 samples each (the 113 decks of `sensitivity`), paired with `kit_mc` sample by sample. It was run at commit cfb1250 on 2026-12-20 with these commands. At the commit of the constraint run below, every sample deck of this part has the same text, so it comes from the cache of this run, and only the nominal constraint decks run again, now one deck a table.
 
 ```
 C="--profile full --cells dfrtp_1 --sigma-arcs dfrtp_1:Q:CLK:rising_edge"
