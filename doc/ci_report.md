@@ -1,8 +1,8 @@
-<!-- Generated: build/report/report.md of `.ci/run` in a clean clone at commit 35ede29, its figures copied to doc/ci_figures/; its own table of transients and core-seconds is replaced by the one that .ci/run printed in the same run, which adds the timed commands, and the sign-off verdict of that run follows. -->
+<!-- Generated: build/report/report.md of `.ci/run` in a clean clone at commit 0e117d1, its figures copied to doc/ci_figures/; its own table of transients and core-seconds is replaced by the one that .ci/run printed in the same run, which adds the timed commands, and the sign-off verdict of that run follows. -->
 
 # anvil-spread report, profile ci
 
-Made by `anvil-spread report --profile ci` at commit 35ede29 on 2026-12-20 19:56 UTC, from the decks of `anvil-spread characterise` cached in build/cache.
+Made by `anvil-spread report --profile ci` at commit 0e117d1 on 2026-12-21 00:03 UTC, from the decks of `anvil-spread characterise` cached in build/cache.
 
 ## What this run covers
 
@@ -14,13 +14,12 @@ Made by `anvil-spread report --profile ci` at commit 35ede29 on 2026-12-20 19:56
 | gauss_vt, corr_gauss, gld, sensitivity on dfrtp_1:Q:CLK:rising_edge | 100 samples at grid points (1, 1), (3, 5), (5, 3), (5, 5), (0, 0), (0, 6), (6, 0), (6, 6), paired with kit_mc, no library |
 | LVF sigma on dfrtp_1:Q:CLK:rising_edge | fit at grid indices 0, 2, 4, 6 in both axes, with the midpoints of slew indices 2-4 and 4-6 |
 | held-out points (1, 1), (3, 5), (5, 3), (5, 5) | checked |
-| constraint LVF sigma on dfrtp_1:D:CLK:setup_rising/rise_constraint | fit at grid indices 0, 2 in both axes |
+| constraint LVF sigma on dfrtp_1:D:CLK:setup_rising/rise_constraint | fit at the edge points (0, 0), (1, 0), (2, 0), (2, 1), (2, 2), (1, 2), (0, 2), (0, 1) by the eight-term quadratic surface in linear slews, searched in that order |
 | constraint held-out points (1, 1) | checked |
 | cells sdfxtp_2, edfxtp_1, sdlclkp_2 | not characterised yet |
 | libraries of gauss_vt, corr_gauss, gld and sensitivity, and the methods on every delay arc and point | full study only |
 | device study at 1,000 samples | full study only |
-| LVF sigma on RESET_B to Q | not built yet |
-| LVF sigma on dlxtn_1 GATE_N to Q and D to Q, dlclkp_4 CLK to GCLK | full study only |
+| LVF sigma on dfrtp_1 RESET_B to Q, dlxtn_1 GATE_N to Q and D to Q, dlclkp_4 CLK to GCLK | full study only |
 | statistical path A (OpenSTA POCV against a Monte Carlo of the chain) | full study only |
 | LVF sigma on dfrtp_1 D setup fall_constraint and D hold, dlxtn_1 D and dlclkp_4 GATE setup and hold | full study only |
 | held-out points (1, 5), (3, 3), (5, 1), (1, 3), (3, 1) | full study only |
@@ -31,11 +30,11 @@ Made by `anvil-spread report --profile ci` at commit 35ede29 on 2026-12-20 19:56
 | Check | Corner | Status | Result |
 |---|---|---|---|
 | constraint_values | tt | pass | 19 of 19 centre values within 5% or 2 ps of a direct search on the pasted extraction, each by its own criterion |
-| held_out_sigma | tt | pass | 34 of 34 entries within 1 ps; worst dfrtp_1:D:CLK:setup_rising/ocv_sigma_rise_constraint/late/g1_1 at +0.696 ps |
+| held_out_sigma | tt | pass | 34 of 34 entries within 1 ps; worst dfrtp_1:Q:CLK:rising_edge/ocv_sigma_cell_rise/early/g5_5 at -0.386 ps |
 | mapping | tt | pass | 4 of 4 sky130_fd_sc_hd__dfrtp_1, 4 of 4 sky130_fd_sc_hd__dlxtn_1, 1 of 1 sky130_fd_sc_hd__dlclkp_4 |
 | method_accuracy | tt | reported | reported, not gated: each method's early, late and plain sigma against kit_mc at its points, paired sample by sample, 95% simultaneous bootstrap band a method and arc, bound 10% of the kit's sigma or 1 ps: gauss_vt 84 met, 0 missed, 12 undecided; corr_gauss 68 met, 0 missed, 28 undecided; gld 58 met, 0 missed, 38 undecided; sensitivity 59 met, 0 missed, 37 undecided |
 | model_playback | tt | pass | gauss_vt, corr_gauss, gld on 9 cell geometries, 200 samples each: 269 of 269 statistics within bounds; worst corr_gauss/special_nfet_01v8/0.36x0.15/mulu0/mean error -0.2033 against bound 0.3 |
-| pending_gates | tt | pass | no accuracy gate stands on signoff/pending (23 rows read) |
+| pending_gates | tt | pass | no accuracy gate stands on signoff/pending (16 rows read) |
 | timed_path | tt | pass | dfrtp_1 CLK to Q, dlxtn_1 D to Q with GATE_N low, into dfrtp_1 D; dlclkp_4 CLK to GCLK with GATE high, into dfrtp_1 CLK to Q; 12 fF of wire on every net, clock slew 0.08 ns: latch worst arrival_rise +0.19%, clock_gate worst arrival_rise -0.80% against 10% |
 
 ## Nominal tables
@@ -46,15 +45,15 @@ Made by `anvil-spread report --profile ci` at commit 35ede29 on 2026-12-20 19:56
 - dfrtp_1:Q:CLK:rising_edge fall_transition: 13 by 13 points, 29.9 to 750.4 ps
 - dfrtp_1:Q:RESET_B:clear cell_fall: 13 by 13 points, 160.5 to 1350.1 ps
 - dfrtp_1:Q:RESET_B:clear fall_transition: 13 by 13 points, 31.9 to 750.3 ps
-- dfrtp_1:D:CLK:setup_rising rise_constraint: 3 by 3 points, -3.6 to 267.7 ps
+- dfrtp_1:D:CLK:setup_rising rise_constraint: 3 by 3 points, -3.8 to 267.4 ps
 - dfrtp_1:D:CLK:setup_rising fall_constraint: 3 by 3 points, -57.1 to 667.6 ps
-- dfrtp_1:D:CLK:hold_rising rise_constraint: 3 by 3 points, -187.7 to 24.6 ps
-- dfrtp_1:D:CLK:hold_rising fall_constraint: 3 by 3 points, -463.5 to 138.3 ps
-- dfrtp_1:RESET_B:CLK:recovery_rising rise_constraint: 3 by 3 points, -445.3 to 264.0 ps
-- dfrtp_1:RESET_B:CLK:removal_rising rise_constraint: 3 by 3 points, 276.8 to 899.1 ps
-- dfrtp_1:CLK:CLK:min_pulse_width rise_constraint: 3 by 1 points, 159.1 to 437.2 ps
+- dfrtp_1:D:CLK:hold_rising rise_constraint: 3 by 3 points, -187.9 to 24.8 ps
+- dfrtp_1:D:CLK:hold_rising fall_constraint: 3 by 3 points, -463.4 to 138.2 ps
+- dfrtp_1:RESET_B:CLK:recovery_rising rise_constraint: 3 by 3 points, -445.3 to 254.2 ps
+- dfrtp_1:RESET_B:CLK:removal_rising rise_constraint: 3 by 3 points, 276.8 to 898.9 ps
+- dfrtp_1:CLK:CLK:min_pulse_width rise_constraint: 3 by 1 points, 159.1 to 437.5 ps
 - dfrtp_1:CLK:CLK:min_pulse_width fall_constraint: 3 by 1 points, 196.8 to 900.3 ps
-- dfrtp_1:RESET_B:RESET_B:min_pulse_width fall_constraint: 3 by 1 points, 300.9 to 1100.6 ps
+- dfrtp_1:RESET_B:RESET_B:min_pulse_width fall_constraint: 3 by 1 points, 300.9 to 1100.8 ps
 
 | Pin | rise_capacitance (fF) | fall_capacitance (fF) |
 |---|---|---|
@@ -87,11 +86,11 @@ Leakage is the power of every source at the end of a 20 us hold, with gmin at 1e
 - dlxtn_1:Q:D:combinational rise_transition: 13 by 13 points, 25.7 to 1721.4 ps
 - dlxtn_1:Q:D:combinational cell_fall: 13 by 13 points, 211.6 to 1127.8 ps
 - dlxtn_1:Q:D:combinational fall_transition: 13 by 13 points, 17.6 to 693.8 ps
-- dlxtn_1:D:GATE_N:setup_rising rise_constraint: 3 by 3 points, 15.2 to 270.3 ps
-- dlxtn_1:D:GATE_N:setup_rising fall_constraint: 3 by 3 points, 97.4 to 497.3 ps
-- dlxtn_1:D:GATE_N:hold_rising rise_constraint: 3 by 3 points, -259.5 to -4.8 ps
-- dlxtn_1:D:GATE_N:hold_rising fall_constraint: 3 by 3 points, -492.3 to -75.3 ps
-- dlxtn_1:GATE_N:GATE_N:min_pulse_width fall_constraint: 3 by 1 points, 254.2 to 810.0 ps
+- dlxtn_1:D:GATE_N:setup_rising rise_constraint: 3 by 3 points, 15.4 to 270.3 ps
+- dlxtn_1:D:GATE_N:setup_rising fall_constraint: 3 by 3 points, 97.5 to 497.3 ps
+- dlxtn_1:D:GATE_N:hold_rising rise_constraint: 3 by 3 points, -259.5 to -4.6 ps
+- dlxtn_1:D:GATE_N:hold_rising fall_constraint: 3 by 3 points, -492.3 to -75.4 ps
+- dlxtn_1:GATE_N:GATE_N:min_pulse_width fall_constraint: 3 by 1 points, 254.2 to 810.2 ps
 
 | Pin | rise_capacitance (fF) | fall_capacitance (fF) |
 |---|---|---|
@@ -113,11 +112,11 @@ Leakage is the power of every source at the end of a 20 us hold, with gmin at 1e
 - dlclkp_4:GCLK:CLK:combinational rise_transition: 13 by 13 points, 27.3 to 1352.8 ps
 - dlclkp_4:GCLK:CLK:combinational cell_fall: 13 by 13 points, 130.6 to 1127.6 ps
 - dlclkp_4:GCLK:CLK:combinational fall_transition: 13 by 13 points, 25.6 to 553.3 ps
-- dlclkp_4:GATE:CLK:setup_rising rise_constraint: 3 by 3 points, 81.2 to 327.8 ps
-- dlclkp_4:GATE:CLK:setup_rising fall_constraint: 3 by 3 points, -22.8 to 535.4 ps
-- dlclkp_4:GATE:CLK:hold_rising rise_constraint: 3 by 3 points, -211.6 to -13.6 ps
-- dlclkp_4:GATE:CLK:hold_rising fall_constraint: 3 by 3 points, -498.1 to 35.5 ps
-- dlclkp_4:CLK:CLK:min_pulse_width fall_constraint: 3 by 1 points, 239.6 to 856.2 ps
+- dlclkp_4:GATE:CLK:setup_rising rise_constraint: 3 by 3 points, 80.7 to 327.9 ps
+- dlclkp_4:GATE:CLK:setup_rising fall_constraint: 3 by 3 points, -22.7 to 535.6 ps
+- dlclkp_4:GATE:CLK:hold_rising rise_constraint: 3 by 3 points, -211.6 to -13.8 ps
+- dlclkp_4:GATE:CLK:hold_rising fall_constraint: 3 by 3 points, -498.1 to 35.4 ps
+- dlclkp_4:CLK:CLK:min_pulse_width fall_constraint: 3 by 1 points, 239.6 to 856.3 ps
 
 | Pin | rise_capacitance (fF) | fall_capacitance (fF) |
 |---|---|---|
@@ -157,7 +156,7 @@ Early and late sigma come straight from the samples at each held-out point. The 
 | dfrtp_1:Q:CLK:rising_edge | fall_transition | g3_5 | 0.1225 | 0.06588 | 13.07 | 12.59 | 13.22 | +2.37 | -0.47 | -3.86 to +2.97 (holds zero) |
 | dfrtp_1:Q:CLK:rising_edge | fall_transition | g5_3 | 0.6507 | 0.009351 | 1.90 | 2.25 | 1.96 | +0.45 | +0.35 | -0.26 to +0.87 (holds zero) |
 | dfrtp_1:Q:CLK:rising_edge | fall_transition | g5_5 | 0.6507 | 0.06588 | 13.08 | 12.55 | 13.21 | +2.27 | -0.53 | -3.92 to +2.93 (holds zero) |
-| dfrtp_1:D:CLK:setup_rising | rise_constraint | g1_1 | 0.5 | 0.5 | 41.72 | 33.46 | 38.70 | +0.71 | -8.26 | -20.01 to +2.16 (holds zero) |
+| dfrtp_1:D:CLK:setup_rising | rise_constraint | g1_1 | 0.5 | 0.5 | 41.78 | 33.46 | 38.71 | +0.56 | -8.32 | -19.99 to +2.05 (holds zero) |
 
 | Arc | Table | Point | index_1 | index_2 | Early (ps) | Late (ps) | Plain (ps) | Mean shift (ps) | Late - early (ps) | 95% interval (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -675,37 +674,58 @@ Median error over the points, in percent of the kit's sigma, with its 95% bootst
 
 ## Constraint searches
 
-Each sample's constraint search starts at the nominal value and steps on the nominal slope of its merit. A point costs its reference run and its trials.
+The searches of a table run once around its edge and then at the centre, each point a grid neighbour of the one before. A sample search starts from the deviation that its own points searched before predict, a nominal search from the value found at the point before. One reference run serves the points at the same slew of the timing edge, and a point's transients include its share of them. Sample counts leave out sample 0, which runs without mismatch.
 
-| Cell | Method | Searches | Transients a point | Most |
-|---|---|---|---|---|
-| dfrtp_1 | kit_mc | 1005 | 6.12 | 14 |
+| Arc | Table | Run | Searches | Transients a point | Most trials |
+|---|---|---|---|---|---|
+| dfrtp_1:CLK:CLK:min_pulse_width | fall_constraint | nominal | 3 | 14.67 | 16 |
+| dfrtp_1:CLK:CLK:min_pulse_width | rise_constraint | nominal | 3 | 12.67 | 17 |
+| dfrtp_1:D:CLK:hold_rising | fall_constraint | nominal | 9 | 8.78 | 13 |
+| dfrtp_1:D:CLK:hold_rising | rise_constraint | nominal | 9 | 7.67 | 13 |
+| dfrtp_1:D:CLK:setup_rising | fall_constraint | nominal | 9 | 8.44 | 14 |
+| dfrtp_1:D:CLK:setup_rising | rise_constraint | kit_mc | 1800 | 4.03 | 11 |
+| dfrtp_1:D:CLK:setup_rising | rise_constraint | nominal | 9 | 7.11 | 10 |
+| dfrtp_1:RESET_B:CLK:recovery_rising | rise_constraint | nominal | 9 | 6.67 | 10 |
+| dfrtp_1:RESET_B:CLK:removal_rising | rise_constraint | nominal | 9 | 12.00 | 13 |
+| dfrtp_1:RESET_B:RESET_B:min_pulse_width | fall_constraint | nominal | 12 | 14.00 | 14 |
+| dlxtn_1:D:GATE_N:hold_rising | fall_constraint | nominal | 9 | 11.44 | 14 |
+| dlxtn_1:D:GATE_N:hold_rising | rise_constraint | nominal | 9 | 11.11 | 13 |
+| dlxtn_1:D:GATE_N:setup_rising | fall_constraint | nominal | 9 | 10.11 | 15 |
+| dlxtn_1:D:GATE_N:setup_rising | rise_constraint | nominal | 9 | 8.11 | 12 |
+| dlxtn_1:GATE_N:GATE_N:min_pulse_width | fall_constraint | nominal | 3 | 11.00 | 13 |
+| dlclkp_4:CLK:CLK:min_pulse_width | fall_constraint | nominal | 3 | 11.67 | 13 |
+| dlclkp_4:GATE:CLK:hold_rising | fall_constraint | nominal | 9 | 8.00 | 10 |
+| dlclkp_4:GATE:CLK:hold_rising | rise_constraint | nominal | 9 | 10.67 | 13 |
+| dlclkp_4:GATE:CLK:setup_rising | fall_constraint | nominal | 9 | 11.22 | 14 |
+| dlclkp_4:GATE:CLK:setup_rising | rise_constraint | nominal | 9 | 7.11 | 9 |
+- kit_mc: 7,256 transients over 1,800 searches, 4.03 a point
+- nominal: 1,474 transients over 150 searches, 9.83 a point
 
 ## CI run
 
-The figures above come from one run of `.ci/run` in a clean clone at commit 35ede29, beside the shared lock folder, with an empty HOME, on this machine (8 cores, `--jobs 8`) with nothing else running. It took 25.9 minutes from clone to verdict. `signoff run signoff/anvil_spread.toml` ended with `SIGNOFF OPEN anvil_spread (not signed off): 6 passed; open: liberty; not applicable: spec, goals`: logic passed on all three cells, 73 of 73 arcs items passed, the reference median was within its bound, the committed Liberty sample equalled the built one, the lock passed, and all four faults were caught. Only the ss and ff corners stand open. The budget script printed the table below and `18,530 transients within the budget of 24,000`. The device study and the playback run DC sweeps and operating points only, so they count no transients. The latch-length fault rebuilds the nominal decks of dlclkp_4 and the lambda3 fault plays back 200 gld device decks in signoff's copy of the project, which this count does not include.
+The figures above come from one run of `.ci/run` in a clean clone at commit 0e117d1, beside the shared lock folder, with an empty HOME, on this machine (8 cores, `--jobs 8`) with nothing else running. It took 31.9 minutes from clone to verdict. `signoff run signoff/anvil_spread.toml` ended with `SIGNOFF OPEN anvil_spread (not signed off): 6 passed; open: liberty; not applicable: spec, goals`: logic passed on all three cells, 73 of 73 arcs items passed, the reference median was within its bound, the committed Liberty sample equalled the built one, the lock passed, and all four faults were caught. Only the ss and ff corners stand open. The tests ran 1,220 passed and 1 strict expected failure. The budget script printed the table below and `19,343 transients within the budget of 24,000`. The device study and the playback run DC sweeps and operating points only, so they count no transients. The latch-length fault rebuilds the nominal decks of dlclkp_4 and the lambda3 fault plays back 200 gld device decks in signoff's copy of the project, which this count does not include. The 4,657 transients left under the budget are meant for the nominal tables of sdfxtp_2, edfxtp_1 and sdlclkp_2 (about 3,900).
 
 | Part | Transients | Core-s |
 |---|---|---|
-| characterise | not counted | 10 |
-| check | not counted | 22 |
-| constraint checks | 269 | 48 |
-| corr_gauss playback | 0 | 125 |
-| corr_gauss samples | 800 | 309 |
-| device study | 0 | 375 |
-| devices | not counted | 6 |
-| gauss_vt playback | 0 | 119 |
-| gauss_vt samples | 800 | 336 |
-| gld playback | 0 | 125 |
-| gld samples | 800 | 296 |
-| kit_mc samples | 11,782 | 3600 |
-| liberty | not counted | 7 |
-| models | not counted | 3 |
-| nominal tables | 3,173 | 655 |
-| report | not counted | 244 |
-| sensitivity samples | 904 | 366 |
+| characterise | not counted | 16 |
+| check | not counted | 34 |
+| constraint checks | 275 | 74 |
+| corr_gauss playback | 0 | 174 |
+| corr_gauss samples | 800 | 452 |
+| device study | 0 | 431 |
+| devices | not counted | 4 |
+| gauss_vt playback | 0 | 170 |
+| gauss_vt samples | 800 | 457 |
+| gld playback | 0 | 174 |
+| gld samples | 800 | 454 |
+| kit_mc samples | 12,905 | 4834 |
+| liberty | not counted | 9 |
+| models | not counted | 4 |
+| nominal tables | 2,857 | 733 |
+| report | not counted | 281 |
+| sensitivity samples | 904 | 472 |
 | timed path | 2 | not recorded |
 | signoff extract | not counted | 5 |
-| pytest | not counted | 131 |
-| signoff run | not counted | 608 |
-| total | 18,530 | 7390 |
+| pytest | not counted | 151 |
+| signoff run | not counted | 655 |
+| total | 19,343 | 9586 |

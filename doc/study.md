@@ -1,6 +1,6 @@
 # Study results
 
-The full study is run in parts, split by cell, and each part's results are given here with the commands that made them. The full study of all six cells and every method has not been run yet, so `study:full_run` stays in `signoff/pending`.
+The full study is run in parts, split by cell, and each part's results are given here with the commands that made them. The full study of all six cells and every method has not been run yet, so `study:full_run` stays in `signoff/pending`. Run `make study` first on a fresh machine: it builds the environment and the extractions every part reads, and the statistical path below takes dfrtp_1 from the CI profile's samples. In the commands, `anvil-spread` stands for `PYTHONPATH=$PWD build/venv/bin/python -m anvil_spread.cli`, the way the Makefile calls it, so that the working tree's sources run.
 
 ## Latch and clock gate LVF
 
