@@ -371,7 +371,7 @@ def run_chain(study, tmp_path, positions, roots_ns, nominal_ns=None, slope=-1 / 
     found = ngspice(tmp_path / label, text)
     results = [(float(found[f"p{index}.rise_constraint"]) / NS, float(found[f"p{index}.rise_constraint.start"]) / NS,
                 int(found[f"p{index}.rise_constraint.trials"])) for index in range(len(points))]
-    return results, int(found["transients"]), search.reference_runs(searches)
+    return results, int(found["transients"]), sum(1 for entry in searches if entry["run_reference"])
 
 
 RING = [(0.01, 0.01), (0.5, 0.01), (1.5, 0.01), (1.5, 0.5), (1.5, 1.5), (0.5, 1.5), (0.01, 1.5), (0.01, 0.5),

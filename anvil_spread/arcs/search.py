@@ -205,10 +205,6 @@ def block(template, schedule, reference_of, reference_key, arc, points, context,
     return Block(text, [name for entry in searches for name in names(entry["name"])])
 
 
-def reference_runs(searches):
-    return sum(1 for entry in searches if entry["run_reference"])
-
-
 def reference_count(module, arc, points, tables=None):
     """Reference runs of the chains of a block: one for each slew its points share a reference at."""
     return sum(len({module.reference_key(arc, point, table) for point in points})
