@@ -5,7 +5,8 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 ANVIL := PYTHONPATH=$(CURDIR) $(PY) -m anvil_spread.cli
 JOBS ?= $(shell nproc)
-CELLS := sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dlxtn_1 sky130_fd_sc_hd__dlclkp_4
+CELLS := sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__sdfxtp_2 sky130_fd_sc_hd__edfxtp_1 sky130_fd_sc_hd__dlxtn_1 \
+	sky130_fd_sc_hd__dlclkp_4 sky130_fd_sc_hd__sdlclkp_2
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 TIME := /usr/bin/time -f "%U %S" -o
 

@@ -177,16 +177,19 @@ def nominal_starts(cell_plan, arc, points, tables, nominal):
         found = arcs.kind(arc.kind).details(arc, group, nominal[deck.label], chosen)
         for point in group:
             by_position.setdefault((point.x, point.y), {}).update(
-                {table: found[f"{point.name}.{table}"] for table in chosen})
+                {(table, state): found[search.search_name(point, arc.table(table), state)]
+                 for table in chosen for state in search.states(arc)})
     starts = {}
     for point in points:
         entry = by_position.get((point.x, point.y))
         if entry is None:
             raise StudyError(f"{arc.key}: sample point {point} is not on the grid {grid.index_1} by {grid.index_2}")
         for table in tables:
-            if table not in entry:
-                raise StudyError(f"{arc.key}: no nominal {table} at {point}")
-            starts[f"{point.name}.{table}"] = Start(entry[table]["value"], entry[table]["slope"])
+            for state in search.states(arc):
+                if (table, state) not in entry:
+                    raise StudyError(f"{arc.key}: no nominal {table} at {point}")
+                start = entry[(table, state)]
+                starts[search.search_name(point, arc.table(table), state)] = Start(start["value"], start["slope"])
     return starts
 
 

@@ -181,7 +181,8 @@ def mapping_verdict(study, path):
               "count": result.count(cell), "expected": wanted}
              for cell, wanted in result.expected.items()]
     items += [{"name": name, "status": "fail", "count": count}
-              for name, count in {**result.generic, **result.other, **result.miswired, **result.unboxed}.items()]
+              for name, count in {**result.generic, **result.other, **result.miswired, **result.unboxed,
+                                  **result.misplaced}.items()]
     return {"name": "mapping", "status": "pass" if result.passed else "fail", "items": items,
             "summary": result.summary() + "".join(f"; {fault}" for fault in result.faults())}
 

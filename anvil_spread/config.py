@@ -1,7 +1,7 @@
 """Study and cell configuration"""
 
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from .errors import StudyError
@@ -27,13 +27,23 @@ class ArcTable:
 
     name: str
     criterion: str
-    q: int
+    q: int              # None where the arc's side states set the output's level
     timed_from: str = "opening"
+    differs: str = ""   # of a select pin's table: the selectable data pin whose level differs from the output's
 
     @property
     def q_start(self):
         """The output level before the measured event: pushout moves it, still keeps it."""
+        if self.q is None:
+            raise StudyError(f"{self.name} has no output level until a side state of the output sets it")
         return 1 - self.q if self.criterion == "pushout" else self.q
+
+    def at_level(self, state, output):
+        """The table with the output level that a side state of the output sets."""
+        levels = dict(state)
+        if set(levels) != {output} or levels[output] not in (0, 1):
+            raise StudyError(f"{self.name}: side state {state} must set only the output {output}, to 0 or 1")
+        return replace(self, q=int(levels[output]))
 
 
 @dataclass(frozen=True)
@@ -51,6 +61,10 @@ class Arc:
     side_states: tuple = ()   # (((pin, level), ...), ...)
     tables: tuple = ()        # (ArcTable, ...) of a constraint or pulse arc
     gated: bool = False       # the output is a gated clock, which falls again with the clock
+    # A select pin (scan enable, data enable) chooses which data pin the flop stores: selects names those
+    # data pins, store the select pin's level while the set-up pulse stores the output's starting level.
+    selects: tuple = ()
+    store: int = None
 
     @property
     def key(self):
@@ -86,11 +100,17 @@ class CellConfig:
     arcs: list = field(default_factory=list)
     attributes: dict = field(default_factory=dict)   # cell attributes written as given
     statetable: dict = field(default_factory=dict)   # inputs, internal, table
+    test_cell: dict = field(default_factory=dict)    # the scan view: ff and pins with their signal_type
+    # the pins that store a level where the sequential group does not name them as pins, and the levels of the
+    # other inputs while they store it
+    storing: dict = field(default_factory=dict)      # clock, data, side
 
     @property
     def storage(self):
         """The pin that stores a level and the pin whose level it stores: clock and data of a flop,
         enable and data of a latch, clock and enable of a clock gate."""
+        if self.storing:
+            return self.storing["clock"], self.storing["data"]
         kind = self.sequential.get("kind")
         if kind == "ff":
             return self.sequential["clocked_on"], self.sequential["next_state"]
@@ -101,6 +121,11 @@ class CellConfig:
         if len(gate) == 2:
             return tuple(gate)
         raise StudyError(f"{self.name} has no ff, latch or clock gate pins to store a level with")
+
+    @property
+    def storage_side(self):
+        """Levels of the inputs other than the storing pins while they store a level."""
+        return dict(self.storing.get("side", {}))
 
     @property
     def inputs(self):
@@ -242,13 +267,34 @@ def _arc_tables(entry, where):
         if criterion not in CRITERIA:
             raise StudyError(f"{where}: {name} has criterion {criterion!r}, not one of {', '.join(CRITERIA)}")
         q = record.get("q")
-        if q not in (0, 1):
+        selects = entry.get("selects", [])
+        output = entry.get("output")
+        levels = [dict(state) for state in entry.get("side_states", [])]
+        by_level = bool(levels) and all(set(state) == {output} for state in levels)
+        if selects and not by_level:
+            raise StudyError(f"{where}: a select pin's arc searches side states {{ {output} = 0 }} and "
+                             f"{{ {output} = 1 }}, the output level each table ends at or keeps")
+        if by_level:
+            # A check that protects either stored level takes the output's level from each side state.
+            if q is not None:
+                raise StudyError(f"{where}: {name} takes the output level from each side state, not from q")
+            if sorted(state[output] for state in levels) != [0, 1]:
+                raise StudyError(f"{where}: side states of {output} must be {{ {output} = 0 }} and "
+                                 f"{{ {output} = 1 }}")
+        elif q not in (0, 1):
             raise StudyError(f"{where}: {name} needs q, the output level it ends at (0 or 1)")
         allowed = TIMED_FROM.get(entry["kind"], ("opening",))
         timed_from = record.get("timed_from", allowed[0])
         if timed_from not in allowed:
             raise StudyError(f"{where}: {name} has timed_from {timed_from!r}, not one of {', '.join(allowed)}")
-        tables.append(ArcTable(name, criterion, int(q), timed_from))
+        differs = record.get("differs", "")
+        if selects and differs not in selects:
+            raise StudyError(f"{where}: {name} of a select pin needs differs, the one of {', '.join(selects)} whose "
+                             f"level differs from the output's; with every one equal to it the check protects "
+                             f"nothing")
+        if differs and not selects:
+            raise StudyError(f"{where}: {name} names differs {differs}, but the arc selects no data pins")
+        tables.append(ArcTable(name, criterion, None if q is None else int(q), timed_from, differs))
     if entry["kind"] in ("constraint", "pulse") and not tables:
         raise StudyError(f"{where}: a {entry['kind']} arc names no rise_constraint or fall_constraint")
     return tuple(tables)
@@ -264,7 +310,9 @@ def load_cell(root, short):
                           capacitance_state=record.get("capacitance_state", {}),
                           leakage_states=list(record.get("leakage", {}).get("states", [])),
                           attributes=dict(record.get("attributes", {})),
-                          statetable=dict(record.get("statetable", {})))
+                          statetable=dict(record.get("statetable", {})),
+                          test_cell=dict(record.get("test_cell", {})),
+                          storing=dict(record.get("storing", {})))
         for entry in record.get("arc", []):
             cell.arcs.append(Arc(
                 cell=short, kind=entry["kind"], pin=entry["pin"], related_pin=entry["related_pin"],
@@ -274,7 +322,8 @@ def load_cell(root, short):
                 side_states=tuple(_pairs(state) for state in entry.get("side_states", [])),
                 tables=_arc_tables(entry, f"{path}: arc {entry['pin']} from {entry['related_pin']} "
                                           f"({entry['timing_type']})"),
-                gated=bool(record["pins"].get(entry.get("output", ""), {}).get("clock_gate_out_pin", False))))
+                gated=bool(record["pins"].get(entry.get("output", ""), {}).get("clock_gate_out_pin", False)),
+                selects=tuple(entry.get("selects", ())), store=entry.get("store")))
     except KeyError as missing:
         raise StudyError(f"{path}: missing {missing}") from None
     for pin, entry in cell.pins.items():
@@ -284,9 +333,15 @@ def load_cell(root, short):
         if pin not in cell.capacitance_state:
             raise StudyError(f"{path}: capacitance_state lacks input {pin}")
     for arc in cell.arcs:
-        for pin in (arc.pin, arc.related_pin, arc.data, arc.clock, arc.output):
+        for pin in (arc.pin, arc.related_pin, arc.data, arc.clock, arc.output) + arc.selects:
             if pin and pin not in cell.pins:
                 raise StudyError(f"{path}: arc {arc.key} names unknown pin {pin}")
+        if arc.store not in (None, 0, 1) or (arc.store is not None and not arc.selects):
+            raise StudyError(f"{path}: arc {arc.key} has store {arc.store!r}: the level 0 or 1 of a select pin")
+    if cell.storing:
+        for pin in [cell.storing.get("clock"), cell.storing.get("data")] + list(cell.storage_side):
+            if pin not in cell.inputs:
+                raise StudyError(f"{path}: storing names {pin!r}, which is no input of the cell")
     return cell
 
 

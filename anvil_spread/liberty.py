@@ -58,8 +58,19 @@ SIGMA_TYPES = ("early", "late")
 SEQUENTIAL_KINDS = ("ff", "latch")
 PIN_DIRECTIONS = ("input", "output", "internal")
 # pin attributes written as given, in this order
-PIN_ATTRIBUTES = ("clock_gate_clock_pin", "clock_gate_enable_pin", "clock_gate_out_pin", "state_function",
-                  "internal_node")
+PIN_ATTRIBUTES = ("clock_gate_clock_pin", "clock_gate_enable_pin", "clock_gate_test_pin", "clock_gate_out_pin",
+                  "state_function", "internal_node")
+# Scan signal_type of a test_cell pin and the direction of the pin it marks. Liberty's test_clock is left
+# out because OpenSTA 3.1.0 warns that it is an unknown signal_type.
+SIGNAL_TYPES = {
+    "test_scan_in": "input",
+    "test_scan_in_inverted": "input",
+    "test_scan_out": "output",
+    "test_scan_out_inverted": "output",
+    "test_scan_enable": "input",
+    "test_scan_enable_inverted": "input",
+    "test_scan_clock": "input",
+}
 
 
 # number formats
@@ -367,8 +378,7 @@ def _cell_attribute(name, value, depth):
     return f"{pad}{name} : {_quote(value)};"
 
 
-def _sequential_lines(cell, depth):
-    sequential = cell.sequential
+def _sequential_lines(cell, sequential, depth):
     if sequential.kind not in SEQUENTIAL_KINDS:
         raise StudyError(f"cell {cell.name}: sequential kind {sequential.kind!r} is not ff or latch")
     if len(sequential.names) != 2:
@@ -377,6 +387,46 @@ def _sequential_lines(cell, depth):
     names = ",".join(_quote(name) for name in sequential.names)
     lines = [f"{pad}{sequential.kind} ({names}) {{"]
     lines += [f"{pad}{INDENT}{name} : {_quote(value)};" for name, value in sequential.attributes.items()]
+    lines.append(f"{pad}}}")
+    return lines
+
+
+def _test_cell_lines(cell, depth):
+    test_cell = cell.test_cell
+    where = f"cell {cell.name} test_cell"
+    if test_cell.ff is None or test_cell.ff.kind != "ff":
+        raise StudyError(f"{where} has no ff group")
+    if not test_cell.pins:
+        raise StudyError(f"{where} has no pins")
+    pins = {pin.name: pin for pin in cell.pins}
+    pad = INDENT * depth
+    inner = pad + INDENT
+    lines = [f"{pad}test_cell () {{"] + _sequential_lines(cell, test_cell.ff, depth + 1)
+    for pin in test_cell.pins:
+
+        # pin of the cell, in the same direction
+        if pin.name not in pins:
+            raise StudyError(f"{where}: pin {pin.name} is not a pin of the cell")
+        if pin.direction != pins[pin.name].direction:
+            raise StudyError(f"{where}: pin {pin.name} is {pin.direction!r}, but the cell's pin is "
+                             f"{pins[pin.name].direction!r}")
+        if pin.direction == "output" and not pin.function:
+            raise StudyError(f"{where}: output {pin.name} lacks a function")
+
+        # scan role
+        if pin.signal_type and pin.signal_type not in SIGNAL_TYPES:
+            raise StudyError(f"{where}: pin {pin.name} has signal_type {pin.signal_type!r}, not one of "
+                             f"{', '.join(SIGNAL_TYPES)}")
+        if pin.signal_type and SIGNAL_TYPES[pin.signal_type] != pin.direction:
+            raise StudyError(f"{where}: signal_type {pin.signal_type} marks an {SIGNAL_TYPES[pin.signal_type]}, "
+                             f"but {pin.name} is an {pin.direction}")
+
+        lines += [f"{inner}pin ({_quote(pin.name)}) {{", f"{inner}{INDENT}direction : {_quote(pin.direction)};"]
+        if pin.function:
+            lines.append(f"{inner}{INDENT}function : {_quote(pin.function)};")
+        if pin.signal_type:
+            lines.append(f"{inner}{INDENT}signal_type : {_quote(pin.signal_type)};")
+        lines.append(f"{inner}}}")
     lines.append(f"{pad}}}")
     return lines
 
@@ -421,11 +471,13 @@ def _cell_lines(cell, templates, depth):
         lines.append(f"{inner}}}")
 
     if cell.sequential is not None:
-        lines += _sequential_lines(cell, depth + 1)
+        lines += _sequential_lines(cell, cell.sequential, depth + 1)
     if cell.statetable is not None:
         lines += _statetable_lines(cell, depth + 1)
     for pin in cell.pins:
         lines += _pin_lines(cell, pin, templates, depth + 1)
+    if cell.test_cell is not None:
+        lines += _test_cell_lines(cell, depth + 1)
     lines.append(f"{pad}}}")
     return lines
 

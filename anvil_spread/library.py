@@ -6,7 +6,7 @@ from . import stats, tables
 from .errors import StudyError
 from .liberty import PIN_ATTRIBUTES
 from .methods import sensitivity
-from .model import Cell, Library, PgPin, Pin, Sequential, Statetable, Table, Timing
+from .model import Cell, Library, PgPin, Pin, Sequential, Statetable, Table, TestCell, TestPin, Timing
 
 SIGMA_NAMES = {
     "cell_rise": "ocv_sigma_cell_rise",
@@ -156,9 +156,29 @@ def build_cell(results, method, area, left_out=frozenset()):
     if config.statetable:
         statetable = Statetable(tuple(config.statetable["inputs"]), tuple(config.statetable["internal"]),
                                 config.statetable["table"])
+
+    # scan view; the writer checks it against the cell's pins
+    test_cell = None
+    if config.test_cell:
+        unknown = sorted(set(config.test_cell) - {"ff", "pins"})
+        if unknown:
+            raise StudyError(f"{config.name}: test_cell has unknown entry {', '.join(unknown)}")
+        ff = config.test_cell.get("ff")
+        if ff is not None:
+            ff = Sequential("ff", tuple(ff.get("names", ())),
+                            {name: value for name, value in ff.items() if name != "names"})
+        test_pins = []
+        for name, record in config.test_cell.get("pins", {}).items():
+            unknown = sorted(set(record) - {"direction", "function", "signal_type"})
+            if unknown:
+                raise StudyError(f"{config.name}: test_cell pin {name} has unknown attribute {', '.join(unknown)}")
+            if "direction" not in record:
+                raise StudyError(f"{config.name}: test_cell pin {name} lacks a direction")
+            test_pins.append(TestPin(name, **record))
+        test_cell = TestCell(ff, test_pins)
     return Cell(name=config.name, area=area, pg_pins=list(PG_PINS), pins=list(pins.values()),
                 sequential=sequential, footprint=config.footprint, attributes=dict(config.attributes),
-                leakage_power=list(results.leakage.items()), statetable=statetable)
+                leakage_power=list(results.leakage.items()), statetable=statetable, test_cell=test_cell)
 
 
 def build_library(all_results, method, corner, kit, generator, left_out=frozenset()):

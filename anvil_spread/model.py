@@ -84,6 +84,29 @@ class Statetable:
 
 
 @dataclass
+class TestPin:
+    """A pin of a test_cell group."""
+
+    # Keep pytest from collecting the class where a test imports it.
+    __test__ = False
+
+    name: str
+    direction: str
+    function: str = ""
+    signal_type: str = ""   # test_scan_in, test_scan_enable, test_scan_out ...
+
+
+@dataclass
+class TestCell:
+    """A test_cell group: the cell's behaviour in test mode, with its scan pins marked."""
+
+    __test__ = False
+
+    ff: Sequential = None
+    pins: list = field(default_factory=list)  # TestPin
+
+
+@dataclass
 class Cell:
     name: str
     area: float
@@ -94,6 +117,7 @@ class Cell:
     attributes: dict = field(default_factory=dict)  # extra cell attributes, written as given
     leakage_power: list = field(default_factory=list)  # (when, value in the library's leakage unit)
     statetable: Statetable = None
+    test_cell: TestCell = None
 
     @property
     def cell_leakage_power(self):

@@ -9,15 +9,16 @@ from .errors import StudyError
 from .library import fit_split
 
 FULL_ONLY = [
-    ("cells sdfxtp_2, edfxtp_1, sdlclkp_2", "not characterised yet"),
     ("libraries of gauss_vt, corr_gauss, gld and sensitivity, and the methods on every delay arc and point",
      "full study only"),
     ("device study at 1,000 samples", "full study only"),
-    ("LVF sigma on dfrtp_1 RESET_B to Q, dlxtn_1 GATE_N to Q and D to Q, dlclkp_4 CLK to GCLK",
-     "full study only"),
+    ("LVF sigma on dfrtp_1 RESET_B to Q, dlxtn_1 GATE_N to Q and D to Q, dlclkp_4 CLK to GCLK, sdfxtp_2 and "
+     "edfxtp_1 CLK to Q, sdlclkp_2 CLK to GCLK", "full study only"),
     ("statistical path A (OpenSTA POCV against a Monte Carlo of the chain)", "full study only"),
     ("LVF sigma on dfrtp_1 D setup fall_constraint and D hold, dlxtn_1 D and dlclkp_4 GATE setup and hold",
      "full study only"),
+    ("LVF sigma on sdfxtp_2 D, SCD and SCE, edfxtp_1 D and DE, sdlclkp_2 GATE and SCE setup and hold",
+     "not run yet"),
     ("held-out points (1, 5), (3, 3), (5, 1), (1, 3), (3, 1)", "full study only"),
     ("ss and ff corners", "next release"),
 ]

@@ -299,7 +299,7 @@ After the latch and clock gate landing, the constraint sigma fit, the search sta
      - The timed-path gate named two paths, so sdlclkp_2, sdfxtp_2 and edfxtp_1 would stay out of every timed path.
      - medium
      - The gate names paths A, B and C.
-     - Path C comes with sdfxtp_2, edfxtp_1 and sdlclkp_2, which are not characterised yet (``study:cell`` rows of ``signoff/pending``). Its timed path check in CI is built with them.
+     - The ``timed_path`` check on path C in CI (sdlclkp_2 CLK to GCLK with GATE high and SCE low, into sdfxtp_2 CLK to Q, into edfxtp_1 D with DE high), and ``tests/test_paths.py`` (path C's deck, its OpenSTA script without a warning on the built library, a library without each of its cells refused, and its ngspice arrivals against the sum of each stage simulated alone).
    * - 47
      - The clear arc's samples took each point's side state from sample 0. At dfrtp_1 RESET_B to Q cell_fall (slew index 5, load index 0) the four states lie within 0.37 ps in sample 0, while in one sample another state was 3.5 ps slower, so the table held a value below that sample's slowest state. Over 33 points of 8 samples the state fixed by sample 0 was not the slowest in 126 of 264 cases.
      - medium
@@ -310,3 +310,53 @@ After the latch and clock gate landing, the constraint sigma fit, the search sta
      - low
      - None in the plan: any walk around the edge starts with three collinear points. The searches of a table whose merit moves in a step halve after short strides instead of taking Newton steps.
      - The CI report and doc/study.md give the measured transients a point for each table.
+   * - 49
+     - The CLK pulse widths of sdfxtp_2 and edfxtp_1 were searched with Q rising only. Signoff's arcs check started the cell from Q high and found it still failing at 225.9 ps on sdfxtp_2 CLK low (table 215.2 ps), 210.7 ps on edfxtp_1 CLK low (table 200.6 ps) and 168.8 ps on edfxtp_1 CLK high (table 159.0 ps), all at 10 ps slew.
+     - high
+     - The pulse widths of the two flops are searched with Q ending at 0 and at 1 (side states of the output), and the wider is written.
+     - ``tests/test_select_pins.py`` (both levels scheduled, q beside the levels and a level given twice refused) and signoff's arcs check in CI.
+   * - 50
+     - The clock to output decks stored Q's starting level with a set-up pulse of 0.3 ns. In the full-profile run of edfxtp_1 CLK to Q, 40 of the first 130 kit samples kept the 1 of the operating point at the lightest load, so no rising edge was measured and the run failed.
+     - high
+     - The set-up pulse of every edge arc lasts 0.8 ns and D moves at 1.0 ns.
+     - ``tests/test_edge_setup.py`` (kit samples 0, 1 and 2 of edfxtp_1 measured at the fastest slew and lightest load, and sample 1 failing with the 0.3 ns pulse), and the full-profile run of the three cells in doc/study.md.
+   * - 51
+     - The sample searches of a select pin found no nominal start, because the starts were named without the side state that sets Q's level: planning the full profile's samples of sdfxtp_2 and edfxtp_1 stopped with ``KeyError: 'r0c0.rise_constraint'``.
+     - high
+     - Nominal starts are read and named by the search name, side state included.
+     - ``tests/test_select_pins.py`` (a full-profile sample plan of sdfxtp_2 SCE setup starts each level from its own nominal value).
+   * - 52
+     - A select table holds the larger of its two levels, so at the other level the cell still works 30% short of the table: edfxtp_1 DE setup (rise_constraint) is 309.9 ps with Q falling, and with Q rising the cell passed at 217.0 ps. The same holds for sdfxtp_2 SCE hold (fall_constraint) and edfxtp_1 DE hold (rise_constraint).
+     - medium
+     - None: a setup or hold table must hold for either stored level, so the larger value is written, and the smaller level carries the difference as margin.
+     - The nominal searches print both levels (the guide gives the spread), and signoff's arcs check judges the setup and hold of every select table in CI.
+   * - 53
+     - sdfxtp_2 CLK to Q is measured with SCD held low only, and no ``when`` limits it. With SCD high, cell_rise was 0.7 ps slower at 10 ps and 0.5 fF, and 1.5 ps slower at 10 ps and 0.31 pF (0.1%).
+     - low
+     - None: the difference is 0.1% of the delay, against 5% or 2 ps in signoff's arcs check, and measuring both levels would double the arc's decks.
+     - Signoff's arcs check in CI, which takes the slowest side state.
+   * - 54
+     - The transient count of CI leaves out the ngspice runs of the tests. The select pin tests alone ran 24 decks and 123 transients.
+     - low
+     - None: the budget counts the study's own transients by part, and the tests' ngspice runs are counted in core-seconds on the pytest line of the same table.
+     - ``.ci/budget.py`` and the CI report's table of transients and core-seconds.
+   * - 55
+     - dfrtp_1's CLK low pulse was searched with Q rising only. Started from Q high at 10 ps slew, Q stayed high at the table's 196.87 ps and at 220 ps, and passed only from 238.5 ps, in the project's deck and in a deck written by hand.
+     - high
+     - The CLK pulse widths of dfrtp_1 are searched with Q ending at 0 and at 1, and the wider is written (237.8 ps at 10 ps slew).
+     - ``tests/test_constraint_config.py`` (every clock pulse of a flop and every enable pulse of the latch searches both levels), the CI profile's nominal tables, and signoff's arcs check in CI.
+   * - 56
+     - dlxtn_1's GATE_N pulse was searched with Q rising only. At 0.5 ns slew Q falling needs 490.7 ps against the table's 441.5 ps, and at the table width plus 5% Q fell 23% late.
+     - high
+     - The GATE_N pulse width is searched with Q ending at 0 and at 1, and the wider is written.
+     - As row 55.
+   * - 57
+     - The set-up history still moves a constraint value a little. edfxtp_1 DE setup (rise_constraint, Q falling) at the fastest slews is 348.76 ps after a set-up pulse ending at 0.4 ns, 349.56 ps at 0.9 ns and 350.74 ps at 7.9 ns, the same at 5,000 time steps.
+     - low
+     - None: the drift is a third of the constraint value gate's 2 ps, and the gate's direct search runs with the same history.
+     - The ``constraint_values`` check in CI.
+   * - 58
+     - The clock gates' CLK low pulse is searched for a latch that takes a 1 (GATE rising while CLK is high, then a full GCLK pulse). A latch that must take a 0 (GATE falling, then no GCLK pulse) would be judged by the still criterion, which one table cannot combine with pushout, and it is not searched.
+     - medium
+     - None yet: the pulse width of dlclkp_4 and sdlclkp_2 covers the latch taking a 1 only.
+     - Not covered yet. Signoff's arcs check judges the written width in CI.

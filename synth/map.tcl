@@ -9,8 +9,8 @@ if {![file readable $liberty]} {
 }
 set here [file dirname [file normalize [info script]]]
 
-# Read the library cells as blackboxes, so that the instantiated clock gate stays one cell.
-# A full read_liberty stops at the clock gate, whose GCLK has a state_function and no function.
+# Read the library cells as blackboxes, so that the instantiated clock gates and scan flop stay one
+# cell each. A full read_liberty stops at a clock gate, whose GCLK has a state_function and no function.
 yosys read_liberty -lib $liberty
 
 # read and synthesise

@@ -11,7 +11,7 @@ from anvil_spread.errors import StudyError
 
 ROOT = Path(__file__).resolve().parents[1]
 FIXTURE = ROOT / "tests" / "fixtures" / "sky130_fd_sc_hd__dfrtp_1.spice"
-OTHER_FIXTURES = [ROOT / "tests" / "fixtures" / f"sky130_fd_sc_hd__{short}.spice" for short in ("dlxtn_1", "dlclkp_4")]
+OTHER_FIXTURES = [ROOT / "tests" / "fixtures" / f"sky130_fd_sc_hd__{short}.spice" for short in ("sdfxtp_2", "edfxtp_1", "dlxtn_1", "dlclkp_4", "sdlclkp_2")]
 
 
 def project(tmp_path, kit="sky130A"):

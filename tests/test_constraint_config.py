@@ -271,3 +271,20 @@ def test_sample_prefixes_only_where_names_would_clash():
     latch = [arcs["dlxtn_1:Q:GATE_N:falling_edge"], arcs["dlxtn_1:Q:D:combinational"]]
     assert characterise.sample_prefixes(latch, [], {}) == {latch[0].key: "Q_GATE_N_", latch[1].key: "Q_D_"}
     print("prefixes only where two arcs of a deck share table names")
+
+
+def test_clock_pulse_widths_serve_either_stored_level():
+    """Every pulse of a flop's clock or a latch's enable is searched with the output ending at 0 and at 1."""
+    study = config.load(ROOT, "ci")
+    found = []
+    for cell in study.cells.values():
+        if cell.sequential.get("kind") not in ("ff", "latch"):
+            continue
+        clock = cell.storage[0]
+        for arc in cell.arcs:
+            if arc.kind == "pulse" and arc.pin == clock:
+                assert sorted(arc.side_states) == [((arc.output, 0),), ((arc.output, 1),)], arc.key
+                assert all(table.q is None for table in arc.tables), arc.key
+                found.append(arc.key)
+    assert len(found) == 4
+    print(f"both output levels searched on {', '.join(found)}")

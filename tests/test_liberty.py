@@ -10,9 +10,9 @@ from liberty.parser import parse_liberty
 
 from anvil_spread.errors import StudyError
 from anvil_spread.kit import Corner, Kit
-from anvil_spread.liberty import write, write_library
+from anvil_spread.liberty import SIGNAL_TYPES, write, write_library
 from anvil_spread.library import PG_PINS
-from anvil_spread.model import Cell, Library, Pin, Sequential, Table, Timing
+from anvil_spread.model import Cell, Library, Pin, Sequential, Statetable, Table, TestCell, TestPin, Timing
 from anvil_spread.shipped import read_header
 
 CORNER = Corner("tt", "tt_mm", 1.8, 25.0, "tt_025C_1v80", "tt_025C_1v80")
@@ -380,3 +380,214 @@ def test_bad_direction_raises(header):
     library.cells[0].pins[1].direction = "inout"
     with pytest.raises(StudyError, match="direction"):
         write_library(library, header)
+
+
+# scan flop and precontrol clock gate
+
+SCAN = "sky130_fd_sc_hd__sdfxtp_2"
+GATE = "sky130_fd_sc_hd__sdlclkp_2"
+SMALL_SLEWS = (0.04, 0.4, 1.4)
+SMALL_LOADS = (0.002, 0.02, 0.2)
+
+
+def small_delay(related_pin, timing_type, timing_sense):
+    return Timing(related_pin=related_pin, timing_type=timing_type, timing_sense=timing_sense, tables={
+        "cell_rise": surface(SMALL_SLEWS, SMALL_LOADS, 0.3, 0.2, 3.1),
+        "cell_fall": surface(SMALL_SLEWS, SMALL_LOADS, 0.33, 0.18, 2.6),
+        "rise_transition": surface(SMALL_SLEWS, SMALL_LOADS, 0.04, 0.05, 5.2),
+        "fall_transition": surface(SMALL_SLEWS, SMALL_LOADS, 0.03, 0.04, 3.9)})
+
+
+def small_check(timing_type):
+    return Timing(related_pin="CLK", timing_type=timing_type, tables={
+        "rise_constraint": surface(CONSTRAINT_SLEWS, CONSTRAINT_SLEWS, 0.12, 0.06, 0.1),
+        "fall_constraint": surface(CONSTRAINT_SLEWS, CONSTRAINT_SLEWS, 0.16, 0.05, 0.14)})
+
+
+def scan_cell(name=SCAN):
+    test_cell = TestCell(
+        ff=Sequential("ff", ("IQ", "IQ_N"), {"clocked_on": "CLK", "next_state": "D"}),
+        pins=[TestPin("CLK", "input"), TestPin("D", "input"),
+              TestPin("SCD", "input", signal_type="test_scan_in"),
+              TestPin("SCE", "input", signal_type="test_scan_enable"),
+              TestPin("Q", "output", function="IQ", signal_type="test_scan_out")])
+    return Cell(
+        name=name, area=26.3, footprint="sky130_fd_sc_hd__sdfxtp", pg_pins=list(PG_PINS),
+        sequential=Sequential("ff", ("IQ", "IQ_N"), {"clocked_on": "CLK", "next_state": "(D&!SCE) | (SCD&SCE)"}),
+        pins=[Pin("CLK", "input", 0.0018, 0.0018, 0.0017, clock=True),
+              Pin("D", "input", 0.0017, 0.0017, 0.0016,
+                  timings=[small_check("setup_rising"), small_check("hold_rising")]),
+              Pin("SCD", "input", 0.0017, 0.0016, 0.0017, timings=[small_check("setup_rising")]),
+              Pin("SCE", "input", 0.0033, 0.0033, 0.0031, timings=[small_check("setup_rising")]),
+              Pin("Q", "output", function="IQ", max_capacitance=0.2,
+                  timings=[small_delay("CLK", "rising_edge", "non_unate")])],
+        test_cell=test_cell)
+
+
+def gate_cell():
+    return Cell(
+        name=GATE, area=18.8, footprint="sky130_fd_sc_hd__sdlclkp", pg_pins=list(PG_PINS),
+        attributes={"clock_gating_integrated_cell": "latch_posedge_precontrol"},
+        statetable=Statetable(("CLK", "GATE", "SCE"), ("M0",),
+                              "L L L : - : L, L H - : - : H, L - H : - : H, H - - : - : N"),
+        pins=[Pin("CLK", "input", 0.0021, 0.0021, 0.002, clock=True, attributes={"clock_gate_clock_pin": True}),
+              Pin("GATE", "input", 0.0017, 0.0017, 0.0016, attributes={"clock_gate_enable_pin": True},
+                  timings=[small_check("setup_rising"), small_check("hold_rising")]),
+              Pin("SCE", "input", 0.0018, 0.0017, 0.0018, attributes={"clock_gate_test_pin": True},
+                  timings=[small_check("setup_rising"), small_check("hold_rising")]),
+              Pin("GCLK", "output", max_capacitance=0.2,
+                  attributes={"clock_gate_out_pin": True, "state_function": "(CLK*M0)"},
+                  timings=[small_delay("CLK", "combinational", "positive_unate")]),
+              Pin("M0", "internal", attributes={"internal_node": "M0"})])
+
+
+def scan_library(cells=None):
+    return Library(name=CORNER.library_name("kit_mc"), method="kit_mc", corner=CORNER,
+                   cells=cells or [scan_cell(), gate_cell()], generator="anvil-spread liberty --profile ci")
+
+
+def quiet_reads(path, tmp_path, cells):
+    """Read a library with OpenSTA and Yosys and return the lines either prints as a warning or error."""
+    script = tmp_path / f"read_{path.stem}.tcl"
+    script.write_text(f"read_liberty {path}\nputs \"cells [llength [get_lib_cells */*]]\"\n")
+    result = subprocess.run([tool("sta"), "-no_init", "-no_splash", "-exit", str(script)],
+                            capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert f"cells {cells}" in output, output
+    noisy = [text for text in output.splitlines() if text.startswith(("Warning", "Error"))]
+
+    # Yosys
+    result = subprocess.run([tool("yosys"), "-p", f"read_liberty -lib {path}"], capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert f"Imported {cells} cell types" in output, output
+    noisy += [text for text in output.splitlines() if "Warning:" in text or "ERROR" in text]
+    return noisy
+
+
+@pytest.fixture(scope="module")
+def scan_written(header, tmp_path_factory):
+    path = tmp_path_factory.mktemp("scan") / CORNER.library_file("kit_mc")
+    write(path, scan_library(), header)
+    print(f"wrote {path} with {SCAN} and {GATE}")
+    return path
+
+
+@pytest.fixture(scope="module")
+def scan_parsed(scan_written):
+    return parse_liberty(scan_written.read_text())
+
+
+def test_scan_and_gate_read_silently(scan_written, tmp_path):
+    noisy = quiet_reads(scan_written, tmp_path, 2)
+    print(f"OpenSTA and Yosys read {SCAN} and {GATE}: {len(noisy)} warnings")
+    assert not noisy, "\n".join(noisy)
+
+
+def test_every_signal_type_reads_silently(header, tmp_path):
+    cells = []
+    for signal_type, direction in SIGNAL_TYPES.items():
+        cell = scan_cell(f"{SCAN}_{signal_type}")
+        marked = "Q" if direction == "output" else "SCE"
+        next(pin for pin in cell.test_cell.pins if pin.name == marked).signal_type = signal_type
+        cells.append(cell)
+    path = write(tmp_path / "signal_types.lib", scan_library(cells), header)
+    noisy = quiet_reads(path, tmp_path, len(cells))
+    print(f"{len(cells)} signal_type values read: {len(noisy)} warnings")
+    assert not noisy, "\n".join(noisy)
+
+
+def test_quiet_reads_catches_a_warning(scan_written, tmp_path):
+    # Put test_clock in past the writer's refusal, because OpenSTA 3.1.0 warns about it.
+    text = scan_written.read_text()
+    assert text.count('signal_type : "test_scan_enable";') == 1
+    path = tmp_path / "test_clock.lib"
+    path.write_text(text.replace('signal_type : "test_scan_enable";', 'signal_type : "test_clock";'))
+    noisy = quiet_reads(path, tmp_path, 2)
+    print(f"test_clock: {noisy}")
+    assert len(noisy) == 1 and "unknown signal_type test_clock" in noisy[0]
+
+
+def test_test_cell_reads_back(scan_parsed):
+    cell = scan_parsed.get_group("cell", SCAN)
+    assert text_of(cell.get_group("ff")["next_state"]) == "(D&!SCE) | (SCD&SCE)"
+    test_cell = cell.get_group("test_cell")
+    ff = test_cell.get_group("ff")
+    assert [text_of(name) for name in ff.args] == ["IQ", "IQ_N"]
+    assert text_of(ff["clocked_on"]) == "CLK"
+    assert text_of(ff["next_state"]) == "D"
+    pins = {text_of(pin.args[0]): pin for pin in test_cell.get_groups("pin")}
+    assert list(pins) == ["CLK", "D", "SCD", "SCE", "Q"]
+    signal_types = {name: text_of(pin["signal_type"]) for name, pin in pins.items() if pin["signal_type"]}
+    assert signal_types == {"SCD": "test_scan_in", "SCE": "test_scan_enable", "Q": "test_scan_out"}
+    assert {name: text_of(pin["direction"]) for name, pin in pins.items()} == \
+        {"CLK": "input", "D": "input", "SCD": "input", "SCE": "input", "Q": "output"}
+    assert text_of(pins["Q"]["function"]) == "IQ"
+    assert [text_of(group.args[0]) for group in cell.get_groups("pg_pin")] == ["VGND", "VNB", "VPB", "VPWR"]
+    print(f"test_cell of {SCAN}: {signal_types}")
+
+
+def test_precontrol_gate_reads_back(scan_parsed):
+    cell = scan_parsed.get_group("cell", GATE)
+    assert text_of(cell["clock_gating_integrated_cell"]) == "latch_posedge_precontrol"
+    assert not cell.get_groups("ff") and not cell.get_groups("latch") and not cell.get_groups("test_cell")
+    roles = {role: [text_of(pin.args[0]) for pin in cell.get_groups("pin") if text_of(pin[role]) == "true"]
+             for role in ("clock_gate_clock_pin", "clock_gate_enable_pin", "clock_gate_test_pin",
+                          "clock_gate_out_pin")}
+    assert roles == {"clock_gate_clock_pin": ["CLK"], "clock_gate_enable_pin": ["GATE"],
+                     "clock_gate_test_pin": ["SCE"], "clock_gate_out_pin": ["GCLK"]}
+    assert text_of(cell.get_group("pin", "GCLK")["state_function"]) == "(CLK*M0)"
+    assert cell.get_group("pin", "GCLK")["function"] is None
+    internal = cell.get_group("pin", "M0")
+    assert text_of(internal["direction"]) == "internal"
+    assert text_of(internal["internal_node"]) == "M0"
+    statetable = cell.get_group("statetable")
+    assert [text_of(name) for name in statetable.args] == ["CLK GATE SCE", "M0"]
+    assert text_of(statetable["table"]) == "L L L : - : L, L H - : - : H, L - H : - : H, H - - : - : N"
+    assert [text_of(group.args[0]) for group in cell.get_groups("pg_pin")] == ["VGND", "VNB", "VPB", "VPWR"]
+    assert text_of(cell.get_group("pg_pin", "VPWR")["related_bias_pin"]) == "VPB"
+    print(f"{GATE}: {roles}")
+
+
+# test_cell refusals
+
+def scan_pin(cell, name):
+    return next(pin for pin in cell.test_cell.pins if pin.name == name)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda cell: cell.test_cell.pins.append(TestPin("SCAN_IN", "input", signal_type="test_scan_in")),
+     "SCAN_IN is not a pin of the cell"),
+    (lambda cell: setattr(scan_pin(cell, "SCE"), "signal_type", "scan_enable"),
+     "signal_type 'scan_enable'"),
+    (lambda cell: setattr(scan_pin(cell, "SCE"), "signal_type", "test_clock"),
+     "signal_type 'test_clock'"),
+    (lambda cell: setattr(scan_pin(cell, "SCD"), "signal_type", "test_scan_out"),
+     "test_scan_out marks an output"),
+    (lambda cell: setattr(scan_pin(cell, "Q"), "signal_type", "test_scan_in"),
+     "test_scan_in marks an input"),
+    (lambda cell: setattr(scan_pin(cell, "D"), "direction", "output"),
+     "cell's pin is 'input'"),
+    (lambda cell: setattr(cell.test_cell, "ff", None), "has no ff group"),
+    (lambda cell: setattr(cell.test_cell, "ff", Sequential("latch", ("IQ", "IQ_N"), {"enable": "CLK",
+                                                                                    "data_in": "D"})),
+     "has no ff group"),
+    (lambda cell: setattr(cell.test_cell.ff, "names", ("IQ",)), "two state names"),
+    (lambda cell: setattr(scan_pin(cell, "Q"), "function", ""), "output Q lacks a function"),
+    (lambda cell: setattr(cell.test_cell, "pins", []), "has no pins"),
+], ids=["unknown pin", "unknown signal_type", "test_clock", "scan out on an input", "scan in on an output",
+        "direction", "no ff", "latch for ff", "one state name", "output without function", "no pins"])
+def test_test_cell_refusals(header, change, message):
+    cell = scan_cell()
+    change(cell)
+    with pytest.raises(StudyError, match=message) as refusal:
+        write_library(scan_library([cell, gate_cell()]), header)
+    print(f"refused: {refusal.value}")
+
+
+def test_clock_gate_unknown_pin_attribute_raises(header):
+    cell = gate_cell()
+    cell.pins[2].attributes = {"clock_gate_scan_pin": True}
+    with pytest.raises(StudyError, match="unknown attribute clock_gate_scan_pin"):
+        write_library(scan_library([scan_cell(), cell]), header)

@@ -1,5 +1,6 @@
 """Sigma table assembly tests"""
 
+import dataclasses
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -9,7 +10,10 @@ import pytest
 from anvil_spread import characterise, config, library
 from anvil_spread.arcs import Point
 from anvil_spread.errors import StudyError
-from anvil_spread.shipped import Grid
+from anvil_spread.kit import Corner, Kit
+from anvil_spread.liberty import write_library
+from anvil_spread.model import Library, Sequential
+from anvil_spread.shipped import Grid, read_header
 
 ROOT = Path(__file__).resolve().parent.parent
 KEY = "dfrtp_1:Q:CLK:rising_edge"
@@ -314,3 +318,77 @@ def test_left_out_sigma_table_is_not_written(profile):
     assert set(kept) == {"ocv_sigma_cell_rise"}
     assert library.kept(found, KEY, set()) == found
     print("a table on the list of misses leaves its ocv_sigma group out; another arc's row leaves none")
+
+
+# cells built from their cell files
+
+def built_cell(short, **changes):
+    """A cell built from its cell file without arcs, with made-up input capacitances."""
+    cell = dataclasses.replace(config.load_cell(ROOT, short), arcs=[], **changes)
+    capacitance = {pin: {"rise_capacitance": 0.0017, "fall_capacitance": 0.0016} for pin in cell.inputs}
+    results = SimpleNamespace(plan=SimpleNamespace(cell=cell, grids={"delay": GRID}), capacitance=capacitance,
+                              nominal={}, samples={}, leakage={})
+    return library.build_cell(results, METHOD, 20.0)
+
+
+def test_scan_cell_file_builds_its_test_cell():
+    cell = built_cell("sdfxtp_2")
+    assert cell.sequential.attributes["next_state"] == "(D&!SCE) | (SCD&SCE)"
+    assert cell.test_cell.ff == Sequential("ff", ("IQ", "IQ_N"), {"clocked_on": "CLK", "next_state": "D"})
+    signal_types = {pin.name: pin.signal_type for pin in cell.test_cell.pins}
+    assert signal_types == {"CLK": "", "D": "", "SCD": "test_scan_in", "SCE": "test_scan_enable",
+                            "Q": "test_scan_out"}
+    assert [(pin.name, pin.function) for pin in cell.test_cell.pins if pin.direction == "output"] == [("Q", "IQ")]
+    assert [pg_pin.name for pg_pin in cell.pg_pins] == ["VGND", "VNB", "VPB", "VPWR"]
+    print(f"{cell.name} test_cell: {signal_types}")
+
+
+def test_clock_gate_cell_file_builds_its_test_pin():
+    cell = built_cell("sdlclkp_2")
+    pins = {pin.name: pin for pin in cell.pins}
+    assert pins["SCE"].attributes == {"clock_gate_test_pin": True}
+    assert pins["GATE"].attributes == {"clock_gate_enable_pin": True}
+    assert pins["GCLK"].attributes == {"clock_gate_out_pin": True, "state_function": "(CLK*M0)"}
+    assert pins["M0"].direction == "internal" and pins["M0"].attributes == {"internal_node": "M0"}
+    assert cell.statetable.inputs == ("CLK", "GATE", "SCE")
+    assert cell.attributes == {"clock_gating_integrated_cell": "latch_posedge_precontrol"}
+    assert cell.test_cell is None and cell.sequential is None
+    print(f"{cell.name}: SCE is the clock_gate_test_pin")
+
+
+def write_cells(cells):
+    corner = Corner("tt", "tt_mm", 1.8, 25.0, "tt_025C_1v80", "tt_025C_1v80")
+    return write_library(Library(corner.library_name(METHOD), METHOD, corner, cells),
+                         read_header(Kit().shipped_liberty(corner)))
+
+
+def test_cell_files_write_their_scan_groups():
+    text = write_cells([built_cell("sdfxtp_2"), built_cell("sdlclkp_2")])
+    assert text.count("test_cell () {") == 1
+    assert 'signal_type : "test_scan_enable";' in text
+    assert text.count("clock_gate_test_pin : true;") == 1
+    print(f"both cell files write: {len(text)} characters")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda record: record.update(scan_chain="SCD"), "unknown entry scan_chain"),
+    (lambda record: record["pins"]["SCD"].update(signal="test_scan_in"), "SCD has unknown attribute signal"),
+    (lambda record: record["pins"]["Q"].pop("direction"), "Q lacks a direction"),
+], ids=["unknown entry", "unknown pin attribute", "no direction"])
+def test_garbled_test_cell_refused(change, message):
+    record = config.load_cell(ROOT, "sdfxtp_2").test_cell
+    record = {"ff": dict(record["ff"]), "pins": {name: dict(pin) for name, pin in record["pins"].items()}}
+    change(record)
+    with pytest.raises(StudyError, match=message) as refusal:
+        built_cell("sdfxtp_2", test_cell=record)
+    print(f"refused: {refusal.value}")
+
+
+def test_test_cell_without_ff_is_refused():
+    record = dict(config.load_cell(ROOT, "sdfxtp_2").test_cell)
+    record.pop("ff")
+    cell = built_cell("sdfxtp_2", test_cell=record)
+    assert cell.test_cell.ff is None and len(cell.test_cell.pins) == 5
+    with pytest.raises(StudyError, match="test_cell has no ff group"):
+        write_cells([cell])
+    print("a test_cell without ff is built with none and refused by the writer")

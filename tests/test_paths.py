@@ -11,6 +11,9 @@ import pytest
 
 from anvil_spread import cli, stats
 from anvil_spread.checks import paths
+from anvil_spread.conditions import from_header
+from anvil_spread.decks import ENVIRONMENT
+from anvil_spread.frame import counted, section_lines
 from anvil_spread.errors import RunError, StudyError
 from anvil_spread.kit import Corner, Kit
 from anvil_spread.liberty import write
@@ -39,6 +42,10 @@ LATCH_PLANES = {"cell_rise": (0.21, 0.5, 4.4), "cell_fall": (0.16, 0.35, 2.7),
                 "rise_transition": (0.05, 0.07, 6.0), "fall_transition": (0.035, 0.04, 3.5)}
 GATE_PLANES = {"cell_rise": (0.15, 0.3, 1.2), "cell_fall": (0.19, 0.25, 0.9),
                "rise_transition": (0.03, 0.05, 1.6), "fall_transition": (0.025, 0.04, 1.2)}
+SCAN_GATE_PLANES = {"cell_rise": (0.17, 0.35, 1.9), "cell_fall": (0.13, 0.2, 1.4),
+                    "rise_transition": (0.045, 0.08, 2.6), "fall_transition": (0.035, 0.05, 1.9)}
+SCAN_FLOP_PLANES = {"cell_rise": (0.31, 0.55, 3.3), "cell_fall": (0.39, 0.45, 2.4),
+                    "rise_transition": (0.035, 0.05, 3.9), "fall_transition": (0.03, 0.04, 2.8)}
 # LVF sigma planes; late differs from early, so that a swap of the two shows
 FLOP_SIGMA = {"ocv_sigma_cell_rise": {"early": (0.010, 0.01, 0.1), "late": (0.012, 0.02, 0.15)},
               "ocv_sigma_cell_fall": {"early": (0.007, 0.01, 0.1), "late": (0.009, 0.02, 0.11)}}
@@ -49,6 +56,8 @@ FLOP_CLK = (0.0017, 0.0017, 0.0016)
 FLOP_D = (0.0021, 0.0022, 0.0020)
 LATCH_D = (0.0018, 0.0019, 0.0017)
 GATE_CLK = (0.0019, 0.0020, 0.0018)
+SCAN_FLOP_CLK = (0.0018, 0.0019, 0.0017)
+ENABLE_D = (0.0024, 0.0026, 0.0022)
 
 
 def plane(index_1, index_2, offset, slope_1, slope_2):
@@ -118,8 +127,55 @@ def clock_gate_cell():
         ])
 
 
+def scan_clock_gate_cell():
+    return Cell(
+        name=paths.SCAN_CLOCK_GATE, area=22.5, footprint="sdlclkp", pg_pins=list(PG_PINS),
+        attributes={"clock_gating_integrated_cell": "latch_posedge_precontrol"},
+        statetable=Statetable(("CLK", "GATE", "SCE"), ("M0",),
+                              "L L L : - : L, L H - : - : H, L - H : - : H, H - - : - : N"),
+        pins=[
+            Pin("CLK", "input", 0.0021, 0.0022, 0.0020, clock=True, attributes={"clock_gate_clock_pin": True}),
+            Pin("GATE", "input", 0.0017, 0.0018, 0.0016, attributes={"clock_gate_enable_pin": True},
+                timings=constraints("CLK", 0.1)),
+            Pin("SCE", "input", 0.0016, 0.0017, 0.0015, attributes={"clock_gate_test_pin": True},
+                timings=constraints("CLK", 0.11)),
+            Pin("GCLK", "output", max_transition=1.5, max_capacitance=0.3,
+                attributes={"clock_gate_out_pin": True, "state_function": "(CLK*M0)"},
+                timings=[delay("CLK", "combinational", "positive_unate", SCAN_GATE_PLANES)]),
+            Pin("M0", "internal", attributes={"internal_node": "M0"}),
+        ])
+
+
+def scan_flop_cell():
+    return Cell(
+        name=paths.SCAN_FLOP, area=31.3, footprint="sdfxtp", pg_pins=list(PG_PINS),
+        sequential=Sequential("ff", ("IQ", "IQ_N"), {"clocked_on": "CLK", "next_state": "(D&!SCE) | (SCD&SCE)"}),
+        pins=[
+            Pin("CLK", "input", *SCAN_FLOP_CLK, clock=True),
+            Pin("D", "input", 0.0017, 0.0018, 0.0016, timings=constraints("CLK", 0.14)),
+            Pin("SCD", "input", 0.0017, 0.0018, 0.0016, timings=constraints("CLK", 0.15)),
+            Pin("SCE", "input", 0.0034, 0.0035, 0.0033, timings=constraints("CLK", 0.2)),
+            Pin("Q", "output", function="IQ", max_transition=1.5, max_capacitance=0.3,
+                timings=[delay("CLK", "rising_edge", "non_unate", SCAN_FLOP_PLANES)]),
+        ])
+
+
+def enable_flop_cell():
+    return Cell(
+        name=paths.ENABLE_FLOP, area=30.0, footprint="edfxtp", pg_pins=list(PG_PINS),
+        sequential=Sequential("ff", ("IQ", "IQ_N"), {"clocked_on": "CLK", "next_state": "(D&DE) | (IQ&!DE)"}),
+        pins=[
+            Pin("CLK", "input", 0.0018, 0.0018, 0.0017, clock=True),
+            Pin("D", "input", *ENABLE_D, timings=constraints("CLK", 0.13)),
+            Pin("DE", "input", 0.0035, 0.0036, 0.0034, timings=constraints("CLK", 0.18)),
+            Pin("Q", "output", function="IQ", max_transition=1.5, max_capacitance=0.3,
+                timings=[delay("CLK", "rising_edge", "non_unate", FLOP_PLANES)]),
+        ])
+
+
 def make_library(cells=None):
-    cells = cells if cells is not None else [flop_cell(), latch_cell(), clock_gate_cell()]
+    cells = cells if cells is not None else [flop_cell(), latch_cell(), clock_gate_cell(), scan_clock_gate_cell(),
+                                             scan_flop_cell(), enable_flop_cell()]
     return Library(name=CORNER.library_name("kit_mc"), method="kit_mc", corner=CORNER, cells=cells,
                    generator="test_paths synthetic library")
 
@@ -141,6 +197,14 @@ def expected_arrivals(name, slew, wire):
                 + value(LATCH_PLANES, "cell_fall", value(FLOP_PLANES, "fall_transition", slew, launch_fall),
                         wire + FLOP_D[2]))
         return {"arrival_rise": rise, "arrival_fall": fall}
+
+    if name == "scan":
+        # GCLK rises into the wire and launch/CLK, then launch/Q drives the wire and capture/D
+        gclk_load = wire + SCAN_FLOP_CLK[1]
+        gclk = value(SCAN_GATE_PLANES, "cell_rise", slew, gclk_load)
+        gclk_slew = value(SCAN_GATE_PLANES, "rise_transition", slew, gclk_load)
+        return {"arrival_rise": gclk + value(SCAN_FLOP_PLANES, "cell_rise", gclk_slew, wire + ENABLE_D[1]),
+                "arrival_fall": gclk + value(SCAN_FLOP_PLANES, "cell_fall", gclk_slew, wire + ENABLE_D[2])}
 
     # GCLK rises into the wire and flop/CLK, then flop/Q drives the wire alone
     gclk_load = wire + FLOP_CLK[1]
@@ -355,7 +419,9 @@ def test_unreadable_liberty_fails_sta(name, tmp_path):
 
 
 @pytest.mark.parametrize("name, dropped", [("latch", paths.LATCH), ("clock_gate", paths.CLOCK_GATE),
-                                           ("latch", paths.FLOP), ("clock_gate", paths.FLOP)])
+                                           ("latch", paths.FLOP), ("clock_gate", paths.FLOP),
+                                           ("scan", paths.SCAN_CLOCK_GATE), ("scan", paths.SCAN_FLOP),
+                                           ("scan", paths.ENABLE_FLOP)])
 def test_liberty_without_a_cell_fails_sta(name, dropped, tmp_path):
     cells = [cell for cell in make_library().cells if cell.name != dropped]
     liberty = write_library(tmp_path / "partial.lib", cells)
@@ -388,6 +454,8 @@ def test_missing_sta_file_raises(name, suffix, synthetic, tmp_path, monkeypatch)
     ("clock_gate", "path_clock_gate.tcl", "set_output_delay 0 -clock clk [get_ports q]",
      "no rise path through flop/Q"),
     ("clock_gate", "paths.tcl", "    set_propagated_clock [get_clocks clk]", None),
+    ("scan", "path_scan.tcl", "wire_load gclk", None),
+    ("scan", "path_scan.tcl", "wire_load launch_q", None),
 ])
 def test_sta_script_needs_its_constraints(name, script, line, message, synthetic, tmp_path, monkeypatch):
     shutil.copytree(paths.STA_FOLDER, tmp_path / "sta")
@@ -408,6 +476,21 @@ def test_sta_script_needs_its_constraints(name, script, line, message, synthetic
         # Without the wire on latch_q the arrival moves by the latch's load slope times the wire.
         assert timed["arrival_rise"] == pytest.approx(
             expected["arrival_rise"] - LATCH_PLANES["cell_rise"][2] * WIRE, abs=2e-6)
+        return
+    if line == "wire_load launch_q":
+        # Without the wire on launch_q the arrival moves by the scan flop's load slope times the wire.
+        for edge in paths.EDGES:
+            assert timed[f"arrival_{edge}"] == pytest.approx(
+                expected[f"arrival_{edge}"] - SCAN_FLOP_PLANES[f"cell_{edge}"][2] * WIRE, abs=2e-6)
+        return
+    if line == "wire_load gclk":
+        # Without the wire on gclk the clock gate sees launch/CLK alone, which also sharpens GCLK.
+        gclk_slew = value(SCAN_GATE_PLANES, "rise_transition", SLEW, SCAN_FLOP_CLK[1])
+        for edge, index in (("rise", 1), ("fall", 2)):
+            assert timed[f"arrival_{edge}"] == pytest.approx(
+                value(SCAN_GATE_PLANES, "cell_rise", SLEW, SCAN_FLOP_CLK[1])
+                + value(SCAN_FLOP_PLANES, f"cell_{edge}", gclk_slew, WIRE + ENABLE_D[index]), abs=2e-6)
+            assert timed[f"arrival_{edge}"] < expected[f"arrival_{edge}"]
         return
 
     # An ideal clock reaches flop/CLK at zero with no slew, so CLK to GCLK drops out of the arrival.
@@ -432,21 +515,31 @@ def test_failed_ngspice_run_raises(tmp_path):
     print("ngspice run without .ends raises")
 
 
+# Hold reset asserted, or in path scan the clock gate shut, so that no flop output moves.
+HELD = {"latch": (r"^vrst_n rst_n 0 .*$", "vrst_n rst_n 0 0", "reset held"),
+        "clock_gate": (r"^vrst_n rst_n 0 .*$", "vrst_n rst_n 0 0", "reset held"),
+        "scan": (r"^vgate gate 0 .*$", "vgate gate 0 0", "GATE held low")}
+
+
 @pytest.mark.parametrize("name", NAMES)
 def test_missing_spice_arrival_raises(name, tmp_path):
     deck = paths.chain_deck(Kit(), CORNER, name, FIXTURES, SLEW, WIRE)
-
-    # Hold reset asserted, so that no flop output moves and no arrival is measured.
-    held = re.sub(r"^vrst_n rst_n 0 .*$", "vrst_n rst_n 0 0", deck.text, flags=re.MULTILINE)
+    pattern, line, how = HELD[name]
+    held = re.sub(pattern, line, deck.text, flags=re.MULTILINE)
     assert held != deck.text
     with pytest.raises(RunError, match="measurement missing: arrival_rise, arrival_fall"):
         paths.run_chain(Deck(deck.label, held, deck.names), tmp_path / "run")
-    print(f"path {name}: ngspice run with reset held raises")
+    print(f"path {name}: ngspice run with {how} raises")
 
 
-@pytest.mark.parametrize("cell", [paths.FLOP, paths.LATCH, paths.CLOCK_GATE])
+# a path that holds each cell
+HOLDER = {paths.FLOP: "latch", paths.LATCH: "latch", paths.CLOCK_GATE: "clock_gate",
+          paths.SCAN_CLOCK_GATE: "scan", paths.SCAN_FLOP: "scan", paths.ENABLE_FLOP: "scan"}
+
+
+@pytest.mark.parametrize("cell", HOLDER)
 def test_wrong_extraction_raises(cell, tmp_path):
-    name = "clock_gate" if cell == paths.CLOCK_GATE else "latch"
+    name = HOLDER[cell]
     shutil.copytree(FIXTURES, tmp_path / "extracted")
     extraction = tmp_path / "extracted" / f"{cell}.spice"
     extraction.write_text(extraction.read_text().replace(cell, cell + "x"))
@@ -455,9 +548,9 @@ def test_wrong_extraction_raises(cell, tmp_path):
     print(f"an extraction of another cell than {cell} raises")
 
 
-@pytest.mark.parametrize("cell", [paths.FLOP, paths.LATCH, paths.CLOCK_GATE])
+@pytest.mark.parametrize("cell", HOLDER)
 def test_missing_extraction_raises(cell, tmp_path):
-    name = "clock_gate" if cell == paths.CLOCK_GATE else "latch"
+    name = HOLDER[cell]
     shutil.copytree(FIXTURES, tmp_path / "extracted")
     (tmp_path / "extracted" / f"{cell}.spice").unlink()
     with pytest.raises(StudyError, match="extraction missing"):
@@ -535,6 +628,68 @@ def test_clock_gate_deck_pastes_extractions():
     assert "trig v(clk)" in deck.text and "targ v(q)" in deck.text
     assert clock_ramp(deck.text) == pytest.approx(0.3e-9 / 0.6, rel=1e-5)
     print("clock gate deck holds each extraction once, both wires, GATE high and a 0.5 ns clock ramp")
+
+
+def edges_of(pwl):
+    """The edges of a PWL list: (start, end, level after) in seconds and volts."""
+    values = [float(word) for word in pwl.split()]
+    points = list(zip(values[0::2], values[1::2]))
+    return [(start, end, after) for (start, before), (end, after) in zip(points, points[1:]) if before != after]
+
+
+def ramps(text, source):
+    """The edges of one PWL source of a deck."""
+    line = next(line for line in text.splitlines() if line.startswith(f"v{source} "))
+    return edges_of(line[line.index("(") + 1:line.rindex(")")])
+
+
+def test_scan_deck_pastes_extractions():
+    deck = paths.chain_deck(Kit(), CORNER, "scan", FIXTURES, 0.3, 0.02)
+    for cell in (paths.SCAN_CLOCK_GATE, paths.SCAN_FLOP, paths.ENABLE_FLOP):
+        text = (FIXTURES / f"{cell}.spice").read_text().rstrip("\n")
+        assert deck.text.count(text) == 1
+    for cell in (paths.FLOP, paths.LATCH, paths.CLOCK_GATE):
+        assert cell not in deck.text
+    assert f"xclock_gate clk gate sce vgnd vnb vpb vpwr gclk {paths.SCAN_CLOCK_GATE}" in deck.text
+    assert f"xlaunch gclk d scd sce vgnd vnb vpb vpwr launch_q {paths.SCAN_FLOP}" in deck.text
+    assert f"xcapture clk launch_q de vgnd vnb vpb vpwr q {paths.ENABLE_FLOP}" in deck.text
+    for source in ("vgate gate 0 1.8", "vsce sce 0 0", "vscd scd 0 0", "vde de 0 1.8"):
+        assert f"\n{source}\n" in deck.text
+    assert "rst_n" not in deck.text
+    assert "cwire_gclk gclk 0 2.000000e-14" in deck.text
+    assert "cwire_launch_q launch_q 0 2.000000e-14" in deck.text
+    assert "trig v(clk)" in deck.text and "targ v(launch_q)" in deck.text
+    assert deck.names == ["arrival_rise", "arrival_fall", "transients"]
+    assert clock_ramp(deck.text) == pytest.approx(0.3e-9 / 0.6, rel=1e-5)
+
+    # A preset edge stores the starting 0; D rises as the clock falls after it, and falls as it falls again.
+    clock, data = ramps(deck.text, "clk"), ramps(deck.text, "d")
+    assert [level for _, _, level in clock] == [1.8, 0, 1.8, 0, 1.8]
+    assert [level for _, _, level in data] == [1.8, 0]
+    assert data[0][0] == clock[1][0] and data[1][0] == clock[3][0]
+    tds = re.findall(r"^meas tran arrival_(\w+) trig v\(clk\) .* td=(\S+) rise=1 targ .* td=(\S+) (?:rise|fall)=1$",
+                     deck.text, flags=re.MULTILINE)
+    assert [(edge, float(trig)) for edge, trig, _ in tds] == [("rise", pytest.approx(clock[2][0], rel=1e-6)),
+                                                            ("fall", pytest.approx(clock[4][0], rel=1e-6))]
+    print("scan deck holds each extraction once, both wires, GATE and DE high, SCE and SCD low, a preset edge "
+          "and a 0.5 ns clock ramp")
+
+
+def test_preset_only_moves_the_timed_edges():
+    conditions = from_header(read_header(str(Kit().shipped_liberty(CORNER))), CORNER)
+    plain = paths.schedule(conditions, SLEW, WIRE, 2)
+    preset = paths.schedule(conditions, SLEW, WIRE, 2, preset=True)
+    assert float(plain["first"]) == pytest.approx(paths.FIRST_CLOCK * paths.NS)
+    period = float(plain["second"]) - float(plain["first"])
+    assert period > 0
+    for name in ("first", "second", "stop"):
+        assert float(preset[name]) - float(plain[name]) == pytest.approx(period, rel=1e-5)
+    assert [level for _, _, level in edges_of(plain["clock"])] == [1.8, 0, 1.8]
+    assert [level for _, _, level in edges_of(preset["clock"])] == [1.8, 0, 1.8, 0, 1.8]
+    moved = [(start + period, end + period, level) for start, end, level in edges_of(plain["clock"])]
+    assert np.allclose(edges_of(preset["clock"])[2:], moved, rtol=1e-6, atol=0)
+    assert preset["reset"] == plain["reset"] and preset["ramp"] == plain["ramp"]
+    print(f"a preset edge moves the timed edges by one clock period, {period * 1e9:.4f} ns")
 
 
 def test_monte_carlo_decks():
@@ -681,7 +836,12 @@ def canned(name, rise, fall, error=""):
     ((canned("latch", -10.1, 2.0), canned("clock_gate", -4.0, 5.0)), "fail"),
     ((canned("latch", 3.0, -2.0), canned("clock_gate", 0, 0, error="sta not found on PATH")), "fail"),
     ((canned("latch", 0, 0, error="extraction missing"), canned("clock_gate", 1.0, 1.0)), "fail"),
-], ids=["both_pass", "clock_gate_fall_past", "latch_rise_past", "clock_gate_cannot_run", "latch_cannot_run"])
+    ((canned("latch", 3.0, -2.0), canned("clock_gate", -4.0, 5.0), canned("scan", 1.0, -9.9)), "pass"),
+    ((canned("latch", 3.0, -2.0), canned("clock_gate", -4.0, 5.0), canned("scan", 1.0, -10.1)), "fail"),
+    ((canned("latch", 3.0, -2.0), canned("clock_gate", -4.0, 5.0),
+      canned("scan", 0, 0, error=f"holds no single cell {paths.ENABLE_FLOP}")), "fail"),
+], ids=["both_pass", "clock_gate_fall_past", "latch_rise_past", "clock_gate_cannot_run", "latch_cannot_run",
+        "three_pass", "scan_fall_past", "scan_cannot_run"])
 def test_path_verdict(results, status, tmp_path, monkeypatch):
     calls = []
 
@@ -759,12 +919,14 @@ def test_one_path_that_cannot_run_leaves_the_other(tmp_path):
     cells = [cell for cell in make_library().cells if cell.name != paths.LATCH]
     liberty = write_library(tmp_path / "partial.lib", cells)
     results = paths.check(liberty, FIXTURES, CORNER, LIMIT, SLEW, WIRE, folder=tmp_path)
-    latch, clock_gate = results
+    latch, *others = results
     print(f"path latch: {latch.error}")
     assert not latch.passed and f"holds no single cell {paths.LATCH}" in latch.error and latch.edges == ()
-    assert not clock_gate.error and len(clock_gate.edges) == 2 and clock_gate.transients == 1
-    for line in clock_gate.lines():
-        print(line)
+    assert [result.name for result in others] == ["clock_gate", "scan"]
+    for result in others:
+        assert not result.error and len(result.edges) == 2 and result.transients == 1
+        for line in result.lines():
+            print(line)
 
 
 def test_monte_carlo_samples_vary(tmp_path):
@@ -776,3 +938,225 @@ def test_monte_carlo_samples_vary(tmp_path):
     for edge in paths.EDGES:
         assert len(set(values[edge])) == 3
         assert all(0.2 < value < 2.0 for value in values[edge])
+
+
+# path scan in ngspice
+
+BUILT_LIBRARY = paths.ROOT / "build" / "lib" / CORNER.name / CORNER.library_file("kit_mc")
+needs_built_library = pytest.mark.skipif(
+    not BUILT_LIBRARY.is_file(), reason=f"needs the built kit_mc library {BUILT_LIBRARY}, which CI builds first")
+
+# Measures added to the chain deck: the GCLK slew at each timed edge, between the slew thresholds.
+GCLK_SLEWS = ("gclk_slew_rise", "gclk_slew_fall")
+GCLK_MEASURES = """meas tran gclk_slew_rise trig v(gclk) val={lower} td={first} rise=1 targ v(gclk) val={upper} td={first} rise=1
+meas tran gclk_slew_fall trig v(gclk) val={lower} td={second} rise=1 targ v(gclk) val={upper} td={second} rise=1
+echo "gclk_slew_rise = $&gclk_slew_rise"
+echo "gclk_slew_fall = $&gclk_slew_fall"
+"""
+
+# One stage of path scan alone: the clock gate driven by the chain's clock and loaded by the wire and the
+# scan flop, or the scan flop driven by a GCLK ramp and loaded by the wire and the enable flop. Each
+# stage_rise and stage_fall is the stage's delay on the way to arrival_rise and arrival_fall, so GCLK
+# rises in both.
+STAGE_DECK = """{{ title }}
+* models sha256 {{ model_hash }}
+{% for line in section %}{{ line }}
+{% endfor %}.option seed=1
+.temp {{ corner.temp }}
+{% for netlist in netlists %}{{ netlist }}
+{% endfor %}{% if stage == "clock_gate" %}xclock_gate {{ nodes.clock_gate }} {{ cells.clock_gate }}
+{% endif %}xlaunch {{ nodes.launch }} {{ cells.launch }}
+{% if stage == "launch" %}xcapture {{ nodes.capture }} {{ cells.capture }}
+{% endif %}vvgnd vgnd 0 0
+vvnb vnb 0 0
+vvpb vpb 0 {{ corner.vdd }}
+vvpwr vpwr 0 {{ corner.vdd }}
+vclk clk 0 pwl({{ clock }})
+vd d 0 pwl({{ data }})
+vsce sce 0 0
+vscd scd 0 0
+{% if stage == "clock_gate" %}vgate gate 0 {{ corner.vdd }}
+cwire_gclk gclk 0 {{ wire_farads }}
+{% else %}vgclk gclk 0 pwl({{ gclk }})
+vde de 0 {{ corner.vdd }}
+{% endif %}cwire_launch_q launch_q 0 {{ wire_farads }}
+.option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.8e-09
+.control
+set transients = 0
+tran {{ step }} {{ stop }} 0 {{ max_step }}
+{% if stage == "clock_gate" %}meas tran stage_rise trig v(clk) val={{ th.input_rise }} td={{ first }} rise=1 targ v(gclk) val={{ th.output_rise }} td={{ first }} rise=1
+meas tran stage_fall trig v(clk) val={{ th.input_rise }} td={{ second }} rise=1 targ v(gclk) val={{ th.output_rise }} td={{ second }} rise=1
+{% else %}meas tran stage_rise trig v(gclk) val={{ th.input_rise }} td={{ first }} rise=1 targ v(launch_q) val={{ th.output_rise }} td={{ first }} rise=1
+meas tran stage_fall trig v(gclk) val={{ th.input_rise }} td={{ second }} rise=1 targ v(launch_q) val={{ th.output_fall }} td={{ second }} fall=1
+{% endif %}echo "stage_rise = $&stage_rise"
+echo "stage_fall = $&stage_fall"
+echo "transients = $transients"
+.endc
+.end
+"""
+STAGE_NAMES = ["stage_rise", "stage_fall", "transients"]
+
+# The stage sum falls 1.15 to 1.27% short of the chain, because a linear ramp with the 20 to 80% slew
+# of GCLK has shorter tails than GCLK itself (its 10 to 90% time is 0.124 ns, GCLK's 0.141 ns), so the
+# scan flop alone is 7 ps faster. Halving CLK to GCLK, the shorter stage, moves the sum by 17%.
+STAGE_SUM_PERCENT = 2.0
+# Rise and fall differ by only 2.2 ps at the chain's end, so a rise and fall swap shows in the split
+# (fall less rise) alone: the sum's split is 0.6 ps off the chain's, a swapped one about 5 ps.
+STAGE_SPLIT = 0.0015
+
+
+def scan_conditions():
+    return from_header(read_header(str(Kit().shipped_liberty(CORNER))), CORNER)
+
+
+def run_deck(deck, folder):
+    """Run one deck and return its measures, times in ns."""
+    folder.mkdir(parents=True, exist_ok=True)
+    output, _ = paths.ngspice(folder, deck)
+    measured = paths.parse(output, deck.names, deck.label)
+    return {name: measured[name] if name == "transients" else measured[name] / paths.NS for name in deck.names}
+
+
+@pytest.fixture(scope="module")
+def scan_chain(tmp_path_factory):
+    """Path scan's chain deck, run once with the GCLK slew measures added after its own."""
+    deck = paths.chain_deck(Kit(), CORNER, "scan", FIXTURES, SLEW, WIRE)
+    conditions = scan_conditions()
+    th = conditions.thresholds
+    schedule = paths.schedule(conditions, SLEW, WIRE, 2, preset=True)
+    measures = GCLK_MEASURES.format(lower=th.slew_lower_rise, upper=th.slew_upper_rise, first=schedule["first"],
+                                    second=schedule["second"])
+    anchor = 'echo "transients = $transients"\n'
+    assert deck.text.count(anchor) == 1
+    text = deck.text.replace(anchor, measures + anchor)
+    found = run_deck(Deck(deck.label, text, deck.names + list(GCLK_SLEWS)), tmp_path_factory.mktemp("scan_chain"))
+    print(f"path scan chain at {SLEW} ns, {WIRE} pF: {found}")
+    return found
+
+
+def test_scan_chain_runs(scan_chain, tmp_path):
+    deck = paths.chain_deck(Kit(), CORNER, "scan", FIXTURES, SLEW, WIRE)
+    found = paths.run_chain(deck, tmp_path / "run")
+    print(f"path scan chain deck alone: {found}")
+    assert found["transients"] == 1
+    for arrival in paths.ARRIVALS:
+        assert 0.2 < found[arrival] < 2.0
+        assert found[arrival] == scan_chain[arrival]
+    for slew in GCLK_SLEWS:
+        assert 0.01 < scan_chain[slew] < 1.0
+
+
+@needs_built_library
+def test_scan_path_on_the_built_library(scan_chain):
+    output = paths.sta_output(BUILT_LIBRARY, "scan", SLEW, WIRE)
+    warnings = [line for line in output.splitlines() if "warning" in line.lower()]
+    assert not warnings, "\n".join(warnings)
+    result = paths.compare(paths.parse_sta(output), scan_chain, LIMIT, "scan")
+    for line in result.lines():
+        print(line)
+    assert len(result.edges) == 2
+    assert result.passed
+
+
+def cut_cell(text, cell):
+    """Liberty text without the cell group of cell."""
+    start = text.index(f'cell ("{cell}") {{')
+    depth = 0
+    for index in range(text.index("{", start), len(text)):
+        depth += {"{": 1, "}": -1}.get(text[index], 0)
+        if depth == 0:
+            return text[:start] + text[index + 1:]
+    raise AssertionError(f"cell {cell} is not closed")
+
+
+@needs_built_library
+@pytest.mark.parametrize("cell", [paths.SCAN_CLOCK_GATE, paths.SCAN_FLOP, paths.ENABLE_FLOP])
+def test_scan_path_without_a_built_cell_fails(cell, tmp_path):
+    text = BUILT_LIBRARY.read_text()
+    liberty = tmp_path / "partial.lib"
+    liberty.write_text(cut_cell(text, cell))
+    assert f'cell ("{cell}")' in text and f'cell ("{cell}")' not in liberty.read_text()
+    with pytest.raises(RunError, match=f"holds no single cell {cell}"):
+        paths.check_path("scan", liberty, FIXTURES, CORNER, LIMIT, SLEW, WIRE, folder=tmp_path / "run")
+    print(f"path scan on the built library without {cell} raises")
+
+
+def reramped(pwl, ramps):
+    """The PWL list with each edge stretched or shrunk to its ramp in seconds, from the same start."""
+    points = []
+    edges = iter(ramps)
+    values = [float(word) for word in pwl.split()]
+    pairs = list(zip(values[0::2], values[1::2]))
+    for (start, before), (end, after) in zip(pairs, pairs[1:]):
+        if before != after:
+            end = start + next(edges)
+        points.append((end, after))
+    assert next(edges, None) is None
+    return " ".join(f"{time:.6e} {volts:g}" for time, volts in [pairs[0]] + points)
+
+
+def stage_deck(stage, gclk=""):
+    """The single-stage deck of path scan's clock gate or scan flop, on the chain's schedule."""
+    kit = Kit()
+    path = paths.chain("scan")
+    conditions = scan_conditions()
+    cells = {item.instance: item.cell for item in path.stages}
+    nodes = {}
+    netlists = {}
+    for item in path.stages:
+        nets = dict(item.nets + paths.SUPPLIES)
+        text, ports = paths.extraction_text(FIXTURES, item.cell, nets)
+        netlists[item.cell] = text
+        nodes[item.instance] = " ".join(nets[port] for port in ports)
+    used = ("clock_gate", "launch") if stage == "clock_gate" else ("launch", "capture")
+    text = ENVIRONMENT.from_string(STAGE_DECK).render(
+        title=f"scan path stage {stage} alone", stage=stage, corner=CORNER, model_hash=kit.model_hash(CORNER),
+        section=section_lines(kit, CORNER, 0), netlists=[netlists[cells[name]] for name in used], nodes=nodes,
+        cells=cells, wire_farads=f"{WIRE * paths.PF:.6e}", gclk=gclk, th=conditions.thresholds,
+        **paths.schedule(conditions, SLEW, WIRE, path.depth, path.preset))
+    control = text.split("\n.control\n")
+    assert len(control) == 2
+    return Deck(f"checks/path/scan/stage/{stage}", f"{control[0]}\n.control\n{counted(control[1])}", STAGE_NAMES)
+
+
+def test_scan_stage_sum(scan_chain, tmp_path):
+    conditions = scan_conditions()
+
+    # clock gate alone, driven by the chain's clock
+    gate = run_deck(stage_deck("clock_gate"), tmp_path / "clock_gate")
+    print(f"sdlclkp_2 CLK to GCLK alone: {gate}")
+
+    # Drive the scan flop alone with ramps of the GCLK slew the chain shows at each timed edge. The
+    # preset edge and the falling edges take the first one's, because only rising GCLK edges clock it.
+    schedule = paths.schedule(conditions, SLEW, WIRE, 2, preset=True)
+    to_rise, to_fall = (conditions.ramp(scan_chain[name]) * paths.NS for name in GCLK_SLEWS)
+    gclk = reramped(schedule["clock"], [to_rise, to_rise, to_rise, to_rise, to_fall])
+    flop = run_deck(stage_deck("launch", gclk), tmp_path / "launch")
+    print(f"sdfxtp_2 CLK to Q alone, GCLK ramps {to_rise / paths.NS:.4f} and {to_fall / paths.NS:.4f} ns: {flop}")
+    assert gate["transients"] == flop["transients"] == 1
+
+    # each edge's sum against the chain
+    def error(total, arrival):
+        return (total - scan_chain[arrival]) / scan_chain[arrival] * 100
+
+    sums = {}
+    for edge, arrival in zip(paths.EDGES, paths.ARRIVALS):
+        first, second = gate[f"stage_{edge}"], flop[f"stage_{edge}"]
+        sums[edge] = first + second
+        print(f"{arrival}: CLK to GCLK {first:.4f} + CLK to Q {second:.4f} = {sums[edge]:.4f} ns, "
+              f"chain {scan_chain[arrival]:.4f} ns, {error(sums[edge], arrival):+.3f}%")
+        assert abs(error(sums[edge], arrival)) <= STAGE_SUM_PERCENT
+
+        # Check that either stage doubled or halved lands outside the tolerance.
+        for factor in (2.0, 0.5):
+            for doctored in (factor * first + second, first + factor * second):
+                assert abs(error(doctored, arrival)) > 2 * STAGE_SUM_PERCENT
+
+    # split of the edges against the chain's, and with the scan flop's edges swapped
+    split = sums["fall"] - sums["rise"]
+    chain_split = scan_chain["arrival_fall"] - scan_chain["arrival_rise"]
+    swapped = split - 2 * (flop["stage_fall"] - flop["stage_rise"])
+    print(f"fall less rise: stages {split * 1000:+.2f} ps, chain {chain_split * 1000:+.2f} ps, "
+          f"with CLK to Q swapped {swapped * 1000:+.2f} ps, tolerance {STAGE_SPLIT * 1000:g} ps")
+    assert abs(split - chain_split) <= STAGE_SPLIT
+    assert abs(swapped - chain_split) > 2 * STAGE_SPLIT

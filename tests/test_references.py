@@ -72,7 +72,7 @@ def references(tmp_path_factory):
 
 def test_every_search_has_both_references(references):
     study, found = references
-    assert len(found) == sum(arc.kind in SEARCHES for cell in study.cells.values() for arc in cell.arcs) == 12
+    assert len(found) == sum(arc.kind in SEARCHES for cell in study.cells.values() for arc in cell.arcs) == 29
     for arc, by_name in found.items():
         expected = len(arc.tables) * len(arc.side_states or ((),))
         assert len(by_name) == expected

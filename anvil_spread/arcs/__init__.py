@@ -10,6 +10,12 @@ NS = 1e-9
 PF = 1e-12
 STEPS = 500  # time steps of a transient; the largest step is ten of them
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
+# The set-up pulse that stores the output's starting level runs from 0.1 ns to SET_UP_END, and the pins move to
+# their levels for the measurement at SETTLED. A 0.3 ns pulse left 40 of the first 130 kit samples of edfxtp_1
+# holding the 1 of the operating point at the lightest load.
+SET_UP_START = 0.1  # ns
+SET_UP_END = 0.9    # ns
+SETTLED = 1.0       # ns
 
 
 @dataclass(frozen=True)

@@ -3,7 +3,7 @@
 from ..decks import render
 from ..errors import StudyError
 from ..stimulus import Waveform
-from . import NS, PF, Block, number, settle, transient
+from . import NS, PF, SET_UP_END, SET_UP_START, SETTLED, Block, number, settle, transient
 from .search import state_name
 
 TABLES = ("cell_fall", "fall_transition")
@@ -14,7 +14,7 @@ def schedule(arc, point, context):
     vdd = context.vdd
     ramp = context.ramp(point.x)
     fast = context.ramp(context.fast_slew)
-    start = 0.7 + settle(point.y)
+    start = SETTLED + 0.1 + settle(point.y)
     states = []
     for state in arc.side_states:
         levels = dict(state)
@@ -22,13 +22,13 @@ def schedule(arc, point, context):
             raise StudyError(f"{arc.key}: side state {state} must set {arc.clock} and {arc.data}")
 
         # store a 1 with a set-up clock pulse
-        clock = Waveform(0, vdd).ramp(0.1 * NS, fast * NS, 1)
+        clock = Waveform(0, vdd).ramp(SET_UP_START * NS, fast * NS, 1)
         data = Waveform(1, vdd)
 
         # move to the side state
         if levels[arc.clock] == 0:
-            clock.ramp(0.4 * NS, fast * NS, 0)
-        data.ramp(0.6 * NS, fast * NS, levels[arc.data])
+            clock.ramp(SET_UP_END * NS, fast * NS, 0)
+        data.ramp(SETTLED * NS, fast * NS, levels[arc.data])
 
         # assert the clear
         reset = Waveform(1, vdd).ramp(start * NS, ramp * NS, 0)

@@ -2,9 +2,9 @@
 
 from ..errors import StudyError
 from ..stimulus import Waveform, steady
-from . import NS, search, settle
+from . import NS, SET_UP_END, SET_UP_START, SETTLED, search, settle
 
-READY = 1.0     # ns; the set-up pulse and the data pin's first move are over by then
+READY = SETTLED + 0.4  # ns; the set-up pulse and the data pin's first move are over by then
 EARLY = ("setup", "recovery")   # checks whose constrained edge comes before the clock
 LATE = ("hold", "removal")
 
@@ -23,7 +23,9 @@ def reference_key(arc, point, table):
 def schedule(arc, point, table, context, start=None, state=(), reference=None):
     """One search: clock slew point.x, constrained pin slew point.y; reference overrides the point's own
     reference offset with that of the group it shares its reference run with."""
-    if state:
+    if arc.selects:
+        table = table.at_level(state, arc.output)
+    elif state:
         raise StudyError(f"{arc.key}: a constraint arc holds its side pins by `side`, not by side states")
     vdd = context.vdd
     if arc.check not in EARLY + LATE:
@@ -50,9 +52,22 @@ def schedule(arc, point, table, context, start=None, state=(), reference=None):
     q_start = table.q_start
     others = [(pin, steady(level, vdd)) for pin, level in arc.side]
     clock = Waveform(0, vdd)
-    if arc.data == arc.pin:
-        clock.ramp(0.1 * NS, fast * NS, 1).ramp(0.4 * NS, fast * NS, 0)
-        constrained = Waveform(q_start, vdd).ramp(0.6 * NS, fast * NS, old)
+    if arc.selects:
+        # A select pin: the set-up pulse stores the output's level from every selectable data pin, then the
+        # one the check protects moves to the other level, so that the value stored decides the output.
+        if table.differs not in arc.selects:
+            raise StudyError(f"{arc.key} {table.name}: every data pin {arc.pin} selects ({', '.join(arc.selects)}) "
+                             f"equals the output's level, so the check protects nothing; name the one that "
+                             f"differs")
+        clock.ramp(SET_UP_START * NS, fast * NS, 1).ramp(SET_UP_END * NS, fast * NS, 0)
+        stored = old if arc.store is None else arc.store
+        constrained = Waveform(stored, vdd).ramp(SETTLED * NS, fast * NS, old)
+        for pin in arc.selects:
+            level = 1 - q_start if pin == table.differs else q_start
+            others.append((pin, Waveform(q_start, vdd).ramp(SETTLED * NS, fast * NS, level).pwl()))
+    elif arc.data == arc.pin:
+        clock.ramp(SET_UP_START * NS, fast * NS, 1).ramp(SET_UP_END * NS, fast * NS, 0)
+        constrained = Waveform(q_start, vdd).ramp(SETTLED * NS, fast * NS, old)
     else:
         # Start an asynchronous pin asserted, so that the cell begins in the DC steady state of its
         # levels. A set-up pulse and a data move in the history leave an internal node charged

@@ -3,7 +3,7 @@
 from ..decks import render
 from ..errors import StudyError
 from ..stimulus import Waveform, steady
-from . import NS, PF, Block, number, settle, transient
+from . import NS, PF, SET_UP_END, SET_UP_START, SETTLED, Block, number, settle, transient
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 ACTIVE = {"rising_edge": 1, "falling_edge": 0}   # the level the clock's active edge moves to
@@ -23,11 +23,12 @@ def schedule(arc, point, context):
     wait = settle(point.y)
 
     # clear the output with a set-up pulse
-    clock = Waveform(1 - active, vdd).ramp(0.1 * NS, fast * NS, active).ramp(0.4 * NS, fast * NS, 1 - active)
-    data = Waveform(0, vdd).ramp(0.5 * NS, fast * NS, 1)
+    clock = Waveform(1 - active, vdd).ramp(SET_UP_START * NS, fast * NS, active).ramp(SET_UP_END * NS, fast * NS,
+                                                                                        1 - active)
+    data = Waveform(0, vdd).ramp(SETTLED * NS, fast * NS, 1)
 
     # capture a 1 once the cleared output has settled
-    first = 0.5 + wait
+    first = SETTLED + wait
     clock.ramp(first * NS, ramp * NS, active)
 
     # Capture a 0. A latch passes D while its enable closes, so its D moves once the ramp is over.

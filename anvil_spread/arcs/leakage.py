@@ -5,9 +5,9 @@ import re
 from ..decks import render
 from ..errors import StudyError
 from ..stimulus import Waveform
-from . import NS, SUPPLIES, Block, number
+from . import NS, SET_UP_END, SET_UP_START, SETTLED, SUPPLIES, Block, number
 
-SET = 0.6        # ns; the state's inputs are applied here
+SET = SETTLED    # ns; the state's inputs are applied here
 HOLD = 20000.0   # ns; the subthreshold currents of a stored state settle within microseconds
 
 
@@ -44,14 +44,18 @@ def schedule(cell, when, context):
     reset = cell.reset.get("pin")
     if reset and wanted[reset] == cell.reset["active"] and stored:
         raise StudyError(f"leakage state {when!r} holds a 1 while {reset} clears the cell")
+    side = cell.storage_side
     waves = {}
     for pin in cell.inputs:
         if pin == clock:
-            wave = Waveform(0, vdd).ramp(0.1 * NS, fast * NS, 1).ramp(0.4 * NS, fast * NS, 0)
+            wave = Waveform(0, vdd).ramp(SET_UP_START * NS, fast * NS, 1).ramp(SET_UP_END * NS, fast * NS, 0)
         elif pin == data:
             wave = Waveform(stored, vdd)
         elif pin == reset:
             wave = Waveform(1 - cell.reset["active"], vdd)
+        elif pin in side:
+            # a scan or data enable holds the level that lets the data pin store
+            wave = Waveform(side[pin], vdd)
         else:
             raise StudyError(f"leakage of {cell.name}: no rule to hold input {pin}")
 

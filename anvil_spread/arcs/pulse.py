@@ -2,9 +2,9 @@
 
 from ..errors import StudyError
 from ..stimulus import Waveform, steady
-from . import NS, search, settle
+from . import NS, SET_UP_END, SET_UP_START, SETTLED, search, settle
 
-OPEN = 2.0  # ns; the pulse opens once the set-up pulse and the data move have settled
+OPEN = SETTLED + 1.4  # ns; the pulse opens once the set-up pulse and the data move have settled
 
 
 def reference_offset(arc, point, table, context):
@@ -19,14 +19,18 @@ def reference_key(arc, point, table):
 def schedule(arc, point, table, context, start=None, state=(), reference=None):
     """One search of the width of a high (rise_constraint) or low (fall_constraint) pulse of slew point.x.
 
-    A side state sets the clock and data levels once the set-up pulse has stored the output's level."""
+    A side state sets the clock and data levels once the set-up pulse has stored the output's level, or the
+    output's level itself where the width must serve either stored level."""
     vdd = context.vdd
     if arc.timing_type != "min_pulse_width":
         raise StudyError(f"{arc.key}: a pulse arc is min_pulse_width, not {arc.timing_type}")
     if not arc.clock:
         raise StudyError(f"{arc.key}: a pulse arc needs the clock that stores the output's starting level")
     levels = dict(state)
-    if state and (arc.pin in levels or set(levels) - {arc.clock, arc.data}):
+    if arc.output in levels:
+        table = table.at_level(state, arc.output)
+        levels = {}
+    elif state and (arc.pin in levels or set(levels) - {arc.clock, arc.data}):
         raise StudyError(f"{arc.key}: side state {state_text(state)} may set only {arc.clock} and {arc.data}")
     rest, level = (0, 1) if table.name == "rise_constraint" else (1, 0)
     fast = context.ramp(context.fast_slew)
@@ -35,15 +39,15 @@ def schedule(arc, point, table, context, start=None, state=(), reference=None):
 
     # store the output's starting level, then bring the clock, the data and the pulsed pin to rest
     q_start = table.q_start
-    clock = Waveform(0, vdd).ramp(0.1 * NS, fast * NS, 1)
+    clock = Waveform(0, vdd).ramp(SET_UP_START * NS, fast * NS, 1)
     others = [(pin, steady(value, vdd)) for pin, value in arc.side]
     if arc.pin == arc.clock:
-        head = clock.ramp(0.4 * NS, fast * NS, rest).head()
+        head = clock.ramp(SET_UP_END * NS, fast * NS, rest).head()
     else:
-        others.append((arc.clock, clock.ramp(0.4 * NS, fast * NS, levels.get(arc.clock, 0)).pwl()))
+        others.append((arc.clock, clock.ramp(SET_UP_END * NS, fast * NS, levels.get(arc.clock, 0)).pwl()))
         head = Waveform(rest, vdd).head()
     if arc.data and arc.data != arc.pin:
-        data = Waveform(q_start, vdd).ramp(0.6 * NS, fast * NS, levels.get(arc.data, 1 - q_start))
+        data = Waveform(q_start, vdd).ramp(SETTLED * NS, fast * NS, levels.get(arc.data, 1 - q_start))
         others.append((arc.data, data.pwl()))
 
     # time the output from the opening edge, or from the closing edge of the pulse

@@ -17,21 +17,36 @@ RUNS = ROOT / "build" / "checks" / "runs"
 
 DFRTP = "sky130_fd_sc_hd__dfrtp_1"
 DLXTN = "sky130_fd_sc_hd__dlxtn_1"
+EDFXTP = "sky130_fd_sc_hd__edfxtp_1"
 DLCLKP = "sky130_fd_sc_hd__dlclkp_4"
+SDFXTP = "sky130_fd_sc_hd__sdfxtp_2"
+SDLCLKP = "sky130_fd_sc_hd__sdlclkp_2"
 TOP = "counter"
 
 # cells of the design
 COUNTER_BITS = 4
 SAMPLE_BITS = 4
+HELD_BITS = 4
 CLOCK_GATES = 1
-EXPECTED = {DFRTP: COUNTER_BITS, DLXTN: SAMPLE_BITS, DLCLKP: CLOCK_GATES}
+SCAN_FLOPS = 1
+SCAN_CLOCK_GATES = 1
+EXPECTED = {DFRTP: COUNTER_BITS, DLXTN: SAMPLE_BITS, EDFXTP: HELD_BITS,
+            DLCLKP: CLOCK_GATES, SDFXTP: SCAN_FLOPS, SDLCLKP: SCAN_CLOCK_GATES}
+
+# Registers that dfflibmap must map, by library cell. Every other expected cell is instantiated.
+REGISTERS = {DFRTP: "counter", DLXTN: "sample latch", EDFXTP: "enable register"}
 
 # Each pin must sit on its net with no inverter between. Yosys maps onto a cell whose Liberty
 # enable or clear has the wrong polarity by adding an inverter, and the counts alone miss that.
+# Yosys also builds an enable from a mux in front of another flop when it cannot map one, and
+# then DE and RESET_B show it.
 WIRING = {
     DFRTP: {"CLK": "gated_clk", "RESET_B": "rst_n"},
     DLXTN: {"GATE_N": "sample_n"},
+    EDFXTP: {"CLK": "clk", "DE": "load"},
     DLCLKP: {"CLK": "clk", "GATE": "enable", "GCLK": "gated_clk"},
+    SDFXTP: {"CLK": "scan_clk", "D": "status", "SCD": "scan_in", "SCE": "scan_enable", "Q": "scan_out"},
+    SDLCLKP: {"CLK": "clk", "GATE": "capture", "SCE": "scan_enable", "GCLK": "scan_clk"},
 }
 
 REPORT = "stat.json"
@@ -52,6 +67,8 @@ class MappingResult:
     other: dict        # library cells outside EXPECTED
     miswired: dict = field(default_factory=dict)  # "cell pin not on net" -> instances
     unboxed: dict = field(default_factory=dict)   # instantiated modules that hold logic -> instances
+    misplaced: dict = field(default_factory=dict)  # "cell instantiated" or "cell mapped" against its origin
+    registers: dict = field(default_factory=dict)  # library cell -> register that dfflibmap must map onto it
 
     def count(self, cell):
         return self.cells.get(cell, 0)
@@ -59,15 +76,24 @@ class MappingResult:
     @property
     def passed(self):
         counts_match = all(self.count(cell) == wanted for cell, wanted in self.expected.items())
-        return counts_match and not (self.generic or self.other or self.miswired or self.unboxed)
+        return counts_match and not (self.generic or self.other or self.miswired or self.unboxed
+                                     or self.misplaced)
 
     def summary(self):
-        return ", ".join(f"{self.count(cell)} of {wanted} {cell}" for cell, wanted in self.expected.items())
+        return ", ".join(f"{self.count(cell)} of {wanted} {cell} "
+                         f"{'mapped' if cell in self.registers else 'instantiated'}"
+                         for cell, wanted in self.expected.items())
+
+    def unmapped(self):
+        """Registers short of their library cell, by "register on cell" -> bits missing."""
+        return {f"{register} on {cell}": self.expected[cell] - self.count(cell)
+                for cell, register in self.registers.items() if self.count(cell) < self.expected[cell]}
 
     def faults(self):
         found = []
-        for name, cells in (("generic storage left", self.generic), ("other library cells", self.other),
-                            ("pins off their net", self.miswired), ("modules with logic", self.unboxed)):
+        for name, cells in (("not mapped by dfflibmap", self.unmapped()), ("generic storage left", self.generic),
+                            ("other library cells", self.other), ("pins off their net", self.miswired),
+                            ("modules with logic", self.unboxed), ("mapped or instantiated wrongly", self.misplaced)):
             if cells:
                 found.append(f"{name}: " + ", ".join(f"{kind} x{count}" for kind, count in sorted(cells.items())))
         return found
@@ -113,9 +139,11 @@ def _blackbox(module):
         return False
 
 
-def parse_netlist(text, top=TOP, wiring=WIRING):
+def parse_netlist(text, top=TOP, wiring=WIRING, registers=REGISTERS):
     """Faults of the top in the JSON netlist: pins in `wiring` off their net, by "cell pin not on net",
-    and instances of modules that hold logic instead of a library blackbox, by module."""
+    instances of modules that hold logic instead of a library blackbox, by module, and library cells
+    whose origin is wrong, by "cell instantiated" for a register cell placed by name in the design and
+    "cell mapped" for any other cell that synthesis placed."""
     netlist = _json(text, "netlist")
     try:
         modules = netlist["modules"]
@@ -131,7 +159,7 @@ def parse_netlist(text, top=TOP, wiring=WIRING):
             if net not in nets:
                 raise RunError(f"yosys netlist has no net {net} in module {top}")
 
-    miswired, unboxed = {}, {}
+    miswired, unboxed, misplaced = {}, {}, {}
     for name, cell in cells:
         try:
             kind, connections = cell["type"], cell["connections"]
@@ -142,27 +170,37 @@ def parse_netlist(text, top=TOP, wiring=WIRING):
         if not kind.startswith("$") and not _blackbox(modules.get(kind)):
             unboxed[kind] = unboxed.get(kind, 0) + 1
 
+        # Tell mapped cells from instantiated ones by name, because synthesis names its own cells with a "$".
+        if not kind.startswith("$") and kind in wiring:
+            synthesised = str(name).startswith("$")
+            if synthesised != (kind in registers):
+                key = f"{kind} {'mapped' if synthesised else 'instantiated'}"
+                misplaced[key] = misplaced.get(key, 0) + 1
+
         # compare every pin named in wiring
         for pin, net in wiring.get(kind, {}).items():
             if not isinstance(connections, dict) or connections.get(pin) != nets[net]:
                 key = f"{kind} {pin} not on {net}"
                 miswired[key] = miswired.get(key, 0) + 1
-    return miswired, unboxed
+    return miswired, unboxed, misplaced
 
 
-def tally(cells, expected=EXPECTED, miswired=None, unboxed=None):
+def tally(cells, expected=EXPECTED, miswired=None, unboxed=None, misplaced=None, registers=REGISTERS):
     """Judge the cell counts: exactly the expected library cells, and no generic storage."""
     if not isinstance(expected, dict) or not expected:
         raise StudyError(f"expected cell counts must be a table of cells: {expected!r}")
     for cell, wanted in expected.items():
         if isinstance(wanted, bool) or not isinstance(wanted, int) or wanted < 1:
             raise StudyError(f"expected count of {cell} must be a positive integer: {wanted!r}")
+    if not isinstance(registers, dict) or not set(registers) <= set(expected):
+        raise StudyError(f"mapped registers must be a table of expected cells: {registers!r}")
 
     # Every non-Yosys type is a library cell or an unflattened module, and neither may stay.
     generic = {kind: count for kind, count in cells.items() if GENERIC_STORAGE.match(kind) and count}
     other = {kind: count for kind, count in cells.items()
              if not kind.startswith("$") and kind not in expected and count}
-    return MappingResult(dict(cells), dict(expected), generic, other, dict(miswired or {}), dict(unboxed or {}))
+    return MappingResult(dict(cells), dict(expected), generic, other, dict(miswired or {}), dict(unboxed or {}),
+                         dict(misplaced or {}), dict(registers))
 
 
 # Yosys run
@@ -206,7 +244,7 @@ def run_yosys(liberty, folder, script=SCRIPT):
 
 
 def check(liberty, expected=EXPECTED, folder=None, stream=sys.stdout, script=SCRIPT):
-    """Map the design onto the library and judge its flops, latches and clock gate."""
+    """Map the design onto the library and judge its flops, latches and clock gates."""
     folder = Path(folder) if folder else RUNS / "mapping"
     print(f"mapping: yosys on {liberty} in {folder}", file=stream, flush=True)
     report, netlist = run_yosys(liberty, folder, script)

@@ -30,6 +30,9 @@ RUNS = ROOT / "build" / "checks" / "runs"
 FLOP = "sky130_fd_sc_hd__dfrtp_1"
 LATCH = "sky130_fd_sc_hd__dlxtn_1"
 CLOCK_GATE = "sky130_fd_sc_hd__dlclkp_4"
+SCAN_CLOCK_GATE = "sky130_fd_sc_hd__sdlclkp_2"
+SCAN_FLOP = "sky130_fd_sc_hd__sdfxtp_2"
+ENABLE_FLOP = "sky130_fd_sc_hd__edfxtp_1"
 SUPPLIES = (("VGND", "vgnd"), ("VNB", "vnb"), ("VPB", "vpb"), ("VPWR", "vpwr"))
 EDGES = ("rise", "fall")
 ARRIVALS = tuple(f"arrival_{edge}" for edge in EDGES)
@@ -65,6 +68,7 @@ class Chain:
     template: str
     stages: tuple
     depth: int  # cells the timed edge passes through
+    preset: bool = False  # clock a 0 into the flops first, because they have no reset
 
     @property
     def script(self):
@@ -97,6 +101,18 @@ CHAINS = {
             Stage("flop", FLOP, (("CLK", "gclk"), ("D", "d"), ("RESET_B", "rst_n"), ("Q", "q"))),
         ),
         depth=2),
+    "scan": Chain(
+        name="scan", template="chain_scan.sp.j2",
+        summary="sdlclkp_2 CLK to GCLK with GATE high and SCE low, into sdfxtp_2 CLK to Q with SCE low, "
+                "into edfxtp_1 D with DE high",
+        stages=(
+            Stage("clock_gate", SCAN_CLOCK_GATE, (("CLK", "clk"), ("GATE", "gate"), ("SCE", "sce"),
+                                                  ("GCLK", "gclk"))),
+            Stage("launch", SCAN_FLOP, (("CLK", "gclk"), ("D", "d"), ("SCD", "scd"), ("SCE", "sce"),
+                                        ("Q", "launch_q"))),
+            Stage("capture", ENABLE_FLOP, (("CLK", "clk"), ("D", "launch_q"), ("DE", "de"), ("Q", "q"))),
+        ),
+        depth=2, preset=True),
 }
 
 
@@ -211,9 +227,8 @@ def parse_variance(output, label="sta path"):
     return found
 
 
-def run_sta(liberty, name, slew, wire, period=10.0, mode="scalar"):
-    """Time one path with OpenSTA; return arrival_rise and arrival_fall in ns, and in normal mode
-    the late mean and sigma of each edge under variance."""
+def sta_output(liberty, name, slew, wire, period=10.0, mode="scalar"):
+    """Run one path script in OpenSTA and return everything it printed."""
     path = chain(name)
     if mode not in POCV_MODES:
         raise StudyError(f"pocv mode {mode!r} is not one of {', '.join(POCV_MODES)}")
@@ -241,6 +256,13 @@ def run_sta(liberty, name, slew, wire, period=10.0, mode="scalar"):
     if result.returncode != 0:
         tail = "\n  ".join(output.strip().splitlines()[-5:])
         raise RunError(f"sta on path {name} exited with {result.returncode}:\n  {tail}")
+    return output
+
+
+def run_sta(liberty, name, slew, wire, period=10.0, mode="scalar"):
+    """Time one path with OpenSTA; return arrival_rise and arrival_fall in ns, and in normal mode
+    the late mean and sigma of each edge under variance."""
+    output = sta_output(liberty, name, slew, wire, period, mode)
     label = f"sta path {name}"
     timed = parse_sta(output, label)
     if mode == "normal":
@@ -257,8 +279,9 @@ def run_sta(liberty, name, slew, wire, period=10.0, mode="scalar"):
 
 # ngspice chain
 
-def schedule(conditions, slew, wire, depth):
-    """Reset the flops, then launch a 1 and a 0 on two clock edges; times in ns."""
+def schedule(conditions, slew, wire, depth, preset=False):
+    """Reset the flops, then launch a 1 and a 0 on two clock edges; times in ns. With preset, a clock
+    edge ahead of them stores a 0 in flops without a reset."""
     vdd = conditions.vdd
     ramp = conditions.ramp(slew)
     half = ramp + depth * settle(wire + D_PIN_ALLOWANCE) + 0.5
@@ -266,13 +289,24 @@ def schedule(conditions, slew, wire, depth):
     # Start with reset asserted, so that the operating point clears every flop,
     # and release it well before the first clock edge.
     reset = Waveform(0, vdd).ramp(RESET_RELEASE * NS, EDGE_RAMP * NS, 1)
+    clock = Waveform(0, vdd)
+    data_rise = DATA_RISE
+    first = FIRST_CLOCK
+
+    # Clock in the starting 0 first when there is no reset, because the operating point can leave a
+    # flop holding either level. D rises with the falling clock, half a period from either rising edge.
+    if preset:
+        clock.ramp(FIRST_CLOCK * NS, ramp * NS, 1)
+        data_rise = FIRST_CLOCK + half
+        clock.ramp(data_rise * NS, ramp * NS, 0)
+        first = data_rise + half
 
     # launch a 1
-    data = Waveform(0, vdd).ramp(DATA_RISE * NS, EDGE_RAMP * NS, 1)
-    clock = Waveform(0, vdd).ramp(FIRST_CLOCK * NS, ramp * NS, 1)
+    data = Waveform(0, vdd).ramp(data_rise * NS, EDGE_RAMP * NS, 1)
+    clock.ramp(first * NS, ramp * NS, 1)
 
     # launch a 0 on the next edge
-    low = FIRST_CLOCK + half
+    low = first + half
     clock.ramp(low * NS, ramp * NS, 0)
     data.ramp(low * NS, EDGE_RAMP * NS, 0)
     second = low + half
@@ -280,7 +314,7 @@ def schedule(conditions, slew, wire, depth):
 
     stop = second + half
     return dict(ramp=f"{ramp:.6g}", clock=clock.pwl(), data=data.pwl(), reset=reset.pwl(),
-                first=f"{FIRST_CLOCK * NS:.6e}", second=f"{second * NS:.6e}",
+                first=f"{first * NS:.6e}", second=f"{second * NS:.6e}",
                 step=f"{STEP * NS:.6e}", stop=f"{stop * NS:.6e}", max_step=f"{MAX_STEP * NS:.6e}")
 
 
@@ -325,7 +359,7 @@ def chain_deck(kit, corner, name, extracted, slew, wire, mc=0, seed=1, label=Non
         slew=f"{slew:g}", wire=f"{wire:g}", wire_farads=f"{wire * PF:.6e}",
         model_hash=kit.model_hash(corner), section=section_lines(kit, corner, mc), seed=seed,
         netlists=[texts[cell][0] for cell in path.cells], nodes=nodes,
-        th=conditions.thresholds, **schedule(conditions, slew, wire, path.depth))
+        th=conditions.thresholds, **schedule(conditions, slew, wire, path.depth, path.preset))
 
     # Count the transients of the control section alone, so that the pasted extractions stay verbatim.
     parts = text.split("\n.control\n")

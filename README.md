@@ -2,13 +2,18 @@
 
 anvil-spread characterises sequential cells of sky130_fd_sc_hd with ngspice on the sky130A kit and writes Liberty files with LVF sigma tables, early and late. The reference is the kit's own mismatch Monte Carlo (`kit_mc`), and the study compares other statistical methods against it, so that a sign-off engineer can see which sigma to trust.
 
-This release characterises three cells at tt (25 C, 1.8 V):
+This release characterises six cells at tt (25 C, 1.8 V):
 
 | Cell | Kind | Nominal tables | `kit_mc` LVF sigma in CI |
 |---|---|---|---|
 | sky130_fd_sc_hd__dfrtp_1 | flop with asynchronous reset | CLK to Q, RESET_B to Q (clear), D setup and hold, RESET_B recovery and removal, min_pulse_width of CLK high, CLK low and RESET_B low | CLK to Q, D setup (rise_constraint); the full profile writes RESET_B to Q and D setup (fall_constraint) and hold |
+| sky130_fd_sc_hd__sdfxtp_2 | scan flop (SCE high selects SCD) | CLK to Q with SCE low, setup and hold of D (SCE low), SCD (SCE high) and SCE, min_pulse_width of CLK high and low | none (the full profile writes CLK to Q) |
+| sky130_fd_sc_hd__edfxtp_1 | flop with data enable (DE low keeps Q) | CLK to Q with DE high, setup and hold of D (DE high) and DE, min_pulse_width of CLK high and low | none (the full profile writes CLK to Q) |
 | sky130_fd_sc_hd__dlxtn_1 | latch, transparent while GATE_N is low | GATE_N to Q (falling_edge), D to Q (combinational), D setup and hold against GATE_N rise, GATE_N min_pulse_width | none (the full profile writes GATE_N to Q, D to Q, and D setup and hold) |
 | sky130_fd_sc_hd__dlclkp_4 | integrated clock gate (latch_posedge) | CLK to GCLK (combinational), GATE setup and hold against CLK rise, CLK min_pulse_width (low pulse) | none (the full profile writes CLK to GCLK, and GATE setup and hold) |
+| sky130_fd_sc_hd__sdlclkp_2 | integrated clock gate with test enable (latch_posedge_precontrol) | CLK to GCLK with GATE high and SCE low, setup and hold of GATE (SCE low) and SCE (GATE low), CLK min_pulse_width (low pulse) | none (the full profile writes CLK to GCLK) |
+
+The scan enable (SCE) of sdfxtp_2 and the data enable (DE) of edfxtp_1 choose which level the flop stores. Their setup and hold are searched with the selected data pin opposite to Q and the other one equal to it, once with Q ending at 0 and once at 1, and the larger value is written. sdfxtp_2 carries a `test_cell` group that marks SCD as `test_scan_in` and SCE as `test_scan_enable`.
 
 Every cell also has pin capacitance and leakage by state, and every constraint is searched by its own criterion.
 
@@ -46,8 +51,8 @@ The library is written to `build/lib/tt/anvil_spread_kit_mc__tt_025C_1v80.lib` a
 |---|---|---|
 | held_out_sigma | each LVF sigma entry at a held-out point (the centre of a constraint table) with early and late sigma taken straight from the same samples | 1 ps |
 | constraint_values | setup, hold, recovery, removal and min_pulse_width at the centre of each table with a search on the extraction pasted verbatim, by the arc's own criterion | 5% or 2 ps |
-| timed_path | OpenSTA's arrivals on two chains with ngspice runs of the same chains: path A (dfrtp_1 CLK to Q, dlxtn_1 D to Q while transparent, into a second dfrtp_1 D) and path B (clock port through dlclkp_4 CLK to GCLK into dfrtp_1 CLK, to its Q) | 10% |
-| mapping | Yosys maps a 4-bit counter with asynchronous reset whose clock an instantiated dlclkp_4 gates, and a 4-bit latch bank; every flop becomes dfrtp_1, every latch dlxtn_1, and the clock gate stays dlclkp_4 | every storage cell |
+| timed_path | OpenSTA's arrivals on three chains with ngspice runs of the same chains: path A (dfrtp_1 CLK to Q, dlxtn_1 D to Q while transparent, into a second dfrtp_1 D), path B (clock port through dlclkp_4 CLK to GCLK into dfrtp_1 CLK, to its Q) and path C (clock port through sdlclkp_2 CLK to GCLK into sdfxtp_2 CLK, its Q into edfxtp_1 D) | 10% |
+| mapping | Yosys maps a 4-bit counter with asynchronous reset whose clock an instantiated dlclkp_4 gates, a 4-bit latch bank, a 4-bit register with enable, and a scan flop clocked through a scan clock gate; every flop with reset becomes dfrtp_1, every latch dlxtn_1 and every flop with enable edfxtp_1 (mapped by dfflibmap), while the clock gates and the scan flop are instantiated | every storage cell |
 | pending_gates | no accuracy gate stands in `signoff/pending` | none |
 | model_playback | the devices of each method that draws them (`gauss_vt`, `corr_gauss`, `gld`) played back in ngspice against the method's own fitted target: the delvto and mulu0 they hold and their simulated VT_lin (mean, standard deviation, 2.5% and 97.5% quantiles, Spearman correlation of delvto and mulu0), delvto ranked against the kit's threshold normal, and a held mulu0 by its value | `[playback]` in `study.toml`, 1e-9 for a held value |
 | method_accuracy | each generated method's early, late and plain sigma against `kit_mc` at every point both have, paired sample by sample, in a simultaneous 95% bootstrap band (met, missed or undecided) | reported, not a gate: 10% of the kit's sigma or 1 ps |

@@ -41,8 +41,8 @@ Each arc kind has one deck template in `anvil_spread/decks/` and one module in `
 
 | Kind | Template | Measures |
 |---|---|---|
-| edge | `edge.sp.j2` | clock to output cell_rise, rise_transition, cell_fall, fall_transition in one transient (a 1 captured, then a 0); a falling_edge arc of a latch is timed from the enable's fall that opens it |
-| combinational | `combinational.sp.j2` | input to output cell_rise, rise_transition, cell_fall, fall_transition with the side pins held (dlxtn_1 D to Q with GATE_N low, dlclkp_4 CLK to GCLK with GATE high) |
+| edge | `edge.sp.j2` | clock to output cell_rise, rise_transition, cell_fall, fall_transition in one transient (a 0 stored by a set-up pulse of 0.8 ns, then a 1 captured and a 0); a falling_edge arc of a latch is timed from the enable's fall that opens it |
+| combinational | `combinational.sp.j2` | input to output cell_rise, rise_transition, cell_fall, fall_transition with the side pins held (dlxtn_1 D to Q with GATE_N low, dlclkp_4 CLK to GCLK with GATE high, sdlclkp_2 CLK to GCLK with GATE high and SCE low) |
 | clear | `clear.sp.j2` | asynchronous clear to output in every side state; the slowest state is written |
 | constraint | `constraint.sp.j2` | setup, hold, recovery and removal, each by a search inside the deck |
 | pulse | `pulse.sp.j2` | min_pulse_width of a high or low pulse, by a search inside the deck |
@@ -61,16 +61,18 @@ Every constraint arc in `cells/*.toml` names, for each of its tables, the criter
 
 | Criterion | The trial passes when | Tables |
 |---|---|---|
-| pushout | the output reaches its new value, and its delay from the edge that moves it is at most 10% above the reference | dfrtp_1 D setup and hold, RESET_B recovery and every min_pulse_width; dlxtn_1 D setup and GATE_N min_pulse_width; dlclkp_4 GATE setup rise_constraint, hold fall_constraint and CLK min_pulse_width |
-| still | the output's peak excursion stays within 10% of the supply from its rail, and it ends there | dfrtp_1 RESET_B removal; dlxtn_1 D hold; dlclkp_4 GATE setup fall_constraint and hold rise_constraint |
+| pushout | the output reaches its new value, and its delay from the edge that moves it is at most 10% above the reference | dfrtp_1 D setup and hold, RESET_B recovery and every min_pulse_width; sdfxtp_2 D, SCD and SCE setup and hold; edfxtp_1 D setup and hold, DE setup rise_constraint and hold fall_constraint; dlxtn_1 D setup and GATE_N min_pulse_width; dlclkp_4 and sdlclkp_2 GATE (and SCE) setup rise_constraint, hold fall_constraint and CLK min_pulse_width |
+| still | the output's peak excursion stays within 10% of the supply from its rail, and it ends there | dfrtp_1 RESET_B removal; edfxtp_1 DE setup fall_constraint and hold rise_constraint; dlxtn_1 D hold; dlclkp_4 and sdlclkp_2 GATE (and SCE) setup fall_constraint and hold rise_constraint |
 
 A hold table of a flop ends at the opposite level of the setup table of the same data edge, because hold protects the value present at the clock edge. A latch's setup is timed from D, not from GATE_N: while the latch is transparent Q follows D, so its delay from the closing edge would be negative. The D to Q delay must stay within 10% of its reference when GATE_N closes, and Q must keep the new level afterwards. The latch's hold moves D after GATE_N has closed, and Q must not move.
+
+A select pin chooses which level a flop stores: SCE of sdfxtp_2 picks SCD (high) or D (low), and DE of edfxtp_1 picks D (high) or the stored level (low). Its arc in the cell file names the data pins it selects (`selects`) and, for each table, the one whose level differs from Q (`differs`), which is the value the check protects. A setup check protects the value that the select pin's new level picks, a hold check the one its old level picks. For SCE rise setup SCD differs and D equals Q, for SCE rise hold D differs and SCD equals Q, and the reverse for SCE fall. DE rising before CLK must make the flop take D (pushout), DE falling before CLK must keep Q (still), and the reverse for hold. The set-up clock pulse stores Q's starting level from every selected pin, with DE held high while it does (`store`), and the differing pin then moves to the other level. Each select table is searched with Q ending at 0 and at 1 (or keeping either level, for still) and the larger value is written. In the CI profile's nominal tables the two levels lie up to 230 ps apart on the grid (edfxtp_1 DE setup rise_constraint, 309.8 ps with Q falling and 183.8 ps with Q rising at the centre point), and which level is larger changes from table to table. A select table that names no differing pin has nothing to protect and is refused. The scan clock gate sdlclkp_2 takes GATE or SCE into its latch, so its GATE arcs hold SCE low, its SCE arcs hold GATE low, and both use the criteria of dlclkp_4.
 
 A clock gate's output is a pulse. In its constraint decks CLK stays high for a settle time (0.6 ns plus 30 ns/pF of load) and then falls. GATE rising before CLK (setup rise_constraint) and GATE falling after CLK (hold fall_constraint) must give a full GCLK pulse: its delay from CLK passes the pushout bound, and GCLK reaches 90% of the supply and stays above it until CLK starts to fall, so a pulse cut short fails. GATE falling before CLK and rising after it must give no pulse at all, by the still criterion over the whole transient, so a false pulse that ends low fails as well. A min_pulse_width delay is timed from the edge that moves the output: the opening edge of a CLK high pulse, a RESET_B low pulse and a GATE_N low pulse of the latch, the closing edge of a CLK low pulse. The clock gate's CLK low pulse must be wide enough for its latch to take a GATE level that rose while CLK was high, so GCLK rises from the closing edge. A pulse narrower than its full ramp is drawn as a triangle whose two edges still cross half the supply the pulse width apart. Both bounds are set in `study.toml` under `[criteria]`.
 
 The reference run of each search places the constrained edge a margin from the clock edge (or draws a pulse that wide): the full ramps of both edges plus 2 ns. Doubling that margin moved every reference delay at the slowest point of each table by at most 0.011% (`tests/test_references.py`). A reference that fails its own criterion fails the run.
 
-For D, a set-up clock pulse first stores the level Q must leave. The RESET_B arcs hold RESET_B asserted from the start instead, so the cell begins in the DC steady state of its pins. A set-up pulse in the history changes the charge of an internal node. In a probe of the nominal removal search at 10 ps CLK slew and 500 ps RESET_B slew, restoring the set-up pulse and the data move moved removal from 421.6 ps down to 353.3 ps, and signoff's arcs check found the cell failing 5% above that lower value. The RESET_B min_pulse_width is searched with CLK and D at each level and the widest pulse is written, because with CLK high the master latch must be cleared too (300.9 ps against 181.0 ps with CLK low, at 10 ps slew, in the nominal table run of the CI profile).
+For D, a set-up clock pulse first stores the level Q must leave. Every deck's set-up pulse lasts 0.8 ns, and the pins move to their levels for the measurement at 1.0 ns, because a 0.3 ns pulse left 40 of the first 130 kit samples of edfxtp_1 holding the 1 of the operating point at the lightest load (`tests/test_edge_setup.py` keeps one of those samples). The RESET_B arcs hold RESET_B asserted from the start instead, so the cell begins in the DC steady state of its pins. A set-up pulse in the history changes the charge of an internal node. In a probe of the nominal removal search at 10 ps CLK slew and 500 ps RESET_B slew, restoring the set-up pulse and the data move moved removal from 421.6 ps down to 353.3 ps, and signoff's arcs check found the cell failing 5% above that lower value. The RESET_B min_pulse_width is searched with CLK and D at each level and the widest pulse is written, because with CLK high the master latch must be cleared too (300.9 ps against 181.0 ps with CLK low, at 10 ps slew, in the nominal table run of the CI profile).
 
 ### Search
 
@@ -212,14 +214,15 @@ Four deliberate faults are planted by `signoff run` in a copy of the project, ea
 
 The latch-length fault rebuilds the nominal tables of dlclkp_4 in the copy. Its transients are not part of CI's count, which reads the project's own build folder.
 
-The timed-path check builds two chains of the CI cells, each in OpenSTA and in ngspice with the extractions pasted verbatim:
+The timed-path check builds three chains of the CI cells, each in OpenSTA and in ngspice with the extractions pasted verbatim:
 
 | Path | Chain | Compared |
 |---|---|---|
 | A | dfrtp_1 CLK to Q, dlxtn_1 D to Q with GATE_N held low, into a second dfrtp_1 D | arrival at capture/D, rise and fall |
 | B | clock port, dlclkp_4 CLK to GCLK with GATE held high, into dfrtp_1 CLK, to its Q | arrival at the flop's Q, rise and fall |
+| C | clock port, sdlclkp_2 CLK to GCLK with GATE high and SCE low, into sdfxtp_2 CLK (SCE low), its Q into edfxtp_1 D (DE high) | arrival at capture/D, rise and fall |
 
-OpenSTA propagates the clock, so path B includes the clock gate, and the ports switch with the chain's clock slew. The full profile adds the statistical path A, a reported figure: OpenSTA's POCV sigma at capture/D against a kit Monte Carlo of the chain, 200 samples. Its results are in `doc/study.md`.
+The flops of path C have no reset, so one clock edge first stores a 0 before the two timed edges. OpenSTA propagates the clock, so paths B and C include the clock gate, and the ports switch with the chain's clock slew. The full profile adds the statistical path A, a reported figure: OpenSTA's POCV sigma at capture/D against a kit Monte Carlo of the chain, 200 samples. Its results are in `doc/study.md`.
 
 ## Open items
 
