@@ -360,3 +360,8 @@ After the latch and clock gate landing, the constraint sigma fit, the search sta
      - medium
      - None yet: the pulse width of dlclkp_4 and sdlclkp_2 covers the latch taking a 1 only.
      - Not covered yet. Signoff's arcs check judges the written width in CI.
+   * - 59
+     - The full profile fitted the load axis at grid indices 0, 2, 4 and 6 only. On edfxtp_1 CLK to Q, whose fall_transition sigma bends between load indices 4 and 6, two held-out entries missed: cell_fall early at (3, 5) by +1.15 ps and fall_transition late at (5, 5) by +1.04 ps, with fall_transition errors of +0.63 to +1.04 ps at every held-out point of load index 5 and -0.70 to -0.72 ps (early) at index 3. With the off-grid loads every entry lies within 1 ps, the worst edfxtp_1 fall_transition late at (5, 5) at +0.70 ps.
+     - high
+     - The full profile gains the linear midpoints of load indices 2 to 4 and 4 to 6 as off-grid fit points, as it already had for slew.
+     - The ``held_out_sigma`` check of the full-profile run of the three cells in doc/study.md.

@@ -114,7 +114,7 @@ dfrtp_1 RESET_B to Q carries `kit_mc` sigma of cell_fall and fall_transition in 
 
 With two delay arcs in one sample deck (the latch's GATE_N to Q and D to Q) or setup and hold of the same pin, the point names of each such arc carry a prefix of its pins (and check), so that every measurement of the deck has its own name.
 
-The CI profile fits the delay tables at grid indices 0, 2, 4 and 6 of both axes and adds two off-grid slews, the midpoints between indices 2 and 4 and between 4 and 6. A fit on the 16 grid points alone missed the held-out bound (about 1.04 ps at slew index 5, load index 3, from the first 80 samples), because sigma bends with slew in those wide intervals. The held-out points are (1, 1), (3, 5), (5, 3) and (5, 5), and they never coincide with a fit point.
+The CI profile fits the delay tables at grid indices 0, 2, 4 and 6 of both axes and adds two off-grid slews, the midpoints between indices 2 and 4 and between 4 and 6. A fit on the 16 grid points alone missed the held-out bound (about 1.04 ps at slew index 5, load index 3, from the first 80 samples), because sigma bends with slew in those wide intervals. The held-out points are (1, 1), (3, 5), (5, 3) and (5, 5), and they never coincide with a fit point. The full profile also adds two off-grid loads, the midpoints between load indices 2 and 4 and between 4 and 6, because edfxtp_1's fall_transition sigma bends along the load axis: with the grid loads alone two of its held-out entries missed by 1.04 and 1.15 ps (Study results, "Scan flop, enable flop and scan clock gate LVF").
 
 ## Device study
 

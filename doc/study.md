@@ -118,6 +118,52 @@ Each sample point's transients include its share of the reference runs, one a sl
 
 That is 98,333 transients over 19,800 sample searches, 4.97 a point, against 8.5 in the four-corner run. Tables whose merit moves smoothly (a pushout delay) take 3.9 to 4.4. The still criterion and the clock gate's pulse that is cut short move in a step, so their searches halve a bracket instead. The costly points are the second and fourth of each table, where the prediction is only the first point's deviation or a line along the clock slew: there the step-like tables take 7 to 9.5 trials a point, against 3 to 5 from the fifth point on, where the plane applies. The nominal searches took 9.83 transients a point (1,474 over 150 searches), because the nominal values of neighbouring points differ by 50 to 300 ps and the first search of each table starts cold.
 
+## Scan flop, enable flop and scan clock gate LVF
+
+This part writes `kit_mc` LVF sigma on sdfxtp_2 CLK to Q, edfxtp_1 CLK to Q and sdlclkp_2 CLK to GCLK with the fit and held-out points of the full profile and 200 samples. The sample decks ran from a working tree just before commit cadcd3b whose decks have the same text, on 2026-12-21, and the library and the checks were made at cadcd3b, with these commands:
+
+```
+N="--profile full --cells sdfxtp_2,edfxtp_1,sdlclkp_2 --methods kit_mc \
+   --sigma-arcs sdfxtp_2:Q:CLK:rising_edge,edfxtp_1:Q:CLK:rising_edge,sdlclkp_2:GCLK:CLK:combinational"
+anvil-spread characterise $N --jobs 4
+anvil-spread liberty $N
+anvil-spread check $N --only held_out_sigma,constraint_values --jobs 4
+anvil-spread report $N
+```
+
+The library is written to `build/lib/full/tt/` and is not committed. OpenSTA 3.1.0 and Yosys read it without a warning. From commit cadcd3b on, the full profile fits the load axis at the linear midpoints of indices 2 to 4 and 4 to 6 as well as at indices 0, 2, 4 and 6, so a sample deck holds 36 fit points and 9 held-out points. The same commit lengthens the set-up pulse of every deck to 0.8 ns. The decks of the earlier parts of this page therefore run again at later commits, and their results were not repeated.
+
+| Cell | Sample decks | Transients | Core-seconds |
+|---|---|---|---|
+| sdfxtp_2 | 201 | 9,045 | 5,291 |
+| edfxtp_1 | 201 | 9,045 | 5,599 |
+| sdlclkp_2 | 201 | 9,045 | 1,159 |
+
+A CI run shared the 8 cores for most of the run, so the core-seconds are high.
+
+### Held-out sigma
+
+All 216 entries lie within 1 ps of the early and late sigma taken straight from the same 200 samples, so every table is written and none is left out:
+
+| Arc | Table | Direct sigma at the held-out points (ps) | Worst error (ps) |
+|---|---|---|---|
+| sdfxtp_2 CLK to Q | ocv_sigma_cell_rise | 8.83 to 39.27 | +0.408 (late, (3, 5)) |
+| sdfxtp_2 CLK to Q | ocv_sigma_rise_transition | 0.38 to 9.01 | +0.119 (early, (1, 5)) |
+| sdfxtp_2 CLK to Q | ocv_sigma_cell_fall | 6.52 to 37.33 | +0.478 (late, (3, 5)) |
+| sdfxtp_2 CLK to Q | ocv_sigma_fall_transition | 0.36 to 8.22 | -0.048 (early, (1, 5)) |
+| edfxtp_1 CLK to Q | ocv_sigma_cell_rise | 7.92 to 39.97 | -0.457 (early, (5, 5)) |
+| edfxtp_1 CLK to Q | ocv_sigma_rise_transition | 0.76 to 16.19 | +0.193 (early, (5, 5)) |
+| edfxtp_1 CLK to Q | ocv_sigma_cell_fall | 11.38 to 43.83 | +0.620 (early, (3, 5)) |
+| edfxtp_1 CLK to Q | ocv_sigma_fall_transition | 1.88 to 12.17 | +0.700 (late, (5, 5)) |
+| sdlclkp_2 CLK to GCLK | ocv_sigma_cell_rise | 5.77 to 36.97 | -0.459 (late, (5, 3)) |
+| sdlclkp_2 CLK to GCLK | ocv_sigma_rise_transition | 0.37 to 11.22 | -0.122 (late, (3, 1)) |
+| sdlclkp_2 CLK to GCLK | ocv_sigma_cell_fall | 2.97 to 12.20 | +0.269 (early, (5, 5)) |
+| sdlclkp_2 CLK to GCLK | ocv_sigma_fall_transition | 0.29 to 7.89 | +0.148 (early, (5, 3)) |
+
+A first run of the same samples with the load axis fitted at the grid indices alone put 214 of the 216 entries within 1 ps. It missed edfxtp_1 cell_fall early at (3, 5) by +1.15 ps and fall_transition late at (5, 5) by +1.04 ps, and its fall_transition errors lay between +0.63 and +1.04 ps at every held-out point of load index 5 and between -0.70 and -0.72 ps (early) at index 3, because the sigma of edfxtp_1's falling output bends along the load axis. The off-grid fit loads brought the worst edfxtp_1 entry to +0.70 ps. Before that first run, the set-up pulse was 0.3 ns, and 40 of the first 130 kit samples of edfxtp_1 kept the 1 of the operating point at the lightest load, so their decks failed with no rising edge measured. Those decks ran again with the 0.8 ns pulse, and every one of the 603 decks above measured every point.
+
+The constraint value check of the same run passed on all 33 constraint and pulse tables of the three cells. Their data-pin constraint sigma (D, SCD and SCE of sdfxtp_2, D and DE of edfxtp_1, GATE and SCE of sdlclkp_2) has not been run, and it stands in `signoff/pending` as `study:lvf:constraint_sigma`.
+
 ## dfrtp_1 CLK to Q by the four generated methods, and the device study at 1,000 samples
 
 This part runs the device study with 1,000 kit samples, fits `gauss_vt`, `corr_gauss`, `gld` and `sensitivity` from it, plays the three drawing methods back, and writes the library of each method and of `kit_mc` for dfrtp_1 CLK to Q with the fit and held-out points of the full profile, 200 samples each (the 113 decks of `sensitivity`), paired with `kit_mc` sample by sample. It was run at commit cfb1250 on 2026-12-20 with these commands. At the commit of the constraint run below, every sample deck of this part has the same text, so it comes from the cache of this run, and only the nominal constraint decks run again, now one deck a table.
