@@ -423,9 +423,9 @@ def test_maps_design(tmp_path):
     print("flops on dfrtp_1, latches on dlxtn_1, enable register on edfxtp_1, instances kept")
 
 
-@pytest.mark.skipif(not BUILT.is_file(), reason=f"needs the built kit_mc library {BUILT}, which CI builds first")
 def test_maps_design_on_built_library(tmp_path):
-    # This test reads the built kit_mc library, not a test input.
+    # This test reads the built kit_mc library, not a test input, and fails without it.
+    assert BUILT.is_file(), f"the built kit_mc library {BUILT} is missing; run `make study` first"
     result = mapping.check(BUILT, folder=tmp_path / "run")
     assert result.passed
     assert [result.count(cell) for cell in EXPECTED] == [4, 4, 4, 1, 1, 1]

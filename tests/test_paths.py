@@ -1,5 +1,6 @@
 """Timed path tests"""
 
+import functools
 import math
 import re
 import shutil
@@ -943,8 +944,15 @@ def test_monte_carlo_samples_vary(tmp_path):
 # path scan in ngspice
 
 BUILT_LIBRARY = paths.ROOT / "build" / "lib" / CORNER.name / CORNER.library_file("kit_mc")
-needs_built_library = pytest.mark.skipif(
-    not BUILT_LIBRARY.is_file(), reason=f"needs the built kit_mc library {BUILT_LIBRARY}, which CI builds first")
+
+
+def needs_built_library(test):
+    """A test that reads the built kit_mc library fails without it, because `make check` builds it first."""
+    def run(*args, **kwargs):
+        assert BUILT_LIBRARY.is_file(), f"the built kit_mc library {BUILT_LIBRARY} is missing; run make study first"
+        return test(*args, **kwargs)
+    return functools.wraps(test)(run)
+
 
 # Measures added to the chain deck: the GCLK slew at each timed edge, between the slew thresholds.
 GCLK_SLEWS = ("gclk_slew_rise", "gclk_slew_fall")
