@@ -1,8 +1,8 @@
-<!-- Generated: build/report/report.md of `.ci/run` in a clean clone at commit cadcd3b, its figures copied to doc/ci_figures/; its own table of transients and core-seconds is replaced by the one that .ci/run printed in the same run, which adds the timed commands, and the sign-off verdict of that run follows. -->
+<!-- Generated: build/report/report.md of `.ci/run` in a clean clone at commit 7b6a368, its figures copied to doc/ci_figures/; its own table of transients and core-seconds is replaced by the one that .ci/run printed in the same run, which adds the timed commands, and the sign-off verdict of that run follows. -->
 
 # anvil-spread report, profile ci
 
-Made by `anvil-spread report --profile ci` at commit cadcd3b on 2026-12-21 03:47 UTC, from the decks of `anvil-spread characterise` cached in build/cache.
+Made by `anvil-spread report --profile ci` at commit 7b6a368 on 2026-12-21 04:22 UTC, from the decks of `anvil-spread characterise` cached in build/cache.
 
 ## What this run covers
 
@@ -891,30 +891,30 @@ The searches of a table run once around its edge and then at the centre, each po
 
 ## CI run
 
-The figures above come from one run of `.ci/run` in a clean clone at commit cadcd3b, beside the shared lock folder, with an empty HOME, on this machine (8 cores, `--jobs 8`) while a full-profile run of sdfxtp_2, edfxtp_1 and sdlclkp_2 (4 ngspice jobs) shared the cores. It took 45 minutes from clone to verdict. `signoff run signoff/anvil_spread.toml` ended with `SIGNOFF OPEN anvil_spread (not signed off): 6 passed; open: liberty; not applicable: spec, goals`. Logic passed on all six cells, 151 of 151 arcs items passed, the reference median was within its bound, the committed Liberty sample equalled the built one, the lock passed, and all four faults were caught. Only the ss and ff corners stand open. The tests ran 1,360 passed and 1 strict expected failure. The budget script printed the table below and `23,959 transients within the budget of 24,000`, so 41 transients are left. No part of the CI profile was trimmed: the nominal tables of the six cells take 6,854 transients, against about 5,100 planned, because the select pins and the pulse widths of the flops and the latch are searched at both output levels. The device study and the playback run DC sweeps and operating points only, so they count no transients. The latch-length fault rebuilds the nominal decks of dlclkp_4 and the lambda3 fault plays back 200 gld device decks in signoff's copy of the project, which this count does not include.
+The figures above come from one run of `.ci/run` in a clean clone at commit 7b6a368, beside the shared lock folder, with an empty HOME, on this machine (8 cores, `--jobs 8`) with nothing else running. It took 31 minutes from clone to verdict. `signoff run signoff/anvil_spread.toml` ended with `SIGNOFF OPEN anvil_spread (not signed off): 6 passed; open: liberty; not applicable: spec, goals`. Logic passed on all six cells, 151 of 151 arcs items passed, the reference median was within its bound, the committed Liberty sample equalled the built one, the lock passed, and all four faults were caught. Only the ss and ff corners stand open. The tests ran 1,360 passed and 1 strict expected failure. The budget script printed the table below and `23,959 transients within the budget of 24,000`, so 41 transients are left. No part of the CI profile was trimmed: the nominal tables of the six cells take 6,854 transients, against about 5,100 planned, because the select pins and the pulse widths of the flops and the latch are searched at both output levels. An earlier run at cadcd3b, whose code differs only in two tests that skipped without the built library, took 45 minutes while a full-profile run shared the cores, and counted the same transients. The device study and the playback run DC sweeps and operating points only, so they count no transients. The latch-length fault rebuilds the nominal decks of dlclkp_4 and the lambda3 fault plays back 200 gld device decks in signoff's copy of the project, which this count does not include.
 
 | Part | Transients | Core-s |
 |---|---|---|
-| characterise | not counted | 17 |
-| check | not counted | 41 |
-| constraint checks | 859 | 239 |
-| corr_gauss playback | 0 | 182 |
-| corr_gauss samples | 800 | 436 |
-| device study | 0 | 440 |
+| characterise | not counted | 15 |
+| check | not counted | 30 |
+| constraint checks | 859 | 207 |
+| corr_gauss playback | 0 | 118 |
+| corr_gauss samples | 800 | 335 |
+| device study | 0 | 432 |
 | devices | not counted | 5 |
-| gauss_vt playback | 0 | 168 |
-| gauss_vt samples | 800 | 473 |
-| gld playback | 0 | 181 |
-| gld samples | 800 | 398 |
-| kit_mc samples | 12,939 | 5176 |
+| gauss_vt playback | 0 | 119 |
+| gauss_vt samples | 800 | 364 |
+| gld playback | 0 | 115 |
+| gld samples | 800 | 325 |
+| kit_mc samples | 12,939 | 4419 |
 | liberty | not counted | 9 |
 | models | not counted | 4 |
-| nominal tables | 6,854 | 1743 |
-| report | not counted | 256 |
-| sensitivity samples | 904 | 448 |
+| nominal tables | 6,854 | 1971 |
+| report | not counted | 177 |
+| sensitivity samples | 904 | 403 |
 | timed path | 3 | not recorded |
-| signoff extract | not counted | 8 |
-| pytest | not counted | 318 |
-| signoff run | not counted | 578 |
-| total | 23,959 | 11121 |
-| ci exit 0 after 45 min |
+| signoff extract | not counted | 7 |
+| pytest | not counted | 285 |
+| signoff run | not counted | 585 |
+| total | 23,959 | 9924 |
+| ci exit 0 after 31 min |
