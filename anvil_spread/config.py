@@ -40,6 +40,8 @@ class ArcTable:
 
     def at_level(self, state, output):
         """The table with the output level that a side state of the output sets."""
+        if self.q is not None:
+            raise StudyError(f"{self.name} ends at q = {self.q}, so a side state of the output cannot set its level")
         levels = dict(state)
         if set(levels) != {output} or levels[output] not in (0, 1):
             raise StudyError(f"{self.name}: side state {state} must set only the output {output}, to 0 or 1")
@@ -79,6 +81,14 @@ class Arc:
     def data_constraint(self):
         """A setup or hold arc of a data pin, the constraint arcs whose sigma the study computes."""
         return self.kind == "constraint" and self.check in SIGMA_CHECKS and self.pin == self.data
+
+    def at_state(self, table, state):
+        """A table at the output level that a side state of the output sets, and the pin levels that a side state
+        of other pins sets."""
+        levels = dict(state)
+        if self.output in levels:
+            return table.at_level(state, self.output), {}
+        return table, levels
 
     def table(self, name):
         for table in self.tables:
@@ -258,6 +268,17 @@ def _pairs(mapping):
 
 def _arc_tables(entry, where):
     """The constraint tables an arc entry names, each with its criterion and end level."""
+    # A check that protects either stored level takes the output's level from each side state.
+    selects = entry.get("selects", [])
+    output = entry.get("output")
+    levels = [dict(state) for state in entry.get("side_states", [])]
+    by_level = bool(levels) and all(set(state) == {output} for state in levels)
+    if selects and not by_level:
+        raise StudyError(f"{where}: a select pin's arc searches side states {{ {output} = 0 }} and "
+                         f"{{ {output} = 1 }}, the output level each table ends at or keeps")
+    if by_level and sorted(state[output] for state in levels) != [0, 1]:
+        raise StudyError(f"{where}: side states of {output} must be {{ {output} = 0 }} and {{ {output} = 1 }}")
+
     tables = []
     for name in CONSTRAINT_TABLES:
         if name not in entry:
@@ -267,21 +288,9 @@ def _arc_tables(entry, where):
         if criterion not in CRITERIA:
             raise StudyError(f"{where}: {name} has criterion {criterion!r}, not one of {', '.join(CRITERIA)}")
         q = record.get("q")
-        selects = entry.get("selects", [])
-        output = entry.get("output")
-        levels = [dict(state) for state in entry.get("side_states", [])]
-        by_level = bool(levels) and all(set(state) == {output} for state in levels)
-        if selects and not by_level:
-            raise StudyError(f"{where}: a select pin's arc searches side states {{ {output} = 0 }} and "
-                             f"{{ {output} = 1 }}, the output level each table ends at or keeps")
-        if by_level:
-            # A check that protects either stored level takes the output's level from each side state.
-            if q is not None:
-                raise StudyError(f"{where}: {name} takes the output level from each side state, not from q")
-            if sorted(state[output] for state in levels) != [0, 1]:
-                raise StudyError(f"{where}: side states of {output} must be {{ {output} = 0 }} and "
-                                 f"{{ {output} = 1 }}")
-        elif q not in (0, 1):
+        if by_level and q is not None:
+            raise StudyError(f"{where}: {name} takes the output level from each side state, not from q")
+        if not by_level and q not in (0, 1):
             raise StudyError(f"{where}: {name} needs q, the output level it ends at (0 or 1)")
         allowed = TIMED_FROM.get(entry["kind"], ("opening",))
         timed_from = record.get("timed_from", allowed[0])

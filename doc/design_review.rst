@@ -341,7 +341,7 @@ After the latch and clock gate landing, the constraint sigma fit, the search sta
      - None: the budget counts the study's own transients by part, and the tests' ngspice runs are counted in core-seconds on the pytest line of the same table.
      - ``.ci/budget.py`` and the CI report's table of transients and core-seconds.
    * - 55
-     - dfrtp_1's CLK low pulse was searched with Q rising only. Started from Q high at 10 ps slew, Q stayed high at the table's 196.87 ps and at 220 ps, and passed only from 238.5 ps, in the project's deck and in a deck written by hand.
+     - dfrtp_1's CLK low pulse was searched with Q rising only. Started from Q high at 10 ps slew, the project's pulse deck run at fixed widths left Q high at the table's 196.87 ps and at 220 ps, and the width passed only from 238.5 ps. A review deck with its own timing, not committed, agreed (Q high up to 220 ps, falling at 240 ps).
      - high
      - The CLK pulse widths of dfrtp_1 are searched with Q ending at 0 and at 1, and the wider is written (237.8 ps at 10 ps slew).
      - ``tests/test_constraint_config.py`` (every clock pulse of a flop and every enable pulse of the latch searches both levels), the CI profile's nominal tables, and signoff's arcs check in CI.

@@ -144,6 +144,17 @@ def test_select_search_needs_one_output_level(study, plans, state):
     print(f"select search with side state {state} refused")
 
 
+@pytest.mark.parametrize("pin, timing_type", [("D", "setup_rising"), ("SCD", "hold_rising")])
+def test_output_level_state_is_refused_on_a_table_with_its_own_level(study, plans, pin, timing_type):
+    plan = plans["sdfxtp_2"]
+    arc = arc_of(study.cells["sdfxtp_2"], pin, timing_type)
+    grid = plan.grids[arc.key]
+    with pytest.raises(StudyError, match="cannot set its level"):
+        constraint.schedule(arc, Point("p", grid.index_1[0], grid.index_2[0]), arc.table("rise_constraint"),
+                            plan.context, state=(("Q", 0),))
+    print(f"{arc.key}: a table that names q takes no output level from a side state")
+
+
 @pytest.mark.parametrize("entry, message", [
     ('{ criterion = "pushout" }', "protects nothing"),
     ('{ criterion = "pushout", differs = "CLK" }', "protects nothing"),
@@ -310,9 +321,9 @@ def test_full_profile_sample_searches_start_from_each_output_level(kit, tmp_path
     print(f"{len(plan.kit_decks)} sample decks planned with both levels of SCE setup")
 
 
-# the scan enable setup against a deck written by hand
+# the scan enable setup against a sweep deck of this test's own
 
-HAND = """* sdfxtp_2 SCE rise setup, Q rising, by a sweep of fixed offsets
+SWEEP = """* sdfxtp_2 SCE rise setup, Q rising, by a sweep of fixed offsets
 alter cload_q = {load}
 alter @vd[pwl] = [ 0 0 1 0 ]
 alter @vscd[pwl] = [ 0 0 1.2e-9 0 {scd_end:.6e} {vdd} 1 {vdd} ]
@@ -327,13 +338,13 @@ foreach offset {offsets}
   if final > {half}
     meas tran delay trig v(clk) val={half} td=2e-9 rise=1 targ v(q) val={half} td=2e-9 rise=LAST
   end
-  echo "hand.$offset = $&delay"
+  echo "sweep.$offset = $&delay"
   destroy all
 end
 """
 
 
-def test_scan_enable_setup_against_a_hand_written_deck(study, kit, plans, tmp_path):
+def test_scan_enable_setup_against_a_sweep_of_fixed_edges(study, kit, plans, tmp_path):
     """The searched SCE rise setup at the fastest slews against a sweep of fixed SCE edges in a deck written
     here: the first offset whose CLK to Q delay is within 10% of the 2.5 ns one lies within 1.5 ps."""
     plan = plans["sdfxtp_2"]
@@ -346,7 +357,7 @@ def test_scan_enable_setup_against_a_hand_written_deck(study, kit, plans, tmp_pa
 
     # the search
     block = constraint.block(arc, [point], plan.context, tables=("rise_constraint",))
-    deck = make_deck(kit, corner, cell, plan.netlist.text(), "hand/search", 1, 0, [block])
+    deck = make_deck(kit, corner, cell, plan.netlist.text(), "sweep/search", 1, 0, [block])
     name = search.search_name(point, arc.table("rise_constraint"), LEVEL)
     found = _run(deck, tmp_path / "search", deck.names)
     searched_ps = found[name] / NS * 1000
@@ -357,17 +368,17 @@ def test_scan_enable_setup_against_a_hand_written_deck(study, kit, plans, tmp_pa
     clock = 4.0e-9
     shifts = range(-6, 7)
     offsets = [2500.0] + [round(searched_ps) + shift for shift in shifts]
-    text = HAND.format(load=f"{plan.context.constraint_load * 1e-12:.6e}", vdd=f"{vdd:g}", half=f"{vdd / 2:g}",
+    text = SWEEP.format(load=f"{plan.context.constraint_load * 1e-12:.6e}", vdd=f"{vdd:g}", half=f"{vdd / 2:g}",
                        scd_end=1.2e-9 + ramp, ramp=ramp, half_ramp=ramp / 2, clock=clock, pulse_up=0.2e-9 + ramp,
                        pulse_down=1.0e-9 + ramp, clock_start=clock - ramp / 2, clock_end=clock + ramp / 2,
                        stop=clock + 2e-9, offsets=" ".join(f"{offset * 1e-12:.6e}" for offset in offsets))
-    names = [f"hand.{offset * 1e-12:.6e}" for offset in offsets]
-    hand = make_deck(kit, corner, cell, plan.netlist.text(), "hand/sweep", 1, 0, [Block(text, names)])
+    names = [f"sweep.{offset * 1e-12:.6e}" for offset in offsets]
+    sweep = make_deck(kit, corner, cell, plan.netlist.text(), "sweep/sweep", 1, 0, [Block(text, names)])
     (tmp_path / "sweep").mkdir()
-    output, _ = ngspice(tmp_path / "sweep", hand)
+    output, _ = ngspice(tmp_path / "sweep", sweep)
     delays = {}
     for offset in offsets:
-        line = next(line for line in output.splitlines() if line.startswith(f"hand.{offset * 1e-12:.6e}"))
+        line = next(line for line in output.splitlines() if line.startswith(f"sweep.{offset * 1e-12:.6e}"))
         value = line.split("=", 1)[1].strip()
         delays[offset] = float(value) if value else 0.0
     reference = delays[offsets[0]]

@@ -23,9 +23,8 @@ def reference_key(arc, point, table):
 def schedule(arc, point, table, context, start=None, state=(), reference=None):
     """One search: clock slew point.x, constrained pin slew point.y; reference overrides the point's own
     reference offset with that of the group it shares its reference run with."""
-    if arc.selects:
-        table = table.at_level(state, arc.output)
-    elif state:
+    table, levels = arc.at_state(table, state)
+    if levels:
         raise StudyError(f"{arc.key}: a constraint arc holds its side pins by `side`, not by side states")
     vdd = context.vdd
     if arc.check not in EARLY + LATE:

@@ -26,11 +26,8 @@ def schedule(arc, point, table, context, start=None, state=(), reference=None):
         raise StudyError(f"{arc.key}: a pulse arc is min_pulse_width, not {arc.timing_type}")
     if not arc.clock:
         raise StudyError(f"{arc.key}: a pulse arc needs the clock that stores the output's starting level")
-    levels = dict(state)
-    if arc.output in levels:
-        table = table.at_level(state, arc.output)
-        levels = {}
-    elif state and (arc.pin in levels or set(levels) - {arc.clock, arc.data}):
+    table, levels = arc.at_state(table, state)
+    if levels and (arc.pin in levels or set(levels) - {arc.clock, arc.data}):
         raise StudyError(f"{arc.key}: side state {state_text(state)} may set only {arc.clock} and {arc.data}")
     rest, level = (0, 1) if table.name == "rise_constraint" else (1, 0)
     fast = context.ramp(context.fast_slew)
