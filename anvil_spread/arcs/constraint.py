@@ -42,7 +42,7 @@ def schedule(arc, point, table, context, start=None, state=(), reference=None):
     own = reference_offset(arc, point, table, context)
     reference = own if reference is None else max(reference, own)
 
-    # place the clock so that the earliest constrained edge comes after the set-up pulse
+    # place the clock after the set-up pulse
     lead = max(reference, highest) if early else max(-lowest, 0.0)
     clock_mid = READY + max(data_ramp / 2 + lead, clock_ramp / 2)
     clock_start = clock_mid - clock_ramp / 2

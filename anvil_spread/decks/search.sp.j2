@@ -1,15 +1,5 @@
 {#- Constraint search in a deck -#}
 
-{#- The caller runs one trial at the const vector s_x (an offset or a width, in seconds; the pass
-side is the larger) and sets $passed, $has_merit and $merit. The merit ln(excess / bound) falls
-through 0 at the limit nearly linearly, so regula falsi with the Illinois halving closes in a few
-trials; where it steps instead, the search halves.
-
-The searches of one table run as a chain, each at a grid neighbour of the one before. A chain's
-vectors are named after it: CHAIN_dK holds the deviation found at its K-th point, CHAIN_slope the
-last merit slope of a nominal chain, and the variables CHAIN_rG the reference shared by the points
-of group G. -#}
-
 {% macro judge(s, reference) -%}
 {% if s.until -%}
 * a pulse is judged when the clock falls, and a level left at 0 fails
@@ -81,8 +71,13 @@ end
 destroy all
 {%- endmacro %}
 
+{#- A merit that moves by at most this share between two trials on one side marks a step-like pass curve. -#}
 {% set flat = 0.02 %}
+{#- Newton steps need a nominal slope whose two merit lengths span at least this many resolutions. -#}
 {% set smooth = 4 %}
+{#- The caller runs one trial at s_x (an offset or a width in seconds, passing on the larger side) and sets
+$passed, $has_merit and $merit, the merit ln(excess / bound). A chain's vectors carry its name: CHAIN_dK is
+the deviation found at its K-th point, CHAIN_slope the last merit slope of a nominal chain. -#}
 {% macro search(s) -%}
 * {{ s.name }}: {{ s.criterion }}
 {% if s.index == 0 and s.slope is none -%}
@@ -144,16 +139,16 @@ if $passed = 1
   let s_newton = 0
   let s_newton_inside = 0
   let s_newton_blocked = 0
-  let s_lo = 0
-  let s_hi = 0
-  let s_lo_set = 0
-  let s_hi_set = 0
-  let s_mlo = 0
-  let s_mhi = 0
-  let s_rlo = 0
-  let s_rhi = 0
-  let s_mlo_set = 0
-  let s_mhi_set = 0
+  let s_fail_end = 0
+  let s_pass_end = 0
+  let s_fail_set = 0
+  let s_pass_set = 0
+  let s_fail_scaled = 0
+  let s_pass_scaled = 0
+  let s_fail_merit = 0
+  let s_pass_merit = 0
+  let s_fail_merit_set = 0
+  let s_pass_merit_set = 0
   let s_kept = 0
   let s_flat = 0
   let s_widened = 0
@@ -175,63 +170,64 @@ if $passed = 1
     * A merit that barely moves between two trials on one side marks a step-like pass curve, on
     * which regula falsi creeps, so the search halves from then on.
     if $has_merit = 1
-      if ($passed = 1) & (s_hi_set = 1) & (s_mhi_set = 1)
-        if abs(s_merit - s_rhi) <= {{ flat }} * abs(s_rhi)
+      if ($passed = 1) & (s_pass_set = 1) & (s_pass_merit_set = 1)
+        if abs(s_merit - s_pass_merit) <= {{ flat }} * abs(s_pass_merit)
           let s_flat = 1
         end
       end
-      if ($passed = 0) & (s_lo_set = 1) & (s_mlo_set = 1)
-        if abs(s_merit - s_rlo) <= {{ flat }} * abs(s_rlo)
+      if ($passed = 0) & (s_fail_set = 1) & (s_fail_merit_set = 1)
+        if abs(s_merit - s_fail_merit) <= {{ flat }} * abs(s_fail_merit)
           let s_flat = 1
         end
       end
     end
 
-    * keep the trial as the pass or the fail end, halving the value of an end kept twice
+    * Keep the trial as the pass or the fail end. The scaled merits are those regula falsi uses,
+    * halved at an end kept twice (the Illinois rule).
     if $passed = 1
-      let s_hi = s_x
-      let s_hi_set = 1
-      let s_mhi = s_merit
-      let s_rhi = s_merit
-      let s_mhi_set = $has_merit
-      if (s_kept = 1) & (s_mlo_set = 1)
-        let s_mlo = s_mlo / 2
+      let s_pass_end = s_x
+      let s_pass_set = 1
+      let s_pass_scaled = s_merit
+      let s_pass_merit = s_merit
+      let s_pass_merit_set = $has_merit
+      if (s_kept = 1) & (s_fail_merit_set = 1)
+        let s_fail_scaled = s_fail_scaled / 2
       end
       let s_kept = 1
     else
-      let s_lo = s_x
-      let s_lo_set = 1
-      let s_mlo = s_merit
-      let s_rlo = s_merit
-      let s_mlo_set = $has_merit
-      if (s_kept = 2) & (s_mhi_set = 1)
-        let s_mhi = s_mhi / 2
+      let s_fail_end = s_x
+      let s_fail_set = 1
+      let s_fail_scaled = s_merit
+      let s_fail_merit = s_merit
+      let s_fail_merit_set = $has_merit
+      if (s_kept = 2) & (s_pass_merit_set = 1)
+        let s_pass_scaled = s_pass_scaled / 2
       end
       let s_kept = 2
     end
 
-    if (s_lo_set = 1) & (s_hi_set = 1)
+    if (s_fail_set = 1) & (s_pass_set = 1)
       * The bracket is closed at the resolution, allowing for the rounding of its ends.
-      if s_hi - s_lo <= {{ s.tol * (1 + 1e-6) }}
+      if s_pass_end - s_fail_end <= {{ s.tol * (1 + 1e-6) }}
         let s_state = 1
       else
         * step inside the bracket: regula falsi, else one Newton step on the nominal slope, else halve
-        let s_next = (s_lo + s_hi) / 2
+        let s_next = (s_fail_end + s_pass_end) / 2
         if s_flat = 0
-          if (s_mlo_set = 1) & (s_mhi_set = 1)
-            if s_mlo > s_mhi
-              let s_next = s_hi - s_mhi * (s_hi - s_lo) / (s_mhi - s_mlo)
+          if (s_fail_merit_set = 1) & (s_pass_merit_set = 1)
+            if s_fail_scaled > s_pass_scaled
+              let s_next = s_pass_end - s_pass_scaled * (s_pass_end - s_fail_end) / (s_pass_scaled - s_fail_scaled)
             end
           else
             * A Newton trial that found no merit leaves its end unchanged, and a second one would
             * aim at the same point, so the search halves from then on.
             if (s_smooth = 1) & (s_newton_blocked = 0)
-              if s_mlo_set = 1
-                let s_next = s_lo - s_rlo / s_slope
+              if s_fail_merit_set = 1
+                let s_next = s_fail_end - s_fail_merit / s_slope
                 let s_newton_inside = 1
               end
-              if s_mhi_set = 1
-                let s_next = s_hi - s_rhi / s_slope
+              if s_pass_merit_set = 1
+                let s_next = s_pass_end - s_pass_merit / s_slope
                 let s_newton_inside = 1
               end
             end
@@ -240,37 +236,37 @@ if $passed = 1
 
         * Keep half the resolution from both ends, so that a good estimate closes the bracket.
         let s_margin = {{ s.tol / 2 }}
-        if (s_hi - s_lo) / 2 < s_margin
-          let s_margin = (s_hi - s_lo) / 2
+        if (s_pass_end - s_fail_end) / 2 < s_margin
+          let s_margin = (s_pass_end - s_fail_end) / 2
         end
-        if s_next < s_lo + s_margin
-          let s_next = s_lo + s_margin
+        if s_next < s_fail_end + s_margin
+          let s_next = s_fail_end + s_margin
         end
-        if s_next > s_hi - s_margin
-          let s_next = s_hi - s_margin
+        if s_next > s_pass_end - s_margin
+          let s_next = s_pass_end - s_margin
         end
         let s_x = s_next
       end
     else
       * step from the one end known towards the other
-      if s_lo_set = 0
-        let s_dir = -1
-        let s_known = s_hi
-        let s_mk = s_rhi
-        let s_mk_set = s_mhi_set
+      if s_fail_set = 0
+        let s_direction = -1
+        let s_known = s_pass_end
+        let s_known_merit = s_pass_merit
+        let s_known_merit_set = s_pass_merit_set
         let s_edge = s_low
       else
-        let s_dir = 1
-        let s_known = s_lo
-        let s_mk = s_rlo
-        let s_mk_set = s_mlo_set
+        let s_direction = 1
+        let s_known = s_fail_end
+        let s_known_merit = s_fail_merit
+        let s_known_merit_set = s_fail_merit_set
         let s_edge = s_high
       end
       * Take one Newton step on the nominal slope, then strides that double, so that a flat or
       * step-like pass curve cannot hold the search to steps of the resolution. A slope whose two
       * merit lengths are within a few resolutions marks a step, where Newton steps lead nowhere.
-      if (s_mk_set = 1) & (s_smooth = 1) & (s_newton = 0)
-        let s_next = s_known - s_mk / s_slope + s_dir * {{ s.tol / 2 }}
+      if (s_known_merit_set = 1) & (s_smooth = 1) & (s_newton = 0)
+        let s_next = s_known - s_known_merit / s_slope + s_direction * {{ s.tol / 2 }}
         let s_newton = 1
         let s_newton_inside = 1
       else
@@ -279,21 +275,21 @@ if $passed = 1
         else
           let s_stride = s_stride * 2
         end
-        let s_next = s_known + s_dir * s_stride
+        let s_next = s_known + s_direction * s_stride
       end
-      if (s_next - s_known) * s_dir < {{ s.tol }}
-        let s_next = s_known + s_dir * {{ s.tol }}
+      if (s_next - s_known) * s_direction < {{ s.tol }}
+        let s_next = s_known + s_direction * {{ s.tol }}
       end
 
       * A search that reaches an edge widens the bracket once by its own width.
-      if (s_next - s_edge) * s_dir >= 0
+      if (s_next - s_edge) * s_direction >= 0
         if s_known = s_edge
           if s_widened = 1
             let s_state = 2
           else
             let s_widened = 1
             let s_width = s_high - s_low
-            if s_dir < 0
+            if s_direction < 0
               let s_low = s_low - s_width
               if s_low < {{ s.floor }}
                 let s_low = {{ s.floor }}
@@ -324,12 +320,12 @@ if $passed = 1
 
   * report the pass end, the slope of the merit across the last bracket and the trials
   let s_slope_out = 0
-  if (s_state = 1) & (s_mlo_set = 1) & (s_mhi_set = 1)
-    let s_slope_out = (s_rhi - s_rlo) / (s_hi - s_lo)
+  if (s_state = 1) & (s_fail_merit_set = 1) & (s_pass_merit_set = 1)
+    let s_slope_out = (s_pass_merit - s_fail_merit) / (s_pass_end - s_fail_end)
   end
   if s_state = 1
-    echo "{{ s.name }} = $&s_hi"
-    let {{ s.chain }}_d{{ s.index }} = s_hi - {{ s.nominal }}
+    echo "{{ s.name }} = $&s_pass_end"
+    let {{ s.chain }}_d{{ s.index }} = s_pass_end - {{ s.nominal }}
 {% if s.slope is none %}
     if s_slope_out < 0
       let {{ s.chain }}_slope = s_slope_out
