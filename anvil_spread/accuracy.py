@@ -12,10 +12,6 @@ from .stats import (BOOTSTRAP_SEED, MINIMUM_SAMPLES, PROBABILITY_MINUS_ONE, _cou
 
 KINDS = ("early", "late", "plain")
 VERDICTS = ("met", "missed", "undecided")
-RESAMPLES = 2000
-LEVEL = 0.95
-SHARE = 0.10
-FLOOR = 0.001
 
 # share of a delay taken as rounding
 ROUNDING = 1e-9
@@ -71,7 +67,7 @@ def _kind(kind):
 
 # resampled sigma
 
-def draw_rows(samples, resamples=RESAMPLES, seed=BOOTSTRAP_SEED):
+def draw_rows(samples, resamples, seed=BOOTSTRAP_SEED):
     """Row indices (resamples, samples) of the bootstrap, the same for every array of that many samples."""
     samples = _count(samples, "samples", 1)
     resamples = _count(resamples, "resamples", 2)
@@ -126,7 +122,7 @@ def sigmas(samples):
 
 # verdict on one statistic
 
-def bound(kit_sigma, share=SHARE, floor=FLOOR):
+def bound(kit_sigma, share, floor):
     """Allowed error: share of the kit's sigma or the floor, whichever is larger."""
     if isinstance(kit_sigma, bool) or not isinstance(kit_sigma, Real) or not math.isfinite(kit_sigma):
         raise StudyError(f"kit sigma = {kit_sigma!r} is not a finite number")
@@ -172,7 +168,7 @@ def samples_to_decide(error, half_width, limit, samples):
 
 # simultaneous band
 
-def compare(kit, method, names, resamples=RESAMPLES, seed=BOOTSTRAP_SEED, share=SHARE, floor=FLOOR, level=LEVEL):
+def compare(kit, method, names, resamples, seed=BOOTSTRAP_SEED, *, share, floor, level):
     """Error of the method's sigma against kit_mc at every point and kind, with a simultaneous bootstrap band."""
     kit, method = _paired(kit, method)
     count, points = kit.shape
@@ -233,7 +229,7 @@ def compare(kit, method, names, resamples=RESAMPLES, seed=BOOTSTRAP_SEED, share=
 
 # percentile intervals
 
-def sigma_intervals(samples, names, resamples=RESAMPLES, seed=BOOTSTRAP_SEED, level=LEVEL):
+def sigma_intervals(samples, names, resamples, seed=BOOTSTRAP_SEED, *, level):
     """Percentile bootstrap interval of every sigma at every point of one sample set."""
     samples = _samples(samples, "samples")
     count, points = samples.shape
@@ -248,7 +244,7 @@ def sigma_intervals(samples, names, resamples=RESAMPLES, seed=BOOTSTRAP_SEED, le
             for k, kind in enumerate(KINDS) for p, name in enumerate(names)]
 
 
-def median_errors(kit, method, resamples=RESAMPLES, seed=BOOTSTRAP_SEED, level=LEVEL):
+def median_errors(kit, method, resamples, seed=BOOTSTRAP_SEED, *, level):
     """Median over points of the method's sigma error in percent of the kit's, with its percentile interval, of
     every kind, {kind: (median, low, high)}, from one set of paired resamples."""
     kit, method = _paired(kit, method)
@@ -281,10 +277,10 @@ def median_errors(kit, method, resamples=RESAMPLES, seed=BOOTSTRAP_SEED, level=L
     return found
 
 
-def median_error(kit, method, kind, resamples=RESAMPLES, seed=BOOTSTRAP_SEED, level=LEVEL):
+def median_error(kit, method, kind, resamples, seed=BOOTSTRAP_SEED, *, level):
     """Median over points of the method's sigma error in percent of the kit's, with its percentile interval."""
     _kind(kind)
-    return median_errors(kit, method, resamples, seed, level)[kind]
+    return median_errors(kit, method, resamples, seed, level=level)[kind]
 
 
 # list row

@@ -52,13 +52,16 @@ def _corner_lines(study, results_list, verdict, folder, corner):
     if lacking:
         raise StudyError(f"method accuracy at {corner} lacks {', '.join(lacking)}; run `anvil-spread check`")
 
+    bounds = study.method_accuracy
+    level = f"{bounds['level'] * 100:g}%"
     found = ["## Method accuracy", "",
              "Each generated method's early, late and plain sigma is set against kit_mc at every point both have. "
              "Sample k of a method is paired with kit sample k through each transistor's threshold normal, and the "
-             "sensitivity method's sample k is its linear model applied to the same normals. The bound is 10% of "
-             "the kit's sigma or 1 ps, whichever is larger. The intervals form a simultaneous 95% bootstrap band "
-             "over every point, table and kind of one method and arc (2000 paired resamples, fixed seed), whose "
-             "multiplier is the 95% quantile of the largest standardised deviation in each resample. A point is met "
+             f"sensitivity method's sample k is its linear model applied to the same normals. The bound is "
+             f"{bounds['share'] * 100:g}% of the kit's sigma or {bounds['floor'] * 1000:g} ps, whichever is larger. "
+             f"The intervals form a simultaneous {level} bootstrap band over every point, table and kind of one "
+             f"method and arc ({bounds['resamples']} paired resamples, fixed seed), whose multiplier is the {level} "
+             "quantile of the largest standardised deviation in each resample. A point is met "
              "when its interval lies wholly inside the bound, missed when wholly outside, and undecided otherwise. "
              "Method accuracy gates nothing, and no method is required to win.", ""]
 
@@ -83,7 +86,7 @@ def _corner_lines(study, results_list, verdict, folder, corner):
             found += [f"No point is {outcome}.", ""]
             continue
         headers = ["Method", "Arc", "Table/point", "Kind", "Kit (ps)", "Method (ps)", "Error (ps)",
-                   "95% band (ps)", "Bound (ps)"]
+                   f"{level} band (ps)", "Bound (ps)"]
         if outcome == "undecided":
             headers.append("Kit samples to decide")
         table_rows = []
@@ -152,15 +155,16 @@ def _qq_lines(study, results, key, folder, corner):
 
 
 def _interval_lines(study, results, key, folder, corner):
-    """Every sigma of the kit and of each method at their shared points, with 95% percentile bootstrap intervals,
+    """Every sigma of the kit and of each method at their shared points, with percentile bootstrap intervals,
     and each method's median error with its interval."""
     methods = [method for method in study.generated if key in results.samples.get(method, {})]
+    bounds = study.method_accuracy
     by_source = {}
     pairs = {method: paired(results, method, key) for method in methods}
     for method, (kit, samples, labels) in pairs.items():
         if REFERENCE not in by_source:
-            by_source[REFERENCE] = accuracy.sigma_intervals(kit, labels)
-        by_source[method] = accuracy.sigma_intervals(samples, labels)
+            by_source[REFERENCE] = accuracy.sigma_intervals(kit, labels, bounds["resamples"], level=bounds["level"])
+        by_source[method] = accuracy.sigma_intervals(samples, labels, bounds["resamples"], level=bounds["level"])
     reference = by_source[REFERENCE]
     rows = []
     for position, entry in enumerate(reference):
@@ -168,8 +172,8 @@ def _interval_lines(study, results, key, folder, corner):
             _interval(by_source[source][position]["sigma"], by_source[source][position]["low"],
                       by_source[source][position]["high"]) for source in by_source])
     found = [f"### Sigma with bootstrap intervals, {key}", "",
-             "Every sigma at the points the methods share with the kit, in ps, with its 95% percentile bootstrap "
-             "interval (2000 resamples, fixed seed).", ""]
+             f"Every sigma at the points the methods share with the kit, in ps, with its {bounds['level'] * 100:g}% "
+             f"percentile bootstrap interval ({bounds['resamples']} resamples, fixed seed).", ""]
     found += figures.markdown_table(["Table/point", "Kind"] + list(by_source), rows) + [""]
 
     # median error of each method
@@ -177,17 +181,18 @@ def _interval_lines(study, results, key, folder, corner):
     interval_rows = []
     for method, (kit, samples, _) in pairs.items():
         cells = []
-        errors = accuracy.median_errors(kit, samples)
+        errors = accuracy.median_errors(kit, samples, bounds["resamples"], level=bounds["level"])
         for kind in accuracy.KINDS:
             median, low, high = errors[kind]
             cells.append(f"{median:+.1f}% ({low:+.1f} to {high:+.1f})")
             interval_rows.append((f"{method} {kind}", median, low, high))
         median_rows.append([method] + cells)
-    found += ["Median error over the points, in percent of the kit's sigma, with its 95% bootstrap interval:", ""]
+    found += ["Median error over the points, in percent of the kit's sigma, with its "
+              f"{bounds['level'] * 100:g}% bootstrap interval:", ""]
     found += figures.markdown_table(["Method"] + [kind for kind in accuracy.KINDS], median_rows) + [""]
     tag = key.replace(":", "_")
     path = figures.interval_plot(folder / f"median_error.{tag}.{corner}.png", f"{key}, median over the points",
-                                 interval_rows, x_label="median sigma error against kit_mc and 95% interval (%)",
-                                 zero_line=True)
+                                 interval_rows, zero_line=True,
+                                 x_label=f"median sigma error against kit_mc and {bounds['level'] * 100:g}% interval (%)")
     found += [f"![median error of {key}]({path.name})", ""]
     return found

@@ -10,6 +10,7 @@ from .arcs import Context, Point, search
 from .arcs.edge import TABLES as DELAY_TABLES
 from .arcs.search import Start
 from .conditions import from_header
+from .config import KIT_DELAYS, METHOD_DELAYS
 from .errors import StudyError
 from .frame import make_deck
 from .kit import MISMATCH_PARAMETER, Kit, mismatch
@@ -18,8 +19,6 @@ from .model import Table
 from .runner import Deck, cached, run
 
 GRID_TABLE = {"edge": "cell_rise", "combinational": "cell_rise", "clear": "cell_fall"}
-DELAYS = ("edge", "combinational")   # delay arcs that carry sigma of every method
-KIT_DELAYS = DELAYS + ("clear",)     # delay arcs that carry kit_mc sigma
 SEARCHES = ("constraint", "pulse")   # kinds searched inside the deck, one deck a table
 
 
@@ -111,7 +110,7 @@ def plan_cell(study, kit, corner, cell):
     result = CellPlan(cell, corner, netlist, context, grids, {})
     prefix = f"{cell.short}/{corner.name}"
 
-    # nominal tables, one deck a row of the grid or, for a search, a table in the profile's search order
+    # nominal tables
     for arc in cell.arcs:
         grid = grids[arc.key]
         index_1, index_2 = grid.index_1, grid.index_2
@@ -262,7 +261,7 @@ def add_samples(study, kit, cell_plan, nominal):
 def method_arcs(study, cell):
     """The delay arcs of a cell that the generated methods run on."""
     wanted = study.profile.method_arcs
-    chosen = [arc for arc in cell.arcs if arc.kind in DELAYS and ("*" in wanted or arc.key in wanted)]
+    chosen = [arc for arc in cell.arcs if arc.kind in METHOD_DELAYS and ("*" in wanted or arc.key in wanted)]
     return [arc for arc in chosen if study.profile.carries_sigma(arc)]
 
 
@@ -450,7 +449,8 @@ def count_searches(results, arc, points, measurements, tables, run):
         entry["most"] = max(entry["most"], max(trials))
 
 
-def gather(cell_plan, measurements):
+def gather(cell_plan, measurements, tolerance):
+    """Every result of one cell's decks; tolerance is the read-back tolerance of the generated methods' shifts."""
     results = CellResults(cell_plan, {}, {}, {}, {}, {}, {})
     for arc in cell_plan.cell.arcs:
         index_1, index_2 = cell_plan.axes[arc.key]
@@ -490,11 +490,11 @@ def gather(cell_plan, measurements):
         results.thresholds[method] = np.array(draws)
     for method in cell_plan.samples:
         if method != "kit_mc":
-            gather_method(cell_plan, method, measurements, results)
+            gather_method(cell_plan, method, measurements, results, tolerance)
     return results
 
 
-def gather_method(cell_plan, method, measurements, results):
+def gather_method(cell_plan, method, measurements, results, tolerance):
     """A generated method's delays, row 0 taken from the kit's nominal sample at the same points, after a
     check that every transistor held the shift the method drew."""
     shift = arcs.kind("shift")
@@ -502,7 +502,7 @@ def gather_method(cell_plan, method, measurements, results):
     for sample, (deck, points_by_arc) in enumerate(cell_plan.samples[method]):
         held = shift.collect(cell_plan.netlist, measurements[deck.label])
         shift.check([instance.name for instance in shift.instances(cell_plan.netlist)], held,
-                    cell_plan.shifts[method][sample], deck.label)
+                    cell_plan.shifts[method][sample], deck.label, tolerance)
         for key, points in points_by_arc.items():
             arc = cell_plan.arc(key)
             for table, by_point in collect(arc, points, measurements[deck.label]).items():

@@ -40,6 +40,15 @@ def record_seconds(study, tally):
         path.write_text(json.dumps(account, indent=1, sort_keys=True) + "\n")
 
 
+def record_step(study, name, wall, core):
+    """Write the wall seconds and core-seconds of one step; a rerun replaces its step."""
+    path = study.area("report") / "step_seconds.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    account = json.loads(path.read_text()) if path.is_file() else {}
+    account[name] = {"wall": round(wall, 3), "core": round(core, 3)}
+    path.write_text(json.dumps(account, indent=1, sort_keys=True) + "\n")
+
+
 def own_seconds():
     """CPU seconds of this process and of every child it has waited for."""
     total = 0.0
@@ -54,7 +63,7 @@ def gathered(study):
     results = []
     for cell_plan in plans:
         measurements = characterisation.cached(study, cell_plan.decks)
-        results.append(characterisation.gather(cell_plan, measurements))
+        results.append(characterisation.gather(cell_plan, measurements, study.playback["readback"]))
     return plans, results
 
 
@@ -96,8 +105,8 @@ def playback_verdict(study, corner, arguments, tally):
         model = methods.read_model(study.area("models") / corner.name / f"{method}.json", method)
         chosen = models.playback_plan(study, kit, method, model, results)
         measurements = run(chosen.decks, study.build, jobs=arguments.jobs, tally=tally, part=f"{method} playback")
-        figures, applied = models.played_back(chosen, results, measurements)
-        found += models.items(chosen, results, figures, applied, limits)
+        figures, applied = models.played_back(chosen, results, measurements, study.playback["readback"])
+        found += models.items(chosen, results, figures, applied, limits, study.playback["readback"])
     verdict = playback.verdict(found)
     verdict["summary"] = (f"{', '.join(study.drawn)} on {len(results.jacobians)} cell geometries, "
                           f"{results.kit.shape[0]} samples each: " + verdict["summary"])
@@ -229,8 +238,44 @@ def statistical_path_verdict(study, results, corner, arguments, tally):
                            f"{item['sigma_error_percent']:+.1f}%" for item in items)}
 
 
+def check_names(study):
+    """The checks of a run, in the order they run."""
+    names = ["held_out_sigma", "constraint_values", "timed_path", "mapping", "pending_gates", "model_playback"]
+
+    # every generated method's own library has its own held-out check
+    names += [f"held_out_sigma_{method}" for method in library_methods(study)[1:]]
+    if study.generated:
+        names.append("method_accuracy")
+
+    # The statistical path needs the latch's sigma, which only the full profile writes.
+    if study.profile.name != "ci":
+        names.append("statistical_path")
+    return names
+
+
+def chosen_checks(study, arguments):
+    """The checks --only names, or every check of the run; a name that is no check of the run fails before
+    any check runs."""
+    from .config import GENERATED
+
+    known = check_names(study)
+    if not arguments.only:
+        return known
+    named = arguments.only.split(",")
+    unknown = [name for name in named if name not in known]
+    if unknown:
+        elsewhere = {"method_accuracy", "statistical_path"} | {f"held_out_sigma_{method}" for method in GENERATED}
+        problems = [f"{name!r} is not a check of this run" if name in elsewhere else f"{name!r} is no check"
+                    for name in unknown]
+        raise StudyError(f"--only {'; '.join(problems)}; the checks of this run ({arguments.narrowing}) are "
+                         f"{', '.join(known)}")
+    return [name for name in known if name in named]
+
+
 def step_check(study, arguments, tally):
     from .checks import constraints, heldout, method_accuracy, pending
+
+    names = chosen_checks(study, arguments)
 
     # Gather the cell results once, and only for a check that reads them, so that model playback runs alone.
     found = {}
@@ -243,7 +288,6 @@ def step_check(study, arguments, tally):
 
     folder = study.area("checks")
     folder.mkdir(parents=True, exist_ok=True)
-    only = set(arguments.only.split(",")) if arguments.only else None
     verdicts = []
     for corner_name in study.profile.corners:
         corner = study.corners[corner_name]
@@ -264,22 +308,16 @@ def step_check(study, arguments, tally):
             "mapping": lambda: mapping_verdict(study, path),
             "pending_gates": lambda: pending.check(Path("signoff") / "pending"),
             "model_playback": lambda: playback_verdict(study, corner, arguments, tally),
+            "method_accuracy": lambda: method_accuracy.check(study, chosen()),
+            "statistical_path": lambda: statistical_path_verdict(study, chosen(), corner, arguments, tally),
         }
-        # every generated method's own library has its own held-out check
         for method in library_methods(study)[1:]:
             runs[f"held_out_sigma_{method}"] = (
                 lambda method=method: dict(heldout.check(study, chosen(), library_path(study, corner, method), method),
                                            name=f"held_out_sigma_{method}"))
-        if study.generated:
-            runs["method_accuracy"] = lambda: method_accuracy.check(study, chosen())
-        # The statistical path needs the latch's sigma, which only the full profile writes.
-        if study.profile.name != "ci":
-            runs["statistical_path"] = lambda: statistical_path_verdict(study, chosen(), corner, arguments, tally)
-        for name, action in runs.items():
-            if only and name not in only:
-                continue
+        for name in names:
             try:
-                verdict = action()
+                verdict = runs[name]()
             except (StudyError, OSError) as error:
                 verdict = {"name": name, "status": "fail", "items": [], "summary": f"could not run: {error}"}
             verdicts.append(verdict)
@@ -345,6 +383,7 @@ def main(argv=None):
             tally = Tally()
             print(f"== {name} (profile {study.profile.name})", flush=True)
             started_step = own_seconds()
+            started_wall = time.monotonic()
             try:
                 STEPS[name](study, arguments, tally)
             finally:
@@ -353,6 +392,7 @@ def main(argv=None):
                 if rest > 0.5 or not tally.parts:
                     tally.add(name, max(rest, 0.0))
                 record_seconds(study, tally)
+                record_step(study, name, time.monotonic() - started_wall, own_seconds() - started_step)
     except StudyError as error:
         print(f"anvil-spread {arguments.command}: error: {error}", file=sys.stderr, flush=True)
         return 1

@@ -1,11 +1,14 @@
 """Study and cell configuration"""
 
+import math
 import tomllib
 from dataclasses import dataclass, field, replace
+from fractions import Fraction
 from pathlib import Path
 
 from .errors import StudyError
 from .kit import corner_from_record
+from .liberty import SIGNAL_TYPES
 
 ROOT = Path.cwd()
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
@@ -15,10 +18,16 @@ CRITERIA = ("pushout", "still")
 TIMED_FROM = {"pulse": ("opening", "closing"), "constraint": ("clock", "data")}
 # constraint arcs whose sigma the study computes: the data pins' setup and hold
 SIGMA_CHECKS = ("setup", "hold")
+# delay arcs that carry sigma of every method, and those that carry kit_mc sigma
+METHOD_DELAYS = ("edge", "combinational")
+KIT_DELAYS = METHOD_DELAYS + ("clear",)
 METHOD_NAMES = ("kit_mc", "gauss_vt", "corr_gauss", "gld", "sensitivity")
 # methods that draw devices from the device study's fits, and every method fitted from that study
 DRAWN = ("gauss_vt", "corr_gauss", "gld")
 GENERATED = DRAWN + ("sensitivity",)
+# entries of a cell's test_cell table and attributes of one of its pins
+TEST_CELL_ENTRIES = ("ff", "pins")
+TEST_PIN_ATTRIBUTES = ("direction", "function", "signal_type")
 
 
 @dataclass(frozen=True)
@@ -212,6 +221,7 @@ class Study:
     gates: dict
     devices: dict = field(default_factory=dict)
     playback: dict = field(default_factory=dict)
+    method_accuracy: dict = field(default_factory=dict)   # share, floor, resamples, level
 
     @property
     def devices_named(self):
@@ -309,9 +319,63 @@ def _arc_tables(entry, where):
     return tuple(tables)
 
 
+def check_test_cell(path, cell):
+    """Refuse a test_cell that the Liberty writer would refuse, or that names what it does not know."""
+    test_cell = cell.test_cell
+    where = f"{path}: test_cell"
+    unknown = sorted(set(test_cell) - set(TEST_CELL_ENTRIES))
+    if unknown:
+        raise StudyError(f"{where} has unknown entry {', '.join(unknown)}")
+
+    # the flop in test mode
+    ff = test_cell.get("ff")
+    if ff is None:
+        raise StudyError(f"{where} lacks ff, the flop group of the cell in test mode")
+    if not isinstance(ff, dict):
+        raise StudyError(f"{where} ff is not a table")
+    names = ff.get("names")
+    if not isinstance(names, list) or len(names) != 2 or not all(isinstance(name, str) and name for name in names):
+        raise StudyError(f"{where} ff needs names, its two state names")
+
+    # scan pins, each a pin of the cell in its own direction
+    pins = test_cell.get("pins")
+    if not isinstance(pins, dict) or not pins:
+        raise StudyError(f"{where} names no pins")
+    for name, record in pins.items():
+        if not isinstance(record, dict):
+            raise StudyError(f"{where} pin {name} is not a table of {', '.join(TEST_PIN_ATTRIBUTES)}")
+        unknown = sorted(set(record) - set(TEST_PIN_ATTRIBUTES))
+        if unknown:
+            raise StudyError(f"{where} pin {name} has unknown attribute {', '.join(unknown)}")
+        for attribute, value in record.items():
+            if not isinstance(value, str):
+                raise StudyError(f"{where} pin {name} has {attribute} {value!r}, not a string")
+        if "direction" not in record:
+            raise StudyError(f"{where} pin {name} lacks a direction")
+        if name not in cell.pins:
+            raise StudyError(f"{where} pin {name} is not a pin of the cell")
+        direction = record["direction"]
+        if direction != cell.pins[name]["direction"]:
+            raise StudyError(f"{where} pin {name} is {direction!r}, but the cell's pin is "
+                             f"{cell.pins[name]['direction']!r}")
+        if direction == "output" and not record.get("function"):
+            raise StudyError(f"{where} output {name} lacks a function")
+
+        # scan role
+        signal_type = record.get("signal_type", "")
+        if signal_type and signal_type not in SIGNAL_TYPES:
+            raise StudyError(f"{where} pin {name} has signal_type {signal_type!r}, not one of "
+                             f"{', '.join(SIGNAL_TYPES)}")
+        if signal_type and SIGNAL_TYPES[signal_type] != direction:
+            raise StudyError(f"{where} signal_type {signal_type} of pin {name} marks an "
+                             f"{SIGNAL_TYPES[signal_type]}, but {name} is an {direction}")
+
+
 def load_cell(root, short):
     path = Path(root) / "cells" / f"{short}.toml"
     record = _table(path)
+    if not isinstance(record.get("test_cell", {}), dict):
+        raise StudyError(f"{path}: test_cell is not a table of {' and '.join(TEST_CELL_ENTRIES)}")
     try:
         cell = CellConfig(short=short, name=record["name"], footprint=record.get("footprint", ""),
                           pins=record["pins"], sequential=record.get("sequential", {}),
@@ -351,7 +415,58 @@ def load_cell(root, short):
         for pin in [cell.storing.get("clock"), cell.storing.get("data")] + list(cell.storage_side):
             if pin not in cell.inputs:
                 raise StudyError(f"{path}: storing names {pin!r}, which is no input of the cell")
+    if "test_cell" in record:
+        check_test_cell(path, cell)
     return cell
+
+
+def _number(record, table, key):
+    """One bound of study.toml: a finite number, never a bool or a string."""
+    entries = record.get(table)
+    if not isinstance(entries, dict):
+        raise StudyError(f"study.toml lacks the table [{table}]")
+    if key not in entries:
+        raise StudyError(f"study.toml: {table}.{key} is missing")
+    value = entries[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise StudyError(f"study.toml: {table}.{key} = {value!r} is not a finite number")
+    return value
+
+
+def method_accuracy_bounds(record):
+    """Share, floor, resample count and level of the method accuracy, each within its limits."""
+    share = _number(record, "method_accuracy", "share")
+    unknown = sorted(set(record["method_accuracy"]) - {"share", "floor", "resamples", "level"})
+    if unknown:
+        raise StudyError(f"study.toml: [method_accuracy] has unknown key {', '.join(unknown)}")
+    if not 0 <= share < 1:
+        raise StudyError(f"study.toml: method_accuracy.share = {share!r} must be a share of the kit's sigma, at "
+                         f"least 0 and below 1")
+    floor = _number(record, "method_accuracy", "floor")
+    if floor < 0:
+        raise StudyError(f"study.toml: method_accuracy.floor = {floor!r} must be at least 0 ns")
+    level = _number(record, "method_accuracy", "level")
+    if not 0 < level < 1:
+        raise StudyError(f"study.toml: method_accuracy.level = {level!r} must lie between 0 and 1")
+    resamples = _number(record, "method_accuracy", "resamples")
+    if not isinstance(resamples, int):
+        raise StudyError(f"study.toml: method_accuracy.resamples = {resamples!r} is not a whole count")
+
+    # Refuse a count that leaves no resample in a tail outside the level, because the interval's ends would
+    # then be interpolated between the outermost resamples. The level is taken in decimal, as written.
+    tail = (1 - Fraction(repr(float(level)))) / 2
+    if resamples * tail < 1:
+        raise StudyError(f"study.toml: method_accuracy.resamples = {resamples} leaves no resample in a tail of "
+                         f"level {level}; it needs at least {math.ceil(1 / tail)}")
+    return {"share": float(share), "floor": float(floor), "resamples": resamples, "level": float(level)}
+
+
+def readback_tolerance(record):
+    """The tolerance of a read-back shift and of a held parameter, above 0."""
+    tolerance = _number(record, "playback", "readback")
+    if tolerance <= 0:
+        raise StudyError(f"study.toml: playback.readback = {tolerance!r} must be above 0")
+    return float(tolerance)
 
 
 def sigma_names(cells):
@@ -359,9 +474,9 @@ def sigma_names(cells):
     named = set()
     for cell in cells:
         for arc in cell.arcs:
-            if arc.kind != "constraint":
+            if arc.kind in KIT_DELAYS:
                 named.add(arc.key)
-            elif arc.data_constraint:
+            elif arc.kind == "constraint" and arc.data_constraint:
                 named |= {arc.key} | {f"{arc.key}/{table.name}" for table in arc.tables}
     return named
 
@@ -397,6 +512,8 @@ def load(root=None, profile="ci", cells=None, sigma_arcs=None, methods=None):
                       playback=record["playback"])
     except KeyError as missing:
         raise StudyError(f"study.toml: profile {profile} lacks {missing}") from None
+    study.playback = dict(study.playback, readback=readback_tolerance(record))
+    study.method_accuracy = method_accuracy_bounds(record)
     unknown = [method for method in profile_record.methods if method not in METHOD_NAMES]
     if unknown:
         raise StudyError(f"study.toml: profile {profile} names unknown methods {', '.join(unknown)}")
@@ -436,6 +553,11 @@ def load(root=None, profile="ci", cells=None, sigma_arcs=None, methods=None):
     for entry in profile_record.sigma_arcs:
         if entry != "*" and entry not in named:
             raise StudyError(f"study.toml: profile {profile} names sigma arc {entry!r}, which no cell of it has")
+    delays = {arc.key for cell in study.cells.values() for arc in cell.arcs if arc.kind in METHOD_DELAYS}
+    for entry in profile_record.method_arcs:
+        if entry != "*" and entry not in delays:
+            raise StudyError(f"study.toml: profile {profile} names method arc {entry!r}, which is no clock to "
+                             f"output or combinational arc of its cells")
     if sigma_arcs:
         study.narrow(sigma_arcs)
     return study

@@ -37,7 +37,8 @@ def played_back(study, results):
     for method in study.drawn:
         model = methods.read_model(study.area("models") / results.plan.corner.name / f"{method}.json", method)
         chosen = models.playback_plan(study, kit, method, model, results)
-        figures_of, applied = models.played_back(chosen, results, cached(study, chosen.decks, step="check"))
+        figures_of, applied = models.played_back(chosen, results, cached(study, chosen.decks, step="check"),
+                                                 study.playback["readback"])
         found[method] = figures_of
         plans[method] = (chosen, applied)
     return found, plans

@@ -81,6 +81,7 @@ class Kit:
     def model_files(self, corner):
         """Every file the section includes, nested includes too, in reading order."""
         files = []
+        seen = set()
         pending = []
         for line in self.section(corner):
             match = re.match(r'\.include\s+"([^"]+)"', line)
@@ -88,8 +89,9 @@ class Kit:
                 pending.append(Path(match.group(1)))
         while pending:
             path = self.require(pending.pop(0))
-            if path in files:
+            if path in seen:
                 continue
+            seen.add(path)
             files.append(path)
             pending[:0] = _nested_includes(str(path))
         return files

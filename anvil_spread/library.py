@@ -127,6 +127,10 @@ def build_cell(results, method, area, left_out=frozenset()):
     config = plan.cell
     pins = {}
     delay_grids = [grid for key, grid in plan.grids.items() if grid.index_2 and grid.template.startswith("del")]
+
+    # max_transition and max_capacitance are the edges of the delay grids
+    if not delay_grids:
+        raise StudyError(f"{config.name}: no delay table, so no max_transition or max_capacitance can be written")
     for name, record in config.pins.items():
         pin = Pin(name=name, direction=record["direction"], clock=bool(record.get("clock", False)),
                   function=record.get("function", ""),
@@ -157,24 +161,15 @@ def build_cell(results, method, area, left_out=frozenset()):
         statetable = Statetable(tuple(config.statetable["inputs"]), tuple(config.statetable["internal"]),
                                 config.statetable["table"])
 
-    # scan view; the writer checks it against the cell's pins
+    # Check the scan view by the cell reader's rules again, because a cell need not come from its file.
     test_cell = None
     if config.test_cell:
-        unknown = sorted(set(config.test_cell) - {"ff", "pins"})
-        if unknown:
-            raise StudyError(f"{config.name}: test_cell has unknown entry {', '.join(unknown)}")
-        ff = config.test_cell.get("ff")
-        if ff is not None:
-            ff = Sequential("ff", tuple(ff.get("names", ())),
-                            {name: value for name, value in ff.items() if name != "names"})
-        test_pins = []
-        for name, record in config.test_cell.get("pins", {}).items():
-            unknown = sorted(set(record) - {"direction", "function", "signal_type"})
-            if unknown:
-                raise StudyError(f"{config.name}: test_cell pin {name} has unknown attribute {', '.join(unknown)}")
-            if "direction" not in record:
-                raise StudyError(f"{config.name}: test_cell pin {name} lacks a direction")
-            test_pins.append(TestPin(name, **record))
+        from .config import check_test_cell
+
+        check_test_cell(config.name, config)
+        ff = config.test_cell["ff"]
+        ff = Sequential("ff", tuple(ff["names"]), {name: value for name, value in ff.items() if name != "names"})
+        test_pins = [TestPin(name, **record) for name, record in config.test_cell["pins"].items()]
         test_cell = TestCell(ff, test_pins)
     return Cell(name=config.name, area=area, pg_pins=list(PG_PINS), pins=list(pins.values()),
                 sequential=sequential, footprint=config.footprint, attributes=dict(config.attributes),

@@ -71,7 +71,7 @@ def playback_plan(study, kit, method, model, results):
     return PlaybackPlan(method, model, indices, np.array(shifts), decks)
 
 
-def played_back(playback_plan, results, measurements):
+def played_back(playback_plan, results, measurements, tolerance):
     """Figures of merit (N, devices, 5) and read-back shifts (N, devices, 2) of the played-back devices."""
     plan = results.plan
     chosen = [plan.devices[index] for index in playback_plan.indices]
@@ -86,7 +86,8 @@ def played_back(playback_plan, results, measurements):
             if not all(isinstance(value, float) and math.isfinite(value) for value in pair):
                 raise RunError(f"{deck.label}: {device.label} shift not read back ({pair!r})")
             held.append(pair)
-        shift.check([device.label for device in chosen], np.array(held), playback_plan.shifts[sample], deck.label)
+        shift.check([device.label for device in chosen], np.array(held), playback_plan.shifts[sample], deck.label,
+                    tolerance)
         applied.append(held)
     return np.array(figures), np.array(applied)
 
@@ -100,7 +101,7 @@ def _rank_target(covariance, first, second):
     return playback.gaussian_spearman(float(np.clip(rho, -1.0, 1.0)))
 
 
-def items(playback_plan, results, figures, applied, limits):
+def items(playback_plan, results, figures, applied, limits, tolerance):
     """Every playback statistic of one method: the drawn parameters that ngspice holds against the model, and
     the simulated VT_lin against the distribution the model gives it.
 
@@ -130,7 +131,7 @@ def items(playback_plan, results, figures, applied, limits):
 
         if method == "gld":
             found += _lambda_items(entry, applied[:, position, :], results.reextracted[index], vt_lin_shift,
-                                   results.jacobians[index][vt_lin], limits, name)
+                                   results.jacobians[index][vt_lin], limits, tolerance, name)
             continue
 
         # both parameters and their rank correlation, or delvto and the mulu0 the model holds
@@ -140,7 +141,7 @@ def items(playback_plan, results, figures, applied, limits):
             found += playback.compare(applied[:, position, 0],
                                       playback.GaussianTarget(float(mean[0]), math.sqrt(covariance[0, 0])), limits,
                                       f"{name}/delvto")
-            found.append(playback.compare_held(applied[:, position, 1], float(mean[1]), shift.TOLERANCE,
+            found.append(playback.compare_held(applied[:, position, 1], float(mean[1]), tolerance,
                                                f"{name}/mulu0"))
         else:
             for column, target in enumerate(_gaussian(mean, covariance)):
@@ -187,14 +188,14 @@ def lambda_vt_lin(entry, gradient, draws=VT_LIN_DRAWS, seed=VT_LIN_SEED):
     return gradient[0] * delvto + gradient[1] * mulu0
 
 
-def _lambda_items(entry, applied, fitted, vt_lin_shift, gradient, limits, name):
+def _lambda_items(entry, applied, fitted, vt_lin_shift, gradient, limits, tolerance, name):
     found = playback.compare(applied[:, 0], LambdaTarget(tuple(entry["delvto"]), fitted[:, 0]), limits,
                              f"{name}/delvto")
 
     # mulu0 held, or against its fit with the rank correlation of the Gaussian copula
     held = gld.held(entry)
     if held is not None:
-        found.append(playback.compare_held(applied[:, 1], held, shift.TOLERANCE, f"{name}/mulu0"))
+        found.append(playback.compare_held(applied[:, 1], held, tolerance, f"{name}/mulu0"))
     else:
         found += playback.compare(applied[:, 1], LambdaTarget(tuple(entry["mulu0"]), fitted[:, 1]), limits,
                                   f"{name}/mulu0")

@@ -12,6 +12,8 @@ from .errors import StudyError
 
 MINIMUM_SAMPLES = 3
 BOOTSTRAP_SEED = 130
+# values of one block of resamples
+BLOCK_VALUES = 2_000_000
 PROBABILITY_MINUS_ONE = float(norm.cdf(-1.0))
 PROBABILITY_MINUS_THREE = float(norm.cdf(-3.0))
 PROBABILITY_PLUS_THREE = float(norm.cdf(3.0))
@@ -118,40 +120,62 @@ def summary(values, nominal):
     }
 
 
-def bootstrap_interval(values, statistic, resamples=2000, seed=BOOTSTRAP_SEED, level=0.95):
-    """Percentile bootstrap interval (low, high) of statistic over values."""
-    sample = _sample(values)
+def _resamples(resamples):
     if isinstance(resamples, bool) or not isinstance(resamples, Integral) or resamples < 2:
         raise StudyError(f"resamples = {resamples!r} must be an integer of at least 2")
-    resamples = int(resamples)
-    level = _probability(level, "level")
+    return int(resamples)
+
+
+def _draw_rows(size, resamples, seed):
+    # one draw of every row gives the same indices as one draw a resample, in the same order
     generator = np.random.Generator(np.random.PCG64(seed))
+    return generator.integers(0, size, size=(resamples, size))
 
-    # draw one resample at a time
-    estimates = np.empty(resamples)
-    for k in range(resamples):
-        indices = generator.integers(0, sample.size, size=sample.size)
-        try:
-            estimates[k] = statistic(sample[indices])
-        except (TypeError, ValueError) as error:
-            raise StudyError(f"bootstrap statistic is not one number: {error}") from None
-    if not np.all(np.isfinite(estimates)):
-        raise StudyError("bootstrap statistic gave a NaN or infinite value")
 
-    # cut the percentile interval
+def _percentile_interval(estimates, level):
     tail = (1.0 - level) / 2.0
     low, high = np.quantile(estimates, [tail, 1.0 - tail])
     return float(low), float(high)
 
 
+def bootstrap_interval(values, statistic, resamples=2000, seed=BOOTSTRAP_SEED, level=0.95):
+    """Percentile bootstrap interval (low, high) of statistic over values."""
+    sample = _sample(values)
+    resamples = _resamples(resamples)
+    level = _probability(level, "level")
+    rows = _draw_rows(sample.size, resamples, seed)
+
+    # apply the statistic to one resample at a time
+    estimates = np.empty(resamples)
+    for k in range(resamples):
+        try:
+            estimates[k] = statistic(sample[rows[k]])
+        except (TypeError, ValueError) as error:
+            raise StudyError(f"bootstrap statistic is not one number: {error}") from None
+    if not np.all(np.isfinite(estimates)):
+        raise StudyError("bootstrap statistic gave a NaN or infinite value")
+    return _percentile_interval(estimates, level)
+
+
+def _weighted_rows(weights, ordered):
+    # fsum row by row, so that every estimate equals the one early_late gives for the same resample
+    return np.array([math.fsum(row) for row in (weights * ordered).tolist()])
+
+
 def late_minus_early_interval(values, resamples=2000, seed=BOOTSTRAP_SEED):
     """Bootstrap interval (low, high) of sigma_late - sigma_early."""
+    sample = _sample(values)
+    resamples = _resamples(resamples)
+    rows = _draw_rows(sample.size, resamples, seed)
 
-    def late_minus_early(sample):
-        early, late = early_late(sample)
-        return late - early
-
-    return bootstrap_interval(values, late_minus_early, resamples=resamples, seed=seed)
+    # sort every resample at once, then take the quantiles of early_late
+    ordered = np.sort(sample[rows], axis=1)
+    lower = _lower_weights(sample.size, PROBABILITY_MINUS_ONE)
+    low = _weighted_rows(lower, ordered)
+    median = _weighted_rows(_lower_weights(sample.size, 0.5), ordered)
+    high = _weighted_rows(lower[::-1], ordered)
+    estimates = (high - median) - (median - low)
+    return _percentile_interval(estimates, 0.95)
 
 
 def _pair(x, y, name="pair"):
@@ -176,6 +200,36 @@ def _spearman(x, y, name):
     return float(np.dot(x_ranks, y_ranks) / math.sqrt(np.dot(x_ranks, x_ranks) * np.dot(y_ranks, y_ranks)))
 
 
+def _drawn_counts(rows, size):
+    """How often each sample row is drawn in each resample, as an (R, N) array."""
+    offsets = np.arange(rows.shape[0])[:, np.newaxis] * size
+    return np.bincount((rows + offsets).ravel(), minlength=rows.size).reshape(rows.shape)
+
+
+def _resample_ranks(values, counts):
+    """Centred average rank of every sample value within each resample of counts (R, N), and whether each
+    resample is constant. A value's rank counts the drawn values below it, so no resample needs sorting."""
+    order = np.argsort(values, kind="stable")
+    ordered = values[order]
+    new_group = np.concatenate(([True], ordered[1:] != ordered[:-1]))
+    group = np.empty(values.size, dtype=int)
+    group[order] = np.cumsum(new_group) - 1
+
+    # drawn values in each group of equal values, and the average rank of the group
+    in_group = counts[:, order]
+    if not new_group.all():
+        in_group = np.add.reduceat(in_group, np.flatnonzero(new_group), axis=1)
+    ranks = np.cumsum(in_group, axis=1) - (in_group - 1) / 2.0
+    return ranks[:, group] - (values.size + 1) / 2.0, in_group.max(axis=1) == values.size
+
+
+def _spearman_counts(x_ranks, y_ranks, counts):
+    """Spearman correlation of each resample from the centred ranks of _resample_ranks. The ranks are multiples of
+    one half, so every sum is exact and each value equals _spearman's of the same resample."""
+    cross = (counts * x_ranks * y_ranks).sum(axis=1)
+    return cross / np.sqrt((counts * x_ranks * x_ranks).sum(axis=1) * (counts * y_ranks * y_ranks).sum(axis=1))
+
+
 def spearman(x, y):
     """Spearman rank correlation of the paired samples x and y."""
     x, y = _pair(x, y)
@@ -193,22 +247,29 @@ def spearman_difference_interval(reference, method, resamples=2000, seed=BOOTSTR
     x_method, y_method = _pair(x_method, y_method, "method")
     if x_reference.size != x_method.size:
         raise StudyError(f"reference and method differ in length: {x_reference.size} and {x_method.size}")
-    if isinstance(resamples, bool) or not isinstance(resamples, Integral) or resamples < 2:
-        raise StudyError(f"resamples = {resamples!r} must be an integer of at least 2")
-    resamples = int(resamples)
+    resamples = _resamples(resamples)
     level = _probability(level, "level")
     difference = _spearman(x_method, y_method, "method") - _spearman(x_reference, y_reference, "reference")
-    generator = np.random.Generator(np.random.PCG64(seed))
-
-    # draw the same rows for all four arrays
     size = x_reference.size
-    estimates = np.empty(resamples)
-    for k in range(resamples):
-        rows = generator.integers(0, size, size=size)
-        estimates[k] = (_spearman(x_method[rows], y_method[rows], f"method resample {k}")
-                        - _spearman(x_reference[rows], y_reference[rows], f"reference resample {k}"))
+    rows = _draw_rows(size, resamples, seed)
 
-    # cut the percentile interval
-    tail = (1.0 - level) / 2.0
-    low, high = np.quantile(estimates, [tail, 1.0 - tail])
-    return difference, float(low), float(high)
+    # draw the same rows for all four arrays, a block of resamples at a time
+    block = max(1, BLOCK_VALUES // size)
+    estimates = np.empty(resamples)
+    arrays = (("method", "x", x_method), ("method", "y", y_method), ("reference", "x", x_reference),
+              ("reference", "y", y_reference))
+    for start in range(0, resamples, block):
+        counts = _drawn_counts(rows[start:start + block], size)
+        ranked = [_resample_ranks(values, counts) for _, _, values in arrays]
+
+        # Refuse the first resample in which an array is constant, in the order _spearman checks them.
+        flat = np.array([constant for _, constant in ranked])
+        if flat.any():
+            k = int(np.argmax(flat.any(axis=0)))
+            source, axis, _ = arrays[int(np.argmax(flat[:, k]))]
+            raise StudyError(f"{source} resample {start + k} {axis} is constant, so its Spearman correlation "
+                             "is undefined")
+        ranks = [centred for centred, _ in ranked]
+        estimates[start:start + block] = (_spearman_counts(ranks[0], ranks[1], counts)
+                                          - _spearman_counts(ranks[2], ranks[3], counts))
+    return (difference, *_percentile_interval(estimates, level))

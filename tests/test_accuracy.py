@@ -10,6 +10,11 @@ from anvil_spread.errors import StudyError
 
 SIGMA = 0.02
 
+# bounds of the tests: 10% of the kit's sigma or 1 ps, 95% bands
+SHARE = 0.10
+FLOOR = 0.001
+LEVEL = 0.95
+
 
 def kit_samples(count=300, points=4, seed=3):
     # clock to Q near 300 ps with 20 ps of spread, in ns
@@ -20,6 +25,10 @@ def scaled(samples, factors):
     # stretch each point about its median, so that every sigma scales by its factor in every resample
     median = np.median(samples, axis=0)
     return median + np.asarray(factors) * (samples - median)
+
+
+def compare(kit, method, labels, resamples, seed=stats.BOOTSTRAP_SEED, share=SHARE, floor=FLOOR, level=LEVEL):
+    return accuracy.compare(kit, method, labels, resamples, seed, share=share, floor=floor, level=level)
 
 
 def names(count):
@@ -48,15 +57,15 @@ def test_verdict_at_the_bound():
 
 
 def test_bound_switches_to_the_floor():
-    assert accuracy.bound(0.02) == pytest.approx(0.002)
-    assert accuracy.bound(-0.02) == pytest.approx(0.002)
-    assert accuracy.bound(0.01) == 0.001
-    assert accuracy.bound(0.0101) == pytest.approx(0.00101)
-    assert accuracy.bound(0.0099) == 0.001
+    assert accuracy.bound(0.02, SHARE, FLOOR) == pytest.approx(0.002)
+    assert accuracy.bound(-0.02, SHARE, FLOOR) == pytest.approx(0.002)
+    assert accuracy.bound(0.01, SHARE, FLOOR) == 0.001
+    assert accuracy.bound(0.0101, SHARE, FLOOR) == pytest.approx(0.00101)
+    assert accuracy.bound(0.0099, SHARE, FLOOR) == 0.001
     assert accuracy.bound(0.0, share=0.0, floor=0.0) == 0.0
     for kit_sigma in (math.nan, "0.02", None):
         with pytest.raises(StudyError, match="kit sigma"):
-            accuracy.bound(kit_sigma)
+            accuracy.bound(kit_sigma, SHARE, FLOOR)
 
 
 @pytest.mark.parametrize("sign", [1.0, -1.0], ids=["method above", "method below"])
@@ -64,7 +73,7 @@ def test_verdicts_inside_outside_and_straddling(sign):
     kit = kit_samples(count=400, points=3)
 
     # A scaled method has a multiplier that does not depend on the factor, so one probe gives every reach.
-    probe = accuracy.compare(kit, scaled(kit, 2.0), names(3), resamples=500)
+    probe = compare(kit, scaled(kit, 2.0), names(3), resamples=500)
     multiplier = probe["multiplier"]
     probe = picked(probe, "plain")
     far = np.array([point["kit"] + multiplier * point["standard_error"] for point in probe])
@@ -74,7 +83,7 @@ def test_verdicts_inside_outside_and_straddling(sign):
 
     # place point 0 just inside, point 1 just outside, point 2 on the bound
     stretch = np.array([0.099 * sigma[0] / far[0], 0.101 * sigma[1] / near[1], 0.1])
-    result = accuracy.compare(kit, scaled(kit, 1.0 + sign * stretch), names(3), resamples=500)
+    result = compare(kit, scaled(kit, 1.0 + sign * stretch), names(3), resamples=500)
     plain = picked(result, "plain")
     for point in plain:
         print(f"{point['name']}: error {point['error'] * 1000:.3f} ps, "
@@ -88,7 +97,7 @@ def test_verdicts_inside_outside_and_straddling(sign):
 
 def test_error_at_the_bound_is_undecided_everywhere():
     kit = kit_samples()
-    result = accuracy.compare(kit, scaled(kit, 1.10), names(4), resamples=500)
+    result = compare(kit, scaled(kit, 1.10), names(4), resamples=500)
     assert len(result["points"]) == 12
     for point in result["points"]:
         assert point["error"] == pytest.approx(point["bound"], rel=1e-9)
@@ -98,9 +107,9 @@ def test_error_at_the_bound_is_undecided_everywhere():
 
 def test_large_error_missed_and_small_shift_met():
     kit = kit_samples(count=500)
-    missed = accuracy.compare(kit, scaled(kit, 1.5), names(4), resamples=500)
+    missed = compare(kit, scaled(kit, 1.5), names(4), resamples=500)
     assert {point["verdict"] for point in missed["points"]} == {"missed"}
-    met = accuracy.compare(kit, kit + 1e-6, names(4), resamples=500)
+    met = compare(kit, kit + 1e-6, names(4), resamples=500)
     assert {point["verdict"] for point in met["points"]} == {"met"}
     assert max(abs(point["error"]) for point in met["points"]) < 1e-12
 
@@ -112,7 +121,7 @@ def test_exact_linear_model_is_met_with_zero_width():
     # the same function, summed in a different order
     kit = 0.25 + normals @ sensitivity
     method = 0.25 + sum(normals[:, [g]] * sensitivity[g] for g in range(4))
-    result = accuracy.compare(kit, method, names(6), resamples=300)
+    result = compare(kit, method, names(6), resamples=300)
     assert result["multiplier"] == 0.0
     for point in result["points"]:
         assert point["error"] == pytest.approx(0.0, abs=1e-15)
@@ -120,7 +129,7 @@ def test_exact_linear_model_is_met_with_zero_width():
         assert point["verdict"] == "met"
 
     # identical samples give an error of exactly 0
-    same = accuracy.compare(kit, kit.copy(), names(6), resamples=300)
+    same = compare(kit, kit.copy(), names(6), resamples=300)
     assert all(point["error"] == 0.0 and point["standard_error"] == 0.0 for point in same["points"])
 
 
@@ -131,7 +140,7 @@ def test_multiplier_exceeds_pointwise_and_grows_with_points():
     for points in (1, 50):
         kit = kit_samples(count=200, points=points)
         method = kit + 0.005 * np.random.default_rng(9).normal(size=kit.shape)
-        result = accuracy.compare(kit, method, names(points), resamples=1000)
+        result = compare(kit, method, names(points), resamples=1000)
         multipliers[points] = result["multiplier"]
 
         # each statistic's own 95% multiplier from the same resamples
@@ -159,7 +168,7 @@ def test_samples_to_decide_formula():
 
 def test_samples_to_decide_in_the_band():
     kit = kit_samples(count=100, points=6)
-    result = accuracy.compare(kit, scaled(kit, np.linspace(0.85, 1.15, 6)), names(6), resamples=500)
+    result = compare(kit, scaled(kit, np.linspace(0.85, 1.15, 6)), names(6), resamples=500)
     undecided = [point for point in result["points"] if point["verdict"] == "undecided"]
     assert undecided
     for point in undecided:
@@ -209,20 +218,20 @@ def test_summary_picks_largest_missed_error_in_both_orders():
 )
 def test_garbled_input_fails(kit, method, labels, message):
     with pytest.raises(StudyError, match=message):
-        accuracy.compare(kit, method, labels, resamples=10)
+        compare(kit, method, labels, resamples=10)
 
 
 def test_bad_settings_and_records_fail():
     kit = kit_samples(count=20, points=2)
     for resamples in (1, 2.5, True):
         with pytest.raises(StudyError, match="resamples"):
-            accuracy.compare(kit, kit, names(2), resamples=resamples)
+            compare(kit, kit, names(2), resamples=resamples)
     with pytest.raises(StudyError, match="seed"):
-        accuracy.compare(kit, kit, names(2), seed=None)
+        compare(kit, kit, names(2), 10, seed=None)
     with pytest.raises(StudyError, match="share"):
-        accuracy.compare(kit, kit, names(2), share=-0.1)
+        compare(kit, kit, names(2), 10, share=-0.1)
     with pytest.raises(StudyError, match="kind"):
-        accuracy.median_error(kit, kit, "typical")
+        accuracy.median_error(kit, kit, "typical", 10, level=LEVEL)
     with pytest.raises(StudyError, match="empty"):
         accuracy.summary([])
     with pytest.raises(StudyError, match="verdict 'passed'"):
@@ -237,12 +246,12 @@ def test_zero_kit_sigma_fails_relative_error():
     kit = kit_samples(count=20, points=2)
     kit[:, 1] = 0.3
     with pytest.raises(StudyError, match="sigma is 0 at point 1 of the full sample"):
-        accuracy.median_error(kit, kit + 0.001, "plain", resamples=10)
+        accuracy.median_error(kit, kit + 0.001, "plain", 10, level=LEVEL)
 
     # three samples repeat one row in some resample
     small = kit_samples(count=3, points=2)
     with pytest.raises(StudyError, match="sigma is 0 at point 0 in resample"):
-        accuracy.median_error(small, small, "early", resamples=200)
+        accuracy.median_error(small, small, "early", 200, level=LEVEL)
 
 
 # vectorised Harrell-Davis
@@ -264,7 +273,7 @@ def test_vectorised_sigma_equals_stats():
 
 def test_sigma_intervals_match_stats_bootstrap():
     kit = kit_samples(count=80, points=2)
-    records = accuracy.sigma_intervals(kit, names(2), resamples=300)
+    records = accuracy.sigma_intervals(kit, names(2), 300, level=LEVEL)
     assert [(record["kind"], record["name"]) for record in records][:3] == [
         ("early", "point0"), ("early", "point1"), ("late", "point0")]
     for record in records:
@@ -276,7 +285,7 @@ def test_sigma_intervals_match_stats_bootstrap():
 
 def test_median_error_of_scaled_method():
     kit = kit_samples()
-    median, low, high = accuracy.median_error(kit, scaled(kit, [1.1, 1.2, 1.3, 1.4]), "late", resamples=300)
+    median, low, high = accuracy.median_error(kit, scaled(kit, [1.1, 1.2, 1.3, 1.4]), "late", 300, level=LEVEL)
     assert median == pytest.approx(25.0, abs=1e-9)
     assert 20.0 - 1e-9 <= low <= median <= high <= 30.0 + 1e-9
     print(f"median late error {median:.1f}% in [{low:.1f}, {high:.1f}]%")
@@ -287,8 +296,8 @@ def test_median_error_of_scaled_method():
 def test_same_inputs_give_the_same_band():
     kit = kit_samples()
     method = kit + 0.004 * np.random.default_rng(8).normal(size=kit.shape)
-    first = accuracy.compare(kit, method, names(4), resamples=300)
-    second = accuracy.compare(kit, method, names(4), resamples=300)
-    other = accuracy.compare(kit, method, names(4), resamples=300, seed=99)
+    first = compare(kit, method, names(4), resamples=300)
+    second = compare(kit, method, names(4), resamples=300)
+    other = compare(kit, method, names(4), resamples=300, seed=99)
     assert first == second
     assert first["multiplier"] != other["multiplier"]

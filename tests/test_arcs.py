@@ -4,10 +4,11 @@ import dataclasses
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from anvil_spread import arcs, config, netlist
-from anvil_spread.arcs import NS, PF, Context, Point, clear
+from anvil_spread.arcs import NS, PF, Context, Point, capacitance, clear, combinational, constraint, edge
 from anvil_spread.conditions import Conditions, Thresholds
 from anvil_spread.errors import RunError, StudyError
 
@@ -160,12 +161,61 @@ def filled(names):
     return {name: (index + 1) * 1e-12 for index, name in enumerate(names)}
 
 
+# What each kind collects from filled(): the measurement at list position k reads (k + 1) ps, and a state
+# search or a pulse of several side states writes its largest value, which is the last state's.
+DELAY_PS = {"cell_rise": {"r0c0": 1, "r0c1": 5}, "rise_transition": {"r0c0": 2, "r0c1": 6},
+            "cell_fall": {"r0c0": 3, "r0c1": 7}, "fall_transition": {"r0c0": 4, "r0c1": 8}}
+BOTH_CONSTRAINTS_PS = {"rise_constraint": {"r0c0": 1, "r0c1": 6}, "fall_constraint": {"r0c0": 11, "r0c1": 16}}
+RISE_CONSTRAINT_PS = {"rise_constraint": {"r0c0": 1, "r0c1": 6}}
+COLLECTED_PS = {
+    "edge": DELAY_PS,
+    "clear": {"cell_fall": {"r0c0": 7, "r0c1": 15}, "fall_transition": {"r0c0": 8, "r0c1": 16}},
+    "setup_rising": BOTH_CONSTRAINTS_PS,
+    "hold_rising": BOTH_CONSTRAINTS_PS,
+    "recovery_rising": RISE_CONSTRAINT_PS,
+    "removal_rising": RISE_CONSTRAINT_PS,
+    "pulse_CLK": {"rise_constraint": {"r0c0": 11, "r0c1": 16}, "fall_constraint": {"r0c0": 31, "r0c1": 36}},
+    "pulse_RESET_B": {"fall_constraint": {"r0c0": 31, "r0c1": 36}},
+    "dlxtn_1:edge": DELAY_PS,
+    "dlxtn_1:combinational": DELAY_PS,
+    "dlxtn_1:setup_rising": BOTH_CONSTRAINTS_PS,
+    "dlxtn_1:hold_rising": BOTH_CONSTRAINTS_PS,
+    "dlxtn_1:pulse": {"fall_constraint": {"r0c0": 11, "r0c1": 16}},
+    "dlclkp_4:combinational": DELAY_PS,
+    "dlclkp_4:setup_rising": BOTH_CONSTRAINTS_PS,
+    "dlclkp_4:hold_rising": BOTH_CONSTRAINTS_PS,
+    "dlclkp_4:pulse": {"fall_constraint": {"r0c0": 1, "r0c1": 6}},
+}
+
+# capacitance in pF by input pin, threshold draws in volts by instance, and shifts as (delvto, mulu0) rows
+COLLECTED_CAPACITANCE = {"CLK": {"rise_capacitance": 1.0, "fall_capacitance": 2.0},
+                         "D": {"rise_capacitance": 3.0, "fall_capacitance": 4.0},
+                         "RESET_B": {"rise_capacitance": 5.0, "fall_capacitance": 6.0}}
+DFRTP_TRANSISTORS = 28
+
+
 def test_collect_reads_every_kind(arc_of, cell, context, parsed, other_arcs):
-    for kind, block, collect in blocks(arc_of, cell, context, parsed, other_arcs):
+    found = blocks(arc_of, cell, context, parsed, other_arcs)
+    assert [kind for kind, _, _ in found] == list(COLLECTED_PS) + ["capacitance", "threshold", "shift"]
+    for kind, block, collect in found:
         assert block.names and len(set(block.names)) == len(block.names)
         collected = collect(filled(block.names))
-        assert len(collected)
-        print(f"{kind}: {len(block.names)} measurements read")
+        if kind in COLLECTED_PS:
+            expected = COLLECTED_PS[kind]
+            assert list(collected) == list(expected), kind
+            for table, by_point in expected.items():
+                assert collected[table] == {point: pytest.approx(value * 1e-3, rel=1e-12)
+                                            for point, value in by_point.items()}, f"{kind} {table}"
+        elif kind == "capacitance":
+            assert collected == {pin: {table: pytest.approx(value, rel=1e-12) for table, value in by_table.items()}
+                                 for pin, by_table in COLLECTED_CAPACITANCE.items()}
+        elif kind == "threshold":
+            assert collected == {f"X{k}": pytest.approx((k + 1) * 1e-12, rel=1e-12)
+                                 for k in range(DFRTP_TRANSISTORS)}
+        else:
+            expected = (1 + np.arange(2 * DFRTP_TRANSISTORS)).reshape(DFRTP_TRANSISTORS, 2) * 1e-12
+            np.testing.assert_allclose(collected, expected, rtol=1e-12, atol=0.0)
+        print(f"{kind}: {len(block.names)} measurements read, as expected")
 
     # a threshold draw stays in volts, by instance name
     _, block, collect = blocks(arc_of, cell, context, parsed)[-2]

@@ -1,16 +1,21 @@
 """Check limit tests"""
 
+import dataclasses
 import re
 import shutil
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
+from anvil_spread import characterise, config
+from anvil_spread.arcs import Point
 from anvil_spread.checks import constraints, heldout, pending
 from anvil_spread.errors import StudyError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
+CONSTRAINTS = CASES / "constraint_values.lib"
 PENDING = ROOT / "signoff" / "pending"
 CELL = "sky130_fd_sc_hd__dfrtp_1"
 KEY = "dfrtp_1:Q:CLK:rising_edge"
@@ -51,6 +56,179 @@ def test_constraint_picosecond_floor(offset_ps, passed):
     assert allowed == pytest.approx(0.002, rel=1e-12)
     assert result is passed
     print(f"{offset_ps:+.1f} ps off a 12 ps constraint: {'pass' if result else 'fail'}")
+
+
+# constraint values read back from a written library
+
+def read_setup(path, table="rise_constraint", i=1, j=1):
+    return constraints.read_constraint(path, CELL, "D", "CLK", "setup_rising", table, i, j)
+
+
+def read_pulse(path, i, j=0):
+    return constraints.read_constraint(path, CELL, "CLK", "CLK", "min_pulse_width", "rise_constraint", i, j)
+
+
+@pytest.mark.parametrize("i, j, entry", [
+    (1, 1, (0.5, 0.4, 0.122)), (0, 0, (0.01, 0.02, 0.111)), (0, 2, (0.01, 1.1, 0.113)),
+    (2, 0, (1.5, 0.02, 0.131)), (2, 2, (1.5, 1.1, 0.133)),
+])
+def test_read_constraint_case(i, j, entry):
+    assert read_setup(CONSTRAINTS, i=i, j=j) == entry
+    print(f"setup_rising rise_constraint ({i}, {j}): {entry}")
+
+
+@pytest.mark.parametrize("table, timing_type, message", [
+    ("fall_constraint", "setup_rising", CELL + " has 0 fall_constraint on D from CLK (setup_rising)"),
+    ("rise_constraint", "hold_rising", CELL + " has 0 timing groups CLK to D (hold_rising)"),
+])
+def test_read_constraint_without_the_table_raises(table, timing_type, message):
+    with pytest.raises(StudyError, match=re.escape(f"{CONSTRAINTS}: {message}") + "$"):
+        constraints.read_constraint(CONSTRAINTS, CELL, "D", "CLK", timing_type, table, 1, 1)
+    print(f"{table} of {timing_type} missing: refused")
+
+
+def test_read_constraint_second_table_raises(tmp_path):
+    text = CONSTRAINTS.read_text()
+    start = text.index("                rise_constraint (\"constraint_3_3\")")
+    end = text.index("}", start) + 2
+    path = tmp_path / "twice.lib"
+    path.write_text(text[:end] + text[start:])
+    with pytest.raises(StudyError, match=re.escape(f"{path}: {CELL} has 2 rise_constraint on D from CLK "
+                                                   f"(setup_rising)") + "$"):
+        read_setup(path)
+    print("two rise_constraint groups in one timing group: refused")
+
+
+def test_read_constraint_missing_file_raises(tmp_path):
+    with pytest.raises(StudyError, match=re.escape(f"library missing: {tmp_path / 'absent.lib'}") + "$"):
+        read_setup(tmp_path / "absent.lib")
+    print("missing library refused")
+
+
+@pytest.mark.parametrize("i, j", [(3, 1), (1, 3), (3, 3), (-1, 1), (1, -1)])
+def test_read_constraint_centre_outside_the_table_raises(i, j):
+    with pytest.raises(StudyError, match=re.escape(f"{CONSTRAINTS}: {CELL} D setup_rising rise_constraint has no "
+                                                   f"entry ({i}, {j})") + "$"):
+        read_setup(CONSTRAINTS, i=i, j=j)
+    print(f"entry ({i}, {j}) of a 3 by 3 table refused")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    pytest.param('"0.121, 0.122, 0.123"', '"0.121, abc, 0.123"',
+                 " values holds a value that is not a number: '0.121, abc, 0.123'", id="word_in_values"),
+    pytest.param('"0.131, 0.132, 0.133"', '"0.131, 0.132"', ": values are not 3 by 3", id="short_row"),
+    pytest.param('index_1 ("0.01, 0.5, 1.5");', "", " index_1 is missing", id="index_1_missing"),
+    pytest.param('index_2 ("0.02, 0.4, 1.1");', "", ": values are not 3 by 1", id="index_2_missing"),
+    pytest.param('values ("0.111, 0.112, 0.113", \\', 'other ("0.111, 0.112, 0.113", \\', " has no values",
+                 id="values_missing"),
+])
+def test_read_constraint_garbled_raises(tmp_path, old, new, message):
+    text = CONSTRAINTS.read_text()
+    assert old in text
+    path = tmp_path / "garbled.lib"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(StudyError, match=re.escape(f"{path}: {CELL} D setup_rising rise_constraint{message}") + "$"):
+        read_setup(path)
+    print(f"{old!r} as {new!r} refused")
+
+
+def test_read_constraint_truncated_raises(tmp_path):
+    text = CONSTRAINTS.read_text()
+    path = tmp_path / "truncated.lib"
+    path.write_text(text[:len(text) // 2])
+    with pytest.raises(StudyError, match=re.escape(f"{path} is not Liberty: ")):
+        read_setup(path)
+    print("truncated library refused")
+
+
+@pytest.mark.parametrize("i, entry", [(0, (0.01, 0.0, 0.211)), (1, (0.5, 0.0, 0.222)), (2, (1.5, 0.0, 0.233))])
+def test_read_constraint_one_dimensional_pulse(i, entry):
+    assert read_pulse(CONSTRAINTS, i) == entry
+    print(f"min_pulse_width rise_constraint ({i}, 0): {entry}")
+
+
+@pytest.mark.parametrize("i, j", [(0, 1), (1, 1), (3, 0)])
+def test_read_constraint_one_dimensional_pulse_refuses_outside(i, j):
+    with pytest.raises(StudyError, match=re.escape(f"{CONSTRAINTS}: {CELL} CLK min_pulse_width rise_constraint has "
+                                                   f"no entry ({i}, {j})") + "$"):
+        read_pulse(CONSTRAINTS, i, j)
+    print(f"entry ({i}, {j}) of a 1-D table refused")
+
+
+def dfrtp_arc(timing_type, pin="D", related_pin="CLK"):
+    cell = config.load_cell(ROOT, "dfrtp_1")
+    return next(arc for arc in cell.arcs
+                if (arc.pin, arc.related_pin, arc.timing_type) == (pin, related_pin, timing_type))
+
+
+@pytest.mark.parametrize("x, y, passed", [
+    (0.5, 0.4, True), (0.5 + 0.9e-9, 0.4 - 0.9e-9, True),
+    (0.5 + 1.1e-9, 0.4, False), (0.5 - 1.1e-9, 0.4, False), (0.5, 0.4 + 1.1e-9, False), (0.5, 0.4 - 1.1e-9, False),
+])
+def test_written_centre_just_inside_and_past_the_point(x, y, passed):
+    arc = dfrtp_arc("setup_rising")
+    point = Point("centre11", x, y)
+    if passed:
+        assert constraints.written_entry(CONSTRAINTS, CELL, arc, "rise_constraint", point, (1, 1)) == 0.122
+    else:
+        with pytest.raises(StudyError, match=re.escape(f"{arc.key}: written rise_constraint centre is at (0.5, 0.4), "
+                                                       f"not ({x}, {y})") + "$"):
+            constraints.written_entry(CONSTRAINTS, CELL, arc, "rise_constraint", point, (1, 1))
+    print(f"centre searched at ({x}, {y}): {'read' if passed else 'refused'}")
+
+
+@pytest.mark.parametrize("centre, written", [((0, 0), (0.01, 0.02)), ((2, 1), (1.5, 0.4)), ((1, 2), (0.5, 1.1))])
+def test_written_centre_at_another_grid_point_raises(centre, written):
+    arc = dfrtp_arc("setup_rising")
+    with pytest.raises(StudyError, match=re.escape(f"{arc.key}: written rise_constraint centre is at {written}, "
+                                                   f"not (0.5, 0.4)") + "$"):
+        constraints.written_entry(CONSTRAINTS, CELL, arc, "rise_constraint", Point("centre11", 0.5, 0.4), centre)
+    print(f"written entry {centre} at {written}, searched at (0.5, 0.4): refused")
+
+
+@pytest.mark.parametrize("y, passed", [(0.0, True), (0.4, False)])
+def test_written_centre_of_a_pulse_table(y, passed):
+    arc = dfrtp_arc("min_pulse_width", "CLK", "CLK")
+    point = Point("centre10", 0.5, y)
+    if passed:
+        assert constraints.written_entry(CONSTRAINTS, CELL, arc, "rise_constraint", point, (1, 0)) == 0.222
+    else:
+        with pytest.raises(StudyError, match=re.escape("written rise_constraint centre is at (0.5, 0.0), not "
+                                                       "(0.5, 0.4)")):
+            constraints.written_entry(CONSTRAINTS, CELL, arc, "rise_constraint", point, (1, 0))
+    print(f"pulse centre searched at (0.5, {y}): {'read' if passed else 'refused'}")
+
+
+def stubbed_check(monkeypatch, study, point, centre, direct_ns):
+    """The constraint check with its search decks and ngspice run stubbed, the direct value given."""
+    arc = dfrtp_arc("setup_rising")
+    deck = SimpleNamespace(label="dfrtp_1/tt/check/D-CLK-setup_rising")
+    monkeypatch.setattr(constraints, "Kit", lambda name: None)
+    monkeypatch.setattr(constraints, "direct_decks", lambda study, cell_plan, kit: [(arc, point, centre, deck)])
+    monkeypatch.setattr(constraints, "run", lambda decks, build, **options: {deck.label: {}})
+    measured = SimpleNamespace(collect=lambda arc, points, found: {"rise_constraint": {point.name: direct_ns}})
+    monkeypatch.setattr(constraints, "arcs", SimpleNamespace(kind=lambda kind: measured))
+    return constraints.check(study, [None], CONSTRAINTS)
+
+
+@pytest.mark.parametrize("direct_ns, status", [(0.122 / 1.05 + 1e-6, "pass"), (0.122 / 1.05 - 1e-6, "fail"),
+                                               (0.122 / 0.95 - 1e-6, "pass"), (0.122 / 0.95 + 1e-6, "fail")])
+def test_constraint_check_with_a_stubbed_search(monkeypatch, direct_ns, status):
+    study = config.load(ROOT, "ci", cells=["dfrtp_1"])
+    result = stubbed_check(monkeypatch, study, Point("centre11", 0.5, 0.4), (1, 1), direct_ns)
+    assert result["status"] == status
+    [item] = result["items"]
+    assert item["name"] == "dfrtp_1:D:CLK:setup_rising/rise_constraint/centre"
+    assert item["table_ps"] == pytest.approx(122.0) and item["direct_ps"] == pytest.approx(direct_ns * 1000)
+    print(f"written 122 ps, searched {direct_ns * 1000:.4f} ps: {status}")
+
+
+def test_constraint_check_refuses_a_moved_centre(monkeypatch):
+    study = config.load(ROOT, "ci", cells=["dfrtp_1"])
+    with pytest.raises(StudyError, match=re.escape("dfrtp_1:D:CLK:setup_rising: written rise_constraint centre is at "
+                                                   "(1.5, 1.1), not (0.5, 0.4)") + "$"):
+        stubbed_check(monkeypatch, study, Point("centre11", 0.5, 0.4), (2, 2), 0.122)
+    print("the check refuses a written centre at another grid point")
 
 
 # held-out sigma
@@ -112,6 +290,204 @@ def test_heldout_point_off_index_raises(x, y, axis):
     print(f"point ({x}, {y}) off the {axis} raises")
 
 
+# held-out sigma check over the arcs of a profile
+
+ARCS = CASES / "heldout_arcs.lib"
+SETUP = "dfrtp_1:D:CLK:setup_rising"
+SETUP_INDEX_1 = [0.01, 0.5, 1.5]
+SETUP_INDEX_2 = [0.02, 0.4, 1.1]
+
+
+@pytest.fixture(scope="module")
+def ci_study():
+    return config.load(ROOT, "ci", cells=["dfrtp_1"])
+
+
+def with_profile(study, **changes):
+    return dataclasses.replace(study, profile=dataclasses.replace(study.profile, **changes))
+
+
+def sampled(study, method, tables, sensitivity=None):
+    """Results of dfrtp_1 whose samples name these arcs and tables; their values come from a stubbed direct sigma."""
+    samples = {method: {key: {table: None for table in names} for key, names in tables.items()}} if tables else {}
+    return SimpleNamespace(plan=SimpleNamespace(cell=study.cells["dfrtp_1"]), samples=samples,
+                           sensitivity=sensitivity or {})
+
+
+def stub_direct(monkeypatch, found):
+    """Direct sigma by (arc key, table), standing in for the samples."""
+    monkeypatch.setattr(heldout, "direct_sigma", lambda results, method, key, table: found[(key, table)])
+
+
+def setup_at(i, j, early_offset_ps=0.0):
+    early = [[0.0031, 0.0032, 0.0033], [0.0034, 0.0035, 0.0036], [0.0037, 0.0038, 0.0039]]
+    late = [[0.0041, 0.0042, 0.0043], [0.0044, 0.0045, 0.0046], [0.0047, 0.0048, 0.0049]]
+    return {f"g{i}_{j}": {"early": early[i][j] - early_offset_ps / 1000.0, "late": late[i][j],
+                          "x": SETUP_INDEX_1[i], "y": SETUP_INDEX_2[j]}}
+
+
+def both_arcs(monkeypatch):
+    stub_direct(monkeypatch, {(KEY, "cell_rise"): direct_at(1, 1, EARLY[1][1], LATE[1][1])["cell_rise"],
+                              (SETUP, "rise_constraint"): setup_at(1, 1),
+                              (SETUP, "fall_constraint"): setup_at(1, 1)})
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["in_order", "reversed"])
+@pytest.mark.parametrize("first_ps, second_ps", [(0.4, -0.7), (0.7, -0.4), (-0.3, 0.6)])
+def test_heldout_check_worst_in_both_orders(monkeypatch, ci_study, reverse, first_ps, second_ps):
+    study = with_profile(ci_study, sigma_arcs=(KEY,))
+    points = {}
+    for (i, j), offset_ps in (((1, 1), first_ps), ((2, 2), second_ps)):
+        points.update(direct_at(i, j, EARLY[i][j] - offset_ps / 1000.0, LATE[i][j], f"g{i}_{j}")["cell_rise"])
+    if reverse:
+        points = dict(reversed(list(points.items())))
+    stub_direct(monkeypatch, {(KEY, "cell_rise"): points})
+    result = heldout.check(study, [sampled(study, "kit_mc", {KEY: ["cell_rise"]})], CASES / "heldout_sigma.lib")
+    worst_name, worst_ps = max((("g1_1", first_ps), ("g2_2", second_ps)), key=lambda entry: abs(entry[1]))
+    assert result["status"] == "pass"
+    assert result["summary"] == (f"4 of 4 entries within 1 ps; worst {KEY}/ocv_sigma_cell_rise/early/{worst_name} "
+                                 f"at {worst_ps:+.3f} ps")
+    print(result["summary"])
+
+
+def test_heldout_check_nothing_carries_sigma(ci_study):
+    study = with_profile(ci_study, sigma_arcs=())
+    with pytest.raises(StudyError, match=re.escape("held-out sigma: no arc carries sigma, so nothing was compared")
+                       + "$"):
+        heldout.check(study, [sampled(study, "kit_mc", {})], ARCS)
+    print("a profile without sigma arcs: refused")
+
+
+def test_heldout_check_library_holds_none_of_the_tables(monkeypatch, ci_study):
+    study = with_profile(ci_study, sigma_arcs=(KEY,))
+    stub_direct(monkeypatch, {(KEY, "cell_fall"): direct_at(1, 1, 0.005, 0.006)["cell_rise"]})
+    with pytest.raises(StudyError, match=re.escape("held-out sigma: the library holds none of the sigma tables the "
+                                                   "samples give, so nothing was compared") + "$"):
+        heldout.check(study, [sampled(study, "kit_mc", {KEY: ["cell_fall"]})], ARCS)
+    print("samples of cell_fall against a library of ocv_sigma_cell_rise only: refused")
+
+
+def test_heldout_check_named_arc_without_samples_fails(monkeypatch, ci_study):
+    both_arcs(monkeypatch)
+    result = heldout.check(ci_study, [sampled(ci_study, "kit_mc", {KEY: ["cell_rise"]})], ARCS)
+    assert result["status"] == "fail"
+    failed = [item for item in result["items"] if item["status"] == "fail"]
+    assert failed == [{"name": SETUP, "status": "fail",
+                       "reason": f"the profile names {SETUP} for kit_mc sigma, but no kit_mc samples of it were "
+                                 f"gathered"}]
+    assert result["summary"].endswith(f"; no kit_mc samples of {SETUP}")
+    print(result["summary"])
+
+
+def test_heldout_check_named_arc_without_samples_alone_raises(ci_study):
+    study = with_profile(ci_study, sigma_arcs=(f"{SETUP}/rise_constraint",))
+    with pytest.raises(StudyError, match=re.escape(f"held-out sigma: no kit_mc samples of {SETUP}, so nothing was "
+                                                   f"compared") + "$"):
+        heldout.check(study, [sampled(study, "kit_mc", {})], ARCS)
+    print("the only named arc without samples: refused, naming it")
+
+
+def test_heldout_check_arc_not_named_is_not_required(monkeypatch, ci_study):
+    study = with_profile(ci_study, sigma_arcs=(KEY,))
+    both_arcs(monkeypatch)
+    result = heldout.check(study, [sampled(study, "kit_mc", {KEY: ["cell_rise"]})], ARCS)
+    assert result["status"] == "pass"
+    assert all("error_ps" in item for item in result["items"]) and len(result["items"]) == 2
+    print(result["summary"])
+
+
+@pytest.mark.parametrize("named, status", [((KEY, SETUP), "fail"), ((KEY, f"{SETUP}/rise_constraint"), "pass")],
+                         ids=["both_tables_named", "rise_constraint_named"])
+def test_heldout_check_named_table_without_samples(monkeypatch, ci_study, named, status):
+    study = with_profile(ci_study, sigma_arcs=named)
+    both_arcs(monkeypatch)
+    result = heldout.check(study, [sampled(study, "kit_mc", {KEY: ["cell_rise"], SETUP: ["rise_constraint"]})], ARCS)
+    assert result["status"] == status
+    failed = [item["name"] for item in result["items"] if item["status"] == "fail"]
+    assert failed == ([f"{SETUP}/fall_constraint"] if status == "fail" else [])
+    assert len([item for item in result["items"] if "error_ps" in item]) == 4
+    print(f"{', '.join(named)}: {result['summary']}")
+
+
+def test_heldout_check_setup_sigma_past_the_bound_fails(monkeypatch, ci_study):
+    stub_direct(monkeypatch, {(KEY, "cell_rise"): direct_at(1, 1, EARLY[1][1], LATE[1][1])["cell_rise"],
+                              (SETUP, "rise_constraint"): setup_at(1, 1, early_offset_ps=-1.01)})
+    result = heldout.check(ci_study, [sampled(ci_study, "kit_mc", {KEY: ["cell_rise"], SETUP: ["rise_constraint"]})],
+                           ARCS)
+    assert result["status"] == "fail"
+    assert [item["name"] for item in result["items"] if item["status"] == "fail"] == [
+        f"{SETUP}/ocv_sigma_rise_constraint/early/g1_1"]
+    assert f"worst {SETUP}/ocv_sigma_rise_constraint/early/g1_1 at -1.010 ps" in result["summary"]
+    print(result["summary"])
+
+
+def test_heldout_check_generated_method_needs_only_its_own_arcs(monkeypatch, ci_study):
+    both_arcs(monkeypatch)
+    result = heldout.check(ci_study, [sampled(ci_study, "gauss_vt", {KEY: ["cell_rise"]})], ARCS, "gauss_vt")
+    assert result["status"] == "pass" and len(result["items"]) == 2
+    with pytest.raises(StudyError, match=re.escape(f"held-out sigma: no gauss_vt samples of {KEY}, so nothing was "
+                                                   f"compared") + "$"):
+        heldout.check(ci_study, [sampled(ci_study, "gauss_vt", {})], ARCS, "gauss_vt")
+    print("gauss_vt needs CLK to Q only, and fails without it")
+
+
+@pytest.mark.parametrize("model, status", [(True, "pass"), (False, "fail")], ids=["half_differences", "none"])
+def test_heldout_check_sensitivity_needs_its_half_differences(monkeypatch, ci_study, model, status):
+    both_arcs(monkeypatch)
+    models = {KEY: {"cell_rise": "half differences"}} if model else {}
+    results = sampled(ci_study, "sensitivity", {KEY: ["cell_rise"]}, sensitivity=models)
+    if status == "pass":
+        assert heldout.check(ci_study, [results], ARCS, "sensitivity")["status"] == "pass"
+    else:
+        with pytest.raises(StudyError, match=re.escape(f"held-out sigma: no sensitivity samples of {KEY}/cell_rise, "
+                                                       f"so nothing was compared") + "$"):
+            heldout.check(ci_study, [results], ARCS, "sensitivity")
+    print(f"sensitivity samples with{'' if model else 'out'} half differences: {status}")
+
+
+def test_heldout_check_refuses_a_method_the_profile_does_not_run(ci_study):
+    study = with_profile(ci_study, methods=["kit_mc"])
+    with pytest.raises(StudyError, match=re.escape("held-out sigma: profile ci runs no method gld") + "$"):
+        heldout.check(study, [sampled(study, "gld", {})], ARCS, "gld")
+    print("gld outside the profile: refused")
+
+
+FULL_KIT = {KEY: (), "dfrtp_1:Q:RESET_B:clear": (), SETUP: ("rise_constraint", "fall_constraint"),
+            "dfrtp_1:D:CLK:hold_rising": ("rise_constraint", "fall_constraint")}
+
+
+@pytest.mark.parametrize("profile, method, changes, required", [
+    ("ci", "kit_mc", {}, {KEY: (), SETUP: ("rise_constraint",)}),
+    ("ci", "gauss_vt", {}, {KEY: ()}),
+    ("ci", "sensitivity", {}, {KEY: ()}),
+    ("ci", "gld", {"sigma_arcs": (f"{SETUP}/rise_constraint",)}, {}),
+    ("full", "kit_mc", {}, FULL_KIT),
+    ("full", "corr_gauss", {}, {KEY: ()}),
+    ("full", "sensitivity", {}, {KEY: ()}),
+], ids=["ci_kit_mc", "ci_gauss_vt", "ci_sensitivity", "ci_gld_setup_only", "full_kit_mc", "full_corr_gauss",
+        "full_sensitivity"])
+def test_heldout_required_arcs(profile, method, changes, required):
+    study = config.load(ROOT, profile, cells=["dfrtp_1"])
+    study = with_profile(study, **changes)
+    assert heldout.required_arcs(study, study.cells["dfrtp_1"], method) == required
+    print(f"{profile} {method}: {', '.join(required) or 'none'}")
+
+
+@pytest.mark.parametrize("profile", ["ci", "full"])
+def test_heldout_required_arcs_are_the_arcs_characterised(profile):
+    study = config.load(ROOT, profile)
+    for cell in study.cells.values():
+        # the arcs whose kit_mc samples characterise plans, and those the generated methods run
+        kit = {arc.key: study.profile.sigma_tables(arc) if arc.kind == "constraint" else ()
+               for arc in cell.arcs if (arc.kind in characterise.KIT_DELAYS and study.profile.carries_sigma(arc))
+               or (arc.kind == "constraint" and study.profile.sigma_tables(arc))}
+        generated = {arc.key: () for arc in characterise.method_arcs(study, cell)}
+        assert heldout.required_arcs(study, cell, "kit_mc") == kit
+        for method in study.generated:
+            assert heldout.required_arcs(study, cell, method) == generated
+        print(f"{profile} {cell.short}: kit_mc {len(kit)} arcs, each generated method {len(generated)}")
+
+
 def read_case(path):
     return heldout.read_sigma(path, CELL, "Q", "CLK", "rising_edge")
 
@@ -131,19 +507,25 @@ def test_read_sigma_truncated_raises(tmp_path):
     print("truncated Liberty raises")
 
 
-@pytest.mark.parametrize("old, new", [
-    pytest.param('"0.0047, 0.0061, 0.0102"', '"0.0047, abc, 0.0102"', id="word_in_values"),
-    pytest.param('index_1 ("0.02, 0.3, 1.2");', "", id="index_1_missing"),
-    pytest.param('"0.0069, 0.0084, 0.0131"', '"0.0069, 0.0084"', id="short_row"),
-    pytest.param('sigma_type : "late";', 'sigma_type : "median";', id="unknown_sigma_type"),
-    pytest.param('sigma_type : "late";', 'sigma_type : "early";', id="two_early"),
+@pytest.mark.parametrize("old, new, message", [
+    pytest.param('"0.0047, 0.0061, 0.0102"', '"0.0047, abc, 0.0102"',
+                 "{path}: " + CELL + " ocv_sigma_cell_rise (early) values holds a value that is not a number: "
+                 "'0.0047, abc, 0.0102'", id="word_in_values"),
+    pytest.param('index_1 ("0.02, 0.3, 1.2");', "",
+                 "{path}: " + CELL + " ocv_sigma_cell_rise (early) index_1 is missing", id="index_1_missing"),
+    pytest.param('"0.0069, 0.0084, 0.0131"', '"0.0069, 0.0084"',
+                 "{path}: " + CELL + " ocv_sigma_cell_rise (early): values are not 3 by 3", id="short_row"),
+    pytest.param('sigma_type : "late";', 'sigma_type : "median";',
+                 "{path}: ocv_sigma_cell_rise has sigma_type 'median'", id="unknown_sigma_type"),
+    pytest.param('sigma_type : "late";', 'sigma_type : "early";',
+                 "{path}: two ocv_sigma_cell_rise groups with sigma_type early", id="two_early"),
 ])
-def test_read_sigma_garbled_raises(tmp_path, old, new):
+def test_read_sigma_garbled_raises(tmp_path, old, new, message):
     text = (CASES / "heldout_sigma.lib").read_text()
     assert old in text
     path = tmp_path / "garbled.lib"
     path.write_text(text.replace(old, new, 1))
-    with pytest.raises(StudyError, match=re.escape(str(path))):
+    with pytest.raises(StudyError, match=re.escape(message.format(path=path)) + "$"):
         read_case(path)
     print(f"{old!r} as {new!r} raises")
 

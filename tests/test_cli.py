@@ -154,3 +154,85 @@ def test_unknown_method_and_short_device_study_refused(tmp_path):
     with pytest.raises(StudyError, match="at least 3 device samples"):
         config.load(root, "ci")
     print("an unknown method and a device study of 2 samples are refused")
+
+
+# check names
+
+CI_CHECKS = ["held_out_sigma", "constraint_values", "timed_path", "mapping", "pending_gates", "model_playback",
+             "method_accuracy"]
+FULL_CHECKS = ["held_out_sigma", "constraint_values", "timed_path", "mapping", "pending_gates", "model_playback",
+               "held_out_sigma_gauss_vt", "held_out_sigma_corr_gauss", "held_out_sigma_gld",
+               "held_out_sigma_sensitivity", "method_accuracy", "statistical_path"]
+
+
+def test_check_names_follow_the_profile():
+    assert cli.check_names(config.load(ROOT, "ci")) == CI_CHECKS
+    assert cli.check_names(config.load(ROOT, "full", cells=["dfrtp_1"])) == FULL_CHECKS
+    narrowed = config.load(ROOT, "full", cells=["dfrtp_1"], methods=["gld"])
+    assert cli.check_names(narrowed) == FULL_CHECKS[:6] + ["held_out_sigma_gld", "method_accuracy",
+                                                           "statistical_path"]
+    kit_alone = config.load(ROOT, "full", cells=["dfrtp_1"], methods=["kit_mc"])
+    assert cli.check_names(kit_alone) == FULL_CHECKS[:6] + ["statistical_path"]
+    print("CI checks no generated library and has no statistical path; the full profile checks each method's own "
+          "library, and --methods narrows them")
+
+
+def refuse_checks(monkeypatch):
+    """Fail the test if any check starts, or any cell result is gathered."""
+    def ran(*arguments, **options):
+        pytest.fail("a check ran")
+
+    for name in ("gathered", "path_verdict", "mapping_verdict", "playback_verdict", "statistical_path_verdict"):
+        monkeypatch.setattr(cli, name, ran)
+
+
+@pytest.mark.parametrize("argv, message", [
+    (["--only", "heldout"], "--only 'heldout' is no check; "),
+    (["--only", "held_out_sigma,heldout"], "--only 'heldout' is no check; "),
+    (["--only", "held_out_sigma,"], "--only '' is no check; "),
+    (["--only", "statistical_path"], "--only 'statistical_path' is not a check of this run; "),
+    (["--only", "held_out_sigma_gld,heldout"],
+     "--only 'held_out_sigma_gld' is not a check of this run; 'heldout' is no check; "),
+], ids=["unknown", "unknown_beside_known", "empty_name", "full_profile_alone", "generated_library_of_full"])
+def test_unknown_check_fails_before_any_check(argv, message, tmp_path, monkeypatch, capsys):
+    root = project(tmp_path)
+    monkeypatch.chdir(root)
+    refuse_checks(monkeypatch)
+    print(f"check --profile ci {' '.join(argv)}")
+    assert cli.main(["check", "--profile", "ci"] + argv) == 1
+    error = capsys.readouterr().err
+    print(error)
+    assert message in error
+    assert error.rstrip().endswith(f"the checks of this run (--profile ci) are {', '.join(CI_CHECKS)}")
+    assert not (root / "build" / "checks").exists()
+
+
+def test_check_left_out_by_narrowing_fails(tmp_path, monkeypatch, capsys):
+    root = project(tmp_path)
+    monkeypatch.chdir(root)
+    refuse_checks(monkeypatch)
+    narrowing = ["--profile", "full", "--cells", "dfrtp_1", "--methods", "gld"]
+    assert cli.main(["check"] + narrowing + ["--only", "held_out_sigma_gauss_vt"]) == 1
+    error = capsys.readouterr().err
+    print(error)
+    assert "--only 'held_out_sigma_gauss_vt' is not a check of this run; " in error
+    known = FULL_CHECKS[:6] + ["held_out_sigma_gld", "method_accuracy", "statistical_path"]
+    assert f"the checks of this run ({' '.join(narrowing)}) are {', '.join(known)}" in error
+    assert not (root / "build" / "checks").exists()
+
+
+def test_known_check_runs_alone(tmp_path, monkeypatch, capsys):
+    root = project(tmp_path)
+    monkeypatch.chdir(root)
+    refuse_checks(monkeypatch)
+    study = config.load(root, "ci")
+    library = cli.library_path(study, study.corners["tt"])
+    library.parent.mkdir(parents=True)
+    library.write_text("")
+
+    # The project copy holds no signoff/pending, so pending_gates runs and fails for want of it.
+    assert cli.main(["check", "--profile", "ci", "--only", "pending_gates"]) == 1
+    captured = capsys.readouterr()
+    print(captured.out, captured.err)
+    assert "checks failed: pending_gates" in captured.err
+    assert [path.name for path in (root / "build" / "checks").iterdir()] == ["pending_gates.tt.json"]

@@ -240,7 +240,8 @@ def test_every_tran_is_counted():
 
 
 @pytest.mark.parametrize("entry", ["dfrtp_1:D:CLK:setup_rising/rise_constrain", "dfrtp_1:RESET_B:CLK:removal_rising",
-                                   "dfrtp_1:Q:CLK:falling_edge"], ids=["misspelt_table", "no_sigma_arc", "no_arc"])
+                                   "dfrtp_1:Q:CLK:falling_edge", "dfrtp_1:CLK:CLK:min_pulse_width"],
+                         ids=["misspelt_table", "no_sigma_arc", "no_arc", "pulse_arc"])
 def test_sigma_arc_naming_nothing_is_refused(tmp_path, entry):
     text = (ROOT / "study.toml").read_text()
     line = 'sigma_arcs = ["dfrtp_1:Q:CLK:rising_edge", "dfrtp_1:D:CLK:setup_rising/rise_constraint"]'
@@ -249,6 +250,24 @@ def test_sigma_arc_naming_nothing_is_refused(tmp_path, entry):
     with pytest.raises(StudyError, match="which no cell of it has"):
         config.load(root, "ci")
     print(f"{entry} refused")
+
+
+@pytest.mark.parametrize("entry, refused", [
+    ("dfrtp_1:Q:CLK:rising_edge", False), ("dfrtp_1:Q:RESET_B:clear", True),
+    ("dfrtp_1:D:CLK:setup_rising", True), ("dfrtp_1:Q:CLK:falling_edge", True)],
+    ids=["clock_to_output", "clear", "constraint", "no_arc"])
+def test_method_arc_must_be_a_delay_arc_of_every_method(tmp_path, entry, refused):
+    text = (ROOT / "study.toml").read_text()
+    line = 'method_arcs = ["dfrtp_1:Q:CLK:rising_edge"]'
+    assert line in text
+    root = project(tmp_path, study_text=text.replace(line, f'method_arcs = ["{entry}"]'))
+    if refused:
+        with pytest.raises(StudyError, match=f"names method arc '{entry}', which is no clock to output or "
+                                             f"combinational arc of its cells"):
+            config.load(root, "ci")
+    else:
+        assert config.load(root, "ci").profile.method_arcs == (entry,)
+    print(f"method arc {entry} {'refused' if refused else 'kept'}")
 
 
 # measurement names of a sample deck

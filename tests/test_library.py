@@ -387,8 +387,51 @@ def test_garbled_test_cell_refused(change, message):
 def test_test_cell_without_ff_is_refused():
     record = dict(config.load_cell(ROOT, "sdfxtp_2").test_cell)
     record.pop("ff")
-    cell = built_cell("sdfxtp_2", test_cell=record)
-    assert cell.test_cell.ff is None and len(cell.test_cell.pins) == 5
+    with pytest.raises(StudyError, match="test_cell lacks ff, the flop group of the cell in test mode"):
+        built_cell("sdfxtp_2", test_cell=record)
+
+    # the writer refuses one that never passed the cell reader
+    cell = built_cell("sdfxtp_2")
+    cell.test_cell = dataclasses.replace(cell.test_cell, ff=None)
     with pytest.raises(StudyError, match="test_cell has no ff group"):
         write_cells([cell])
-    print("a test_cell without ff is built with none and refused by the writer")
+    print("a test_cell without ff is refused by the build and by the writer")
+
+
+# maxima the pins take from the measurements and grids
+
+WIDE_SLEW = Grid("del_1_7_7", (0.015, 0.04, 0.09, 0.2, 0.45, 0.9, 1.9), (0.001, 0.003, 0.008, 0.02, 0.05, 0.11, 0.18))
+CONSTRAINT = Grid("constraint_3_3", (0.01, 0.5, 2.5), (0.01, 0.5, 2.5))
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["in_order", "reversed"])
+def test_pin_maxima_pick_the_larger_in_both_orders(reverse):
+    cell = dataclasses.replace(config.load_cell(ROOT, "dfrtp_1"), arcs=[])
+
+    # D's rise capacitance is the larger, CLK's fall capacitance; GRID has the larger load, WIDE_SLEW the larger slew
+    capacitance = {pin: {"rise_capacitance": 0.0017, "fall_capacitance": 0.0016} for pin in cell.inputs}
+    capacitance["CLK"] = {"rise_capacitance": 0.0018, "fall_capacitance": 0.0019}
+    grids = [("delay_a", GRID), ("delay_b", WIDE_SLEW), ("constraint", CONSTRAINT)]
+    if reverse:
+        grids.reverse()
+        capacitance = {pin: {"rise_capacitance": entry["fall_capacitance"],
+                             "fall_capacitance": entry["rise_capacitance"]} for pin, entry in capacitance.items()}
+    results = SimpleNamespace(plan=SimpleNamespace(cell=cell, grids=dict(grids)), capacitance=capacitance,
+                              nominal={}, samples={}, leakage={})
+    pins = {pin.name: pin for pin in library.build_cell(results, METHOD, 20.0).pins}
+    assert pins["D"].capacitance == 0.0017 and pins["CLK"].capacitance == 0.0019
+    assert {pins[name].max_transition for name in cell.inputs} == {1.9}
+    assert pins["Q"].max_capacitance == 0.25
+    print(f"capacitance D {pins['D'].capacitance}, CLK {pins['CLK'].capacitance} pF; max_transition 1.9 ns, "
+          f"max_capacitance 0.25 pF; the constraint grid takes no part")
+
+
+def test_cell_without_delay_grid_is_refused():
+    cell = dataclasses.replace(config.load_cell(ROOT, "dfrtp_1"), arcs=[])
+    capacitance = {pin: {"rise_capacitance": 0.0017, "fall_capacitance": 0.0016} for pin in cell.inputs}
+    results = SimpleNamespace(plan=SimpleNamespace(cell=cell, grids={"constraint": CONSTRAINT}),
+                              capacitance=capacitance, nominal={}, samples={}, leakage={})
+    with pytest.raises(StudyError, match="sky130_fd_sc_hd__dfrtp_1: no delay table, so no max_transition or "
+                                         "max_capacitance can be written"):
+        library.build_cell(results, METHOD, 20.0)
+    print("a cell with only a constraint grid is refused")

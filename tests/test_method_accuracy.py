@@ -68,7 +68,8 @@ def test_missing_method_result_fails_the_check(study):
 
 
 def report_study(study, tmp_path):
-    return SimpleNamespace(profile=study.profile, generated=study.generated, area=lambda name: tmp_path / name)
+    return SimpleNamespace(profile=study.profile, generated=study.generated, method_accuracy=study.method_accuracy,
+                           area=lambda name: tmp_path / name)
 
 
 def test_report_refuses_a_missing_check_and_a_missing_method(study, tmp_path):
@@ -106,3 +107,35 @@ def test_report_draws_every_figure(study, tmp_path):
     assert "### Missed points" in lines and "### Undecided points" in lines
     assert any(line.startswith("| gld | dfrtp_1:Q:CLK:rising_edge | cell_rise/g0_0 | early |") for line in lines)
     print(f"report section of {len(lines)} lines with its three figures")
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["in_order", "reversed"])
+@pytest.mark.parametrize("first, second", [(0.004, -0.007), (0.007, -0.004), (-0.003, 0.006)])
+def test_report_worst_missed_error_in_both_orders(study, tmp_path, monkeypatch, reverse, first, second):
+    # leave out the Q-Q and interval sections, which do not take part in the pick
+    monkeypatch.setattr(accuracy_report, "_qq_lines", lambda *arguments: [])
+    monkeypatch.setattr(accuracy_report, "_interval_lines", lambda *arguments: [])
+    results = make_results(study, ALL)
+    shown = report_study(study, tmp_path)
+    verdict = method_accuracy.check(study, [results])
+
+    # leave two missed gld points with made-up errors, every other gld point met
+    chosen = [item for item in verdict["items"] if item["method_name"] == "gld"]
+    for item in chosen:
+        item["verdict"] = "met"
+    marked = {(chosen[1]["point"], chosen[1]["kind"]): first, (chosen[6]["point"], chosen[6]["kind"]): second}
+    for item in chosen:
+        if (item["point"], item["kind"]) in marked:
+            item.update(verdict="missed", error=marked[(item["point"], item["kind"])])
+    if reverse:
+        verdict["items"].reverse()
+    (tmp_path / "checks").mkdir()
+    (tmp_path / "checks" / "method_accuracy.tt.json").write_text(json.dumps(verdict))
+    lines = accuracy_report.lines(shown, [results], tmp_path)
+
+    (point, kind), error = max(marked.items(), key=lambda entry: abs(entry[1]))
+    start = lines.index(next(line for line in lines if line.startswith("| Method | Arc | Samples |")))
+    table = lines[start:lines.index("", start)]
+    [row] = [line for line in table if line.startswith(f"| gld | {KEY} | ")]
+    assert row.endswith(f"| 2 | 0 | {error * 1000:+.2f} ps ({point} {kind}) |"), row
+    print(row)

@@ -16,6 +16,8 @@ from pathlib import Path
 FIXTURE = Path(__file__).parent / "fixtures" / "sky130_fd_sc_hd__dfrtp_1.spice"
 SAMPLES = 400
 LIMITS = playback.Bounds(mean_sigma=0.3, std_share=0.2, quantile_sigma=0.6, spearman=0.2)
+# the read-back tolerance of a shift and of a held parameter
+READBACK = 1e-9
 
 
 @dataclass
@@ -117,7 +119,7 @@ def test_gld_playback_passes_its_own_draw_and_catches_a_flipped_lambda3():
     entry = model["pfet_01v8_hvt"]["0.42x0.15"]
     chosen = models.PlaybackPlan("gld", model, [0], None, [])
     figures_of, applied = lambda_played(results, entry)
-    verdict = playback.verdict(models.items(chosen, results, figures_of, applied, LIMITS))
+    verdict = playback.verdict(models.items(chosen, results, figures_of, applied, LIMITS, READBACK))
     print(f"gld faithful: {verdict['summary']}")
     assert verdict["status"] == "pass"
     assert {item["name"].split("/", 3)[-1] for item in verdict["items"]} == {
@@ -125,7 +127,7 @@ def test_gld_playback_passes_its_own_draw_and_catches_a_flipped_lambda3():
         for statistic in playback.STATISTICS} | {"delvto-mulu0/spearman", "pairing/spearman"}
 
     figures_of, applied = lambda_played(results, entry, flip=True)
-    items = models.items(chosen, results, figures_of, applied, LIMITS)
+    items = models.items(chosen, results, figures_of, applied, LIMITS, READBACK)
     failed = {item["name"].split("/", 3)[-1] for item in items if item["status"] == "fail"}
     print(f"gld with lambda3 flipped fails {sorted(failed)}")
     assert {"delvto/q025", "mulu0/q025"} <= failed
@@ -167,12 +169,12 @@ def test_playback_passes_a_faithful_method_and_fails_a_doubled_spread(method):
     chosen = models.PlaybackPlan(method, model, [0], None, [])
     entry = model["pfet_01v8_hvt"]["0.42x0.15"]
     figures_of, applied = played(results, entry, method)
-    verdict = playback.verdict(models.items(chosen, results, figures_of, applied, LIMITS))
+    verdict = playback.verdict(models.items(chosen, results, figures_of, applied, LIMITS, READBACK))
     print(f"{method} faithful: {verdict['summary']}")
     assert verdict["status"] == "pass"
 
     figures_of, applied = played(results, entry, method, scale=2.0)
-    items = models.items(chosen, results, figures_of, applied, LIMITS)
+    items = models.items(chosen, results, figures_of, applied, LIMITS, READBACK)
     failed = {item["name"].split("/", 3)[-1] for item in items if item["status"] == "fail"}
     print(f"{method} with twice the delvto spread fails {sorted(failed)}")
     assert {"delvto/std", "vt_lin/std"} <= failed
@@ -189,11 +191,11 @@ def test_read_back_shift_must_match_the_draw():
     corner = type("Corner", (), {"vdd": 1.8})()
     results.plan.corner = corner
     results.plan.setup = type("Setup", (), {"vds_lin": 0.05})()
-    figures_of, applied = models.played_back(chosen, results, {deck.label: values})
+    figures_of, applied = models.played_back(chosen, results, {deck.label: values}, READBACK)
     assert applied[0, 0, 0] == 0.01
     for broken in ({"applied_d1_delvto": 0.01 + 2e-9}, {"applied_d1_mulu0": float("nan")}):
         with pytest.raises(RunError, match="nfet_01v8 0.42x0.15"):
-            models.played_back(chosen, results, {deck.label: {**values, **broken}})
+            models.played_back(chosen, results, {deck.label: {**values, **broken}}, READBACK)
     print("a read-back shift 2e-9 V off, or missing, raises")
 
 
@@ -204,14 +206,14 @@ def test_shift_check_refuses_a_transistor_off_its_draw():
     count = len(threshold.instances(parsed))
     drawn = np.column_stack([np.linspace(-0.05, 0.05, count), np.zeros(count)])
     names = [instance.name for instance in threshold.instances(parsed)]
-    shift.check(names, drawn.copy(), drawn, "dfrtp_1/tt/gauss_vt/001")
+    shift.check(names, drawn.copy(), drawn, "dfrtp_1/tt/gauss_vt/001", READBACK)
     for row, column in ((0, 0), (count - 1, 1)):
         held = drawn.copy()
         held[row, column] += 2e-9
         with pytest.raises(RunError, match="holds a (delvto|mulu0) shift"):
-            shift.check(names, held, drawn, "dfrtp_1/tt/gauss_vt/001")
+            shift.check(names, held, drawn, "dfrtp_1/tt/gauss_vt/001", READBACK)
     with pytest.raises(RunError, match="read-back shifts for"):
-        shift.check(names, drawn[:-1], drawn, "dfrtp_1/tt/gauss_vt/001")
+        shift.check(names, drawn[:-1], drawn, "dfrtp_1/tt/gauss_vt/001", READBACK)
     print(f"{count} transistors: a shift 2e-9 off at the first or last, or one missing, raises")
 
 
@@ -288,7 +290,7 @@ def test_playback_of_a_held_mulu0_checks_the_held_value(method):
     z_vt = results.normals[:, 0]
     pairs = np.array([methods.shifts(method, model, [("pfet_01v8_hvt", 0.42, 0.15)], [z], [0.3])[0] for z in z_vt])
     figures_of = (results.nominal[0] + pairs @ results.jacobians[0].T)[:, None, :]
-    items = models.items(chosen, results, figures_of, pairs[:, None, :], LIMITS)
+    items = models.items(chosen, results, figures_of, pairs[:, None, :], LIMITS, READBACK)
     names = {item["name"].split("/", 3)[-1] for item in items}
     assert {"mulu0/held", "delvto/std", "delvto/q025", "pairing/spearman"} <= names
     assert not any(name.startswith("delvto-mulu0") or name.startswith("mulu0/q") for name in names)
@@ -296,7 +298,7 @@ def test_playback_of_a_held_mulu0_checks_the_held_value(method):
 
     # one device holding a mobility shift fails the held item
     pairs[5, 1] = 2e-9
-    items = models.items(chosen, results, figures_of, pairs[:, None, :], LIMITS)
+    items = models.items(chosen, results, figures_of, pairs[:, None, :], LIMITS, READBACK)
     failed = [item["name"] for item in items if item["status"] == "fail"]
     assert failed == [f"{method}/pfet_01v8_hvt/0.42x0.15/mulu0/held"]
     print(f"{method}: a held mulu0 is checked by its value; 2e-9 on one device fails {failed[0]}")
@@ -312,7 +314,7 @@ def test_playback_refuses_a_draw_off_its_kit_pairing(method):
 
     # draw every device from the negated threshold normal, which keeps every distribution statistic
     results.normals = -results.normals
-    items = models.items(chosen, results, figures_of, applied, LIMITS)
+    items = models.items(chosen, results, figures_of, applied, LIMITS, READBACK)
     failed = [item["name"].split("/", 3)[-1] for item in items if item["status"] == "fail"]
     print(f"{method} off its pairing fails {failed}")
     assert failed == ["pairing/spearman"]

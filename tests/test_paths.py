@@ -332,12 +332,61 @@ def test_non_positive_arrival_raises(side, label, value):
     print(f"{label} arrival {value} raises")
 
 
-STA_OUTPUT = "Warning: a note from sta\narrival_rise = 0.385700\narrival_fall = 0.398320\n"
+STA_OUTPUT = "arrival_rise = 0.385700\narrival_fall = 0.398320\n"
+VARIANCE = "arrival_variance = (clk ^) r ---:0.740705[0.016372] f ---:0.636391[0.012186]\n"
 
 
 def test_sta_output_parses():
     assert paths.parse_sta(STA_OUTPUT) == {"arrival_rise": 0.3857, "arrival_fall": 0.39832}
-    print("sta output parses")
+    assert paths.parse_sta(STA_OUTPUT + VARIANCE, mode="normal") == {"arrival_rise": 0.3857,
+                                                                      "arrival_fall": 0.39832}
+    print("sta output of the arrival lines alone parses, and with the variance line in normal mode")
+
+
+# Lines no path script prints on purpose: warnings and errors in both forms OpenSTA prints (numbered, as
+# from reading a Liberty file, and plain), and other text.
+UNPARSED = [
+    ("Warning 1130: /tmp/paths/lib.lib line 88, when references unknown port NOKIT.", "a warning"),
+    ("Warning: a note from sta", "a warning"),
+    ("Error: 164 /tmp/paths/lib.lib line 3, syntax error", "an error"),
+    ("Error: a note from sta", "an error"),
+    ("arrival_skew = 0.1", "a line not understood in {mode} mode"),
+    ("OpenSTA 3.1.0", "a line not understood in {mode} mode"),
+    ("", "a line not understood in {mode} mode"),
+    ("  arrival_rise = 0.385700", "a line not understood in {mode} mode"),
+    ("arrival_rise: 0.385700", "a line not understood in {mode} mode"),
+    ("Startpoint: launch (rising edge-triggered flip-flop clocked by clk)", "a line not understood in {mode} mode"),
+]
+UNPARSED_IDS = ["numbered_warning", "plain_warning", "numbered_error", "plain_error", "other_name", "banner",
+                "blank", "indented", "colon", "report"]
+
+
+def placed(line, place, output):
+    """The output with line put first, between the arrivals or last."""
+    lines = output.splitlines()
+    index = {"first": 0, "between": 1, "last": len(lines)}[place]
+    return "\n".join(lines[:index] + [line] + lines[index:]) + "\n"
+
+
+@pytest.mark.parametrize("place", ["first", "between", "last"])
+@pytest.mark.parametrize("line, kind", UNPARSED, ids=UNPARSED_IDS)
+@pytest.mark.parametrize("mode", paths.POCV_MODES)
+def test_unparsed_sta_line_fails(line, kind, place, mode):
+    output = placed(line, place, STA_OUTPUT + (VARIANCE if mode == "normal" else ""))
+    message = f"sta printed {kind.format(mode=mode)}: " + re.escape(repr(line))
+    with pytest.raises(RunError, match=message):
+        paths.parse_sta(output, mode=mode)
+    if mode == "normal":
+        with pytest.raises(RunError, match=message):
+            paths.parse_variance(output)
+    print(f"{mode} sta output with {line!r} {place} fails, quoting it")
+
+
+def test_variance_line_fails_in_scalar_mode():
+    line = VARIANCE.rstrip("\n")
+    with pytest.raises(RunError, match="not understood in scalar mode: " + re.escape(repr(line))):
+        paths.parse_sta(STA_OUTPUT + VARIANCE)
+    print("a variance line in scalar sta output fails, because the path scripts print it in normal mode alone")
 
 
 @pytest.mark.parametrize("output, message", [
@@ -355,9 +404,6 @@ def test_garbled_sta_output_raises(output, message):
     print(f"garbled sta output raises: {message}")
 
 
-VARIANCE = "arrival_variance = (clk ^) r ---:0.740705[0.016372] f ---:0.636391[0.012186]\n"
-
-
 def test_variance_parses():
     assert paths.parse_variance(STA_OUTPUT + VARIANCE) == {"rise": (0.740705, 0.016372),
                                                            "fall": (0.636391, 0.012186)}
@@ -369,8 +415,8 @@ def test_variance_parses():
 @pytest.mark.parametrize("output, message", [
     ("", "0 arrival_variance lines"),
     (VARIANCE + VARIANCE, "2 arrival_variance lines"),
-    (VARIANCE.replace("(clk ^) ", "(clk v) "), "not understood"),
-    (VARIANCE.replace(" f ---:0.636391[0.012186]", ""), "not understood"),
+    (VARIANCE.replace("(clk ^) ", "(clk v) "), "arrival_variance line not understood"),
+    (VARIANCE.replace(" f ---:0.636391[0.012186]", ""), "arrival_variance line not understood"),
     (VARIANCE.replace("0.740705[0.016372]", "0.740705"), "not mean\\[sigma\\]"),
     (VARIANCE.replace("0.740705[0.016372]", "---"), "not mean\\[sigma\\]"),
     (VARIANCE.replace("0.016372", "nan"), "not mean\\[sigma\\]"),
@@ -737,6 +783,46 @@ def test_sta_reads_the_sigma_tables(synthetic):
 
     # Scalar mode ignores the sigma tables.
     assert "variance" not in paths.run_sta(synthetic, "latch", SLEW, WIRE)
+
+
+# the committed sample of the kit_mc library
+SAMPLE_LIBRARY = paths.ROOT / "doc" / "liberty" / CORNER.library_file("kit_mc")
+
+
+@pytest.mark.parametrize("mode", paths.POCV_MODES)
+def test_sta_prints_only_what_the_script_prints(mode):
+    assert shutil.which("sta"), "sta is not on PATH"
+    assert SAMPLE_LIBRARY.is_file(), f"the sample library {SAMPLE_LIBRARY} is missing"
+    output = paths.sta_output(SAMPLE_LIBRARY, "latch", SLEW, WIRE, mode=mode)
+    print(f"sta path latch, {mode} mode, on {SAMPLE_LIBRARY.name}:\n{output}")
+
+    # Check every line sta printed: the two arrivals, then in normal mode the variance line.
+    names = [line.split(" = ")[0] for line in output.splitlines()]
+    assert names == list(paths.ARRIVALS) + (["arrival_variance"] if mode == "normal" else [])
+    timed = paths.parse_sta(output, "sta path latch", mode)
+    assert all(0.2 < timed[arrival] < 2.0 for arrival in paths.ARRIVALS)
+    if mode == "normal":
+        variance = paths.parse_variance(output, "sta path latch")
+        for edge, arrival in zip(paths.EDGES, paths.ARRIVALS):
+            assert variance[edge][0] == pytest.approx(timed[arrival], abs=2e-6)
+            assert variance[edge][1] > 0
+
+
+@pytest.mark.parametrize("mode", paths.POCV_MODES)
+def test_sta_warning_fails_the_path(mode, synthetic, tmp_path):
+    # Give dfrtp_1 a leakage_power group whose when names no port, which OpenSTA reads with a warning.
+    head = f'cell ("{paths.FLOP}") {{'
+    text = synthetic.read_text()
+    assert text.count(head) == 1
+    liberty = tmp_path / synthetic.name
+    liberty.write_text(text.replace(head, head + '\n        leakage_power () {\n            value : 0.01;\n'
+                                                 '            when : "!NOKIT";\n        }', 1))
+    output = paths.sta_output(liberty, "latch", SLEW, WIRE, mode=mode)
+    warnings = [line for line in output.splitlines() if line.startswith("Warning") and "NOKIT" in line]
+    assert len(warnings) == 1, output
+    with pytest.raises(RunError, match="sta path latch: sta printed a warning: " + re.escape(repr(warnings[0]))):
+        paths.run_sta(liberty, "latch", SLEW, WIRE, mode=mode)
+    print(f"{mode} sta on a library it warns about fails: {warnings[0]}")
 
 
 # statistical path with a stub runner

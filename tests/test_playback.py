@@ -333,3 +333,20 @@ def test_held_parameter_refuses_garbled_input(sample, value, message):
     with pytest.raises(StudyError, match=message):
         playback.compare_held(sample, value, 1e-9, "gld/pfet_01v8_hvt/1x0.15/mulu0")
     print(f"refused: {message}")
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["in_order", "reversed"])
+@pytest.mark.parametrize("first, second", [(0.4e-9, -0.7e-9), (0.7e-9, -0.4e-9), (-0.3e-9, 0.6e-9)])
+def test_held_parameter_worst_device_in_both_orders(reverse, first, second):
+    held = 0.03
+    sample = np.full(200, held)
+    sample[11] = held + first
+    sample[143] = held + second
+    if reverse:
+        sample = sample[::-1].copy()
+    worst = max((first, second), key=abs)
+    item = playback.compare_held(sample, held, 1e-9, "gauss_vt/nfet_01v8/0.42x0.15/mulu0")
+    assert item["value"] == held + worst
+    assert item["error"] == pytest.approx(abs(worst), rel=1e-6)
+    assert item["status"] == "pass"
+    print(f"devices off by {first:+.1e} and {second:+.1e}: worst {item['value'] - held:+.1e}")

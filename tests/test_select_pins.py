@@ -132,15 +132,20 @@ def test_select_table_without_differing_pin_is_refused_by_the_schedule(study, pl
     print("a scan enable search with D and SCD equal is refused")
 
 
-@pytest.mark.parametrize("state", [(), (("Q", 2),), (("D", 1),), (("Q", 1), ("D", 0))])
-def test_select_search_needs_one_output_level(study, plans, state):
+@pytest.mark.parametrize("state, message", [
+    ((), "rise_constraint has no output level until a side state of the output sets it"),
+    ((("Q", 2),), r"rise_constraint: side state \(\('Q', 2\),\) must set only the output Q, to 0 or 1"),
+    ((("D", 1),), "sdfxtp_2:SCE:CLK:setup_rising: a constraint arc holds its side pins by `side`, not by side states"),
+    ((("Q", 1), ("D", 0)),
+     r"rise_constraint: side state \(\('Q', 1\), \('D', 0\)\) must set only the output Q, to 0 or 1"),
+], ids=["none", "level_2", "data_only", "output_and_data"])
+def test_select_search_needs_one_output_level(study, plans, state, message):
     plan = plans["sdfxtp_2"]
     arc = arc_of(study.cells["sdfxtp_2"], "SCE", "setup_rising")
     grid = plan.grids[arc.key]
-    with pytest.raises((StudyError, ValueError)):
-        fields = constraint.schedule(arc, Point("p", grid.index_1[0], grid.index_2[0]), arc.table("rise_constraint"),
-                                     plan.context, state=state)
-        assert fields["q"] in (0, 1)
+    with pytest.raises(StudyError, match=message):
+        constraint.schedule(arc, Point("p", grid.index_1[0], grid.index_2[0]), arc.table("rise_constraint"),
+                            plan.context, state=state)
     print(f"select search with side state {state} refused")
 
 
@@ -153,6 +158,28 @@ def test_output_level_state_is_refused_on_a_table_with_its_own_level(study, plan
         constraint.schedule(arc, Point("p", grid.index_1[0], grid.index_2[0]), arc.table("rise_constraint"),
                             plan.context, state=(("Q", 0),))
     print(f"{arc.key}: a table that names q takes no output level from a side state")
+
+
+# larger output level
+
+@pytest.mark.parametrize("short, pin", [("sdfxtp_2", "SCE"), ("edfxtp_1", "DE")])
+@pytest.mark.parametrize("order", ["q0_larger", "q1_larger"])
+def test_select_table_writes_the_larger_output_level_in_both_orders(study, short, pin, order):
+    arc = arc_of(study.cells[short], pin, "setup_rising")
+    point = Point("r1c1", 0.5, 0.5)
+    smaller, larger = 183.8e-12, 309.8e-12
+    values = dict(zip(search.states(arc), (larger, smaller) if order == "q0_larger" else (smaller, larger)))
+    assert len(values) == 2
+    measurements = {}
+    for state, value in values.items():
+        for table in arc.tables:
+            name = search.search_name(point, table, state)
+            measurements.update({name: value, f"{name}.slope": -1e11, f"{name}.trials": 5.0,
+                                 f"{name}.reference": 4e-10, f"{name}.start": value})
+    collected = constraint.collect(arc, [point], measurements)
+    assert collected == {table.name: {"r1c1": pytest.approx(0.3098, rel=1e-12)} for table in arc.tables}
+    print(f"{short} {pin} {order}: the larger level, {collected[arc.tables[0].name]['r1c1'] * 1000:.1f} ps, "
+          f"is written")
 
 
 @pytest.mark.parametrize("entry, message", [
@@ -189,7 +216,8 @@ def test_differs_without_select_pins_is_refused(tmp_path):
     text = (ROOT / "cells" / "edfxtp_1.toml").read_text()
     text = text.replace('selects = ["D"]\n', "", 1)
     (tmp_path / "cells" / "edfxtp_1.toml").write_text(text)
-    with pytest.raises(StudyError):
+    with pytest.raises(StudyError, match=r"arc DE from CLK \(setup_rising\): rise_constraint names differs D, "
+                                         "but the arc selects no data pins"):
         config.load_cell(tmp_path, "edfxtp_1")
     print("differs on an arc that selects no data pin is refused")
 

@@ -254,12 +254,18 @@ def test_surface_refuses_wrong_points(fit, x, y, message):
 
 
 def test_surface_refuses_garbled_values():
-    with pytest.raises(StudyError):
+    with pytest.raises(StudyError, match=r"surface values of shape \(7,\) do not match 8 fit points"):
         tables.surface(SLEWS_1, SLEWS_2, EDGE, [1.0] * 7, 0.5, 0.3)
-    with pytest.raises(StudyError):
+    with pytest.raises(StudyError, match="surface values holds a NaN or infinite value"):
         tables.surface(SLEWS_1, SLEWS_2, EDGE, [1.0] * 7 + [float("inf")], 0.5, 0.3)
-    with pytest.raises(StudyError):
+    with pytest.raises(StudyError, match=r"surface deviations of shape \(10, 7\) are not finite \(samples, 8\)"):
         tables.surface_samples(SLEWS_1, SLEWS_2, EDGE, np.ones((10, 7)))
-    with pytest.raises(StudyError, match="3 by 3"):
+
+    # an infinite deviation in a sample of the right shape
+    garbled = np.ones((10, 8))
+    garbled[4, 6] = float("inf")
+    with pytest.raises(StudyError, match=r"surface deviations of shape \(10, 8\) are not finite \(samples, 8\)"):
+        tables.surface_samples(SLEWS_1, SLEWS_2, EDGE, garbled)
+    with pytest.raises(StudyError, match="a surface fit needs a 3 by 3 table, not 4 by 3"):
         tables.surface_weights((0.01, 0.5, 1.0, 1.5), SLEWS_2, EDGE, 0.5, 0.3)
-    print("wrong count, an infinite value and a 4 by 3 table: refused")
+    print("wrong count, an infinite value, an infinite deviation and a 4 by 3 table: refused")

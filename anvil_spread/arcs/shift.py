@@ -1,5 +1,8 @@
 """Generated threshold and mobility shifts of one sample"""
 
+import math
+from numbers import Real
+
 import numpy as np
 
 from ..decks import render
@@ -8,8 +11,6 @@ from . import Block, number
 from .threshold import instances
 
 PARAMETERS = ("delvto", "mulu0")
-# a read-back shift must equal the drawn one to this, in V or as a share of mulu0
-TOLERANCE = 1e-9
 
 
 def block(netlist, method, shifts):
@@ -34,12 +35,18 @@ def collect(netlist, measurements):
                      for instance in instances(netlist)])
 
 
-def check(names, held, shifts, label):
-    """Refuse a deck whose transistors (or devices), named in order, do not hold the shifts the method drew."""
+def check(names, held, shifts, label, tolerance):
+    """Refuse a deck whose transistors (or devices), named in order, do not hold the shifts the method drew to
+    within tolerance (playback.readback of study.toml), in V of delvto or as a share of mulu0."""
+    # Refuse a garbled tolerance, because a NaN would let every shift pass.
+    if isinstance(tolerance, bool) or not isinstance(tolerance, Real) or not math.isfinite(tolerance) \
+            or tolerance <= 0:
+        raise StudyError(f"{label}: read-back tolerance {tolerance!r} is not a finite number above 0")
+
     expected = np.asarray(shifts, dtype=float)
     if held.shape != expected.shape:
         raise RunError(f"{label}: {held.shape[0]} read-back shifts for {expected.shape[0]} transistors")
-    wrong = np.argwhere(np.abs(held - expected) > TOLERANCE)
+    wrong = np.argwhere(np.abs(held - expected) > tolerance)
     if wrong.size:
         row, column = wrong[0]
         raise RunError(f"{label}: {names[row]} holds a {PARAMETERS[column]} shift of {held[row, column]:.9g}, "

@@ -18,9 +18,18 @@ def read_constraint(path, cell, pin, related_pin, timing_type, table, i, j):
     if len(tables) != 1:
         raise StudyError(f"{path}: {cell} has {len(tables)} {table} on {pin} from {related_pin} ({timing_type})")
     index_1, index_2, rows = written.table(tables[0], f"{path}: {cell} {pin} {timing_type} {table}")
-    if i >= len(index_1) or j >= max(len(index_2), 1) or (not index_2 and j):
+    # refuse a negative index too, which Python would read from the end of the row
+    if not 0 <= i < len(index_1) or not 0 <= j < max(len(index_2), 1):
         raise StudyError(f"{path}: {cell} {pin} {timing_type} {table} has no entry ({i}, {j})")
     return index_1[i], index_2[j] if index_2 else 0.0, rows[i][j]
+
+
+def written_entry(path, cell, arc, table, point, centre):
+    """The written entry of a table at a centre, refused when its indices are not the searched point."""
+    x, y, table_value = read_constraint(path, cell, arc.pin, arc.related_pin, arc.timing_type, table, *centre)
+    if abs(x - point.x) > 1e-9 or abs(y - point.y) > 1e-9:
+        raise StudyError(f"{arc.key}: written {table} centre is at ({x}, {y}), not ({point.x}, {point.y})")
+    return table_value
 
 
 def within(table_ns, direct_ns, percent, picoseconds):
@@ -63,10 +72,7 @@ def check(study, plans, library_path, jobs=None, tally=None):
     for arc, point, centre, deck in entries:
         direct = arcs.kind(arc.kind).collect(arc, [point], measured[deck.label])
         for table in direct:
-            x, y, table_value = read_constraint(library_path, study.cells[arc.cell].name, arc.pin,
-                                                arc.related_pin, arc.timing_type, table, *centre)
-            if abs(x - point.x) > 1e-9 or abs(y - point.y) > 1e-9:
-                raise StudyError(f"{arc.key}: written {table} centre is at ({x}, {y}), not ({point.x}, {point.y})")
+            table_value = written_entry(library_path, study.cells[arc.cell].name, arc, table, point, centre)
             direct_value = direct[table][point.name]
             passed, allowed = within(table_value, direct_value, percent, picoseconds)
             items.append({"name": f"{arc.key}/{table}/centre", "criterion": arc.table(table).criterion,

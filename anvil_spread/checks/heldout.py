@@ -2,6 +2,8 @@
 
 import math
 
+from ..characterise import method_arcs
+from ..config import KIT_DELAYS
 from ..errors import StudyError
 from ..library import SIGMA_NAMES, direct_sigma
 from . import written
@@ -65,28 +67,67 @@ def compare(written, direct, bound_ns, arc_key):
     return items
 
 
+def required_arcs(study, cell, method):
+    """The arcs of a cell whose samples must carry this method's sigma, each with the constraint tables they hold."""
+    profile = study.profile
+    if method not in profile.methods:
+        raise StudyError(f"held-out sigma: profile {profile.name} runs no method {method}")
+    if method != "kit_mc":
+        return {arc.key: () for arc in method_arcs(study, cell)}
+    return {arc.key: profile.sigma_tables(arc) for arc in cell.arcs
+            if (arc.kind in KIT_DELAYS or arc.kind == "constraint") and profile.carries_sigma(arc)}
+
+
+def _absent(name, reason):
+    return {"name": name, "status": "fail", "reason": reason}
+
+
 def check(study, results_list, library_path, method="kit_mc"):
     bound_ns = float(study.gates["held_out_sigma_ps"]) / 1000.0
     items = []
+    absent = []
     for results in results_list:
         cell = results.plan.cell
+        required = required_arcs(study, cell, method)
         for arc in cell.arcs:
-            if method not in results.samples or arc.key not in results.samples[method]:
+            tables = list(results.samples.get(method, {}).get(arc.key, {}))
+
+            # fail every arc and table the profile names that has no samples
+            if arc.key in required and not tables:
+                absent.append(_absent(arc.key, f"the profile names {arc.key} for {method} sigma, but no {method} "
+                                               f"samples of it were gathered"))
                 continue
-            direct = {table: direct_sigma(results, method, arc.key, table)
-                      for table in results.samples[method][arc.key]}
+            for table in required.get(arc.key, ()):
+                if table not in tables:
+                    absent.append(_absent(f"{arc.key}/{table}", f"the profile names {arc.key}/{table} for {method} "
+                                                                f"sigma, but the samples hold no {table}"))
+
+            # The sensitivity method's direct sigma is its own sum over the half differences, which must be there.
+            if method == "sensitivity":
+                models = results.sensitivity.get(arc.key, {})
+                for table in [table for table in tables if table not in models]:
+                    absent.append(_absent(f"{arc.key}/{table}", f"the sensitivity samples of {arc.key}/{table} "
+                                                                f"come without their half differences"))
+                    tables.remove(table)
+            if not tables:
+                continue
+            direct = {table: direct_sigma(results, method, arc.key, table) for table in tables}
             written = read_sigma(library_path, cell.name, arc.pin, arc.related_pin, arc.timing_type)
             items += compare(written, direct, bound_ns, arc.key)
-    if not items:
+    if not items and not absent:
         raise StudyError("held-out sigma: no arc carries sigma, so nothing was compared")
-    failed = [item for item in items if item["status"] == "fail"]
+    unsampled = ", ".join(item["name"] for item in absent)
     measured = [item for item in items if "error_ps" in item]
     if not measured:
-        raise StudyError("held-out sigma: the library holds none of the sigma tables the samples give")
+        reasons = (["the library holds none of the sigma tables the samples give"] if items else []) + \
+            ([f"no {method} samples of {unsampled}"] if absent else [])
+        raise StudyError(f"held-out sigma: {'; '.join(reasons)}, so nothing was compared")
+    failed = [item for item in items if item["status"] == "fail"]
     worst = max(measured, key=lambda item: abs(item["error_ps"]))
-    return {"name": "held_out_sigma", "status": "fail" if failed else "pass",
-            "bound_ps": bound_ns * 1000, "items": items,
+    return {"name": "held_out_sigma", "status": "fail" if failed or absent else "pass",
+            "bound_ps": bound_ns * 1000, "items": absent + items,
             "summary": f"{len(items) - len(failed)} of {len(items)} entries within "
                        f"{bound_ns * 1000:g} ps; worst {worst['name']} at {worst['error_ps']:+.3f} ps"
                        + (f"; {len(items) - len(measured)} entries missing from the library"
-                          if len(measured) < len(items) else "")}
+                          if len(measured) < len(items) else "")
+                       + (f"; no {method} samples of {unsampled}" if absent else "")}

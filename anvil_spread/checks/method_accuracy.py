@@ -27,10 +27,12 @@ def paired(results, method, key):
     return np.hstack(kit_columns), np.hstack(method_columns), labels
 
 
-def compare_method(results, method, key):
-    """Every statistic of one method and arc against the kit, in one simultaneous band."""
+def compare_method(results, method, key, bounds):
+    """Every statistic of one method and arc against the kit, in one simultaneous band; bounds holds the share,
+    floor, resamples and level of [method_accuracy] in study.toml."""
     kit, samples, labels = paired(results, method, key)
-    found = accuracy.compare(kit, samples, labels)
+    found = accuracy.compare(kit, samples, labels, bounds["resamples"], share=bounds["share"],
+                             floor=bounds["floor"], level=bounds["level"])
     for point in found["points"]:
         point["method_name"] = method
         point["arc"] = key
@@ -46,10 +48,11 @@ def expected_arcs(study, results):
 
 def check(study, results_list):
     """The reported method accuracy of every generated method, cell and arc; it gates nothing."""
+    bounds = study.method_accuracy
     families = []
     for results in results_list:
         for method, key in expected_arcs(study, results):
-            found = compare_method(results, method, key)
+            found = compare_method(results, method, key, bounds)
             families.append({"method": method, "arc": key, "multiplier": found["multiplier"],
                              "samples": found["samples"], "points": found["points"]})
     if not families:
@@ -76,8 +79,9 @@ def check(study, results_list):
                 {key: family[key] for key in ("method", "arc", "multiplier", "samples")} for family in families],
             "lines": lines,
             "summary": "reported, not gated: each method's early, late and plain sigma against kit_mc at its points, "
-                       "paired sample by sample, 95% simultaneous bootstrap band a method and arc, bound 10% of the "
-                       "kit's sigma or 1 ps: " + "; ".join(rows)}
+                       f"paired sample by sample, {bounds['level'] * 100:g}% simultaneous bootstrap band a method and "
+                       f"arc ({bounds['resamples']} resamples), bound {bounds['share'] * 100:g}% of the kit's sigma or "
+                       f"{bounds['floor'] * 1000:g} ps: " + "; ".join(rows)}
 
 
 def _line(verdict, point):

@@ -199,15 +199,36 @@ def compare(sta, spice, limit_percent, name="latch"):
 
 _VARIANCE = re.compile(r"^\(clk \^\) r (\S+):(\S+) f (\S+):(\S+)$")
 _MEAN_SIGMA = re.compile(r"^([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)\[([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)\]$")
+_PRINTED = re.compile(r"^(\S+) = ")
+_NOTICE = re.compile(r"^\s*(warning|error)\b", re.IGNORECASE)
 
 
-def parse_sta(output, label="sta path"):
-    """The arrivals printed by a path script, in ns."""
+def expect_lines(output, label, mode):
+    """Fail on any line a path script does not print on purpose: the arrivals, and in normal mode
+    the variance line."""
+    wanted = set(ARRIVALS) | ({"arrival_variance"} if mode == "normal" else set())
+
+    # OpenSTA 3 numbers its messages (`Warning 1130: ...`, `Error: 164 ...`), so match the word alone.
+    for line in output.splitlines():
+        notice = _NOTICE.match(line)
+        if notice:
+            kind = "an error" if notice.group(1).lower() == "error" else "a warning"
+            raise RunError(f"{label}: sta printed {kind}: {line!r}")
+        printed = _PRINTED.match(line)
+        if not printed or printed.group(1) not in wanted:
+            raise RunError(f"{label}: sta printed a line not understood in {mode} mode: {line!r}")
+
+
+def parse_sta(output, label="sta path", mode="scalar"):
+    """The arrivals printed by a path script, in ns; any other line fails."""
+    expect_lines(output, label, mode)
     return parse(output, ARRIVALS, label)
 
 
 def parse_variance(output, label="sta path"):
-    """Mean and sigma of the late arrival of each edge, from the one report_arrival line, in ns."""
+    """Mean and sigma of the late arrival of each edge, from the one report_arrival line, in ns;
+    any line a normal-mode path script does not print fails."""
+    expect_lines(output, label, "normal")
     lines = [line.strip()[len("arrival_variance = "):] for line in output.splitlines()
              if line.strip().startswith("arrival_variance = ")]
     if len(lines) != 1:
@@ -264,7 +285,7 @@ def run_sta(liberty, name, slew, wire, period=10.0, mode="scalar"):
     the late mean and sigma of each edge under variance."""
     output = sta_output(liberty, name, slew, wire, period, mode)
     label = f"sta path {name}"
-    timed = parse_sta(output, label)
+    timed = parse_sta(output, label, mode)
     if mode == "normal":
         variance = parse_variance(output, label)
 

@@ -147,6 +147,8 @@ def compare_held(sample, value, tolerance, name):
     sample = stats._sample(sample, name)
     value = _finite(value, f"{name}: held value")
     tolerance = _finite(tolerance, f"{name}: tolerance")
+    if tolerance <= 0.0:
+        raise StudyError(f"{name}: tolerance must be above zero: {tolerance!r}")
     worst = int(np.argmax(np.abs(sample - value)))
     return _item(f"{name}/held", float(sample[worst]), value, abs(float(sample[worst]) - value), tolerance)
 
