@@ -188,7 +188,7 @@ The plan for dlxtn_1, dlclkp_4, the two timed paths, the mapping design, runs sp
      - Constraint sigma on all eight data-pin tables of the latch and the clock gate would cost about 100,000 transients, five times the delay LVF that was asked for.
      - medium
      - The LVF run for the latch and the clock gate carries sigma on GATE_N to Q, D to Q and CLK to GCLK. Their data-pin constraint sigma is a second split run of its own.
-     - The two split runs in ``doc/study.md``: 19,899 transients for the delay arcs and 68,346 for the constraint tables, whose searches took 8.5 transients a point. Ten of the 16 constraint entries miss at the held-out centre and stand in ``signoff/pending`` as misses.
+     - The two split runs in ``doc/study.md``: 19,899 transients for the delay arcs and 68,346 for the constraint tables, whose searches took 8.5 transients a point. In that run ten of the 16 constraint entries, fitted through the four corners, missed at the held-out centre. The eight-point surface of row 44 replaced that fit, and in the run at 3327fad every centre lies within 1 ps, so none stands in ``signoff/pending``.
    * - 31
      - A sample judged against the nominal pushout reference moves setup by about 8 ps for a gate 3 ps slower, against 0.8 ps against its own reference, so sigma would be inflated while the held-out gate still passed.
      - medium
@@ -365,3 +365,8 @@ After the latch and clock gate landing, the constraint sigma fit, the search sta
      - high
      - The full profile gains the linear midpoints of load indices 2 to 4 and 4 to 6 as off-grid fit points, as it already had for slew.
      - The ``held_out_sigma`` check of the full-profile run of the three cells in doc/study.md.
+   * - 60
+     - OpenSTA 3.1.0 reads ocv_sigma_rise_constraint and ocv_sigma_fall_constraint without a warning but looks them up under a misspelt name (ocv_sigma_{}_constraiint), so a setup or hold check gives the same slack with and without them. A test kept as an expected failure would also fail as expected when POCV is off, ``sta`` is missing or the script stops, and a register-to-register check adds the sigmas in quadrature, so even a corrected OpenSTA would not move its slack by the written sigma.
+     - medium
+     - The libraries still write the constraint sigma under Liberty's names, and ``signoff/pending`` says that OpenSTA binds none of it. The test runs one OpenSTA process in ``sta_pocv_mode normal`` on dfrtp_1 of the Liberty sample: first a control that the CLK to Q arrival moves by the quantile times the written late sigma, then a setup check from an input port against an ideal clock. Only the last assertion is a strict expected failure, matched on its own message, and every line OpenSTA prints is parsed.
+     - ``tests/test_sta_constraint_sigma.py`` on the Liberty sample (control passes at 3 times 83.6 ps rise and 78.2 ps fall, the setup required time moves by 0 ps instead of 281.9 ps, a strict expected failure) and on a copy whose constraint groups carry the misspelt name (the required time moves by 281.9 ps, and the test passes).

@@ -18,14 +18,14 @@ Each step reads files under `build/` and writes its own, so you can rerun any st
 
 `anvil-spread study --profile ci` runs every step after the extraction, in order. The profiles in `study.toml` name the cells, methods, sample count, fit points and held-out points.
 
-The full profile is run in parts. `--cells` keeps some of the profile's cells and `--sigma-arcs` some of its sigma arcs, for example:
+The full profile is run in parts. `--cells` keeps some of the profile's cells, `--sigma-arcs` some of its sigma arcs and `--methods` some of its generated methods, for example:
 
 ```
-anvil-spread characterise --profile full --cells dlxtn_1,dlclkp_4 \
+anvil-spread characterise --profile full --cells dlxtn_1,dlclkp_4 --methods kit_mc \
     --sigma-arcs dlxtn_1:Q:GATE_N:falling_edge,dlxtn_1:Q:D:combinational,dlclkp_4:GCLK:CLK:combinational
 ```
 
-Every step of such a run takes the same options. A profile other than `ci` shares the deck cache but writes its library, checks and counts under `build/lib/PROFILE/`, `build/checks/PROFILE/` and `build/report/PROFILE/`, so CI's library, its sign-off and its transient count never include them.
+Without `--methods kit_mc` the full profile also runs the four generated methods on every delay arc it keeps, and those need the models that `anvil-spread devices` and `models` fit with the full profile's 1,000 device samples. Every step of such a run takes the same options. The CI profile accepts `--cells` only with dfrtp_1 in the list, because its sigma arcs and method points are dfrtp_1's, and a profile that names an arc of a cell left out is refused. A profile other than `ci` shares the deck cache but writes its library, checks and counts under `build/lib/PROFILE/`, `build/checks/PROFILE/` and `build/report/PROFILE/`, so CI's library, its sign-off and its transient count never include them.
 
 ## Corner record
 
@@ -91,7 +91,7 @@ The cache key is the SHA-256 of the `.spiceinit` text and the deck text. The cac
 
 ## Transients
 
-Every deck counts its `tran` analyses and prints the count as `transients`, which is cached with its measurements. `.ci/run` prints the transients and core-seconds of each part of the CI profile and fails when the transients exceed the budget in `study.toml` (24,000). The transient count is the budget, because the core-seconds of the same work differ by 1.75 times between runs.
+Every deck counts its `tran` analyses and prints the count as `transients`, which is cached with its measurements. `.ci/run` prints the transients and core-seconds of each part of the CI profile and fails when the transients exceed the budget in `study.toml` (24,000). It then prints the wall seconds, core-seconds and busy cores of each phase (set-up, extraction, each study step, the tests and signoff), which `anvil-spread` records in `build/report/step_seconds.json` and the Makefile in the `.time` files beside it. The transient count is the budget, because the core-seconds of the same work differ by 1.75 times between runs.
 
 ## Monte Carlo and LVF sigma
 
@@ -197,11 +197,17 @@ Each generated method's early, late and plain sigma is set against `kit_mc` at e
 | missed | lies wholly outside the bound |
 | undecided | straddles it |
 
-`anvil-spread check` prints every missed and undecided point with its error and interval, and for an undecided point the kit sample count that would decide it (the interval narrows as one over the square root of the count). A method with a missed point stands in `signoff/pending` as `study:miss:METHOD`, and one with an undecided point as `study:undecided:METHOD`. Method accuracy gates nothing, and no method is required to win. The report draws histograms of the errors, Q-Q plots of the delay samples at the fastest and slowest shared point of cell_rise and cell_fall, and the bootstrap intervals of every sigma and of each method's median error.
+`anvil-spread check` prints every missed and undecided point with its error and interval, and for an undecided point the kit sample count that would decide it (the interval narrows as one over the square root of the count). A method with a missed point must then be entered in `signoff/pending` as `study:miss:METHOD`, and one with an undecided point as `study:undecided:METHOD`. No step writes these rows, so they are updated from the printed points after each run that changes them. Method accuracy gates nothing, and no method is required to win. The report draws histograms of the errors, Q-Q plots of the delay samples at the fastest and slowest shared point of cell_rise and cell_fall, and the bootstrap intervals of every sigma and of each method's median error.
+
+## Constraint sigma in OpenSTA
+
+The libraries write setup and hold sigma as `ocv_sigma_rise_constraint` and `ocv_sigma_fall_constraint` with sigma_type early and late, which OpenSTA 3.1.0 reads without a warning. It binds none of them, because its Liberty reader looks these groups up as `ocv_sigma_rise_constraiint` and `ocv_sigma_fall_constraiint`. If you time with OpenSTA in `sta_pocv_mode normal`, you therefore get the sigma of every delay arc but no setup or hold sigma from these libraries. The study keeps Liberty's names, and `signoff/pending` carries the row `study:miss:opensta:constraint_sigma`.
+
+`tests/test_sta_constraint_sigma.py` shows it in one OpenSTA run on dfrtp_1 of the committed Liberty sample at 1.5 ns slews. As a control, the CLK to Q arrival must move by the POCV quantile (3) times the written late sigma, which it does (250.8 ps rise, 234.5 ps fall). A setup check from input port `d` against an ideal clock must then move its required time by 3 times the written late setup sigma (281.9 ps). It moves by 0 ps, and that last assertion is a strict expected failure matched on its own message, so a crash, a missing `sta` or an unparsed line still fails the test. On a copy of the library whose constraint groups carry the misspelt names, the same test passes, with the required time moved by 281.9 ps.
 
 ## Checks
 
-`anvil-spread check` runs the project's own gates, and `make check` adds the tests and `signoff run`. The gates and their bounds are listed in the README, and every bound is set once, in `study.toml`. Any gate that misses, or cannot run, fails the step.
+`anvil-spread check` runs the project's own gates, and `make check` adds the tests and `signoff run`. The gates and their bounds are listed in the README. Every bound is set once, in `study.toml`: the gates under `[gates]`, model playback under `[playback]` (with `readback`, the tolerance of a held value), and the method accuracy's share, floor, resample count and level under `[method_accuracy]`. The bootstrap intervals that the report only prints (2000 resamples, 95%) are set in the code that draws them. Any gate that misses, or cannot run, fails the step.
 
 Four deliberate faults are planted by `signoff run` in a copy of the project, each a patch under `tests/faults/`:
 
@@ -223,6 +229,46 @@ The timed-path check builds three chains of the CI cells, each in OpenSTA and in
 | C | clock port, sdlclkp_2 CLK to GCLK with GATE high and SCE low, into sdfxtp_2 CLK (SCE low), its Q into edfxtp_1 D (DE high) | arrival at capture/D, rise and fall |
 
 The flops of path C have no reset, so one clock edge first stores a 0 before the two timed edges. OpenSTA propagates the clock, so paths B and C include the clock gate, and the ports switch with the chain's clock slew. The full profile adds the statistical path A, a reported figure: OpenSTA's POCV sigma at capture/D against a kit Monte Carlo of the chain, 200 samples. Its results are in `doc/study.md`.
+
+## Adding a cell
+
+A cell of sky130_fd_sc_hd is added with one cell file and four lists:
+
+| File | Change |
+|---|---|
+| `cells/NAME.toml` | the cell file, NAME being the short name (dfrtp_1) |
+| `study.toml` | the short name in `cells` of the CI profile and of the full profile |
+| `Makefile` | the full name in `CELLS`, so that `make extract` extracts it |
+| `signoff/anvil_spread.toml` | the full name in `[library] cells`, so that signoff judges it |
+
+The cell file is read and checked when the study loads, before any deck is written. Its keys are:
+
+| Key | Holds | Required |
+|---|---|---|
+| `name` | the Liberty cell name, which must equal the extraction's | yes |
+| `footprint` | the cell_footprint | no |
+| `pins.PIN` | `direction` (input, output or internal), `clock`, `function` and the Liberty pin attributes the writer knows (clock_gate_clock_pin, clock_gate_enable_pin, clock_gate_test_pin, clock_gate_out_pin, state_function, internal_node) | yes |
+| `capacitance_state` | the level of every input while another input is ramped for its capacitance | yes |
+| `sequential` | `kind` (ff or latch), the two state `names`, and its Liberty attributes as written (clocked_on, next_state, enable, data_in, clear) | no |
+| `reset` | the `pin` and `active` level of the asynchronous reset, for leakage | no |
+| `storing` | the `clock`, `data` and `side` levels that store a level, where next_state is an expression | no |
+| `leakage.states` | the when condition of each leakage_power group, every input and output set | no |
+| `attributes` | cell attributes written as given (clock_gating_integrated_cell) | no |
+| `statetable` | `inputs`, `internal` and `table` of a clock gate's statetable | no |
+| `test_cell` | `ff` with its two `names`, and `pins` with direction, function and signal_type | no |
+| `[[arc]]` | one table of arcs: `kind`, `pin`, `related_pin`, `timing_type`, and where the kind needs them `timing_sense`, `data`, `clock`, `output`, `side`, `side_states`, `selects`, `store`, and `rise_constraint` or `fall_constraint` with `criterion`, `q`, `timed_from` and `differs` | one at least |
+
+The arc kinds are those of the deck table above. Note the limits of each:
+
+| Kind | Limit |
+|---|---|
+| edge | rising_edge or falling_edge, with the output following the captured level (an inverting output is not supported, and nothing refuses one) |
+| combinational | positive_unate only |
+| clear | an active-low clear to 0, from a stored 1 |
+| constraint | setup, hold, recovery and removal against a rising clock edge only, side pins held by `side` |
+| pulse | min_pulse_width, with `clock` named |
+
+Leakage takes the stored level from the first output and allows one reset pin at most. Every arc must be present in the shipped Liberty of the corner with its table, because the index grids are read from there, and every transistor's type and W by L must be listed under `[devices]` in `study.toml`, or the device study refuses the cell. The CI profile's sigma and method arcs name dfrtp_1 only, so a new cell carries nominal tables in CI and its sigma in the full profile.
 
 ## Open items
 

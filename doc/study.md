@@ -1,6 +1,6 @@
 # Study results
 
-The full study is run in parts, split by cell, and each part's results are given here with the commands that made them. The full study of all six cells and every method has not been run yet, so `study:full_run` stays in `signoff/pending`. Run `make study` first on a fresh machine: it builds the environment and the extractions every part reads, and the statistical path below takes dfrtp_1 from the CI profile's samples. In the commands, `anvil-spread` stands for `PYTHONPATH=$PWD build/venv/bin/python -m anvil_spread.cli`, the way the Makefile calls it, so that the working tree's sources run.
+The full study is run in parts, split by cell, and each part's results are given here with the commands that made them. The full study of all six cells and every method has not been run yet, so `study:full_run` stays in `signoff/pending`. Run `make study` first on a fresh machine: it builds the environment and the extractions every part reads, and the statistical path below takes dfrtp_1 from the CI profile's samples. In the commands, `anvil-spread` stands for `build/venv/bin/anvil-spread`, the editable install that `make setup` makes, so that the working tree's sources run. The sections below were run when the Makefile still called `PYTHONPATH=$PWD build/venv/bin/python -m anvil_spread.cli`, which runs the same sources.
 
 ## Latch and clock gate LVF
 
@@ -166,7 +166,7 @@ The constraint value check of the same run passed on all 33 constraint and pulse
 
 ## dfrtp_1 CLK to Q by the four generated methods, and the device study at 1,000 samples
 
-This part runs the device study with 1,000 kit samples, fits `gauss_vt`, `corr_gauss`, `gld` and `sensitivity` from it, plays the three drawing methods back, and writes the library of each method and of `kit_mc` for dfrtp_1 CLK to Q with the fit and held-out points of the full profile, 200 samples each (the 113 decks of `sensitivity`), paired with `kit_mc` sample by sample. It was run at commit cfb1250 on 2026-12-20 with these commands. At the commit of the constraint run below, every sample deck of this part has the same text, so it comes from the cache of this run, and only the nominal constraint decks run again, now one deck a table.
+This part runs the device study with 1,000 kit samples, fits `gauss_vt`, `corr_gauss`, `gld` and `sensitivity` from it, plays the three drawing methods back, and writes the library of each method and of `kit_mc` for dfrtp_1 CLK to Q with the fit and held-out points of the full profile, 200 samples each (the 113 decks of `sensitivity`), paired with `kit_mc` sample by sample. It was run at commit cfb1250 on 2026-12-20 with these commands. At commit 3327fad (the constraint run above) every sample deck of this part still had the same text, and only the nominal constraint decks ran again. From commit cadcd3b on, the 0.8 ns set-up pulse and the off-grid fit loads change every sample deck of this part, so at later commits its decks run again, and the results below have not been repeated with them.
 
 ```
 C="--profile full --cells dfrtp_1 --sigma-arcs dfrtp_1:Q:CLK:rising_edge"
@@ -179,7 +179,7 @@ held_out_sigma_gld,held_out_sigma_sensitivity,model_playback,method_accuracy
 anvil-spread report $C
 ```
 
-Add `--methods gld,sensitivity` to every command to run some of the methods alone, with `kit_mc`. The libraries are written to `build/lib/full/tt/` and are not committed. OpenSTA 3.1.0 and Yosys read the `gld` and `sensitivity` libraries without a warning. The sample decks ran 6,633 transients for `kit_mc`, 6,600 for each drawing method and 3,729 for `sensitivity`, in 3,231, 3,311, 3,541, 3,257 and 1,868 core-seconds. The 800 device decks not already cached took 1,686 core-seconds and the 3,000 playback decks 2,391, with no transient. A CI run shared the 8 cores for most of this run, so the core-seconds are high.
+To run some of the methods alone with `kit_mc`, add `--methods gld,sensitivity` (for example) to every command and leave the `held_out_sigma_METHOD` names of the other methods out of `--only`, because a check that the run does not have is refused. The libraries are written to `build/lib/full/tt/` and are not committed. OpenSTA 3.1.0 and Yosys read the `gld` and `sensitivity` libraries without a warning. The sample decks ran 6,633 transients for `kit_mc`, 6,600 for each drawing method and 3,729 for `sensitivity`, in 3,231, 3,311, 3,541, 3,257 and 1,868 core-seconds. The 800 device decks not already cached took 1,686 core-seconds and the 3,000 playback decks 2,391, with no transient. A CI run shared the 8 cores for most of this run, so the core-seconds are high.
 
 Each device type is re-extracted in the parameters its kit mismatch moves: delvto alone on nfet_01v8 and pfet_01v8_hvt, delvto and mulu0 on special_nfet_01v8. The `corr_gauss` results of the earlier run at ad23d6f, whose re-extraction also solved mulu0 on nfet_01v8 and pfet_01v8_hvt, are replaced by this run's.
 
