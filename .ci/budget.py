@@ -41,15 +41,20 @@ def read_limit(study):
     return limit
 
 
+def read_json(path, missing):
+    """The JSON of a file the study wrote; a missing or unreadable file raises, saying what is then missing."""
+    try:
+        return json.loads(path.read_text())
+    except FileNotFoundError:
+        raise BudgetError(f"{path} is missing, so {missing}") from None
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise BudgetError(f"{path} is unreadable ({error})") from None
+
+
 def read_transients(report):
     """Transients of each part the study counted; a missing or garbled file raises."""
     path = Path(report) / "transients.json"
-    try:
-        counts = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise BudgetError(f"{path} is missing, so the transients were not counted") from None
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise BudgetError(f"{path} is unreadable ({error})") from None
+    counts = read_json(path, "the transients were not counted")
     if not isinstance(counts, dict) or not counts:
         raise BudgetError(f"{path} holds no parts")
     for part, count in counts.items():
@@ -102,12 +107,7 @@ def read_steps(report):
     """{step: (core-seconds, wall seconds)} of the study steps anvil-spread ran; a missing or garbled file
     raises."""
     path = Path(report) / "step_seconds.json"
-    try:
-        steps = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise BudgetError(f"{path} is missing, so the wall seconds of the study steps were not recorded") from None
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise BudgetError(f"{path} is unreadable ({error})") from None
+    steps = read_json(path, "the wall seconds of the study steps were not recorded")
     if not isinstance(steps, dict) or not steps:
         raise BudgetError(f"{path} holds no steps")
     found = {}

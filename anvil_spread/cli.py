@@ -256,15 +256,13 @@ def check_names(study):
 def chosen_checks(study, arguments):
     """The checks --only names, or every check of the run; a name that is no check of the run fails before
     any check runs."""
-    from .config import GENERATED
-
     known = check_names(study)
     if not arguments.only:
         return known
     named = arguments.only.split(",")
     unknown = [name for name in named if name not in known]
     if unknown:
-        elsewhere = {"method_accuracy", "statistical_path"} | {f"held_out_sigma_{method}" for method in GENERATED}
+        elsewhere = {"method_accuracy", "statistical_path"} | {f"held_out_sigma_{method}" for method in config.GENERATED}
         problems = [f"{name!r} is not a check of this run" if name in elsewhere else f"{name!r} is no check"
                     for name in unknown]
         raise StudyError(f"--only {'; '.join(problems)}; the checks of this run ({arguments.narrowing}) are "
