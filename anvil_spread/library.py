@@ -3,6 +3,7 @@
 import numpy as np
 
 from . import stats, tables
+from .config import check_test_cell
 from .errors import StudyError
 from .liberty import PIN_ATTRIBUTES
 from .methods import sensitivity
@@ -164,8 +165,6 @@ def build_cell(results, method, area, left_out=frozenset()):
     # Check the scan view by the cell reader's rules again, because a cell need not come from its file.
     test_cell = None
     if config.test_cell:
-        from .config import check_test_cell
-
         check_test_cell(config.name, config)
         ff = config.test_cell["ff"]
         ff = Sequential("ff", tuple(ff["names"]), {name: value for name, value in ff.items() if name != "names"})
