@@ -1,8 +1,8 @@
-<!-- Generated: build/report/report.md of `.ci/run` in a clean clone at commit 7b6a368, its figures copied to doc/ci_figures/; its own table of transients and core-seconds is replaced by the one that .ci/run printed in the same run, which adds the timed commands, and the sign-off verdict of that run follows. -->
+<!-- Generated: build/report/report.md of `.ci/run` in a clean clone at commit 426e0ce, its figures copied to doc/ci_figures/; its own table of transients and core-seconds is replaced by the two tables that .ci/run printed in the same run, which add the timed commands and the wall time of each phase, and the sign-off verdict of that run follows. -->
 
 # anvil-spread report, profile ci
 
-Made by `anvil-spread report --profile ci` at commit 7b6a368 on 2026-12-21 04:22 UTC, from the decks of `anvil-spread characterise` cached in build/cache.
+Made by `anvil-spread report --profile ci` at commit 426e0ce on 2026-12-21 12:32 UTC, from the decks of `anvil-spread characterise` cached in build/cache.
 
 ## What this run covers
 
@@ -32,9 +32,9 @@ Made by `anvil-spread report --profile ci` at commit 7b6a368 on 2026-12-21 04:22
 | constraint_values | tt | pass | 52 of 52 centre values within 5% or 2 ps of a direct search on the pasted extraction, each by its own criterion |
 | held_out_sigma | tt | pass | 34 of 34 entries within 1 ps; worst dfrtp_1:Q:CLK:rising_edge/ocv_sigma_cell_fall/late/g3_5 at +0.396 ps |
 | mapping | tt | pass | 4 of 4 sky130_fd_sc_hd__dfrtp_1 mapped, 4 of 4 sky130_fd_sc_hd__dlxtn_1 mapped, 4 of 4 sky130_fd_sc_hd__edfxtp_1 mapped, 1 of 1 sky130_fd_sc_hd__dlclkp_4 instantiated, 1 of 1 sky130_fd_sc_hd__sdfxtp_2 instantiated, 1 of 1 sky130_fd_sc_hd__sdlclkp_2 instantiated |
-| method_accuracy | tt | reported | reported, not gated: each method's early, late and plain sigma against kit_mc at its points, paired sample by sample, 95% simultaneous bootstrap band a method and arc, bound 10% of the kit's sigma or 1 ps: gauss_vt 86 met, 0 missed, 10 undecided; corr_gauss 68 met, 0 missed, 28 undecided; gld 56 met, 0 missed, 40 undecided; sensitivity 55 met, 0 missed, 41 undecided |
+| method_accuracy | tt | reported | reported, not gated: each method's early, late and plain sigma against kit_mc at its points, paired sample by sample, 95% simultaneous bootstrap band a method and arc (2000 resamples), bound 10% of the kit's sigma or 1 ps: gauss_vt 86 met, 0 missed, 10 undecided; corr_gauss 68 met, 0 missed, 28 undecided; gld 56 met, 0 missed, 40 undecided; sensitivity 55 met, 0 missed, 41 undecided |
 | model_playback | tt | pass | gauss_vt, corr_gauss, gld on 9 cell geometries, 200 samples each: 269 of 269 statistics within bounds; worst corr_gauss/special_nfet_01v8/0.36x0.15/mulu0/mean error -0.2033 against bound 0.3 |
-| pending_gates | tt | pass | no accuracy gate stands on signoff/pending (14 rows read) |
+| pending_gates | tt | pass | no accuracy gate stands on signoff/pending (16 rows read) |
 | timed_path | tt | pass | dfrtp_1 CLK to Q, dlxtn_1 D to Q with GATE_N low, into dfrtp_1 D; dlclkp_4 CLK to GCLK with GATE high, into dfrtp_1 CLK to Q; sdlclkp_2 CLK to GCLK with GATE high and SCE low, into sdfxtp_2 CLK to Q with SCE low, into edfxtp_1 D with DE high; 12 fF of wire on every net, clock slew 0.08 ns: latch worst arrival_rise +0.19%, clock_gate worst arrival_rise -0.80%, scan worst arrival_rise -1.13% against 10% |
 
 ## Nominal tables
@@ -891,30 +891,45 @@ The searches of a table run once around its edge and then at the centre, each po
 
 ## CI run
 
-The figures above come from one run of `.ci/run` in a clean clone at commit 7b6a368, beside the shared lock folder, with an empty HOME, on this machine (8 cores, `--jobs 8`) with nothing else running. It took 31 minutes from clone to verdict. `signoff run signoff/anvil_spread.toml` ended with `SIGNOFF OPEN anvil_spread (not signed off): 6 passed; open: liberty; not applicable: spec, goals`. Logic passed on all six cells, 151 of 151 arcs items passed, the reference median was within its bound, the committed Liberty sample equalled the built one, the lock passed, and all four faults were caught. Only the ss and ff corners stand open. The tests ran 1,360 passed and 1 strict expected failure. The budget script printed the table below and `23,959 transients within the budget of 24,000`, so 41 transients are left. No part of the CI profile was trimmed: the nominal tables of the six cells take 6,854 transients, against about 5,100 planned, because the select pins and the pulse widths of the flops and the latch are searched at both output levels. An earlier run at cadcd3b, whose code differs only in two tests that skipped without the built library, took 45 minutes while a full-profile run shared the cores, and counted the same transients. The device study and the playback run DC sweeps and operating points only, so they count no transients. The latch-length fault rebuilds the nominal decks of dlclkp_4 and the lambda3 fault plays back 200 gld device decks in signoff's copy of the project, which this count does not include.
+The figures above come from one run of `.ci/run` in a clean clone at commit 426e0ce, beside the shared lock folder, with an empty HOME, on this machine (8 cores, `--jobs 8`) with nothing else running. It took 32 minutes from clone to verdict (`make check` 1,945 s). `signoff run signoff/anvil_spread.toml` ended with `SIGNOFF OPEN anvil_spread (not signed off): 6 passed; open: liberty; not applicable: spec, goals`. Logic passed on all six cells, 151 of 151 arcs items passed, the reference median was within its bound, the committed Liberty sample equalled the built one, the lock passed, and all four faults were caught. Only the ss and ff corners stand open. The tests ran on 8 workers, 1,705 passed and 2 strict expected failures (the lambda3 case of the generalized lambda tests and OpenSTA's unbound setup sigma, both in `signoff/pending`). The budget script printed the two tables below and `23,959 transients within the budget of 24,000`, so 41 transients are left. The device study and the playback run DC sweeps and operating points only, so they count no transients. The latch-length fault rebuilds the nominal decks of dlclkp_4 and the lambda3 fault plays back 200 gld device decks in signoff's copy of the project, which this count does not include.
 
 | Part | Transients | Core-s |
 |---|---|---|
-| characterise | not counted | 15 |
-| check | not counted | 30 |
-| constraint checks | 859 | 207 |
-| corr_gauss playback | 0 | 118 |
-| corr_gauss samples | 800 | 335 |
-| device study | 0 | 432 |
-| devices | not counted | 5 |
-| gauss_vt playback | 0 | 119 |
-| gauss_vt samples | 800 | 364 |
-| gld playback | 0 | 115 |
-| gld samples | 800 | 325 |
-| kit_mc samples | 12,939 | 4419 |
-| liberty | not counted | 9 |
+| characterise | not counted | 14 |
+| check | not counted | 38 |
+| constraint checks | 859 | 280 |
+| corr_gauss playback | 0 | 163 |
+| corr_gauss samples | 800 | 489 |
+| device study | 0 | 463 |
+| devices | not counted | 4 |
+| gauss_vt playback | 0 | 164 |
+| gauss_vt samples | 800 | 480 |
+| gld playback | 0 | 168 |
+| gld samples | 800 | 454 |
+| kit_mc samples | 12,939 | 5485 |
+| liberty | not counted | 11 |
 | models | not counted | 4 |
-| nominal tables | 6,854 | 1971 |
-| report | not counted | 177 |
-| sensitivity samples | 904 | 403 |
+| nominal tables | 6,854 | 2284 |
+| report | not counted | 36 |
+| sensitivity samples | 904 | 536 |
 | timed path | 3 | not recorded |
-| signoff extract | not counted | 7 |
-| pytest | not counted | 285 |
-| signoff run | not counted | 585 |
-| total | 23,959 | 9924 |
-| ci exit 0 after 31 min |
+| signoff extract | not counted | 8 |
+| pytest | not counted | 488 |
+| signoff run | not counted | 604 |
+| total | 23,959 | 12174 |
+
+The wall time of each phase, with the core-seconds it spent and the cores it kept busy on average (set-up is the virtual environment, the study steps are those of `anvil-spread study`, tests are `pytest -n 8` and signoff is `signoff run`):
+
+| Phase | Wall-s | Core-s | Cores busy |
+|---|---|---|---|
+| set-up | 59 | 57 | 1.0 |
+| extract | 3 | 8 | 2.6 |
+| devices | 68 | 467 | 6.9 |
+| models | 4 | 4 | 1.0 |
+| characterise | 1283 | 9742 | 7.6 |
+| liberty | 11 | 11 | 1.0 |
+| check | 139 | 813 | 5.8 |
+| report | 36 | 36 | 1.0 |
+| tests | 75 | 488 | 6.5 |
+| signoff | 262 | 604 | 2.3 |
+| total | 1941 | 12231 | 6.3 |
