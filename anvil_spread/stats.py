@@ -158,8 +158,8 @@ def bootstrap_interval(values, statistic, resamples=2000, seed=BOOTSTRAP_SEED, l
 
 
 def _weighted_rows(weights, ordered):
-    # fsum row by row, so that every estimate equals the one early_late gives for the same resample
-    return np.array([math.fsum(row) for row in (weights * ordered).tolist()])
+    # sum row by row as early_late does, so that every estimate equals its own for the same resample
+    return np.array([_weighted_sum(weights, row) for row in ordered])
 
 
 def late_minus_early_interval(values, resamples=2000, seed=BOOTSTRAP_SEED):
