@@ -15,7 +15,7 @@ TIME := /usr/bin/time -f "%U %S %e" -o
 SUDO := $(shell [ "$$(id -u)" = 0 ] || echo sudo)
 
 .PHONY: setup packages extract study devices models characterise liberty checks report check tests signoff heldout \
-	constraints playback
+	constraints between playback
 
 # Debian packages, installed only when one is missing
 packages:
@@ -60,6 +60,9 @@ heldout: setup
 
 constraints: setup extract
 	$(ANVIL) check --profile ci --only constraint_values --jobs $(JOBS)
+
+between: setup extract
+	$(ANVIL) check --profile ci --only constraint_between --jobs $(JOBS)
 
 playback: setup extract
 	$(ANVIL) check --profile ci --only model_playback --jobs $(JOBS)

@@ -37,6 +37,17 @@ def with_midpoints(axis):
     return tuple(sorted(points))
 
 
+def with_slews(axis, slews):
+    """A search table's axis with the profile's slews added, each inside the axis and not already on it."""
+    points = list(axis)
+    for slew in slews:
+        if not axis[0] < slew < axis[-1]:
+            raise StudyError(f"constraint slew {slew} ns is not inside the grid {list(axis)}")
+        if not any(math.isclose(slew, point, rel_tol=1e-9, abs_tol=0.0) for point in points):
+            points.append(slew)
+    return tuple(sorted(points))
+
+
 def arc_tag(arc):
     return f"{arc.pin}-{arc.related_pin}-{arc.timing_type}"
 
@@ -116,6 +127,10 @@ def plan_cell(study, kit, corner, cell):
         index_1, index_2 = grid.index_1, grid.index_2
         if arc.kind in GRID_TABLE and study.profile.midpoints:
             index_1, index_2 = with_midpoints(index_1), with_midpoints(index_2)
+        if arc.kind in SEARCHES:
+            profile = study.profile
+            index_1 = with_slews(index_1, profile.constraint_slews_1)
+            index_2 = with_slews(index_2, profile.constraint_slews_2) if index_2 else index_2
         result.axes[arc.key] = (index_1, index_2)
         module = arcs.kind(arc.kind)
         entries = []

@@ -175,6 +175,11 @@ class Profile:
     method_samples: int = 0       # samples of each generated method's cell decks
     method_arcs: tuple = ()       # delay arcs the generated methods run on
     method_points: tuple = ()     # grid indices of the points they run at
+    # slews in ns added to index_1 (the related pin's) and index_2 (the constrained pin's) of every searched
+    # table, and the points between grid points checked
+    constraint_slews_1: tuple = ()
+    constraint_slews_2: tuple = ()
+    constraint_between: str = "diagonals"
 
     def sigma_tables(self, arc):
         """The constraint tables of an arc that carry sigma in this profile."""
@@ -206,6 +211,28 @@ def check_search_order(profile, fit, held_out):
         if point in fit:
             raise StudyError(f"study.toml: profile {profile} has held-out point {point} among the constraint fit "
                              f"points")
+
+
+BETWEEN_PATTERNS = ("diagonals", "cells")
+
+
+def slew_list(profile, name, value):
+    """A list of slews in ns as TOML gives it: numbers only, never a string or a boolean."""
+    if not isinstance(value, list) or any(isinstance(slew, bool) or not isinstance(slew, (int, float))
+                                          for slew in value):
+        raise StudyError(f"study.toml: profile {profile} {name} must be a list of slews in ns, not {value!r}")
+    return tuple(float(slew) for slew in value)
+
+
+def check_constraint_grid(profile, slews_1, slews_2, between):
+    """Added constraint slews: finite, positive and increasing; the between pattern one of its names."""
+    for name, slews in (("constraint_slews_1", slews_1), ("constraint_slews_2", slews_2)):
+        if any(not math.isfinite(slew) or slew <= 0 for slew in slews) or list(slews) != sorted(set(slews)):
+            raise StudyError(f"study.toml: profile {profile} {name} must be positive slews in ns, increasing and "
+                             f"none repeated, not {list(slews)}")
+    if between not in BETWEEN_PATTERNS:
+        raise StudyError(f"study.toml: profile {profile} constraint_between must be one of "
+                         f"{', '.join(BETWEEN_PATTERNS)}, not {between!r}")
 
 
 @dataclass
@@ -505,7 +532,10 @@ def load(root=None, profile="ci", cells=None, sigma_arcs=None, methods=None):
                                       for point in chosen["constraint_held_out"]),
             device_samples=int(chosen["device_samples"]), method_samples=int(chosen["method_samples"]),
             method_arcs=tuple(chosen["method_arcs"]),
-            method_points=tuple(tuple(int(index) for index in point) for point in chosen["method_points"]))
+            method_points=tuple(tuple(int(index) for index in point) for point in chosen["method_points"]),
+            constraint_slews_1=slew_list(profile, "constraint_slews_1", chosen["constraint_slews_1"]),
+            constraint_slews_2=slew_list(profile, "constraint_slews_2", chosen["constraint_slews_2"]),
+            constraint_between=chosen["constraint_between"])
         study = Study(root=root, kit=record["kit"], seed=int(record["seed"]), corners=corners,
                       profile=profile_record, cells={}, search=record["search"],
                       criteria=record["criteria"], gates=record["gates"], devices=record["devices"],
@@ -530,6 +560,8 @@ def load(root=None, profile="ci", cells=None, sigma_arcs=None, methods=None):
         if point[0] in profile_record.fit and point[1] in profile_record.fit:
             raise StudyError(f"study.toml: profile {profile} has held-out point {point} on the fit grid")
     check_search_order(profile, profile_record.constraint_fit, profile_record.constraint_held_out)
+    check_constraint_grid(profile, profile_record.constraint_slews_1, profile_record.constraint_slews_2,
+                          profile_record.constraint_between)
     for name in ("pushout", "still"):
         bound = study.criteria.get(name)
         if not isinstance(bound, (int, float)) or not 0 < bound < 1:

@@ -71,6 +71,13 @@ def bilinear(index_1, index_2, values, x, y):
     return float(_interpolate(index_1, index_2, values, [x], [y], 0, names)[0, 0])
 
 
+def linear(index, values, x):
+    """Interpolate a 1-D table at x in a linear axis, without extrapolation."""
+    axis = _axis(index, "index_1")
+    values = _values([values], "values", (1, axis.size), 0)[0]
+    return float(_weight_matrix(axis, _axis([x], "x"), "index_1")[0] @ values)
+
+
 def resample(fit_1, fit_2, values, grid_1, grid_2):
     """Interpolate tables of shape (..., len(fit_1), len(fit_2)) onto the grid."""
     names = ("values", "grid_1", "grid_2")

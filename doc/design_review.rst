@@ -370,3 +370,48 @@ After the latch and clock gate landing, the constraint sigma fit, the search sta
      - medium
      - The libraries still write the constraint sigma under Liberty's names, and ``signoff/pending`` says that OpenSTA binds none of it. The test runs one OpenSTA process in ``sta_pocv_mode normal`` on dfrtp_1 of the Liberty sample: first a control that the CLK to Q arrival moves by the quantile times the written late sigma, then a setup check from an input port against an ideal clock. Only the last assertion is a strict expected failure, matched on its own message, and every line OpenSTA prints is parsed.
      - ``tests/test_sta_constraint_sigma.py`` on the Liberty sample (control passes at 3 times 83.6 ps rise and 78.2 ps fall, the setup required time moves by 0 ps instead of 281.9 ps, a strict expected failure) and on a copy whose constraint groups carry the misspelt name (the required time moves by 281.9 ps, and the test passes).
+   * - 61
+     - On the kit's three slews, constraint and pulse-width tables missed 5% or 2 ps between their grid slews at 60 of 188 checked points, by up to 11 times.
+     - high
+     - Both axes gain slews.
+     - ``constraint_between`` in CI.
+   * - 62
+     - The changed plan counted 4.6 transients a point on the 8 by 8 constraint grids and about 41,500 for CI. The 8 by 8 grids took 7.19 a point (24,151 transients over 3,360 searches), and the CI profile counted 50,222.
+     - high
+     - The CI budget in ``study.toml`` (54,000) is set from the count of the grids that passed (53,750, of which 27,193 are the constraint and pulse-width grids at 7.19 a point), and the CI report gives the run's wall time against the 60-minute limit.
+     - ``.ci/run`` (the count against the budget) and the phase table of the CI report.
+   * - 63
+     - One slew list for every table cannot follow a kink where a select table's two output levels cross, because in two dimensions the crossing is a curve. A scan at equal slews on both axes put sdfxtp_2 SCE hold_rising rise_constraint 1.37 times the bound near 0.41 ns and edfxtp_1 DE setup_rising rise_constraint 1.28 times near 1.3 ns, between the check's points.
+     - high
+     - None yet. The grids follow the check's misses, and the check reads cell centres.
+     - Not covered. Row 64 gives the check's limit.
+   * - 64
+     - ``constraint_between`` reads the centre of a grid cell. Next to a kink the error peaks at the kink, not at the centre: a kink at 0.41 ns in the interval from 0.25 to 0.5 ns shows 78% of its error at 0.375 ns, so a table 1.2 times over the bound at the kink passes at the centre.
+     - medium
+     - None yet.
+     - Not covered: no check reads a table off the centres of its cells.
+   * - 65
+     - The scan that chose the first slews held the other axis at 0.255 ns, 5 ps from the grid slew 0.25 ns, so it hardly tested the bilinear cross term. In CI the check reads the cells on both diagonals, 14 of the 56 cells of an 8 by 7 table.
+     - medium
+     - The slews follow the check's own misses on the written tables (three recorded attempts), and the full profile reads every cell.
+     - ``constraint_between`` in CI (both diagonals), and in the full profile (every cell), which stands under ``study:full_run``.
+   * - 66
+     - A table left out of the written library would make ``constraint_values`` and ``constraint_between`` fail to read it, so CI would stop instead of listing it, and the timing group would lose that check in OpenSTA.
+     - medium
+     - None needed at this commit, because no constraint table is left out.
+     - Not covered.
+   * - 67
+     - Constraint sigma stays on the kit's 3 by 3 grid and is checked at its centre only, so its worst error between grid slews (at 0.255 or 1.0 ns) is not measured.
+     - medium
+     - None yet.
+     - Not covered: the ``held_out_sigma`` check reads the centre (0.5, 0.5) only.
+   * - 68
+     - The plan changed the grids and added the check in one step, so the check would never have shown the fault on the kit's grids.
+     - low
+     - The check ran first on the kit's three slews and missed 60 of its 188 points.
+     - The commit that adds the check and the grids records each attempt.
+   * - 69
+     - The diagonal points of a table are searched in one chain, which jumps from one end of the first diagonal to one end of the second, so that search starts far from its value.
+     - low
+     - None. The cost is part of the measured count.
+     - ``.ci/run``'s count.

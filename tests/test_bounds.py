@@ -1,5 +1,6 @@
 """Bounds read from study.toml"""
 
+import dataclasses
 import math
 import re
 import shutil
@@ -10,7 +11,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from anvil_spread import config, netlist
+from anvil_spread import characterise, config, netlist
 from anvil_spread.arcs import Point, shift, threshold
 from anvil_spread.checks import method_accuracy, playback
 from anvil_spread.errors import RunError, StudyError
@@ -280,3 +281,108 @@ def test_a_held_value_refuses_a_garbled_tolerance(tolerance, message):
     with pytest.raises(StudyError, match=message):
         playback.compare_held(np.zeros(10), 0.0, tolerance, "corr_gauss/nfet_01v8/0.42x0.15/mulu0")
     print(f"held-value tolerance {tolerance!r}: refused")
+
+
+# constraint slews and the points between grid points, from the profile
+
+def profile_key(name, text):
+    return {f"profile.ci__{name}": text}
+
+
+@pytest.mark.parametrize("slews_1, slews_2, between, expected", [
+    ("[]", "[]", '"diagonals"', ((), (), "diagonals")),
+    ("[0.2, 0.35]", "[0.1]", '"cells"', ((0.2, 0.35), (0.1,), "cells")),
+], ids=["none", "slews_cells"])
+def test_constraint_grid_is_loaded(tmp_path, slews_1, slews_2, between, expected):
+    study = load(tmp_path, **profile_key("constraint_slews_1", slews_1), **profile_key("constraint_slews_2", slews_2),
+                 **profile_key("constraint_between", between))
+    profile = study.profile
+    assert (profile.constraint_slews_1, profile.constraint_slews_2, profile.constraint_between) == expected
+    assert config.load(ROOT, "full", cells=["dfrtp_1"]).profile.constraint_between == "cells"
+    print(f"constraint_slews_1 = {slews_1}, constraint_slews_2 = {slews_2}, constraint_between = {between}: loaded")
+
+
+@pytest.mark.parametrize("name", ["constraint_slews_1", "constraint_slews_2"])
+@pytest.mark.parametrize("slews, shown", [
+    ("[-0.1]", "[-0.1]"), ("[0.0]", "[0.0]"), ("[0.2, -0.1]", "[0.2, -0.1]"), ("[nan]", "[nan]"),
+    ("[inf]", "[inf]"), ("[0.3, 0.2]", "[0.3, 0.2]"), ("[0.2, 0.2]", "[0.2, 0.2]"),
+], ids=["negative", "zero", "negative_second", "nan", "inf", "unsorted", "repeated"])
+def test_garbled_constraint_slews_fail(tmp_path, name, slews, shown):
+    with pytest.raises(StudyError, match=re.escape(f"study.toml: profile ci {name} must be positive slews in ns, "
+                                                   f"increasing and none repeated, not {shown}") + "$"):
+        load(tmp_path, **profile_key(name, slews))
+    print(f"{name} = {slews}: refused")
+
+
+@pytest.mark.parametrize("name", ["constraint_slews_1", "constraint_slews_2"])
+@pytest.mark.parametrize("slews, shown", [
+    ("0.2", "0.2"), ('"0.2"', "'0.2'"), ('["0.2"]', "['0.2']"), ("[true]", "[True]"),
+], ids=["number", "string", "string_in_list", "boolean_in_list"])
+def test_constraint_slews_of_another_type_fail(tmp_path, name, slews, shown):
+    with pytest.raises(StudyError, match=re.escape(f"study.toml: profile ci {name} must be a list of slews in ns, "
+                                                   f"not {shown}") + "$"):
+        load(tmp_path, **profile_key(name, slews))
+    print(f"{name} = {slews}: refused")
+
+
+@pytest.mark.parametrize("between", ['"rows"', '"Cells"', '""'])
+def test_unknown_constraint_between_fails(tmp_path, between):
+    with pytest.raises(StudyError, match=re.escape(f"study.toml: profile ci constraint_between must be one of "
+                                                   f"diagonals, cells, not {between.replace(chr(34), chr(39))}")
+                       + "$"):
+        load(tmp_path, **profile_key("constraint_between", between))
+    print(f"constraint_between = {between}: refused")
+
+
+@pytest.mark.parametrize("name", ["constraint_slews_1", "constraint_slews_2", "constraint_between"])
+def test_a_profile_without_a_constraint_grid_key_fails(tmp_path, name):
+    with pytest.raises(StudyError, match=re.escape(f"study.toml: profile ci lacks '{name}'") + "$"):
+        load(tmp_path, **profile_key(name, None))
+    print(f"profile ci without {name}: refused")
+
+
+AXIS = (0.01, 0.5, 1.5)
+
+
+@pytest.mark.parametrize("slews, expected", [
+    ((), AXIS),
+    ((0.2,), (0.01, 0.2, 0.5, 1.5)),
+    ((0.2, 1.0), (0.01, 0.2, 0.5, 1.0, 1.5)),
+    ((0.7,), (0.01, 0.5, 0.7, 1.5)),
+    ((0.5,), AXIS),
+    ((0.2, 0.5 * (1 + 1e-12)), (0.01, 0.2, 0.5, 1.5)),
+], ids=["none", "first_interval", "both_intervals", "last_interval", "grid_point", "grid_point_within_1e-9"])
+def test_with_slews_adds_each_slew_in_order(slews, expected):
+    assert characterise.with_slews(AXIS, slews) == expected
+    print(f"{AXIS} with {slews}: {expected}")
+
+
+@pytest.mark.parametrize("slew", [0.01, 1.5, 0.005, 2.0, 0.0], ids=["first", "last", "below", "above", "zero"])
+def test_with_slews_refuses_a_slew_not_inside_the_grid(slew):
+    with pytest.raises(StudyError, match=re.escape(f"constraint slew {slew} ns is not inside the grid "
+                                                   f"[0.01, 0.5, 1.5]") + "$"):
+        characterise.with_slews(AXIS, (0.2, slew))
+    print(f"slew {slew} ns on {AXIS}: refused")
+
+
+def test_plan_cell_adds_the_slews_to_searched_tables_only(tmp_path):
+    from anvil_spread.kit import Kit
+
+    study = config.load(ROOT, "ci", cells=["dfrtp_1"])
+    study = dataclasses.replace(study, root=tmp_path, profile=dataclasses.replace(
+        study.profile, constraint_slews_1=(0.2, 1.0), constraint_slews_2=(0.3,)))
+    (tmp_path / "build" / "extracted").mkdir(parents=True)
+    shutil.copy(FIXTURE, tmp_path / "build" / "extracted")
+    cell = study.cells["dfrtp_1"]
+    plan = characterise.plan_cell(study, Kit(study.kit), study.corners["tt"], cell)
+    for arc in cell.arcs:
+        grid = plan.grids[arc.key]
+        index_1, index_2 = plan.axes[arc.key]
+        if arc.kind in characterise.SEARCHES:
+            assert index_1 == characterise.with_slews(grid.index_1, (0.2, 1.0)) and len(index_1) == 5
+            assert index_2 == (characterise.with_slews(grid.index_2, (0.3,)) if grid.index_2 else grid.index_2)
+            searched = sorted((point.x, point.y) for _, points, _ in plan.nominal[arc.key][:1] for point in points)
+            assert searched == sorted((x, y) for x in index_1 for y in index_2 or (0.0,))
+        else:
+            assert not {0.2, 0.3, 1.0} & set(index_1 + index_2)
+        print(f"{arc.key}: {len(index_1)} by {len(index_2)}")

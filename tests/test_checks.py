@@ -199,7 +199,7 @@ def test_written_centre_of_a_pulse_table(y, passed):
     print(f"pulse centre searched at (0.5, {y}): {'read' if passed else 'refused'}")
 
 
-def stubbed_check(monkeypatch, study, point, centre, direct_ns):
+def stubbed_check(monkeypatch, study, point, centre, direct_ns, library=CONSTRAINTS):
     """The constraint check with its search decks and ngspice run stubbed, the direct value given."""
     arc = dfrtp_arc("setup_rising")
     deck = SimpleNamespace(label="dfrtp_1/tt/check/D-CLK-setup_rising")
@@ -208,7 +208,7 @@ def stubbed_check(monkeypatch, study, point, centre, direct_ns):
     monkeypatch.setattr(constraints, "run", lambda decks, build, **options: {deck.label: {}})
     measured = SimpleNamespace(collect=lambda arc, points, found: {"rise_constraint": {point.name: direct_ns}})
     monkeypatch.setattr(constraints, "arcs", SimpleNamespace(kind=lambda kind: measured))
-    return constraints.check(study, [None], CONSTRAINTS)
+    return constraints.check(study, [None], library)
 
 
 @pytest.mark.parametrize("direct_ns, status", [(0.122 / 1.05 + 1e-6, "pass"), (0.122 / 1.05 - 1e-6, "fail"),
@@ -223,12 +223,308 @@ def test_constraint_check_with_a_stubbed_search(monkeypatch, direct_ns, status):
     print(f"written 122 ps, searched {direct_ns * 1000:.4f} ps: {status}")
 
 
-def test_constraint_check_refuses_a_moved_centre(monkeypatch):
+@pytest.mark.parametrize("library, centre, table_ps", [(CONSTRAINTS, (1, 1), 122.0), (CONSTRAINTS, (2, 2), 122.0),
+                                                     (CASES / "constraint_between.lib", (1, 1), 135.8)],
+                         ids=["shipped_grid", "centre_indices_not_read", "slew_added_before_the_centre"])
+def test_constraint_check_finds_the_centre_by_value(monkeypatch, library, centre, table_ps):
     study = config.load(ROOT, "ci", cells=["dfrtp_1"])
-    with pytest.raises(StudyError, match=re.escape("dfrtp_1:D:CLK:setup_rising: written rise_constraint centre is at "
-                                                   "(1.5, 1.1), not (0.5, 0.4)") + "$"):
-        stubbed_check(monkeypatch, study, Point("centre11", 0.5, 0.4), (2, 2), 0.122)
-    print("the check refuses a written centre at another grid point")
+    result = stubbed_check(monkeypatch, study, Point("centre11", 0.5, 0.4), centre, 0.1, library)
+    [item] = result["items"]
+    assert item["table_ps"] == pytest.approx(table_ps, rel=1e-12)
+    print(f"{library.name}, searched centre {centre}: written {item['table_ps']:.1f} ps read at (0.5, 0.4)")
+
+
+@pytest.mark.parametrize("point, message", [
+    (Point("centre11", 0.45, 0.4), "the written axis [0.01, 0.5, 1.5] holds 0.45 0 times, not once"),
+    (Point("centre11", 0.5, 0.3), "the written axis [0.02, 0.4, 1.1] holds 0.3 0 times, not once"),
+], ids=["index_1", "index_2"])
+def test_constraint_check_refuses_a_centre_off_the_written_axes(monkeypatch, point, message):
+    study = config.load(ROOT, "ci", cells=["dfrtp_1"])
+    with pytest.raises(StudyError, match=re.escape(message) + "$"):
+        stubbed_check(monkeypatch, study, point, (1, 1), 0.122)
+    print(f"centre searched at ({point.x}, {point.y}): refused")
+
+
+# constraint tables between their grid points
+
+BETWEEN = CASES / "constraint_between.lib"
+FIXTURE = ROOT / "tests" / "fixtures" / "sky130_fd_sc_hd__dfrtp_1.spice"
+SETUP_KEY = "dfrtp_1:D:CLK:setup_rising"
+PULSE_KEY = "dfrtp_1:CLK:CLK:min_pulse_width"
+BETWEEN_1 = [0.01, 0.2, 0.5, 1.5]
+BETWEEN_2 = [0.02, 0.2, 0.4, 1.1]
+BETWEEN_ROWS = {
+    ("setup_rising", "rise_constraint"): [[0.1012, 0.1102, 0.1202, 0.1553], [0.1056, 0.115, 0.1254, 0.1618],
+                                          [0.1149, 0.1247, 0.1358, 0.1743], [0.1651, 0.1768, 0.1898, 0.2353]],
+    ("setup_rising", "fall_constraint"): [[-0.0193, -0.0139, -0.0079, 0.0132], [-0.0175, -0.012, -0.0058, 0.0159],
+                                          [-0.0153, -0.0095, -0.003, 0.0198], [-0.0133, -0.0065, 0.001, 0.0273]],
+    ("min_pulse_width", "rise_constraint"): [[0.211], [0.2308], [0.265], [0.405]],
+    ("min_pulse_width", "fall_constraint"): [[0.1808], [0.1972], [0.2275], [0.3675]],
+}
+
+
+def between_arcs():
+    return [dfrtp_arc("setup_rising"), dfrtp_arc("min_pulse_width", "CLK", "CLK")]
+
+
+@pytest.mark.parametrize("timing_type, table", list(BETWEEN_ROWS))
+def test_read_table_case(timing_type, table):
+    arc = dfrtp_arc(timing_type, *(("CLK", "CLK") if timing_type == "min_pulse_width" else ()))
+    index_2 = [] if timing_type == "min_pulse_width" else BETWEEN_2
+    assert constraints.read_table(BETWEEN, CELL, arc, table) == (BETWEEN_1, index_2, BETWEEN_ROWS[(timing_type, table)])
+    print(f"{timing_type} {table} read")
+
+
+def centres(cells, index_1=BETWEEN_1, index_2=BETWEEN_2):
+    return [((k, l), (index_1[k] + index_1[k + 1]) / 2, (index_2[l] + index_2[l + 1]) / 2) for k, l in cells]
+
+
+@pytest.mark.parametrize("pattern", ["diagonals", "cells"])
+def test_between_points_of_a_line_are_its_midpoints(pattern):
+    found = constraints.between_points(BETWEEN_1, [], pattern)
+    assert found == [((0, 0), pytest.approx(0.105), 0.0), ((1, 0), pytest.approx(0.35), 0.0),
+                     ((2, 0), pytest.approx(1.0), 0.0)]
+    print(f"{pattern}: a 1-D table of 3 intervals gives their 3 midpoints")
+
+
+def test_between_points_cells_turn_at_each_end():
+    index_1 = [0.01, 0.2, 0.5, 1.5]
+    index_2 = [0.02, 0.4, 1.1]
+    found = constraints.between_points(index_1, index_2, "cells")
+    cells = [cell for cell, _, _ in found]
+    assert cells == [(0, 0), (0, 1), (1, 1), (1, 0), (2, 0), (2, 1)]
+    assert sorted(cells) == [(k, l) for k in range(3) for l in range(2)]
+    assert all(abs(k - m) + abs(l - n) == 1 for (k, l), (m, n) in zip(cells, cells[1:]))
+    assert found == centres(cells, index_1, index_2)
+    print(f"cells of a 3 by 2 table: {cells}")
+
+
+@pytest.mark.parametrize("count, cells", [
+    (3, [(0, 0), (1, 1), (2, 2), (2, 0), (0, 2)]),
+    (2, [(0, 0), (1, 1), (1, 0), (0, 1)]),
+    (4, [(0, 0), (1, 1), (2, 2), (3, 3), (3, 0), (2, 1), (1, 2), (0, 3)]),
+], ids=["odd", "even", "even_4"])
+def test_between_points_diagonals(count, cells):
+    index_1 = [0.01 * (k + 1) ** 2 for k in range(count + 1)]
+    index_2 = [0.02 + 0.3 * k for k in range(count + 1)]
+    found = constraints.between_points(index_1, index_2, "diagonals")
+    assert found == centres(cells, index_1, index_2)
+    assert len(set(cell for cell, _, _ in found)) == len(found)
+    print(f"diagonals of {count} by {count} intervals: {cells}")
+
+
+@pytest.mark.parametrize("count_1, count_2, cells", [
+    (3, 2, [(0, 0), (1, 1), (2, 1), (2, 0), (1, 0), (0, 1)]),
+    (2, 3, [(0, 0), (1, 1), (1, 2), (1, 0), (0, 2)]),
+    (8, 7, [(0, 0), (1, 1), (2, 2), (3, 3), (4, 3), (5, 4), (6, 5), (7, 6), (7, 0), (6, 1), (5, 2), (2, 4), (1, 5),
+            (0, 6)]),
+    (1, 4, [(0, 0), (0, 1), (0, 2), (0, 3)]),
+], ids=["3_by_2", "2_by_3", "8_by_7", "1_by_4"])
+def test_between_points_diagonals_of_unequal_axes(count_1, count_2, cells):
+    index_1 = [0.01 * (k + 1) ** 2 for k in range(count_1 + 1)]
+    index_2 = [0.02 + 0.3 * k for k in range(count_2 + 1)]
+    found = constraints.between_points(index_1, index_2, "diagonals")
+    assert found == centres(cells, index_1, index_2)
+
+    # each diagonal steps to a neighbouring cell and passes every interval of both axes
+    main = cells[:max(count_1, count_2)]
+    assert all(abs(k - m) <= 1 and abs(l - n) <= 1 for (k, l), (m, n) in zip(main, main[1:]))
+    assert {k for k, _ in main} == set(range(count_1)) and {l for _, l in main} == set(range(count_2))
+    print(f"diagonals of {count_1} by {count_2} intervals: {cells}")
+
+
+@pytest.mark.parametrize("index_1, index_2, pattern, message", [
+    (BETWEEN_1, BETWEEN_2, "rows", "between-point pattern 'rows' is not one of diagonals, cells"),
+    (BETWEEN_1, [], "rows", "between-point pattern 'rows' is not one of diagonals, cells"),
+    ([0.5], BETWEEN_2, "cells", "a table with index_1 [0.5] has no interval"),
+    ([0.5], [], "diagonals", "a table with index_1 [0.5] has no interval"),
+    (BETWEEN_1, [0.4], "cells", "a table with index_2 [0.4] has no interval"),
+], ids=["unknown_pattern", "unknown_pattern_1d", "one_point_index_1", "one_point_line",
+        "one_point_index_2"])
+def test_between_points_refused(index_1, index_2, pattern, message):
+    with pytest.raises(StudyError, match=re.escape(message) + "$"):
+        constraints.between_points(index_1, index_2, pattern)
+    print(f"{message}: refused")
+
+
+def written_setup():
+    return constraints.read_table(BETWEEN, CELL, dfrtp_arc("setup_rising"), "rise_constraint")
+
+
+@pytest.mark.parametrize("x, y, position", [
+    (0.5, 0.02, (2, 0)), (0.01, 1.1, (0, 3)), (0.2, 0.4, (1, 2)), (0.5 + 0.9e-9, 0.4 - 0.9e-9, (2, 2)),
+    (0.5 - 0.9e-9, 0.4 + 0.9e-9, (2, 2)),
+])
+def test_written_position_on_both_axes(x, y, position):
+    assert constraints.written_position(written_setup(), Point("p", x, y)) == position
+    print(f"({x}, {y}) at {position}")
+
+
+def test_written_position_on_a_line():
+    table = constraints.read_table(BETWEEN, CELL, dfrtp_arc("min_pulse_width", "CLK", "CLK"), "rise_constraint")
+    assert constraints.written_position(table, Point("p", 0.5, 0.0)) == (2, 0)
+    assert constraints.written_position(table, Point("p", 1.5, 0.0)) == (3, 0)
+    with pytest.raises(StudyError, match=re.escape("the written axis [0.01, 0.2, 0.5, 1.5] holds 0.3 0 times, not once")
+                       + "$"):
+        constraints.written_position(table, Point("p", 0.3, 0.0))
+    print("1-D: 0.5 at (2, 0), 1.5 at (3, 0), 0.3 refused")
+
+
+@pytest.mark.parametrize("x, y, axis, value", [
+    (0.3, 0.4, BETWEEN_1, 0.3), (0.5, 0.3, BETWEEN_2, 0.3),
+    (0.5 + 1.1e-9, 0.4, BETWEEN_1, 0.5 + 1.1e-9), (0.5 - 1.1e-9, 0.4, BETWEEN_1, 0.5 - 1.1e-9),
+    (0.5, 0.4 + 1.1e-9, BETWEEN_2, 0.4 + 1.1e-9), (0.5, 0.4 - 1.1e-9, BETWEEN_2, 0.4 - 1.1e-9),
+], ids=["off_index_1", "off_index_2", "past_above_1", "past_below_1", "past_above_2", "past_below_2"])
+def test_written_position_off_the_axis_fails(x, y, axis, value):
+    with pytest.raises(StudyError, match=re.escape(f"the written axis {axis} holds {value} 0 times, not once") + "$"):
+        constraints.written_position(written_setup(), Point("p", x, y))
+    print(f"({x}, {y}): refused")
+
+
+def cell_holding(axis, value):
+    """The interval of an axis whose midpoint the value is."""
+    [k] = [k for k in range(len(axis) - 1) if value == pytest.approx((axis[k] + axis[k + 1]) / 2, abs=1e-12)]
+    return k
+
+
+def closed_form(timing_type, table, x, y):
+    """The written table at the centre of a cell, the mean of its corners, and the cell."""
+    rows = BETWEEN_ROWS[(timing_type, table)]
+    k = cell_holding(BETWEEN_1, x)
+    if timing_type == "min_pulse_width":
+        return (rows[k][0] + rows[k + 1][0]) / 2, (k, 0)
+    l = cell_holding(BETWEEN_2, y)
+    return (rows[k][l] + rows[k + 1][l] + rows[k][l + 1] + rows[k + 1][l + 1]) / 4, (k, l)
+
+
+def between_check(monkeypatch, study, library=BETWEEN, moves=None, arcs=None):
+    """check_between on the setup and clock pulse arcs of dfrtp_1 with the decks and ngspice stubbed: the direct
+    value at each point is the written table's closed form there, moved by moves[(timing_type, table, cell)]."""
+    moves = moves or {}
+    searched = {}
+    monkeypatch.setattr(constraints, "Kit", lambda name: None)
+    monkeypatch.setattr(constraints, "extraction_path", lambda study, cell: FIXTURE)
+    monkeypatch.setattr(constraints, "make_deck",
+                        lambda kit, corner, cell, pasted, label, *rest: SimpleNamespace(label=label))
+    monkeypatch.setattr(constraints, "run", lambda decks, build, **options: {deck.label: {} for deck in decks})
+
+    def collect(arc, points, found):
+        direct = {}
+        for table in arc.tables:
+            for point in points:
+                value, cell = closed_form(arc.timing_type, table.name, point.x, point.y)
+                move = moves.get((arc.timing_type, table.name, cell), lambda written_ns: written_ns)
+                direct.setdefault(table.name, {})[point.name] = move(value)
+        return direct
+
+    kind = SimpleNamespace(block=lambda arc, points, context: searched.setdefault(arc.key, points), collect=collect)
+    monkeypatch.setattr(constraints, "arcs", SimpleNamespace(kind=lambda name: kind))
+    cell = SimpleNamespace(short="dfrtp_1", name=CELL, arcs=between_arcs() if arcs is None else arcs)
+    plan = SimpleNamespace(cell=cell, corner=SimpleNamespace(name="tt"), context=None)
+    return constraints.check_between(study, [plan], library), searched
+
+
+@pytest.mark.parametrize("pattern, cells", [
+    ("diagonals", [(0, 0), (1, 1), (2, 2), (2, 0), (0, 2)]),
+    ("cells", [(0, 0), (0, 1), (0, 2), (1, 2), (1, 1), (1, 0), (2, 0), (2, 1), (2, 2)]),
+])
+def test_check_between_searches_and_reads_between_the_grid_points(monkeypatch, ci_study, pattern, cells):
+    result, searched = between_check(monkeypatch, with_profile(ci_study, constraint_between=pattern))
+    assert [(point.x, point.y) for point in searched[SETUP_KEY]] == [(x, y) for _, x, y in centres(cells)]
+    assert [(point.x, point.y) for point in searched[PULSE_KEY]] == [(x, 0.0) for _, x, _ in centres([(0, 0), (1, 0),
+                                                                                                     (2, 0)])]
+    assert result["status"] == "pass" and len(result["items"]) == 2 * len(cells) + 2 * 3
+    for item in result["items"]:
+        timing_type = "min_pulse_width" if item["name"].startswith(PULSE_KEY) else "setup_rising"
+        table = item["name"].split("/")[1]
+        assert item["table_ps"] == pytest.approx(closed_form(timing_type, table, item["x_ns"], item["y_ns"])[0]
+                                                 * 1000, rel=1e-12)
+        assert item["error_ps"] == pytest.approx(0.0, abs=1e-9)
+    print(result["summary"])
+
+
+PERCENT_MOVES = [(lambda w: w / 1.05 + 1e-6, "pass"), (lambda w: w / 1.05 - 1e-6, "fail"),
+                 (lambda w: w / 0.95 - 1e-6, "pass"), (lambda w: w / 0.95 + 1e-6, "fail")]
+FLOOR_MOVES = [(lambda w: w - 0.001999, "pass"), (lambda w: w - 0.002001, "fail"),
+               (lambda w: w + 0.001999, "pass"), (lambda w: w + 0.002001, "fail")]
+
+
+@pytest.mark.parametrize("target, move, status", [
+    *[(("setup_rising", "rise_constraint", (1, 1)), move, status) for move, status in PERCENT_MOVES],
+    *[(("min_pulse_width", "fall_constraint", (2, 0)), move, status) for move, status in PERCENT_MOVES],
+    *[(("setup_rising", "fall_constraint", (0, 2)), move, status) for move, status in FLOOR_MOVES],
+], ids=[f"{name}_{side}_{status}" for name in ("setup_percent", "pulse_percent", "setup_floor")
+        for side, status in (("low", "inside"), ("low", "past"), ("high", "inside"), ("high", "past"))])
+def test_check_between_bound(monkeypatch, ci_study, target, move, status):
+    result, _ = between_check(monkeypatch, ci_study, moves={target: move})
+    timing_type, table, (k, l) = target
+    name = f"{PULSE_KEY if timing_type == 'min_pulse_width' else SETUP_KEY}/{table}/b{k}_{l}"
+    [item] = [item for item in result["items"] if item["name"] == name]
+    written_ns = closed_form(timing_type, table, item["x_ns"], item["y_ns"])[0]
+    assert item["direct_ps"] == pytest.approx(move(written_ns) * 1000, rel=1e-12)
+    floor = table == "fall_constraint" and timing_type == "setup_rising"
+    assert item["allowed_ps"] == pytest.approx(2.0 if floor else abs(move(written_ns)) * 50, rel=1e-12)
+    assert item["status"] == status and result["status"] == status
+    assert [entry["name"] for entry in result["items"] if entry["status"] == "fail"] == ([] if status == "pass"
+                                                                                         else [name])
+    print(f"{name}: written {written_ns * 1000:.4f} ps, searched {item['direct_ps']:.4f} ps, bound "
+          f"{item['allowed_ps']:.4f} ps: {status}")
+
+
+@pytest.mark.parametrize("first, second", [(1.5, 2.5), (2.5, 1.5)])
+def test_check_between_names_the_worst_miss_in_both_orders(monkeypatch, ci_study, first, second):
+    # each direct value is moved so that the written value misses it by that many times its 5% bound
+    moves = {("setup_rising", "rise_constraint", (0, 0)): lambda w: w / (1 + 0.05 * first),
+             ("min_pulse_width", "rise_constraint", (1, 0)): lambda w: w / (1 + 0.05 * second)}
+    result, _ = between_check(monkeypatch, ci_study, moves=moves)
+    worst = f"{SETUP_KEY}/rise_constraint/b0_0" if first > second else f"{PULSE_KEY}/rise_constraint/b1_0"
+    assert result["status"] == "fail"
+    assert result["summary"] == ("14 of 16 values between the grid points (diagonals) within 5% or 2 ps of a direct "
+                                 "search on the pasted extraction, each by its own criterion; worst "
+                                 f"{worst} at 2.50 times its bound")
+    print(result["summary"])
+
+
+def remove_group(text, pin, table):
+    """The case library without one table group of a pin."""
+    start = text.index(f'{table} ("constraint_4', text.index(f'pin ("{pin}")'))
+    end = text.index("}", start) + 1
+    return text[:start] + text[end:]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: remove_group(text, "D", "fall_constraint"),
+     "{path}: " + CELL + " has 0 fall_constraint on D from CLK (setup_rising)"),
+    (lambda text: remove_group(text, "CLK", "rise_constraint"),
+     "{path}: " + CELL + " has 0 rise_constraint on CLK from CLK (min_pulse_width)"),
+    (lambda text: text.replace('"0.1149, 0.1247, 0.1358, 0.1743"', '"0.1149, abc, 0.1358, 0.1743"'),
+     "{path}: " + CELL + " D setup_rising rise_constraint values holds a value that is not a number: "
+     "'0.1149, abc, 0.1358, 0.1743'"),
+    (lambda text: text.replace('"0.1056, 0.115, 0.1254, 0.1618"', '"0.1056, 0.115, 0.1254"'),
+     "{path}: " + CELL + " D setup_rising rise_constraint: values are not 4 by 4"),
+    (lambda text: text.replace('"0.211, 0.2308, 0.265, 0.405"', '"0.211, 0.2308, 0.265"'),
+     "{path}: " + CELL + " CLK min_pulse_width rise_constraint: values are not 4 by 1"),
+    (lambda text: text.replace('index_2 ("0.02, 0.2, 0.4, 1.1");', 'index_2 ("0.02, 0.2, 0.5, 1.1");', 1),
+     SETUP_KEY + ": the written tables do not share their axes"),
+    (lambda text: text[:len(text) // 2], "{path} is not Liberty: "),
+], ids=["setup_table_missing", "pulse_table_missing", "word_in_values", "short_row", "short_line", "unshared_axes",
+        "truncated"])
+def test_check_between_refuses_a_written_library(monkeypatch, ci_study, tmp_path, change, message):
+    path = tmp_path / "between.lib"
+    path.write_text(change(BETWEEN.read_text()))
+    expected = re.escape(message.format(path=path))
+    with pytest.raises(StudyError, match=expected + ("" if message.endswith(": ") else "$")):
+        between_check(monkeypatch, ci_study, library=path)
+    print(f"{message.format(path=path.name)}: refused")
+
+
+def test_check_between_refuses_a_missing_library_and_nothing_to_check(monkeypatch, ci_study, tmp_path):
+    with pytest.raises(StudyError, match=re.escape(f"library missing: {tmp_path / 'absent.lib'}") + "$"):
+        between_check(monkeypatch, ci_study, library=tmp_path / "absent.lib")
+    delay = next(arc for arc in config.load_cell(ROOT, "dfrtp_1").arcs if arc.key == KEY)
+    with pytest.raises(StudyError, match=re.escape("constraint between points: no constraint arc to check") + "$"):
+        between_check(monkeypatch, ci_study, arcs=[delay])
+    print("a missing library and a cell without searched arcs: refused")
 
 
 # held-out sigma

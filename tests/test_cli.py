@@ -158,10 +158,10 @@ def test_unknown_method_and_short_device_study_refused(tmp_path):
 
 # check names
 
-CI_CHECKS = ["held_out_sigma", "constraint_values", "timed_path", "mapping", "pending_gates", "model_playback",
-             "method_accuracy"]
-FULL_CHECKS = ["held_out_sigma", "constraint_values", "timed_path", "mapping", "pending_gates", "model_playback",
-               "held_out_sigma_gauss_vt", "held_out_sigma_corr_gauss", "held_out_sigma_gld",
+CI_CHECKS = ["held_out_sigma", "constraint_values", "constraint_between", "timed_path", "mapping", "pending_gates",
+             "model_playback", "method_accuracy"]
+FULL_CHECKS = ["held_out_sigma", "constraint_values", "constraint_between", "timed_path", "mapping", "pending_gates",
+               "model_playback", "held_out_sigma_gauss_vt", "held_out_sigma_corr_gauss", "held_out_sigma_gld",
                "held_out_sigma_sensitivity", "method_accuracy", "statistical_path"]
 
 
@@ -169,10 +169,10 @@ def test_check_names_follow_the_profile():
     assert cli.check_names(config.load(ROOT, "ci")) == CI_CHECKS
     assert cli.check_names(config.load(ROOT, "full", cells=["dfrtp_1"])) == FULL_CHECKS
     narrowed = config.load(ROOT, "full", cells=["dfrtp_1"], methods=["gld"])
-    assert cli.check_names(narrowed) == FULL_CHECKS[:6] + ["held_out_sigma_gld", "method_accuracy",
+    assert cli.check_names(narrowed) == FULL_CHECKS[:7] + ["held_out_sigma_gld", "method_accuracy",
                                                            "statistical_path"]
     kit_alone = config.load(ROOT, "full", cells=["dfrtp_1"], methods=["kit_mc"])
-    assert cli.check_names(kit_alone) == FULL_CHECKS[:6] + ["statistical_path"]
+    assert cli.check_names(kit_alone) == FULL_CHECKS[:7] + ["statistical_path"]
     print("CI checks no generated library and has no statistical path; the full profile checks each method's own "
           "library, and --methods narrows them")
 
@@ -216,7 +216,7 @@ def test_check_left_out_by_narrowing_fails(tmp_path, monkeypatch, capsys):
     error = capsys.readouterr().err
     print(error)
     assert "--only 'held_out_sigma_gauss_vt' is not a check of this run; " in error
-    known = FULL_CHECKS[:6] + ["held_out_sigma_gld", "method_accuracy", "statistical_path"]
+    known = FULL_CHECKS[:7] + ["held_out_sigma_gld", "method_accuracy", "statistical_path"]
     assert f"the checks of this run ({' '.join(narrowing)}) are {', '.join(known)}" in error
     assert not (root / "build" / "checks").exists()
 
@@ -236,3 +236,30 @@ def test_known_check_runs_alone(tmp_path, monkeypatch, capsys):
     print(captured.out, captured.err)
     assert "checks failed: pending_gates" in captured.err
     assert [path.name for path in (root / "build" / "checks").iterdir()] == ["pending_gates.tt.json"]
+
+
+def test_constraint_between_runs_alone_on_the_plans_of_its_corner(tmp_path, monkeypatch, capsys):
+    from anvil_spread.checks import constraints
+
+    root = project(tmp_path)
+    monkeypatch.chdir(root)
+    refuse_checks(monkeypatch)
+    study = config.load(root, "ci")
+    library = cli.library_path(study, study.corners["tt"])
+    library.parent.mkdir(parents=True)
+    library.write_text("")
+    plans = [SimpleNamespace(corner=SimpleNamespace(name="tt")), SimpleNamespace(corner=SimpleNamespace(name="ss"))]
+    monkeypatch.setattr(cli, "gathered", lambda study: (plans, []))
+    called = []
+
+    def check_between(study, chosen, path, jobs=None, tally=None):
+        called.append((chosen, path))
+        return {"name": "constraint_between", "status": "pass", "items": [], "summary": "stubbed"}
+
+    monkeypatch.setattr(constraints, "check_between", check_between)
+    monkeypatch.setattr(constraints, "check", lambda *arguments, **options: pytest.fail("constraint_values ran"))
+    assert cli.main(["check", "--profile", "ci", "--only", "constraint_between"]) == 0
+    print(capsys.readouterr().out)
+    # the tt plans alone, with the tt library
+    assert called == [([plans[0]], library)]
+    assert [path.name for path in (root / "build" / "checks").iterdir()] == ["constraint_between.tt.json"]

@@ -1,5 +1,6 @@
 """Interpolation on curved tables"""
 
+import re
 import types
 from pathlib import Path
 
@@ -8,6 +9,7 @@ import pytest
 
 from anvil_spread import library, stats, tables
 from anvil_spread.arcs import Point
+from anvil_spread.checks import constraints
 from anvil_spread.errors import StudyError
 
 PACKAGE = Path(__file__).resolve().parent.parent / "anvil_spread"
@@ -350,3 +352,88 @@ def test_planted_library_fault_is_caught(fault):
     verdict = caught(sensitivity_pairs, planted, 1e-12)
     assert verdict, f"sensitivity_tables passes with {fault}"
     print(f"{fault}: sensitivity_tables {verdict}")
+
+
+# one-dimensional tables, and written tables read between their grid points
+
+LINE_STOPS = ((0, 0.5), (1, 0.25), (2, 0.6), (3, 0.75))     # off the grid, the last in the last interval
+
+
+def line(x):
+    """Curved along the axis, so a figure from a wrong interval or the curve itself differs."""
+    return 0.05 + 0.3 * x + 2.0 * x * x - 0.7 * x ** 3
+
+
+def line_values():
+    return [line(x) for x in SLEW]
+
+
+def line_blend(values, stop):
+    i, t = stop
+    return (1 - t) * values[i] + t * values[i + 1]
+
+
+def linear_pairs(module):
+    values = line_values()
+    return [(f"({at(SLEW, stop):g})", module.linear(SLEW, values, at(SLEW, stop)), line_blend(values, stop))
+            for stop in LINE_STOPS]
+
+
+def test_linear_on_a_curved_line():
+    values = line_values()
+    assert len(set(values)) == len(values)
+    for stop in LINE_STOPS:
+        x = at(SLEW, stop)
+        assert abs(line_blend(values, stop) - line(x)) > 1e-4 * abs(line(x))
+    pairs = linear_pairs(tables)
+    assert mismatches(pairs, 1e-12) == []
+    assert tables.linear(SLEW, values, SLEW[0]) == values[0]
+    assert tables.linear(SLEW, values, SLEW[-1]) == values[-1]
+    report("linear", pairs)
+
+
+@pytest.mark.parametrize("x", [float(np.nextafter(SLEW[0], -np.inf)), float(np.nextafter(SLEW[-1], np.inf))],
+                         ids=["below", "above"])
+def test_linear_just_outside_either_end_fails(x):
+    with pytest.raises(StudyError, match=rf"index_1 point \S*{re.escape(repr(x))}\S* is outside the fit range"):
+        tables.linear(SLEW, line_values(), x)
+    print(f"linear at {x!r}: refused")
+
+
+@pytest.mark.parametrize("index, values, message", [
+    ((0.02, 0.1, 0.1, 0.9, 1.5), None, "index_1 is not increasing"),
+    ((0.02, 0.4, 0.1, 0.9, 1.5), None, "index_1 is not increasing"),
+    (SLEW, [1.0, 2.0, float("nan"), 4.0, 5.0], "values holds a NaN or infinite value"),
+    (SLEW, [1.0, 2.0, 3.0, 4.0], r"values of shape \(1, 4\) does not end in \(1, 5\)"),
+    (SLEW, [1.0, 2.0, 3.0, 4.0, 5.0, 6.0], r"values of shape \(1, 6\) does not end in \(1, 5\)"),
+], ids=["repeated_index", "falling_index", "nan_value", "short_values", "long_values"])
+def test_linear_refuses_a_garbled_table(index, values, message):
+    with pytest.raises(StudyError, match=message):
+        tables.linear(index, values or line_values(), 0.5)
+    print(f"{message}: refused")
+
+
+def test_table_at_on_a_curved_table():
+    table = grid_table(curve)
+    pairs = [(name, constraints.table_at(SLEW, LOAD, table.tolist(), at(SLEW, stop_1), at(LOAD, stop_2)),
+              blend(table, stop_1, stop_2)) for name, stop_1, stop_2 in POINT_CASES]
+    assert mismatches(pairs, 1e-12) == []
+    report("table_at 2-D", pairs)
+
+
+def test_table_at_on_a_curved_line():
+    values = line_values()
+    rows = [[value] for value in values]
+
+    # a 1-D table has no index_2, and the y of its points is not read
+    pairs = [(f"({at(SLEW, stop):g}, {y})", constraints.table_at(SLEW, [], rows, at(SLEW, stop), y),
+              line_blend(values, stop)) for stop in LINE_STOPS for y in (0.0, 0.4)]
+    assert mismatches(pairs, 1e-12) == []
+    report("table_at 1-D", pairs)
+
+
+@pytest.mark.parametrize("fault", list(TABLE_FAULTS)[:2])
+def test_planted_weight_fault_is_caught_by_linear(fault):
+    verdict = caught(linear_pairs, planted_copy("tables", *TABLE_FAULTS[fault]), 1e-12)
+    assert verdict, f"linear passes with {fault}"
+    print(f"{fault}: linear {verdict}")

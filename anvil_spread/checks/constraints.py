@@ -1,12 +1,16 @@
 """Constraint value check"""
 
+import math
+
 from .. import arcs
 from ..arcs import Point
 from ..characterise import SEARCHES, arc_tag, extraction_path
+from ..config import BETWEEN_PATTERNS
 from ..frame import make_deck
 from ..errors import StudyError
 from ..kit import Kit
 from ..runner import run
+from ..tables import bilinear, linear
 from . import written
 
 
@@ -30,6 +34,76 @@ def written_entry(path, cell, arc, table, point, centre):
     if abs(x - point.x) > 1e-9 or abs(y - point.y) > 1e-9:
         raise StudyError(f"{arc.key}: written {table} centre is at ({x}, {y}), not ({point.x}, {point.y})")
     return table_value
+
+
+def read_table(path, cell, arc, table, library=None):
+    """The axes and rows of one written constraint table, from the library parsed already when given."""
+    library = library or written.read(path)
+    group = written.timing(library, path, cell, arc.pin, arc.related_pin, arc.timing_type)
+    tables = group.get_groups(table)
+    if len(tables) != 1:
+        raise StudyError(f"{path}: {cell} has {len(tables)} {table} on {arc.pin} from {arc.related_pin} "
+                         f"({arc.timing_type})")
+    return written.table(tables[0], f"{path}: {cell} {arc.pin} {arc.timing_type} {table}")
+
+
+def midpoints(axis):
+    return [(low + high) / 2 for low, high in zip(axis, axis[1:])]
+
+
+def between_points(index_1, index_2, pattern):
+    """Points between the grid points of a written table, as ((k, l), x, y) with k and l the intervals of
+    index_1 and index_2, each point a neighbour of the one before where it can be: the midpoint of every
+    interval of a 1-D table; the centre of every cell of a 2-D table ("cells"), or of the cells on both of its
+    diagonals ("diagonals")."""
+    if pattern not in BETWEEN_PATTERNS:
+        raise StudyError(f"between-point pattern {pattern!r} is not one of {', '.join(BETWEEN_PATTERNS)}")
+    middle_1 = midpoints(index_1)
+    if not middle_1:
+        raise StudyError(f"a table with index_1 {list(index_1)} has no interval")
+    if not index_2:
+        return [((k, 0), x, 0.0) for k, x in enumerate(middle_1)]
+    middle_2 = midpoints(index_2)
+    if not middle_2:
+        raise StudyError(f"a table with index_2 {list(index_2)} has no interval")
+    count_1, count_2 = len(middle_1), len(middle_2)
+    if pattern == "cells":
+        cells = [(k, l if k % 2 == 0 else count_2 - 1 - l) for k in range(count_1) for l in range(count_2)]
+    else:
+        # Step along the axis with more intervals and round the other's position, so that each diagonal
+        # passes every interval of both axes.
+        steps = max(count_1, count_2)
+        main = [(nearest(step, count_1, steps), nearest(step, count_2, steps)) for step in range(steps)]
+        cells = list(dict.fromkeys(main + [(k, count_2 - 1 - l) for k, l in reversed(main)]))
+    return [((k, l), middle_1[k], middle_2[l]) for k, l in cells]
+
+
+def nearest(step, count, steps):
+    """The interval of an axis with count intervals at step of steps along a diagonal, rounded half up."""
+    return 0 if steps == 1 else math.floor(step * (count - 1) / (steps - 1) + 0.5)
+
+
+def table_at(index_1, index_2, rows, x, y):
+    """A written table read at (x, y) as a timing tool reads it: linear in both axes, 1-D when it has no
+    index_2."""
+    if not index_2:
+        return linear(index_1, [row[0] for row in rows], x)
+    return bilinear(index_1, index_2, rows, x, y)
+
+
+def written_position(written_table, point):
+    """The indices (i, j) of a point on a written table's axes, j = 0 for a 1-D table; a point off them fails."""
+    index_1, index_2, _ = written_table
+    found = []
+    for axis, value in ((index_1, point.x), (index_2, point.y)):
+        if not axis:
+            found.append(0)
+            continue
+        matches = [i for i, entry in enumerate(axis) if abs(entry - value) <= 1e-9]
+        if len(matches) != 1:
+            raise StudyError(f"the written axis {axis} holds {value} {len(matches)} times, not once")
+        found.append(matches[0])
+    return tuple(found)
 
 
 def within(table_ns, direct_ns, percent, picoseconds):
@@ -69,10 +143,12 @@ def check(study, plans, library_path, jobs=None, tally=None):
         raise StudyError("constraint values: no constraint arc to check")
     measured = run([deck for *_, deck in entries], study.build, jobs=jobs, tally=tally, part="constraint checks")
     items = []
-    for arc, point, centre, deck in entries:
+    for arc, point, _, deck in entries:
         direct = arcs.kind(arc.kind).collect(arc, [point], measured[deck.label])
         for table in direct:
-            table_value = written_entry(library_path, study.cells[arc.cell].name, arc, table, point, centre)
+            name = study.cells[arc.cell].name
+            table_value = written_entry(library_path, name, arc, table, point,
+                                        written_position(read_table(library_path, name, arc, table), point))
             direct_value = direct[table][point.name]
             passed, allowed = within(table_value, direct_value, percent, picoseconds)
             items.append({"name": f"{arc.key}/{table}/centre", "criterion": arc.table(table).criterion,
@@ -84,3 +160,62 @@ def check(study, plans, library_path, jobs=None, tally=None):
             "summary": f"{len(items) - len(failed)} of {len(items)} centre values within "
                        f"{percent:g}% or {picoseconds:g} ps of a direct search on the pasted extraction, "
                        f"each by its own criterion"}
+
+
+def between_decks(study, cell_plan, kit, library_path, pattern):
+    """Search decks on the extraction pasted verbatim at the points between the written grid points, one for
+    each constraint and pulse arc, with the written tables they are compared with."""
+    pasted = extraction_path(study, cell_plan.cell).read_text()
+    name = study.cells[cell_plan.cell.short].name
+    library = written.read(library_path)
+    decks = []
+    for arc in cell_plan.cell.arcs:
+        if arc.kind not in SEARCHES:
+            continue
+        written_tables = {table.name: read_table(library_path, name, arc, table.name, library)
+                          for table in arc.tables}
+        axes = {(tuple(index_1), tuple(index_2)) for index_1, index_2, _ in written_tables.values()}
+        if len(axes) != 1:
+            raise StudyError(f"{arc.key}: the written tables do not share their axes")
+        index_1, index_2 = axes.pop()
+        points = [Point(f"b{k}_{l}", x, y) for (k, l), x, y in between_points(index_1, index_2, pattern)]
+        block = arcs.kind(arc.kind).block(arc, points, cell_plan.context)
+        label = f"{cell_plan.cell.short}/{cell_plan.corner.name}/between/{arc_tag(arc)}"
+        deck = make_deck(kit, cell_plan.corner, cell_plan.cell, pasted, label, 1, 0, [block])
+        decks.append((arc, points, written_tables, deck))
+    return decks
+
+
+def check_between(study, plans, library_path, jobs=None, tally=None):
+    """Every constraint and pulse-width table between its grid points, against direct searches there."""
+    kit = Kit(study.kit)
+    percent = float(study.gates["constraint_percent"])
+    picoseconds = float(study.gates["constraint_ps"])
+    pattern = study.profile.constraint_between
+    entries = [entry for cell_plan in plans
+               for entry in between_decks(study, cell_plan, kit, library_path, pattern)]
+    if not entries:
+        raise StudyError("constraint between points: no constraint arc to check")
+    measured = run([deck for *_, deck in entries], study.build, jobs=jobs, tally=tally,
+                   part="constraint between checks")
+    items = []
+    for arc, points, written_tables, deck in entries:
+        direct = arcs.kind(arc.kind).collect(arc, points, measured[deck.label])
+        if set(direct) != set(written_tables):
+            raise StudyError(f"{arc.key}: searched {sorted(direct)}, written {sorted(written_tables)}")
+        for table, (index_1, index_2, rows) in written_tables.items():
+            for point in points:
+                table_value = table_at(index_1, index_2, rows, point.x, point.y)
+                direct_value = direct[table][point.name]
+                passed, allowed = within(table_value, direct_value, percent, picoseconds)
+                items.append({"name": f"{arc.key}/{table}/{point.name}", "criterion": arc.table(table).criterion,
+                              "x_ns": point.x, "y_ns": point.y, "table_ps": table_value * 1000,
+                              "direct_ps": direct_value * 1000, "error_ps": (table_value - direct_value) * 1000,
+                              "allowed_ps": allowed * 1000, "status": "pass" if passed else "fail"})
+    failed = [item for item in items if item["status"] == "fail"]
+    worst = max(items, key=lambda item: abs(item["error_ps"]) / item["allowed_ps"])
+    return {"name": "constraint_between", "status": "fail" if failed else "pass", "items": items,
+            "summary": f"{len(items) - len(failed)} of {len(items)} values between the grid points ({pattern}) "
+                       f"within {percent:g}% or {picoseconds:g} ps of a direct search on the pasted extraction, "
+                       f"each by its own criterion; worst {worst['name']} at "
+                       f"{abs(worst['error_ps']) / worst['allowed_ps']:.2f} times its bound"}

@@ -66,13 +66,26 @@ Every constraint arc in `cells/*.toml` names, for each of its tables, the criter
 
 A hold table of a flop ends at the opposite level of the setup table of the same data edge, because hold protects the value present at the clock edge. A latch's setup is timed from D, not from GATE_N: while the latch is transparent Q follows D, so its delay from the closing edge would be negative. The D to Q delay must stay within 10% of its reference when GATE_N closes, and Q must keep the new level afterwards. The latch's hold moves D after GATE_N has closed, and Q must not move.
 
-A select pin chooses which level a flop stores: SCE of sdfxtp_2 picks SCD (high) or D (low), and DE of edfxtp_1 picks D (high) or the stored level (low). Its arc in the cell file names the data pins it selects (`selects`) and, for each table, the one whose level differs from Q (`differs`), which is the value the check protects. A setup check protects the value that the select pin's new level picks, a hold check the one its old level picks. For SCE rise setup SCD differs and D equals Q, for SCE rise hold D differs and SCD equals Q, and the reverse for SCE fall. DE rising before CLK must make the flop take D (pushout), DE falling before CLK must keep Q (still), and the reverse for hold. The set-up clock pulse stores Q's starting level from every selected pin, with DE held high while it does (`store`), and the differing pin then moves to the other level. Each select table is searched with Q ending at 0 and at 1 (or keeping either level, for still) and the larger value is written. In the CI profile's nominal tables the two levels lie up to 230 ps apart on the grid (edfxtp_1 DE setup rise_constraint, 309.8 ps with Q falling and 183.8 ps with Q rising at the centre point), and which level is larger changes from table to table. A select table that names no differing pin has nothing to protect and is refused. The scan clock gate sdlclkp_2 takes GATE or SCE into its latch, so its GATE arcs hold SCE low, its SCE arcs hold GATE low, and both use the criteria of dlclkp_4.
+A select pin chooses which level a flop stores: SCE of sdfxtp_2 picks SCD (high) or D (low), and DE of edfxtp_1 picks D (high) or the stored level (low). Its arc in the cell file names the data pins it selects (`selects`) and, for each table, the one whose level differs from Q (`differs`), which is the value the check protects. A setup check protects the value that the select pin's new level picks, a hold check the one its old level picks. For SCE rise setup SCD differs and D equals Q, for SCE rise hold D differs and SCD equals Q, and the reverse for SCE fall. DE rising before CLK must make the flop take D (pushout), DE falling before CLK must keep Q (still), and the reverse for hold. The set-up clock pulse stores Q's starting level from every selected pin, with DE held high while it does (`store`), and the differing pin then moves to the other level. Each select table is searched with Q ending at 0 and at 1 (or keeping either level, for still) and the larger value is written. In the CI profile's nominal tables the two levels of edfxtp_1 DE setup rise_constraint lie up to 233 ps apart on the grid (310.7 ps with Q falling and 183.9 ps with Q rising at the centre point), and which level is larger changes from table to table. A select table that names no differing pin has nothing to protect and is refused. The scan clock gate sdlclkp_2 takes GATE or SCE into its latch, so its GATE arcs hold SCE low, its SCE arcs hold GATE low, and both use the criteria of dlclkp_4.
 
 A clock gate's output is a pulse. In its constraint decks CLK stays high for a settle time (0.6 ns plus 30 ns/pF of load) and then falls. GATE rising before CLK (setup rise_constraint) and GATE falling after CLK (hold fall_constraint) must give a full GCLK pulse: its delay from CLK passes the pushout bound, and GCLK reaches 90% of the supply and stays above it until CLK starts to fall, so a pulse cut short fails. GATE falling before CLK and rising after it must give no pulse at all, by the still criterion over the whole transient, so a false pulse that ends low fails as well. A min_pulse_width delay is timed from the edge that moves the output: the opening edge of a CLK high pulse, a RESET_B low pulse and a GATE_N low pulse of the latch, the closing edge of a CLK low pulse. The clock gate's CLK low pulse must be wide enough for its latch to take a GATE level that rose while CLK was high, so GCLK rises from the closing edge. A pulse narrower than its full ramp is drawn as a triangle whose two edges still cross half the supply the pulse width apart. Both bounds are set in `study.toml` under `[criteria]`.
 
 The reference run of each search places the constrained edge a margin from the clock edge (or draws a pulse that wide): the full ramps of both edges plus 2 ns. Doubling that margin moved every reference delay at the slowest point of each table by at most 0.011% (`tests/test_references.py`). A reference that fails its own criterion fails the run.
 
-For D, a set-up clock pulse first stores the level Q must leave. Every deck's set-up pulse lasts 0.8 ns, and the pins move to their levels for the measurement at 1.0 ns, because a 0.3 ns pulse left 40 of the first 130 kit samples of edfxtp_1 holding the 1 of the operating point at the lightest load (`tests/test_edge_setup.py` keeps one of those samples). The RESET_B arcs hold RESET_B asserted from the start instead, so the cell begins in the DC steady state of its pins. A set-up pulse in the history changes the charge of an internal node. In a probe of the nominal removal search at 10 ps CLK slew and 500 ps RESET_B slew, restoring the set-up pulse and the data move moved removal from 421.6 ps down to 353.3 ps, and signoff's arcs check found the cell failing 5% above that lower value. The RESET_B min_pulse_width is searched with CLK and D at each level and the widest pulse is written, because with CLK high the master latch must be cleared too (300.9 ps against 181.0 ps with CLK low, at 10 ps slew, in the nominal table run of the CI profile).
+For D, a set-up clock pulse first stores the level Q must leave. Every deck's set-up pulse lasts 0.8 ns, and the pins move to their levels for the measurement at 1.0 ns, because a 0.3 ns pulse left 40 of the first 130 kit samples of edfxtp_1 holding the 1 of the operating point at the lightest load (`tests/test_edge_setup.py` keeps one of those samples). The RESET_B arcs hold RESET_B asserted from the start instead, so the cell begins in the DC steady state of its pins. A set-up pulse in the history changes the charge of an internal node. In a probe of the nominal removal search at 10 ps CLK slew and 500 ps RESET_B slew, restoring the set-up pulse and the data move moved removal from 421.6 ps down to 353.3 ps, and signoff's arcs check found the cell failing 5% above that lower value. The RESET_B min_pulse_width is searched with CLK and D at each level and the widest pulse is written, because with CLK high the master latch must be cleared too (301.1 ps against 181.0 ps with CLK low, at 10 ps slew, in the nominal table run of the CI profile).
+
+### Grids
+
+A constraint or pulse-width table is searched on the kit's three slews (0.01, 0.5 and 1.5 ns) and on the slews that `study.toml` adds to each axis. `constraint_slews_1` adds to index_1, the related pin's slew (the clock's, or the pin's own for a pulse width), and `constraint_slews_2` to index_2, the constrained pin's slew. Both profiles write the same grids:
+
+| Axis | Slews (ns) |
+|---|---|
+| index_1, related pin | 0.01, 0.13, 0.25, 0.5, 0.75, 1.0, 1.25, 1.5 |
+| index_2, constrained pin | 0.01, 0.07, 0.13, 0.25, 0.5, 0.75, 1.0, 1.5 |
+
+The added slews are needed because a timing tool reads a table linearly between its points, and constraints bend strongly with slew below 0.5 ns. Where an output crosses from one level's value to the other's, as a select table's larger level does, the table has a kink instead. The kit's three slews alone missed the bound of the `constraint_between` check (5% or 2 ps) at 60 of its 188 points, by up to 11 times (dfrtp_1 RESET_B recovery_rising at 0.255 ns of CLK slew and 1.0 ns of RESET_B slew). The searches of a table run row by row over its grid, turning at each end, so that each point is a grid neighbour of the one before.
+
+Constraint sigma stays on the kit's 3 by 3 grid (see Monte Carlo and LVF sigma), so a written table and its `ocv_sigma_rise_constraint` or `ocv_sigma_fall_constraint` carry different index values, as the delay tables and their sigma do.
 
 ### Search
 
@@ -91,7 +104,7 @@ The cache key is the SHA-256 of the `.spiceinit` text and the deck text. The cac
 
 ## Transients
 
-Every deck counts its `tran` analyses and prints the count as `transients`, which is cached with its measurements. `.ci/run` prints the transients and core-seconds of each part of the CI profile and fails when the transients exceed the budget in `study.toml` (24,000). It then prints the wall seconds, core-seconds and busy cores of each phase (set-up, extraction, each study step, the tests and signoff), which `anvil-spread` records in `build/report/step_seconds.json` and the Makefile in the `.time` files beside it. The transient count is the budget, because the core-seconds of the same work differ by 1.75 times between runs.
+Every deck counts its `tran` analyses and prints the count as `transients`, which is cached with its measurements. `.ci/run` prints the transients and core-seconds of each part of the CI profile and fails when the transients exceed the budget in `study.toml` (54,000). The CI profile counts 53,750, of which 29,153 are the nominal tables (the constraint and pulse-width grids take 27,193 of them over 3,780 searches, 7.2 a point), 12,991 the `kit_mc` samples and 7,440 the checks between constraint grid points. The budget was set from that count, and the CI report gives the run's wall time against the 60-minute limit on 8 cores. It then prints the wall seconds, core-seconds and busy cores of each phase (set-up, extraction, each study step, the tests and signoff), which `anvil-spread` records in `build/report/step_seconds.json` and the Makefile in the `.time` files beside it. The transient count is the budget, because the core-seconds of the same work differ by 1.75 times between runs.
 
 ## Monte Carlo and LVF sigma
 
@@ -104,7 +117,7 @@ For each sample, the deviation from sample 0 at the fit points is interpolated b
 | early | Q(0.5) - Q(0.1587) |
 | late | Q(0.8413) - Q(0.5) |
 
-Constraint sigma is built on the 3 by 3 grid from the eight edge points (the four corners and the four edge midpoints). Each sample's deviations there are carried to the centre by the quadratic surface through all eight (the terms 1, x, y, x², xy, y², x²y and xy² in linear slews), so the table holds the measured sigma at the edge and a modelled one at the centre, which is held out. The CI profile carries dfrtp_1 D setup (rise_constraint), and the full profile adds the other data-pin tables of every cell. Recovery, removal and pulse width carry nominal values only. The surface replaced a bilinear fit through the four corners, which missed 10 of 16 centre entries of dlxtn_1 and dlclkp_4 by 1 to 3 ps, because sigma bends by about 10% between the corners.
+Constraint sigma is built on the kit's 3 by 3 grid (0.01, 0.5 and 1.5 ns on both axes) from the eight edge points (the four corners and the four edge midpoints). Each sample's deviations there are carried to the centre by the quadratic surface through all eight (the terms 1, x, y, x², xy, y², x²y and xy² in linear slews), so the table holds the measured sigma at the edge and a modelled one at the centre, which is held out. The CI profile carries dfrtp_1 D setup (rise_constraint), and the full profile adds the other data-pin tables of every cell. Recovery, removal and pulse width carry nominal values only. The surface replaced a bilinear fit through the four corners, which missed 10 of 16 centre entries of dlxtn_1 and dlclkp_4 by 1 to 3 ps, because sigma bends by about 10% between the corners.
 
 The searches of a constraint table run in one deck, once around the edge in the order of `constraint_fit` in `study.toml` (each point a grid neighbour of the one before) and then at the centre. A sample search starts from the deviation its own points already searched predict: the deviation itself after one point, the line through two, and the least-squares plane in linear slews once the points span both slews. The start is held within the sample bracket (0.5 ns) of the nominal value, and the search brackets that start by the sample bracket, widened once at an edge. A prediction is needed because mismatch scales with slew, so a copied deviation can be tens of picoseconds off. A nominal search starts from the value found at the point before, inside the whole offset range.
 
