@@ -56,7 +56,7 @@ On a fresh Debian machine with `make` and Python 3.11 or newer, these two comman
 | `signoff` | the project's sign-off command |
 | Python 3.11 or newer | the study; `make setup` installs numpy, scipy, jinja2, liberty-parser and matplotlib, and pytest with pytest-xdist for the tests, in `build/venv` |
 
-`signoff` judges the nominal tables and the Liberty syntax against fresh ngspice runs and the kit's tables. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+`signoff` judges the nominal tables and the Liberty syntax against fresh ngspice runs and the kit's tables. The kit median is signoff's reference check, the median error over every delay and slew entry of the corner against the kit's tables, so it is not the error of any one table. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 ## Checks of its own
 

@@ -64,6 +64,8 @@ Every constraint arc in `cells/*.toml` names, for each of its tables, the criter
 | pushout | the output reaches its new value, and its delay from the edge that moves it is at most 10% above the reference | dfrtp_1 D setup and hold, RESET_B recovery and every min_pulse_width; sdfxtp_2 D, SCD and SCE setup and hold; edfxtp_1 D setup and hold, DE setup rise_constraint and hold fall_constraint; dlxtn_1 D setup and GATE_N min_pulse_width; dlclkp_4 and sdlclkp_2 GATE (and SCE) setup rise_constraint, hold fall_constraint and CLK min_pulse_width |
 | still | the output's peak excursion stays within 10% of the supply from its rail, and it ends there | dfrtp_1 RESET_B removal; edfxtp_1 DE setup fall_constraint and hold rise_constraint; dlxtn_1 D hold; dlclkp_4 and sdlclkp_2 GATE (and SCE) setup fall_constraint and hold rise_constraint |
 
+Every constraint and pulse-width search loads the output with the first load index of the delay tables (0.5 fF).
+
 A hold table of a flop ends at the opposite level of the setup table of the same data edge, because hold protects the value present at the clock edge. A latch's setup is timed from D, not from GATE_N: while the latch is transparent Q follows D, so its delay from the closing edge would be negative. The D to Q delay must stay within 10% of its reference when GATE_N closes, and Q must keep the new level afterwards. The latch's hold moves D after GATE_N has closed, and Q must not move.
 
 A select pin chooses which level a flop stores: SCE of sdfxtp_2 picks SCD (high) or D (low), and DE of edfxtp_1 picks D (high) or the stored level (low). Its arc in the cell file names the data pins it selects (`selects`) and, for each table, the one whose level differs from Q (`differs`), which is the value the check protects. A setup check protects the value that the select pin's new level picks, a hold check the one its old level picks. For SCE rise setup SCD differs and D equals Q, for SCE rise hold D differs and SCD equals Q, and the reverse for SCE fall. DE rising before CLK must make the flop take D (pushout), DE falling before CLK must keep Q (still), and the reverse for hold. The set-up clock pulse stores Q's starting level from every selected pin, with DE held high while it does (`store`), and the differing pin then moves to the other level. Each select table is searched with Q ending at 0 and at 1 (or keeping either level, for still) and the larger value is written. In the CI profile's nominal tables the two levels of edfxtp_1 DE setup rise_constraint lie up to 233 ps apart on the grid (310.7 ps with Q falling and 183.9 ps with Q rising at the centre point), and which level is larger changes from table to table. A select table that names no differing pin has nothing to protect and is refused. The scan clock gate sdlclkp_2 takes GATE or SCE into its latch, so its GATE arcs hold SCE low, its SCE arcs hold GATE low, and both use the criteria of dlclkp_4.
