@@ -221,7 +221,8 @@ def test_check_left_out_by_narrowing_fails(tmp_path, monkeypatch, capsys):
     assert not (root / "build" / "checks").exists()
 
 
-def test_known_check_runs_alone(tmp_path, monkeypatch, capsys):
+def project_with_library(tmp_path, monkeypatch):
+    """A project copy as the working folder, every check refused, and an empty library at tt."""
     root = project(tmp_path)
     monkeypatch.chdir(root)
     refuse_checks(monkeypatch)
@@ -229,6 +230,11 @@ def test_known_check_runs_alone(tmp_path, monkeypatch, capsys):
     library = cli.library_path(study, study.corners["tt"])
     library.parent.mkdir(parents=True)
     library.write_text("")
+    return root, library
+
+
+def test_known_check_runs_alone(tmp_path, monkeypatch, capsys):
+    root, _ = project_with_library(tmp_path, monkeypatch)
 
     # The project copy holds no signoff/pending, so pending_gates runs and fails for want of it.
     assert cli.main(["check", "--profile", "ci", "--only", "pending_gates"]) == 1
@@ -241,13 +247,7 @@ def test_known_check_runs_alone(tmp_path, monkeypatch, capsys):
 def test_constraint_between_runs_alone_on_the_plans_of_its_corner(tmp_path, monkeypatch, capsys):
     from anvil_spread.checks import constraints
 
-    root = project(tmp_path)
-    monkeypatch.chdir(root)
-    refuse_checks(monkeypatch)
-    study = config.load(root, "ci")
-    library = cli.library_path(study, study.corners["tt"])
-    library.parent.mkdir(parents=True)
-    library.write_text("")
+    root, library = project_with_library(tmp_path, monkeypatch)
     plans = [SimpleNamespace(corner=SimpleNamespace(name="tt")), SimpleNamespace(corner=SimpleNamespace(name="ss"))]
     monkeypatch.setattr(cli, "gathered", lambda study: (plans, []))
     called = []
