@@ -391,10 +391,10 @@ After the latch and clock gate landing, the constraint sigma fit, the search sta
      - None yet.
      - Not covered: no check reads a table off the centres of its cells.
    * - 65
-     - The scan that chose the first slews held the other axis at 0.255 ns, 5 ps from the grid slew 0.25 ns, so it hardly tested the bilinear cross term. In CI the check reads the cells on both diagonals, 14 of the 56 cells of an 8 by 7 table.
+     - The scan that chose the first slews held the other axis at 0.255 ns, 5 ps from the grid slew 0.25 ns, so it hardly tested the bilinear cross term. In CI the check reads the cells on both diagonals, 14 of the 56 cells of a 9 by 8 table.
      - medium
      - The slews follow the check's own misses on the written tables (three recorded attempts), and the full profile reads every cell.
-     - ``constraint_between`` in CI (both diagonals), and in the full profile (every cell), which stands under ``study:full_run``.
+     - ``constraint_between`` in CI (both diagonals). Read at every cell on the CI library (Study results, "Constraint tables between their grid points, every cell"), 8 of 2,432 values missed, in four near-zero tables by up to 2.98 ps against the 2 ps floor, and they stand in ``signoff/pending`` under ``study:miss:constraint_grid:every_cell``.
    * - 66
      - A table left out of the written library would make ``constraint_values`` and ``constraint_between`` fail to read it, so CI would stop instead of listing it, and the timing group would lose that check in OpenSTA.
      - medium

@@ -1,8 +1,8 @@
-<!-- Generated: build/report/report.md of `.ci/run` in a clean clone at commit 426e0ce, its figures copied to doc/ci_figures/; its own table of transients and core-seconds is replaced by the two tables that .ci/run printed in the same run, which add the timed commands and the wall time of each phase, and the sign-off verdict of that run follows. -->
+<!-- Generated: build/report/report.md of `.ci/run` in a clean clone at commit 593a03f, its figures copied to doc/ci_figures/; its own table of transients and core-seconds is replaced by the two tables that .ci/run printed in the same run, which add the timed commands and the wall time of each phase, and the sign-off verdict of that run follows. -->
 
 # anvil-spread report, profile ci
 
-Made by `anvil-spread report --profile ci` at commit 426e0ce on 2026-12-21 12:32 UTC, from the decks of `anvil-spread characterise` cached in build/cache.
+Made by `anvil-spread report --profile ci` at commit 593a03f on 2026-12-22 00:03 UTC, from the decks of `anvil-spread characterise` cached in build/cache.
 
 ## What this run covers
 
@@ -29,12 +29,13 @@ Made by `anvil-spread report --profile ci` at commit 426e0ce on 2026-12-21 12:32
 
 | Check | Corner | Status | Result |
 |---|---|---|---|
+| constraint_between | tt | pass | 668 of 668 values between the grid points (diagonals) within 5% or 2 ps of a direct search on the pasted extraction, each by its own criterion; worst sdfxtp_2:SCE:CLK:hold_rising/rise_constraint/b5_2 at 0.75 times its bound |
 | constraint_values | tt | pass | 52 of 52 centre values within 5% or 2 ps of a direct search on the pasted extraction, each by its own criterion |
 | held_out_sigma | tt | pass | 34 of 34 entries within 1 ps; worst dfrtp_1:Q:CLK:rising_edge/ocv_sigma_cell_fall/late/g3_5 at +0.396 ps |
 | mapping | tt | pass | 4 of 4 sky130_fd_sc_hd__dfrtp_1 mapped, 4 of 4 sky130_fd_sc_hd__dlxtn_1 mapped, 4 of 4 sky130_fd_sc_hd__edfxtp_1 mapped, 1 of 1 sky130_fd_sc_hd__dlclkp_4 instantiated, 1 of 1 sky130_fd_sc_hd__sdfxtp_2 instantiated, 1 of 1 sky130_fd_sc_hd__sdlclkp_2 instantiated |
 | method_accuracy | tt | reported | reported, not gated: each method's early, late and plain sigma against kit_mc at its points, paired sample by sample, 95% simultaneous bootstrap band a method and arc (2000 resamples), bound 10% of the kit's sigma or 1 ps: gauss_vt 86 met, 0 missed, 10 undecided; corr_gauss 68 met, 0 missed, 28 undecided; gld 56 met, 0 missed, 40 undecided; sensitivity 55 met, 0 missed, 41 undecided |
 | model_playback | tt | pass | gauss_vt, corr_gauss, gld on 9 cell geometries, 200 samples each: 269 of 269 statistics within bounds; worst corr_gauss/special_nfet_01v8/0.36x0.15/mulu0/mean error -0.2033 against bound 0.3 |
-| pending_gates | tt | pass | no accuracy gate stands on signoff/pending (16 rows read) |
+| pending_gates | tt | pass | no accuracy gate stands on signoff/pending (17 rows read) |
 | timed_path | tt | pass | dfrtp_1 CLK to Q, dlxtn_1 D to Q with GATE_N low, into dfrtp_1 D; dlclkp_4 CLK to GCLK with GATE high, into dfrtp_1 CLK to Q; sdlclkp_2 CLK to GCLK with GATE high and SCE low, into sdfxtp_2 CLK to Q with SCE low, into edfxtp_1 D with DE high; 12 fF of wire on every net, clock slew 0.08 ns: latch worst arrival_rise +0.19%, clock_gate worst arrival_rise -0.80%, scan worst arrival_rise -1.13% against 10% |
 
 ## Nominal tables
@@ -45,15 +46,15 @@ Made by `anvil-spread report --profile ci` at commit 426e0ce on 2026-12-21 12:32
 - dfrtp_1:Q:CLK:rising_edge fall_transition: 13 by 13 points, 29.9 to 750.5 ps
 - dfrtp_1:Q:RESET_B:clear cell_fall: 13 by 13 points, 160.5 to 1350.1 ps
 - dfrtp_1:Q:RESET_B:clear fall_transition: 13 by 13 points, 31.9 to 750.3 ps
-- dfrtp_1:D:CLK:setup_rising rise_constraint: 3 by 3 points, -3.8 to 267.4 ps
-- dfrtp_1:D:CLK:setup_rising fall_constraint: 3 by 3 points, -56.7 to 668.3 ps
-- dfrtp_1:D:CLK:hold_rising rise_constraint: 3 by 3 points, -187.8 to 24.6 ps
-- dfrtp_1:D:CLK:hold_rising fall_constraint: 3 by 3 points, -463.1 to 138.3 ps
-- dfrtp_1:RESET_B:CLK:recovery_rising rise_constraint: 3 by 3 points, -445.4 to 254.5 ps
-- dfrtp_1:RESET_B:CLK:removal_rising rise_constraint: 3 by 3 points, 276.7 to 898.9 ps
-- dfrtp_1:CLK:CLK:min_pulse_width rise_constraint: 3 by 1 points, 159.1 to 437.4 ps
-- dfrtp_1:CLK:CLK:min_pulse_width fall_constraint: 3 by 1 points, 237.8 to 928.6 ps
-- dfrtp_1:RESET_B:RESET_B:min_pulse_width fall_constraint: 3 by 1 points, 301.1 to 1101.3 ps
+- dfrtp_1:D:CLK:setup_rising rise_constraint: 9 by 8 points, -7.4 to 267.4 ps
+- dfrtp_1:D:CLK:setup_rising fall_constraint: 9 by 8 points, -56.5 to 668.3 ps
+- dfrtp_1:D:CLK:hold_rising rise_constraint: 9 by 8 points, -187.8 to 29.2 ps
+- dfrtp_1:D:CLK:hold_rising fall_constraint: 9 by 8 points, -463.1 to 138.2 ps
+- dfrtp_1:RESET_B:CLK:recovery_rising rise_constraint: 9 by 8 points, -445.3 to 254.5 ps
+- dfrtp_1:RESET_B:CLK:removal_rising rise_constraint: 9 by 8 points, 276.7 to 899.1 ps
+- dfrtp_1:CLK:CLK:min_pulse_width rise_constraint: 9 by 1 points, 159.1 to 437.4 ps
+- dfrtp_1:CLK:CLK:min_pulse_width fall_constraint: 9 by 1 points, 237.8 to 928.2 ps
+- dfrtp_1:RESET_B:RESET_B:min_pulse_width fall_constraint: 9 by 1 points, 301.1 to 1101.3 ps
 
 | Pin | rise_capacitance (fF) | fall_capacitance (fF) |
 |---|---|---|
@@ -82,20 +83,20 @@ Leakage is the power of every source at the end of a 20 us hold, with gmin at 1e
 - sdfxtp_2:Q:CLK:rising_edge rise_transition: 13 by 13 points, 21.5 to 1636.0 ps
 - sdfxtp_2:Q:CLK:rising_edge cell_fall: 13 by 13 points, 298.8 to 1033.2 ps
 - sdfxtp_2:Q:CLK:rising_edge fall_transition: 13 by 13 points, 18.7 to 660.7 ps
-- sdfxtp_2:D:CLK:setup_rising rise_constraint: 3 by 3 points, 52.8 to 387.3 ps
-- sdfxtp_2:D:CLK:setup_rising fall_constraint: 3 by 3 points, 32.0 to 732.4 ps
-- sdfxtp_2:D:CLK:hold_rising rise_constraint: 3 by 3 points, -286.2 to -27.2 ps
-- sdfxtp_2:D:CLK:hold_rising fall_constraint: 3 by 3 points, -511.8 to 50.3 ps
-- sdfxtp_2:SCD:CLK:setup_rising rise_constraint: 3 by 3 points, 79.8 to 416.4 ps
-- sdfxtp_2:SCD:CLK:setup_rising fall_constraint: 3 by 3 points, 102.8 to 750.6 ps
-- sdfxtp_2:SCD:CLK:hold_rising rise_constraint: 3 by 3 points, -331.2 to -53.8 ps
-- sdfxtp_2:SCD:CLK:hold_rising fall_constraint: 3 by 3 points, -533.8 to -11.6 ps
-- sdfxtp_2:SCE:CLK:setup_rising rise_constraint: 3 by 3 points, 104.9 to 427.5 ps
-- sdfxtp_2:SCE:CLK:setup_rising fall_constraint: 3 by 3 points, 127.3 to 678.4 ps
-- sdfxtp_2:SCE:CLK:hold_rising rise_constraint: 3 by 3 points, -261.6 to -19.5 ps
-- sdfxtp_2:SCE:CLK:hold_rising fall_constraint: 3 by 3 points, -488.0 to 44.3 ps
-- sdfxtp_2:CLK:CLK:min_pulse_width rise_constraint: 3 by 1 points, 165.6 to 447.2 ps
-- sdfxtp_2:CLK:CLK:min_pulse_width fall_constraint: 3 by 1 points, 261.8 to 920.1 ps
+- sdfxtp_2:D:CLK:setup_rising rise_constraint: 9 by 8 points, 47.8 to 387.3 ps
+- sdfxtp_2:D:CLK:setup_rising fall_constraint: 9 by 8 points, 32.0 to 732.4 ps
+- sdfxtp_2:D:CLK:hold_rising rise_constraint: 9 by 8 points, -286.3 to -22.2 ps
+- sdfxtp_2:D:CLK:hold_rising fall_constraint: 9 by 8 points, -511.9 to 50.3 ps
+- sdfxtp_2:SCD:CLK:setup_rising rise_constraint: 9 by 8 points, 74.9 to 416.4 ps
+- sdfxtp_2:SCD:CLK:setup_rising fall_constraint: 9 by 8 points, 102.7 to 750.7 ps
+- sdfxtp_2:SCD:CLK:hold_rising rise_constraint: 9 by 8 points, -331.2 to -48.8 ps
+- sdfxtp_2:SCD:CLK:hold_rising fall_constraint: 9 by 8 points, -533.9 to -11.8 ps
+- sdfxtp_2:SCE:CLK:setup_rising rise_constraint: 9 by 8 points, 105.0 to 427.5 ps
+- sdfxtp_2:SCE:CLK:setup_rising fall_constraint: 9 by 8 points, 122.5 to 678.6 ps
+- sdfxtp_2:SCE:CLK:hold_rising rise_constraint: 9 by 8 points, -261.5 to -19.7 ps
+- sdfxtp_2:SCE:CLK:hold_rising fall_constraint: 9 by 8 points, -488.1 to 44.1 ps
+- sdfxtp_2:CLK:CLK:min_pulse_width rise_constraint: 9 by 1 points, 165.6 to 447.2 ps
+- sdfxtp_2:CLK:CLK:min_pulse_width fall_constraint: 9 by 1 points, 261.8 to 920.3 ps
 
 | Pin | rise_capacitance (fF) | fall_capacitance (fF) |
 |---|---|---|
@@ -145,16 +146,16 @@ Leakage is the power of every source at the end of a 20 us hold, with gmin at 1e
 - edfxtp_1:Q:CLK:rising_edge rise_transition: 13 by 13 points, 32.5 to 1820.9 ps
 - edfxtp_1:Q:CLK:rising_edge cell_fall: 13 by 13 points, 324.9 to 1242.9 ps
 - edfxtp_1:Q:CLK:rising_edge fall_transition: 13 by 13 points, 54.0 to 748.6 ps
-- edfxtp_1:D:CLK:setup_rising rise_constraint: 3 by 3 points, 59.0 to 393.5 ps
-- edfxtp_1:D:CLK:setup_rising fall_constraint: 3 by 3 points, 122.9 to 862.3 ps
-- edfxtp_1:D:CLK:hold_rising rise_constraint: 3 by 3 points, -347.6 to -45.1 ps
-- edfxtp_1:D:CLK:hold_rising fall_constraint: 3 by 3 points, -732.5 to -38.3 ps
-- edfxtp_1:DE:CLK:setup_rising rise_constraint: 3 by 3 points, 158.7 to 448.1 ps
-- edfxtp_1:DE:CLK:setup_rising fall_constraint: 3 by 3 points, 118.7 to 714.1 ps
-- edfxtp_1:DE:CLK:hold_rising rise_constraint: 3 by 3 points, -353.2 to -61.1 ps
-- edfxtp_1:DE:CLK:hold_rising fall_constraint: 3 by 3 points, -564.1 to -43.0 ps
-- edfxtp_1:CLK:CLK:min_pulse_width rise_constraint: 3 by 1 points, 302.9 to 522.4 ps
-- edfxtp_1:CLK:CLK:min_pulse_width fall_constraint: 3 by 1 points, 332.5 to 967.0 ps
+- edfxtp_1:D:CLK:setup_rising rise_constraint: 9 by 8 points, 54.9 to 393.4 ps
+- edfxtp_1:D:CLK:setup_rising fall_constraint: 9 by 8 points, 123.0 to 862.2 ps
+- edfxtp_1:D:CLK:hold_rising rise_constraint: 9 by 8 points, -347.6 to -41.0 ps
+- edfxtp_1:D:CLK:hold_rising fall_constraint: 9 by 8 points, -732.6 to -38.5 ps
+- edfxtp_1:DE:CLK:setup_rising rise_constraint: 9 by 8 points, 158.6 to 448.1 ps
+- edfxtp_1:DE:CLK:setup_rising fall_constraint: 9 by 8 points, 115.6 to 714.4 ps
+- edfxtp_1:DE:CLK:hold_rising rise_constraint: 9 by 8 points, -353.3 to -56.2 ps
+- edfxtp_1:DE:CLK:hold_rising fall_constraint: 9 by 8 points, -563.8 to -43.1 ps
+- edfxtp_1:CLK:CLK:min_pulse_width rise_constraint: 9 by 1 points, 301.1 to 522.3 ps
+- edfxtp_1:CLK:CLK:min_pulse_width fall_constraint: 9 by 1 points, 332.5 to 967.1 ps
 
 | Pin | rise_capacitance (fF) | fall_capacitance (fF) |
 |---|---|---|
@@ -191,11 +192,11 @@ Leakage is the power of every source at the end of a 20 us hold, with gmin at 1e
 - dlxtn_1:Q:D:combinational rise_transition: 13 by 13 points, 25.7 to 1721.4 ps
 - dlxtn_1:Q:D:combinational cell_fall: 13 by 13 points, 211.6 to 1127.8 ps
 - dlxtn_1:Q:D:combinational fall_transition: 13 by 13 points, 17.6 to 693.8 ps
-- dlxtn_1:D:GATE_N:setup_rising rise_constraint: 3 by 3 points, 15.2 to 270.6 ps
-- dlxtn_1:D:GATE_N:setup_rising fall_constraint: 3 by 3 points, 97.6 to 497.3 ps
-- dlxtn_1:D:GATE_N:hold_rising rise_constraint: 3 by 3 points, -259.5 to -4.7 ps
-- dlxtn_1:D:GATE_N:hold_rising fall_constraint: 3 by 3 points, -492.3 to -75.4 ps
-- dlxtn_1:GATE_N:GATE_N:min_pulse_width fall_constraint: 3 by 1 points, 254.2 to 902.8 ps
+- dlxtn_1:D:GATE_N:setup_rising rise_constraint: 9 by 8 points, 15.5 to 270.7 ps
+- dlxtn_1:D:GATE_N:setup_rising fall_constraint: 9 by 8 points, 93.0 to 497.3 ps
+- dlxtn_1:D:GATE_N:hold_rising rise_constraint: 9 by 8 points, -259.5 to -4.8 ps
+- dlxtn_1:D:GATE_N:hold_rising fall_constraint: 9 by 8 points, -492.1 to -75.4 ps
+- dlxtn_1:GATE_N:GATE_N:min_pulse_width fall_constraint: 9 by 1 points, 254.2 to 902.9 ps
 
 | Pin | rise_capacitance (fF) | fall_capacitance (fF) |
 |---|---|---|
@@ -217,11 +218,11 @@ Leakage is the power of every source at the end of a 20 us hold, with gmin at 1e
 - dlclkp_4:GCLK:CLK:combinational rise_transition: 13 by 13 points, 27.3 to 1352.8 ps
 - dlclkp_4:GCLK:CLK:combinational cell_fall: 13 by 13 points, 130.6 to 1127.6 ps
 - dlclkp_4:GCLK:CLK:combinational fall_transition: 13 by 13 points, 25.6 to 553.3 ps
-- dlclkp_4:GATE:CLK:setup_rising rise_constraint: 3 by 3 points, 81.0 to 327.8 ps
-- dlclkp_4:GATE:CLK:setup_rising fall_constraint: 3 by 3 points, -22.7 to 535.5 ps
-- dlclkp_4:GATE:CLK:hold_rising rise_constraint: 3 by 3 points, -211.6 to -13.8 ps
-- dlclkp_4:GATE:CLK:hold_rising fall_constraint: 3 by 3 points, -498.0 to 35.4 ps
-- dlclkp_4:CLK:CLK:min_pulse_width fall_constraint: 3 by 1 points, 239.6 to 856.3 ps
+- dlclkp_4:GATE:CLK:setup_rising rise_constraint: 9 by 8 points, 80.8 to 327.9 ps
+- dlclkp_4:GATE:CLK:setup_rising fall_constraint: 9 by 8 points, -22.8 to 535.5 ps
+- dlclkp_4:GATE:CLK:hold_rising rise_constraint: 9 by 8 points, -211.7 to -13.6 ps
+- dlclkp_4:GATE:CLK:hold_rising fall_constraint: 9 by 8 points, -497.9 to 35.3 ps
+- dlclkp_4:CLK:CLK:min_pulse_width fall_constraint: 9 by 1 points, 239.6 to 856.2 ps
 
 | Pin | rise_capacitance (fF) | fall_capacitance (fF) |
 |---|---|---|
@@ -243,15 +244,15 @@ Leakage is the power of every source at the end of a 20 us hold, with gmin at 1e
 - sdlclkp_2:GCLK:CLK:combinational rise_transition: 13 by 13 points, 26.9 to 1600.4 ps
 - sdlclkp_2:GCLK:CLK:combinational cell_fall: 13 by 13 points, 118.0 to 1148.1 ps
 - sdlclkp_2:GCLK:CLK:combinational fall_transition: 13 by 13 points, 23.2 to 651.2 ps
-- sdlclkp_2:GATE:CLK:setup_rising rise_constraint: 3 by 3 points, 95.3 to 367.9 ps
-- sdlclkp_2:GATE:CLK:setup_rising fall_constraint: 3 by 3 points, 105.0 to 710.2 ps
-- sdlclkp_2:GATE:CLK:hold_rising rise_constraint: 3 by 3 points, -242.5 to -20.0 ps
-- sdlclkp_2:GATE:CLK:hold_rising fall_constraint: 3 by 3 points, -647.0 to -81.9 ps
-- sdlclkp_2:SCE:CLK:setup_rising rise_constraint: 3 by 3 points, 101.0 to 390.5 ps
-- sdlclkp_2:SCE:CLK:setup_rising fall_constraint: 3 by 3 points, 113.0 to 664.3 ps
-- sdlclkp_2:SCE:CLK:hold_rising rise_constraint: 3 by 3 points, -265.8 to -29.7 ps
-- sdlclkp_2:SCE:CLK:hold_rising fall_constraint: 3 by 3 points, -611.8 to -86.5 ps
-- sdlclkp_2:CLK:CLK:min_pulse_width fall_constraint: 3 by 1 points, 234.0 to 850.8 ps
+- sdlclkp_2:GATE:CLK:setup_rising rise_constraint: 9 by 8 points, 95.0 to 367.8 ps
+- sdlclkp_2:GATE:CLK:setup_rising fall_constraint: 9 by 8 points, 105.0 to 710.3 ps
+- sdlclkp_2:GATE:CLK:hold_rising rise_constraint: 9 by 8 points, -242.5 to -19.7 ps
+- sdlclkp_2:GATE:CLK:hold_rising fall_constraint: 9 by 8 points, -646.9 to -81.9 ps
+- sdlclkp_2:SCE:CLK:setup_rising rise_constraint: 9 by 8 points, 101.2 to 390.5 ps
+- sdlclkp_2:SCE:CLK:setup_rising fall_constraint: 9 by 8 points, 112.8 to 664.4 ps
+- sdlclkp_2:SCE:CLK:hold_rising rise_constraint: 9 by 8 points, -265.7 to -29.4 ps
+- sdlclkp_2:SCE:CLK:hold_rising fall_constraint: 9 by 8 points, -611.9 to -86.3 ps
+- sdlclkp_2:CLK:CLK:min_pulse_width fall_constraint: 9 by 1 points, 234.0 to 850.8 ps
 
 | Pin | rise_capacitance (fF) | fall_capacitance (fF) |
 |---|---|---|
@@ -298,7 +299,7 @@ Early and late sigma come straight from the samples at each held-out point. The 
 | dfrtp_1:Q:CLK:rising_edge | fall_transition | g3_5 | 0.1225 | 0.06588 | 13.07 | 12.58 | 13.20 | +2.38 | -0.49 | -3.92 to +3.01 (holds zero) |
 | dfrtp_1:Q:CLK:rising_edge | fall_transition | g5_3 | 0.6507 | 0.009351 | 1.90 | 2.25 | 1.96 | +0.45 | +0.36 | -0.25 to +0.87 (holds zero) |
 | dfrtp_1:Q:CLK:rising_edge | fall_transition | g5_5 | 0.6507 | 0.06588 | 13.12 | 12.53 | 13.20 | +2.51 | -0.58 | -3.94 to +2.96 (holds zero) |
-| dfrtp_1:D:CLK:setup_rising | rise_constraint | g1_1 | 0.5 | 0.5 | 41.77 | 33.38 | 38.70 | +0.60 | -8.39 | -20.18 to +1.96 (holds zero) |
+| dfrtp_1:D:CLK:setup_rising | rise_constraint | g1_1 | 0.5 | 0.5 | 41.70 | 33.36 | 38.69 | +0.50 | -8.34 | -20.00 to +2.01 (holds zero) |
 
 | Arc | Table | Point | index_1 | index_2 | Early (ps) | Late (ps) | Plain (ps) | Mean shift (ps) | Late - early (ps) | 95% interval (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -833,103 +834,105 @@ The searches of a table run once around its edge and then at the centre, each po
 
 | Arc | Table | Run | Searches | Transients a point | Most trials |
 |---|---|---|---|---|---|
-| dfrtp_1:CLK:CLK:min_pulse_width | fall_constraint | nominal | 6 | 14.17 | 16 |
-| dfrtp_1:CLK:CLK:min_pulse_width | rise_constraint | nominal | 6 | 12.67 | 18 |
-| dfrtp_1:D:CLK:hold_rising | fall_constraint | nominal | 9 | 8.56 | 11 |
-| dfrtp_1:D:CLK:hold_rising | rise_constraint | nominal | 9 | 7.56 | 13 |
-| dfrtp_1:D:CLK:setup_rising | fall_constraint | nominal | 9 | 8.56 | 14 |
-| dfrtp_1:D:CLK:setup_rising | rise_constraint | kit_mc | 1800 | 4.05 | 11 |
-| dfrtp_1:D:CLK:setup_rising | rise_constraint | nominal | 9 | 7.33 | 10 |
-| dfrtp_1:RESET_B:CLK:recovery_rising | rise_constraint | nominal | 9 | 6.89 | 10 |
-| dfrtp_1:RESET_B:CLK:removal_rising | rise_constraint | nominal | 9 | 12.00 | 13 |
-| dfrtp_1:RESET_B:RESET_B:min_pulse_width | fall_constraint | nominal | 12 | 14.08 | 16 |
-| sdfxtp_2:CLK:CLK:min_pulse_width | fall_constraint | nominal | 6 | 14.00 | 16 |
-| sdfxtp_2:CLK:CLK:min_pulse_width | rise_constraint | nominal | 6 | 11.67 | 16 |
-| sdfxtp_2:D:CLK:hold_rising | fall_constraint | nominal | 9 | 7.67 | 9 |
-| sdfxtp_2:D:CLK:hold_rising | rise_constraint | nominal | 9 | 8.89 | 12 |
-| sdfxtp_2:D:CLK:setup_rising | fall_constraint | nominal | 9 | 8.33 | 12 |
-| sdfxtp_2:D:CLK:setup_rising | rise_constraint | nominal | 9 | 7.00 | 10 |
-| sdfxtp_2:SCD:CLK:hold_rising | fall_constraint | nominal | 9 | 7.44 | 10 |
-| sdfxtp_2:SCD:CLK:hold_rising | rise_constraint | nominal | 9 | 8.33 | 11 |
-| sdfxtp_2:SCD:CLK:setup_rising | fall_constraint | nominal | 9 | 8.67 | 12 |
-| sdfxtp_2:SCD:CLK:setup_rising | rise_constraint | nominal | 9 | 6.89 | 9 |
-| sdfxtp_2:SCE:CLK:hold_rising | fall_constraint | nominal | 18 | 8.50 | 17 |
-| sdfxtp_2:SCE:CLK:hold_rising | rise_constraint | nominal | 18 | 7.33 | 12 |
-| sdfxtp_2:SCE:CLK:setup_rising | fall_constraint | nominal | 18 | 7.89 | 13 |
-| sdfxtp_2:SCE:CLK:setup_rising | rise_constraint | nominal | 18 | 7.17 | 11 |
-| edfxtp_1:CLK:CLK:min_pulse_width | fall_constraint | nominal | 6 | 14.67 | 16 |
-| edfxtp_1:CLK:CLK:min_pulse_width | rise_constraint | nominal | 6 | 11.17 | 13 |
-| edfxtp_1:D:CLK:hold_rising | fall_constraint | nominal | 9 | 10.56 | 18 |
-| edfxtp_1:D:CLK:hold_rising | rise_constraint | nominal | 9 | 8.22 | 11 |
-| edfxtp_1:D:CLK:setup_rising | fall_constraint | nominal | 9 | 8.11 | 10 |
-| edfxtp_1:D:CLK:setup_rising | rise_constraint | nominal | 9 | 10.56 | 23 |
-| edfxtp_1:DE:CLK:hold_rising | fall_constraint | nominal | 18 | 9.00 | 16 |
-| edfxtp_1:DE:CLK:hold_rising | rise_constraint | nominal | 18 | 11.17 | 13 |
-| edfxtp_1:DE:CLK:setup_rising | fall_constraint | nominal | 18 | 12.11 | 13 |
-| edfxtp_1:DE:CLK:setup_rising | rise_constraint | nominal | 18 | 9.06 | 24 |
-| dlxtn_1:D:GATE_N:hold_rising | fall_constraint | nominal | 9 | 11.44 | 14 |
-| dlxtn_1:D:GATE_N:hold_rising | rise_constraint | nominal | 9 | 11.11 | 13 |
-| dlxtn_1:D:GATE_N:setup_rising | fall_constraint | nominal | 9 | 9.67 | 14 |
-| dlxtn_1:D:GATE_N:setup_rising | rise_constraint | nominal | 9 | 8.22 | 13 |
-| dlxtn_1:GATE_N:GATE_N:min_pulse_width | fall_constraint | nominal | 6 | 16.00 | 32 |
-| dlclkp_4:CLK:CLK:min_pulse_width | fall_constraint | nominal | 3 | 10.33 | 10 |
-| dlclkp_4:GATE:CLK:hold_rising | fall_constraint | nominal | 9 | 8.00 | 10 |
-| dlclkp_4:GATE:CLK:hold_rising | rise_constraint | nominal | 9 | 10.67 | 13 |
-| dlclkp_4:GATE:CLK:setup_rising | fall_constraint | nominal | 9 | 11.22 | 14 |
-| dlclkp_4:GATE:CLK:setup_rising | rise_constraint | nominal | 9 | 7.33 | 9 |
-| sdlclkp_2:CLK:CLK:min_pulse_width | fall_constraint | nominal | 3 | 11.00 | 13 |
-| sdlclkp_2:GATE:CLK:hold_rising | fall_constraint | nominal | 9 | 10.89 | 13 |
-| sdlclkp_2:GATE:CLK:hold_rising | rise_constraint | nominal | 9 | 11.11 | 13 |
-| sdlclkp_2:GATE:CLK:setup_rising | fall_constraint | nominal | 9 | 11.89 | 14 |
-| sdlclkp_2:GATE:CLK:setup_rising | rise_constraint | nominal | 9 | 7.00 | 10 |
-| sdlclkp_2:SCE:CLK:hold_rising | fall_constraint | nominal | 9 | 10.33 | 14 |
-| sdlclkp_2:SCE:CLK:hold_rising | rise_constraint | nominal | 9 | 11.11 | 13 |
-| sdlclkp_2:SCE:CLK:setup_rising | fall_constraint | nominal | 9 | 11.89 | 14 |
-| sdlclkp_2:SCE:CLK:setup_rising | rise_constraint | nominal | 9 | 7.11 | 10 |
-- kit_mc: 7,290 transients over 1,800 searches, 4.05 a point
-- nominal: 4,894 transients over 510 searches, 9.60 a point
+| dfrtp_1:CLK:CLK:min_pulse_width | fall_constraint | nominal | 18 | 11.22 | 13 |
+| dfrtp_1:CLK:CLK:min_pulse_width | rise_constraint | nominal | 18 | 8.11 | 12 |
+| dfrtp_1:D:CLK:hold_rising | fall_constraint | nominal | 72 | 5.69 | 10 |
+| dfrtp_1:D:CLK:hold_rising | rise_constraint | nominal | 72 | 6.04 | 13 |
+| dfrtp_1:D:CLK:setup_rising | fall_constraint | nominal | 72 | 6.53 | 12 |
+| dfrtp_1:D:CLK:setup_rising | rise_constraint | kit_mc | 1800 | 4.08 | 11 |
+| dfrtp_1:D:CLK:setup_rising | rise_constraint | nominal | 72 | 5.33 | 10 |
+| dfrtp_1:RESET_B:CLK:recovery_rising | rise_constraint | nominal | 72 | 5.94 | 10 |
+| dfrtp_1:RESET_B:CLK:removal_rising | rise_constraint | nominal | 72 | 10.40 | 13 |
+| dfrtp_1:RESET_B:RESET_B:min_pulse_width | fall_constraint | nominal | 36 | 11.78 | 14 |
+| sdfxtp_2:CLK:CLK:min_pulse_width | fall_constraint | nominal | 18 | 11.17 | 13 |
+| sdfxtp_2:CLK:CLK:min_pulse_width | rise_constraint | nominal | 18 | 8.11 | 13 |
+| sdfxtp_2:D:CLK:hold_rising | fall_constraint | nominal | 72 | 5.78 | 9 |
+| sdfxtp_2:D:CLK:hold_rising | rise_constraint | nominal | 72 | 5.72 | 12 |
+| sdfxtp_2:D:CLK:setup_rising | fall_constraint | nominal | 72 | 6.04 | 10 |
+| sdfxtp_2:D:CLK:setup_rising | rise_constraint | nominal | 72 | 5.38 | 9 |
+| sdfxtp_2:SCD:CLK:hold_rising | fall_constraint | nominal | 72 | 5.76 | 9 |
+| sdfxtp_2:SCD:CLK:hold_rising | rise_constraint | nominal | 72 | 6.25 | 11 |
+| sdfxtp_2:SCD:CLK:setup_rising | fall_constraint | nominal | 72 | 5.97 | 10 |
+| sdfxtp_2:SCD:CLK:setup_rising | rise_constraint | nominal | 72 | 5.10 | 9 |
+| sdfxtp_2:SCE:CLK:hold_rising | fall_constraint | nominal | 144 | 6.51 | 13 |
+| sdfxtp_2:SCE:CLK:hold_rising | rise_constraint | nominal | 144 | 5.44 | 12 |
+| sdfxtp_2:SCE:CLK:setup_rising | fall_constraint | nominal | 144 | 5.97 | 9 |
+| sdfxtp_2:SCE:CLK:setup_rising | rise_constraint | nominal | 144 | 5.19 | 11 |
+| edfxtp_1:CLK:CLK:min_pulse_width | fall_constraint | nominal | 18 | 11.33 | 14 |
+| edfxtp_1:CLK:CLK:min_pulse_width | rise_constraint | nominal | 18 | 10.17 | 13 |
+| edfxtp_1:D:CLK:hold_rising | fall_constraint | nominal | 72 | 7.61 | 14 |
+| edfxtp_1:D:CLK:hold_rising | rise_constraint | nominal | 72 | 5.67 | 11 |
+| edfxtp_1:D:CLK:setup_rising | fall_constraint | nominal | 72 | 6.03 | 9 |
+| edfxtp_1:D:CLK:setup_rising | rise_constraint | nominal | 72 | 6.74 | 15 |
+| edfxtp_1:DE:CLK:hold_rising | fall_constraint | nominal | 144 | 6.68 | 12 |
+| edfxtp_1:DE:CLK:hold_rising | rise_constraint | nominal | 144 | 9.53 | 13 |
+| edfxtp_1:DE:CLK:setup_rising | fall_constraint | nominal | 144 | 10.59 | 14 |
+| edfxtp_1:DE:CLK:setup_rising | rise_constraint | nominal | 144 | 5.94 | 12 |
+| dlxtn_1:D:GATE_N:hold_rising | fall_constraint | nominal | 72 | 10.39 | 13 |
+| dlxtn_1:D:GATE_N:hold_rising | rise_constraint | nominal | 72 | 8.65 | 13 |
+| dlxtn_1:D:GATE_N:setup_rising | fall_constraint | nominal | 72 | 6.19 | 11 |
+| dlxtn_1:D:GATE_N:setup_rising | rise_constraint | nominal | 72 | 5.29 | 13 |
+| dlxtn_1:GATE_N:GATE_N:min_pulse_width | fall_constraint | nominal | 18 | 10.39 | 22 |
+| dlclkp_4:CLK:CLK:min_pulse_width | fall_constraint | nominal | 9 | 8.44 | 11 |
+| dlclkp_4:GATE:CLK:hold_rising | fall_constraint | nominal | 72 | 6.69 | 10 |
+| dlclkp_4:GATE:CLK:hold_rising | rise_constraint | nominal | 72 | 9.88 | 13 |
+| dlclkp_4:GATE:CLK:setup_rising | fall_constraint | nominal | 72 | 9.58 | 13 |
+| dlclkp_4:GATE:CLK:setup_rising | rise_constraint | nominal | 72 | 5.28 | 9 |
+| sdlclkp_2:CLK:CLK:min_pulse_width | fall_constraint | nominal | 9 | 8.22 | 11 |
+| sdlclkp_2:GATE:CLK:hold_rising | fall_constraint | nominal | 72 | 8.28 | 13 |
+| sdlclkp_2:GATE:CLK:hold_rising | rise_constraint | nominal | 72 | 9.74 | 13 |
+| sdlclkp_2:GATE:CLK:setup_rising | fall_constraint | nominal | 72 | 9.99 | 13 |
+| sdlclkp_2:GATE:CLK:setup_rising | rise_constraint | nominal | 72 | 5.31 | 10 |
+| sdlclkp_2:SCE:CLK:hold_rising | fall_constraint | nominal | 72 | 8.26 | 12 |
+| sdlclkp_2:SCE:CLK:hold_rising | rise_constraint | nominal | 72 | 9.74 | 13 |
+| sdlclkp_2:SCE:CLK:setup_rising | fall_constraint | nominal | 72 | 9.76 | 13 |
+| sdlclkp_2:SCE:CLK:setup_rising | rise_constraint | nominal | 72 | 5.39 | 10 |
+- kit_mc: 7,342 transients over 1,800 searches, 4.08 a point
+- nominal: 27,193 transients over 3,780 searches, 7.19 a point
 
 ## CI run
 
-The figures above come from one run of `.ci/run` in a clean clone at commit 426e0ce, beside the shared lock folder, with an empty HOME, on this machine (8 cores, `--jobs 8`) with nothing else running. It took 32 minutes from clone to verdict (`make check` 1,945 s). `signoff run signoff/anvil_spread.toml` ended with `SIGNOFF OPEN anvil_spread (not signed off): 6 passed; open: liberty; not applicable: spec, goals`. Logic passed on all six cells, 151 of 151 arcs items passed, the reference median was within its bound, the committed Liberty sample equalled the built one, the lock passed, and all four faults were caught. Only the ss and ff corners stand open. The tests ran on 8 workers, 1,705 passed and 2 strict expected failures (the lambda3 case of the generalized lambda tests and OpenSTA's unbound setup sigma, both in `signoff/pending`). The budget script printed the two tables below and `23,959 transients within the budget of 24,000`, so 41 transients are left. The device study and the playback run DC sweeps and operating points only, so they count no transients. The latch-length fault rebuilds the nominal decks of dlclkp_4 and the lambda3 fault plays back 200 gld device decks in signoff's copy of the project, which this count does not include.
+The figures above come from one run of `.ci/run` in a clean clone at commit 593a03f, beside the shared lock folder, with an empty HOME, on this machine (8 cores, `--jobs 8`) with nothing else running. It took 43 minutes from clone to verdict (`make check` 2,595 s). `signoff run signoff/anvil_spread.toml` ended with `SIGNOFF OPEN anvil_spread (not signed off): 6 passed; open: liberty; not applicable: spec, goals`. Logic passed on all six cells, 151 of 151 arcs items passed, the reference median was within its bound, the committed Liberty sample equalled the built one, the lock passed, and all four faults were caught (536 s, most of it the latch-length fault rebuilding the nominal tables of dlclkp_4 on one job). Only the ss and ff corners stand open. The tests ran on 8 workers, 1,819 passed and 2 strict expected failures (the lambda3 case of the generalized lambda tests and OpenSTA's unbound setup sigma, both in `signoff/pending`). The budget script printed the two tables below and `53,750 transients within the budget of 54,000`. The device study and the playback run DC sweeps and operating points only, so they count no transients. The latch-length fault rebuilds the nominal decks of dlclkp_4 and the lambda3 fault plays back 200 gld device decks in signoff's copy of the project, which this count does not include.
 
 | Part | Transients | Core-s |
 |---|---|---|
-| characterise | not counted | 14 |
-| check | not counted | 38 |
-| constraint checks | 859 | 280 |
-| corr_gauss playback | 0 | 163 |
-| corr_gauss samples | 800 | 489 |
-| device study | 0 | 463 |
-| devices | not counted | 4 |
-| gauss_vt playback | 0 | 164 |
-| gauss_vt samples | 800 | 480 |
-| gld playback | 0 | 168 |
-| gld samples | 800 | 454 |
-| kit_mc samples | 12,939 | 5485 |
-| liberty | not counted | 11 |
-| models | not counted | 4 |
-| nominal tables | 6,854 | 2284 |
-| report | not counted | 36 |
-| sensitivity samples | 904 | 536 |
+| characterise | not counted | 9 |
+| check | not counted | 32 |
+| constraint between checks | 7,440 | 1678 |
+| constraint checks | 859 | 180 |
+| corr_gauss playback | 0 | 111 |
+| corr_gauss samples | 800 | 311 |
+| device study | 0 | 278 |
+| devices | not counted | 2 |
+| gauss_vt playback | 0 | 107 |
+| gauss_vt samples | 800 | 313 |
+| gld playback | 0 | 98 |
+| gld samples | 800 | 322 |
+| kit_mc samples | 12,991 | 3598 |
+| liberty | not counted | 6 |
+| models | not counted | 2 |
+| nominal tables | 29,153 | 6932 |
+| report | not counted | 22 |
+| sensitivity samples | 904 | 362 |
 | timed path | 3 | not recorded |
-| signoff extract | not counted | 8 |
-| pytest | not counted | 488 |
-| signoff run | not counted | 604 |
-| total | 23,959 | 12174 |
+| signoff extract | not counted | 5 |
+| pytest | not counted | 345 |
+| signoff run | not counted | 778 |
+| total | 53,750 | 15490 |
 
 The wall time of each phase, with the core-seconds it spent and the cores it kept busy on average (set-up is the virtual environment, the study steps are those of `anvil-spread study`, tests are `pytest -n 8` and signoff is `signoff run`):
 
 | Phase | Wall-s | Core-s | Cores busy |
 |---|---|---|---|
-| set-up | 59 | 57 | 1.0 |
-| extract | 3 | 8 | 2.6 |
-| devices | 68 | 467 | 6.9 |
-| models | 4 | 4 | 1.0 |
-| characterise | 1283 | 9742 | 7.6 |
-| liberty | 11 | 11 | 1.0 |
-| check | 139 | 813 | 5.8 |
-| report | 36 | 36 | 1.0 |
-| tests | 75 | 488 | 6.5 |
-| signoff | 262 | 604 | 2.3 |
-| total | 1941 | 12231 | 6.3 |
+| set-up | 31 | 30 | 1.0 |
+| extract | 1 | 5 | 3.5 |
+| devices | 37 | 280 | 7.6 |
+| models | 2 | 2 | 1.0 |
+| characterise | 1572 | 11848 | 7.5 |
+| liberty | 6 | 6 | 1.0 |
+| check | 317 | 2204 | 7.0 |
+| report | 22 | 22 | 1.0 |
+| tests | 51 | 345 | 6.8 |
+| signoff | 553 | 778 | 1.4 |
+| total | 2593 | 15520 | 6.0 |
+

@@ -82,10 +82,10 @@ A constraint or pulse-width table is searched on the kit's three slews (0.01, 0.
 
 | Axis | Slews (ns) |
 |---|---|
-| index_1, related pin | 0.01, 0.13, 0.25, 0.5, 0.75, 1.0, 1.25, 1.5 |
+| index_1, related pin | 0.01, 0.07, 0.13, 0.25, 0.5, 0.75, 1.0, 1.25, 1.5 |
 | index_2, constrained pin | 0.01, 0.07, 0.13, 0.25, 0.5, 0.75, 1.0, 1.5 |
 
-The added slews are needed because a timing tool reads a table linearly between its points, and constraints bend strongly with slew below 0.5 ns. Where an output crosses from one level's value to the other's, as a select table's larger level does, the table has a kink instead. The kit's three slews alone missed the bound of the `constraint_between` check (5% or 2 ps) at 60 of its 188 points, by up to 11 times (dfrtp_1 RESET_B recovery_rising at 0.255 ns of CLK slew and 1.0 ns of RESET_B slew). The searches of a table run row by row over its grid, turning at each end, so that each point is a grid neighbour of the one before.
+The added slews are needed because a timing tool reads a table linearly between its points, and constraints bend strongly with slew below 0.5 ns. Where an output crosses from one level's value to the other's, as a select table's larger level does, the table has a kink instead. With these slews every table of the CI library meets 5% or 2 ps at the points between its grid points that CI's `constraint_between` check reads, the centres of the cells on both diagonals. Read at the centre of every cell, four near-zero tables of dfrtp_1 and sdfxtp_2 still miss by up to 2.98 ps (Study results, "Constraint tables between their grid points, every cell"). The searches of a table run row by row over its grid, turning at each end, so that each point is a grid neighbour of the one before.
 
 Constraint sigma stays on the kit's 3 by 3 grid (see Monte Carlo and LVF sigma), so a written table and its `ocv_sigma_rise_constraint` or `ocv_sigma_fall_constraint` carry different index values, as the delay tables and their sigma do.
 

@@ -2,6 +2,29 @@
 
 The full study is run in parts, split by cell, and each part's results are given here with the commands that made them. The full study of all six cells and every method has not been run yet, so `study:full_run` stays in `signoff/pending`. Run `make study` first on a fresh machine: it builds the environment and the extractions every part reads, and the statistical path below takes dfrtp_1 from the CI profile's samples. In the commands, `anvil-spread` stands for `build/venv/bin/anvil-spread`, the editable install that `make setup` makes, so that the working tree's sources run. The sections below were run when the Makefile still called `PYTHONPATH=$PWD build/venv/bin/python -m anvil_spread.cli`, which runs the same sources. They were also run before the constraint and pulse-width tables gained the slews of `constraint_slews_1` and `constraint_slews_2`, so their nominal constraint tables hold the kit's three slews on each axis and were checked at their centres only. At later commits those nominal decks run again, and so do the constraint sample decks, whose searches start from the nominal values.
 
+## Constraint tables between their grid points, every cell
+
+This run reads the nominal constraint and pulse-width tables of the CI library between their grid points with the full profile's pattern, the centre of every grid cell, where CI reads only the cells on both diagonals. It ran on 2026-12-21 from the working tree of commit 18577fb, whose code and grids it used, with `constraint_between = "cells"` set in the CI profile for this run only, on the library that `anvil-spread study --profile ci` had written:
+
+```
+anvil-spread check --profile ci --only constraint_between --jobs 7
+```
+
+Each 2-D table has 56 cells (8 intervals of the related pin's slew by 7 of the constrained pin's), and a pulse-width table is read at the midpoint of each of its 8 intervals. Of the 2,432 values, 2,424 lie within 5% or 2 ps of the direct search. The 8 misses are in four tables, all near zero, where the 2 ps floor is the bound:
+
+| Table | Point (ns) | Table reads | Direct search | Error |
+|---|---|---|---|---|
+| dfrtp_1 RESET_B recovery_rising rise_constraint | (0.19, 0.875) | -32.5 ps | -35.5 ps | +2.98 ps, 1.49 times |
+| dfrtp_1 RESET_B recovery_rising rise_constraint | (0.625, 1.25) | -41.8 ps | -44.7 ps | +2.96 ps, 1.32 times |
+| dfrtp_1 D setup_rising fall_constraint | (0.375, 0.04) | 41.7 ps | 39.0 ps | +2.79 ps, 1.39 times |
+| dfrtp_1 D hold_rising fall_constraint | (0.375, 0.04) | 44.1 ps | 46.9 ps | -2.82 ps, 1.20 times |
+| dfrtp_1 D hold_rising fall_constraint | (0.375, 0.1) | 17.0 ps | 19.4 ps | -2.34 ps, 1.17 times |
+| dfrtp_1 D hold_rising fall_constraint | (1.125, 0.375) | -28.8 ps | -30.9 ps | +2.09 ps, 1.04 times |
+| dfrtp_1 RESET_B recovery_rising rise_constraint | (0.375, 1.25) | 18.2 ps | 16.0 ps | +2.17 ps, 1.09 times |
+| sdfxtp_2 D hold_rising fall_constraint | (0.375, 0.04) | -34.1 ps | -31.9 ps | -2.21 ps, 1.10 times |
+
+The four tables stand in `signoff/pending` under `study:miss:constraint_grid:every_cell`. They stay in the written library, because their arcs are among those signoff's arcs check requires.
+
 ## Latch and clock gate LVF
 
 This part writes `kit_mc` LVF sigma on the delay arcs of dlxtn_1 and dlclkp_4 with the fit and held-out points of the full profile and 200 samples. It was run at commit 02df5bd on 2026-12-20 with these commands (the sample decks ran from a working tree just before that commit whose decks have the same text, so at 02df5bd every deck comes from the cache). The full profile now runs the generated methods too, so `--methods kit_mc` keeps this part to the kit's samples. The sample decks print more since (each transistor's threshold draw), so at later commits they run again, about 3,800 core-seconds, and the results below have not been repeated with them:
