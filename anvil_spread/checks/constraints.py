@@ -14,37 +14,37 @@ from ..tables import bilinear, linear
 from . import written
 
 
-def read_constraint(path, cell, pin, related_pin, timing_type, table, i, j):
-    """One constraint entry of the written library and its indices; a 1-D table has j = 0 and no index_2."""
-    library = written.read(path)
+def table_rows(path, cell, pin, related_pin, timing_type, table, library=None):
+    """The axes and rows of one written constraint table, from the library parsed already when given."""
+    library = library or written.read(path)
     group = written.timing(library, path, cell, pin, related_pin, timing_type)
     tables = group.get_groups(table)
     if len(tables) != 1:
         raise StudyError(f"{path}: {cell} has {len(tables)} {table} on {pin} from {related_pin} ({timing_type})")
-    index_1, index_2, rows = written.table(tables[0], f"{path}: {cell} {pin} {timing_type} {table}")
+    return written.table(tables[0], f"{path}: {cell} {pin} {timing_type} {table}")
+
+
+def read_constraint(path, cell, pin, related_pin, timing_type, table, i, j, library=None):
+    """One constraint entry of the written library and its indices; a 1-D table has j = 0 and no index_2."""
+    index_1, index_2, rows = table_rows(path, cell, pin, related_pin, timing_type, table, library)
     # refuse a negative index too, which Python would read from the end of the row
     if not 0 <= i < len(index_1) or not 0 <= j < max(len(index_2), 1):
         raise StudyError(f"{path}: {cell} {pin} {timing_type} {table} has no entry ({i}, {j})")
     return index_1[i], index_2[j] if index_2 else 0.0, rows[i][j]
 
 
-def written_entry(path, cell, arc, table, point, centre):
+def written_entry(path, cell, arc, table, point, centre, library=None):
     """The written entry of a table at a centre, refused when its indices are not the searched point."""
-    x, y, table_value = read_constraint(path, cell, arc.pin, arc.related_pin, arc.timing_type, table, *centre)
+    x, y, table_value = read_constraint(path, cell, arc.pin, arc.related_pin, arc.timing_type, table, *centre,
+                                        library=library)
     if abs(x - point.x) > 1e-9 or abs(y - point.y) > 1e-9:
         raise StudyError(f"{arc.key}: written {table} centre is at ({x}, {y}), not ({point.x}, {point.y})")
     return table_value
 
 
 def read_table(path, cell, arc, table, library=None):
-    """The axes and rows of one written constraint table, from the library parsed already when given."""
-    library = library or written.read(path)
-    group = written.timing(library, path, cell, arc.pin, arc.related_pin, arc.timing_type)
-    tables = group.get_groups(table)
-    if len(tables) != 1:
-        raise StudyError(f"{path}: {cell} has {len(tables)} {table} on {arc.pin} from {arc.related_pin} "
-                         f"({arc.timing_type})")
-    return written.table(tables[0], f"{path}: {cell} {arc.pin} {arc.timing_type} {table}")
+    """The axes and rows of one written constraint table of an arc."""
+    return table_rows(path, cell, arc.pin, arc.related_pin, arc.timing_type, table, library)
 
 
 def midpoints(axis):
@@ -142,13 +142,14 @@ def check(study, plans, library_path, jobs=None, tally=None):
     if not entries:
         raise StudyError("constraint values: no constraint arc to check")
     measured = run([deck for *_, deck in entries], study.build, jobs=jobs, tally=tally, part="constraint checks")
+    library = written.read(library_path)
     items = []
     for arc, point, _, deck in entries:
         direct = arcs.kind(arc.kind).collect(arc, [point], measured[deck.label])
         for table in direct:
             name = study.cells[arc.cell].name
-            table_value = written_entry(library_path, name, arc, table, point,
-                                        written_position(read_table(library_path, name, arc, table), point))
+            centre = written_position(read_table(library_path, name, arc, table, library), point)
+            table_value = written_entry(library_path, name, arc, table, point, centre, library)
             direct_value = direct[table][point.name]
             passed, allowed = within(table_value, direct_value, percent, picoseconds)
             items.append({"name": f"{arc.key}/{table}/centre", "criterion": arc.table(table).criterion,
