@@ -23,7 +23,7 @@ Each 2-D table has 56 cells (8 intervals of the related pin's slew by 7 of the c
 | dfrtp_1 RESET_B recovery_rising rise_constraint | (0.375, 1.25) | 18.2 ps | 16.0 ps | +2.17 ps, 1.09 times |
 | sdfxtp_2 D hold_rising fall_constraint | (0.375, 0.04) | -34.1 ps | -31.9 ps | -2.21 ps, 1.10 times |
 
-The four tables stand in `signoff/pending` under `study:miss:constraint_grid:every_cell`. They stay in the written library, because their arcs are among those signoff's arcs check requires.
+The four tables stand in `signoff/pending` under `study:miss:constraint_grid:every_cell`. They stay in the written library, because their arcs are among those signoff's arcs check judges, and leaving them out has not been tried.
 
 ## Latch and clock gate LVF
 
