@@ -15,7 +15,7 @@ TIME := /usr/bin/time -f "%U %S %e" -o
 SUDO := $(shell [ "$$(id -u)" = 0 ] || echo sudo)
 
 .PHONY: setup packages extract study devices models characterise liberty checks report check tests signoff heldout \
-	constraints between playback
+	constraints between history playback
 
 # Debian packages, installed only when one is missing
 packages:
@@ -63,6 +63,9 @@ constraints: setup extract
 
 between: setup extract
 	$(ANVIL) check --profile ci --only constraint_between --jobs $(JOBS)
+
+history: setup extract
+	$(ANVIL) check --profile ci --only constraint_history --jobs $(JOBS)
 
 playback: setup extract
 	$(ANVIL) check --profile ci --only model_playback --jobs $(JOBS)

@@ -240,7 +240,8 @@ def statistical_path_verdict(study, results, corner, arguments, tally):
 
 def check_names(study):
     """The checks of a run, in the order they run."""
-    names = ["held_out_sigma", "constraint_values", "constraint_between", "timed_path", "mapping", "pending_gates", "model_playback"]
+    names = ["held_out_sigma", "constraint_values", "constraint_between", "constraint_history", "timed_path",
+             "mapping", "pending_gates", "model_playback"]
 
     # every generated method's own library has its own held-out check
     names += [f"held_out_sigma_{method}" for method in library_methods(study)[1:]]
@@ -303,6 +304,8 @@ def step_check(study, arguments, tally):
             "held_out_sigma": lambda: heldout.check(study, chosen(), path),
             "constraint_values": lambda: constraints.check(study, plans(), path, jobs=arguments.jobs, tally=tally),
             "constraint_between": lambda: constraints.check_between(study, plans(), path, jobs=arguments.jobs,
+                                                                    tally=tally),
+            "constraint_history": lambda: constraints.check_history(study, plans(), path, jobs=arguments.jobs,
                                                                     tally=tally),
             "timed_path": lambda: path_verdict(study, plans(), path, corner, tally),
             "mapping": lambda: mapping_verdict(study, path),

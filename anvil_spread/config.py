@@ -25,6 +25,11 @@ METHOD_NAMES = ("kit_mc", "gauss_vt", "corr_gauss", "gld", "sensitivity")
 # methods that draw devices from the device study's fits, and every method fitted from that study
 DRAWN = ("gauss_vt", "corr_gauss", "gld")
 GENERATED = DRAWN + ("sensitivity",)
+# The histories a constraint search may start from: the set-up pulse storing 0 or 1 (the last closed phase before
+# the measurement), or the DC steady state of the measurement's levels with no set-up pulse. A side state names
+# its history under HISTORY.
+HISTORIES = ("stored_0", "stored_1", "dc")
+HISTORY = "history"
 # entries of a cell's test_cell table and attributes of one of its pins
 TEST_CELL_ENTRIES = ("ff", "pins")
 TEST_PIN_ATTRIBUTES = ("direction", "function", "signal_type")
@@ -76,6 +81,9 @@ class Arc:
     # data pins, store the select pin's level while the set-up pulse stores the output's starting level.
     selects: tuple = ()
     store: int = None
+    # the histories each constraint table is searched from, the largest value written; none: the one that the
+    # table's output level sets (a set-up pulse storing q_start, or dc for an asynchronous pin)
+    histories: tuple = ()
 
     @property
     def key(self):
@@ -94,9 +102,9 @@ class Arc:
     def at_state(self, table, state):
         """A table at the output level that a side state of the output sets, and the pin levels that a side state
         of other pins sets."""
-        levels = dict(state)
+        levels = {pin: level for pin, level in state if pin != HISTORY}
         if self.output in levels:
-            return table.at_level(state, self.output), {}
+            return table.at_level(tuple(levels.items()), self.output), {}
         return table, levels
 
     def table(self, name):
@@ -235,6 +243,39 @@ def check_constraint_grid(profile, slews_1, slews_2, between):
                          f"{', '.join(BETWEEN_PATTERNS)}, not {between!r}")
 
 
+def history_check(record):
+    """The [history_check] tables, as (arc key, table), and points (index_1, index_2) in ns: each entry named
+    once, every point a pair of positive finite numbers."""
+    entries = record.get("history_check")
+    if not isinstance(entries, dict):
+        raise StudyError("study.toml lacks the table [history_check]")
+    unknown = sorted(set(entries) - {"tables", "points"})
+    if unknown:
+        raise StudyError(f"study.toml: [history_check] has unknown key {', '.join(unknown)}")
+    tables = entries.get("tables")
+    if not isinstance(tables, list) or not tables or any(not isinstance(entry, str) for entry in tables):
+        raise StudyError(f"study.toml: history_check.tables = {tables!r} is not a list of CELL:PIN:RELATED_PIN:"
+                         f"TIMING_TYPE/TABLE")
+    parsed = []
+    for entry in tables:
+        key, slash, table = entry.partition("/")
+        if not slash or key.count(":") != 3 or table not in CONSTRAINT_TABLES:
+            raise StudyError(f"study.toml: history_check table {entry!r} is not CELL:PIN:RELATED_PIN:TIMING_TYPE/"
+                             f"{' or '.join(CONSTRAINT_TABLES)}")
+        parsed.append((key, table))
+    if len(set(parsed)) != len(parsed):
+        raise StudyError("study.toml: history_check names a table twice")
+    points = entries.get("points")
+    if not isinstance(points, list) or not points:
+        raise StudyError(f"study.toml: history_check.points = {points!r} is not a list of [index_1, index_2]")
+    for point in points:
+        if not isinstance(point, list) or len(point) != 2 or any(
+                isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)
+                or value <= 0 for value in point):
+            raise StudyError(f"study.toml: history_check point {point!r} is not two positive slews in ns")
+    return {"tables": tuple(parsed), "points": tuple((float(x), float(y)) for x, y in points)}
+
+
 @dataclass
 class Study:
     root: Path
@@ -249,6 +290,7 @@ class Study:
     devices: dict = field(default_factory=dict)
     playback: dict = field(default_factory=dict)
     method_accuracy: dict = field(default_factory=dict)   # share, floor, resamples, level
+    history_check: dict = field(default_factory=dict)     # tables and points of the constraint_history check
 
     @property
     def devices_named(self):
@@ -423,7 +465,8 @@ def load_cell(root, short):
                 tables=_arc_tables(entry, f"{path}: arc {entry['pin']} from {entry['related_pin']} "
                                           f"({entry['timing_type']})"),
                 gated=bool(record["pins"].get(entry.get("output", ""), {}).get("clock_gate_out_pin", False)),
-                selects=tuple(entry.get("selects", ())), store=entry.get("store")))
+                selects=tuple(entry.get("selects", ())), store=entry.get("store"),
+                histories=tuple(entry.get("histories", ()))))
     except KeyError as missing:
         raise StudyError(f"{path}: missing {missing}") from None
     for pin, entry in cell.pins.items():
@@ -438,6 +481,7 @@ def load_cell(root, short):
                 raise StudyError(f"{path}: arc {arc.key} names unknown pin {pin}")
         if arc.store not in (None, 0, 1) or (arc.store is not None and not arc.selects):
             raise StudyError(f"{path}: arc {arc.key} has store {arc.store!r}: the level 0 or 1 of a select pin")
+        check_histories(path, cell, arc)
     if cell.storing:
         for pin in [cell.storing.get("clock"), cell.storing.get("data")] + list(cell.storage_side):
             if pin not in cell.inputs:
@@ -445,6 +489,27 @@ def load_cell(root, short):
     if "test_cell" in record:
         check_test_cell(path, cell)
     return cell
+
+
+def check_histories(path, cell, arc):
+    """An arc's histories: known, each once, and only where the stored level can differ from the output's
+    level before the measurement. A flop's set-up pulse stores the level its output leaves, and a select pin
+    already searches both output levels, so the histories belong to a latch's or clock gate's data pin and to
+    an asynchronous pin."""
+    if not arc.histories:
+        return
+    unknown = [history for history in arc.histories if history not in HISTORIES]
+    if unknown or len(set(arc.histories)) != len(arc.histories):
+        raise StudyError(f"{path}: arc {arc.key} has histories {list(arc.histories)}: each of "
+                         f"{', '.join(HISTORIES)} at most once")
+    if arc.kind != "constraint" or arc.selects:
+        raise StudyError(f"{path}: arc {arc.key} names histories, which only a constraint arc without a select "
+                         f"pin has")
+    if arc.pin == arc.data and cell.sequential.get("kind") == "ff":
+        raise StudyError(f"{path}: arc {arc.key} names histories, but a flop's set-up pulse must store the level "
+                         f"its output leaves")
+    if not arc.data and any(history != "dc" for history in arc.histories):
+        raise StudyError(f"{path}: arc {arc.key} stores a level in a history, which needs its data pin")
 
 
 def _number(record, table, key):
@@ -544,6 +609,11 @@ def load(root=None, profile="ci", cells=None, sigma_arcs=None, methods=None):
         raise StudyError(f"study.toml: profile {profile} lacks {missing}") from None
     study.playback = dict(study.playback, readback=readback_tolerance(record))
     study.method_accuracy = method_accuracy_bounds(record)
+    study.history_check = history_check(record)
+    for key, _ in study.history_check["tables"]:
+        if key.split(":")[0] not in profile_record.cells:
+            raise StudyError(f"study.toml: history_check names {key}, whose cell profile {profile} does not "
+                             f"characterise")
     unknown = [method for method in profile_record.methods if method not in METHOD_NAMES]
     if unknown:
         raise StudyError(f"study.toml: profile {profile} names unknown methods {', '.join(unknown)}")
@@ -579,6 +649,16 @@ def load(root=None, profile="ci", cells=None, sigma_arcs=None, methods=None):
         profile_record.cells = [short for short in profile_record.cells if short in cells]
     for short in profile_record.cells:
         study.cells[short] = load_cell(root, short)
+
+    # refuse a history check of a table that no arc could search from another history
+    for key, table in study.history_check["tables"]:
+        cell = study.cells.get(key.split(":")[0])
+        if cell is None:
+            continue
+        arc = next((arc for arc in cell.arcs if arc.key == key and arc.kind == "constraint"), None)
+        if arc is None or table not in [entry.name for entry in arc.tables]:
+            raise StudyError(f"study.toml: history_check names {key}/{table}, which is no constraint table")
+        check_histories("study.toml: history_check", cell, replace(arc, histories=("stored_0", "stored_1")))
 
     # refuse a sigma arc that names nothing, so that a misspelt entry is never a silent skip
     named = sigma_names(study.cells.values())

@@ -160,9 +160,11 @@ def ngspice(folder, deck):
     executable = shutil.which("ngspice")
     if executable is None:
         raise RunError("ngspice not found on PATH")
-    with open(folder / "run.log", "w") as log:
+    # Keep ngspice's notes apart: stderr is unbuffered, so its lines would land inside the measurements
+    # that stdout prints.
+    with open(folder / "run.log", "w") as log, open(folder / "run.err", "w") as notes:
         process = subprocess.Popen([executable, "-b", "deck.sp"], cwd=folder, stdout=log,
-                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                   stderr=notes, stdin=subprocess.DEVNULL,
                                    env={**os.environ, "OMP_NUM_THREADS": "1"})
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
@@ -178,9 +180,10 @@ def keep_failure(build, deck, folder, error):
     target.mkdir(parents=True, exist_ok=True)
     (target / "deck.sp").write_text(deck.text)
     (target / ".spiceinit").write_text(SPICEINIT)
-    log = Path(folder) / "run.log"
-    if log.is_file():
-        shutil.copy(log, target / "run.log")
+    for name in ("run.log", "run.err"):
+        log = Path(folder) / name
+        if log.is_file():
+            shutil.copy(log, target / name)
     (target / "error.txt").write_text(str(error) + "\n")
     return target
 

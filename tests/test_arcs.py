@@ -2,6 +2,7 @@
 
 import dataclasses
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -167,23 +168,26 @@ DELAY_PS = {"cell_rise": {"r0c0": 1, "r0c1": 5}, "rise_transition": {"r0c0": 2, 
             "cell_fall": {"r0c0": 3, "r0c1": 7}, "fall_transition": {"r0c0": 4, "r0c1": 8}}
 BOTH_CONSTRAINTS_PS = {"rise_constraint": {"r0c0": 1, "r0c1": 6}, "fall_constraint": {"r0c0": 11, "r0c1": 16}}
 RISE_CONSTRAINT_PS = {"rise_constraint": {"r0c0": 1, "r0c1": 6}}
+# searched from two histories (the latch and the clock gate) or three (removal)
+TWO_HISTORIES_PS = {"rise_constraint": {"r0c0": 11, "r0c1": 16}, "fall_constraint": {"r0c0": 31, "r0c1": 36}}
+THREE_HISTORIES_PS = {"rise_constraint": {"r0c0": 21, "r0c1": 26}}
 COLLECTED_PS = {
     "edge": DELAY_PS,
     "clear": {"cell_fall": {"r0c0": 7, "r0c1": 15}, "fall_transition": {"r0c0": 8, "r0c1": 16}},
     "setup_rising": BOTH_CONSTRAINTS_PS,
     "hold_rising": BOTH_CONSTRAINTS_PS,
-    "recovery_rising": RISE_CONSTRAINT_PS,
-    "removal_rising": RISE_CONSTRAINT_PS,
+    "recovery_rising": THREE_HISTORIES_PS,
+    "removal_rising": THREE_HISTORIES_PS,
     "pulse_CLK": {"rise_constraint": {"r0c0": 11, "r0c1": 16}, "fall_constraint": {"r0c0": 31, "r0c1": 36}},
     "pulse_RESET_B": {"fall_constraint": {"r0c0": 31, "r0c1": 36}},
     "dlxtn_1:edge": DELAY_PS,
     "dlxtn_1:combinational": DELAY_PS,
-    "dlxtn_1:setup_rising": BOTH_CONSTRAINTS_PS,
-    "dlxtn_1:hold_rising": BOTH_CONSTRAINTS_PS,
+    "dlxtn_1:setup_rising": TWO_HISTORIES_PS,
+    "dlxtn_1:hold_rising": TWO_HISTORIES_PS,
     "dlxtn_1:pulse": {"fall_constraint": {"r0c0": 11, "r0c1": 16}},
     "dlclkp_4:combinational": DELAY_PS,
-    "dlclkp_4:setup_rising": BOTH_CONSTRAINTS_PS,
-    "dlclkp_4:hold_rising": BOTH_CONSTRAINTS_PS,
+    "dlclkp_4:setup_rising": TWO_HISTORIES_PS,
+    "dlclkp_4:hold_rising": TWO_HISTORIES_PS,
     "dlclkp_4:pulse": {"fall_constraint": {"r0c0": 1, "r0c1": 6}},
 }
 
@@ -371,3 +375,292 @@ def test_flop_constraint_has_no_until(arc_of, context):
     fields = arcs.constraint.schedule(arc, POINTS[0], arc.tables[0], context)
     assert fields["until"] is None and fields["trig"] == "clk"
     print("a flop's setup is timed from CLK and judged at the end")
+
+
+# search histories: states, names and chains
+
+TWO_SIDES = ((("CLK", 0), ("D", 1)), (("CLK", 1), ("D", 1)))
+THREE = ("stored_1", "dc", "stored_0")
+
+
+def test_states_combine_every_side_state_with_every_history(arc_of):
+    arc = dataclasses.replace(arc_of["pulse_RESET_B"], side_states=TWO_SIDES, histories=THREE)
+    found = arcs.search.states(arc)
+    assert found == (
+        (("CLK", 0), ("D", 1), ("history", "stored_1")), (("CLK", 0), ("D", 1), ("history", "dc")),
+        (("CLK", 0), ("D", 1), ("history", "stored_0")), (("CLK", 1), ("D", 1), ("history", "stored_1")),
+        (("CLK", 1), ("D", 1), ("history", "dc")), (("CLK", 1), ("D", 1), ("history", "stored_0")))
+    assert [arcs.search.state_name(state) for state in found] == [
+        "CLK0_D1_stored_1", "CLK0_D1_dc", "CLK0_D1_stored_0", "CLK1_D1_stored_1", "CLK1_D1_dc", "CLK1_D1_stored_0"]
+    print(f"two side states by three histories: {len(found)} states, side state first")
+
+
+def test_states_of_histories_alone_and_of_none(arc_of, other_arcs):
+    assert arcs.search.states(arc_of["removal_rising"]) == ((("history", "stored_1"),), (("history", "dc"),),
+                                                            (("history", "stored_0"),))
+    assert arcs.search.states(other_arcs["dlxtn_1:hold_rising"]) == ((("history", "stored_1"),),
+                                                                     (("history", "stored_0"),))
+    assert arcs.search.states(arc_of["setup_rising"]) == ((),)
+    assert arcs.search.states(arc_of["pulse_CLK"]) == arc_of["pulse_CLK"].side_states
+    print("histories alone give one state each; an arc without them keeps its side states, or one empty state")
+
+
+def test_search_names_write_a_history_by_its_bare_name(arc_of):
+    table = arc_of["removal_rising"].table("rise_constraint")
+    assert arcs.search.state_name((("history", "stored_1"),)) == "stored_1"
+    assert arcs.search.state_name((("Q", 0), ("history", "dc"))) == "Q0_dc"
+    assert arcs.search.search_name(Point("r0c0", 0.01, 0.02), table, (("history", "stored_1"),)) == \
+        "r0c0.stored_1.rise_constraint"
+    assert arcs.search.search_name(Point("r0c0", 0.01, 0.02), table) == "r0c0.rise_constraint"
+    print("r0c0.stored_1.rise_constraint, Q0_dc")
+
+
+def test_block_names_of_a_latch_hold_by_history(other_arcs, context):
+    block = constraint.block(other_arcs["dlxtn_1:hold_rising"], POINTS, context)
+    searches = [name for name in block.names if name.split(".")[-1] not in ("slope", "trials", "reference", "start")]
+    # A still table runs the stored level other than its starting level first: 1 for rise, 0 for fall.
+    assert searches == ["r0c0.stored_1.rise_constraint", "r0c1.stored_1.rise_constraint",
+                        "r0c0.stored_0.rise_constraint", "r0c1.stored_0.rise_constraint",
+                        "r0c0.stored_0.fall_constraint", "r0c1.stored_0.fall_constraint",
+                        "r0c0.stored_1.fall_constraint", "r0c1.stored_1.fall_constraint"]
+    print(f"{len(searches)} searches, a chain over the points for each table and history")
+
+
+def test_at_state_ignores_the_history(arc_of):
+    removal = arc_of["removal_rising"]
+    table = removal.table("rise_constraint")
+    assert removal.at_state(table, (("history", "stored_1"),)) == (table, {})
+    assert removal.at_state(table, (("history", "dc"),)) == (table, {})
+
+    # an output side state still sets the table's level, and other pins stay levels
+    pulse = arc_of["pulse_CLK"]
+    found, levels = pulse.at_state(pulse.tables[0], (("Q", 1), ("history", "stored_0")))
+    assert found.q == 1 and levels == {}
+    reset = arc_of["pulse_RESET_B"]
+    assert reset.at_state(reset.tables[0], (("CLK", 0), ("D", 1), ("history", "dc"))) == (reset.tables[0],
+                                                                                           {"CLK": 0, "D": 1})
+    print("a history pair is neither a pin level nor an output level")
+
+
+def captured_block(monkeypatch, study, arc, points, starts=None, tables=None):
+    """The searches search.block would render, each scheduled by a stub that keeps only the bracket."""
+    captured = {}
+    monkeypatch.setattr(arcs.search, "render", lambda template, **values: captured.update(values) or "")
+    search_context = type("Context", (), dict(search=study.search))
+
+    def schedule(arc, point, table, context, start, state, reference=None):
+        fields, _ = arcs.search.bracket(context, pulse=False, start=start)
+        fields.update(criterion="stub", reference="0", state=state)
+        return fields
+
+    arcs.search.block("stub.sp.j2", schedule, lambda *_: 0.0, lambda arc, point, table: point.x, arc, points,
+                      search_context, starts, tables)
+    return captured["searches"]
+
+
+CHAIN_POINTS = [Point("p0", 0.01, 0.02), Point("p1", 0.5, 0.02), Point("p2", 0.5, 0.4)]
+BOTH_TABLES = (config.ArcTable("rise_constraint", "still", 0), config.ArcTable("fall_constraint", "still", 1))
+
+
+def test_nominal_chains_start_later_histories_from_earlier_ones(monkeypatch, study, arc_of):
+    arc = dataclasses.replace(arc_of["removal_rising"], side_states=TWO_SIDES, histories=THREE, tables=BOTH_TABLES)
+    searches = captured_block(monkeypatch, study, arc, CHAIN_POINTS)
+    assert len(searches) == 2 * 2 * 3 * len(CHAIN_POINTS)
+    chains = list(dict.fromkeys(entry["chain"] for entry in searches))
+    assert chains == [f"c{k}" for k in range(12)]
+    for entry in searches:
+        k = int(entry["chain"][1:])
+        history_index = k % 3
+        first = k - history_index
+        index = entry["index"]
+        assert entry["name"] == (f"{CHAIN_POINTS[index].name}.{arcs.search.state_name(entry['state'])}."
+                                 f"{BOTH_TABLES[k // 6].name}")
+        # the still rise table (q = 0) runs stored_1 first, the still fall table (q = 1) stored_0
+        order = THREE if k < 6 else ("stored_0", "stored_1", "dc")
+        assert entry["state"] == TWO_SIDES[(k // 3) % 2] + (("history", order[history_index]),)
+        assert entry["above"] == [f"0 + c{earlier}_d{index}" for earlier in range(first, k)]
+    print("c0 and every side state's first history search with no start above; the later ones name the earlier "
+          "chains at the same point, for both tables")
+
+
+def test_sample_chains_name_the_earlier_starts(monkeypatch, study, other_arcs):
+    arc = other_arcs["dlxtn_1:hold_rising"]
+    starts = {}
+    for k, point in enumerate(CHAIN_POINTS):
+        for h, history in enumerate(arc.histories):
+            for t, table in enumerate(arc.tables):
+                starts[f"{point.name}.{history}.{table.name}"] = arcs.search.Start(0.1 + 0.01 * h + 0.001 * k
+                                                                                   - 0.2 * t, -7e10)
+    searches = captured_block(monkeypatch, study, arc, CHAIN_POINTS, starts, tables=("rise_constraint",))
+    assert [entry["name"] for entry in searches] == [f"{point.name}.{history}.rise_constraint"
+                                                     for history in arc.histories for point in CHAIN_POINTS]
+    for entry in searches[:3]:
+        assert entry["above"] == []
+    for index, entry in enumerate(searches[3:]):
+        earlier = f"{CHAIN_POINTS[index].name}.stored_1.rise_constraint"
+        assert entry["above"] == [f"{arcs.search.seconds(starts[earlier].value)} + c0_d{index}"]
+        assert entry["nominal"] == arcs.search.seconds(starts[entry["name"]].value)
+        print(f"{entry['name']}: above {entry['above'][0]}")
+
+
+def test_sample_chain_without_history_start_is_refused(monkeypatch, study, other_arcs):
+    arc = other_arcs["dlxtn_1:hold_rising"]
+    starts = {f"{point.name}.stored_1.rise_constraint": arcs.search.Start(0.1, -7e10) for point in CHAIN_POINTS}
+    with pytest.raises(StudyError, match=r"sample search p0\.stored_0\.rise_constraint has no nominal start$"):
+        captured_block(monkeypatch, study, arc, CHAIN_POINTS, starts, tables=("rise_constraint",))
+    print("a sample of the second history without its own nominal start: refused")
+
+
+def history_measurements(arc, values_ps, tables=("rise_constraint",)):
+    """Measurements of one point r0c0 from each history of an arc, valued in order."""
+    measurements = {}
+    for table in tables:
+        for history, value in zip(arc.histories, values_ps):
+            name = f"r0c0.{history}.{table}"
+            measurements.update({name: value * 1e-12, f"{name}.slope": -8e10, f"{name}.trials": 5.0,
+                                 f"{name}.reference": 4e-10, f"{name}.start": value * 1e-12})
+    return measurements
+
+
+@pytest.mark.parametrize("values_ps, largest", [((-12.0, -31.0), -12.0), ((-31.0, -12.0), -12.0),
+                                                ((141.0, 96.5), 141.0), ((96.5, 141.0), 141.0)],
+                         ids=["negative_first", "negative_last", "first", "last"])
+def test_collect_takes_the_largest_history_in_both_orders(other_arcs, values_ps, largest):
+    arc = other_arcs["dlxtn_1:hold_rising"]
+    collected = constraint.collect(arc, [Point("r0c0", 0.5, 0.5)], history_measurements(arc, values_ps),
+                                   ("rise_constraint",))
+    assert collected == {"rise_constraint": {"r0c0": pytest.approx(largest * 1e-3, rel=1e-12)}}
+    print(f"{dict(zip(arc.histories, values_ps))}: {largest} ps written")
+
+
+@pytest.mark.parametrize("position", [0, 1, 2])
+def test_collect_takes_the_largest_of_three_histories(arc_of, position):
+    arc = arc_of["removal_rising"]
+    values_ps = [50.0, 50.5, 49.0]
+    values_ps[position] = 61.25
+    collected = constraint.collect(arc, [Point("r0c0", 0.5, 0.5)], history_measurements(arc, values_ps))
+    assert collected["rise_constraint"]["r0c0"] == pytest.approx(0.06125, rel=1e-12)
+    print(f"the largest from {arc.histories[position]}: 61.25 ps written")
+
+
+# search histories: the stimulus of a schedule
+
+HISTORY_POINT = Point("p", 0.5, 0.5)
+FAST = 0.01 / 0.6 * NS
+
+
+def pwl_ns(text):
+    return [(time / NS, volts) for time, volts in pwl_points(text)]
+
+
+def scheduled(arc, table, context, history):
+    state = () if history is None else (("history", history),)
+    return constraint.schedule(arc, HISTORY_POINT, arc.table(table), context, state=state)
+
+
+def set_up_pulse():
+    return [(0.0, 0.0), (0.1, 0.0), (0.1 + FAST / NS, VDD), (0.9, VDD), (0.9 + FAST / NS, 0.0)]
+
+
+def assert_points(found, expected):
+    assert len(found) == len(expected), found
+    for (time, volts), (want_time, want_volts) in zip(found, expected):
+        assert time == pytest.approx(want_time, rel=1e-6, abs=1e-9) and volts == pytest.approx(want_volts), found
+
+
+def clock_without_pulse(fields):
+    """The clock of a schedule, checked to hold no set-up pulse: low until its measured rise."""
+    clock = pwl_ns(fields["clock"])
+    assert len(clock) == 4 and clock[0] == (0.0, 0.0) and clock[1][1] == 0.0 and clock[2][1] == VDD
+    assert clock[1][0] > 1.4
+    return clock
+
+
+@pytest.mark.parametrize("table, old", [("rise_constraint", 0), ("fall_constraint", 1)])
+def test_latch_data_pin_histories(other_arcs, context, table, old):
+    arc = other_arcs["dlxtn_1:hold_rising"]
+    found = {history: scheduled(arc, table, context, history) for history in ("stored_0", "stored_1", "dc", None)}
+
+    # dc: no set-up pulse, D at its old level from the start
+    clock = clock_without_pulse(found["dc"])
+    assert pwl_ns(found["dc"]["head"]) == [(0.0, old * VDD)]
+
+    # stored_h: the pulse stores h, then D moves to its old level at 1 ns
+    for level in (0, 1):
+        fields = found[f"stored_{level}"]
+        assert_points(pwl_ns(fields["clock"]), set_up_pulse() + clock[1:])
+        expected = [(0.0, level * VDD)] if level == old else [(0.0, level * VDD), (1.0, level * VDD),
+                                                              (1.0 + FAST / NS, old * VDD)]
+        assert_points(pwl_ns(fields["head"]), expected)
+        assert fields["others"] == []
+
+    # no history: the pulse stores the output's starting level, which a still table keeps
+    assert arc.table(table).q_start == old
+    assert found[None] == found[f"stored_{old}"]
+    print(f"{table}: dc holds D at {old} without a pulse; stored_{1 - old} holds D at {1 - old} through the "
+          f"pulse and moves it at 1 ns; no history is stored_{old}")
+
+
+def test_latch_stored_1_holds_data_through_the_pulse(other_arcs, context):
+    fields = scheduled(other_arcs["dlxtn_1:hold_rising"], "rise_constraint", context, "stored_1")
+    head = pwl_ns(fields["head"])
+    clock = pwl_ns(fields["clock"])
+    assert head[1] == (1.0, VDD) and clock[4][0] < head[1][0]
+    print(f"GATE_N closes at {clock[4][0]:.3f} ns, D leaves 1 at {head[1][0]:.3f} ns")
+
+
+def removal_d(fields):
+    [(pin, pwl)] = fields["others"]
+    assert pin == "D"
+    return pwl_ns(pwl)
+
+
+def test_removal_dc_starts_asserted_with_d_steady(arc_of, context):
+    arc = arc_of["removal_rising"]
+    dc = scheduled(arc, "rise_constraint", context, "dc")
+    clock_without_pulse(dc)
+    assert pwl_ns(dc["head"]) == [(0.0, 0.0)]
+    assert_points(removal_d(dc), [(0.0, VDD), (1e9, VDD)])
+    assert scheduled(arc, "rise_constraint", context, None) == dc
+    print("dc and no history: RESET_B asserted from the start, D steady at 1, no set-up pulse")
+
+
+@pytest.mark.parametrize("level", [1, 0])
+def test_removal_stored_history_releases_reset_during_the_pulse(arc_of, context, level):
+    arc = arc_of["removal_rising"]
+    fields = scheduled(arc, "rise_constraint", context, f"stored_{level}")
+    dc_clock = clock_without_pulse(scheduled(arc, "rise_constraint", context, "dc"))
+    assert_points(pwl_ns(fields["clock"]), set_up_pulse() + dc_clock[1:])
+
+    # RESET_B released through the pulse, asserted at 1 ns
+    assert_points(pwl_ns(fields["head"]), [(0.0, VDD), (1.0, VDD), (1.0 + FAST / NS, 0.0)])
+
+    # D at the stored level through the pulse, then at 1 - q_start
+    expected = [(0.0, VDD), (1e9, VDD)] if level else [(0.0, 0.0), (1.0, 0.0), (1.0 + FAST / NS, VDD), (1e9, VDD)]
+    assert_points(removal_d(fields), expected)
+    print(f"stored_{level}: RESET_B high through the pulse and low from 1 ns, D at {level} through the pulse")
+
+
+@pytest.mark.parametrize("history", ["dc", "stored_2", "Stored_1", "", None])
+def test_stored_level_refuses_anything_but_a_stored_history(history):
+    with pytest.raises(StudyError, match=re.escape(f"history {history!r} stores no level; it is one of stored_0, "
+                                                   f"stored_1") + "$"):
+        constraint.stored_level(history)
+    print(f"{history!r}: refused")
+
+
+def test_stored_level_of_each_stored_history():
+    assert constraint.stored_level("stored_0") == 0 and constraint.stored_level("stored_1") == 1
+    print("stored_0 stores 0, stored_1 stores 1")
+
+
+def test_unknown_history_of_a_schedule_is_refused(other_arcs, arc_of, context):
+    with pytest.raises(StudyError, match=re.escape("history 'warm' stores no level")):
+        scheduled(other_arcs["dlxtn_1:hold_rising"], "rise_constraint", context, "warm")
+    with pytest.raises(StudyError, match=re.escape("history 'warm' stores no level")):
+        scheduled(arc_of["removal_rising"], "rise_constraint", context, "warm")
+    without_data = dataclasses.replace(arc_of["removal_rising"], data="")
+    with pytest.raises(StudyError, match=re.escape("dfrtp_1:RESET_B:CLK:removal_rising: history stored_1 needs the "
+                                                   "data pin that stores a level") + "$"):
+        scheduled(without_data, "rise_constraint", context, "stored_1")
+    print("an unknown history and a stored history without a data pin: refused")

@@ -54,8 +54,8 @@ def run_budget(folder, capsys):
 # limit
 
 def test_limit_read_from_study():
-    assert budget.read_limit(STUDY) == 54000
-    print("limit of 54,000 transients read from study.toml")
+    assert budget.read_limit(STUDY) == 56500
+    print("limit of 56,500 transients read from study.toml")
 
 
 def test_missing_limit_fails(tmp_path, capsys):
@@ -68,7 +68,7 @@ def test_missing_limit_fails(tmp_path, capsys):
     print("study.toml without [budget] fails")
 
 
-@pytest.mark.parametrize("total, expected", [(53999, 0), (54000, 0), (54001, 1)])
+@pytest.mark.parametrize("total, expected", [(56499, 0), (56500, 0), (56501, 1)])
 def test_total_against_limit(tmp_path, capsys, total, expected):
     folder = report_folder(tmp_path, {"nominal tables": 1000, "kit_mc samples": total - 1000},
                            {"nominal tables": 80.0, "kit_mc samples": 2900.0})
@@ -77,7 +77,7 @@ def test_total_against_limit(tmp_path, capsys, total, expected):
     last = output.splitlines()[-1]
     assert last.startswith("ci: ")
     if expected:
-        assert f"{total:,} transients, more than the budget of 54,000" in last
+        assert f"{total:,} transients, more than the budget of 56,500" in last
     print(f"{total:,} transients: exit {status}, {last}")
 
 
@@ -146,15 +146,15 @@ def test_missing_time_file_shows_not_run(tmp_path, capsys):
 
 
 def test_order_of_parts_gives_same_total(tmp_path, capsys):
-    forward = report_folder(tmp_path / "forward", {"nominal tables": 4000, "kit_mc samples": 50001})
-    backward = report_folder(tmp_path / "backward", {"kit_mc samples": 50001, "nominal tables": 4000})
+    forward = report_folder(tmp_path / "forward", {"nominal tables": 4000, "kit_mc samples": 52501})
+    backward = report_folder(tmp_path / "backward", {"kit_mc samples": 52501, "nominal tables": 4000})
     assert list(json.loads((backward / "transients.json").read_text())) == ["kit_mc samples", "nominal tables"]
     totals = []
     for folder in (forward, backward):
         table = budget.rows(folder, budget.read_transients(folder))
         totals.append(budget.total_transients(table))
         assert run_budget(folder, capsys)[0] == 1
-    assert totals == [54001, 54001]
+    assert totals == [56501, 56501]
     print(f"both orders total {totals[0]:,} and fail")
 
 

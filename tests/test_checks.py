@@ -910,3 +910,259 @@ def test_left_out_refuses_garbled_miss_rows(key):
     with pytest.raises(StudyError, match="study:miss:CELL"):
         pending.left_out([(key, "misses")], {"dlclkp_4"})
     print(f"{key}: refused")
+
+
+# constraint tables against a search from the other history
+
+HISTORY_LIB = CASES / "constraint_history.lib"
+HISTORY_AXIS = [0.01, 0.5, 1.5]
+HISTORY_ROWS = {
+    ("dlxtn_1", "rise_constraint"): [[-0.0123, -0.0051, 0.0102], [-0.0087, 0.0016, 0.0189], [0.0034, 0.0121, 0.0274]],
+    ("dlxtn_1", "fall_constraint"): [[0.0211, 0.0347, 0.0622], [0.0298, 0.0433, 0.0719], [0.0455, 0.0601, 0.0903]],
+    ("dlclkp_4", "rise_constraint"): [[0.1432, 0.1687, 0.2311], [0.1565, 0.1802, 0.2468], [0.1893, 0.2150, 0.2874]],
+}
+LATCH_HOLD = "dlxtn_1:D:GATE_N:hold_rising"
+GATE_HOLD = "dlclkp_4:GATE:CLK:hold_rising"
+HISTORY_SUMMARY = ("of 2 tables within 5% or 2 ps of a direct search on the pasted extraction after a set-up pulse "
+                   "that stored the level other than the output's starting level; worst ")
+
+
+def by_hand(rows, x, y):
+    """A 3 by 3 case table on HISTORY_AXIS, read linearly in both slews inside its grid."""
+    k = 0 if x <= HISTORY_AXIS[1] else 1
+    l = 0 if y <= HISTORY_AXIS[1] else 1
+    t = (x - HISTORY_AXIS[k]) / (HISTORY_AXIS[k + 1] - HISTORY_AXIS[k])
+    u = (y - HISTORY_AXIS[l]) / (HISTORY_AXIS[l + 1] - HISTORY_AXIS[l])
+    return ((1 - t) * (1 - u) * rows[k][l] + (1 - t) * u * rows[k][l + 1] + t * (1 - u) * rows[k + 1][l]
+            + t * u * rows[k + 1][l + 1])
+
+
+def history_context(study):
+    from anvil_spread.arcs import Context
+    from anvil_spread.conditions import Conditions, Thresholds
+
+    thresholds = Thresholds(0.9, 0.9, 0.9, 0.9, 0.36, 1.44, 0.36, 1.44)
+    return Context(conditions=Conditions(1.8, 25.0, thresholds, 1.0 / 0.6), fast_slew=0.01, search=study.search,
+                   criteria=study.criteria, constraint_load=0.0005)
+
+
+def history_check(monkeypatch, study, cells=("dlxtn_1", "dlclkp_4"), library=HISTORY_LIB, moves=None):
+    """check_history with the real search blocks and a stubbed ngspice run: each direct search finds the case
+    table read by hand at its point, moved by moves[(cell, table, point name)]. Returns the result and the
+    decks, each with the search names of its block."""
+    moves = moves or {}
+    points = study.history_check["points"]
+    decks = []
+    monkeypatch.setattr(constraints, "Kit", lambda name: None)
+    monkeypatch.setattr(constraints, "extraction_path", lambda study, cell: FIXTURE)
+
+    def make_deck(kit, corner, cell, pasted, label, seed, mc, blocks):
+        assert pasted == FIXTURE.read_text() and (seed, mc) == (1, 0)
+        [block] = blocks
+        deck = SimpleNamespace(label=label, short=cell.short, names=block.names)
+        decks.append(deck)
+        return deck
+
+    def run(chosen, build, **options):
+        measured = {}
+        for deck in chosen:
+            table = deck.label.rsplit("/", 1)[1]
+            found = {}
+            for name in deck.names:
+                point_name, last = name.split(".")[0], name.split(".")[-1]
+                if last != table:
+                    found[name] = 1.0
+                    continue
+                x, y = points[int(point_name[1:])]
+                written_ns = by_hand(HISTORY_ROWS[(deck.short, table)], x, y)
+                found[name] = moves.get((deck.short, table, point_name), lambda w: w)(written_ns) * 1e-9
+            measured[deck.label] = found
+        return measured
+
+    monkeypatch.setattr(constraints, "make_deck", make_deck)
+    monkeypatch.setattr(constraints, "run", run)
+    context = history_context(study)
+    plans = [SimpleNamespace(cell=study.cells[short], corner=SimpleNamespace(name="tt"), context=context)
+             for short in cells]
+    return constraints.check_history(study, plans, library), decks
+
+
+@pytest.fixture(scope="module")
+def history_study():
+    return config.load(ROOT, "ci")
+
+
+def values_of(decks):
+    return [name for deck in decks for name in deck.names if name.split(".")[-1].endswith("_constraint")]
+
+
+def test_check_history_searches_each_table_from_the_other_history(monkeypatch, history_study):
+    result, decks = history_check(monkeypatch, history_study)
+    cells = history_study.cells
+    arcs_by_key = {arc.key: arc for short in ("dlxtn_1", "dlclkp_4") for arc in cells[short].arcs}
+    assert [deck.label for deck in decks] == [
+        f"dlxtn_1/tt/history/{characterise.arc_tag(arcs_by_key[LATCH_HOLD])}/rise_constraint",
+        f"dlclkp_4/tt/history/{characterise.arc_tag(arcs_by_key[GATE_HOLD])}/rise_constraint"]
+
+    # one chain from stored_1 over the three points, because both tables keep Q at 0
+    assert values_of(decks) == [f"h{k}.stored_1.rise_constraint" for k in range(3)] * 2
+    assert result["status"] == "pass" and len(result["items"]) == 6
+    for item in result["items"]:
+        key, table, history, point = item["name"].split("/")
+        short = key.split(":")[0]
+        assert (table, history) == ("rise_constraint", "stored_1")
+        assert (item["x_ns"], item["y_ns"]) == history_study.history_check["points"][int(point[1:])]
+        assert item["table_ps"] == pytest.approx(by_hand(HISTORY_ROWS[(short, table)], item["x_ns"], item["y_ns"])
+                                                 * 1000, rel=1e-9, abs=1e-9)
+        assert item["error_ps"] == pytest.approx(0.0, abs=1e-9) and item["criterion"] == "still"
+    assert result["summary"].startswith("6 of 6 values " + HISTORY_SUMMARY)
+    print(result["summary"])
+
+
+@pytest.mark.parametrize("target, move, status", [
+    *[(("dlclkp_4", "rise_constraint", "h0"), move, status) for move, status in PERCENT_MOVES],
+    *[(("dlclkp_4", "rise_constraint", "h2"), move, status) for move, status in PERCENT_MOVES],
+    *[(("dlxtn_1", "rise_constraint", "h2"), move, status) for move, status in FLOOR_MOVES],
+    *[(("dlxtn_1", "rise_constraint", "h0"), move, status) for move, status in FLOOR_MOVES],
+], ids=[f"{name}_{side}_{status}" for name in ("gate_percent_grid", "gate_percent_between", "latch_floor_between",
+                                              "latch_floor_grid")
+        for side, status in (("low", "inside"), ("low", "past"), ("high", "inside"), ("high", "past"))])
+def test_check_history_bound(monkeypatch, history_study, target, move, status):
+    result, _ = history_check(monkeypatch, history_study, moves={target: move})
+    short, table, point = target
+    name = f"{LATCH_HOLD if short == 'dlxtn_1' else GATE_HOLD}/{table}/stored_1/{point}"
+    [item] = [item for item in result["items"] if item["name"] == name]
+    written_ns = by_hand(HISTORY_ROWS[(short, table)], item["x_ns"], item["y_ns"])
+    assert item["direct_ps"] == pytest.approx(move(written_ns) * 1000, rel=1e-12)
+    assert item["allowed_ps"] == pytest.approx(2.0 if short == "dlxtn_1" else abs(move(written_ns)) * 50, rel=1e-12)
+    assert item["status"] == status and result["status"] == status
+    assert [entry["name"] for entry in result["items"] if entry["status"] == "fail"] == ([] if status == "pass"
+                                                                                         else [name])
+    print(f"{name}: written {written_ns * 1000:.4f} ps, searched {item['direct_ps']:.4f} ps, bound "
+          f"{item['allowed_ps']:.4f} ps: {status}")
+
+
+@pytest.mark.parametrize("first, second", [(1.5, 2.5), (2.5, 1.5)])
+def test_check_history_names_the_worst_miss_in_both_orders(monkeypatch, history_study, first, second):
+    # the clock gate's value misses by `first` times its 5% bound, the latch's by `second` times its 2 ps floor
+    moves = {("dlclkp_4", "rise_constraint", "h1"): lambda w: w / (1 + 0.05 * first),
+             ("dlxtn_1", "rise_constraint", "h0"): lambda w: w + 0.002 * second}
+    result, _ = history_check(monkeypatch, history_study, moves=moves)
+    worst = (f"{GATE_HOLD}/rise_constraint/stored_1/h1 at (1.5, 1.5)" if first > second
+             else f"{LATCH_HOLD}/rise_constraint/stored_1/h0 at (0.5, 0.5)")
+    assert result["status"] == "fail"
+    assert result["summary"] == f"4 of 6 values {HISTORY_SUMMARY}{worst} ns, 2.50 times its bound"
+    print(result["summary"])
+
+
+@pytest.mark.parametrize("cells, checked, left", [
+    (["dfrtp_1", "dlxtn_1"], LATCH_HOLD, f"{GATE_HOLD}/rise_constraint"),
+    (["dfrtp_1", "dlclkp_4"], GATE_HOLD, f"{LATCH_HOLD}/rise_constraint"),
+], ids=["without_dlclkp_4", "without_dlxtn_1"])
+def test_check_history_names_the_tables_a_narrowed_run_left_out(monkeypatch, cells, checked, left):
+    study = config.load(ROOT, "ci", cells=cells)
+    result, decks = history_check(monkeypatch, study, cells=[cell for cell in cells if cell != "dfrtp_1"])
+    assert len(decks) == 1 and result["status"] == "pass"
+    assert [item["name"] for item in result["items"]] == [f"{checked}/rise_constraint/stored_1/h{k}"
+                                                          for k in range(3)]
+    assert result["summary"].startswith("3 of 3 values of 1 tables within ")
+    assert result["summary"].endswith(f"; not checked, their cells are not in this run: {left}")
+    print(result["summary"])
+
+
+def test_check_history_with_no_table_in_the_run_raises(monkeypatch):
+    study = config.load(ROOT, "ci", cells=["dfrtp_1"])
+    with pytest.raises(StudyError, match=re.escape("history check: no table it names is characterised in this run")
+                       + "$"):
+        history_check(monkeypatch, study, cells=["dfrtp_1"])
+    print("a run of dfrtp_1 alone: refused")
+
+
+def test_check_history_of_a_fall_constraint_searches_stored_0(monkeypatch, history_study):
+    study = dataclasses.replace(history_study, history_check={
+        "tables": ((LATCH_HOLD, "fall_constraint"),), "points": history_study.history_check["points"]})
+    result, decks = history_check(monkeypatch, study, cells=["dlxtn_1"])
+    assert values_of(decks) == [f"h{k}.stored_0.fall_constraint" for k in range(3)]
+    assert [item["name"] for item in result["items"]] == [f"{LATCH_HOLD}/fall_constraint/stored_0/h{k}"
+                                                          for k in range(3)]
+    assert result["status"] == "pass"
+    print("Q held at 1: the other history stores 0")
+
+
+@pytest.mark.parametrize("criterion, q, history", [("still", 0, "stored_1"), ("still", 1, "stored_0"),
+                                                   ("pushout", 1, "stored_1"), ("pushout", 0, "stored_0")])
+def test_other_history_stores_the_level_the_output_does_not_start_at(criterion, q, history):
+    table = config.ArcTable("rise_constraint", criterion, q)
+    assert constraints.other_history(table) == history
+    print(f"{criterion} to {q}, starting at {table.q_start}: {history}")
+
+
+@pytest.mark.parametrize("tables, cells, message", [
+    (((GATE_HOLD, "rise_constraint"),), ["dlxtn_1"], "history check: no cell plan of dlclkp_4"),
+    ((("dlxtn_1:D:GATE_N:hold_falling", "rise_constraint"),), ["dlxtn_1"],
+     "history check: dlxtn_1 has no constraint arc dlxtn_1:D:GATE_N:hold_falling"),
+], ids=["no_plan", "no_arc"])
+def test_check_history_refuses_a_table_it_cannot_search(monkeypatch, history_study, tables, cells, message):
+    study = dataclasses.replace(history_study, history_check={"tables": tables,
+                                                              "points": history_study.history_check["points"]})
+    with pytest.raises(StudyError, match=re.escape(message) + "$"):
+        history_check(monkeypatch, study, cells=cells)
+    print(f"{message}: refused")
+
+
+def drop_group(text, cell, table):
+    """The case library without one table group of a cell."""
+    start = text.index(f'{table} ("constraint_3_3")', text.index(f'cell ("sky130_fd_sc_hd__{cell}")'))
+    return text[:start] + text[text.index("}", start) + 1:]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: drop_group(text, "dlclkp_4", "rise_constraint"),
+     "{path}: sky130_fd_sc_hd__dlclkp_4 has 0 rise_constraint on GATE from CLK (hold_rising)"),
+    (lambda text: drop_group(text, "dlxtn_1", "rise_constraint"),
+     "{path}: sky130_fd_sc_hd__dlxtn_1 has 0 rise_constraint on D from GATE_N (hold_rising)"),
+    (lambda text: text.replace('timing_type : "hold_rising";', 'timing_type : "setup_rising";', 1),
+     "{path}: sky130_fd_sc_hd__dlxtn_1 has 0 timing groups GATE_N to D (hold_rising)"),
+    (lambda text: text.replace('cell ("sky130_fd_sc_hd__dlclkp_4")', 'cell ("sky130_fd_sc_hd__dlclkp_1")'),
+     "{path}: no cell sky130_fd_sc_hd__dlclkp_4"),
+    (lambda text: text.replace('"0.1565, 0.1802, 0.2468"', '"0.1565, 0.1802"'),
+     "{path}: sky130_fd_sc_hd__dlclkp_4 GATE hold_rising rise_constraint: values are not 3 by 3"),
+], ids=["gate_table_missing", "latch_table_missing", "latch_timing_missing", "gate_cell_missing", "short_row"])
+def test_check_history_refuses_a_written_library_without_the_table(monkeypatch, history_study, tmp_path, change,
+                                                                   message):
+    path = tmp_path / "history.lib"
+    path.write_text(change(HISTORY_LIB.read_text()))
+    with pytest.raises(StudyError, match=re.escape(message.format(path=path)) + "$"):
+        history_check(monkeypatch, history_study, library=path)
+    print(f"{message.format(path=path.name)}: refused")
+
+
+def test_check_history_refuses_a_missing_library(monkeypatch, history_study, tmp_path):
+    with pytest.raises(StudyError, match=re.escape(f"library missing: {tmp_path / 'absent.lib'}") + "$"):
+        history_check(monkeypatch, history_study, library=tmp_path / "absent.lib")
+    print("a missing library: refused")
+
+
+# the between-point check after the history change
+
+def test_check_between_still_runs(monkeypatch, ci_study):
+    result, _ = between_check(monkeypatch, ci_study)
+    assert result["status"] == "pass"
+    print(result["summary"])
+
+
+# the constraint checks on the open items list
+
+@pytest.mark.parametrize("row, key", [
+    ("study:check:constraint_history  the latch hold misses from stored_1", "study:check:constraint_history"),
+    ("study:check:constraint_between  a cell centre misses", "study:check:constraint_between"),
+    ("STUDY:CHECK:CONSTRAINT_HISTORY  upper case", "STUDY:CHECK:CONSTRAINT_HISTORY"),
+    ("study:check:constraint_*  every constraint check", "study:check:constraint_*"),
+    ("study:miss:constraint_between:dlxtn_1  misses by 3 ps", "study:miss:constraint_between:dlxtn_1"),
+    ("study:miss:dlclkp_4:constraint_history  misses by 4 ps", "study:miss:dlclkp_4:constraint_history"),
+], ids=["history_gate", "between_gate", "upper_case", "wildcard", "between_word", "history_word"])
+def test_pending_constraint_check_rows_fail(tmp_path, row, key):
+    result = pending.check(with_row(tmp_path, row))
+    assert result["status"] == "fail"
+    assert [item["name"] for item in result["items"]] == [key]
+    print(f"{key}: fail")

@@ -158,10 +158,10 @@ def test_unknown_method_and_short_device_study_refused(tmp_path):
 
 # check names
 
-CI_CHECKS = ["held_out_sigma", "constraint_values", "constraint_between", "timed_path", "mapping", "pending_gates",
-             "model_playback", "method_accuracy"]
-FULL_CHECKS = ["held_out_sigma", "constraint_values", "constraint_between", "timed_path", "mapping", "pending_gates",
-               "model_playback", "held_out_sigma_gauss_vt", "held_out_sigma_corr_gauss", "held_out_sigma_gld",
+CI_CHECKS = ["held_out_sigma", "constraint_values", "constraint_between", "constraint_history", "timed_path", "mapping",
+             "pending_gates", "model_playback", "method_accuracy"]
+FULL_CHECKS = ["held_out_sigma", "constraint_values", "constraint_between", "constraint_history", "timed_path",
+               "mapping", "pending_gates", "model_playback", "held_out_sigma_gauss_vt", "held_out_sigma_corr_gauss", "held_out_sigma_gld",
                "held_out_sigma_sensitivity", "method_accuracy", "statistical_path"]
 
 
@@ -169,10 +169,10 @@ def test_check_names_follow_the_profile():
     assert cli.check_names(config.load(ROOT, "ci")) == CI_CHECKS
     assert cli.check_names(config.load(ROOT, "full", cells=["dfrtp_1"])) == FULL_CHECKS
     narrowed = config.load(ROOT, "full", cells=["dfrtp_1"], methods=["gld"])
-    assert cli.check_names(narrowed) == FULL_CHECKS[:7] + ["held_out_sigma_gld", "method_accuracy",
+    assert cli.check_names(narrowed) == FULL_CHECKS[:8] + ["held_out_sigma_gld", "method_accuracy",
                                                            "statistical_path"]
     kit_alone = config.load(ROOT, "full", cells=["dfrtp_1"], methods=["kit_mc"])
-    assert cli.check_names(kit_alone) == FULL_CHECKS[:7] + ["statistical_path"]
+    assert cli.check_names(kit_alone) == FULL_CHECKS[:8] + ["statistical_path"]
     print("CI checks no generated library and has no statistical path; the full profile checks each method's own "
           "library, and --methods narrows them")
 
@@ -216,7 +216,7 @@ def test_check_left_out_by_narrowing_fails(tmp_path, monkeypatch, capsys):
     error = capsys.readouterr().err
     print(error)
     assert "--only 'held_out_sigma_gauss_vt' is not a check of this run; " in error
-    known = FULL_CHECKS[:7] + ["held_out_sigma_gld", "method_accuracy", "statistical_path"]
+    known = FULL_CHECKS[:8] + ["held_out_sigma_gld", "method_accuracy", "statistical_path"]
     assert f"the checks of this run ({' '.join(narrowing)}) are {', '.join(known)}" in error
     assert not (root / "build" / "checks").exists()
 

@@ -1,6 +1,7 @@
 """Constraint arcs in the cell and study configuration"""
 
 import dataclasses
+import re
 import shutil
 import tomllib
 from pathlib import Path
@@ -307,3 +308,275 @@ def test_clock_pulse_widths_serve_either_stored_level():
                 found.append(arc.key)
     assert len(found) == 4
     print(f"both output levels searched on {', '.join(found)}")
+
+
+# search histories in the cell files
+
+HISTORY_KEYS = {
+    "dfrtp_1:RESET_B:CLK:recovery_rising": ("stored_0", "dc", "stored_1"),
+    "dfrtp_1:RESET_B:CLK:removal_rising": ("stored_1", "dc", "stored_0"),
+    "dlxtn_1:D:GATE_N:setup_rising": ("stored_1", "stored_0"),
+    "dlxtn_1:D:GATE_N:hold_rising": ("stored_1", "stored_0"),
+    "dlclkp_4:GATE:CLK:setup_rising": ("stored_1", "stored_0"),
+    "dlclkp_4:GATE:CLK:hold_rising": ("stored_1", "stored_0"),
+    "sdlclkp_2:GATE:CLK:setup_rising": ("stored_1", "stored_0"),
+    "sdlclkp_2:GATE:CLK:hold_rising": ("stored_1", "stored_0"),
+    "sdlclkp_2:SCE:CLK:setup_rising": ("stored_1", "stored_0"),
+    "sdlclkp_2:SCE:CLK:hold_rising": ("stored_1", "stored_0"),
+}
+
+
+def test_committed_cells_name_their_histories():
+    study = config.load(ROOT, "ci")
+    found = {arc.key: arc.histories for cell in study.cells.values() for arc in cell.arcs if arc.histories}
+    assert found == HISTORY_KEYS
+    assert config.HISTORIES == ("stored_0", "stored_1", "dc") and config.HISTORY == "history"
+    print(f"{len(found)} arcs name histories, every other arc of the six cells none")
+
+
+def edited_cell(tmp_path, short, old, new):
+    """A project copy whose cell file has its first `old` replaced by `new`."""
+    root = project(tmp_path)
+    path = root / "cells" / f"{short}.toml"
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    return root
+
+
+LATCH_SETUP = 'timing_type = "setup_rising"\ndata = "D"\nclock = "GATE_N"\noutput = "Q"\nhistories = ["stored_1", "stored_0"]'
+
+
+@pytest.mark.parametrize("histories", ['["stored_1", "stored_2"]', '["stored_1", "stored_1"]', '["dc", "dc"]',
+                                       '["Stored_0"]', '[0]', '["stored_0", "stored_1", "dc", "stored_0"]'],
+                         ids=["unknown", "repeated", "repeated_dc", "upper_case", "number", "fourth_repeats"])
+def test_unknown_or_repeated_history_is_refused(tmp_path, histories):
+    root = edited_cell(tmp_path, "dlxtn_1", LATCH_SETUP, LATCH_SETUP.replace('["stored_1", "stored_0"]', histories))
+    with pytest.raises(StudyError, match=re.escape("arc dlxtn_1:D:GATE_N:setup_rising has histories ")
+                       + r".*" + re.escape(": each of stored_0, stored_1, dc at most once") + "$"):
+        config.load_cell(root, "dlxtn_1")
+    print(f"histories = {histories}: refused")
+
+
+@pytest.mark.parametrize("histories", ['["dc"]', '["stored_0"]', '["stored_0", "stored_1", "dc"]', '[]'],
+                         ids=["dc_alone", "stored_0_alone", "all_three", "none"])
+def test_known_histories_each_once_are_kept(tmp_path, histories):
+    root = edited_cell(tmp_path, "dlxtn_1", LATCH_SETUP, LATCH_SETUP.replace('["stored_1", "stored_0"]', histories))
+    arc = next(arc for arc in config.load_cell(root, "dlxtn_1").arcs if arc.key == "dlxtn_1:D:GATE_N:setup_rising")
+    assert arc.histories == tuple(tomllib.loads(f"h = {histories}")["h"])
+    print(f"histories = {histories}: kept as {arc.histories}")
+
+
+@pytest.mark.parametrize("short, anchor, key, message", [
+    ("dlxtn_1", 'side_states = [{ Q = 0 }, { Q = 1 }]', "dlxtn_1:GATE_N:GATE_N:min_pulse_width",
+     "names histories, which only a constraint arc without a select pin has"),
+    ("dlxtn_1", 'timing_type = "falling_edge"', "dlxtn_1:Q:GATE_N:falling_edge",
+     "names histories, which only a constraint arc without a select pin has"),
+    ("edfxtp_1", 'selects = ["D"]', "edfxtp_1:DE:CLK:setup_rising",
+     "names histories, which only a constraint arc without a select pin has"),
+    ("dfrtp_1", 'timing_type = "setup_rising"', "dfrtp_1:D:CLK:setup_rising",
+     "names histories, but a flop's set-up pulse must store the level its output leaves"),
+    ("sdfxtp_2", 'timing_type = "hold_rising"', "sdfxtp_2:D:CLK:hold_rising",
+     "names histories, but a flop's set-up pulse must store the level its output leaves"),
+], ids=["latch_pulse", "latch_edge", "select_pin", "flop_data_pin", "scan_flop_data_pin"])
+def test_histories_where_they_do_not_belong_are_refused(tmp_path, short, anchor, key, message):
+    root = edited_cell(tmp_path, short, anchor, anchor + '\nhistories = ["stored_1", "stored_0"]')
+    with pytest.raises(StudyError, match=re.escape(f"arc {key} {message}") + "$"):
+        config.load_cell(root, short)
+    print(f"{key} with histories: refused")
+
+
+def test_select_pin_with_another_data_pin_is_refused(tmp_path):
+    # With data set to D the flop data-pin rule does not apply, so only the select rule can refuse the arc.
+    root = edited_cell(tmp_path, "edfxtp_1", 'data = "DE"\nclock = "CLK"\noutput = "Q"\nselects = ["D"]',
+                       'data = "D"\nclock = "CLK"\noutput = "Q"\nselects = ["D"]\nhistories = ["dc"]')
+    with pytest.raises(StudyError, match=re.escape("arc edfxtp_1:DE:CLK:setup_rising names histories, which only "
+                                                   "a constraint arc without a select pin has") + "$"):
+        config.load_cell(root, "edfxtp_1")
+    print("a select pin's arc with histories is refused on its own rule")
+
+
+@pytest.mark.parametrize("timing_type", ["recovery_rising", "removal_rising"])
+def test_flop_asynchronous_pin_may_name_histories(tmp_path, timing_type):
+    anchor = f'timing_type = "{timing_type}"'
+    text = (ROOT / "cells" / "dfrtp_1.toml").read_text()
+    start = text.index(anchor)
+    arc_text = text[start:text.index("\n\n", start)]
+    edited = "\n".join(line for line in arc_text.splitlines() if not line.startswith("histories")) + \
+        '\nhistories = ["stored_0", "dc"]'
+    root = project(tmp_path, cell_text=text.replace(arc_text, edited, 1))
+    arc = next(arc for arc in config.load_cell(root, "dfrtp_1").arcs if arc.timing_type == timing_type)
+    assert arc.pin == "RESET_B" and arc.data == "D" and arc.histories == ("stored_0", "dc")
+    print(f"dfrtp_1 RESET_B {timing_type}: histories kept on a flop's asynchronous pin")
+
+
+# tables and points of the constraint_history check
+
+HISTORY_TABLES = ('tables = ["dlxtn_1:D:GATE_N:hold_rising/rise_constraint", '
+                  '"dlclkp_4:GATE:CLK:hold_rising/rise_constraint"]')
+HISTORY_POINTS = "points = [[0.5, 0.5], [1.5, 1.5], [0.375, 0.04]]"
+
+
+def study_with(tmp_path, old, new):
+    text = (ROOT / "study.toml").read_text()
+    assert old in text
+    return project(tmp_path, study_text=text.replace(old, new, 1))
+
+
+def test_committed_history_check():
+    study = config.load(ROOT, "ci")
+    assert study.history_check == {
+        "tables": (("dlxtn_1:D:GATE_N:hold_rising", "rise_constraint"), ("dlclkp_4:GATE:CLK:hold_rising",
+                                                                          "rise_constraint")),
+        "points": ((0.5, 0.5), (1.5, 1.5), (0.375, 0.04))}
+    print("two hold tables at three points")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("[history_check]\n" + HISTORY_TABLES + "\n" + HISTORY_POINTS + "\n", "",
+     "study.toml lacks the table [history_check]"),
+    (HISTORY_POINTS, HISTORY_POINTS + "\npattern = \"cells\"",
+     "study.toml: [history_check] has unknown key pattern"),
+    (HISTORY_TABLES + "\n", "", "study.toml: history_check.tables = None is not a list of CELL:PIN:RELATED_PIN:"
+                                "TIMING_TYPE/TABLE"),
+    (HISTORY_TABLES, "tables = []", "study.toml: history_check.tables = [] is not a list of CELL:PIN:RELATED_PIN:"
+                                    "TIMING_TYPE/TABLE"),
+    (HISTORY_TABLES, 'tables = "dlxtn_1:D:GATE_N:hold_rising/rise_constraint"',
+     "study.toml: history_check.tables = 'dlxtn_1:D:GATE_N:hold_rising/rise_constraint' is not a list of "),
+    (HISTORY_TABLES, 'tables = ["dlxtn_1:D:GATE_N:hold_rising/rise_constraint", 1]',
+     "study.toml: history_check.tables = ['dlxtn_1:D:GATE_N:hold_rising/rise_constraint', 1] is not a list of "),
+    (HISTORY_TABLES, 'tables = ["dlxtn_1:D:GATE_N:hold_rising"]',
+     "study.toml: history_check table 'dlxtn_1:D:GATE_N:hold_rising' is not CELL:PIN:RELATED_PIN:TIMING_TYPE/"
+     "rise_constraint or fall_constraint"),
+    (HISTORY_TABLES, 'tables = ["dlxtn_1:D:GATE_N:hold_rising/rise_transition"]',
+     "study.toml: history_check table 'dlxtn_1:D:GATE_N:hold_rising/rise_transition' is not "),
+    (HISTORY_TABLES, 'tables = ["dlxtn_1:D:GATE_N:hold_rising/rise_constrain"]',
+     "study.toml: history_check table 'dlxtn_1:D:GATE_N:hold_rising/rise_constrain' is not "),
+    (HISTORY_TABLES, 'tables = ["dlxtn_1:D:GATE_N:hold_rising/"]',
+     "study.toml: history_check table 'dlxtn_1:D:GATE_N:hold_rising/' is not "),
+    (HISTORY_TABLES, 'tables = ["dlxtn_1:D:hold_rising/rise_constraint"]',
+     "study.toml: history_check table 'dlxtn_1:D:hold_rising/rise_constraint' is not "),
+    (HISTORY_TABLES, 'tables = ["dlxtn_1:D:GATE_N:hold_rising:x/rise_constraint"]',
+     "study.toml: history_check table 'dlxtn_1:D:GATE_N:hold_rising:x/rise_constraint' is not "),
+    (HISTORY_TABLES, 'tables = ["dlxtn_1:D:GATE_N:hold_rising/rise_constraint", '
+                     '"dlxtn_1:D:GATE_N:hold_rising/rise_constraint"]',
+     "study.toml: history_check names a table twice"),
+    (HISTORY_POINTS + "\n", "", "study.toml: history_check.points = None is not a list of [index_1, index_2]"),
+    (HISTORY_POINTS, "points = []", "study.toml: history_check.points = [] is not a list of [index_1, index_2]"),
+    (HISTORY_POINTS, "points = [0.5, 0.5]", "study.toml: history_check point 0.5 is not two positive slews in ns"),
+    (HISTORY_POINTS, "points = [[0.5, 0.5], [0.5]]",
+     "study.toml: history_check point [0.5] is not two positive slews in ns"),
+    (HISTORY_POINTS, "points = [[0.5, 0.5, 0.5]]",
+     "study.toml: history_check point [0.5, 0.5, 0.5] is not two positive slews in ns"),
+    (HISTORY_POINTS, "points = [[true, 0.5]]",
+     "study.toml: history_check point [True, 0.5] is not two positive slews in ns"),
+    (HISTORY_POINTS, 'points = [[0.5, "0.5"]]',
+     "study.toml: history_check point [0.5, '0.5'] is not two positive slews in ns"),
+    (HISTORY_POINTS, "points = [[0.0, 0.5]]",
+     "study.toml: history_check point [0.0, 0.5] is not two positive slews in ns"),
+    (HISTORY_POINTS, "points = [[0.5, 0]]",
+     "study.toml: history_check point [0.5, 0] is not two positive slews in ns"),
+    (HISTORY_POINTS, "points = [[0.5, -0.04]]",
+     "study.toml: history_check point [0.5, -0.04] is not two positive slews in ns"),
+    (HISTORY_POINTS, "points = [[inf, 0.5]]",
+     "study.toml: history_check point [inf, 0.5] is not two positive slews in ns"),
+    (HISTORY_POINTS, "points = [[0.5, nan]]",
+     "study.toml: history_check point [0.5, nan] is not two positive slews in ns"),
+], ids=["missing", "unknown_key", "no_tables", "empty_tables", "tables_a_string",
+        "table_a_number", "no_slash", "unknown_table", "misspelt_table", "empty_table", "three_fields", "five_fields",
+        "repeated_table", "no_points", "empty_points", "flat_point", "one_number", "three_numbers", "bool", "string",
+        "zero", "whole_zero", "negative", "infinite", "nan"])
+def test_history_check_refused(tmp_path, old, new, message):
+    root = study_with(tmp_path, old, new)
+    with pytest.raises(StudyError, match=re.escape(message)):
+        config.load(root, "ci")
+    print(f"{new.strip() or 'removed'}: refused ({message})")
+
+
+def test_history_check_that_is_no_table_is_refused(tmp_path):
+    text = (ROOT / "study.toml").read_text()
+    block = "[history_check]\n" + HISTORY_TABLES + "\n" + HISTORY_POINTS + "\n"
+    assert block in text and text.startswith("# anvil-spread study profiles\n")
+
+    # a key before the first table header belongs to the top level
+    text = text.replace(block, "").replace("# anvil-spread study profiles\n",
+                                           "# anvil-spread study profiles\nhistory_check = 1\n", 1)
+    assert tomllib.loads(text)["history_check"] == 1
+    root = project(tmp_path, study_text=text)
+    with pytest.raises(StudyError, match=re.escape("study.toml lacks the table [history_check]") + "$"):
+        config.load(root, "ci")
+    print("history_check = 1 at the top level: refused")
+
+
+@pytest.mark.parametrize("points, expected", [
+    ("points = [[1e-6, 2]]", ((1e-6, 2.0),)),
+    ("points = [[0.375, 0.04], [1.5, 1.5]]", ((0.375, 0.04), (1.5, 1.5))),
+], ids=["smallest_positive_and_whole", "two_points"])
+def test_history_check_points_just_inside_are_kept(tmp_path, points, expected):
+    study = config.load(study_with(tmp_path, HISTORY_POINTS, points), "ci")
+    assert study.history_check["points"] == expected
+    assert all(isinstance(value, float) for point in study.history_check["points"] for value in point)
+    print(f"{points}: kept as {expected}")
+
+
+def test_history_check_fall_constraint_is_kept(tmp_path):
+    root = study_with(tmp_path, HISTORY_TABLES, 'tables = ["dlxtn_1:D:GATE_N:hold_rising/rise_constraint", '
+                                                '"dlxtn_1:D:GATE_N:hold_rising/fall_constraint"]')
+    assert config.load(root, "ci").history_check["tables"] == (
+        ("dlxtn_1:D:GATE_N:hold_rising", "rise_constraint"), ("dlxtn_1:D:GATE_N:hold_rising", "fall_constraint"))
+    print("both tables of one arc, each once: kept")
+
+
+CI_CELLS = 'cells = ["dfrtp_1", "sdfxtp_2", "edfxtp_1", "dlxtn_1", "dlclkp_4", "sdlclkp_2"]'
+
+
+def test_history_check_cell_outside_the_profile_is_refused(tmp_path):
+    root = study_with(tmp_path, CI_CELLS, 'cells = ["dfrtp_1", "sdfxtp_2", "edfxtp_1", "dlxtn_1", "sdlclkp_2"]')
+    with pytest.raises(StudyError, match=re.escape("study.toml: history_check names dlclkp_4:GATE:CLK:hold_rising, "
+                                                   "whose cell profile ci does not characterise") + "$"):
+        config.load(root, "ci")
+
+    # the full profile still holds dlclkp_4
+    assert config.load(root, "full", cells=["dlclkp_4"]).history_check["tables"][1][0].startswith("dlclkp_4:")
+    print("a table of a cell the ci profile leaves out: refused; full, which holds it, loads")
+
+
+def test_history_check_narrowed_run_keeps_every_table():
+    study = config.load(ROOT, "ci", cells=["dfrtp_1"])
+    assert list(study.cells) == ["dfrtp_1"] and len(study.history_check["tables"]) == 2
+    print("a run narrowed to dfrtp_1 loads, and keeps both tables for the check to name")
+
+
+@pytest.mark.parametrize("tables, message", [
+    ('tables = ["dlxtn_1:D:GATE_N:setup_falling/rise_constraint"]',
+     "history_check names dlxtn_1:D:GATE_N:setup_falling/rise_constraint, which is no constraint table"),
+    ('tables = ["dlxtn_1:Q:GATE_N:falling_edge/rise_constraint"]',
+     "history_check names dlxtn_1:Q:GATE_N:falling_edge/rise_constraint, which is no constraint table"),
+    ('tables = ["dfrtp_1:D:CLK:hold_rising/rise_constraint"]',
+     "arc dfrtp_1:D:CLK:hold_rising names histories, but a flop's set-up pulse must store the level its output "
+     "leaves"),
+    ('tables = ["edfxtp_1:DE:CLK:hold_rising/rise_constraint"]',
+     "arc edfxtp_1:DE:CLK:hold_rising names histories, which only a constraint arc without a select pin has"),
+], ids=["no_arc", "delay_arc", "flop_data_pin", "select_pin"])
+def test_history_check_of_a_table_no_history_can_change_is_refused(tmp_path, tables, message):
+    root = study_with(tmp_path, HISTORY_TABLES, tables)
+    with pytest.raises(StudyError, match=re.escape(message)):
+        config.load(root, "ci")
+    print(f"{tables}: refused")
+
+
+def test_stored_history_without_a_data_pin_is_refused(tmp_path):
+    text = (ROOT / "cells" / "dfrtp_1.toml").read_text()
+    start = text.index('timing_type = "removal_rising"')
+    arc_text = text[start:text.index("\n\n", start)]
+    root = project(tmp_path, cell_text=text.replace(arc_text, arc_text.replace('data = "D"\n', ""), 1))
+    with pytest.raises(StudyError, match=re.escape("arc dfrtp_1:RESET_B:CLK:removal_rising stores a level in a "
+                                                   "history, which needs its data pin")):
+        config.load_cell(root, "dfrtp_1")
+
+    # dc alone stores nothing
+    edited = "\n".join(line for line in arc_text.splitlines() if not line.startswith(("data", "histories")))
+    root = project(tmp_path / "dc", cell_text=text.replace(arc_text, edited + '\nhistories = ["dc"]', 1))
+    arc = next(arc for arc in config.load_cell(root, "dfrtp_1").arcs if arc.timing_type == "removal_rising")
+    assert arc.histories == ("dc",) and not arc.data
+    print("a stored history without a data pin: refused; dc alone: kept")

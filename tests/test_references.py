@@ -74,7 +74,7 @@ def test_every_search_has_both_references(references):
     study, found = references
     assert len(found) == sum(arc.kind in SEARCHES for cell in study.cells.values() for arc in cell.arcs) == 29
     for arc, by_name in found.items():
-        expected = len(arc.tables) * len(arc.side_states or ((),))
+        expected = len(arc.tables) * len(arcs.search.states(arc))
         assert len(by_name) == expected
         assert all(set(values) == {1, 2} for values in by_name.values())
     print(f"{sum(len(by_name) for by_name in found.values())} searches, two margins each")

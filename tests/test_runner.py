@@ -1,6 +1,7 @@
 """Deck runner and cache tests"""
 
 import json
+import os
 
 import pytest
 
@@ -114,7 +115,7 @@ def test_run_keeps_good_result_and_failed_deck(tmp_path):
     kept = build / "failed" / "tests__bad"
     assert (kept / "deck.sp").read_text() == bad.text
     assert (kept / ".spiceinit").read_text() == runner.SPICEINIT
-    assert "nosuchsubcircuit" in (kept / "run.log").read_text()
+    assert "nosuchsubcircuit" in (kept / "run.log").read_text() + (kept / "run.err").read_text()
     assert "tests/bad" in (kept / "error.txt").read_text()
     print(f"failed deck kept in {kept.relative_to(tmp_path)}")
 
@@ -261,3 +262,19 @@ def test_tally_sums_transients_per_part(tmp_path):
     assert again.transients == {"first part": 3, "second part": 2}
     assert again.parts["first part"] == 0.0
     print(f"second run, cached decks counted: {again.transients}")
+
+
+def test_notes_on_stderr_stay_out_of_the_measurements(tmp_path, monkeypatch):
+    # A stand-in for ngspice prints half a measurement line, a note on stderr, then the rest, as ngspice does when
+    # it starts gmin stepping while its buffered stdout holds an unfinished line.
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text("#!/bin/sh\n"
+                    "printf 'delay = 6.9' \n"
+                    "echo 'Note: Starting dynamic gmin stepping' >&2\n"
+                    "printf '3E-11\\ntransients = 1\\n'\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}:{os.environ['PATH']}")
+    found = runner.run([rc_deck("tests/noted")], tmp_path / "build", jobs=1)
+    assert found["tests/noted"]["delay"] == pytest.approx(6.93e-11, rel=1e-12)
+    print("a note on stderr leaves the measurement line whole")

@@ -233,7 +233,7 @@ def run_search(study, tmp_path, root_ns, start=None, tau_ps=13.0, fail_window_ps
     """The search's printed value in ns, trials and state, on a merit linear in x near a known root."""
     context = type("Context", (), dict(search=study.search))
     fields, _ = search.bracket(context, pulse=pulse, start=start)
-    fields.update(name="stub", criterion="stub", reference="0", chain="c0", index=0, run_reference=True,
+    fields.update(name="stub", criterion="stub", reference="0", chain="c0", index=0, run_reference=True, above=[],
                   reference_var="c0_r0", prediction=fields["middle"] if start is None else "0")
     template = ENVIRONMENT.from_string('{% import "search.sp.j2" as searching %}' + STUB)
     text = template.render(s=fields, root=root_ns * NS, tau=tau_ps * PS, fail_window=fail_window_ps * PS,
@@ -475,3 +475,137 @@ def test_prediction_refuses_garbled_points(known, target):
     with pytest.raises(StudyError):
         search.prediction_weights(known, target)
     print(f"{known} to {target}: refused")
+
+
+# a search that starts from the values other histories found
+
+def run_above(study, tmp_path, root_ns, above, start=None, preamble="", label="above"):
+    """The search's value in ns, trials and start in ns, on the stub merit of run_search, with `above` set."""
+    context = type("Context", (), dict(search=study.search))
+    fields, _ = search.bracket(context, pulse=False, start=start)
+    fields.update(name="stub", criterion="stub", reference="0", chain="c9", index=0, run_reference=True,
+                  above=above, reference_var="c9_r0", prediction=fields["middle"] if start is None else "0")
+    template = ENVIRONMENT.from_string('{% import "search.sp.j2" as searching %}'
+                                       + STUB.replace("op\n", "op\n{{ preamble }}\n", 1))
+    # the root is written as a start is, so that a start at the root passes
+    text = template.render(s=fields, root=float(search.seconds(root_ns)), tau=13.0 * PS, fail_window=20.0 * PS,
+                           pass_window=80.0 * PS, preamble=preamble)
+    found = ngspice(tmp_path / label, text)
+    value = found["stub"]
+    return ((float(value) / NS if re.fullmatch(r"[-+0-9.eE]+", value) else value), int(found["stub.trials"]),
+            float(found["stub.start"]) / NS)
+
+
+RESOLUTION_NS = 0.0005
+ABOVE_ROOT_NS = 0.1065
+NOMINAL_AND_SAMPLE = [None, Start(0.1, -1 / 13.0 / PS)]
+
+
+@pytest.mark.parametrize("start", NOMINAL_AND_SAMPLE, ids=["nominal", "sample"])
+@pytest.mark.parametrize("offset_ps", [0.0, 0.4, 3.0, 180.0], ids=["at_root", "inside_resolution", "few_ps",
+                                                                   "far"])
+def test_above_start_that_passes_ends_after_one_trial(study, tmp_path, start, offset_ps):
+    value_ns = ABOVE_ROOT_NS + offset_ps / 1000
+    value, trials, started = run_above(study, tmp_path, ABOVE_ROOT_NS, [search.seconds(value_ns)], start,
+                                       label=f"pass_{offset_ps}_{start is None}")
+    assert trials == 1
+    assert value == pytest.approx(value_ns, abs=1e-9) and started == pytest.approx(value_ns, abs=1e-9)
+    print(f"start {offset_ps:+.1f} ps from the root, on the passing side: {value * 1000:.2f} ps after one trial")
+
+
+@pytest.mark.parametrize("start", NOMINAL_AND_SAMPLE, ids=["nominal", "sample"])
+@pytest.mark.parametrize("offset_ps", [-3.0, -7.3, -20.0], ids=["three_ps", "seven_ps", "twenty_ps"])
+def test_above_start_on_the_failing_side_finds_the_root(study, tmp_path, start, offset_ps):
+    value_ns = ABOVE_ROOT_NS + offset_ps / 1000
+    value, trials, started = run_above(study, tmp_path, ABOVE_ROOT_NS, [search.seconds(value_ns)], start,
+                                       label=f"fail_{offset_ps}_{start is None}")
+    assert started == pytest.approx(value_ns, abs=1e-9)
+    assert ABOVE_ROOT_NS - 1e-9 <= value <= ABOVE_ROOT_NS + RESOLUTION_NS
+    assert trials <= 10
+    print(f"start {offset_ps:+.1f} ps from the root: {value * 1000:.3f} ps in {trials} trials")
+
+
+@pytest.mark.parametrize("start", NOMINAL_AND_SAMPLE, ids=["nominal", "sample"])
+def test_above_start_one_resolution_on_the_failing_side(study, tmp_path, start):
+    assert float(study.search["resolution"]) == RESOLUTION_NS
+    value_ns = ABOVE_ROOT_NS - RESOLUTION_NS
+    value, trials, _ = run_above(study, tmp_path, ABOVE_ROOT_NS, [search.seconds(value_ns)], start,
+                                 label=f"one_resolution_{start is None}")
+    assert ABOVE_ROOT_NS - 1e-9 <= value <= ABOVE_ROOT_NS + RESOLUTION_NS
+    assert 2 <= trials <= 4
+    print(f"start one resolution below the root: {value * 1000:.3f} ps in {trials} trials")
+
+
+@pytest.mark.parametrize("order", ["largest_first", "largest_last"])
+def test_above_starts_from_the_largest_earlier_value(study, tmp_path, order):
+    # Two earlier chains found deviations of 2 and 5 ps from a nominal of 100 ps.
+    preamble = "let c3_d0 = 2e-12\nlet c4_d0 = 5e-12"
+    above = ["1.000000000e-10 + c3_d0", "1.000000000e-10 + c4_d0"]
+    if order == "largest_first":
+        above.reverse()
+    value, trials, started = run_above(study, tmp_path, 0.1035, above, Start(0.1, -1 / 13.0 / PS), preamble,
+                                       label=f"largest_{order}")
+    assert started == pytest.approx(0.105, abs=1e-9)
+    assert value == pytest.approx(0.105, abs=1e-9) and trials == 1
+    print(f"{order}: starts at the larger, 105 ps, which passes at once")
+
+
+def test_above_start_is_held_within_its_bounds(study, tmp_path):
+    value, trials, started = run_above(study, tmp_path, 1.2, [search.seconds(2.4)], label="held_high")
+    assert started == pytest.approx(float(study.search["high"]), abs=1e-9)
+    assert value == pytest.approx(1.5, abs=1e-9) and trials == 1
+    print("a value of 2.4 ns found from another history starts the search at the bracket's 1.5 ns")
+
+
+@pytest.fixture(scope="module")
+def before_histories():
+    import jinja2
+
+    from anvil_spread.decks import ENVIRONMENT as CURRENT
+
+    # the macro as it was before `above`, kept in tests/cases (anvil_spread/decks/search.sp.j2 at a70776d)
+    commit, text = "a70776d", (ROOT / "tests" / "cases" / "search_before_histories.sp.j2").read_text()
+    loader = jinja2.ChoiceLoader([jinja2.DictLoader({"search.sp.j2": text}), CURRENT.loader])
+    return commit, CURRENT.overlay(loader=loader)
+
+
+def stub_fields(study, start, pulse, index, run_reference):
+    context = type("Context", (), dict(search=study.search))
+    fields, _ = search.bracket(context, pulse=pulse, start=start)
+    fields.update(name="stub", criterion="stub", reference="0", chain="c2", index=index,
+                  run_reference=run_reference, above=[], reference_var="c2_r0",
+                  prediction="1.5e-12 * c2_d0" if index else (fields["middle"] if start is None else "0"))
+    return fields
+
+
+@pytest.mark.parametrize("start, pulse, index, run_reference", [
+    (None, False, 0, True), (None, False, 1, False), (Start(0.1065, -1 / 13.0 / PS), False, 0, True),
+    (Start(0.1065, -1 / 13.0 / PS), False, 2, False), (None, True, 0, True), (Start(0.2, -1e11), True, 1, True),
+], ids=["nominal_first", "nominal_later", "sample_first", "sample_later", "pulse", "pulse_sample"])
+def test_empty_above_renders_the_search_as_before(study, before_histories, start, pulse, index, run_reference):
+    commit, before = before_histories
+    fields = stub_fields(study, start, pulse, index, run_reference)
+    values = dict(s=fields, root=0.1 * NS, tau=13.0 * PS, fail_window=20.0 * PS, pass_window=80.0 * PS)
+    source = '{% import "search.sp.j2" as searching %}' + STUB
+    now = ENVIRONMENT.from_string(source).render(**values)
+    assert now == before.from_string(source).render(**values)
+    print(f"empty above: the same {len(now)} characters as the macro of {commit[:7]}")
+
+
+def test_empty_above_renders_every_block_without_histories_as_before(study, before_histories, monkeypatch):
+    from anvil_spread import arcs as kinds
+    from anvil_spread.arcs import Context, Point
+    from anvil_spread.conditions import Conditions, Thresholds
+
+    commit, before = before_histories
+    thresholds = Thresholds(0.9, 0.9, 0.9, 0.9, 0.36, 1.44, 0.36, 1.44)
+    context = Context(conditions=Conditions(VDD, 25.0, thresholds, 1.0 / 0.6), fast_slew=0.01,
+                      search=study.search, criteria=study.criteria, constraint_load=0.0005)
+    points = [Point("r0c0", 0.04, 0.003), Point("r0c1", 0.04, 0.03)]
+    chosen = [arc for cell in study.cells.values() for arc in cell.arcs
+              if arc.kind in ("constraint", "pulse") and not arc.histories]
+    assert len(chosen) >= 15
+    now = [kinds.kind(arc.kind).block(arc, points, context).text for arc in chosen]
+    monkeypatch.setattr(kinds.search, "render", lambda name, **values: before.get_template(name).render(**values))
+    assert [kinds.kind(arc.kind).block(arc, points, context).text for arc in chosen] == now
+    print(f"{len(chosen)} constraint and pulse arcs without histories: blocks as with the macro of {commit[:7]}")

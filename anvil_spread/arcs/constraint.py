@@ -1,5 +1,6 @@
 """Setup, hold, recovery and removal"""
 
+from ..config import HISTORY
 from ..errors import StudyError
 from ..stimulus import Waveform, steady
 from . import NS, SET_UP_END, SET_UP_START, SETTLED, search, settle
@@ -22,8 +23,10 @@ def reference_key(arc, point, table):
 
 def schedule(arc, point, table, context, start=None, state=(), reference=None):
     """One search: clock slew point.x, constrained pin slew point.y; reference overrides the point's own
-    reference offset with that of the group it shares its reference run with."""
+    reference offset with that of the group it shares its reference run with. A state's history sets what the
+    cell stored before the measurement."""
     table, levels = arc.at_state(table, state)
+    history = dict(state).get(HISTORY)
     if levels:
         raise StudyError(f"{arc.key}: a constraint arc holds its side pins by `side`, not by side states")
     vdd = context.vdd
@@ -65,15 +68,30 @@ def schedule(arc, point, table, context, start=None, state=(), reference=None):
             level = 1 - q_start if pin == table.differs else q_start
             others.append((pin, Waveform(q_start, vdd).ramp(SETTLED * NS, fast * NS, level).pwl()))
     elif arc.data == arc.pin:
-        clock.ramp(SET_UP_START * NS, fast * NS, 1).ramp(SET_UP_END * NS, fast * NS, 0)
-        constrained = Waveform(q_start, vdd).ramp(SETTLED * NS, fast * NS, old)
-    else:
-        # Start an asynchronous pin asserted, so that the cell begins in the DC steady state of its
-        # levels. A set-up pulse and a data move in the history leave an internal node charged
-        # otherwise: dfrtp_1 removal at 10 ps CLK and 500 ps RESET_B slew fell from 421.6 to 353.3 ps.
+        if history == "dc":
+            # no set-up pulse: the cell starts in the DC steady state of the pins' old levels
+            constrained = Waveform(old, vdd)
+        else:
+            # The set-up pulse stores a level, the pin then moves to its old level: a latch or clock gate,
+            # open by then, takes it, and a node that floats while it is open keeps the charge of the level
+            # stored. Without a history the pulse stores the output's starting level.
+            stored = q_start if history is None else stored_level(history)
+            clock.ramp(SET_UP_START * NS, fast * NS, 1).ramp(SET_UP_END * NS, fast * NS, 0)
+            constrained = Waveform(stored, vdd).ramp(SETTLED * NS, fast * NS, old)
+    elif history in (None, "dc"):
+        # Start an asynchronous pin asserted, so that the cell begins in the DC steady state of its levels.
         constrained = Waveform(old, vdd)
         if arc.data:
             others.append((arc.data, steady(1 - q_start, vdd)))
+    else:
+        # The set-up pulse stores a level with the asynchronous pin released, which is then asserted while the
+        # data pin moves to its level.
+        if not arc.data:
+            raise StudyError(f"{arc.key}: history {history} needs the data pin that stores a level")
+        clock.ramp(SET_UP_START * NS, fast * NS, 1).ramp(SET_UP_END * NS, fast * NS, 0)
+        constrained = Waveform(new, vdd).ramp(SETTLED * NS, fast * NS, old)
+        others.append((arc.data, Waveform(stored_level(history), vdd).ramp(SETTLED * NS, fast * NS,
+                                                                           1 - q_start).pwl()))
     clock.ramp(clock_start * NS, clock_ramp * NS, 1)
 
     tail = settle(context.constraint_load)
@@ -100,6 +118,14 @@ def schedule(arc, point, table, context, start=None, state=(), reference=None):
         ramp=search.seconds(data_ramp), head=constrained.head(), old=f"{old * vdd:g}", new=f"{new * vdd:g}",
         reference=search.seconds(reference), td=td, stop=search.seconds(stop), tail=search.seconds(tail))
     return fields
+
+
+def stored_level(history):
+    """The level a set-up pulse stores in a history."""
+    levels = {"stored_0": 0, "stored_1": 1}
+    if history not in levels:
+        raise StudyError(f"history {history!r} stores no level; it is one of {', '.join(levels)}")
+    return levels[history]
 
 
 def block(arc, points, context, starts=None, tables=None):

@@ -5,6 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from ..config import HISTORY
 from ..decks import render
 from ..errors import StudyError
 from . import NS, STEPS, Block, number
@@ -117,12 +118,33 @@ def chosen(arc, tables=None):
 
 
 def state_name(state):
-    return "_".join(f"{pin}{level}" for pin, level in state)
+    return "_".join(str(level) if pin == HISTORY else f"{pin}{level}" for pin, level in state)
 
 
 def states(arc):
-    """The side states searched at each point: the arc's own, or one with none."""
-    return arc.side_states or ((),)
+    """The states searched at each point: the arc's side states (or one with none), each from every history the
+    arc names."""
+    sides = arc.side_states or ((),)
+    if not arc.histories:
+        return sides
+    return tuple(side + ((HISTORY, history),) for side in sides for history in arc.histories)
+
+
+def first_history(arc, table):
+    """The history searched first, the one likeliest to need the largest value: the stored level other than the
+    output's starting level for a still table, the starting level for a pushout table."""
+    level = table.q_start if table.criterion == "pushout" else 1 - table.q_start
+    return f"stored_{level}"
+
+
+def search_states(arc, table):
+    """The states of one table in the order its chains run: each side state's first history, then the others in
+    the arc's order."""
+    if not arc.histories:
+        return states(arc)
+    first = first_history(arc, table)
+    order = sorted(arc.histories, key=lambda history: history != first)
+    return tuple(side + ((HISTORY, history),) for side in arc.side_states or ((),) for history in order)
 
 
 def search_name(point, table, state=()):
@@ -145,7 +167,7 @@ def details(arc, points, measurements, tables=None):
 
 
 def collect(arc, points, measurements, tables=None):
-    """Values in ns by table and point name, each the largest over the side states."""
+    """Values in ns by table and point name, each the largest over the states."""
     found = details(arc, points, measurements, tables)
     return {table.name: {point.name: max(found[search_name(point, table, state)]["value"] for state in states(arc))
                          for point in points}
@@ -162,11 +184,14 @@ def references(schedule_reference, keyed, arc, points, table, context):
     return offsets
 
 
-def chain(arc, points, table, state, context, schedule, reference_of, reference_key, starts, position):
+def chain(arc, points, table, state, context, schedule, reference_of, reference_key, starts, position,
+          earlier=()):
     """The searches of one table in the order given, each a grid neighbour of the one before.
 
     A sample search starts from its deviation from the nominal value predicted by the sample's points searched
-    before; a nominal search, which has no start, from the value found at the point before."""
+    before; a nominal search, which has no start, from the value found at the point before. With earlier, the
+    chains of the same table searched from other histories, a search starts from the largest value they found
+    at its point, and a pass there ends it, because only the largest value is written."""
     offsets = references(reference_of, reference_key, arc, points, table, context)
     label = f"c{position}"
     groups = {}
@@ -185,7 +210,8 @@ def chain(arc, points, table, state, context, schedule, reference_of, reference_
             weights = prediction_weights([(x, y) for x, y, _ in known], (point.x, point.y))
             terms = [f"{weight:.9e} * {variable}" for weight, (_, _, variable) in zip(weights, known)
                      if weight != 0.0]
-        entry.update(name=name, chain=label, index=index, prediction=" + ".join(terms) or "0",
+        above = [f"{searched[index]['nominal']} + {searched[index]['chain']}_d{index}" for searched in earlier]
+        entry.update(name=name, chain=label, index=index, prediction=" + ".join(terms) or "0", above=above,
                      run_reference=key not in groups,
                      reference_var=groups.setdefault(key, f"{label}_r{len(groups)}"))
         searches.append(entry)
@@ -198,9 +224,13 @@ def block(template, schedule, reference_of, reference_key, arc, points, context,
     starts maps a search name to its Start for a sample deck, and is None for a nominal deck."""
     searches = []
     for table in chosen(arc, tables):
-        for state in states(arc):
-            searches += chain(arc, points, table, state, context, schedule, reference_of, reference_key, starts,
-                              len({entry["chain"] for entry in searches}))
+        histories = {}
+        for state in search_states(arc, table):
+            side = tuple(pair for pair in state if pair[0] != HISTORY)
+            found = chain(arc, points, table, state, context, schedule, reference_of, reference_key, starts,
+                          len({entry["chain"] for entry in searches}), histories.get(side, ()))
+            histories[side] = histories.get(side, ()) + (found,)
+            searches += found
     text = render(template, arc=arc, searches=searches, steps=STEPS)
     return Block(text, [name for entry in searches for name in names(entry["name"])])
 

@@ -1,6 +1,7 @@
 """Constraint value check"""
 
 import math
+from dataclasses import replace
 
 from .. import arcs
 from ..arcs import Point
@@ -220,3 +221,71 @@ def check_between(study, plans, library_path, jobs=None, tally=None):
                        f"within {percent:g}% or {picoseconds:g} ps of a direct search on the pasted extraction, "
                        f"each by its own criterion; worst {worst['name']} at "
                        f"{abs(worst['error_ps']) / worst['allowed_ps']:.2f} times its bound"}
+
+
+def other_history(table):
+    """The history whose set-up pulse stores the level other than the output's starting level."""
+    return f"stored_{1 - table.q_start}"
+
+
+def history_decks(study, plans, kit, library_path):
+    """Search decks on the extraction pasted verbatim after a set-up pulse that stored the other level, one for
+    each table [history_check] names, with the written table it is compared with."""
+    library = written.read(library_path)
+    by_cell = {cell_plan.cell.short: cell_plan for cell_plan in plans}
+    points = [Point(f"h{k}", x, y) for k, (x, y) in enumerate(study.history_check["points"])]
+    decks = []
+    for key, table_name in study.history_check["tables"]:
+        short = key.split(":")[0]
+        cell_plan = by_cell.get(short)
+        if cell_plan is None:
+            if short not in study.cells:
+                continue   # a run narrowed to other cells; check_history names the table as not checked
+            raise StudyError(f"history check: no cell plan of {short}")
+        arc = next((arc for arc in cell_plan.cell.arcs if arc.key == key and arc.kind == "constraint"), None)
+        if arc is None:
+            raise StudyError(f"history check: {short} has no constraint arc {key}")
+        table = arc.table(table_name)
+        history = other_history(arc.at_state(table, ())[0])
+        probe = replace(arc, histories=(history,))
+        written_table = read_table(library_path, study.cells[short].name, arc, table_name, library)
+        block = arcs.kind(arc.kind).block(probe, points, cell_plan.context, tables=(table_name,))
+        label = f"{short}/{cell_plan.corner.name}/history/{arc_tag(arc)}/{table_name}"
+        pasted = extraction_path(study, cell_plan.cell).read_text()
+        deck = make_deck(kit, cell_plan.corner, cell_plan.cell, pasted, label, 1, 0, [block])
+        decks.append((probe, table_name, history, points, written_table, deck))
+    return decks
+
+
+def check_history(study, plans, library_path, jobs=None, tally=None):
+    """Written tables against direct searches after a set-up pulse that stored the other level."""
+    kit = Kit(study.kit)
+    percent = float(study.gates["constraint_percent"])
+    picoseconds = float(study.gates["constraint_ps"])
+    entries = history_decks(study, plans, kit, library_path)
+    if not entries:
+        raise StudyError("history check: no table it names is characterised in this run")
+    left = sorted(f"{key}/{table}" for key, table in study.history_check["tables"]
+                  if key.split(":")[0] not in study.cells)
+    measured = run([entry[-1] for entry in entries], study.build, jobs=jobs, tally=tally,
+                   part="constraint history checks")
+    items = []
+    for probe, table_name, history, points, (index_1, index_2, rows), deck in entries:
+        direct = arcs.kind(probe.kind).collect(probe, points, measured[deck.label], (table_name,))[table_name]
+        for point in points:
+            table_value = table_at(index_1, index_2, rows, point.x, point.y)
+            passed, allowed = within(table_value, direct[point.name], percent, picoseconds)
+            items.append({"name": f"{probe.key}/{table_name}/{history}/{point.name}",
+                          "criterion": probe.table(table_name).criterion, "x_ns": point.x, "y_ns": point.y,
+                          "table_ps": table_value * 1000, "direct_ps": direct[point.name] * 1000,
+                          "error_ps": (table_value - direct[point.name]) * 1000, "allowed_ps": allowed * 1000,
+                          "status": "pass" if passed else "fail"})
+    failed = [item for item in items if item["status"] == "fail"]
+    worst = max(items, key=lambda item: abs(item["error_ps"]) / item["allowed_ps"])
+    return {"name": "constraint_history", "status": "fail" if failed else "pass", "items": items,
+            "summary": f"{len(items) - len(failed)} of {len(items)} values of {len(entries)} tables within "
+                       f"{percent:g}% or {picoseconds:g} ps of a direct search on the pasted extraction after a "
+                       f"set-up pulse that stored the level other than the output's starting level; worst "
+                       f"{worst['name']} at ({worst['x_ns']:g}, {worst['y_ns']:g}) ns, "
+                       f"{abs(worst['error_ps']) / worst['allowed_ps']:.2f} times its bound"
+                       + (f"; not checked, their cells are not in this run: {', '.join(left)}" if left else "")}

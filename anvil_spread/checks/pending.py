@@ -12,9 +12,12 @@ GATES = (
     "anvil_spread:reference:tt/extracted",
     "study:check:held_out_sigma",
     "study:check:constraint_values",
+    "study:check:constraint_between",
+    "study:check:constraint_history",
     "study:check:timed_path",
 )
-GATE_WORDS = ("reference", "held_out", "heldout", "held-out", "constraint_values", "timed_path", "kit_median")
+GATE_WORDS = ("reference", "held_out", "heldout", "held-out", "constraint_values", "constraint_between",
+              "constraint_history", "timed_path", "kit_median")
 
 _ROW = re.compile(r"^(\S+)\s+(\S.*)$")
 

@@ -95,8 +95,18 @@ set passed = ${{ s.reference_var }}_passed
 set reference_value = "${{ s.reference_var }}"
 let {{ s.chain }}_d{{ s.index }} = 0
 if $passed = 1
+{%- if s.above %}
+  * start from the largest value that the other histories found at this point, held within its bounds
+  let s_start = {{ s.above[0] }}
+{%- for term in s.above[1:] %}
+  if {{ term }} > s_start
+    let s_start = {{ term }}
+  end
+{%- endfor %}
+{%- else %}
   * start from the prediction of the points searched before, held within its bounds
   let s_start = {{ s.nominal }} + {{ s.prediction }}
+{%- endif %}
   if s_start < {{ s.clamp_low }}
     let s_start = {{ s.clamp_low }}
   end
@@ -129,6 +139,10 @@ if $passed = 1
   * A predicted start lies within a few picoseconds of the crossing, so strides start short.
   let s_stride_first = {{ s.least_stride }}
 {% endif %}
+{%- if s.above %}
+  * The value another history found usually passes or lies within a few resolutions, so strides start at one.
+  let s_stride_first = {{ s.tol }}
+{%- endif %}
   let s_smooth = 0
   if s_slope < 0
     if 2 / abs(s_slope) >= {{ smooth * s.tol }}
@@ -205,6 +219,13 @@ if $passed = 1
       end
       let s_kept = 2
     end
+{%- if s.above %}
+    * A pass at the value that another history found ends the search, because only the largest is written.
+    if (s_count = 1) & ($passed = 1)
+      let s_state = 1
+    end
+    if s_state = 0
+{%- endif %}
 
     if (s_fail_set = 1) & (s_pass_set = 1)
       * The bracket is closed at the resolution, allowing for the rounding of its ends.
@@ -313,6 +334,9 @@ if $passed = 1
       end
       let s_x = s_next
     end
+{%- if s.above %}
+    end
+{%- endif %}
     if (s_state = 0) & (s_count >= {{ s.limit }})
       let s_state = 3
     end

@@ -67,6 +67,7 @@ On a fresh Debian machine with `make` and Python 3.11 or newer, these two comman
 | held_out_sigma | each LVF sigma entry at a held-out point (the centre of a constraint table) with early and late sigma taken straight from the same samples; an arc or table that the profile's `sigma_arcs` name and that has no samples fails | 1 ps |
 | constraint_values | setup, hold, recovery, removal and min_pulse_width at the centre of each table with a search on the extraction pasted verbatim, by the arc's own criterion | 5% or 2 ps |
 | constraint_between | every written constraint and min_pulse_width table read linearly between its grid points, with a search there on the extraction pasted verbatim, by the arc's own criterion: the centre of each cell on both diagonals of a 2-D table in the CI profile and of every cell in the full profile, and the midpoint of each interval of a pulse-width table | 5% or 2 ps |
+| constraint_history | the tables named in `[history_check]` of `study.toml` (dlxtn_1 D hold_rising and dlclkp_4 GATE hold_rising rise_constraint), read linearly at the points it names, with a search there on the extraction pasted verbatim after a set-up pulse that stored the level other than the output's starting level | 5% or 2 ps |
 | timed_path | OpenSTA's arrivals (any other line OpenSTA prints, a warning or an error fails the check) on three chains with ngspice runs of the same chains: path A (dfrtp_1 CLK to Q, dlxtn_1 D to Q while transparent, into a second dfrtp_1 D), path B (clock port through dlclkp_4 CLK to GCLK into dfrtp_1 CLK, to its Q) and path C (clock port through sdlclkp_2 CLK to GCLK into sdfxtp_2 CLK, its Q into edfxtp_1 D) | 10% |
 | mapping | Yosys maps a 4-bit counter with asynchronous reset whose clock an instantiated dlclkp_4 gates, a 4-bit latch bank, a 4-bit register with enable, and a scan flop clocked through a scan clock gate; every flop with reset becomes dfrtp_1, every latch dlxtn_1 and every flop with enable edfxtp_1 (mapped by dfflibmap), while the clock gates and the scan flop are instantiated | every storage cell |
 | pending_gates | no accuracy gate stands in `signoff/pending` | none |
