@@ -415,3 +415,38 @@ After the latch and clock gate landing, the constraint sigma fit, the search sta
      - low
      - None. The cost is part of the measured count.
      - ``.ci/run``'s count.
+   * - 70
+     - The set-up pulse stored one level only, so latch and clock-gate tables held for that history alone. After a closed phase that stored 1, dlxtn_1 D hold_rising rise_constraint read 13.8 ps optimistic, 3.7 times the bound.
+     - high
+     - Each such table is searched from both stored levels, and the largest value is written.
+     - ``constraint_history`` in CI, which missed 4 of its 6 points on the library of a70776d.
+   * - 71
+     - RESET_B recovery was left with its DC start as a pushout table, but after a CLK pulse that stored 0 it needs up to 29 ps more (2.14 times the bound at (0.01, 0.01) ns).
+     - high
+     - Recovery is searched from dc, stored_0 and stored_1, as removal is.
+     - The recovery table's own searches (it rose at all 72 points, by up to 29.1 ps) and ``tests/test_constraint_config.py``, which fixes the histories of every arc. No check searches a table from a history its arc does not name.
+   * - 72
+     - The summary that names a narrowed run's unchecked tables was also appended to ``constraint_between``, where its list is undefined, so that check stopped with a NameError.
+     - high
+     - The clause stands in ``constraint_history`` only.
+     - ``tests/test_checks.py`` (the between check runs with its summary).
+   * - 73
+     - The extra searches put the CI count above its budget of 54,000.
+     - medium
+     - The budget is set from the measured count, 56,276, to 56,500.
+     - ``.ci/run``'s count.
+   * - 74
+     - The reference test expected one search a table and side state, and removal now has three.
+     - low
+     - It counts every state, histories included.
+     - ``tests/test_references.py``.
+   * - 75
+     - The probe that chose the histories searched them in one order with the early end, so a later history never read below an earlier one. It could not rank them and hid the recovery fault.
+     - medium
+     - The claim rests on dc only (it never passed above the stored ones), and the order of the searches follows the full searches of the CI build: for a still table the stored level other than the starting level first, for a pushout table the starting level.
+     - The report's transients a point of each table. In the CI build 1,311 of the 1,440 later searches passed at once.
+   * - 76
+     - The searches of dlclkp_4 grow by about a third, and signoff's latch-length fault rebuilds them, so CI could pass 60 minutes.
+     - medium
+     - None beyond the early end of a later history.
+     - The CI run's time in the CI report.

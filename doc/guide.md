@@ -74,7 +74,45 @@ A clock gate's output is a pulse. In its constraint decks CLK stays high for a s
 
 The reference run of each search places the constrained edge a margin from the clock edge (or draws a pulse that wide): the full ramps of both edges plus 2 ns. Doubling that margin moved every reference delay at the slowest point of each table by at most 0.011% (`tests/test_references.py`). A reference that fails its own criterion fails the run.
 
-For D, a set-up clock pulse first stores the level Q must leave. Every deck's set-up pulse lasts 0.8 ns, and the pins move to their levels for the measurement at 1.0 ns, because a 0.3 ns pulse left 40 of the first 130 kit samples of edfxtp_1 holding the 1 of the operating point at the lightest load (`tests/test_edge_setup.py` keeps one of those samples). The RESET_B arcs hold RESET_B asserted from the start instead, so the cell begins in the DC steady state of its pins. A set-up pulse in the history changes the charge of an internal node. In a probe of the nominal removal search at 10 ps CLK slew and 500 ps RESET_B slew, restoring the set-up pulse and the data move moved removal from 421.6 ps down to 353.3 ps, and signoff's arcs check found the cell failing 5% above that lower value. The RESET_B min_pulse_width is searched with CLK and D at each level and the widest pulse is written, because with CLK high the master latch must be cleared too (301.1 ps against 181.0 ps with CLK low, at 10 ps slew, in the nominal table run of the CI profile).
+For D, a set-up clock pulse first stores the level Q must leave. Every deck's set-up pulse lasts 0.8 ns, and the pins move to their levels for the measurement at 1.0 ns, because a 0.3 ns pulse left 40 of the first 130 kit samples of edfxtp_1 holding the 1 of the operating point at the lightest load (`tests/test_edge_setup.py` keeps one of those samples). The RESET_B min_pulse_width is searched with CLK and D at each level and the widest pulse is written, because with CLK high the master latch must be cleared too (301.1 ps against 181.0 ps with CLK low, at 10 ps slew, in the nominal table run of the CI profile).
+
+### Histories
+
+A latch keeps charge from its last closed phase. In dlxtn_1 a node of the feedback, between two pfets, floats while the latch is open and Q is low, so it holds the voltage that the last closed phase left. When GATE_N closes, that node is joined to the storage node, and its charge helps a late D edge flip the latch. The constraint a cell needs therefore depends on what it stored before, and each table below is searched from every history its arc names in the cell file (`histories`). The largest value is written.
+
+| History | Before the measurement |
+|---|---|
+| stored_1 | the set-up pulse stores a 1, then the constrained pin moves to its old level (for a latch or clock gate while it is open, so the output starts at its usual level) |
+| stored_0 | the same with a 0 |
+| dc | no set-up pulse: the cell starts in the DC steady state of the pins' old levels |
+
+| Tables | Histories |
+|---|---|
+| dlxtn_1 D, dlclkp_4 GATE, sdlclkp_2 GATE and SCE setup and hold | stored_1, stored_0 |
+| dfrtp_1 RESET_B recovery and removal | dc (RESET_B asserted from the start), stored_1 and stored_0 (RESET_B released during the set-up pulse and asserted at 1.0 ns, while D moves to 1) |
+
+Against the CI library of commit a70776d, which searched one history a table, the CI library of commit a584127 rose in these tables and fell in none:
+
+| Table | Points that rose (of 72) | Largest rise | At slews (ns) |
+|---|---|---|---|
+| dlxtn_1 D hold_rising rise_constraint | 72 | 12.8 ps | (0.07, 1.5) |
+| dlxtn_1 D hold_rising fall_constraint | 72 | 3.6 ps | (1.5, 1.5) |
+| dlxtn_1 D setup_rising fall_constraint | 12 | 12.6 ps | (1.5, 0.01) |
+| dlclkp_4 GATE setup_rising fall_constraint | 72 | 12.1 ps | (0.01, 1.0) |
+| dlclkp_4 GATE setup_rising rise_constraint | 24 | 5.7 ps | (0.01, 0.07) |
+| dlclkp_4 GATE hold_rising rise_constraint | 72 | 4.8 ps | (0.75, 1.5) |
+| sdlclkp_2 GATE setup_rising fall_constraint | 72 | 14.2 ps | (0.01, 1.5) |
+| sdlclkp_2 GATE setup_rising rise_constraint | 41 | 5.8 ps | (0.01, 0.13) |
+| sdlclkp_2 GATE hold_rising rise_constraint | 72 | 3.9 ps | (0.01, 1.5) |
+| sdlclkp_2 SCE setup_rising fall_constraint | 72 | 15.5 ps | (0.01, 1.5) |
+| sdlclkp_2 SCE setup_rising rise_constraint | 41 | 6.0 ps | (0.01, 1.0) |
+| sdlclkp_2 SCE hold_rising rise_constraint | 72 | 3.7 ps | (0.01, 1.5) |
+| dfrtp_1 RESET_B recovery_rising rise_constraint | 72 | 29.1 ps | (1.5, 0.01) |
+| dfrtp_1 RESET_B removal_rising rise_constraint | 72 | 17.2 ps | (1.5, 1.5) |
+
+dlxtn_1 D setup_rising rise_constraint and the hold_rising fall_constraint tables of both clock gates did not move.
+
+A flop's data-pin tables keep one history. Their set-up pulse must store the level Q leaves, and the last closed phase of the master latch then holds Q's own level. Where a table is searched with Q at 0 and at 1 (the select pins of sdfxtp_2 and edfxtp_1, whose tables include edfxtp_1's two still tables), both stored levels are covered. In the review of this plan, dfrtp_1 D hold_rising fall_constraint and setup_rising rise_constraint searched after a reset that cleared a stored 1 moved by 1.4 ps at most. A min_pulse_width pulse opens the latch right after the closed phase that stored the level Q leaves, so it has one history as well. The dc history is not searched for the latch and the clock gates, because at six points of each of their 16 tables it never needed more than the larger stored history (a probe on the working tree of commit a70776d).
 
 ### Grids
 
@@ -93,6 +131,8 @@ Constraint sigma stays on the kit's 3 by 3 grid (see Monte Carlo and LVF sigma),
 
 The search runs in ngspice's control language inside the deck. Each trial is one transient and gives a merit, ln(e / 0.10), where e is the delay's excess over its reference (pushout) or the output's excursion as a share of the supply (still). The merit falls through zero at the constraint and is close to linear there, so regula falsi with the Illinois rule closes on it in a few trials. Where a trial has no merit (the output never moved, or its delay did not exceed the reference), the search takes one Newton step on the nominal slope or strides that double. The search stops when a failing and a passing trial lie within 0.5 ps and writes the passing one.
 
+The histories of a table are searched one chain each. The history likeliest to need the largest value runs first: for a still table the stored level other than the output's starting level, for a pushout table the starting level itself. Each later history starts at the largest value found before it at the same point. A pass there ends its search with that value, because only the largest is written. A fail starts strides upward from one resolution.
+
 | Search | Bracket | Start |
 |---|---|---|
 | nominal table and constraint check | -1.5 to 1.5 ns of offset, 0.5 ps to 1.5 ns of pulse width | the middle |
@@ -102,11 +142,11 @@ A search that reaches an edge of its bracket widens that side once by the bracke
 
 ## Cache and run folders
 
-The cache key is the SHA-256 of the `.spiceinit` text and the deck text. The cache holds only the parsed measurements and the CPU time of the run. An entry that cannot be read (a file cut short, for example) is reported by its path and the deck runs again, while every other entry is kept. Each worker owns one run folder under `build/runs/`, runs one ngspice process with one thread, and the folder is removed when the step ends. The pool size is `--jobs` (default: the number of cores).
+The cache key is the SHA-256 of the `.spiceinit` text and the deck text. The cache holds only the parsed measurements and the CPU time of the run. An entry that cannot be read (a file cut short, for example) is reported by its path and the deck runs again, while every other entry is kept. Each worker owns one run folder under `build/runs/`, runs one ngspice process with one thread, and the folder is removed when the step ends. The pool size is `--jobs` (default: the number of cores). Measurements are read from ngspice's standard output alone, and its notes on standard error go to `run.err` beside `run.log`, because an unbuffered note (gmin stepping, for example) would otherwise split a measurement line.
 
 ## Transients
 
-Every deck counts its `tran` analyses and prints the count as `transients`, which is cached with its measurements. `.ci/run` prints the transients and core-seconds of each part of the CI profile and fails when the transients exceed the budget in `study.toml` (54,000). The CI profile counts 53,750, of which 29,153 are the nominal tables (the constraint and pulse-width grids take 27,193 of them over 3,780 searches, 7.2 a point), 12,991 the `kit_mc` samples and 7,440 the checks between constraint grid points. The budget was set from that count, and the CI report gives the run's wall time against the 60-minute limit on 8 cores. It then prints the wall seconds, core-seconds and busy cores of each phase (set-up, extraction, each study step, the tests and signoff), which `anvil-spread` records in `build/report/step_seconds.json` and the Makefile in the `.time` files beside it. The transient count is the budget, because the core-seconds of the same work differ by 1.75 times between runs.
+Every deck counts its `tran` analyses and prints the count as `transients`, which is cached with its measurements. `.ci/run` prints the transients and core-seconds of each part of the CI profile and fails when the transients exceed the budget in `study.toml` (56,500). The CI profile counts 56,276, of which 31,078 are the nominal tables (the constraint and pulse-width grids take 29,118 of them over 5,220 searches, 5.6 a search, a later history's search that passes at once taking one), 12,991 the `kit_mc` samples and 7,926 the checks between constraint grid points. The budget was set from that count, and the CI report gives the run's wall time against the 60-minute limit on 8 cores. It then prints the wall seconds, core-seconds and busy cores of each phase (set-up, extraction, each study step, the tests and signoff), which `anvil-spread` records in `build/report/step_seconds.json` and the Makefile in the `.time` files beside it. The transient count is the budget, because the core-seconds of the same work differ by 1.75 times between runs.
 
 ## Monte Carlo and LVF sigma
 
@@ -271,7 +311,7 @@ The cell file is read and checked when the study loads, before any deck is writt
 | `attributes` | cell attributes written as given (clock_gating_integrated_cell) | no |
 | `statetable` | `inputs`, `internal` and `table` of a clock gate's statetable | no |
 | `test_cell` | `ff` with its two `names`, and `pins` with direction, function and signal_type | no |
-| `[[arc]]` | one table of arcs: `kind`, `pin`, `related_pin`, `timing_type`, and where the kind needs them `timing_sense`, `data`, `clock`, `output`, `side`, `side_states`, `selects`, `store`, and `rise_constraint` or `fall_constraint` with `criterion`, `q`, `timed_from` and `differs` | one at least |
+| `[[arc]]` | one table of arcs: `kind`, `pin`, `related_pin`, `timing_type`, and where the kind needs them `timing_sense`, `data`, `clock`, `output`, `side`, `side_states`, `selects`, `store`, `histories`, and `rise_constraint` or `fall_constraint` with `criterion`, `q`, `timed_from` and `differs` | one at least |
 
 The arc kinds are those of the deck table above. Note the limits of each:
 
