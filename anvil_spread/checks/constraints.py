@@ -113,6 +113,14 @@ def within(table_ns, direct_ns, percent, picoseconds):
     return abs(table_ns - direct_ns) <= allowed, allowed
 
 
+def compared(name, criterion, point, table_value, direct_value, percent, picoseconds):
+    """One item of a check between grid points: a written value read at a point against a direct search there."""
+    passed, allowed = within(table_value, direct_value, percent, picoseconds)
+    return {"name": name, "criterion": criterion, "x_ns": point.x, "y_ns": point.y, "table_ps": table_value * 1000,
+            "direct_ps": direct_value * 1000, "error_ps": (table_value - direct_value) * 1000,
+            "allowed_ps": allowed * 1000, "status": "pass" if passed else "fail"}
+
+
 def centre_of(grid):
     """The middle grid point of a 1-D or 2-D table, as indices (i, j) with j = 0 for 1-D."""
     return len(grid.index_1) // 2, len(grid.index_2) // 2 if grid.index_2 else 0
@@ -207,13 +215,9 @@ def check_between(study, plans, library_path, jobs=None, tally=None):
             raise StudyError(f"{arc.key}: searched {sorted(direct)}, written {sorted(written_tables)}")
         for table, (index_1, index_2, rows) in written_tables.items():
             for point in points:
-                table_value = table_at(index_1, index_2, rows, point.x, point.y)
-                direct_value = direct[table][point.name]
-                passed, allowed = within(table_value, direct_value, percent, picoseconds)
-                items.append({"name": f"{arc.key}/{table}/{point.name}", "criterion": arc.table(table).criterion,
-                              "x_ns": point.x, "y_ns": point.y, "table_ps": table_value * 1000,
-                              "direct_ps": direct_value * 1000, "error_ps": (table_value - direct_value) * 1000,
-                              "allowed_ps": allowed * 1000, "status": "pass" if passed else "fail"})
+                items.append(compared(f"{arc.key}/{table}/{point.name}", arc.table(table).criterion, point,
+                                      table_at(index_1, index_2, rows, point.x, point.y), direct[table][point.name],
+                                      percent, picoseconds))
     failed = [item for item in items if item["status"] == "fail"]
     worst = max(items, key=lambda item: abs(item["error_ps"]) / item["allowed_ps"])
     return {"name": "constraint_between", "status": "fail" if failed else "pass", "items": items,
@@ -273,13 +277,10 @@ def check_history(study, plans, library_path, jobs=None, tally=None):
     for probe, table_name, history, points, (index_1, index_2, rows), deck in entries:
         direct = arcs.kind(probe.kind).collect(probe, points, measured[deck.label], (table_name,))[table_name]
         for point in points:
-            table_value = table_at(index_1, index_2, rows, point.x, point.y)
-            passed, allowed = within(table_value, direct[point.name], percent, picoseconds)
-            items.append({"name": f"{probe.key}/{table_name}/{history}/{point.name}",
-                          "criterion": probe.table(table_name).criterion, "x_ns": point.x, "y_ns": point.y,
-                          "table_ps": table_value * 1000, "direct_ps": direct[point.name] * 1000,
-                          "error_ps": (table_value - direct[point.name]) * 1000, "allowed_ps": allowed * 1000,
-                          "status": "pass" if passed else "fail"})
+            items.append(compared(f"{probe.key}/{table_name}/{history}/{point.name}",
+                                  probe.table(table_name).criterion, point,
+                                  table_at(index_1, index_2, rows, point.x, point.y), direct[point.name], percent,
+                                  picoseconds))
     failed = [item for item in items if item["status"] == "fail"]
     worst = max(items, key=lambda item: abs(item["error_ps"]) / item["allowed_ps"])
     return {"name": "constraint_history", "status": "fail" if failed else "pass", "items": items,
