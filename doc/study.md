@@ -25,6 +25,16 @@ Each 2-D table has 56 cells (8 intervals of the related pin's slew by 7 of the c
 
 The four tables stand in `signoff/pending` under `study:miss:constraint_grid:every_cell`. They stay in the written library, because their arcs are among those signoff's arcs check judges, and leaving them out has not been tried.
 
+At commit a584127 the constraint tables of dlxtn_1, dlclkp_4 and sdlclkp_2 and dfrtp_1 RESET_B recovery and removal became the largest value over several histories (see the user guide, "Histories"), and the 18 tables of these nine arcs were read again the same way on 2026-12-22, on the library that `anvil-spread study --profile ci` wrote at a584127. This reading used the check's own decks with the pattern "cells" for these arcs alone, from a scratch script, not the `anvil-spread check` command. Of their 1,008 values, 1,005 lie within 5% or 2 ps. The three misses are in recovery, at the points where it missed before, and the table reads above the direct search at each, so it errs on the safe side for recovery:
+
+| Table | Point (ns) | Table reads | Direct search | Error |
+|---|---|---|---|---|
+| dfrtp_1 RESET_B recovery_rising rise_constraint | (0.19, 0.875) | -30.8 ps | -34.4 ps | +3.57 ps, 1.78 times |
+| dfrtp_1 RESET_B recovery_rising rise_constraint | (0.625, 1.25) | -40.8 ps | -44.5 ps | +3.70 ps, 1.67 times |
+| dfrtp_1 RESET_B recovery_rising rise_constraint | (0.375, 1.25) | 18.9 ps | 16.7 ps | +2.17 ps, 1.09 times |
+
+The recovery rows of the table above belong to the earlier library. Every other table kept its values, so the count over the whole library stays 2,424 of 2,432.
+
 ## Latch and clock gate LVF
 
 This part writes `kit_mc` LVF sigma on the delay arcs of dlxtn_1 and dlclkp_4 with the fit and held-out points of the full profile and 200 samples. It was run at commit 02df5bd on 2026-12-20 with these commands (the sample decks ran from a working tree just before that commit whose decks have the same text, so at 02df5bd every deck comes from the cache). The full profile now runs the generated methods too, so `--methods kit_mc` keeps this part to the kit's samples. The sample decks print more since (each transistor's threshold draw), so at later commits they run again, about 3,800 core-seconds, and the results below have not been repeated with them:
