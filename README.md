@@ -28,6 +28,8 @@ The full-profile runs were made at several commits, and the decks of the earlier
 
 The scan enable (SCE) of sdfxtp_2 and the data enable (DE) of edfxtp_1 choose which level the flop stores. Their setup and hold are searched with the selected data pin opposite to Q and the other one equal to it, once with Q ending at 0 and once at 1, and the larger value is written. sdfxtp_2 carries a `test_cell` group that marks SCD as `test_scan_in` and SCE as `test_scan_enable`.
 
+A latch keeps charge from the level it stored last, so the setup and hold of dlxtn_1, dlclkp_4 and sdlclkp_2, and the recovery and removal of dfrtp_1, are searched after the cell stored a 1 and after it stored a 0 (recovery and removal also from the DC state with RESET_B asserted), and the largest value is written.
+
 Every cell also has pin capacitance and leakage by state, and every constraint is searched by its own criterion.
 
 A device study simulates nfet_01v8, pfet_01v8_hvt and special_nfet_01v8 alone at every geometry the cells use and at a Stolk sweep, in 200 kit samples, and fits Stolk's constant for each type. Four generated methods are fitted from it: Gaussian VT (`gauss_vt`), the correlated Gaussian on delvto and mulu0 (`corr_gauss`), FMKL generalized lambda distributions (`gld`) and first-order sensitivity (`sensitivity`). Each is paired with the kit sample by sample and run on dfrtp_1 CLK to Q at 8 points, and the three that draw devices are played back in ngspice. The report sets every method's early, late and plain sigma against the kit's with a simultaneous bootstrap band and gives each point a verdict. What is not built yet is listed in `signoff/pending`.

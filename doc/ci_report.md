@@ -1,8 +1,8 @@
-<!-- Generated: build/report/report.md of `.ci/run` in a clean clone at commit 593a03f, its figures copied to doc/ci_figures/; its own table of transients and core-seconds is replaced by the two tables that .ci/run printed in the same run, which add the timed commands and the wall time of each phase, and the sign-off verdict of that run follows. -->
+<!-- Generated: build/report/report.md of `.ci/run` in a clean clone at commit 0e681d2, its figures copied to doc/ci_figures/; its own table of transients and core-seconds is replaced by the two tables that .ci/run printed in the same run, which add the timed commands and the wall time of each phase, and the sign-off verdict of that run follows. -->
 
 # anvil-spread report, profile ci
 
-Made by `anvil-spread report --profile ci` at commit 593a03f on 2026-12-22 00:03 UTC, from the decks of `anvil-spread characterise` cached in build/cache.
+Made by `anvil-spread report --profile ci` at commit 0e681d2 on 2026-12-22 05:46 UTC, from the decks of `anvil-spread characterise` cached in build/cache.
 
 ## What this run covers
 
@@ -29,7 +29,8 @@ Made by `anvil-spread report --profile ci` at commit 593a03f on 2026-12-22 00:03
 
 | Check | Corner | Status | Result |
 |---|---|---|---|
-| constraint_between | tt | pass | 668 of 668 values between the grid points (diagonals) within 5% or 2 ps of a direct search on the pasted extraction, each by its own criterion; worst sdfxtp_2:SCE:CLK:hold_rising/rise_constraint/b5_2 at 0.75 times its bound |
+| constraint_between | tt | pass | 668 of 668 values between the grid points (diagonals) within 5% or 2 ps of a direct search on the pasted extraction, each by its own criterion; worst dlxtn_1:D:GATE_N:setup_rising/fall_constraint/b7_0 at 0.95 times its bound |
+| constraint_history | tt | pass | 6 of 6 values of 2 tables within 5% or 2 ps of a direct search on the pasted extraction after a set-up pulse that stored the level other than the output's starting level; worst dlxtn_1:D:GATE_N:hold_rising/rise_constraint/stored_1/h2 at (0.375, 0.04) ns, 0.60 times its bound |
 | constraint_values | tt | pass | 52 of 52 centre values within 5% or 2 ps of a direct search on the pasted extraction, each by its own criterion |
 | held_out_sigma | tt | pass | 34 of 34 entries within 1 ps; worst dfrtp_1:Q:CLK:rising_edge/ocv_sigma_cell_fall/late/g3_5 at +0.396 ps |
 | mapping | tt | pass | 4 of 4 sky130_fd_sc_hd__dfrtp_1 mapped, 4 of 4 sky130_fd_sc_hd__dlxtn_1 mapped, 4 of 4 sky130_fd_sc_hd__edfxtp_1 mapped, 1 of 1 sky130_fd_sc_hd__dlclkp_4 instantiated, 1 of 1 sky130_fd_sc_hd__sdfxtp_2 instantiated, 1 of 1 sky130_fd_sc_hd__sdlclkp_2 instantiated |
@@ -50,8 +51,8 @@ Made by `anvil-spread report --profile ci` at commit 593a03f on 2026-12-22 00:03
 - dfrtp_1:D:CLK:setup_rising fall_constraint: 9 by 8 points, -56.5 to 668.3 ps
 - dfrtp_1:D:CLK:hold_rising rise_constraint: 9 by 8 points, -187.8 to 29.2 ps
 - dfrtp_1:D:CLK:hold_rising fall_constraint: 9 by 8 points, -463.1 to 138.2 ps
-- dfrtp_1:RESET_B:CLK:recovery_rising rise_constraint: 9 by 8 points, -445.3 to 254.5 ps
-- dfrtp_1:RESET_B:CLK:removal_rising rise_constraint: 9 by 8 points, 276.7 to 899.1 ps
+- dfrtp_1:RESET_B:CLK:recovery_rising rise_constraint: 9 by 8 points, -416.2 to 255.0 ps
+- dfrtp_1:RESET_B:CLK:removal_rising rise_constraint: 9 by 8 points, 287.8 to 916.2 ps
 - dfrtp_1:CLK:CLK:min_pulse_width rise_constraint: 9 by 1 points, 159.1 to 437.4 ps
 - dfrtp_1:CLK:CLK:min_pulse_width fall_constraint: 9 by 1 points, 237.8 to 928.2 ps
 - dfrtp_1:RESET_B:RESET_B:min_pulse_width fall_constraint: 9 by 1 points, 301.1 to 1101.3 ps
@@ -193,9 +194,9 @@ Leakage is the power of every source at the end of a 20 us hold, with gmin at 1e
 - dlxtn_1:Q:D:combinational cell_fall: 13 by 13 points, 211.6 to 1127.8 ps
 - dlxtn_1:Q:D:combinational fall_transition: 13 by 13 points, 17.6 to 693.8 ps
 - dlxtn_1:D:GATE_N:setup_rising rise_constraint: 9 by 8 points, 15.5 to 270.7 ps
-- dlxtn_1:D:GATE_N:setup_rising fall_constraint: 9 by 8 points, 93.0 to 497.3 ps
-- dlxtn_1:D:GATE_N:hold_rising rise_constraint: 9 by 8 points, -259.5 to -4.8 ps
-- dlxtn_1:D:GATE_N:hold_rising fall_constraint: 9 by 8 points, -492.1 to -75.4 ps
+- dlxtn_1:D:GATE_N:setup_rising fall_constraint: 9 by 8 points, 94.3 to 497.3 ps
+- dlxtn_1:D:GATE_N:hold_rising rise_constraint: 9 by 8 points, -247.1 to 6.6 ps
+- dlxtn_1:D:GATE_N:hold_rising fall_constraint: 9 by 8 points, -489.1 to -73.0 ps
 - dlxtn_1:GATE_N:GATE_N:min_pulse_width fall_constraint: 9 by 1 points, 254.2 to 902.9 ps
 
 | Pin | rise_capacitance (fF) | fall_capacitance (fF) |
@@ -219,8 +220,8 @@ Leakage is the power of every source at the end of a 20 us hold, with gmin at 1e
 - dlclkp_4:GCLK:CLK:combinational cell_fall: 13 by 13 points, 130.6 to 1127.6 ps
 - dlclkp_4:GCLK:CLK:combinational fall_transition: 13 by 13 points, 25.6 to 553.3 ps
 - dlclkp_4:GATE:CLK:setup_rising rise_constraint: 9 by 8 points, 80.8 to 327.9 ps
-- dlclkp_4:GATE:CLK:setup_rising fall_constraint: 9 by 8 points, -22.8 to 535.5 ps
-- dlclkp_4:GATE:CLK:hold_rising rise_constraint: 9 by 8 points, -211.7 to -13.6 ps
+- dlclkp_4:GATE:CLK:setup_rising fall_constraint: 9 by 8 points, -15.5 to 547.6 ps
+- dlclkp_4:GATE:CLK:hold_rising rise_constraint: 9 by 8 points, -207.3 to -11.4 ps
 - dlclkp_4:GATE:CLK:hold_rising fall_constraint: 9 by 8 points, -497.9 to 35.3 ps
 - dlclkp_4:CLK:CLK:min_pulse_width fall_constraint: 9 by 1 points, 239.6 to 856.2 ps
 
@@ -244,13 +245,13 @@ Leakage is the power of every source at the end of a 20 us hold, with gmin at 1e
 - sdlclkp_2:GCLK:CLK:combinational rise_transition: 13 by 13 points, 26.9 to 1600.4 ps
 - sdlclkp_2:GCLK:CLK:combinational cell_fall: 13 by 13 points, 118.0 to 1148.1 ps
 - sdlclkp_2:GCLK:CLK:combinational fall_transition: 13 by 13 points, 23.2 to 651.2 ps
-- sdlclkp_2:GATE:CLK:setup_rising rise_constraint: 9 by 8 points, 95.0 to 367.8 ps
-- sdlclkp_2:GATE:CLK:setup_rising fall_constraint: 9 by 8 points, 105.0 to 710.3 ps
-- sdlclkp_2:GATE:CLK:hold_rising rise_constraint: 9 by 8 points, -242.5 to -19.7 ps
+- sdlclkp_2:GATE:CLK:setup_rising rise_constraint: 9 by 8 points, 95.5 to 367.8 ps
+- sdlclkp_2:GATE:CLK:setup_rising fall_constraint: 9 by 8 points, 110.4 to 724.5 ps
+- sdlclkp_2:GATE:CLK:hold_rising rise_constraint: 9 by 8 points, -238.6 to -18.3 ps
 - sdlclkp_2:GATE:CLK:hold_rising fall_constraint: 9 by 8 points, -646.9 to -81.9 ps
 - sdlclkp_2:SCE:CLK:setup_rising rise_constraint: 9 by 8 points, 101.2 to 390.5 ps
-- sdlclkp_2:SCE:CLK:setup_rising fall_constraint: 9 by 8 points, 112.8 to 664.4 ps
-- sdlclkp_2:SCE:CLK:hold_rising rise_constraint: 9 by 8 points, -265.7 to -29.4 ps
+- sdlclkp_2:SCE:CLK:setup_rising fall_constraint: 9 by 8 points, 119.1 to 679.9 ps
+- sdlclkp_2:SCE:CLK:hold_rising rise_constraint: 9 by 8 points, -262.0 to -27.8 ps
 - sdlclkp_2:SCE:CLK:hold_rising fall_constraint: 9 by 8 points, -611.9 to -86.3 ps
 - sdlclkp_2:CLK:CLK:min_pulse_width fall_constraint: 9 by 1 points, 234.0 to 850.8 ps
 
@@ -841,8 +842,8 @@ The searches of a table run once around its edge and then at the centre, each po
 | dfrtp_1:D:CLK:setup_rising | fall_constraint | nominal | 72 | 6.53 | 12 |
 | dfrtp_1:D:CLK:setup_rising | rise_constraint | kit_mc | 1800 | 4.08 | 11 |
 | dfrtp_1:D:CLK:setup_rising | rise_constraint | nominal | 72 | 5.33 | 10 |
-| dfrtp_1:RESET_B:CLK:recovery_rising | rise_constraint | nominal | 72 | 5.94 | 10 |
-| dfrtp_1:RESET_B:CLK:removal_rising | rise_constraint | nominal | 72 | 10.40 | 13 |
+| dfrtp_1:RESET_B:CLK:recovery_rising | rise_constraint | nominal | 216 | 2.76 | 10 |
+| dfrtp_1:RESET_B:CLK:removal_rising | rise_constraint | nominal | 216 | 4.21 | 13 |
 | dfrtp_1:RESET_B:RESET_B:min_pulse_width | fall_constraint | nominal | 36 | 11.78 | 14 |
 | sdfxtp_2:CLK:CLK:min_pulse_width | fall_constraint | nominal | 18 | 11.17 | 13 |
 | sdfxtp_2:CLK:CLK:min_pulse_width | rise_constraint | nominal | 18 | 8.11 | 13 |
@@ -868,71 +869,71 @@ The searches of a table run once around its edge and then at the centre, each po
 | edfxtp_1:DE:CLK:hold_rising | rise_constraint | nominal | 144 | 9.53 | 13 |
 | edfxtp_1:DE:CLK:setup_rising | fall_constraint | nominal | 144 | 10.59 | 14 |
 | edfxtp_1:DE:CLK:setup_rising | rise_constraint | nominal | 144 | 5.94 | 12 |
-| dlxtn_1:D:GATE_N:hold_rising | fall_constraint | nominal | 72 | 10.39 | 13 |
-| dlxtn_1:D:GATE_N:hold_rising | rise_constraint | nominal | 72 | 8.65 | 13 |
-| dlxtn_1:D:GATE_N:setup_rising | fall_constraint | nominal | 72 | 6.19 | 11 |
-| dlxtn_1:D:GATE_N:setup_rising | rise_constraint | nominal | 72 | 5.29 | 13 |
+| dlxtn_1:D:GATE_N:hold_rising | fall_constraint | nominal | 144 | 5.74 | 13 |
+| dlxtn_1:D:GATE_N:hold_rising | rise_constraint | nominal | 144 | 4.88 | 13 |
+| dlxtn_1:D:GATE_N:setup_rising | fall_constraint | nominal | 144 | 3.91 | 11 |
+| dlxtn_1:D:GATE_N:setup_rising | rise_constraint | nominal | 144 | 3.20 | 13 |
 | dlxtn_1:GATE_N:GATE_N:min_pulse_width | fall_constraint | nominal | 18 | 10.39 | 22 |
 | dlclkp_4:CLK:CLK:min_pulse_width | fall_constraint | nominal | 9 | 8.44 | 11 |
-| dlclkp_4:GATE:CLK:hold_rising | fall_constraint | nominal | 72 | 6.69 | 10 |
-| dlclkp_4:GATE:CLK:hold_rising | rise_constraint | nominal | 72 | 9.88 | 13 |
-| dlclkp_4:GATE:CLK:setup_rising | fall_constraint | nominal | 72 | 9.58 | 13 |
-| dlclkp_4:GATE:CLK:setup_rising | rise_constraint | nominal | 72 | 5.28 | 9 |
+| dlclkp_4:GATE:CLK:hold_rising | fall_constraint | nominal | 144 | 3.91 | 10 |
+| dlclkp_4:GATE:CLK:hold_rising | rise_constraint | nominal | 144 | 5.49 | 13 |
+| dlclkp_4:GATE:CLK:setup_rising | fall_constraint | nominal | 144 | 5.62 | 13 |
+| dlclkp_4:GATE:CLK:setup_rising | rise_constraint | nominal | 144 | 3.56 | 9 |
 | sdlclkp_2:CLK:CLK:min_pulse_width | fall_constraint | nominal | 9 | 8.22 | 11 |
-| sdlclkp_2:GATE:CLK:hold_rising | fall_constraint | nominal | 72 | 8.28 | 13 |
-| sdlclkp_2:GATE:CLK:hold_rising | rise_constraint | nominal | 72 | 9.74 | 13 |
-| sdlclkp_2:GATE:CLK:setup_rising | fall_constraint | nominal | 72 | 9.99 | 13 |
-| sdlclkp_2:GATE:CLK:setup_rising | rise_constraint | nominal | 72 | 5.31 | 10 |
-| sdlclkp_2:SCE:CLK:hold_rising | fall_constraint | nominal | 72 | 8.26 | 12 |
-| sdlclkp_2:SCE:CLK:hold_rising | rise_constraint | nominal | 72 | 9.74 | 13 |
-| sdlclkp_2:SCE:CLK:setup_rising | fall_constraint | nominal | 72 | 9.76 | 13 |
-| sdlclkp_2:SCE:CLK:setup_rising | rise_constraint | nominal | 72 | 5.39 | 10 |
+| sdlclkp_2:GATE:CLK:hold_rising | fall_constraint | nominal | 144 | 4.70 | 13 |
+| sdlclkp_2:GATE:CLK:hold_rising | rise_constraint | nominal | 144 | 5.43 | 13 |
+| sdlclkp_2:GATE:CLK:setup_rising | fall_constraint | nominal | 144 | 5.60 | 13 |
+| sdlclkp_2:GATE:CLK:setup_rising | rise_constraint | nominal | 144 | 3.77 | 10 |
+| sdlclkp_2:SCE:CLK:hold_rising | fall_constraint | nominal | 144 | 4.69 | 12 |
+| sdlclkp_2:SCE:CLK:hold_rising | rise_constraint | nominal | 144 | 5.43 | 13 |
+| sdlclkp_2:SCE:CLK:setup_rising | fall_constraint | nominal | 144 | 5.56 | 13 |
+| sdlclkp_2:SCE:CLK:setup_rising | rise_constraint | nominal | 144 | 3.78 | 10 |
 - kit_mc: 7,342 transients over 1,800 searches, 4.08 a point
-- nominal: 27,193 transients over 3,780 searches, 7.19 a point
+- nominal: 29,118 transients over 5,220 searches, 5.58 a point
 
 ## CI run
 
-The figures above come from one run of `.ci/run` in a clean clone at commit 593a03f, beside the shared lock folder, with an empty HOME, on this machine (8 cores, `--jobs 8`) with nothing else running. It took 43 minutes from clone to verdict (`make check` 2,595 s). `signoff run signoff/anvil_spread.toml` ended with `SIGNOFF OPEN anvil_spread (not signed off): 6 passed; open: liberty; not applicable: spec, goals`. Logic passed on all six cells, 151 of 151 arcs items passed, the reference median was within its bound, the committed Liberty sample equalled the built one, the lock passed, and all four faults were caught (536 s, most of it the latch-length fault rebuilding the nominal tables of dlclkp_4 on one job). Only the ss and ff corners stand open. The tests ran on 8 workers, 1,819 passed and 2 strict expected failures (the lambda3 case of the generalized lambda tests and OpenSTA's unbound setup sigma, both in `signoff/pending`). The budget script printed the two tables below and `53,750 transients within the budget of 54,000`. The device study and the playback run DC sweeps and operating points only, so they count no transients. The latch-length fault rebuilds the nominal decks of dlclkp_4 and the lambda3 fault plays back 200 gld device decks in signoff's copy of the project, which this count does not include.
+The figures above come from one run of `.ci/run` in a clean clone at commit 0e681d2, beside the shared lock folder, with an empty HOME, on this machine (8 cores, `--jobs 8`) with nothing else running. It took 38 minutes from clone to verdict (`make check` 2,304 s). `signoff run signoff/anvil_spread.toml` ended with `SIGNOFF OPEN anvil_spread (not signed off): 6 passed; open: liberty; not applicable: spec, goals`. Logic passed on all six cells, 151 of 151 arcs items passed, the reference median was within its bound, the committed Liberty sample equalled the built one, the lock passed, and all four faults were caught (582 s, most of it the latch-length fault rebuilding the nominal tables of dlclkp_4 on one job). Only the ss and ff corners stand open. The tests ran on 8 workers, 1,972 passed and 2 strict expected failures (the lambda3 case of the generalized lambda tests and OpenSTA's unbound setup sigma, both in `signoff/pending`). The budget script printed the two tables below and `56,276 transients within the budget of 56,500`. The device study and the playback run DC sweeps and operating points only, so they count no transients. The latch-length fault rebuilds the nominal decks of dlclkp_4 and the lambda3 fault plays back 200 gld device decks in signoff's copy of the project, which this count does not include. The core-seconds of this run are 12,786 against 15,490 for the same kind of run at 593a03f with fewer transients, so they say little about the cost of the change.
 
 | Part | Transients | Core-s |
 |---|---|---|
 | characterise | not counted | 9 |
-| check | not counted | 32 |
-| constraint between checks | 7,440 | 1678 |
-| constraint checks | 859 | 180 |
-| corr_gauss playback | 0 | 111 |
-| corr_gauss samples | 800 | 311 |
-| device study | 0 | 278 |
+| check | not counted | 22 |
+| constraint between checks | 7,926 | 1580 |
+| constraint checks | 900 | 151 |
+| constraint history checks | 74 | 15 |
+| corr_gauss playback | 0 | 114 |
+| corr_gauss samples | 800 | 276 |
+| device study | 0 | 250 |
 | devices | not counted | 2 |
-| gauss_vt playback | 0 | 107 |
-| gauss_vt samples | 800 | 313 |
-| gld playback | 0 | 98 |
-| gld samples | 800 | 322 |
-| kit_mc samples | 12,991 | 3598 |
-| liberty | not counted | 6 |
+| gauss_vt playback | 0 | 115 |
+| gauss_vt samples | 800 | 260 |
+| gld playback | 0 | 102 |
+| gld samples | 800 | 252 |
+| kit_mc samples | 12,991 | 2737 |
+| liberty | not counted | 7 |
 | models | not counted | 2 |
-| nominal tables | 29,153 | 6932 |
-| report | not counted | 22 |
-| sensitivity samples | 904 | 362 |
+| nominal tables | 31,078 | 5398 |
+| report | not counted | 26 |
+| sensitivity samples | 904 | 259 |
 | timed path | 3 | not recorded |
 | signoff extract | not counted | 5 |
-| pytest | not counted | 345 |
-| signoff run | not counted | 778 |
-| total | 53,750 | 15490 |
+| pytest | not counted | 360 |
+| signoff run | not counted | 844 |
+| total | 56,276 | 12786 |
 
 The wall time of each phase, with the core-seconds it spent and the cores it kept busy on average (set-up is the virtual environment, the study steps are those of `anvil-spread study`, tests are `pytest -n 8` and signoff is `signoff run`):
 
 | Phase | Wall-s | Core-s | Cores busy |
 |---|---|---|---|
-| set-up | 31 | 30 | 1.0 |
-| extract | 1 | 5 | 3.5 |
-| devices | 37 | 280 | 7.6 |
+| set-up | 36 | 35 | 1.0 |
+| extract | 2 | 5 | 3.4 |
+| devices | 34 | 253 | 7.4 |
 | models | 2 | 2 | 1.0 |
-| characterise | 1572 | 11848 | 7.5 |
-| liberty | 6 | 6 | 1.0 |
-| check | 317 | 2204 | 7.0 |
-| report | 22 | 22 | 1.0 |
-| tests | 51 | 345 | 6.8 |
-| signoff | 553 | 778 | 1.4 |
-| total | 2593 | 15520 | 6.0 |
-
+| characterise | 1215 | 9190 | 7.6 |
+| liberty | 7 | 7 | 1.0 |
+| check | 322 | 2098 | 6.5 |
+| report | 26 | 26 | 1.0 |
+| tests | 60 | 360 | 6.0 |
+| signoff | 598 | 844 | 1.4 |
+| total | 2301 | 12821 | 5.6 |
