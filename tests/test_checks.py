@@ -927,7 +927,7 @@ HISTORY_SUMMARY = ("of 2 tables within 5% or 2 ps of a direct search on the past
                    "that stored the level other than the output's starting level; worst ")
 
 
-def by_hand(rows, x, y):
+def read_linearly(rows, x, y):
     """A 3 by 3 case table on HISTORY_AXIS, read linearly in both slews inside its grid."""
     k = 0 if x <= HISTORY_AXIS[1] else 1
     l = 0 if y <= HISTORY_AXIS[1] else 1
@@ -948,7 +948,7 @@ def history_context(study):
 
 def history_check(monkeypatch, study, cells=("dlxtn_1", "dlclkp_4"), library=HISTORY_LIB, moves=None):
     """check_history with the real search blocks and a stubbed ngspice run: each direct search finds the case
-    table read by hand at its point, moved by moves[(cell, table, point name)]. Returns the result and the
+    table read linearly at its point by read_linearly, moved by moves[(cell, table, point name)]. Returns the result and the
     decks, each with the search names of its block."""
     moves = moves or {}
     points = study.history_check["points"]
@@ -974,7 +974,7 @@ def history_check(monkeypatch, study, cells=("dlxtn_1", "dlclkp_4"), library=HIS
                     found[name] = 1.0
                     continue
                 x, y = points[int(point_name[1:])]
-                written_ns = by_hand(HISTORY_ROWS[(deck.short, table)], x, y)
+                written_ns = read_linearly(HISTORY_ROWS[(deck.short, table)], x, y)
                 found[name] = moves.get((deck.short, table, point_name), lambda w: w)(written_ns) * 1e-9
             measured[deck.label] = found
         return measured
@@ -1012,7 +1012,7 @@ def test_check_history_searches_each_table_from_the_other_history(monkeypatch, h
         short = key.split(":")[0]
         assert (table, history) == ("rise_constraint", "stored_1")
         assert (item["x_ns"], item["y_ns"]) == history_study.history_check["points"][int(point[1:])]
-        assert item["table_ps"] == pytest.approx(by_hand(HISTORY_ROWS[(short, table)], item["x_ns"], item["y_ns"])
+        assert item["table_ps"] == pytest.approx(read_linearly(HISTORY_ROWS[(short, table)], item["x_ns"], item["y_ns"])
                                                  * 1000, rel=1e-9, abs=1e-9)
         assert item["error_ps"] == pytest.approx(0.0, abs=1e-9) and item["criterion"] == "still"
     assert result["summary"].startswith("6 of 6 values " + HISTORY_SUMMARY)
@@ -1032,7 +1032,7 @@ def test_check_history_bound(monkeypatch, history_study, target, move, status):
     short, table, point = target
     name = f"{LATCH_HOLD if short == 'dlxtn_1' else GATE_HOLD}/{table}/stored_1/{point}"
     [item] = [item for item in result["items"] if item["name"] == name]
-    written_ns = by_hand(HISTORY_ROWS[(short, table)], item["x_ns"], item["y_ns"])
+    written_ns = read_linearly(HISTORY_ROWS[(short, table)], item["x_ns"], item["y_ns"])
     assert item["direct_ps"] == pytest.approx(move(written_ns) * 1000, rel=1e-12)
     assert item["allowed_ps"] == pytest.approx(2.0 if short == "dlxtn_1" else abs(move(written_ns)) * 50, rel=1e-12)
     assert item["status"] == status and result["status"] == status

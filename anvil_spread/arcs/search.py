@@ -121,13 +121,14 @@ def state_name(state):
     return "_".join(str(level) if pin == HISTORY else f"{pin}{level}" for pin, level in state)
 
 
-def states(arc):
+def states(arc, histories=None):
     """The states searched at each point: the arc's side states (or one with none), each from every history the
-    arc names."""
+    arc names, in the order given."""
     sides = arc.side_states or ((),)
-    if not arc.histories:
+    histories = arc.histories if histories is None else histories
+    if not histories:
         return sides
-    return tuple(side + ((HISTORY, history),) for side in sides for history in arc.histories)
+    return tuple(side + ((HISTORY, history),) for side in sides for history in histories)
 
 
 def first_history(arc, table):
@@ -140,11 +141,8 @@ def first_history(arc, table):
 def search_states(arc, table):
     """The states of one table in the order its chains run: each side state's first history, then the others in
     the arc's order."""
-    if not arc.histories:
-        return states(arc)
-    first = first_history(arc, table)
-    order = sorted(arc.histories, key=lambda history: history != first)
-    return tuple(side + ((HISTORY, history),) for side in arc.side_states or ((),) for history in order)
+    first = first_history(arc, table) if arc.histories else None
+    return states(arc, sorted(arc.histories, key=lambda history: history != first))
 
 
 def search_name(point, table, state=()):
