@@ -1,6 +1,6 @@
 # Study results
 
-The full study is run in parts, split by cell, and each part's results are given here with the commands that made them. The full study of all six cells and every method has not been run yet, so `study:full_run` stays in `signoff/pending`. Run `make study` first on a fresh machine: it builds the environment and the extractions every part reads, and the statistical path below takes dfrtp_1 from the CI profile's samples. In the commands, `anvil-spread` stands for `build/venv/bin/anvil-spread`, the editable install that `make setup` makes, so that the working tree's sources run. The sections below were run when the Makefile still called `PYTHONPATH=$PWD build/venv/bin/python -m anvil_spread.cli`, which runs the same sources. They were also run before the constraint and pulse-width tables gained the slews of `constraint_slews_1` and `constraint_slews_2`, so their nominal constraint tables hold the kit's three slews on each axis and were checked at their centres only. At later commits those nominal decks run again, and so do the constraint sample decks, whose searches start from the nominal values.
+The full study is run in parts, split by cell, and each part's results are given here with the commands that made them. The full study of all six cells and every method has not been run yet, so `study:full_run` stays in `signoff/pending`. Run `make study` first on a fresh machine: it builds the environment and the extractions every part reads, and the statistical path below takes dfrtp_1 from the CI profile's samples. In the commands, `anvil-spread` stands for `build/venv/bin/anvil-spread`, the editable install that `make setup` makes, so that the working tree's sources run. The sections below were run when the Makefile still called `PYTHONPATH=$PWD build/venv/bin/python -m anvil_spread.cli`, which runs the same sources. They were also run before the constraint and pulse-width tables gained the slews of `constraint_slews_1` and `constraint_slews_2`, so their nominal constraint tables hold the kit's three slews on each axis and were checked at their centres only. At later commits those nominal decks run again, and so do the constraint sample decks, whose searches start from the nominal values. The LVF sections were also run before commit a584127, which searches the setup and hold of dlxtn_1, dlclkp_4 and sdlclkp_2 and RESET_B recovery and removal from several histories (see the user guide, "Histories"), so their nominal tables and constraint sigma of those arcs hold one history each and have not been repeated since.
 
 ## Constraint tables between their grid points, every cell
 
