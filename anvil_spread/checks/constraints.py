@@ -250,7 +250,7 @@ def history_decks(study, plans, kit, library_path):
         if arc is None:
             raise StudyError(f"history check: {short} has no constraint arc {key}")
         table = arc.table(table_name)
-        history = other_history(arc.at_state(table, ())[0])
+        history = other_history(table)
         probe = replace(arc, histories=(history,))
         written_table = read_table(library_path, study.cells[short].name, arc, table_name, library)
         block = arcs.kind(arc.kind).block(probe, points, cell_plan.context, tables=(table_name,))
